@@ -1,0 +1,134 @@
+"""ngspice with the kit's models: one deck, one run folder, one thread.
+
+Every bench in the project (characterisation, functional checks, the
+independent re-simulation, DC tests) runs through `run()`, which writes the
+deck beside a copy of the kit's .spiceinit, runs `ngspice -b` and returns the
+named `.meas` results. A run that cannot be read fails: ngspice's exit code,
+a missing or failed measurement, or an unparsed value each raise SimError.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .cells import cell_dir
+from .spec import kit_env, pdk_root, spec
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner(name: str) -> dict:
+    """A corner of the specification (section 5): model_lib, section, vdd_v, temp_c, rc."""
+    corners = spec()["corners"]
+    if name not in corners:
+        raise KeyError(f"no corner {name!r} in the specification")
+    return dict(corners[name], name=name)
+
+
+def header(corner_name: str) -> str:
+    """Model library, temperature and the supply parameter `vdd` of a corner."""
+    c = corner(corner_name)
+    return (f"* corner {corner_name}: {c['section']} {c['vdd_v']} V {c['temp_c']} C\n"
+            f".lib {c['model_lib']} {c['section']}\n"
+            f".temp {c['temp_c']}\n"
+            f".param vdd={c['vdd_v']}\n"
+            ".option reltol=1e-4\n")
+
+
+_M_LINE = re.compile(r"^\s*(M\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b(.*)$", re.I)
+
+
+def cdl_to_spice(cdl: str) -> str:
+    """Kit-style CDL (M lines) to an ngspice netlist: the kit's MOS models are
+    subcircuits, so each M line becomes an X call with the same terminals and
+    parameters. Lines other than comments, .SUBCKT/.ENDS, continuation lines
+    and M lines of the kit's two devices are refused."""
+    out = []
+    for n, line in enumerate(cdl.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("*"):
+            out.append(line)
+            continue
+        low = s.lower()
+        if low.startswith((".subckt", ".ends", "x", "+")):
+            out.append(line)
+            continue
+        m = _M_LINE.match(line)
+        if not m:
+            raise SimError(f"CDL line {n} not understood: {line!r}")
+        name, d, g, s_, b, model, params = m.groups()
+        out.append(f"X{name} {d} {g} {s_} {b} {model}{params}")
+    return "\n".join(out) + "\n"
+
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+
+
+def run(deck: str, run_dir: Path, measures: list[str], name: str = "bench") -> dict:
+    """Run one deck in `run_dir` (its own folder) and return {measure: value}.
+
+    `deck` is a whole netlist ending in `.end`; `measures` are the `.meas`
+    names that must all come back as numbers."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if shutil.which("ngspice") is None:
+        raise SimError("ngspice not found on PATH")
+    init = pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise SimError(f"kit .spiceinit not found: {init}")
+    (run_dir / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    cir = run_dir / f"{name}.cir"
+    cir.write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", cir.name], cwd=run_dir, env=kit_env(),
+                          capture_output=True, text=True, timeout=1800)
+    (run_dir / f"{name}.out").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    if proc.returncode != 0:
+        raise SimError(f"ngspice exit {proc.returncode} in {run_dir}: "
+                       f"{proc.stderr.strip()[-400:]}")
+    found: dict[str, float] = {}
+    failed = []
+    for line in proc.stdout.splitlines():
+        m = _MEAS.match(line)
+        if not m:
+            continue
+        key = m.group(1).lower()
+        wanted = [w for w in measures if w.lower() == key]
+        if not wanted:
+            continue
+        try:
+            found[wanted[0]] = float(m.group(2))
+        except ValueError:
+            failed.append(f"{wanted[0]}={m.group(2)}")
+    missing = [w for w in measures if w not in found]
+    if failed or missing:
+        raise SimError(f"measurements failed {failed} or missing {missing} in {run_dir}")
+    return found
+
+
+def cell_netlist(cell: str, corner_name: str) -> tuple[str, str]:
+    """The subcircuit characterised and a line saying which it is: the
+    extracted netlist at the corner's RC corner once iltri/extract.py provides
+    it, else the committed schematic CDL."""
+    try:
+        from . import extract  # noqa: F401
+    except ModuleNotFoundError as e:
+        if e.name != f"{__package__}.extract":
+            raise
+        extract = None
+    if extract is not None:
+        rc = corner(corner_name)["rc"]
+        path = Path(extract.extracted_netlist(cell, rc))
+        pre = getattr(extract, "PRE_LAYOUT", None)
+        if pre is None:
+            raise SimError("iltri.extract states no PRE_LAYOUT setting")
+        return path.read_text(), (f"extracted netlist (Magic, C only, RC corner {rc}), "
+                                  f"pre_layout={pre}")
+    cdl = cell_dir(cell) / f"{cell}.cdl"
+    if not cdl.is_file():
+        raise FileNotFoundError(cdl)
+    return (cdl_to_spice(cdl.read_text()),
+            "schematic CDL (no layout parasitics), pre_layout=1 (the kit's model default)")
