@@ -49,9 +49,10 @@ RULES = {
     "V1.c1_m1_endenc": 0.05,
     "M2.a_width": 0.20, "M2.b_space": 0.21, "M2.area": 0.144,
     "NW.a_width": 0.62, "NW.b_space_same": 0.62, "NW.b_space_diff": 1.8,
-    "NW.c_pactiv_enc": 0.31, "NW.d_ntap_enc": 0.24,
+    "NW.c_pactiv_enc": 0.31, "NW.d_nactiv_space": 0.31, "NW.e_ntap_enc": 0.24,
     "pSD.a_width": 0.31, "pSD.b_space": 0.31, "pSD.area": 0.25,
-    "pSD.c_pactiv_enc": 0.18, "pSD.d_pgate_enc": 0.30,
+    "pSD.c_pactiv_enc": 0.18, "pSD.c1_pactiv_enc_pwell": 0.03,
+    "pSD.d_pgate_enc": 0.30,
     "LU.a_ntap_dist": 20.0, "LU.b_ptap_dist": 20.0,
 }
 

@@ -2,4 +2,22 @@
 # specification applied in CI, as a patch to a copy, with the test that applies
 # it and the check that must catch it. Faults of the specification missing here
 # are printed on the unmet list.
-faults: []
+faults:
+  - {id: only_contact_removed, caught_by: lvs, cell: iltri_slg_and2_x1,
+     patch: tests/cases/lvs/only_contact_removed.patch,
+     test: "tests/test_lvs.py::test_damage_caught[only_contact_removed]"}
+  - {id: asymmetric_inputs_swapped, caught_by: lvs, cell: iltri_slg_and2_x1,
+     patch: tests/cases/lvs/asymmetric_inputs_swapped.patch,
+     test: "tests/test_lvs.py::test_damage_caught[asymmetric_inputs_swapped]"}
+  - {id: inner_node_cut, caught_by: lvs, cell: iltri_slg_and2_x1,
+     patch: tests/cases/lvs/inner_node_cut.patch,
+     test: "tests/test_lvs.py::test_damage_caught[inner_node_cut]"}
+  - {id: device_w_past_tolerance, caught_by: lvs, alone: true, cell: iltri_slg_and2_x1,
+     patch: tests/cases/lvs/device_w_plus_1nm.patch,
+     test: "tests/test_lvs.py::test_damage_caught[device_w_plus_1nm]"}
+  - {id: device_l_past_tolerance, caught_by: lvs, alone: true, cell: iltri_slg_and2_x1,
+     patch: tests/cases/lvs/device_l_plus_1nm.patch,
+     test: "tests/test_lvs.py::test_damage_caught[device_l_plus_1nm]"}
+  - {id: subckt_ports_swapped, caught_by: lvs, alone: true, cell: iltri_slg_and2_x1,
+     patch: tests/cases/lvs/subckt_ports_swapped.patch,
+     test: "tests/test_lvs.py::test_damage_caught[subckt_ports_swapped]"}

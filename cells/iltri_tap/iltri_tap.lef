@@ -1,0 +1,33 @@
+# Iltri cell library LEF, generated from the layout; not edited by hand.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO iltri_tap
+  CLASS CORE WELLTAP ;
+  ORIGIN 0 0 ;
+  FOREIGN iltri_tap 0 0 ;
+  SIZE 0.48 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE IltriSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.89 0.48 5.19 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.15 0.48 0.15 ;
+    END
+  END VSS
+END iltri_tap
+
+END LIBRARY
