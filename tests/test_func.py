@@ -1,0 +1,252 @@
+"""The functional check after extraction (Iltri specification, section 4.3):
+every cell at the typical and the slow corner, and the deliberate test bugs of
+tests/cases/func/ that it must catch."""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from iltri import extract as pex
+from iltri import func
+from iltri.cells import CELLS, cell_dir, cell_module
+from iltri.ngspice import cdl_to_spice, corner
+from iltri.spec import BUILD
+from iltri.verilog import module_text
+
+CASES = Path(__file__).parent / "cases" / "func"
+LOGIC = [c for c in CELLS if cell_module(c).VECTORS]
+NOLOGIC = [c for c in CELLS if not cell_module(c).VECTORS]
+
+
+def load_case(name: str) -> dict:
+    """A case file: TARGET (kind, cell), PATTERN, REPLACE."""
+    text = (CASES / name).read_text()
+    lines = text.splitlines()
+    assert lines[0].startswith("# Deliberate test bug") or lines[0].startswith("# Limit case")
+    case = {}
+    for ln in lines:
+        m = re.match(r"^(TARGET|PATTERN|REPLACE): (.*)$", ln)
+        if m:
+            case[m.group(1)] = m.group(2)
+    kind, cell = case["TARGET"].split()
+    return {"kind": kind, "cell": cell, "pattern": case["PATTERN"], "replace": case["REPLACE"]}
+
+
+def apply_case(case: dict, text: str) -> str:
+    new, n = re.subn(case["pattern"], case["replace"].replace(r"\n", "\n"), text,
+                     count=1, flags=re.M)
+    assert n == 1, f"pattern {case['pattern']!r} matched nothing"
+    return new
+
+
+def _netlist_copy(case: dict, tmp_path: Path, rc: str = "nom") -> Path:
+    src = pex.extracted_netlist(case["cell"], rc)
+    dst = tmp_path / f"copy_{src.name}"
+    dst.write_text(apply_case(case, src.read_text()))
+    return dst
+
+
+_MISS = re.compile(r"^step (\d+) (\S+): ngspice (\S+), Verilog (\S+), expected (\S+)$")
+
+
+def _misses(v: func.Verdict) -> list[tuple]:
+    out = [m.groups() for m in map(_MISS.match, v.notes) if m]
+    return out
+
+
+# ------------------------------------------------------------- every cell
+@pytest.mark.parametrize("corner_name", func.CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell(cell, corner_name, tmp_path):
+    v = func.check(cell, corner_name, run_root=tmp_path)
+    assert v.ok, v.line()
+
+
+def test_report():
+    """build/reports/func.txt (from `python3 -m iltri.func`): PASS for every
+    cell at every corner."""
+    text = (BUILD / "reports" / "func.txt").read_text()
+    for cell in CELLS:
+        for c in func.CORNERS:
+            assert re.search(rf"^{cell}\s+{c}\s+\S+\s+PASS", text, re.M), f"{cell} {c}"
+    assert "FAIL" not in text
+
+
+# ------------------------------------------------------------- the judges' limits
+def test_levels_at_limits():
+    for c in func.CORNERS:
+        vdd = corner(c)["vdd_v"]
+        e = 1e-6
+        assert func.level(func.HI_FRAC * vdd + e, vdd) == "1"
+        assert func.level(func.HI_FRAC * vdd - e, vdd) == "u"
+        assert func.level(func.HI_FRAC * vdd, vdd) == "u"
+        assert func.level(func.LO_FRAC * vdd - e, vdd) == "0"
+        assert func.level(func.LO_FRAC * vdd + e, vdd) == "u"
+        assert func.level(func.LO_FRAC * vdd, vdd) == "u"
+        assert func.level(math.nan, vdd) == "u"
+
+
+def test_dc_judge_at_limits():
+    lim = func.DC_LIMIT_A
+    assert func.dc_judge(lim * 0.99, 0, 0) == []
+    assert func.dc_judge(lim * 1.01, 0, 0)
+    assert func.dc_judge(lim, 0, 0)
+    assert func.dc_judge(math.nan, 0, 0)
+    assert func.dc_judge(0.0, 1, 0)
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_compare_refuses_undecided_x_z(cell):
+    """An undecided ngspice level, an x or z of the model, or a disagreement is a miss."""
+    exp = [{p: str(st["out"][p]) for p in cell_module(cell).SAMPLE} for st in cell_module(cell).VECTORS]
+    assert func.compare(cell, exp, exp) == []
+    p = cell_module(cell).SAMPLE[0]
+    for bad_s, bad_v in (("u", None), (None, "x"), (None, "z")):
+        s = [dict(d) for d in exp]
+        vl = [dict(d) for d in exp]
+        if bad_s:
+            s[0][p] = bad_s
+        if bad_v:
+            vl[0][p] = bad_v
+        assert func.compare(cell, s, vl), (bad_s, bad_v)
+    flipped = [dict(d) for d in exp]
+    flipped[0][p] = "1" if exp[0][p] == "0" else "0"
+    assert func.compare(cell, flipped, flipped)            # both agree, expected differs
+    assert func.compare(cell, exp, flipped)                # the two disagree
+    assert func.compare(cell, exp[:-1], exp)               # a step missing
+
+
+# ------------------------------------------------------------- deliberate test bugs
+def test_verilog_isolate_no_hold(tmp_path):
+    """The model copy's isolate does not hold: iverilog misses the expected
+    values, and the whole check fails on the model side."""
+    case = load_case("verilog_isolate_no_hold.sub")
+    assert case["kind"] == "verilog"
+    cell = case["cell"]
+    model = apply_case(case, module_text(cell))
+    exp = [{p: str(st["out"][p]) for p in cell_module(cell).SAMPLE} for st in cell_module(cell).VECTORS]
+    assert func.compare(cell, exp, func.verilog_samples(cell, tmp_path / "unpatched")) == []
+    assert func.compare(cell, exp, func.verilog_samples(cell, tmp_path / "patched", model))
+    v = func.check_vectors(cell, "typ", model=model, run_root=tmp_path / "check")
+    assert not v.ok
+    assert any(s == e and vl != e for _, _, s, vl, e in _misses(v)), v.line()
+
+
+@pytest.mark.parametrize("corner_name", func.CORNERS)
+def test_netlist_gate_moved(corner_name, tmp_path):
+    """A device gate moved in the extracted netlist copy: ngspice misses the
+    expected values where the model does not."""
+    case = load_case("netlist_gate_moved.sub")
+    assert case["kind"] == "netlist"
+    rc = corner(corner_name)["rc"]
+    copy = _netlist_copy(case, tmp_path, rc)
+    v = func.check_vectors(case["cell"], corner_name, netlist=copy, run_root=tmp_path / "bug")
+    assert not v.ok
+    assert any(vl == e and s != e for _, _, s, vl, e in _misses(v)), v.line()
+
+
+@pytest.mark.parametrize("corner_name", func.CORNERS)
+def test_dc_device_added(corner_name, tmp_path):
+    case = load_case("dc_device_added.sub")
+    copy = _netlist_copy(case, tmp_path, corner(corner_name)["rc"])
+    v = func.check_dc(case["cell"], corner_name, netlist=copy, run_root=tmp_path)
+    assert not v.ok
+    assert any("supply current" in n for n in v.notes) and any("CDL" in n for n in v.notes)
+
+
+def test_dc_leak_limits(tmp_path):
+    """1.008 nA fails, 0.992 nA passes (typical corner, 1.20 V)."""
+    verdicts = []
+    for name in ("dc_leak_above_limit.sub", "dc_leak_below_limit.sub"):
+        case = load_case(name)
+        d = tmp_path / name.split(".")[0]
+        d.mkdir()
+        verdicts.append(func.check_dc(case["cell"], "typ", netlist=_netlist_copy(case, d),
+                                      run_root=d))
+    va, vb = verdicts
+    assert not va.ok, va.line()
+    assert vb.ok, vb.line()
+
+
+# ------------------------------------------------------------- checks that cannot run
+def _cdl_netlist(cell: str, tmp_path: Path) -> Path:
+    """The cell's CDL as an ngspice netlist: lets the tool-failure tests reach
+    the simulators without depending on the extraction."""
+    p = tmp_path / f"{cell}.cdl.spice"
+    p.write_text(cdl_to_spice((cell_dir(cell) / f"{cell}.cdl").read_text()))
+    return p
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_missing_netlist(cell, tmp_path):
+    v = func.check(cell, "typ", netlist=tmp_path / "none.spice", run_root=tmp_path)
+    assert not v.ok and any("not found" in n for n in v.notes), v.line()
+
+
+def _bin_with(tmp_path: Path, tools: dict[str, str | None]) -> Path:
+    """A PATH folder holding only the named tools: a real one (None) or a script text."""
+    b = tmp_path / "bin"
+    b.mkdir()
+    for name, script in tools.items():
+        if script is None:
+            (b / name).symlink_to(shutil.which(name))
+        else:
+            (b / name).write_text(script)
+            os.chmod(b / name, 0o755)
+    return b
+
+
+GARBLED = "#!/bin/sh\necho 'ngspice-like noise'\necho 's0_qt = ###'\necho 'imax = 1..2'\nexit 0\n"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_garbled_ngspice_output(cell, tmp_path, monkeypatch):
+    net = _cdl_netlist(cell, tmp_path)
+    b = _bin_with(tmp_path, {"ngspice": GARBLED, "iverilog": None, "vvp": None})
+    monkeypatch.setenv("PATH", str(b))
+    v = func.check(cell, "typ", netlist=net, run_root=tmp_path / "run")
+    assert not v.ok and any("SimError" in n for n in v.notes), v.line()
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_missing_iverilog(cell, tmp_path, monkeypatch):
+    net = _cdl_netlist(cell, tmp_path)
+    b = _bin_with(tmp_path, {"ngspice": None, "vvp": None})
+    monkeypatch.setenv("PATH", str(b))
+    v = func.check_vectors(cell, "typ", netlist=net, run_root=tmp_path / "run")
+    assert not v.ok and any("iverilog not found" in n for n in v.notes), v.line()
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_model_that_does_not_compile(cell, tmp_path):
+    net = _cdl_netlist(cell, tmp_path)
+    model = module_text(cell).replace("endmodule", "")
+    v = func.check_vectors(cell, "typ", netlist=net, model=model, run_root=tmp_path / "run")
+    assert not v.ok and any("iverilog failed" in n for n in v.notes), v.line()
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_garbled_vvp_output(cell, tmp_path, monkeypatch):
+    """A simulator run that prints only part of the samples fails."""
+    net = _cdl_netlist(cell, tmp_path)
+    p = cell_module(cell).SAMPLE[0]
+    b = _bin_with(tmp_path, {"ngspice": None, "iverilog": None,
+                             "vvp": f"#!/bin/sh\necho 'S 0 {p} 1'\necho 'S 1 {p} q'\nexit 0\n"})
+    monkeypatch.setenv("PATH", str(b))
+    v = func.check_vectors(cell, "typ", netlist=net, run_root=tmp_path / "run")
+    assert not v.ok and any("vvp output incomplete" in n for n in v.notes), v.line()
+
+
+@pytest.mark.parametrize("cell", NOLOGIC)
+def test_dc_without_cdl(cell, tmp_path, monkeypatch):
+    """The DC test's device count needs the CDL: without it the test fails."""
+    net = tmp_path / f"{cell}.spice"
+    net.write_text(f".subckt {cell} {' '.join(n for n, _ in cell_module(cell).PORTS)}\n.ends\n")
+    monkeypatch.setattr(pex, "cell_dir", lambda name: tmp_path / "nothing")
+    v = func.check_dc(cell, "typ", netlist=net, run_root=tmp_path / "run")
+    assert not v.ok and any("CDL not found" in n for n in v.notes), v.line()

@@ -1,0 +1,13 @@
+# Deliberate test bugs for the functional check (Iltri specification, section 4.3)
+
+Each `*.sub` file here is a deliberate test bug, except `dc_leak_below_limit.sub`,
+a limit case that must pass. `tests/test_func.py` applies it
+to a COPY (of a Verilog model text or of an extracted netlist) and the
+functional check on that copy must fail. Nothing in the product reads these
+files.
+
+Format: lines starting with `#` are comments; `TARGET:` names what the copy
+is taken from (`verilog <cell>` or `netlist <cell>`); `PATTERN:` is a Python
+regular expression (multi-line mode) and `REPLACE:` its replacement; the
+substitution is applied to the first match only, and a pattern that matches
+nothing fails the test.
