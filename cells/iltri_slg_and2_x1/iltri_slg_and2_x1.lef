@@ -1,4 +1,4 @@
-# Iltri cell library LEF, generated from the layout; not edited by hand.
+# Iltri cell library LEF, generated from the layout by python3 -m iltri.lef.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -21,3 +21,9 @@ faults:
   - {id: subckt_ports_swapped, caught_by: lvs, alone: true, cell: iltri_slg_and2_x1,
      patch: tests/cases/lvs/subckt_ports_swapped.patch,
      test: "tests/test_lvs.py::test_damage_caught[subckt_ports_swapped]"}
+  - {id: spacing_below_rule, caught_by: drc, cell: iltri_slg_and2_x1,
+     patch: tests/cases/drc/spacing_below_rule_cell.yaml,
+     test: "tests/test_drc.py::test_cell_case[spacing_below_rule_cell]"}
+  - {id: lef_pin_off_shape, caught_by: lef, cell: iltri_slg_and2_x1,
+     patch: tests/cases/lef/pin_off_shape.yaml,
+     test: "tests/test_lef.py::test_case[pin_off_shape]"}

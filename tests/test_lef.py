@@ -1,0 +1,245 @@
+"""The LEF view (Iltri specification, sections 3 and 4.5): the committed LEF
+equals the one regenerated from the layout; every pin lies on its shape, holds
+a Via1 on a track crossing and is named as the cell's ports; OpenROAD reads the
+library after the kit's tech LEF. Then the cases of tests/cases/lef, each a
+patch to a copy. Of a committed LEF: the fault lef_pin_off_shape of section
+4.9 one grid step past the zero tolerance (fails) and exactly at it (passes),
+two pins' names swapped (each on the other's net), a pin missing, a cut file,
+a SIZE one grid step off the prBoundary each way. Of a layout: a cut GDS, no
+prBoundary, a pin without its label, no layout at all."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+import yaml
+
+from iltri import lef
+from iltri.cells import CELLS
+from iltri.tech import LAYERS, RULES, um2dbu
+
+CASES = Path(__file__).parent / "cases" / "lef"
+CASE_FILES = sorted(CASES.glob("*.yaml"))
+MAX_STEPS = 2000   # the search for a pin's edge stops after this many grid steps
+
+
+@pytest.fixture(scope="module")
+def geoms():
+    return {n: lef.read_cell(lef.gds_of(n), n) for n in CELLS}
+
+
+def _committed(path: Path) -> str:
+    assert path.is_file(), f"{path} not committed (run `python3 -m iltri.lef --commit`)"
+    return path.read_text()
+
+
+# --- committed against regenerated ---------------------------------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_equals_regenerated(cell, geoms):
+    regen = lef.cell_lef(cell, geoms[cell])
+    assert _committed(lef.committed_lef(cell)) == regen
+    assert lef.views_lef(cell).is_file() and lef.views_lef(cell).read_text() == regen
+
+
+def test_library_committed_equals_regenerated(geoms):
+    regen = lef.library_lef(geoms)
+    assert _committed(lef.committed_lib_lef()) == regen
+    assert lef.build_lib_lef().is_file() and lef.build_lib_lef().read_text() == regen
+
+
+# --- checks on the committed LEF ---------------------------------------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_lef_clean(cell, geoms):
+    """SIZE, CLASS, SITE, grid; pins = PORTS; every pin on its shape; Via1 access."""
+    assert lef.check_cell_lef(_committed(lef.committed_lef(cell)), cell, geoms[cell]) == []
+
+
+def test_library_lef_clean(geoms):
+    assert lef.check_library_lef(_committed(lef.committed_lib_lef()), geoms) == []
+
+
+def test_openroad_reads_library(geoms):
+    assert lef.openroad_read(lef.committed_lib_lef(), geoms) == []
+
+
+def test_openroad_rejects_cut_library(geoms, tmp_path):
+    text = _committed(lef.committed_lib_lef())
+    cut = tmp_path / "iltri.lef"
+    cut.write_text(text[: len(text) // 2])
+    assert lef.openroad_read(cut, geoms) != []
+
+
+def test_openroad_missing_fails(geoms, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))        # a PATH without openroad
+    assert lef.openroad_read(lef.committed_lib_lef(), geoms) == ["openroad not found"]
+
+
+def test_openroad_without_kit_tech_lef_fails(geoms, tmp_path, monkeypatch):
+    (tmp_path / "kit" / "ihp-sg13g2").mkdir(parents=True)   # a kit tree without its tech LEF
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    problems = lef.openroad_read(lef.committed_lib_lef(), geoms)
+    assert problems and "tech LEF missing" in problems[0], problems
+
+
+# --- the Via1 access rule, at its limit ----------------------------------------------
+def test_via_fits_at_limit_only():
+    """Metal1 exactly a Via1 plus its enclosure holds the via; one grid step less
+    on any side does not."""
+    import klayout.db as kdb
+
+    h = um2dbu(RULES["V1.a_size"]) // 2
+    e, ee = um2dbu(RULES["V1.c_m1_enc"]), um2dbu(RULES["V1.c1_m1_endenc"])
+    g = lef.kit_grid_dbu()
+    x, y = 2400, 2520
+    for ex, ey in ((e, ee), (ee, e)):
+        box = [x - h - ex, y - h - ey, x + h + ex, y + h + ey]
+        assert lef.via_fits(kdb.Region(kdb.Box(*box)), x, y)
+        for side, sign in ((0, 1), (1, 1), (2, -1), (3, -1)):
+            less = list(box)
+            less[side] += sign * g
+            assert not lef.via_fits(kdb.Region(kdb.Box(*less)), x, y), (box, side)
+
+
+# --- cases: patches to a copy of a committed LEF ------------------------------------
+def _pin_block(lines: list[str], pin: str) -> tuple[int, int]:
+    start = lines.index(f"  PIN {pin}")
+    return start, lines.index(f"  END {pin}", start)
+
+
+def _rect_lines(lines, pin):
+    a, b = _pin_block(lines, pin)
+    return [i for i in range(a, b) if lines[i].strip().startswith("RECT ")]
+
+
+def _moved(line: str, dx: int, dy: int) -> str:
+    head, nums = line.split("RECT ")
+    x0, y0, x1, y1 = (um2dbu(float(v)) for v in nums.rstrip(" ;").split())
+    return head + "RECT " + " ".join(lef.um(v) for v in (x0 + dx, y0 + dy, x1 + dx, y1 + dy)) + " ;"
+
+
+def _net_metal1(cell: str, pin: str):
+    """The layout's Metal1 polygons that carry the label `pin` (read here, apart
+    from the code under test)."""
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.read(str(lef.gds_of(cell)))
+    top = ly.cell(cell)
+    m1 = kdb.Region(top.begin_shapes_rec(ly.layer(*LAYERS["Metal1"]))).merged()
+    pts = [t.bbox().center() for t in
+           kdb.Texts(top.begin_shapes_rec(ly.layer(*LAYERS["Metal1.text"]))).each() if t.string == pin]
+    assert pts, f"{cell}: no label {pin}"
+    return kdb.Region([p for p in m1.each() if any(p.inside(q) for q in pts)])
+
+
+def _edge_steps(text, cell, pin, idx, dx, dy) -> int:
+    """How many grid steps the pin's RECT may move along (dx, dy) and stay on
+    the Metal1 of its net (counted, at most MAX_STEPS)."""
+    import klayout.db as kdb
+
+    net = _net_metal1(cell, pin)
+    lines = text.split("\n")
+    x0, y0, x1, y1 = (um2dbu(float(v)) for v in
+                      lines[_rect_lines(lines, pin)[idx]].split("RECT ")[1].rstrip(" ;").split())
+    g = lef.kit_grid_dbu()
+    for k in range(MAX_STEPS + 1):
+        s = (k + 1) * g
+        if not (kdb.Region(kdb.Box(x0 + s * dx, y0 + s * dy, x1 + s * dx, y1 + s * dy)) - net).is_empty():
+            return k
+    raise AssertionError(f"{cell}.{pin}: no edge within {MAX_STEPS} grid steps")
+
+
+def _apply(case: dict, text: str) -> str:
+    p = dict(case["patch"])
+    op = p.pop("op")
+    lines = text.split("\n")
+    g = lef.kit_grid_dbu()
+    if op == "move_rect":
+        k = _edge_steps(text, case["cell"], p["pin"], p["rect"], p["dx"], p["dy"])
+        steps = {"edge": k, "edge+1": k + 1}[p["steps"]]
+        i = _rect_lines(lines, p["pin"])[p["rect"]]
+        lines[i] = _moved(lines[i], steps * p["dx"] * g, steps * p["dy"] * g)
+    elif op == "drop_pin":
+        a, b = _pin_block(lines, p["pin"])
+        del lines[a:b + 1]
+    elif op == "swap_pin_names":
+        a, b = p["pins"]
+        swap = {f"  PIN {a}": f"  PIN {b}", f"  END {a}": f"  END {b}",
+                f"  PIN {b}": f"  PIN {a}", f"  END {b}": f"  END {a}"}
+        lines = [swap.get(ln, ln) for ln in lines]
+    elif op == "cut":
+        return text[: int(len(text) * p["keep_fraction"])]
+    elif op == "size":
+        i = next(j for j, ln in enumerate(lines) if ln.startswith("  SIZE "))
+        m = re.fullmatch(r"  SIZE (\S+) BY (\S+) ;", lines[i])
+        w = um2dbu(float(m.group(1))) + p.get("dx_steps", 0) * g
+        h = um2dbu(float(m.group(2))) + p.get("dy_steps", 0) * g
+        lines[i] = f"  SIZE {lef.um(w)} BY {lef.um(h)} ;"
+    else:
+        raise AssertionError(f"unknown patch op {op}")
+    out = "\n".join(lines)
+    assert out != text or op == "move_rect", "the patch changed nothing"
+    return out
+
+
+def _apply_gds(case: dict, src: Path, dst: Path) -> None:
+    """Patch a copy of a cell's layout."""
+    import klayout.db as kdb
+
+    p = dict(case["patch"])
+    op = p.pop("op")
+    if op == "gds_remove":
+        return          # dst is never written
+    if op == "gds_cut":
+        data = src.read_bytes()
+        dst.write_bytes(data[: int(len(data) * p["keep_fraction"])])
+        return
+    ly = kdb.Layout()
+    ly.read(str(src))
+    top = ly.cell(case["cell"])
+    if op == "gds_drop_layer":
+        li = ly.find_layer(*LAYERS[p["layer"]])
+        assert li is not None and not top.shapes(li).is_empty()
+        top.shapes(li).clear()
+    elif op == "gds_drop_label":
+        sh = top.shapes(ly.find_layer(*LAYERS["Metal1.text"]))
+        hits = [x for x in sh.each() if x.is_text() and x.text_string == p["label"]]
+        assert hits, f"no label {p['label']}"
+        for x in hits:
+            sh.erase(x)
+    else:
+        raise AssertionError(f"unknown patch op {op}")
+    ly.write(str(dst))
+
+
+@pytest.mark.parametrize("case_file", CASE_FILES, ids=[c.stem for c in CASE_FILES])
+def test_case(case_file, tmp_path):
+    case = yaml.safe_load(case_file.read_text())
+    cell = case["cell"]
+    if case["patch"]["op"].startswith("gds_"):
+        copy = tmp_path / f"{cell}.gds"
+        _apply_gds(case, lef.gds_of(cell), copy)
+        with pytest.raises(lef.LefError) as err:
+            lef.cell_lef(cell, lef.read_cell(copy, cell))
+        assert case["expect"] == "fail" and case["expect_text"] in str(err.value), err.value
+        return
+    geom = lef.read_cell(lef.gds_of(cell), cell)
+    copy = tmp_path / f"{cell}.lef"
+    copy.write_text(_apply(case, _committed(lef.committed_lef(cell))))
+    problems = lef.check_cell_lef(copy.read_text(), cell, geom)
+    if case["expect"] == "fail":
+        assert problems, f"{case_file.name}: the LEF check passed a damaged LEF"
+        assert any(case["expect_text"] in p for p in problems), problems
+    else:
+        _, macros = lef.parse_lef(copy.read_text())
+        assert lef.check_on_shapes(macros[cell], geom) == []
+        assert lef.check_names(macros[cell]) == [] and lef.check_header(macros[cell], geom) == []
+
+
+def test_every_case_file_is_marked():
+    """Each case file opens by saying what it is (a deliberate test bug or not)."""
+    assert CASE_FILES
+    for f in CASE_FILES:
+        first = f.read_text().splitlines()[0]
+        assert first.startswith(("# Deliberate test bug", "# Test case, not a bug")), f.name
