@@ -1,18 +1,23 @@
 # Iltri: build the library (all cells, all views, reports) and run its checks.
 #   make setup   - the project's Python environments (build/venv, build/venv-hdl21)
-#   make all     - every cell and view: GDS, CDL, LEF, Liberty (typ, slow), Verilog,
-#                  extraction, and the routed block
-#   make test    - the sign-off checks (pytest), after `make all`
+#   make all     - every cell and view: GDS, CDL, LEF, extraction and the functional
+#                  check, Liberty (typ, slow), Verilog, the routed block
+#   make test    - the sign-off checks (pytest) after `make all`; prints the unmet list
+#   make drc lvs - the kit's DRC / LVS on every cell (also run by `make test`)
 #   make unmet   - print what is not met (Iltri specification, section 9)
+#   make commit-views - copy the regenerated views over the committed ones
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python3
 export OMP_NUM_THREADS := 1
+export TMPDIR ?= /tmp
 VENV := build/venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: setup all gds cdl lef liberty verilog extract block test unmet clean
+.PHONY: setup all gds cdl lef extract func liberty verilog block drc lvs test unmet \
+        commit-views clean
 
 setup: $(VENV)/.done build/venv-hdl21/.done
 
@@ -25,10 +30,10 @@ build/venv-hdl21/.done: scripts/setup_hdl21.sh
 	bash scripts/setup_hdl21.sh build/venv-hdl21
 	touch $@
 
-all: gds cdl lef liberty verilog extract block
+all: gds cdl lef extract func liberty verilog block
 
 gds: setup
-	$(PY) -m iltri.layout --out build/gds
+	$(PY) -m iltri.layout --out build/gds --png
 
 cdl: setup
 	$(PY) -m iltri.schematic --out build/views
@@ -39,6 +44,9 @@ lef: gds
 extract: gds
 	$(PY) -m iltri.extract
 
+func: extract
+	$(PY) -m iltri.func
+
 liberty: extract
 	$(PY) -m iltri.char --jobs $(JOBS)
 
@@ -48,12 +56,23 @@ verilog: liberty
 block: lef liberty gds cdl
 	$(PY) -m iltri.block
 
+drc: gds
+	$(PY) -m iltri.drc
+
+lvs: gds cdl
+	$(PY) -m iltri.lvs
+
 test: all
 	$(PY) -m iltri.unmet
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
 unmet: setup
 	$(PY) -m iltri.unmet
+
+commit-views: all
+	$(PY) -m iltri.schematic --out build/views --commit
+	$(PY) -m iltri.lef --commit
+	$(PY) -m iltri.char --jobs $(JOBS) --commit
 
 clean:
 	rm -rf build

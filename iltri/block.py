@@ -1,0 +1,1061 @@
+"""The routed block (Iltri specification, section 4.7): OpenROAD places and
+routes a small block that uses every row cell, driven by the project's own Tcl
+(flow/block/block.tcl); KLayout merges the routed DEF with the cells' GDS; the
+kit's DRC and LVS sign it off, and OpenSTA (inside OpenROAD) reports timing at
+each corner with the corner's RC rule set.
+
+The block: a chain of `STAGES` dual-rail SLG stages. PC and EV are block inputs
+shared by every stage; stage 0 takes the dual-rail input A_T/A_F on AT/AF;
+stage k takes its own dual-rail input B<k>_T/B<k>_F on BT/BF; stage k's QT/QF
+feed stage k+1's AT/AF; the last stage's QT/QF and XT/XF are block outputs and
+the other stages' XT/XF are left unconnected (they are the detector taps of a
+later pipeline). Taps by `tapcell`, the rest of each row by `filler_placement`.
+
+Every constraint, limit, derate, corner and RC pair comes from `block` and
+`corners` in the specification; `check_used` reads back what the run used (the
+SDC that OpenSTA held, written by `write_sdc`, and the run's log) and compares
+it with the specification.
+
+  python3 -m iltri.block          run the flow on the real library views
+  python3 -m iltri.block --dev    run it on stand-ins under build/block-dev/
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .cells import CELLS, cell_dir, cell_module
+from .spec import LIB_DIR, ROOT, build_dir, kit_env, pdk_root, spec
+from .tech import LAYERS, RULES, template
+
+TOP = "iltri_block"
+STAGES = 4              # SLG stages in the chain; PC and EV fan out to each
+SEED = 7                # fixed seed for pin placement and the router
+UTILISATION = 0.45      # cell area / core area used to size the core
+FLOW_DIR = ROOT / "flow" / "block"
+PLACED: dict = {}       # the floorplan of the last run (for the report)
+THREADS = 2             # the machine is shared: two threads per tool
+DRC_THREADS = 1
+OPENROAD_TIMEOUT_S = 900
+KLAYOUT_TIMEOUT_S = 600
+
+# Ports a chained SLG gate must have (Iltri specification, section 1.1)
+SLG_PORTS = {"AT", "AF", "BT", "BF", "PC", "EV", "QT", "QF", "XT", "XF"}
+POWER = ("VDD", "VSS")
+TRACK_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# --- Inputs ----------------------------------------------------------------------
+@dataclass
+class Inputs:
+    """What the flow reads. `names` maps each library cell name to the name the
+    flow uses for it (equal for the real library; stand-in names for --dev)."""
+    lef: list
+    liberty: dict                 # corner -> Path
+    gds: Path
+    cdl: dict                     # flow cell name -> Path
+    logic: list                   # flow names of the chained logic cells
+    tap: str
+    fill: list
+    ports: dict                   # flow cell name -> [port names], .SUBCKT order
+    dev: bool = False
+    missing: list = field(default_factory=list)
+
+
+def corners() -> list[str]:
+    """Corners of the block: those paired with an RC corner in `block.corner_rc`."""
+    return list(spec()["block"]["corner_rc"])
+
+
+def rc_rules(corner: str) -> Path:
+    rc = spec()["block"]["corner_rc"][corner]
+    return (pdk_root() / "libs.tech" / "librelane" / "openrcx"
+            / f"{spec()['kit']}.{rc}.magic.rules")
+
+
+def tech_lef() -> Path:
+    return pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+
+
+def _row_cells() -> dict:
+    kinds: dict = {"logic": [], "tap": [], "fill": []}
+    for name in CELLS:
+        kind = cell_module(name).KIND
+        if kind not in kinds:
+            raise BlockError(f"{name}: kind {kind!r} has no place in the block")
+        kinds[kind].append(name)
+    for name in kinds["logic"]:
+        ports = {p for p, _ in cell_module(name).PORTS}
+        if not SLG_PORTS <= ports:
+            raise BlockError(f"{name}: the block has no plan for this cell's ports")
+    if len(kinds["tap"]) != 1 or not kinds["fill"] or not kinds["logic"]:
+        raise BlockError(f"row cells incomplete: {kinds}")
+    return kinds
+
+
+def real_inputs() -> Inputs:
+    """The library's own views; `missing` lists every one that is absent."""
+    kinds = _row_cells()
+    names = CELLS
+    lib = {c: LIB_DIR / f"{spec()['corners'][c]['liberty']}.lib" for c in corners()}
+    inp = Inputs(
+        lef=[tech_lef(), LIB_DIR / f"{spec()['library']}.lef"],
+        liberty=lib,
+        gds=build_dir("gds") / f"{spec()['library']}_cells.gds",
+        cdl={n: cell_dir(n) / f"{n}.cdl" for n in names},
+        logic=kinds["logic"], tap=kinds["tap"][0], fill=kinds["fill"],
+        ports={n: [p for p, _ in cell_module(n).PORTS] for n in names},
+    )
+    files = [*inp.lef, *inp.liberty.values(), inp.gds, *inp.cdl.values(),
+             *(rc_rules(c) for c in corners())]
+    inp.missing = [str(f) for f in files if not Path(f).is_file()]
+    return inp
+
+
+# --- The block's netlist ---------------------------------------------------------------
+def block_ports(logic: list, stages: int = STAGES) -> tuple[list, list]:
+    ins = ["A_T", "A_F", "PC", "EV"] + [f"B{k}_{r}" for k in range(stages) for r in "TF"]
+    outs = ["QT", "QF", "XT", "XF"]
+    return ins, outs
+
+
+def verilog(logic: list, stages: int = STAGES) -> str:
+    """The block's structural Verilog: the chain described in the module doc."""
+    fanout = spec()["block"]["limits"]["max_fanout"]
+    if stages > fanout:
+        raise BlockError(f"{stages} stages exceed max_fanout {fanout} on PC/EV")
+    if stages < len(logic):
+        raise BlockError("fewer stages than logic cells: not every cell is used")
+    ins, outs = block_ports(logic, stages)
+    lines = [f"// {TOP}: chain of {stages} dual-rail SLG stages (generated by iltri.block)",
+             f"module {TOP} ({', '.join(ins + outs)});"]
+    lines += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
+    for k in range(stages - 1):
+        lines.append(f"  wire s{k}_qt, s{k}_qf;")
+    for k in range(stages):
+        cell = logic[k % len(logic)]
+        last = k == stages - 1
+        a = ("A_T", "A_F") if k == 0 else (f"s{k-1}_qt", f"s{k-1}_qf")
+        q = ("QT", "QF") if last else (f"s{k}_qt", f"s{k}_qf")
+        x = ("XT", "XF") if last else ("", "")
+        conn = dict(AT=a[0], AF=a[1], BT=f"B{k}_T", BF=f"B{k}_F", PC="PC", EV="EV",
+                    QT=q[0], QF=q[1], XT=x[0], XF=x[1])
+        pins = ", ".join(f".{p}({n})" for p, n in conn.items())
+        lines.append(f"  {cell} s{k} ({pins});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+# --- Constraints, from the specification -----------------------------------------------
+def sdc() -> str:
+    b = spec()["block"]
+    s, lim, d = b["sdc"], b["limits"], b["derate"]
+    clk = s["virtual_clock"]
+    return "\n".join([
+        "# Constraints of the Iltri block: `block` in the Iltri specification, section 4.7",
+        "set_units -time ns -capacitance pF",
+        f"create_clock -name {clk['name']} -period {clk['period_ns']}",
+        f"set_input_delay {s['input_delay_ns']} -clock {clk['name']} [all_inputs]",
+        f"set_output_delay {s['output_delay_ns']} -clock {clk['name']} [all_outputs]",
+        f"set_input_transition {s['input_transition_ns']} [all_inputs]",
+        f"set_load {s['output_load_pf']} [all_outputs]",
+        f"set_max_transition {lim['max_transition_ns']} [current_design]",
+        f"set_max_capacitance {lim['max_capacitance_pf']} [current_design]",
+        f"set_max_fanout {lim['max_fanout']} [current_design]",
+        f"set_timing_derate -early {d['early']}",
+        f"set_timing_derate -late {d['late']}",
+    ]) + "\n"
+
+
+def _tcl_list(items) -> str:
+    return "[list " + " ".join("{%s}" % i for i in items) + "]"
+
+
+def floorplan(inp: Inputs, cell_area: float) -> dict:
+    """Die and core on the template's grids: the core origin on a Metal1 track
+    and a Metal2 half-pitch, whole rows and sites, sized for UTILISATION."""
+    t = template()
+    core = cell_area / UTILISATION
+    rows = max(2, math.ceil(math.sqrt(core) / t.site_h))
+    sites = math.ceil(core / rows / t.site_h / t.site_w)
+    mx = 10 * t.m2_pitch            # room for the power ring and the pins
+    my = 12 * t.m1_pitch
+    cw, ch = sites * t.site_w, rows * t.site_h
+    r = lambda v: round(v, 3)
+    return dict(core=(r(mx), r(my), r(mx + cw), r(my + ch)),
+                die=(0, 0, r(2 * mx + cw), r(2 * my + ch)), rows=rows, sites=sites)
+
+
+def params_tcl(inp: Inputs, fp: dict, verilog_file: Path, sdc_file: Path) -> str:
+    t = template()
+    tap_distance = min(RULES["LU.a_ntap_dist"], RULES["LU.b_ptap_dist"])
+    lines = [
+        "# Parameters of the block run (generated by iltri.block from the specification)",
+        f"set top {TOP}",
+        f"set seed {SEED}",
+        f"set lef_files {_tcl_list(inp.lef)}",
+        f"set corners {_tcl_list(corners())}",
+        f"set verilog {{{verilog_file}}}",
+        f"set sdc {{{sdc_file}}}",
+        f"set site {t.site_name}",
+        f"set die_area {{{' '.join(map(str, fp['die']))}}}",
+        f"set core_area {{{' '.join(map(str, fp['core']))}}}",
+        f"set x_grid {{{t.m2_pitch} {t.m2_offset}}}",
+        f"set y_grid {{{t.m1_pitch} 0}}",
+        f"set track_layers {_tcl_list(TRACK_LAYERS)}",
+        "set pin_hor_layer Metal3",
+        "set pin_ver_layer Metal2",
+        "set pin_min_distance 2",
+        f"set tap_cell {inp.tap}",
+        f"set tap_distance {tap_distance}",
+        f"set fill_cells {_tcl_list(inp.fill)}",
+        f"set vdd {POWER[0]}",
+        f"set vss {POWER[1]}",
+        f"set rail_width {t.rail_w}",
+        "set ring_layers [list Metal3 Metal2]",
+        "set ring_width 0.6",
+        "set ring_spacing 0.6",
+        f"set ring_offset {round(2 * t.m2_pitch, 3)}",
+        "set place_density 0.6",
+        "set route_layers Metal2-Metal4",
+    ]
+    for c in corners():
+        lines.append(f"set liberty({c}) {{{inp.liberty[c]}}}")
+        lines.append(f"set rc_rules({c}) {{{rc_rules(c)}}}")
+    return "\n".join(lines) + "\n"
+
+
+# --- Stand-ins for developing the flow before the library's views exist ----------------
+DEV_PREFIX = "devstub_"
+
+
+def dev_inputs() -> Inputs:
+    """Stand-ins under build/block-dev/. If the library's LEF, GDS and CDL
+    exist, only the Liberty is a stand-in (devstub_<corner>.lib); otherwise
+    also a LEF, GDS and CDL of devstub_* cells with the row cells' ports and
+    the template's rails and no devices."""
+    d = build_dir("block-dev", "inputs")
+    t = template()
+    kinds = _row_cells()
+    real = real_inputs()
+    views = [*real.lef, real.gds, *real.cdl.values()]
+    if all(Path(f).is_file() for f in views):
+        # the library's layout views exist: stand in for the Liberty only
+        sizes = lef_sizes(real.lef[1:])
+        real.liberty = standin_liberty(d, {n: n for n in kinds["logic"]},
+                                       {n: sizes[n][0] * sizes[n][1] for n in kinds["logic"]})
+        real.missing, real.dev = [], True
+        return real
+    width = {n: (12 if cell_module(n).KIND == "logic" else 1) * t.site_w for n in CELLS}
+    names = {n: DEV_PREFIX + n.split("_", 1)[1] for n in CELLS}
+    ports = {names[n]: [p for p, _ in cell_module(n).PORTS] for n in CELLS}
+    shapes = {}
+    for n in CELLS:
+        sig = [p for p in ports[names[n]] if p not in POWER]
+        rects = {"VSS": (0, -t.rail_w / 2, width[n], t.rail_w / 2),
+                 "VDD": (0, t.site_h - t.rail_w / 2, width[n], t.site_h + t.rail_w / 2)}
+        for j, p in enumerate(sig):
+            x, y = t.m2_offset + (j + 1) * t.m2_pitch, t.m1_pitch * (5 + 2 * (j % 2))
+            rects[p] = (x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+        shapes[names[n]] = rects
+    r = lambda v: f"{v:.3f}"
+    lef = ["VERSION 5.8 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;",
+           f"SITE {t.site_name}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+           f"  SIZE {t.site_w} BY {t.site_h} ;", f"END {t.site_name}"]
+    for n in CELLS:
+        m = names[n]
+        cls = "CORE" if cell_module(n).KIND == "logic" else (
+            "CORE WELLTAP" if cell_module(n).KIND == "tap" else "CORE SPACER")
+        lef += [f"MACRO {m}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;",
+                f"  SIZE {r(width[n])} BY {t.site_h} ;", "  SYMMETRY X Y ;",
+                f"  SITE {t.site_name} ;"]
+        for p, direction in cell_module(n).PORTS:
+            use = {"power": "POWER", "ground": "GROUND"}.get(direction, "SIGNAL")
+            dirn = {"power": "INOUT", "ground": "INOUT"}.get(direction, direction.upper())
+            lef += [f"  PIN {p}", f"    DIRECTION {dirn} ;", f"    USE {use} ;"]
+            if use != "SIGNAL":
+                lef.append("    SHAPE ABUTMENT ;")
+            lef += ["    PORT", "      LAYER Metal1 ;",
+                    "        RECT " + " ".join(r(v) for v in shapes[m][p]) + " ;",
+                    "    END", f"  END {p}"]
+        lef.append(f"END {m}")
+    lef.append("END LIBRARY")
+    (d / "devstub.lef").write_text("\n".join(lef) + "\n")
+
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    li = {k: ly.layer(*v) for k, v in LAYERS.items()}
+    for m, rects in shapes.items():
+        cell = ly.create_cell(m)
+        w = rects["VSS"][2]
+        cell.shapes(li["prBoundary"]).insert(kdb.DBox(0, 0, w, t.site_h))
+        for p, (x0, y0, x1, y1) in rects.items():
+            box = kdb.DBox(x0, y0, x1, y1)
+            cell.shapes(li["Metal1"]).insert(box)
+            cell.shapes(li["Metal1.pin"]).insert(box)
+            cell.shapes(li["Metal1.text"]).insert(kdb.DText(p, box.center().x, box.center().y))
+    ly.write(str(d / "devstub_cells.gds"))
+
+    cdl = {}
+    for m, pl in ports.items():
+        cdl[m] = d / f"{m}.cdl"
+        cdl[m].write_text(f"* stand-in, no devices\n.SUBCKT {m} {' '.join(pl)}\n.ENDS\n")
+
+    libs = standin_liberty(d, {names[n]: n for n in kinds["logic"]},
+                           {names[n]: width[n] * t.site_h for n in kinds["logic"]})
+    inp = Inputs(lef=[tech_lef(), d / "devstub.lef"], liberty=libs,
+                 gds=d / "devstub_cells.gds", cdl=cdl,
+                 logic=[names[n] for n in kinds["logic"]], tap=names[kinds["tap"][0]],
+                 fill=[names[n] for n in kinds["fill"]], ports=ports, dev=True)
+    return inp
+
+
+def standin_liberty(d: Path, cells: dict, areas: dict) -> dict:
+    """Stand-in Liberty per corner (devstub_<corner>.lib): every input to every
+    output of each cell, one scalar delay; `cells` maps the name written to the
+    library cell whose ports it copies."""
+    r = lambda v: f"{v:.3f}"
+    units = spec()["liberty"]["units"]
+    libs = {}
+    for c in corners():
+        cs = spec()["corners"][c]
+        lib = [f"library (devstub_{c}) {{", "  delay_model : table_lookup ;",
+               f"  time_unit : \"{units['time']}\" ;", f"  voltage_unit : \"{units['voltage']}\" ;",
+               f"  current_unit : \"{units['current']}\" ;",
+               f"  leakage_power_unit : \"{units['leakage_power']}\" ;",
+               "  capacitive_load_unit (1, pf) ;",
+               f"  nom_voltage : {cs['vdd_v']} ;", f"  nom_temperature : {cs['temp_c']} ;",
+               "  nom_process : 1 ;",
+               "  slew_lower_threshold_pct_rise : 20 ; slew_upper_threshold_pct_rise : 80 ;",
+               "  slew_lower_threshold_pct_fall : 20 ; slew_upper_threshold_pct_fall : 80 ;",
+               "  input_threshold_pct_rise : 50 ; input_threshold_pct_fall : 50 ;",
+               "  output_threshold_pct_rise : 50 ; output_threshold_pct_fall : 50 ;",
+               f"  voltage_map (VDD, {cs['vdd_v']}) ; voltage_map (VSS, 0) ;"]
+        for m, n in cells.items():
+            lib += [f"  cell ({m}) {{", "    area : %s ;" % r(areas[m]),
+                    "    pg_pin (VDD) { pg_type : primary_power ; voltage_name : VDD ; }",
+                    "    pg_pin (VSS) { pg_type : primary_ground ; voltage_name : VSS ; }"]
+            for p, direction in cell_module(n).PORTS:
+                if direction == "input":
+                    lib.append(f"    pin ({p}) {{ direction : input ; capacitance : 0.002 ; }}")
+            ins = [p for p, dd in cell_module(n).PORTS if dd == "input"]
+            for p, direction in cell_module(n).PORTS:
+                if direction != "output":
+                    continue
+                lib.append(f"    pin ({p}) {{ direction : output ; max_capacitance : 0.1 ;")
+                for i in ins:
+                    lib += [f"      timing () {{ related_pin : \"{i}\" ;",
+                            "        cell_rise (scalar) { values (\"0.05\") ; }",
+                            "        cell_fall (scalar) { values (\"0.05\") ; }",
+                            "        rise_transition (scalar) { values (\"0.04\") ; }",
+                            "        fall_transition (scalar) { values (\"0.04\") ; }",
+                            "      }"]
+                lib.append("    }")
+            lib.append("  }")
+        lib.append("}")
+        libs[c] = d / f"devstub_{c}.lib"
+        libs[c].write_text("\n".join(lib) + "\n")
+    return libs
+
+
+def lef_sizes(lef_files) -> dict:
+    """MACRO name -> (width, height) from the cell LEF."""
+    sizes = {}
+    for f in lef_files:
+        macro = None
+        for line in Path(f).read_text().splitlines():
+            tok = line.split()
+            if tok[:1] == ["MACRO"]:
+                macro = tok[1]
+            elif macro and tok[:1] == ["SIZE"]:
+                sizes[macro] = (float(tok[1]), float(tok[3]))
+            elif macro and tok[:1] == ["END"] and tok[1:2] == [macro]:
+                macro = None
+    return sizes
+
+
+# --- Running the flow --------------------------------------------------------------------
+def _run(cmd, cwd, log: Path, timeout: int, env=None) -> int:
+    """Run a tool in its own process group (so that a time-out ends its
+    children too), output to `log`; -1 on a time-out, -2 if it is missing."""
+    with open(log, "w") as fh:
+        try:
+            proc = subprocess.Popen(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT,
+                                    env=env or kit_env(), start_new_session=True)
+        except FileNotFoundError as e:
+            fh.write(f"\nILTRI-MISSING-TOOL {e}\n")
+            return -2
+        try:
+            return proc.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(proc.pid, signal.SIGKILL)
+            proc.wait()
+            fh.write(f"\nILTRI-TIMEOUT after {timeout} s\n")
+            return -1
+
+
+def place_and_route(inp: Inputs, run: Path) -> int:
+    """Write the netlist, SDC and parameters into `run` and run OpenROAD there."""
+    sizes = lef_sizes(inp.lef[1:])
+    need = [*inp.logic, inp.tap, *inp.fill]
+    absent = [n for n in need if n not in sizes]
+    if absent:
+        raise BlockError(f"cells missing from the LEF: {absent}")
+    v = verilog(inp.logic)
+    cells = re.findall(r"^\s+(\w+) s\d+ \(", v, re.M)
+    area = sum(sizes[c][0] * sizes[c][1] for c in cells)
+    # taps every tap distance in each row: counted in the core area
+    fp = floorplan(inp, area * 1.3)
+    PLACED.update(fp)
+    (run / f"{TOP}.v").write_text(v)
+    (run / f"{TOP}.sdc").write_text(sdc())
+    (run / "params.tcl").write_text(params_tcl(inp, fp, run / f"{TOP}.v", run / f"{TOP}.sdc"))
+    return _run(["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
+                 str(FLOW_DIR / "block.tcl")], run, run / "openroad.log", OPENROAD_TIMEOUT_S)
+
+
+def merge_gds(inp: Inputs, run: Path) -> Path:
+    """The routed DEF and the cells' GDS into one GDS (KLayout's DEF reader with
+    the kit's layer map: wires on datatype 0, pins on datatype 2 with their
+    names on datatype 25, as the cells draw theirs). Each LEF MACRO is filled
+    by the GDS cell of the same name; a macro without one is an error."""
+    import klayout.db as kdb
+    cells = kdb.Layout()
+    cells.read(str(inp.gds))
+    # The cells' own pin names stay out of the block: the kit's LVS runs flat,
+    # where a cell's pin text joins the name of the block net it lies on
+    # ("AT|A_T"), and its strict port check wants each block port on a net of
+    # exactly the port's name. The pin shapes (datatype 2) stay.
+    for name, (layer, dt) in LAYERS.items():
+        if name.endswith(".text"):
+            li = cells.find_layer(layer, dt)
+            if li is not None:
+                for c in cells.each_cell():
+                    c.shapes(li).clear()
+    opt = kdb.LoadLayoutOptions()
+    cfg = opt.lefdef_config
+    cfg.map_file = str(pdk_root() / "libs.tech" / "klayout" / "tech" / "sg13g2.map")
+    cfg.lef_files = [str(f) for f in inp.lef]
+    cfg.read_lef_with_def = False
+    cfg.macro_resolution_mode = 2          # never LEF geometry: the cells' GDS
+    cfg.macro_layouts = [cells]
+    cfg.via_cellname_prefix = TOP + "_"
+    cfg.dbu = 0.001
+    cfg.produce_labels = True
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    ly.read(str(run / f"{TOP}.def"), opt)
+    used = {ly.cell(i.cell_index).name for i in ly.top_cell().each_inst()}
+    empty = [n for n in sorted(used) if ly.cell(n) is None or ly.cell(n).is_empty()]
+    if empty:
+        raise BlockError(f"cells without layout in {inp.gds}: {empty}")
+    if ly.top_cell().name != TOP:
+        raise BlockError(f"top cell is {ly.top_cell().name}, not {TOP}")
+    # every block port: a pin shape (datatype 2) under a text of its name (datatype 25)
+    ports, _ = parse_routed_verilog((run / f"{TOP}.routed.v").read_text())
+    labels = set()
+    top = ly.top_cell()
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        pin_li = ly.find_layer(info.layer, 2) if info.datatype == 25 else None
+        if pin_li is None:
+            continue
+        for t in top.shapes(li).each():
+            spot = kdb.Box(t.text_pos, t.text_pos).enlarged(1, 1)
+            if t.is_text() and any(True for _ in top.shapes(pin_li).each_overlapping(spot)):
+                labels.add(t.text_string)
+    unpinned = [p for p in [*ports, *POWER] if p not in labels]
+    if unpinned:
+        raise BlockError(f"block ports without a labelled pin in the GDS: {unpinned}")
+    out = run / f"{TOP}.gds"
+    ly.write(str(out))
+    return out
+
+
+_ID = r"[A-Za-z_][A-Za-z0-9_$]*"
+
+
+def parse_routed_verilog(text: str) -> tuple[list, list]:
+    """(ports, instances) of OpenROAD's write_verilog output; instances are
+    (cell, name, {pin: net}). Any statement it does not know is an error."""
+    body = re.sub(r"//[^\n]*", "", text)
+    m = re.search(rf"module\s+({_ID})\s*\(([^)]*)\)\s*;(.*)endmodule", body, re.S)
+    if not m or m.group(1) != TOP:
+        raise BlockError(f"routed netlist: no module {TOP}")
+    ports = [p.strip() for p in m.group(2).split(",") if p.strip()]
+    insts, declared = [], set()
+    for stmt in (x.strip() for x in m.group(3).split(";")):
+        if not stmt:
+            continue
+        d = re.fullmatch(rf"(input|output|inout|wire)\s+({_ID})", stmt)
+        if d:
+            declared.add(d.group(2))
+            continue
+        i = re.fullmatch(rf"({_ID})\s+({_ID})\s*\((.*)\)", stmt, re.S)
+        if not i:
+            raise BlockError(f"routed netlist: cannot read {stmt[:60]!r}")
+        conns = {}
+        for c in (x.strip() for x in i.group(3).split(",") if x.strip()):
+            cm = re.fullmatch(rf"\.({_ID})\s*\(\s*({_ID})?\s*\)", c)
+            if not cm:
+                raise BlockError(f"routed netlist: cannot read pin {c!r} of {i.group(2)}")
+            if cm.group(2):
+                conns[cm.group(1)] = cm.group(2)
+        insts.append((i.group(1), i.group(2), conns))
+    if set(ports) - declared:
+        raise BlockError(f"routed netlist: undeclared ports {set(ports) - declared}")
+    return ports, insts
+
+
+def subckt_pins(cdl_text: str, cell: str) -> list:
+    """The pin order of `.SUBCKT cell` in a CDL file (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", cdl_text)
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise BlockError(f"no .SUBCKT {cell} in its CDL")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def block_cdl(inp: Inputs, run: Path) -> Path:
+    """The block's CDL for LVS: the cells' committed CDL, then the block's
+    subcircuit written from the routed netlist (taps and fillers included).
+    A pin left open gets a net of its own."""
+    ports, insts = parse_routed_verilog((run / f"{TOP}.routed.v").read_text())
+    for p in POWER:
+        if p not in ports:
+            ports.append(p)
+    used = sorted({c for c, _, _ in insts})
+    out = [f"* {TOP}: cells' CDL, then the block from the routed netlist (iltri.block)"]
+    pins = {}
+    for c in used:
+        if c not in inp.cdl:
+            raise BlockError(f"routed netlist uses {c}, which has no CDL")
+        text = Path(inp.cdl[c]).read_text()
+        pins[c] = subckt_pins(text, c)
+        if pins[c] != inp.ports[c]:
+            raise BlockError(f"{c}: CDL pins {pins[c]} differ from the cell's ports {inp.ports[c]}")
+        out.append(text.strip())
+    out.append(f".SUBCKT {TOP} {' '.join(ports)}")
+    for c, name, conns in insts:
+        unknown = set(conns) - set(pins[c])
+        if unknown:
+            raise BlockError(f"{name}: pins {unknown} not in {c}")
+        nets = [conns.get(p, f"{name}_{p}_open") for p in pins[c]]
+        out.append(f"X{name} {' '.join(nets)} {c}")
+    out.append(".ENDS")
+    f = run / f"{TOP}.cdl"
+    f.write_text("\n".join(out) + "\n")
+    return f
+
+
+def _kit_script(kind: str) -> Path:
+    return pdk_root() / "libs.tech" / "klayout" / "tech" / kind / f"run_{kind}.py"
+
+
+def run_drc(gds: Path, run: Path) -> dict:
+    """The kit's DRC with --no_density (every other rule, extra rules included)."""
+    gds, run = gds.resolve(), run.resolve()
+    d = run / "drc"
+    shutil.rmtree(d, ignore_errors=True)      # no report of an earlier run counts
+    rc = _run([kit_env().get("PYTHON_EXE", "python3"), str(_kit_script("drc")),
+               f"--path={gds}", f"--topcell={TOP}", "--no_density", f"--run_dir={d}",
+               # threads of each KLayout run (the option's name is the kit's):
+               # with 8 or 2 threads the extra-rule table stalled or crashed
+               # now and then on this machine; with 1 it ran every time
+               f"--density_thr={DRC_THREADS}"],
+              run, run / "drc.log", KLAYOUT_TIMEOUT_S)
+    return {"rc": rc, **drc_items(drc_report(run))}
+
+
+def drc_items(lyrdb: Path) -> dict:
+    """Items of a KLayout report database, by rule; an unreadable one is an error."""
+    import xml.etree.ElementTree as ET
+    if not lyrdb.is_file():
+        return {"error": f"no DRC report {lyrdb.name}", "items": None, "rules": {}}
+    try:
+        root = ET.parse(lyrdb).getroot()
+    except ET.ParseError as e:
+        return {"error": f"DRC report unreadable: {e}", "items": None, "rules": {}}
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        return {"error": "DRC report has no items section", "items": None, "rules": {}}
+    rules: dict = {}
+    for it in items.findall("item"):
+        cat = (it.findtext("category") or "?").strip("'")
+        rules[cat] = rules.get(cat, 0) + 1
+    return {"error": None, "items": sum(rules.values()), "rules": rules}
+
+
+def run_lvs(gds: Path, cdl: Path, run: Path) -> dict:
+    """The kit's LVS; its exit code does not tell a mismatch, its log does."""
+    gds, cdl, run = gds.resolve(), cdl.resolve(), run.resolve()
+    d = run / "lvs"
+    shutil.rmtree(d, ignore_errors=True)      # the kit appends to an old log
+    rc = _run([kit_env().get("PYTHON_EXE", "python3"), str(_kit_script("lvs")),
+               f"--layout={gds}", f"--netlist={cdl}", f"--topcell={TOP}", f"--run_dir={d}"],
+              run, run / "lvs.log", KLAYOUT_TIMEOUT_S)
+    return {"rc": rc, **lvs_verdict(lvs_log(run))}
+
+
+def lvs_verdict(log: Path) -> dict:
+    if not log.is_file():
+        return {"match": False, "verdict": f"no LVS log {log.name}"}
+    text = log.read_text(errors="replace")
+    match = text.count("Netlists match")
+    mismatch = text.count("Netlists don't match")
+    if match + mismatch != 1:
+        return {"match": False, "verdict": "LVS log has no single verdict"}
+    return {"match": bool(match), "verdict": "Netlists match" if match else "Netlists don't match"}
+
+
+# --- Reading back what the run did ---------------------------------------------------------
+_NUM = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+TOL = 1e-6              # SDC values are written with four decimals
+
+
+def _close(a: float, b: float) -> bool:
+    return abs(a - b) <= TOL
+
+
+def parse_sdc(text: str) -> dict:
+    """The SDC that OpenSTA held (write_sdc). Every line must be known."""
+    out = {"design": None, "clocks": {}, "input_delay": {}, "output_delay": {},
+           "input_transition": {}, "load": {}, "limits": {}, "derate": {}, "unparsed": []}
+    port = r"\[get_ports \{?([^}\]\s]+)\}?\]"
+    pats = [
+        (r"current_design (\S+)", lambda m: out.__setitem__("design", m[1])),
+        (rf"create_clock -name (\S+) -period {_NUM}",
+         lambda m: out["clocks"].__setitem__(m[1], float(m[2]))),
+        (rf"set_input_delay {_NUM} -clock \[get_clocks \{{(\S+)\}}\] -add_delay {port}",
+         lambda m: out["input_delay"].setdefault(m[3], []).append((float(m[1]), m[2]))),
+        (rf"set_output_delay {_NUM} -clock \[get_clocks \{{(\S+)\}}\] -add_delay {port}",
+         lambda m: out["output_delay"].setdefault(m[3], []).append((float(m[1]), m[2]))),
+        (rf"set_input_transition {_NUM} {port}",
+         lambda m: out["input_transition"].setdefault(m[2], []).append(float(m[1]))),
+        (rf"set_load -pin_load {_NUM} {port}",
+         lambda m: out["load"].setdefault(m[2], []).append(float(m[1]))),
+        (rf"set_timing_derate -(early|late) {_NUM}",
+         lambda m: out["derate"].setdefault(m[1], []).append(float(m[2]))),
+        (rf"set_(max_transition|max_capacitance|max_fanout) {_NUM} \[current_design\]",
+         lambda m: out["limits"].setdefault(m[1], []).append(float(m[2]))),
+    ]
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        for pat, act in pats:
+            m = re.fullmatch(pat, line)
+            if m:
+                act(m)
+                break
+        else:
+            out["unparsed"].append(line)
+    return out
+
+
+def parse_log(text: str) -> dict:
+    """The run's `ILTRI` records, its errors and DRT's last violation count."""
+    rec: dict = {}
+    for line in text.splitlines():
+        if line.startswith("ILTRI "):
+            tok = line.split()[1:]
+            rec.setdefault(tok[0], []).append(tok[1:])
+    drt = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", text)
+    unann = re.findall(r"^Found (\d+) (partially )?unannotated drivers\.\n((?: \S+\n)*)", text, re.M)
+    return {"rec": rec, "errors": re.findall(r"^\[ERROR [^\n]*|^Error: [^\n]*", text, re.M),
+            "drt": int(drt[-1]) if drt else None,
+            "unannotated": [(bool(p), int(n), l.split()) for n, p, l in unann]}
+
+
+def check_used(run: Path, inp: Inputs) -> list:
+    """Compare what the run used with the specification: the SDC OpenSTA held
+    (used.sdc), and the corners, Liberty files, RC rule sets, tracks, rails and
+    tap distance recorded in the log. Returns the problems (empty: all agree)."""
+    b = spec()["block"]
+    probs = []
+    for f in ("used.sdc", "openroad.log"):
+        if not (run / f).is_file():
+            return [f"{f} missing"]
+    u = parse_sdc((run / "used.sdc").read_text())
+    probs += [f"used.sdc: unparsed line {l!r}" for l in u["unparsed"]]
+    if u["design"] != TOP:
+        probs.append(f"used.sdc: design {u['design']} is not {TOP}")
+    clk = b["sdc"]["virtual_clock"]
+    if set(u["clocks"]) != {clk["name"]}:
+        probs.append(f"clocks {sorted(u['clocks'])} are not [{clk['name']}]")
+    elif not _close(u["clocks"][clk["name"]], clk["period_ns"]):
+        probs.append(f"clock period {u['clocks'][clk['name']]} != {clk['period_ns']}")
+    ins, outs = block_ports(inp.logic)
+
+    def per_port(key, ports, want, with_clock):
+        got = u[key]
+        if set(got) != set(ports):
+            probs.append(f"{key}: on ports {sorted(got)}, expected {sorted(ports)}")
+        for p, vals in got.items():
+            for v in vals:
+                val, c = (v if with_clock else (v, clk["name"]))
+                if not _close(val, want) or c != clk["name"]:
+                    probs.append(f"{key} {p}: {val} ({c}) != {want} ({clk['name']})")
+    per_port("input_delay", ins, b["sdc"]["input_delay_ns"], True)
+    per_port("output_delay", outs, b["sdc"]["output_delay_ns"], True)
+    per_port("input_transition", ins, b["sdc"]["input_transition_ns"], False)
+    per_port("load", outs, b["sdc"]["output_load_pf"], False)
+    lim = {"max_transition": b["limits"]["max_transition_ns"],
+           "max_capacitance": b["limits"]["max_capacitance_pf"],
+           "max_fanout": b["limits"]["max_fanout"]}
+    for k, want in {**lim, **{f"derate_{k}": v for k, v in b["derate"].items()}}.items():
+        vals = u["derate"].get(k[7:], []) if k.startswith("derate_") else u["limits"].get(k, [])
+        if not vals:
+            probs.append(f"{k}: not set")
+        probs += [f"{k}: {v} != {want}" for v in vals if not _close(v, want)]
+
+    lg = parse_log((run / "openroad.log").read_text(errors="replace"))
+    rec = lg["rec"]
+    probs += [f"log: {e}" for e in lg["errors"]]
+    if "done" not in rec:
+        probs.append("log: the run did not finish")
+    for key, want in (("liberty", {c: str(inp.liberty[c]) for c in corners()}),
+                      ("rc", {c: str(rc_rules(c)) for c in corners()})):
+        got = {}
+        for r in rec.get(key, []):
+            if len(r) != 2 or r[0] in got:
+                probs.append(f"log: bad or repeated record {key} {r}")
+                continue
+            got[r[0]] = r[1]
+        if got != want:
+            probs.append(f"log: {key} per corner {got} != {want}")
+    for c, f in {r[0]: r[1] for r in rec.get("rc", []) if len(r) == 2}.items():
+        rc = b["corner_rc"].get(c)
+        if rc is None or Path(f).name != f"{spec()['kit']}.{rc}.magic.rules":
+            probs.append(f"log: corner {c} used RC rules {Path(f).name}, specification: {rc}")
+    t = template()
+    tracks = {r[0]: r[1:] for r in rec.get("tracks", [])}
+    want = ["x", t.m2_pitch, t.m2_offset, "y", t.m1_pitch, 0.0]
+    for layer in TRACK_LAYERS:
+        g = tracks.get(layer)
+        if (not g or len(g) != 6 or [g[0], g[3]] != ["x", "y"]
+                or not all(_close(float(g[i]), want[i]) for i in (1, 2, 4, 5))):
+            probs.append(f"log: tracks {layer} {g} != {want}")
+    if set(tracks) != set(TRACK_LAYERS):
+        probs.append(f"log: tracks on {sorted(tracks)}, expected {list(TRACK_LAYERS)}")
+    rails = rec.get("rails", [])
+    if len(rails) != 1 or rails[0][0] != "Metal1" or not _close(float(rails[0][1]), t.rail_w):
+        probs.append(f"log: rails {rails} != Metal1 {t.rail_w}")
+    taps = rec.get("tapcell", [])
+    lu = min(RULES["LU.a_ntap_dist"], RULES["LU.b_ptap_dist"])
+    if len(taps) != 1 or taps[0][0] != inp.tap or float(taps[0][1]) > lu:
+        probs.append(f"log: tapcell {taps}: not {inp.tap} within {lu} um")
+    return probs
+
+
+def liberty_units(path: Path) -> list:
+    """The Liberty file's time and capacitance units against the specification's
+    (the SDC's numbers are in these units)."""
+    units = spec()["liberty"]["units"]
+    text = Path(path).read_text(errors="replace")
+    probs = []
+    m = re.search(r'time_unit\s*:\s*"?([^";\s]+)"?', text)
+    if not m or m[1].lower() != units["time"].lower():
+        probs.append(f"{Path(path).name}: time_unit {m and m[1]} != {units['time']}")
+    m = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*(\w+)\s*\)", text)
+    if not m or f"{float(m[1]):g}{m[2]}".lower() != units["capacitance"].lower():
+        probs.append(f"{Path(path).name}: capacitive_load_unit {m and m.groups()} != {units['capacitance']}")
+    return probs
+
+
+def parse_endpoints(text: str) -> dict:
+    """report_checks -format end: every endpoint's setup and hold slack."""
+    out: dict = {"setup": {}, "hold": {}, "unparsed": []}
+    sect = None
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or set(s) <= {"-"} or s.startswith(("Required", "Endpoint")):
+            continue
+        m = re.fullmatch(r"(max|min)_delay/(setup|hold) group (\S+)", s)
+        if m:
+            sect = m[2]
+            continue
+        m = re.fullmatch(rf"(\S+) \((?:output|input|[^)]*)\)\s+{_NUM}\s+{_NUM}\s+{_NUM} \((MET|VIOLATED)\)", s)
+        if m and sect:
+            out[sect][m[1]] = float(m[4])
+            continue
+        out["unparsed"].append(s)
+    return out
+
+
+def parse_limits(text: str) -> dict:
+    """report_check_types -max_slew -max_capacitance -max_fanout -format end:
+    the worst pin of each check."""
+    out: dict = {"unparsed": []}
+    sect = None
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or set(s) <= {"-"} or s.startswith("Pin "):
+            continue
+        if s in ("max slew", "max capacitance", "max fanout"):
+            sect = s.replace(" ", "_")
+            continue
+        m = re.fullmatch(rf"(\S+)\s+{_NUM}\s+{_NUM}\s+{_NUM} \((MET|VIOLATED)\)", s)
+        if m and sect and sect not in out:
+            out[sect] = dict(pin=m[1], limit=float(m[2]), value=float(m[3]), slack=float(m[4]))
+            continue
+        out["unparsed"].append(s)
+    return out
+
+
+def netlist_fanout(run: Path) -> dict:
+    """Loads on each signal net of the routed netlist (input pins of cells and
+    output ports), counted independently of the timer."""
+    ports, insts = parse_routed_verilog((run / f"{TOP}.routed.v").read_text())
+    _, outs = block_ports([])
+    direction = {}
+    for n in CELLS:
+        for p, d in cell_module(n).PORTS:
+            direction[p] = d
+    loads: dict = {p: 1 for p in outs}
+    for _, _, conns in insts:
+        for pin, net in conns.items():
+            if direction.get(pin) == "input":
+                loads[net] = loads.get(net, 0) + 1
+    return loads
+
+
+def timing(run: Path) -> dict:
+    """Per corner: worst setup and hold slack, TNS, and the limit checks."""
+    res = {}
+    _, outs = block_ports([])
+    for c in corners():
+        r: dict = {"problems": []}
+        for f in (f"endpoints.{c}.rpt", f"limits.{c}.rpt"):
+            if not (run / f).is_file():
+                r["problems"].append(f"{f} missing")
+        if r["problems"]:
+            res[c] = r
+            continue
+        e = parse_endpoints((run / f"endpoints.{c}.rpt").read_text())
+        lim = parse_limits((run / f"limits.{c}.rpt").read_text())
+        r["problems"] += [f"endpoints.{c}.rpt: unparsed {l!r}" for l in e["unparsed"]]
+        r["problems"] += [f"limits.{c}.rpt: unparsed {l!r}" for l in lim["unparsed"]]
+        for k in ("setup", "hold"):
+            if set(e[k]) != set(outs):
+                r["problems"].append(f"{c} {k}: endpoints {sorted(e[k])} != outputs {sorted(outs)}")
+            sl = list(e[k].values())
+            r[f"{k}_wns"] = min(sl) if sl else None
+            r[f"{k}_tns"] = sum(min(0.0, v) for v in sl)
+            if sl and min(sl) < 0:
+                r["problems"].append(f"{c} {k} slack {min(sl):.4f} ns < 0")
+        for k in ("max_slew", "max_capacitance", "max_fanout"):
+            if k not in lim:
+                r["problems"].append(f"{c}: no {k} check reported")
+                continue
+            r[k] = lim[k]
+            want = spec()["block"]["limits"][{"max_slew": "max_transition_ns",
+                                              "max_capacitance": "max_capacitance_pf",
+                                              "max_fanout": "max_fanout"}[k]]
+            if lim[k]["limit"] > want + TOL:
+                r["problems"].append(f"{c} {k}: limit {lim[k]['limit']} looser than {want}")
+            if lim[k]["slack"] < 0 or lim[k]["value"] > lim[k]["limit"] + TOL:
+                r["problems"].append(f"{c} {k} violated at {lim[k]['pin']}: {lim[k]}")
+        res[c] = r
+    return res
+
+
+# --- The gates: each reads its input from a run folder and returns its problems -------------
+def drc_report(run: Path) -> Path:
+    return run / "drc" / f"{TOP}_{TOP}_full.lyrdb"
+
+
+def lvs_log(run: Path) -> Path:
+    return run / "lvs" / f"{TOP}.log"
+
+
+def gate(kind: str, run: Path, inp: Inputs | None = None) -> list:
+    """Problems found by one gate in `run` (empty: the gate passes); a gate
+    that cannot read its input fails."""
+    try:
+        return _gate(kind, run, inp)
+    except (OSError, UnicodeDecodeError, ValueError, BlockError) as e:
+        return [f"{kind}: cannot read its input: {type(e).__name__}: {e}"]
+
+
+def _gate(kind: str, run: Path, inp: Inputs | None) -> list:
+    if kind == "used":
+        return check_used(run, inp or real_inputs())
+    if kind == "timing":
+        return [p for r in timing(run).values() for p in r["problems"]]
+    if kind == "drc":
+        d = drc_items(drc_report(run))
+        return [d["error"]] if d["error"] else (
+            [f"DRC: {d['items']} items {d['rules']}"] if d["items"] else [])
+    if kind == "lvs":
+        v = lvs_verdict(lvs_log(run))
+        return [] if v["match"] else [f"LVS: {v['verdict']}"]
+    if kind == "drc_run":
+        d = run_drc(run / f"{TOP}.gds", run)
+        return _gate("drc", run, inp) + ([] if d["rc"] == 0 else [f"DRC: run_drc.py exit {d['rc']}"])
+    if kind == "lvs_run":
+        v = run_lvs(run / f"{TOP}.gds", run / f"{TOP}.cdl", run)
+        return ([] if v["match"] else [f"LVS: {v['verdict']}"]) + (
+            [] if v["rc"] == 0 else [f"LVS: run_lvs.py exit {v['rc']}"])
+    if kind == "drt":
+        log = run / "openroad.log"
+        lg = parse_log(log.read_text(errors="replace")) if log.is_file() else None
+        if lg is None or "done" not in lg["rec"]:
+            return ["detailed_route: the run's log is missing or incomplete"]
+        return [] if lg["drt"] == 0 else [f"detailed_route: violations {lg['drt']}"]
+    raise BlockError(f"no gate {kind}")
+
+
+def spef_total_cap(spef: Path) -> float | None:
+    """Sum of the *D_NET total capacitances (pF) of a SPEF file."""
+    if not spef.is_file():
+        return None
+    caps = re.findall(rf"^\*D_NET \S+ {_NUM}", spef.read_text(), re.M)
+    return sum(float(c) for c in caps) if caps else None
+
+
+def design_area(log_text: str) -> tuple:
+    m = re.search(rf"Design area {_NUM} um\^2 {_NUM}% utilization", log_text)
+    return (float(m[1]), float(m[2])) if m else (None, None)
+
+
+def flow(dev: bool = False) -> tuple[list, dict]:
+    """Run the whole flow; return (report lines, results)."""
+    t0 = time.time()
+    res: dict = {"fail": []}
+    fail = res["fail"]
+    inp = dev_inputs() if dev else real_inputs()
+    run = build_dir("block-dev", "run") if dev else build_dir("block")
+    for p in run.iterdir():
+        shutil.rmtree(p) if p.is_dir() else p.unlink()
+    if inp.missing:
+        fail += [f"input missing: {m}" for m in inp.missing]
+        return _report(inp, run, res, t0), res
+    for f in inp.liberty.values():
+        fail += liberty_units(f)
+    rc = place_and_route(inp, run)
+    log_text = (run / "openroad.log").read_text(errors="replace")
+    lg = parse_log(log_text)
+    res["openroad_rc"] = rc
+    if rc != 0 or "done" not in lg["rec"]:
+        fail.append(f"OpenROAD failed (exit {rc}); see {run / 'openroad.log'}")
+        return _report(inp, run, res, t0), res
+    res["drt"] = lg["drt"]
+    fail += gate("drt", run)
+    if (run / "drt.rpt").is_file() and (run / "drt.rpt").read_text().strip():
+        fail.append("detailed_route: drt.rpt lists violations")
+    # a driver without parasitics is only allowed where its pin has no net
+    _, insts = parse_routed_verilog((run / f"{TOP}.routed.v").read_text())
+    outs = {p for n in CELLS for p, d in cell_module(n).PORTS if d == "output"}
+    open_pins = {f"{i}/{p}" for c, i, conns in insts for p in inp.ports[c]
+                 if p in outs and p not in conns}
+    un = lg["unannotated"]
+    if (len(un) != 2 or [u[0] for u in un] != [False, True] or any(len(u[2]) != u[1] for u in un)
+            or set(un[0][2]) != open_pins or un[1][1] != 0):
+        fail.append(f"parasitics: unannotated drivers {un}, open pins {sorted(open_pins)}")
+    fail += [f"specification: {p}" for p in gate("used", run, inp)]
+    res["area"], res["util"] = design_area(log_text)
+    res.update(die=PLACED["die"], rows=PLACED["rows"], sites=PLACED["sites"])
+    res["cells"] = {}
+    for c, _, _ in insts:
+        res["cells"][c] = res["cells"].get(c, 0) + 1
+    for c in [*inp.logic, inp.tap, *inp.fill]:
+        if not res["cells"].get(c):
+            fail.append(f"row cell {c} not used in the block")
+    fo = netlist_fanout(run)
+    res["max_net_fanout"] = max(fo.values())
+    over = {n: k for n, k in fo.items() if k > spec()["block"]["limits"]["max_fanout"]}
+    if over:
+        fail.append(f"nets over max_fanout: {over}")
+    res["timing"] = timing(run)
+    for c, r in res["timing"].items():
+        fail += r["problems"]
+    res["spef_cap_pf"] = {c: spef_total_cap(run / f"{TOP}.{c}.spef") for c in corners()}
+    try:
+        gds = merge_gds(inp, run)
+        cdl = block_cdl(inp, run)
+    except BlockError as e:
+        fail.append(str(e))
+        return _report(inp, run, res, t0), res
+    res["drc"] = run_drc(gds, run)
+    fail += gate("drc", run)
+    if res["drc"]["rc"] != 0:
+        fail.append(f"DRC: run_drc.py exit {res['drc']['rc']}")
+    res["lvs"] = run_lvs(gds, cdl, run)
+    fail += gate("lvs", run)
+    if res["lvs"]["rc"] != 0:
+        fail.append(f"LVS: run_lvs.py exit {res['lvs']['rc']}")
+    return _report(inp, run, res, t0), res
+
+
+def _report(inp: Inputs, run: Path, res: dict, t0: float) -> list:
+    b = spec()["block"]
+    lines = [f"Iltri block {TOP} (Iltri specification, section 4.7)"
+             + ("  [STAND-INS, not the library]" if inp.dev else ""),
+             f"run folder: {run}",
+             f"chain: {STAGES} SLG stages of {', '.join(inp.logic)}; taps {inp.tap}; fill {', '.join(inp.fill)}"]
+    if "cells" in res:
+        lines.append("cells: " + ", ".join(f"{c} x{k}" for c, k in sorted(res["cells"].items())))
+    if res.get("area") is not None:
+        lines.append(f"die {res['die'][2]} x {res['die'][3]} um, core {res['rows']} rows x "
+                     f"{res['sites']} sites; cell area {res['area']} um2 without fillers, "
+                     f"utilisation {res['util']} %")
+    if "drt" in res:
+        lines.append(f"detailed_route violations: {res['drt']}")
+    if "max_net_fanout" in res:
+        lines.append(f"largest net fanout (netlist): {res['max_net_fanout']} (max_fanout {b['limits']['max_fanout']})")
+    for c, r in res.get("timing", {}).items():
+        f = lambda k: "-" if r.get(k) is None else f"{r[k]:.4f}"
+        lim = lambda k: ("-" if k not in r else
+                         f"{r[k]['value']:g}/{r[k]['limit']:g} at {r[k]['pin']}")
+        lines.append(f"timing {c} (RC {b['corner_rc'][c]}, derate {b['derate']['early']}/{b['derate']['late']}): "
+                     f"setup WNS {f('setup_wns')} TNS {f('setup_tns')} ns, "
+                     f"hold WNS {f('hold_wns')} TNS {f('hold_tns')} ns; "
+                     f"max slew {lim('max_slew')}, max cap {lim('max_capacitance')}, "
+                     f"max fanout (timer) {lim('max_fanout')}")
+    if "spef_cap_pf" in res:
+        lines.append("extracted wire capacitance (pF): " + ", ".join(
+            f"{c} {v:.5f}" if v is not None else f"{c} none" for c, v in res["spef_cap_pf"].items()))
+    if "drc" in res:
+        d = res["drc"]
+        lines.append(f"DRC (kit, --no_density): {d['items']} items {d['rules'] or ''}{d['error'] or ''}")
+    if "lvs" in res:
+        lines.append(f"LVS (kit): {res['lvs']['verdict']}")
+    lines.append(f"run time: {time.time() - t0:.0f} s")
+    ok = "PASS ON STAND-INS (not the block's sign-off)" if inp.dev else "PASS"
+    lines.append("RESULT: " + (ok if not res["fail"] else "FAIL"))
+    lines += [f"  FAIL {f}" for f in res["fail"]]
+    return lines
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m iltri.block", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--dev", action="store_true", help="run on stand-ins (build/block-dev/)")
+    args = ap.parse_args(argv)
+    try:
+        lines, res = flow(dev=args.dev)
+    except (BlockError, FileNotFoundError, OSError) as e:
+        lines, res = [f"Iltri block {TOP}", "RESULT: FAIL", f"  FAIL {e}"], {"fail": [str(e)]}
+    text = "\n".join(lines) + "\n"
+    print(text, end="")
+    name = "block-dev.txt" if args.dev else "block.txt"
+    (build_dir("reports") / name).write_text(text)
+    return 1 if res["fail"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,205 @@
+"""The routed block (Iltri specification, section 4.7): reads the products of
+`python3 -m iltri.block` (run by the build before the tests) and fails if any
+is missing. Each gate is also run on copies of its input with a deliberate
+bug from tests/cases/block/ applied, removed, or garbled, and must fail."""
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from iltri import block
+from iltri.cells import CELLS, cell_module
+from iltri.spec import BUILD, spec
+
+RUN = BUILD / "block"
+REPORT = BUILD / "reports" / "block.txt"
+CASES = sorted((Path(__file__).parent / "cases" / "block").glob("*.case"))
+
+# The files each gate reads, relative to the run folder
+GATE_INPUTS = {
+    "used": ["used.sdc", "openroad.log"],
+    "timing": [f"{k}.{c}.rpt" for c in block.corners() for k in ("endpoints", "limits")],
+    "drc": [str(block.drc_report(Path()))],
+    "lvs": [str(block.lvs_log(Path()))],
+    "lvs_run": [f"{block.TOP}.gds", f"{block.TOP}.cdl"],   # runs the kit's LVS
+    "drc_run": [f"{block.TOP}.gds"],                        # runs the kit's DRC
+    "drt": ["openroad.log"],
+}
+
+
+def _copy(files, dst: Path) -> Path:
+    for f in files:
+        src = RUN / f
+        assert src.is_file(), f"block run product missing: {src}"
+        (dst / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(src, dst / f)
+    return dst
+
+
+def read_case(path: Path) -> dict:
+    """A case file: comment header, `check:`, `file:`, `expect:`, then
+    `replace:`/`regex:` and `with:` pairs; other lines continue the value above."""
+    case = {"ops": []}
+    key = None
+    for line in path.read_text().splitlines():
+        m = re.match(r"(check|file|expect|replace|regex|with|box):(?: (.*))?$", line)
+        if line.startswith("#") and key is None:
+            continue
+        if m:
+            key, val = m[1], m[2] or ""
+            if key in ("replace", "regex"):
+                case["ops"].append([key, val, None])
+            elif key == "box":
+                case["ops"].append([key, val, ""])
+            elif key == "with":
+                assert case["ops"] and case["ops"][-1][2] is None, f"{path.name}: with: without a pattern"
+                case["ops"][-1][2] = val
+            else:
+                case[key] = val
+        elif key == "with":
+            case["ops"][-1][2] += "\n" + line
+        elif key in ("replace", "regex"):
+            case["ops"][-1][1] += "\n" + line
+        else:
+            raise AssertionError(f"{path.name}: cannot read {line!r}")
+    assert case.get("check") in GATE_INPUTS and case.get("expect") in ("pass", "fail"), path.name
+    assert case["ops"] and all(o[2] is not None for o in case["ops"]), path.name
+    return case
+
+
+def apply_case(case: dict, run: Path) -> None:
+    f = run / case["file"]
+    if f.suffix == ".gds":
+        return _apply_gds(case, f)
+    text = f.read_text()
+    for kind, pat, new in case["ops"]:
+        if kind == "replace":
+            assert pat in text, f"patch does not apply: {pat!r} not in {case['file']}"
+            text = text.replace(pat, new)
+        else:
+            text, n = re.subn(pat, new, text)
+            assert n, f"patch does not apply: /{pat}/ not in {case['file']}"
+    f.write_text(text)
+
+
+def _apply_gds(case: dict, f: Path) -> None:
+    """`box: <layer>/<datatype> x0 y0 x1 y1` (um) adds a rectangle to the top cell."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(f))
+    for kind, spec_, _ in case["ops"]:
+        assert kind == "box", f"{kind}: not a GDS patch"
+        ld, *xy = spec_.split()
+        layer, dt = map(int, ld.split("/"))
+        ly.top_cell().shapes(ly.layer(layer, dt)).insert(kdb.DBox(*map(float, xy)))
+    ly.write(str(f))
+
+
+# --- The block run itself ----------------------------------------------------------------
+def test_real_inputs_present():
+    missing = block.real_inputs().missing
+    assert not missing, f"inputs of the block missing: {missing}"
+
+
+def test_block_report_passes():
+    assert REPORT.is_file(), f"{REPORT} missing: run python3 -m iltri.block"
+    text = REPORT.read_text()
+    assert "STAND-INS" not in text
+    assert re.search(r"^RESULT: PASS$", text, re.M), text
+
+
+@pytest.mark.parametrize("kind", sorted(GATE_INPUTS))
+def test_gate_passes_on_run(kind, tmp_path):
+    assert block.gate(kind, _copy(GATE_INPUTS[kind], tmp_path)) == []
+
+
+def test_timing_reported_at_each_corner():
+    text = REPORT.read_text() if REPORT.is_file() else ""
+    for c in block.corners():
+        rc = spec()["block"]["corner_rc"][c]
+        m = re.search(rf"^timing {c} \(RC {rc}, .*setup WNS (-?[\d.]+) .*hold WNS (-?[\d.]+) .*"
+                      rf"max slew ([\d.]+)/.*max cap ([\d.]+)/", text, re.M)
+        assert m, f"no timing line for corner {c} in {REPORT}"
+
+
+def test_block_uses_every_row_cell():
+    _, insts = block.parse_routed_verilog((RUN / f"{block.TOP}.routed.v").read_text())
+    used = {c for c, _, _ in insts}
+    assert set(CELLS) <= used, f"row cells not in the block: {set(CELLS) - used}"
+
+
+def test_block_cdl_follows_routed_netlist():
+    _, insts = block.parse_routed_verilog((RUN / f"{block.TOP}.routed.v").read_text())
+    cdl = (RUN / f"{block.TOP}.cdl").read_text()
+    body = cdl.split(f".SUBCKT {block.TOP} ", 1)[1]
+    calls = re.findall(r"^X(\S+) (.*) (\S+)$", body, re.M)
+    assert {(n, c) for n, _, c in calls} == {(i, c) for c, i, _ in insts}
+    for name, nets, cell in calls:
+        pins = [p for p, _ in cell_module(cell).PORTS]
+        assert len(nets.split()) == len(pins), name
+        assert block.subckt_pins(cdl, cell) == pins
+
+
+def test_rc_per_corner_differs():
+    caps = {c: block.spef_total_cap(RUN / f"{block.TOP}.{c}.spef") for c in block.corners()}
+    assert all(v for v in caps.values()), caps
+    assert len(set(caps.values())) == len(caps), f"corners extracted alike: {caps}"
+
+
+# --- The gates on deliberate bugs ---------------------------------------------------------
+@pytest.mark.parametrize("case", CASES, ids=[c.stem for c in CASES])
+def test_case(case, tmp_path):
+    c = read_case(case)
+    run = _copy(GATE_INPUTS[c["check"]], tmp_path)
+    assert block.gate(c["check"], run) == [], "the unpatched copy must pass"
+    apply_case(c, run)
+    probs = block.gate(c["check"], run)
+    if c["expect"] == "fail":
+        assert probs, f"{case.name}: the {c['check']} check missed the bug"
+    else:
+        assert probs == [], probs
+
+
+@pytest.mark.parametrize("kind", sorted(GATE_INPUTS))
+def test_gate_input_removed(kind, tmp_path):
+    for f in GATE_INPUTS[kind]:
+        run = _copy(GATE_INPUTS[kind], tmp_path / f.replace("/", "_"))
+        (run / f).unlink()
+        assert block.gate(kind, run), f"{kind} passed without {f}"
+
+
+@pytest.mark.parametrize("kind", sorted(GATE_INPUTS))
+def test_gate_input_garbled(kind, tmp_path):
+    for f in GATE_INPUTS[kind]:
+        run = _copy(GATE_INPUTS[kind], tmp_path / f.replace("/", "_"))
+        data = (run / f).read_bytes()
+        (run / f).write_bytes(data[: len(data) // 2] + b"\x00\xff garbled \x00\n")
+        assert block.gate(kind, run), f"{kind} passed on a garbled {f}"
+
+
+def test_case_files_cover_each_gate():
+    checks = {read_case(c)["check"] for c in CASES}
+    assert checks == set(GATE_INPUTS)
+
+
+def test_chain_within_fanout_limit():
+    fan = spec()["block"]["limits"]["max_fanout"]
+    logic = [n for n in CELLS if cell_module(n).KIND == "logic"]
+    with pytest.raises(block.BlockError):
+        block.verilog(logic, stages=fan + 1)
+    assert block.verilog(logic, stages=fan).count(" s") >= fan
+
+
+def test_sdc_values_come_from_spec(monkeypatch):
+    """The generated SDC follows the specification: a changed value in a copy
+    of the specification changes the SDC."""
+    import copy
+    s = copy.deepcopy(spec())
+    s["block"]["sdc"]["input_delay_ns"] = 0.37
+    s["block"]["derate"]["late"] = 1.11
+    monkeypatch.setattr(block, "spec", lambda: s)
+    text = block.sdc()
+    assert "set_input_delay 0.37 " in text and "-late 1.11" in text
