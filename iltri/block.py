@@ -1,8 +1,10 @@
 """The routed block (Iltri specification, section 4.7): OpenROAD places and
 routes a small block that uses every row cell, driven by the project's own Tcl
 (flow/block/block.tcl); KLayout merges the routed DEF with the cells' GDS; the
-kit's DRC and LVS sign it off, and OpenSTA (inside OpenROAD) reports timing at
-each corner with the corner's RC rule set.
+kit's DRC and LVS sign it off, run and judged exactly as for the cells
+(`iltri.drc.run_drc`; `iltri.lvs.launch_kit` and `kit_verdict`, with the
+.lvsdb checks and each block port paired by name), and OpenSTA (inside
+OpenROAD) reports timing at each corner with the corner's RC rule set.
 
 The block: a chain of `STAGES` dual-rail SLG stages. PC and EV are block inputs
 shared by every stage; stage 0 takes the dual-rail input A_T/A_F on AT/AF;
@@ -23,18 +25,17 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import drc, lvs
 from .cells import CELLS, cell_dir, cell_module
-from .spec import LIB_DIR, ROOT, build_dir, kit_env, pdk_root, spec
+from .proc import run_in_group
+from .spec import LIB_DIR, ROOT, build_dir, pdk_root, spec
 from .tech import LAYERS, RULES, template
 
 TOP = "iltri_block"
@@ -44,9 +45,7 @@ UTILISATION = 0.45      # cell area / core area used to size the core
 FLOW_DIR = ROOT / "flow" / "block"
 PLACED: dict = {}       # the floorplan of the last run (for the report)
 THREADS = 2             # the machine is shared: two threads per tool
-DRC_THREADS = 1
 OPENROAD_TIMEOUT_S = 900
-KLAYOUT_TIMEOUT_S = 600
 
 # Ports a chained SLG gate must have (Iltri specification, section 1.1)
 SLG_PORTS = {"AT", "AF", "BT", "BF", "PC", "EV", "QT", "QF", "XT", "XF"}
@@ -130,6 +129,13 @@ def block_ports(logic: list, stages: int = STAGES) -> tuple[list, list]:
     ins = ["A_T", "A_F", "PC", "EV"] + [f"B{k}_{r}" for k in range(stages) for r in "TF"]
     outs = ["QT", "QF", "XT", "XF"]
     return ins, outs
+
+
+def lvs_ports(stages: int = STAGES) -> list:
+    """The block subcircuit's ports, in order: inputs, outputs, supplies (the
+    order of the block's CDL and of the LVS port check)."""
+    ins, outs = block_ports([], stages)
+    return [*ins, *outs, *POWER]
 
 
 def verilog(logic: list, stages: int = STAGES) -> str:
@@ -389,23 +395,18 @@ def lef_sizes(lef_files) -> dict:
 
 
 # --- Running the flow --------------------------------------------------------------------
-def _run(cmd, cwd, log: Path, timeout: int, env=None) -> int:
-    """Run a tool in its own process group (so that a time-out ends its
-    children too), output to `log`; -1 on a time-out, -2 if it is missing."""
-    with open(log, "w") as fh:
-        try:
-            proc = subprocess.Popen(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT,
-                                    env=env or kit_env(), start_new_session=True)
-        except FileNotFoundError as e:
+def _run(cmd, cwd, log: Path, timeout: int) -> int:
+    """A tool through the project's one launcher (`iltri.proc.run_in_group`:
+    own process group, killed whole on a time-out), output to `log`; -1 on a
+    time-out, -2 if the tool is missing (both noted in `log`)."""
+    try:
+        return run_in_group(cmd, cwd, log, timeout)
+    except TimeoutError:
+        return -1
+    except FileNotFoundError as e:
+        with open(log, "a") as fh:
             fh.write(f"\nILTRI-MISSING-TOOL {e}\n")
-            return -2
-        try:
-            return proc.wait(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(proc.pid, signal.SIGKILL)
-            proc.wait()
-            fh.write(f"\nILTRI-TIMEOUT after {timeout} s\n")
-            return -1
+        return -2
 
 
 def place_and_route(inp: Inputs, run: Path) -> int:
@@ -534,10 +535,10 @@ def block_cdl(inp: Inputs, run: Path) -> Path:
     """The block's CDL for LVS: the cells' committed CDL, then the block's
     subcircuit written from the routed netlist (taps and fillers included).
     A pin left open gets a net of its own."""
-    ports, insts = parse_routed_verilog((run / f"{TOP}.routed.v").read_text())
-    for p in POWER:
-        if p not in ports:
-            ports.append(p)
+    routed, insts = parse_routed_verilog((run / f"{TOP}.routed.v").read_text())
+    ports = lvs_ports()
+    if set(routed) - set(POWER) != set(ports) - set(POWER):
+        raise BlockError(f"routed netlist ports {sorted(routed)} are not the block's {ports}")
     used = sorted({c for c, _, _ in insts})
     out = [f"* {TOP}: cells' CDL, then the block from the routed netlist (iltri.block)"]
     pins = {}
@@ -562,64 +563,32 @@ def block_cdl(inp: Inputs, run: Path) -> Path:
     return f
 
 
-def _kit_script(kind: str) -> Path:
-    return pdk_root() / "libs.tech" / "klayout" / "tech" / kind / f"run_{kind}.py"
+def run_drc(run: Path) -> drc.Verdict:
+    """The kit's DRC on the block's GDS, by the cells' gate (`iltri.drc.run_drc`:
+    --no_density, every other rule, one thread, all its checks) in run/drc."""
+    return drc.run_drc(run / f"{TOP}.gds", TOP, drc_dir(run))
 
 
-def run_drc(gds: Path, run: Path) -> dict:
-    """The kit's DRC with --no_density (every other rule, extra rules included)."""
-    gds, run = gds.resolve(), run.resolve()
-    d = run / "drc"
-    shutil.rmtree(d, ignore_errors=True)      # no report of an earlier run counts
-    rc = _run([kit_env().get("PYTHON_EXE", "python3"), str(_kit_script("drc")),
-               f"--path={gds}", f"--topcell={TOP}", "--no_density", f"--run_dir={d}",
-               # threads of each KLayout run (the option's name is the kit's):
-               # with 8 or 2 threads the extra-rule table stalled or crashed
-               # now and then on this machine; with 1 it ran every time
-               f"--density_thr={DRC_THREADS}"],
-              run, run / "drc.log", KLAYOUT_TIMEOUT_S)
-    return {"rc": rc, **drc_items(drc_report(run))}
-
-
-def drc_items(lyrdb: Path) -> dict:
-    """Items of a KLayout report database, by rule; an unreadable one is an error."""
-    import xml.etree.ElementTree as ET
-    if not lyrdb.is_file():
-        return {"error": f"no DRC report {lyrdb.name}", "items": None, "rules": {}}
-    try:
-        root = ET.parse(lyrdb).getroot()
-    except ET.ParseError as e:
-        return {"error": f"DRC report unreadable: {e}", "items": None, "rules": {}}
-    items = root.find("items")
-    if root.tag != "report-database" or items is None:
-        return {"error": "DRC report has no items section", "items": None, "rules": {}}
-    rules: dict = {}
-    for it in items.findall("item"):
-        cat = (it.findtext("category") or "?").strip("'")
-        rules[cat] = rules.get(cat, 0) + 1
-    return {"error": None, "items": sum(rules.values()), "rules": rules}
-
-
-def run_lvs(gds: Path, cdl: Path, run: Path) -> dict:
-    """The kit's LVS; its exit code does not tell a mismatch, its log does."""
-    gds, cdl, run = gds.resolve(), cdl.resolve(), run.resolve()
-    d = run / "lvs"
+def run_lvs(run: Path) -> list:
+    """The kit's LVS of the block's GDS against its CDL in a fresh run/lvs, by
+    the cells' launcher and verdict (`iltri.lvs`): exit code, log and .lvsdb,
+    every pair Match, each block port paired by name. Returns the problems."""
+    d = lvs_dir(run)
     shutil.rmtree(d, ignore_errors=True)      # the kit appends to an old log
-    rc = _run([kit_env().get("PYTHON_EXE", "python3"), str(_kit_script("lvs")),
-               f"--layout={gds}", f"--netlist={cdl}", f"--topcell={TOP}", f"--run_dir={d}"],
-              run, run / "lvs.log", KLAYOUT_TIMEOUT_S)
-    return {"rc": rc, **lvs_verdict(lvs_log(run))}
+    d.mkdir(parents=True)
+    try:
+        lvs.launch_kit(run / f"{TOP}.gds", run / f"{TOP}.cdl", TOP, d)
+    except lvs.LvsError as e:
+        return [f"LVS: {e}"]
+    return lvs_judge(run)
 
 
-def lvs_verdict(log: Path) -> dict:
-    if not log.is_file():
-        return {"match": False, "verdict": f"no LVS log {log.name}"}
-    text = log.read_text(errors="replace")
-    match = text.count("Netlists match")
-    mismatch = text.count("Netlists don't match")
-    if match + mismatch != 1:
-        return {"match": False, "verdict": "LVS log has no single verdict"}
-    return {"match": bool(match), "verdict": "Netlists match" if match else "Netlists don't match"}
+def lvs_judge(run: Path) -> list:
+    """The verdict of a finished block LVS run folder (run/lvs)."""
+    try:
+        return [f"LVS: {p}" for p in lvs.kit_verdict(lvs_dir(run), TOP, lvs_ports())]
+    except lvs.LvsError as e:
+        return [f"LVS: {e}"]
 
 
 # --- Reading back what the run did ---------------------------------------------------------
@@ -875,12 +844,23 @@ def timing(run: Path) -> dict:
 
 
 # --- The gates: each reads its input from a run folder and returns its problems -------------
-def drc_report(run: Path) -> Path:
-    return run / "drc" / f"{TOP}_{TOP}_full.lyrdb"
+def drc_dir(run: Path) -> Path:
+    return run / "drc"
 
 
-def lvs_log(run: Path) -> Path:
-    return run / "lvs" / f"{TOP}.log"
+def lvs_dir(run: Path) -> Path:
+    return run / "lvs"
+
+
+def drc_files(run: Path) -> list:
+    """What the stored DRC verdict is read from: the kit's merged result
+    database and run_drc.py's output (with the recorded exit code)."""
+    return [drc_dir(run) / f"{TOP}_{TOP}_full.lyrdb", drc_dir(run) / drc.OUT_NAME]
+
+
+def lvs_files(run: Path) -> list:
+    """What the stored LVS verdict is read from: the kit's log and .lvsdb."""
+    return [lvs_dir(run) / f"{TOP}.log", lvs_dir(run) / f"{TOP}.lvsdb"]
 
 
 def gate(kind: str, run: Path, inp: Inputs | None = None) -> list:
@@ -888,7 +868,7 @@ def gate(kind: str, run: Path, inp: Inputs | None = None) -> list:
     that cannot read its input fails."""
     try:
         return _gate(kind, run, inp)
-    except (OSError, UnicodeDecodeError, ValueError, BlockError) as e:
+    except (OSError, UnicodeDecodeError, ValueError, BlockError, lvs.LvsError) as e:
         return [f"{kind}: cannot read its input: {type(e).__name__}: {e}"]
 
 
@@ -898,19 +878,13 @@ def _gate(kind: str, run: Path, inp: Inputs | None) -> list:
     if kind == "timing":
         return [p for r in timing(run).values() for p in r["problems"]]
     if kind == "drc":
-        d = drc_items(drc_report(run))
-        return [d["error"]] if d["error"] else (
-            [f"DRC: {d['items']} items {d['rules']}"] if d["items"] else [])
+        return [f"DRC: {r}" for r in drc.judge_folder(drc_dir(run), run / f"{TOP}.gds", TOP).reasons]
     if kind == "lvs":
-        v = lvs_verdict(lvs_log(run))
-        return [] if v["match"] else [f"LVS: {v['verdict']}"]
+        return lvs_judge(run)
     if kind == "drc_run":
-        d = run_drc(run / f"{TOP}.gds", run)
-        return _gate("drc", run, inp) + ([] if d["rc"] == 0 else [f"DRC: run_drc.py exit {d['rc']}"])
+        return [f"DRC: {r}" for r in run_drc(run).reasons]
     if kind == "lvs_run":
-        v = run_lvs(run / f"{TOP}.gds", run / f"{TOP}.cdl", run)
-        return ([] if v["match"] else [f"LVS: {v['verdict']}"]) + (
-            [] if v["rc"] == 0 else [f"LVS: run_lvs.py exit {v['rc']}"])
+        return run_lvs(run)
     if kind == "drt":
         log = run / "openroad.log"
         lg = parse_log(log.read_text(errors="replace")) if log.is_file() else None
@@ -986,19 +960,15 @@ def flow(dev: bool = False) -> tuple[list, dict]:
         fail += r["problems"]
     res["spef_cap_pf"] = {c: spef_total_cap(run / f"{TOP}.{c}.spef") for c in corners()}
     try:
-        gds = merge_gds(inp, run)
-        cdl = block_cdl(inp, run)
+        merge_gds(inp, run)          # run/iltri_block.gds
+        block_cdl(inp, run)          # run/iltri_block.cdl
     except BlockError as e:
         fail.append(str(e))
         return _report(inp, run, res, t0), res
-    res["drc"] = run_drc(gds, run)
-    fail += gate("drc", run)
-    if res["drc"]["rc"] != 0:
-        fail.append(f"DRC: run_drc.py exit {res['drc']['rc']}")
-    res["lvs"] = run_lvs(gds, cdl, run)
-    fail += gate("lvs", run)
-    if res["lvs"]["rc"] != 0:
-        fail.append(f"LVS: run_lvs.py exit {res['lvs']['rc']}")
+    res["drc"] = run_drc(run)
+    fail += [f"DRC: {r}" for r in res["drc"].reasons]
+    res["lvs"] = run_lvs(run)
+    fail += res["lvs"]
     return _report(inp, run, res, t0), res
 
 
@@ -1031,10 +1001,10 @@ def _report(inp: Inputs, run: Path, res: dict, t0: float) -> list:
         lines.append("extracted wire capacitance (pF): " + ", ".join(
             f"{c} {v:.5f}" if v is not None else f"{c} none" for c, v in res["spef_cap_pf"].items()))
     if "drc" in res:
-        d = res["drc"]
-        lines.append(f"DRC (kit, --no_density): {d['items']} items {d['rules'] or ''}{d['error'] or ''}")
+        lines.append(f"DRC (kit, --no_density, {drc.THREADS} thread): {res['drc'].line()}")
     if "lvs" in res:
-        lines.append(f"LVS (kit): {res['lvs']['verdict']}")
+        lines.append("LVS (kit, log and .lvsdb, ports by name): "
+                     + ("PASS" if not res["lvs"] else "FAIL: " + "; ".join(res["lvs"])))
     lines.append(f"run time: {time.time() - t0:.0f} s")
     ok = "PASS ON STAND-INS (not the block's sign-off)" if inp.dev else "PASS"
     lines.append("RESULT: " + (ok if not res["fail"] else "FAIL"))

@@ -1,13 +1,17 @@
 """The DRC gate (Iltri specification, section 4.1): the kit's KLayout run_drc.py
 with --no_density and the full rule set (main deck and the extra rules deck),
-one process, in a run folder of its own per run.
+one process with one KLayout thread (`THREADS`), in a run folder of its own per
+run. The cells and the routed block (section 4.7) both use `run_drc` here.
 
 A target passes only when every one of these agree: the layout reads and holds
 its top cell with shapes; run_drc.py exits 0; its output shows that both decks
-and the whole run finished and that the kit judged the layout clean; and its
-merged result database (<gds stem>_<top>_full.lyrdb) exists, parses, names the
-top cell and holds zero items. Anything else -- a missing tool, script, layout
-or report, an unparsed item, a crash, a time-out -- is a FAIL with its reason.
+ran with `THREADS` thread(s) and finished, that the whole run finished and
+that the kit judged the layout clean; and its merged result database
+(<gds stem>_<top>_full.lyrdb) exists, parses, names the top cell and holds
+zero items. Anything else -- a missing tool, script, layout or report, an
+unparsed item, a crash, a time-out -- is a FAIL with its reason. A run still
+going after HANG_GUARD_S is killed with its whole process group (run_drc.py
+starts KLayout as a child that would outlive it).
 
 `python3 -m iltri.drc` checks every `<cell>_wrap` layout and the abutment array
 (at most two runs at a time), prints a verdict per target, writes
@@ -19,7 +23,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
@@ -29,6 +32,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cells import CELLS
+from .proc import run_in_group  # noqa: F401  (the launcher of every kit tool)
 from .spec import BUILD, build_dir, kit_env, pdk_root
 
 KIT_SCRIPT = Path("libs.tech/klayout/tech/drc/run_drc.py")
@@ -41,8 +45,16 @@ DECKS_DONE = (
 RUN_DONE = "Total DRC Run time"
 KIT_CLEAN = "KLayout DRC Check Passed"
 KIT_ERROR = re.compile(r"\|\s*ERROR\s*\|")   # run_drc.py's log level column
+THREADS_RE = re.compile(r"KLayout will use (\d+) thread", re.I)   # each deck says it
+EXIT_RE = re.compile(r"^# exit code: (-?\d+)$", re.M)            # written by run_in_group
 HANG_GUARD_S = 1200                # a run still going after this is killed and FAILS
 MAX_PARALLEL = 2
+# KLayout threads per deck, set with the kit's own option --density_thr (run_drc.py
+# passes it as the `threads` switch of every deck it starts). Its default is the
+# number of cores; with 8 or 2 threads the extra-rule deck (sg13g2_maximal)
+# stalled or crashed now and then on the routed block on this machine, with 1
+# it ran every time.
+THREADS = 1
 
 
 @dataclass
@@ -144,6 +156,9 @@ def judge(v: Verdict, run_dir: Path, gds: Path) -> Verdict:
                 v.fail(f"run output lacks '{mark}' (run did not finish)")
         if "Traceback (most recent call last)" in text:
             v.fail("run_drc.py raised an exception")
+        threads = [int(n) for n in THREADS_RE.findall(text)]
+        if len(threads) != len(DECKS_DONE) or set(threads) != {THREADS}:
+            v.fail(f"decks ran with threads {threads}, not {THREADS} in each of {len(DECKS_DONE)}")
     counts, why = parse_lyrdb(run_dir / f"{gds.stem}_{v.top}_full.lyrdb", v.top)
     if why:
         v.fail(why)
@@ -166,6 +181,18 @@ def judge(v: Verdict, run_dir: Path, gds: Path) -> Verdict:
             v.fail(f"exit 0 but run_drc.py logged an error: {errs[0][:200]}")
     v.passed = not v.reasons
     return v
+
+
+def judge_folder(run_dir: Path | str, gds: Path | str, top: str) -> Verdict:
+    """The verdict of a finished run folder alone, with the exit code that
+    run_in_group recorded at the end of its output (none recorded: a FAIL)."""
+    run_dir, gds = Path(run_dir), Path(gds)
+    v = Verdict(target=str(gds), top=top, run_dir=str(run_dir))
+    out = run_dir / OUT_NAME
+    if out.is_file():
+        codes = EXIT_RE.findall(out.read_text(errors="replace"))
+        v.rc = int(codes[-1]) if len(codes) == 1 else None
+    return judge(v, run_dir, gds)
 
 
 def run_drc(gds: Path | str, top: str, run_dir: Path | str) -> Verdict:
@@ -195,16 +222,11 @@ def _run(v: Verdict, gds: Path, run_dir: Path) -> Verdict:
     if why:
         return v.fail(why)
     cmd = [exe, str(script), f"--path={gds}", f"--topcell={v.top}",
-           "--no_density", f"--run_dir={run_dir}"]
-    with open(run_dir / OUT_NAME, "w") as fh:
-        fh.write("# " + " ".join(cmd) + "\n")
-        fh.flush()
-        try:
-            p = subprocess.run(cmd, env=kit_env(), stdout=fh, stderr=subprocess.STDOUT,
-                               cwd=run_dir, timeout=HANG_GUARD_S)
-            v.rc = p.returncode
-        except subprocess.TimeoutExpired:
-            return v.fail(f"run_drc.py still running after {HANG_GUARD_S} s: killed")
+           "--no_density", f"--density_thr={THREADS}", f"--run_dir={run_dir}"]
+    try:
+        v.rc = run_in_group(cmd, run_dir, run_dir / OUT_NAME, HANG_GUARD_S)
+    except TimeoutError as exc:
+        return v.fail(f"run_drc.py {exc}")
     return judge(v, run_dir, gds)
 
 

@@ -22,25 +22,27 @@ order of the top subcircuit's ports, so the verdict is the conjunction of:
   error or warning entry, and each port's layout net (named by its label) is
   paired with the reference net of the same name.
 
-Anything missing, unreadable or unexpected is a failure.
+Anything missing, unreadable or unexpected is a failure. The routed block
+(section 4.7) is run and judged by the same `launch_kit` and `kit_verdict`.
 """
 from __future__ import annotations
 
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cells import CELLS, cell_module
+from .proc import run_in_group
 from .schematic import SchematicError, committed_cdl, parse_cdl
-from .spec import BUILD, build_dir, kit_env, pdk_root
+from .spec import BUILD, build_dir, pdk_root
 
 TAP = "iltri_tap"
 RUN_LVS = Path("libs.tech/klayout/tech/lvs/run_lvs.py")
 TIMEOUT_S = 900          # a hung run is a failure, not a wait
+OUT_NAME = "run_lvs.out" # run_lvs.py's stdout and stderr, in the run folder
 LOG_MATCH = "Congratulations! Netlists match."
 LOG_MISMATCH = "Netlists don't match"
 
@@ -253,8 +255,10 @@ def read_lvsdb(path: Path, top: str, ports: list[str]) -> list[str]:
 
 
 def launch_kit(gds: Path, netlist: Path, top: str, run_dir: Path) -> None:
-    """The kit's run_lvs.py on gds (top `top`) against netlist, in run_dir;
-    raises if it cannot run, fails, or times out."""
+    """The kit's run_lvs.py on gds (top `top`) against netlist, in run_dir
+    (its output in run_dir/run_lvs.out); raises if it cannot run, fails, or
+    times out (then with its whole process group killed). The kit's default
+    flat mode and strict top-port comparison are used, for cells and block."""
     script = pdk_root() / RUN_LVS
     if not script.is_file():
         raise LvsError(f"kit LVS script missing: {script}")
@@ -265,14 +269,15 @@ def launch_kit(gds: Path, netlist: Path, top: str, run_dir: Path) -> None:
         shutil.copyfile(gds, layout)
     cmd = [python, str(script), f"--layout={layout}", f"--netlist={netlist}",
            f"--topcell={top}", f"--run_dir={run_dir}"]
+    out = run_dir / OUT_NAME
     try:
-        proc = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise LvsError(f"run_lvs.py timed out after {TIMEOUT_S} s") from None
-    (run_dir / "run_lvs.out").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise LvsError(f"run_lvs.py exit {proc.returncode} (see {run_dir}/run_lvs.out)")
+        rc = run_in_group(cmd, run_dir, out, TIMEOUT_S)
+    except TimeoutError as exc:
+        raise LvsError(f"run_lvs.py {exc}") from None
+    except FileNotFoundError as exc:
+        raise LvsError(f"cannot start run_lvs.py: {exc}") from None
+    if rc != 0:
+        raise LvsError(f"run_lvs.py exit {rc} (see {out})")
 
 
 def kit_verdict(run_dir: Path, top: str, ports: list[str]) -> list[str]:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from iltri import block
+from iltri import block, drc, lvs
 from iltri.cells import CELLS, cell_module
 from iltri.spec import BUILD, spec
 
@@ -22,8 +22,8 @@ CASES = sorted((Path(__file__).parent / "cases" / "block").glob("*.case"))
 GATE_INPUTS = {
     "used": ["used.sdc", "openroad.log"],
     "timing": [f"{k}.{c}.rpt" for c in block.corners() for k in ("endpoints", "limits")],
-    "drc": [str(block.drc_report(Path()))],
-    "lvs": [str(block.lvs_log(Path()))],
+    "drc": [str(f) for f in block.drc_files(Path())],      # judged as iltri.drc judges
+    "lvs": [str(f) for f in block.lvs_files(Path())],      # judged as iltri.lvs judges
     "lvs_run": [f"{block.TOP}.gds", f"{block.TOP}.cdl"],   # runs the kit's LVS
     "drc_run": [f"{block.TOP}.gds"],                        # runs the kit's DRC
     "drt": ["openroad.log"],
@@ -178,6 +178,22 @@ def test_gate_input_garbled(kind, tmp_path):
         data = (run / f).read_bytes()
         (run / f).write_bytes(data[: len(data) // 2] + b"\x00\xff garbled \x00\n")
         assert block.gate(kind, run), f"{kind} passed on a garbled {f}"
+
+
+def test_block_lvs_ports_in_cdl_order():
+    """The block's CDL lists its ports in the order the LVS check expects."""
+    cdl = (RUN / f"{block.TOP}.cdl").read_text()
+    assert block.subckt_pins(cdl, block.TOP) == block.lvs_ports()
+
+
+def test_block_signoff_uses_cell_gates():
+    """One way to run and judge each kit tool: the block's DRC run folder is
+    the cells' gate's (one thread, exit code recorded), its LVS the cells'."""
+    out = (RUN / "drc" / drc.OUT_NAME).read_text()
+    assert f"--density_thr={drc.THREADS}" in out.splitlines()[0]
+    assert drc.judge_folder(RUN / "drc", RUN / f"{block.TOP}.gds", block.TOP).passed
+    assert lvs.kit_verdict(RUN / "lvs", block.TOP, block.lvs_ports()) == []
+    assert not hasattr(block, "drc_items") and not hasattr(block, "lvs_verdict")
 
 
 def test_case_files_cover_each_gate():

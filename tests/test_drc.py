@@ -4,7 +4,10 @@ Metal1 space, and a Metal1 width, one grid step below the kit's M1.b and M1.a
 rules, in a test pattern and beside the VSS rail of a built cell) beside the
 same shapes exactly at the rules, which must pass; a cut layout; a wrong top
 cell; a missing, a garbled and a contradicted result database; run output that
-did not finish or logged an error; a missing kit script and a missing tool."""
+did not finish or logged an error; decks that ran with another thread count
+than the gate's one; a stored run folder whose recorded exit code is not 0 or
+is missing; a run past its time limit (killed with its process group); a
+missing kit script and a missing tool."""
 from __future__ import annotations
 
 import re
@@ -227,3 +230,75 @@ def test_missing_tool_fails(clean_run, tmp_path, monkeypatch):
     monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "no_python"))
     v = drc.run_drc(gds, top, tmp_path / "run")
     assert not v.passed and "PYTHON_EXE" in " ".join(v.reasons), v.line()
+
+
+# --- one KLayout thread, the recorded exit code, the time-out ------------------
+def test_runs_with_one_thread(clean_run):
+    """The kit's own thread option is passed and each deck reports using it."""
+    _, _, v = clean_run
+    text = (Path(v.run_dir) / drc.OUT_NAME).read_text()
+    assert f"--density_thr={drc.THREADS}" in text.splitlines()[0]
+    assert [int(n) for n in drc.THREADS_RE.findall(text)] == [drc.THREADS] * len(drc.DECKS_DONE)
+
+
+@pytest.mark.parametrize("change", ["more", "fewer", "missing"])
+def test_other_thread_count_fails(change, clean_run, tmp_path):
+    """A deck that ran with one thread more or fewer than THREADS, or did not say."""
+    def edit(run, lyrdb):
+        out = run / drc.OUT_NAME
+        pat, new = {"more": (r"(?mi)^(.*KLayout will use )\d+( thread)", rf"\g<1>{drc.THREADS + 1}\g<2>"),
+                    "fewer": (r"(?mi)^(.*KLayout will use )\d+( thread)", rf"\g<1>{drc.THREADS - 1}\g<2>"),
+                    "missing": (r"(?mi)^.*KLayout will use \d+ thread.*$", "")}[change]
+        text, n = re.subn(pat, new, out.read_text(), count=1)
+        assert n == 1
+        out.write_text(text)
+    v = _judge_copy(clean_run, tmp_path, edit)
+    assert not v.passed and "threads" in " ".join(v.reasons), v.line()
+
+
+@pytest.mark.parametrize("change", ["none", "exit_1", "missing", "twice"])
+def test_judge_folder_reads_recorded_exit(change, clean_run, tmp_path):
+    """A stored run folder is judged with the exit code recorded at the end of
+    its output: 0 passes; 1, none or two recorded codes fail."""
+    gds, top, v0 = clean_run
+    run = tmp_path / "run"
+    shutil.copytree(v0.run_dir, run)
+    out = run / drc.OUT_NAME
+    text = out.read_text()
+    assert text.rstrip().endswith("# exit code: 0")
+    new = {"none": text, "exit_1": text.replace("# exit code: 0", "# exit code: 1"),
+           "missing": text.replace("# exit code: 0", ""),
+           "twice": text + "# exit code: 0\n"}[change]
+    out.write_text(new)
+    v = drc.judge_folder(run, gds, top)
+    assert v.passed == (change == "none"), v.line()
+
+
+def test_timeout_kills_process_group(tmp_path):
+    """A time-out kills the launched program and the child it started."""
+    import os
+    import sys
+    import time
+    pid_file = tmp_path / "child.pid"
+    prog = ("import subprocess, sys, time; "
+            "c = subprocess.Popen([sys.executable, '-c', 'import time; time.sleep(600)']); "
+            f"open({str(pid_file)!r}, 'w').write(str(c.pid)); time.sleep(600)")
+    with pytest.raises(TimeoutError):
+        drc.run_in_group([sys.executable, "-c", prog], tmp_path, tmp_path / "out.txt", 3,
+                         env=dict(os.environ))
+    child = int(pid_file.read_text())
+    for _ in range(50):                       # the orphan is reaped by init: wait for it
+        stat = Path(f"/proc/{child}/stat")
+        if not stat.is_file() or stat.read_text().split(") ")[1].startswith("Z"):
+            break
+        time.sleep(0.1)
+    else:
+        raise AssertionError(f"child {child} of the timed-out program still runs")
+    assert "process group killed" in (tmp_path / "out.txt").read_text()
+
+
+def test_run_timeout_fails(clean_run, tmp_path, monkeypatch):
+    gds, top, _ = clean_run
+    monkeypatch.setattr(drc, "HANG_GUARD_S", 1)
+    v = drc.run_drc(gds, top, tmp_path / "run")
+    assert not v.passed and "killed with its process group" in " ".join(v.reasons), v.line()

@@ -2,7 +2,9 @@
 (section 4.9): every cell matches; every patch in tests/cases/lvs/ applied to
 a copy of a cell's source (its CDL or its stick file) makes the step fail, and
 the kit's deck itself reports the mismatch; a missing, truncated or garbled
-input, log or report and a missing kit script each make the step fail.
+input, log or report, a run past its time limit and a missing kit script
+each make the step fail. The routed block uses the same launcher and verdict
+(tests/test_block.py).
 
 Runs after the build: reads build/gds (written by `python3 -m iltri.layout`)
 and fails if it is missing."""
@@ -143,6 +145,20 @@ def test_missing_kit_script(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     r = lvs.run_cell(LOGIC, run_dir=tmp_path / "run")
     assert not r.ok and "kit LVS script missing" in r.line(), r.line()
+
+
+def test_timeout_fails(tmp_path, monkeypatch):
+    """A run past the time limit is killed (with its process group) and fails."""
+    monkeypatch.setattr(lvs, "TIMEOUT_S", 0.5)
+    r = lvs.run_cell(LOGIC, run_dir=tmp_path / "run")
+    assert not r.ok and "killed with its process group" in r.line(), r.line()
+
+
+def test_exit_code_recorded(clean):
+    """The kit's output is kept in the run folder with its exit code."""
+    text = (clean[LOGIC].run_dir / lvs.OUT_NAME).read_text()
+    assert text.startswith("# ") and "run_lvs.py" in text.splitlines()[0]
+    assert text.rstrip().endswith("# exit code: 0")
 
 
 def _copy_run(clean, tmp_path) -> tuple[Path, str, list[str]]:
