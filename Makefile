@@ -51,7 +51,7 @@ liberty: extract
 	$(PY) -m iltri.char --jobs $(JOBS)
 
 verilog: liberty
-	$(PY) -m iltri.verilog_view
+	$(PY) -m iltri.verilog
 
 block: lef liberty gds cdl
 	$(PY) -m iltri.block

@@ -5,6 +5,8 @@ independent re-simulation, DC tests) runs through `run()`, which writes the
 deck beside a copy of the kit's .spiceinit, runs `ngspice -b` and returns the
 named `.meas` results. A run that cannot be read fails: ngspice's exit code,
 a missing or failed measurement, or an unparsed value each raise SimError.
+`cell_netlist()` gives every bench the same subcircuit of a cell: its
+extracted netlist.
 """
 from __future__ import annotations
 
@@ -13,7 +15,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .cells import cell_dir
 from .spec import kit_env, pdk_root, spec
 
 
@@ -110,25 +111,11 @@ def run(deck: str, run_dir: Path, measures: list[str], name: str = "bench") -> d
 
 
 def cell_netlist(cell: str, corner_name: str) -> tuple[str, str]:
-    """The subcircuit characterised and a line saying which it is: the
-    extracted netlist at the corner's RC corner once iltri/extract.py provides
-    it, else the committed schematic CDL."""
-    try:
-        from . import extract  # noqa: F401
-    except ModuleNotFoundError as e:
-        if e.name != f"{__package__}.extract":
-            raise
-        extract = None
-    if extract is not None:
-        rc = corner(corner_name)["rc"]
-        path = Path(extract.extracted_netlist(cell, rc))
-        pre = getattr(extract, "PRE_LAYOUT", None)
-        if pre is None:
-            raise SimError("iltri.extract states no PRE_LAYOUT setting")
-        return path.read_text(), (f"extracted netlist (Magic, C only, RC corner {rc}), "
-                                  f"pre_layout={pre}")
-    cdl = cell_dir(cell) / f"{cell}.cdl"
-    if not cdl.is_file():
-        raise FileNotFoundError(cdl)
-    return (cdl_to_spice(cdl.read_text()),
-            "schematic CDL (no layout parasitics), pre_layout=1 (the kit's model default)")
+    """The subcircuit every bench of a cell simulates, and a line saying which
+    it is: the extracted netlist (iltri/extract.py) at the corner's RC corner.
+    There is no fallback: a cell that cannot be extracted cannot be simulated."""
+    from . import extract
+    rc = corner(corner_name)["rc"]
+    path = Path(extract.extracted_netlist(cell, rc))
+    return path.read_text(), (f"extracted netlist (Magic, C only, RC corner {rc}), "
+                              f"pre_layout={extract.PRE_LAYOUT}")

@@ -27,3 +27,6 @@ faults:
   - {id: lef_pin_off_shape, caught_by: lef, cell: iltri_slg_and2_x1,
      patch: tests/cases/lef/pin_off_shape.yaml,
      test: "tests/test_lef.py::test_case[pin_off_shape]"}
+  - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_slg_and2_x1,
+     patch: tests/cases/liberty/liberty_delay_halved.yaml,
+     test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved]"}

@@ -1,0 +1,13 @@
+`timescale 1ns/1ps
+// Well tap: ntap to VDD under the VDD rail, ptap to VSS under the VSS rail
+module iltri_tap (
+`ifdef USE_POWER_PINS
+  VDD, VSS
+`endif
+  
+);
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+endmodule

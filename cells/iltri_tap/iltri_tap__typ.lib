@@ -1,0 +1,15 @@
+  cell (iltri_tap) {
+    area : 2.4192;
+    is_tap_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }

@@ -1,0 +1,472 @@
+"""Liberty text for the Iltri library: the writer (cell groups from the
+characteriser's figures, the library header from the specification), a reader
+for the Liberty syntax (groups, simple and complex attributes), and the
+bilinear table lookup that every comparison uses (Iltri specification,
+sections 3.5, 4.4 and 5). The reader raises LibertyError on anything it cannot
+parse: a garbled file never reads as an empty or partial library."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .spec import spec
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# --- The library header ------------------------------------------------------
+
+DELAY_TEMPLATE = "iltri_delay_5x5"
+POWER_TEMPLATE = "iltri_power_5x5"
+# Tables whose values are times (ns); the others are energies or capacitances.
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+def num(v: float) -> str:
+    """A figure as written: six significant digits."""
+    return f"{v:.6g}"
+
+
+def _index(values) -> str:
+    return '("' + ", ".join(num(v) for v in values) + '")'
+
+
+def library_name(corner_name: str) -> str:
+    return spec()["corners"][corner_name]["liberty"]
+
+
+def header(corner_name: str, comment_lines: list[str]) -> str:
+    """The library group's opening and attributes for one corner."""
+    s = spec()
+    c = s["corners"][corner_name]
+    lib = s["liberty"]
+    u = lib["units"]
+    cap = re.fullmatch(r"1(\w+)", u["capacitance"])
+    if not cap:
+        raise LibertyError(f"capacitance unit {u['capacitance']!r} not understood")
+    lo, hi = lib["slew_threshold_pct"]
+    d = lib["delay_threshold_pct"]
+    i1, i2 = lib["index_1_input_transition_ns"], lib["index_2_output_load_pf"]
+    name = c["liberty"]
+    out = ["/*"] + [f" * {line}".rstrip() for line in comment_lines] + [" */", f"library ({name}) {{"]
+    out += [
+        '  delay_model : table_lookup;',
+        f'  time_unit : "{u["time"]}";',
+        f'  voltage_unit : "{u["voltage"]}";',
+        f'  current_unit : "{u["current"]}";',
+        f'  leakage_power_unit : "{u["leakage_power"]}";',
+        f'  capacitive_load_unit (1, {cap.group(1)});',
+        '  pulling_resistance_unit : "1kohm";',
+        '  nom_process : 1;',
+        f'  nom_voltage : {num(c["vdd_v"])};',
+        f'  nom_temperature : {num(c["temp_c"])};',
+    ]
+    for edge in ("rise", "fall"):
+        out += [f"  input_threshold_pct_{edge} : {num(d)};",
+                f"  output_threshold_pct_{edge} : {num(d)};",
+                f"  slew_lower_threshold_pct_{edge} : {num(lo)};",
+                f"  slew_upper_threshold_pct_{edge} : {num(hi)};"]
+    out += [
+        "  slew_derate_from_library : 1;",
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0;",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        "  default_leakage_power_density : 0;",
+        f"  default_max_transition : {num(i1[-1])};",
+        f'  default_operating_conditions : {name};',
+        f"  voltage_map (VDD, {num(c['vdd_v'])});",
+        "  voltage_map (VSS, 0);",
+        f"  operating_conditions ({name}) {{",
+        "    process : 1;",
+        f"    temperature : {num(c['temp_c'])};",
+        f"    voltage : {num(c['vdd_v'])};",
+        "  }",
+        f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 {_index(i1)};",
+        f"    index_2 {_index(i2)};",
+        "  }",
+        f"  power_lut_template ({POWER_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 {_index(i1)};",
+        f"    index_2 {_index(i2)};",
+        "  }",
+    ]
+    return "\n".join(out) + "\n"
+
+
+def _table(kind: str, template: str, values: list[list[float]], ind: str) -> list[str]:
+    s = spec()["liberty"]
+    rows = [ind + '    "' + ", ".join(num(v) for v in row) + '"' for row in values]
+    return ([f"{ind}{kind} ({template}) {{",
+             f"{ind}  index_1 {_index(s['index_1_input_transition_ns'])};",
+             f"{ind}  index_2 {_index(s['index_2_output_load_pf'])};",
+             f"{ind}  values ( \\"]
+            + [r + (", \\" if i < len(rows) - 1 else " \\") for i, r in enumerate(rows)]
+            + [f"{ind}  );", f"{ind}}}"])
+
+
+def sdf_cond(when: str) -> str:
+    """A Liberty `when` (conjunction of pins and negated pins) as a Verilog
+    condition, the form of `sdf_cond` and of the specify block's `if`."""
+    terms = []
+    for t in when.split("&"):
+        t = t.strip()
+        m = re.fullmatch(r"(!?)([A-Za-z_][A-Za-z0-9_]*)", t)
+        if not m:
+            raise LibertyError(f"when term {t!r} not a pin or a negated pin")
+        terms.append(f"{m.group(2)} == 1'b{0 if m.group(1) else 1}")
+    return " && ".join(terms)
+
+
+def cell_text(c: dict) -> str:
+    """One `cell` group from the characteriser's figures for a cell:
+    name, kind (logic|tap|fill), area, ports [(name, direction)], and for logic
+    cells caps {pin: (rise, fall)}, leakage [(when, pW)], timing and power
+    lists of {pin, related, when, sense, tables}."""
+    o = [f"  cell ({c['name']}) {{", f"    area : {num(c['area'])};"]
+    if c["kind"] == "tap":
+        o += ["    is_tap_cell : true;", "    dont_touch : true;", "    dont_use : true;"]
+    elif c["kind"] == "fill":
+        o += ["    is_filler_cell : true;", "    dont_touch : true;", "    dont_use : true;"]
+    leak = c.get("leakage", [])
+    cell_leak = sum(v for _, v in leak) / len(leak) if leak else 0.0
+    o.append(f"    cell_leakage_power : {num(cell_leak)};")
+    for when, v in leak:
+        o += ["    leakage_power () {", f"      value : {num(v)};", f'      when : "{when}";', "    }"]
+    for name, d in c["ports"]:
+        if d in ("power", "ground"):
+            o += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};",
+                  f"      pg_type : primary_{d};", "    }"]
+    for name, d in c["ports"]:
+        if d not in ("input", "output"):
+            continue
+        o += [f"    pin ({name}) {{", f"      direction : {d};",
+              "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        if d == "input":
+            r, f = c["caps"][name]
+            o += [f"      capacitance : {num((r + f) / 2)};",
+                  f"      rise_capacitance : {num(r)};",
+                  f"      fall_capacitance : {num(f)};"]
+        else:
+            o += [f"      max_capacitance : {num(spec()['liberty']['index_2_output_load_pf'][-1])};"]
+        for t in c.get("timing", []):
+            if t["pin"] != name:
+                continue
+            o += ["      timing () {", f'        related_pin : "{t["related"]}";',
+                  f"        timing_sense : {t['sense']};", "        timing_type : combinational;",
+                  f'        when : "{t["when"]}";', f'        sdf_cond : "{sdf_cond(t["when"])}";']
+            for k in TIME_TABLES:
+                if k in t["tables"]:
+                    o += _table(k, DELAY_TEMPLATE, t["tables"][k], "        ")
+            o.append("      }")
+        for p in c.get("power", []):
+            if p["pin"] != name:
+                continue
+            o += ["      internal_power () {", f'        related_pin : "{p["related"]}";',
+                  f'        when : "{p["when"]}";']
+            for k in POWER_TABLES:
+                if k in p["tables"]:
+                    o += _table(k, POWER_TEMPLATE, p["tables"][k], "        ")
+            o.append("      }")
+        o.append("    }")
+    o.append("  }")
+    return "\n".join(o) + "\n"
+
+
+def library_text(corner_name: str, comment_lines: list[str], fragments: list[str]) -> str:
+    return header(corner_name, comment_lines) + "".join(fragments) + "}\n"
+
+
+# --- The reader ----------------------------------------------------------------
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attrs: dict = field(default_factory=dict)      # simple: name -> value (str)
+    complex: dict = field(default_factory=dict)    # complex: name -> list of args
+    groups: list = field(default_factory=list)
+
+    def find(self, kind: str, *args) -> list:
+        return [g for g in self.groups if g.kind == kind and (not args or list(g.args) == list(args))]
+
+    def one(self, kind: str, *args) -> "Group":
+        found = self.find(kind, *args)
+        if len(found) != 1:
+            raise LibertyError(f"{self.kind}({','.join(map(str, self.args))}): "
+                               f"{len(found)} groups {kind}{args}, expected 1")
+        return found[0]
+
+
+_TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[{}():;,]|[^\s{}():;,"]+', re.S)
+
+
+def _tokens(text: str):
+    pos = 0
+    for m in _TOKEN.finditer(text):
+        if m.start() != pos:
+            raise LibertyError(f"unreadable text at offset {pos}: {text[pos:pos + 40]!r}")
+        pos = m.end()
+        t = m.group(0)
+        if t[0].isspace() or t.startswith(("/*", "//", "\\")):
+            continue
+        yield t
+    if pos != len(text):
+        raise LibertyError(f"unreadable text at offset {pos}")
+
+
+def _unquote(t: str) -> str:
+    return t[1:-1] if t.startswith('"') else t
+
+
+def parse(text: str) -> Group:
+    """The library group of a Liberty text (exactly one, nothing after it)."""
+    toks = list(_tokens(text))
+    pos = 0
+
+    def need(t):
+        nonlocal pos
+        if pos >= len(toks) or toks[pos] != t:
+            got = toks[pos] if pos < len(toks) else "end of file"
+            raise LibertyError(f"expected {t!r}, found {got!r} (token {pos})")
+        pos += 1
+
+    def statement(parent: Group):
+        nonlocal pos
+        name = toks[pos]
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_.]*", name):
+            raise LibertyError(f"expected an attribute or group name, found {name!r}")
+        pos += 1
+        if pos < len(toks) and toks[pos] == ":":
+            pos += 1
+            value = []
+            while pos < len(toks) and toks[pos] != ";":
+                if toks[pos] in "{}():,":
+                    raise LibertyError(f"{name}: unexpected {toks[pos]!r}")
+                value.append(_unquote(toks[pos]))
+                pos += 1
+            need(";")
+            if len(value) != 1:
+                raise LibertyError(f"{name}: {len(value)} values")
+            if name in parent.attrs:
+                raise LibertyError(f"{parent.kind}: attribute {name} twice")
+            parent.attrs[name] = value[0]
+            return
+        need("(")
+        args = []
+        while pos < len(toks) and toks[pos] != ")":
+            if toks[pos] == ",":
+                pos += 1
+                continue
+            if toks[pos] in "{}(:;":
+                raise LibertyError(f"{name}: unexpected {toks[pos]!r} in arguments")
+            args.append(_unquote(toks[pos]))
+            pos += 1
+        need(")")
+        if pos < len(toks) and toks[pos] == "{":
+            pos += 1
+            g = Group(name, args)
+            while pos < len(toks) and toks[pos] != "}":
+                statement(g)
+            need("}")
+            parent.groups.append(g)
+        else:
+            need(";")
+            parent.complex.setdefault(name, []).append(args)
+
+    root = Group("root", [])
+    if not toks:
+        raise LibertyError("empty Liberty text")
+    statement(root)
+    if pos != len(toks):
+        raise LibertyError(f"text after the library group (token {pos})")
+    if len(root.groups) != 1 or root.groups[0].kind != "library":
+        raise LibertyError("no library group")
+    return root.groups[0]
+
+
+def read(path) -> Group:
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty file not found: {path}")
+    return parse(path.read_text())
+
+
+def floats(items) -> list[float]:
+    """Numbers of an index or values row: strings of comma-separated numbers."""
+    out = []
+    for it in items:
+        for part in str(it).split(","):
+            part = part.strip()
+            if not part:
+                raise LibertyError(f"empty number in {it!r}")
+            try:
+                out.append(float(part))
+            except ValueError:
+                raise LibertyError(f"not a number: {part!r}") from None
+    return out
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: list       # rows along index_1
+
+    def lookup(self, x1: float, x2: float) -> float:
+        return bilinear(self, x1, x2)
+
+
+def table(g: Group) -> Table:
+    """A 2-D table group (index_1 along rows, index_2 along columns)."""
+    try:
+        i1 = floats(g.complex["index_1"][0])
+        i2 = floats(g.complex["index_2"][0])
+        rows = [floats([r]) for r in g.complex["values"][0]]
+    except KeyError as e:
+        raise LibertyError(f"{g.kind}: missing {e}") from None
+    if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+        raise LibertyError(f"{g.kind}: values are not {len(i1)} x {len(i2)}")
+    for ix in (i1, i2):
+        if any(b <= a for a, b in zip(ix, ix[1:])):
+            raise LibertyError(f"{g.kind}: index not increasing")
+    return Table(i1, i2, rows)
+
+
+def _segment(ix: list, x: float) -> tuple[int, float]:
+    """The index segment holding x and the fraction along it (extrapolates
+    linearly from the end segments, as a Liberty reader does)."""
+    if len(ix) < 2:
+        raise LibertyError("an index needs two points for interpolation")
+    k = 0
+    while k < len(ix) - 2 and x > ix[k + 1]:
+        k += 1
+    return k, (x - ix[k]) / (ix[k + 1] - ix[k])
+
+
+def bilinear(t: Table, x1: float, x2: float) -> float:
+    """Bilinear interpolation of a table at (index_1 = x1, index_2 = x2),
+    never the nearest point."""
+    i, u = _segment(t.index_1, x1)
+    j, v = _segment(t.index_2, x2)
+    a, b = t.values[i][j], t.values[i][j + 1]
+    c, d = t.values[i + 1][j], t.values[i + 1][j + 1]
+    return (1 - u) * (1 - v) * a + (1 - u) * v * b + u * (1 - v) * c + u * v * d
+
+
+def cell(lib: Group, name: str) -> Group:
+    return lib.one("cell", name)
+
+
+def timing_groups(cell_g: Group, pin: str, related: str, when: str | None = None) -> list[Group]:
+    out = []
+    for t in cell_g.one("pin", pin).find("timing"):
+        if t.attrs.get("related_pin") == related and (when is None or t.attrs.get("when") == when):
+            out.append(t)
+    return out
+
+
+def slowest(delays: list[float]) -> float:
+    """The slowest (largest) of several delays of one arc under different
+    conditions: the value a condition-free user must assume."""
+    if not delays:
+        raise LibertyError("no delays to take the slowest of")
+    return max(delays)
+
+
+# --- Writing a parsed library back, and comparing two ----------------------------
+
+_BARE = re.compile(r"[A-Za-z0-9_.+\-]+")
+
+
+def _fmt(v: str) -> str:
+    return v if _BARE.fullmatch(v) else '"' + v + '"'
+
+
+def dump(g: Group, ind: str = "") -> str:
+    """Liberty text of a parsed group (the reader's inverse, up to layout)."""
+    out = [f"{ind}{g.kind} ({', '.join(_fmt(a) for a in g.args)}) {{"]
+    for k, v in g.attrs.items():
+        out.append(f"{ind}  {k} : {_fmt(v)};")
+    for k, calls in g.complex.items():
+        for args in calls:
+            out.append(f"{ind}  {k} ({', '.join(_fmt(a) for a in args)});")
+    out += [dump(c, ind + "  ").rstrip("\n") for c in g.groups]
+    out.append(f"{ind}}}")
+    return "\n".join(out) + "\n"
+
+
+def _number(v: str):
+    try:
+        return float(v)
+    except ValueError:
+        return None
+
+
+def compare_libraries(committed: Group, regenerated: Group, rel: float | None = None,
+                      abs_ns: float | None = None) -> list[str]:
+    """Differences between a committed library and the regenerated one: the
+    same groups, attributes and strings, and every figure within `rel`
+    (liberty.regen_rel) or, for time tables, `abs_ns` (liberty.regen_abs_ps)."""
+    s = spec()["liberty"]
+    rel = s["regen_rel"] if rel is None else rel
+    abs_ns = s["regen_abs_ps"] * 1e-3 if abs_ns is None else abs_ns
+    errors: list[str] = []
+
+    def figure(where, a: float, b: float, timed: bool):
+        lim = max(rel * abs(b), abs_ns if timed else 0.0)
+        if abs(a - b) > lim * (1 + 1e-12):
+            errors.append(f"{where}: {a:.6g} committed, {b:.6g} regenerated "
+                          f"(limit {lim:.3g})")
+
+    def walk(a: Group, b: Group, where: str):
+        here = f"{where}/{a.kind}({','.join(a.args)})"
+        if a.kind != b.kind or a.args != b.args:
+            errors.append(f"{where}: {a.kind}({','.join(a.args)}) committed, "
+                          f"{b.kind}({','.join(b.args)}) regenerated")
+            return
+        timed = a.kind in TIME_TABLES
+        for k in sorted(set(a.attrs) | set(b.attrs)):
+            if k not in a.attrs or k not in b.attrs:
+                errors.append(f"{here}: attribute {k} only in the "
+                              f"{'regenerated' if k in b.attrs else 'committed'} file")
+                continue
+            na, nb = _number(a.attrs[k]), _number(b.attrs[k])
+            if na is not None and nb is not None:
+                figure(f"{here}.{k}", na, nb, False)
+            elif a.attrs[k] != b.attrs[k]:
+                errors.append(f"{here}.{k}: {a.attrs[k]!r} committed, {b.attrs[k]!r} regenerated")
+        for k in sorted(set(a.complex) | set(b.complex)):
+            ca, cb = a.complex.get(k, []), b.complex.get(k, [])
+            if len(ca) != len(cb) or any(len(x) != len(y) for x, y in zip(ca, cb)):
+                errors.append(f"{here}.{k}: differs in shape")
+                continue
+            for x, y in zip(ca, cb):
+                for u, v in zip(x, y):
+                    try:
+                        fu, fv = floats([u]), floats([v])
+                    except LibertyError:
+                        if u != v:
+                            errors.append(f"{here}.{k}: {u!r} committed, {v!r} regenerated")
+                        continue
+                    if len(fu) != len(fv):
+                        errors.append(f"{here}.{k}: {len(fu)} numbers committed, {len(fv)} regenerated")
+                        continue
+                    for p, q in zip(fu, fv):
+                        figure(f"{here}.{k}", p, q, timed and k == "values")
+        if len(a.groups) != len(b.groups):
+            errors.append(f"{here}: {len(a.groups)} groups committed, {len(b.groups)} regenerated")
+        for x, y in zip(a.groups, b.groups):
+            walk(x, y, here)
+
+    walk(committed, regenerated, "")
+    return errors

@@ -1,0 +1,331 @@
+"""The independent re-simulation of the Liberty files (Iltri specification,
+section 4.4): a bench of its own, sharing with the characteriser only the
+ngspice runner and the netlist (iltri/ngspice.py) and the cell's ARCS data.
+
+Stimulus: the moving input comes from a chain of two sg13_lv inverters (an
+ideal 50 ps ramp into a small inverter, a larger one driving the pin, a
+capacitor on the pin found by secant steps so that the pin's 20-80 %
+transition lies near OFF_GRID[0]); the output carries OFF_GRID[1]. Both lie
+off the index grid. Times come from separate `when` measurements; the table is
+read by bilinear interpolation at the transition measured at the pin and at
+the load, never at the nearest index point. The output's edge is read from the
+waveform, so a table under the wrong edge or a wrong timing_sense is found.
+
+Besides the timing of every arc of each logic cell (delay and transition, the
+specification's resim limits), each entry type is compared for every cell at
+both corners: internal energy (same point), pin capacitance (charge drawn by
+an ideal step of its own), leakage (each state, currents read at one instant
+after a hold of HOLD_NS) and cell_leakage_power. Their limits, REL below, are set to
+find a factor of two, a swapped rise/fall or a least value in place of a
+greatest, not to repeat the characteriser's accuracy.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import liberty
+from .cells import CELLS, cell_module
+from .ngspice import SimError, cell_netlist, corner, header, run
+from .spec import build_dir, spec
+
+OFF_GRID = (0.2, 0.04)        # input transition (ns), load (pF): off the index grid
+SLEW_WINDOW = 0.05            # the pin's transition within 5 % of OFF_GRID[0]
+SECANT_STEPS = 6
+HOLD_NS = 1.0e7               # leakage: read after 10 ms in a state (the slow nodes settle)
+STEP_NS = 0.05                # ideal edges (steps) of this bench
+REL = {"capacitance": 0.05, "leakage": 0.02, "energy": 0.15}
+JOBS = os.cpu_count() or 1  # ngspice processes at once (one thread each)
+
+
+def _lim_time(ns: float) -> float:
+    s = spec()["liberty"]
+    return max(s["resim_rel"] * abs(ns), s["resim_abs_ps"] * 1e-3)
+
+
+def _ins(cell):
+    return [p for p, d in cell_module(cell).PORTS if d == "input"]
+
+
+def _node(p: str) -> str:
+    return "p_" + p.lower()
+
+
+class Bench:
+    def __init__(self, cell: str, corner_name: str):
+        self.cell, self.cn = cell, corner_name
+        self.vdd = float(corner(corner_name)["vdd_v"])
+        self.sub, self.note = cell_netlist(cell, corner_name)
+        self.dir = build_dir("resim", corner_name, cell)
+
+    def _common(self) -> list[str]:
+        ports = " ".join("0" if d == "ground" else "vcc" if d == "power" else _node(p)
+                         for p, d in cell_module(self.cell).PORTS)
+        return [f"* resim {self.cell} {self.cn}", header(self.cn), self.sub,
+                "Vcc vcc 0 {vdd}", f"Xc {ports} {self.cell}"]
+
+    def _wave(self, values: list[int], t0: float, dt: float) -> str:
+        """Steps of STEP_NS at t0, t0+dt, ...: a PWL of the levels."""
+        pts = [f"0 {values[0] * self.vdd:.4g}"]
+        for k in range(1, len(values)):
+            t = t0 + (k - 1) * dt
+            pts += [f"{t:.6g}n {values[k - 1] * self.vdd:.4g}",
+                    f"{t + STEP_NS:.6g}n {values[k] * self.vdd:.4g}"]
+        return "PWL(" + " ".join(pts) + ")"
+
+    def timing(self, arc: dict, out: str, cx: float, load: float, tag: str) -> dict:
+        """One arc with its input through the inverter chain."""
+        pin = arc["pin"]
+        ins = _ins(self.cell)
+        states = [dict(s) for s in arc["setup"]]
+        end = dict(states[-1])
+        end[pin] = 1 - end[pin]
+        states.append(end)
+        dt = 2.0 + 5.0 * OFF_GRID[0]
+        t_edge = 1.0 + (len(states) - 2) * dt        # start of the measured step
+        stop = t_edge + 3.0 + 60.0 * load + 6.0 * OFF_GRID[0]
+        lines = self._common()
+        for p in ins:
+            vals = [s[p] for s in states]
+            if p == pin:
+                lines += [f"Vsrc src 0 {self._wave(vals, 1.0, dt)}", "Vdd2 vd2 0 {vdd}",
+                          "Xi1p mid src vd2 vd2 sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1",
+                          "Xi1n mid src 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1",
+                          f"Xi2p {_node(p)} mid vd2 vd2 sg13_lv_pmos w=3.36u l=0.13u ng=1 m=1",
+                          f"Xi2n {_node(p)} mid 0 0 sg13_lv_nmos w=2.22u l=0.13u ng=1 m=1",
+                          f"Cx {_node(p)} 0 {cx:.6e}"]
+            else:
+                lines.append(f"V{p} {_node(p)} 0 {self._wave(vals, 1.0, dt)}")
+        if out:
+            lines.append(f"Cl {_node(out)} 0 {load:.6g}p")
+        v = self.vdd
+        ie = "rise" if end[pin] else "fall"
+        ms = [f"in20 when v({_node(pin)})={0.2 * v:.5g} {ie}=1 td={t_edge:.6g}n",
+              f"in50 when v({_node(pin)})={0.5 * v:.5g} {ie}=1 td={t_edge:.6g}n",
+              f"in80 when v({_node(pin)})={0.8 * v:.5g} {ie}=1 td={t_edge:.6g}n"]
+        if out:
+            o = _node(out)
+            ms += [f"o_before find v({o}) at={t_edge:.6g}n",
+                   f"o_after find v({o}) at={stop:.6g}n",
+                   f"o20 when v({o})={0.2 * v:.5g} cross=1 td={t_edge:.6g}n",
+                   f"o50 when v({o})={0.5 * v:.5g} cross=1 td={t_edge:.6g}n",
+                   f"o80 when v({o})={0.8 * v:.5g} cross=1 td={t_edge:.6g}n",
+                   f"e_cc integ i(vcc) from={t_edge:.6g}n to={stop:.6g}n"]
+        lines += [f".meas tran {m}" for m in ms]
+        lines += [".option method=gear", f".tran 1p {stop + 0.05:.6g}n 0 1p", ".end"]
+        r = run("\n".join(lines) + "\n", self.dir / tag, [m.split()[0] for m in ms])
+        res = {"slew_in": (r["in80"] - r["in20"]) * 1e9 * (1 if ie == "rise" else -1)}
+        if out:
+            rises = r["o_after"] > r["o_before"]
+            a, b = (r["o_before"], r["o_after"]) if rises else (v - r["o_before"], v - r["o_after"])
+            if a > 0.05 * v or abs(b - v) > 0.005 * v:     # from near one rail to the other
+                raise SimError(f"{self.dir / tag}: {out} moved from {r['o_before']:.3g} V to "
+                               f"{r['o_after']:.3g} V, not a full settled swing")
+            res.update(edge="rise" if rises else "fall", in_edge=ie,
+                       delay=(r["o50"] - r["in50"]) * 1e9,
+                       slew=abs(r["o80"] - r["o20"]) * 1e9,
+                       energy=-r["e_cc"] * v * 1e12 - (load * v * v if rises else 0.0))
+        return res
+
+    def find_cx(self, arc: dict, tag: str) -> float:
+        """Secant steps on log(C) until the pin's transition is near OFF_GRID[0]."""
+        target = OFF_GRID[0]
+        xs = [math.log(2e-13), math.log(6e-13)]
+        fs = []
+        for k in range(SECANT_STEPS):
+            if k >= 2:
+                x0, x1, f0, f1 = xs[-2], xs[-1], fs[-2], fs[-1]
+                xs.append(x1 - f1 * (x1 - x0) / (f1 - f0) if f1 != f0 else x1)
+            s = self.timing(arc, "", math.exp(xs[k]), 0.0, f"{tag}/cx{k}")["slew_in"]
+            fs.append(math.log(s / target))
+            if abs(s / target - 1) < SLEW_WINDOW / 5:
+                return math.exp(xs[k])
+        best = min(range(len(fs)), key=lambda i: abs(fs[i]))
+        if abs(math.exp(fs[best]) - 1) > SLEW_WINDOW:
+            raise SimError(f"{self.cell} {tag}: input transition not within "
+                           f"{SLEW_WINDOW:.0%} of {target} ns after {SECANT_STEPS} steps")
+        return math.exp(xs[best])
+
+    def ideal(self, states: list[dict], pin: str | None, tag: str) -> dict:
+        """Ideal steps through the states: with `pin`, the charge through its
+        source on its last two steps; without, every source's current after
+        HOLD_NS in the last state (leakage)."""
+        ins = _ins(self.cell)
+        dt = 2.0
+        t_last = 1.0 + (len(states) - 2) * dt
+        lines = self._common()
+        for p in ins:
+            lines.append(f"V{p} {_node(p)} 0 {self._wave([s[p] for s in states], 1.0, dt)}")
+        if pin:     # pin charge: fine steps over the edges
+            ms = [f"q_a integ i(v{pin.lower()}) from={t_last - dt:.6g}n to={t_last - 0.2:.6g}n",
+                  f"q_b integ i(v{pin.lower()}) from={t_last:.6g}n to={t_last + dt - 0.2:.6g}n"]
+            tran = f".tran 1p {t_last + dt:.6g}n 0 1p"
+        else:       # leakage: steps grow over the hold
+            t_read = (t_last + HOLD_NS) * 1e-9
+            ms = [f"i_cc find i(vcc) at={t_read:.9g}"]
+            ms += [f"i_{p.lower()} find i(v{p.lower()}) at={t_read:.9g}" for p in ins]
+            tran = f".tran {t_read / 50:.9g} {t_read * 1.02:.9g}"
+        lines += [f".meas tran {m}" for m in ms] + [".option method=gear", tran, ".end"]
+        r = run("\n".join(lines) + "\n", self.dir / tag, [m.split()[0] for m in ms])
+        if pin:
+            return {"q_a": r["q_a"], "q_b": r["q_b"]}
+        fin = states[-1]
+        pw = -self.vdd * (r["i_cc"] + sum(r[f"i_{p.lower()}"] for p in ins if fin[p]))
+        return {"leak_pw": pw * 1e12, "state": fin}
+
+
+def _when(cell, st: dict, skip: str | None) -> str:
+    return "&".join(p if st[p] else f"!{p}" for p in _ins(cell) if p != skip)
+
+
+def simulate(cell: str, corner_name: str, jobs: int = JOBS) -> dict:
+    """Every arc of `cell` at OFF_GRID, the capacitance of every input, the
+    leakage of every state an arc leaves: the figures to compare."""
+    b = Bench(cell, corner_name)
+    arcs = cell_module(cell).ARCS
+    keys = {}
+    for a in arcs:
+        keys.setdefault((a["pin"], tuple(sorted(a["setup"][-1].items()))), a)
+    with ThreadPoolExecutor(max(1, min(jobs, JOBS))) as ex:
+        order = list(keys)
+        cx = dict(zip(order, ex.map(lambda n: b.find_cx(keys[order[n]], f"cx{n:02d}_{order[n][0]}"),
+                                    range(len(order)))))
+        work = [(i, out) for i, a in enumerate(arcs) for out, _ in a["outputs"]]
+
+        def one(item):
+            i, out = item
+            a = arcs[i]
+            k = (a["pin"], tuple(sorted(a["setup"][-1].items())))
+            r = b.timing(a, out, cx[k], OFF_GRID[1], f"arc{i:02d}_{out}")
+            r.update(pin=out, related=a["pin"], when=_when(cell, a["setup"][-1], a["pin"]),
+                     energy_here=(out == a["outputs"][-1][0]))
+            return r
+
+        timing = list(ex.map(one, work))
+
+        def states_of(a, ret):
+            st = [dict(s) for s in a["setup"]]
+            e = dict(st[-1])
+            e[a["pin"]] = 1 - e[a["pin"]]
+            st.append(e)
+            if ret:
+                st.append(dict(st[-2]))
+            return st
+
+        first = {}
+        for a in arcs:
+            first.setdefault(a["pin"], a)
+        caps = dict(zip(first, ex.map(lambda p: b.ideal(states_of(first[p], True), p, f"cap_{p}"),
+                                      first)))
+        leak_arcs = {}
+        for a in arcs:
+            leak_arcs.setdefault(_when(cell, states_of(a, False)[-1], None), a)
+        leaks = dict(zip(leak_arcs, ex.map(lambda w: b.ideal(states_of(leak_arcs[w], False), None,
+                                                             f"leak_{list(leak_arcs).index(w)}"),
+                                           leak_arcs)))
+    cap_out = {}
+    for p, r in caps.items():
+        a = first[p]
+        edge_q = abs(r["q_a"]) / b.vdd * 1e12
+        back_q = abs(r["q_b"]) / b.vdd * 1e12
+        # states_of(..., True): the pin's edge, then its return
+        cap_out[p] = {"rise": edge_q if a["edge"] == "rise" else back_q,
+                      "fall": back_q if a["edge"] == "rise" else edge_q}
+    return {"cell": cell, "corner": corner_name, "netlist": b.note, "off_grid": OFF_GRID,
+            "timing": timing, "caps": cap_out,
+            "leakage": {w: r["leak_pw"] for w, r in leaks.items()}}
+
+
+def compare(lib: liberty.Group, sim: dict) -> list[dict]:
+    """Each figure of `sim` beside the Liberty value it checks: rows of
+    {what, lib, sim, limit, ok}. A figure the Liberty lacks is a failed row."""
+    rows = []
+
+    def row(what, lv, sv, lim):
+        ok = lv is not None and abs(lv - sv) <= lim
+        rows.append({"what": what, "lib": lv, "sim": sv, "limit": lim, "ok": ok})
+
+    try:
+        cg = liberty.cell(lib, sim["cell"])
+    except liberty.LibertyError as e:
+        return [{"what": f"cell {sim['cell']}", "lib": None, "sim": None, "limit": 0,
+                 "ok": False, "error": str(e)}]
+    load = sim["off_grid"][1]
+    for t in sim["timing"]:
+        name = f"{t['related']}->{t['pin']} when {t['when']}"
+        groups = []
+        try:
+            groups = liberty.timing_groups(cg, t["pin"], t["related"], t["when"])
+        except liberty.LibertyError:
+            pass
+        want_sense = "positive_unate" if t["edge"] == t["in_edge"] else "negative_unate"
+        if len(groups) != 1:
+            row(f"{name}: timing group", None, 1, 0)
+            continue
+        g = groups[0]
+        rows.append({"what": f"{name}: timing_sense", "lib": g.attrs.get("timing_sense"),
+                     "sim": want_sense, "limit": 0,
+                     "ok": g.attrs.get("timing_sense") == want_sense})
+        for kind, key in ((f"cell_{t['edge']}", "delay"), (f"{t['edge']}_transition", "slew")):
+            found = g.find(kind)
+            lv = liberty.table(found[0]).lookup(t["slew_in"], load) if len(found) == 1 else None
+            row(f"{name}: {kind}", lv, t[key], _lim_time(t[key]))
+        if t["energy_here"]:
+            kind = f"{t['edge']}_power"
+            ps = [p for p in cg.one("pin", t["pin"]).find("internal_power")
+                  if p.attrs.get("related_pin") == t["related"] and p.attrs.get("when") == t["when"]]
+            found = ps[0].find(kind) if len(ps) == 1 else []
+            lv = liberty.table(found[0]).lookup(t["slew_in"], load) if len(found) == 1 else None
+            row(f"{name}: {kind}", lv, t["energy"], REL["energy"] * abs(t["energy"]))
+    for p, c in sim["caps"].items():
+        pg = cg.find("pin", p)
+        for edge in ("rise", "fall"):
+            lv = float(pg[0].attrs[f"{edge}_capacitance"]) if pg and f"{edge}_capacitance" in pg[0].attrs else None
+            row(f"{p}: {edge}_capacitance", lv, c[edge], REL["capacitance"] * c[edge])
+    lk = {g.attrs.get("when"): float(g.attrs["value"]) for g in cg.find("leakage_power")
+          if "value" in g.attrs}
+    for w, v in sim["leakage"].items():
+        row(f"leakage_power when {w}", lk.get(w), v, REL["leakage"] * abs(v))
+    mean = sum(sim["leakage"].values()) / len(sim["leakage"])
+    clp = cg.attrs.get("cell_leakage_power")
+    row("cell_leakage_power (mean of the states)", float(clp) if clp is not None else None,
+        mean, REL["leakage"] * abs(mean))
+    return rows
+
+
+def logic_cells() -> list[str]:
+    return [c for c in CELLS if getattr(cell_module(c), "ARCS", None)]
+
+
+def results_path(corner_name: str) -> Path:
+    return build_dir("resim", corner_name) / "results.json"
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python3 -m iltri.resim")
+    ap.add_argument("--corners", nargs="+", default=["typ", "slow"])
+    ap.add_argument("--lib-dir", default=None, help="Liberty folder (default: the committed lib/)")
+    ap.add_argument("--jobs", type=int, default=JOBS)
+    args = ap.parse_args(argv)
+    from .spec import LIB_DIR
+    bad = 0
+    for cn in args.corners:
+        path = Path(args.lib_dir or LIB_DIR) / f"{liberty.library_name(cn)}.lib"
+        lib = liberty.read(path)
+        sims = [simulate(c, cn, args.jobs) for c in logic_cells()]
+        results_path(cn).write_text(json.dumps(sims, indent=1))
+        for s in sims:
+            for r in compare(lib, s):
+                bad += not r["ok"]
+                print(f"{cn} {s['cell']} {r['what']}: lib {r['lib']} sim {r['sim']} "
+                      f"limit {r['limit']:.3g} {'ok' if r['ok'] else 'FAIL'}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,391 @@
+"""Liberty checks (Iltri specification, section 4.4): OpenSTA reads both files;
+every committed figure lies within the regeneration limits of the regenerated
+one; the independent re-simulation agrees with the tables. Each check is also
+run on copies patched by the cases in tests/cases/liberty/ (deliberate test
+bugs), which must fail, and on copies just inside a limit, which must pass."""
+from __future__ import annotations
+
+import copy
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+import yaml
+
+from iltri import char, liberty, resim
+from iltri.cells import CELLS, cell_module
+from iltri.ngspice import cell_netlist
+from iltri.spec import ROOT, spec
+
+CORNERS = ["typ", "slow"]
+CASES = ROOT / "tests" / "cases" / "liberty"
+
+
+def committed(cn: str) -> Path:
+    p = char.lib_path(cn, committed=True)
+    assert p.is_file(), f"committed Liberty missing: {p}"
+    return p
+
+
+def regenerated(cn: str) -> Path:
+    p = char.lib_path(cn)
+    assert p.is_file(), f"regenerated Liberty missing (run `python3 -m iltri.char`): {p}"
+    return p
+
+
+def cases(check: str) -> list[Path]:
+    found = sorted(p for p in CASES.glob("*.yaml") if yaml.safe_load(p.read_text())["check"] == check)
+    assert found, f"no {check} cases in {CASES}"
+    return found
+
+
+# --- Applying a case to a copy ------------------------------------------------------
+
+def _target(lib: liberty.Group, t: dict):
+    """The group a case's target names, and the table or attribute in it."""
+    cg = liberty.cell(lib, t["cell"])
+    if "leakage_when" in t:
+        gs = [g for g in cg.find("leakage_power") if g.attrs.get("when") == t["leakage_when"]]
+        assert len(gs) == 1, t
+        return gs[0], "value"
+    g = cg.one("pin", t["pin"]) if "pin" in t else cg
+    if "group" in t:
+        gs = [x for x in g.find(t["group"]) if x.attrs.get("related_pin") == t["related"]
+              and x.attrs.get("when") == t["when"]]
+        assert len(gs) == 1, t
+        g = gs[0]
+    if "table" in t:
+        return g.one(t["table"]), None
+    return g, t.get("attr")
+
+
+def _scale_table(tg: liberty.Group, k: float):
+    rows = tg.complex["values"][0]
+    tg.complex["values"][0] = [", ".join(liberty.num(v * k) for v in liberty.floats([r])) for r in rows]
+
+
+def apply_case(lib: liberty.Group, case: dict, regen: liberty.Group | None = None) -> str:
+    """The Liberty text of a patched copy of `lib`."""
+    op = case["op"]
+    if "garble" in op:
+        text = liberty.dump(lib)
+        g = op["garble"]
+        text = text[: int(len(text) * g["cut_fraction"])]
+        return text.replace(g["replace"][0], g["replace"][1], 1)
+    lib = copy.deepcopy(lib)
+    g, attr = _target(lib, case["target"])
+    if "scale" in op:
+        if attr:
+            g.attrs[attr] = liberty.num(float(g.attrs[attr]) * op["scale"])
+        else:
+            _scale_table(g, op["scale"])
+    elif "rename" in op:
+        for old, new in op["rename"].items():
+            for sub in g.find(old):
+                sub.kind = new
+    elif "set" in op:
+        g.attrs.update(op["set"])
+    elif "flip_sense" in op:
+        flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+        g.attrs["timing_sense"] = flip[g.attrs["timing_sense"]]
+    elif "swap_attrs" in op:
+        a, b = op["swap_attrs"]
+        g.attrs[a], g.attrs[b] = g.attrs[b], g.attrs[a]
+    elif "remove" in op:
+        parent, _ = _target(lib, {k: v for k, v in case["target"].items() if k != "table"})
+        parent.groups.remove(g)
+    elif "leakage_extreme" in op:
+        vals = [float(x.attrs["value"]) for x in g.find("leakage_power")]
+        g.attrs[attr] = liberty.num(min(vals) if op["leakage_extreme"] == "min" else max(vals))
+    elif "shift_one" in op:
+        s = op["shift_one"]
+        rg, _ = _target(regen, case["target"])
+        ref = liberty.table(rg).values[s["row"]][s["col"]]
+        lim = max(spec()["liberty"]["regen_rel"] * abs(ref), spec()["liberty"]["regen_abs_ps"] * 1e-3)
+        rows = [liberty.floats([r]) for r in g.complex["values"][0]]
+        rows[s["row"]][s["col"]] = ref + s["times_limit"] * lim
+        g.complex["values"][0] = [", ".join(repr(v) for v in r) for r in rows]
+    elif "scale_rel_limit" in op:
+        rg, _ = _target(regen, case["target"])
+        ref = float(rg.attrs[attr])
+        g.attrs[attr] = repr(ref * (1 + op["scale_rel_limit"] * spec()["liberty"]["regen_rel"]))
+    else:
+        raise AssertionError(f"unknown case op {op}")
+    return liberty.dump(lib)
+
+
+def _load(path: Path) -> dict:
+    text = path.read_text()
+    assert text.startswith("# Deliberate test bug"), f"{path}: first line must say it is a test bug"
+    return yaml.safe_load(text)
+
+
+# --- OpenSTA ----------------------------------------------------------------------------
+
+def sta_read(path: Path, tmp: Path) -> list[str]:
+    """Problems OpenSTA reports reading a Liberty file (empty: read clean)."""
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) not found"
+    names = " ".join(CELLS)
+    script = tmp / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      f"foreach c {{{names}}} {{ if {{[get_lib_cells -quiet */$c] == \"\"}} "
+                      "{ puts \"MISSING $c\" } }\nputs READ-DONE\nexit\n")
+    p = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                       timeout=120)
+    out = p.stdout + p.stderr
+    bad = [line for line in out.splitlines() if re.search(r"warning|error|missing", line, re.I)]
+    if "READ-DONE" not in out or p.returncode != 0:
+        bad.append(f"sta exit {p.returncode}, output ends {out[-300:]!r}")
+    return bad
+
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_opensta_reads_clean(cn, tmp_path):
+    assert sta_read(committed(cn), tmp_path) == []
+
+
+def test_opensta_check_fails_on_garbled(tmp_path):
+    bad = tmp_path / "garbled.lib"
+    bad.write_text(apply_case(liberty.read(committed("typ")), _load(CASES / "regen_garbled.yaml")))
+    assert sta_read(bad, tmp_path) != []
+
+
+def test_opensta_check_fails_on_missing_file(tmp_path):
+    assert sta_read(tmp_path / "none.lib", tmp_path) != []
+
+
+# --- The files' content ---------------------------------------------------------------------
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_header_values_from_spec(cn):
+    lib = liberty.read(committed(cn))
+    s = spec()["liberty"]
+    assert lib.args == [spec()["corners"][cn]["liberty"]]
+    assert lib.attrs["time_unit"] == s["units"]["time"]
+    assert lib.attrs["leakage_power_unit"] == s["units"]["leakage_power"]
+    for e in ("rise", "fall"):
+        assert float(lib.attrs[f"slew_lower_threshold_pct_{e}"]) == s["slew_threshold_pct"][0]
+        assert float(lib.attrs[f"slew_upper_threshold_pct_{e}"]) == s["slew_threshold_pct"][1]
+        assert float(lib.attrs[f"input_threshold_pct_{e}"]) == s["delay_threshold_pct"]
+        assert float(lib.attrs[f"output_threshold_pct_{e}"]) == s["delay_threshold_pct"]
+    assert float(lib.attrs["nom_voltage"]) == spec()["corners"][cn]["vdd_v"]
+    t = lib.one("lu_table_template", liberty.DELAY_TEMPLATE)
+    assert liberty.floats(t.complex["index_1"][0]) == s["index_1_input_transition_ns"]
+    assert liberty.floats(t.complex["index_2"][0]) == s["index_2_output_load_pf"]
+
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_header_names_the_netlist(cn):
+    """The header says which netlist and pre_layout were characterised, and
+    it is the one the build provides now."""
+    text = committed(cn).read_text()
+    for c in CELLS:
+        if cell_module(c).KIND == "logic":
+            note = cell_netlist(c, cn)[1]
+            assert f"Netlist: {c}: {note}." in text
+
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_every_cell_and_arc(cn):
+    lib = liberty.read(committed(cn))
+    for c in CELLS:
+        m = cell_module(c)
+        cg = liberty.cell(lib, c)
+        assert {g.args[0] for g in cg.find("pg_pin")} == {"VDD", "VSS"}
+        assert float(cg.attrs["area"]) > 0
+        if m.KIND == "tap":
+            assert cg.attrs.get("is_tap_cell") == "true" and cg.attrs.get("dont_touch") == "true"
+        if m.KIND == "fill":
+            assert cg.attrs.get("is_filler_cell") == "true" and cg.attrs.get("dont_use") == "true"
+        for a in getattr(m, "ARCS", []):
+            for out, oe in a["outputs"]:
+                gs = liberty.timing_groups(cg, out, a["pin"], char.arc_when(c, a))
+                assert len(gs) == 1, (c, a["pin"], out)
+                assert gs[0].find(f"cell_{oe}") and gs[0].find(f"{oe}_transition")
+                assert gs[0].attrs["sdf_cond"] == liberty.sdf_cond(gs[0].attrs["when"])
+
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_committed_fragments_match_library(cn):
+    """The per-cell fragments committed beside each cell are the library's cells."""
+    lib = liberty.read(committed(cn))
+    for c in CELLS:
+        frag = char.fragment_path(c, cn, committed=True)
+        assert frag.is_file(), frag
+        one = liberty.parse(liberty.header(cn, []) + frag.read_text() + "}\n")
+        assert liberty.compare_libraries(liberty.cell(one, c), liberty.cell(lib, c),
+                                         rel=0.0, abs_ns=0.0) == []
+
+
+# --- Gate 1: regeneration ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_regen_within_limits(cn):
+    errors = liberty.compare_libraries(liberty.read(committed(cn)), liberty.read(regenerated(cn)))
+    assert errors == []
+
+
+def _regen_errors(text: str, cn: str = "typ") -> list[str]:
+    try:
+        lib = liberty.parse(text)
+    except liberty.LibertyError as e:
+        return [f"unreadable: {e}"]
+    return liberty.compare_libraries(lib, liberty.read(regenerated(cn)))
+
+
+@pytest.mark.parametrize("case", cases("regen"), ids=lambda p: p.stem)
+def test_regen_catches(case):
+    c = _load(case)
+    regen = liberty.read(regenerated("typ"))
+    assert _regen_errors(apply_case(regen, c, regen)) != []
+
+
+def test_regen_passes_just_inside():
+    """The same one-figure shifts at 0.99 times the limit pass: the limit is
+    the specification's, not tighter."""
+    regen = liberty.read(regenerated("typ"))
+    for name in ("regen_figure_above", "regen_figure_below"):
+        c = _load(CASES / f"{name}.yaml")
+        c["op"]["shift_one"]["times_limit"] *= 0.99 / 1.01
+        assert _regen_errors(apply_case(regen, c, regen)) == []
+    c = _load(CASES / "regen_capacitance_above.yaml")
+    c["op"]["scale_rel_limit"] = 0.99
+    assert _regen_errors(apply_case(regen, c, regen)) == []
+
+
+def test_regen_fails_on_missing_file(tmp_path):
+    with pytest.raises(liberty.LibertyError):
+        liberty.read(tmp_path / "absent.lib")
+
+
+# --- Gate 2: independent re-simulation -------------------------------------------------------------
+
+@pytest.fixture(scope="module", params=CORNERS)
+def resim_run(request):
+    cn = request.param
+    return cn, [resim.simulate(c, cn) for c in resim.logic_cells()]
+
+
+def _failing(lib_text: str, sims: list[dict]) -> list[dict]:
+    try:
+        lib = liberty.parse(lib_text)
+    except liberty.LibertyError as e:
+        return [{"what": f"unreadable: {e}", "ok": False}]
+    return [r for s in sims for r in resim.compare(lib, s) if not r["ok"]]
+
+
+def test_resim_within_limits(resim_run):
+    cn, sims = resim_run
+    lib = liberty.read(committed(cn))
+    rows = [r for s in sims for r in resim.compare(lib, s)]
+    bad = [r for r in rows if not r["ok"]]
+    assert bad == []
+    # every entry type of the SLG cell was compared
+    slg = [r["what"] for s in sims if s["cell"] == "iltri_slg_and2_x1" for r in resim.compare(lib, s)]
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+                 "fall_power", "rise_capacitance", "fall_capacitance", "leakage_power when",
+                 "cell_leakage_power", "timing_sense"):
+        assert any(kind in w for w in slg), kind
+    # at least one arc of every logic cell, off the index grid
+    s1, s2 = spec()["liberty"]["index_1_input_transition_ns"], spec()["liberty"]["index_2_output_load_pf"]
+    for s in sims:
+        assert s["timing"], s["cell"]
+        for t in s["timing"]:
+            assert min(abs(t["slew_in"] - x) for x in s1) > 0.01
+        assert s["off_grid"][1] not in s2
+
+
+@pytest.mark.parametrize("case", cases("resim"), ids=lambda p: p.stem)
+def test_resim_catches(resim_run, case):
+    cn, sims = resim_run
+    lib = liberty.read(committed(cn))
+    assert _failing(apply_case(lib, _load(case)), sims) != []
+
+
+def _resim_row(lib, sims, t):
+    name = f"{t['related']}->{t['pin']} when {t['when']}: {t['table']}"
+    rows = [r for s in sims for r in resim.compare(lib, s) if r["what"] == name]
+    assert len(rows) == 1, name
+    return rows[0]
+
+
+@pytest.mark.parametrize("sign", [+1, -1], ids=["slow", "fast"])
+def test_resim_arc_past_limit(resim_run, sign):
+    """The arc's table scaled so that its interpolated value lies 1 % past the
+    limit (too slow, too fast) fails; 1 % inside passes."""
+    cn, sims = resim_run
+    c = _load(CASES / "resim_arc_past_limit.yaml")
+    lib = liberty.read(committed(cn))
+    row = _resim_row(lib, sims, c["target"])
+    for times, must_fail in ((1 + c["past"], True), (1 - c["past"], False)):
+        want = row["sim"] + sign * times * row["limit"]
+        c["op"] = {"scale": want / row["lib"]}
+        bad = _failing(apply_case(lib, c), sims)
+        assert (bad != []) == must_fail, (times, bad)
+
+
+# --- Lookups and the worst of several --------------------------------------------------------
+
+def test_bilinear_is_not_nearest():
+    t = liberty.Table([0.0, 1.0, 3.0], [0.0, 2.0], [[0.0, 2.0], [1.0, 3.0], [3.0, 5.0]])
+    # values = x1 + x2: exact for any bilinear interpolation
+    for x1, x2 in ((0.5, 1.0), (2.0, 0.5), (0.9, 1.9), (2.9, 0.1)):
+        assert liberty.bilinear(t, x1, x2) == pytest.approx(x1 + x2)
+    t2 = liberty.Table([0.0, 1.0], [0.0, 1.0], [[0.0, 0.0], [0.0, 4.0]])
+    assert liberty.bilinear(t2, 0.5, 0.5) == pytest.approx(1.0)
+
+
+def test_slowest_both_orders():
+    assert liberty.slowest([0.1, 0.3]) == 0.3
+    assert liberty.slowest([0.3, 0.1]) == 0.3
+    with pytest.raises(liberty.LibertyError):
+        liberty.slowest([])
+
+
+def test_reader_refuses_garbage():
+    for text in ("", "library (x) {", "library (x) { a : 1 }", "library (x) { a : ; }",
+                 "library (x) { } trailing", "cell (x) { }"):
+        with pytest.raises(liberty.LibertyError):
+            liberty.parse(text)
+
+
+# --- The characteriser's own checks on every run ---------------------------------------------
+
+def _point(s_in_ns, v_start, v_end, edge="rise", slew=0.0966):
+    r = {"s_in": s_in_ns * 1e-9, "v_start": v_start, "v_end": v_end, "d_out": 1e-10,
+         "s_out": 1e-10, "q_vdd": -1e-14}
+    return char.check_point(r, {"vdd": 1.2, "out_edge": edge}, slew, 0.001, "unit")
+
+
+def test_input_transition_check_limits():
+    """A run whose input transition is more than CAL_TOL off fails, either side."""
+    slew = 0.0966
+    for k in (1 + 1.01 * char.CAL_TOL, 1 - 1.01 * char.CAL_TOL):
+        with pytest.raises(char.SimError):
+            _point(slew * k, 0.0, 1.2)
+    for k in (1 + 0.99 * char.CAL_TOL, 1 - 0.99 * char.CAL_TOL):
+        _point(slew * k, 0.0, 1.2)
+
+
+def test_settled_output_check_limits():
+    v = 1.2
+    with pytest.raises(char.SimError):
+        _point(0.0966, 0.0, v * (1 - 1.01 * char.SETTLED))          # rise not settled
+    with pytest.raises(char.SimError):
+        _point(0.0966, v, v * 1.01 * char.SETTLED, edge="fall")     # fall not settled
+    with pytest.raises(char.SimError):
+        _point(0.0966, v * 1.01 * char.START + 0.0, v)             # rise started too high
+    _point(0.0966, 0.0, v * (1 - 0.99 * char.SETTLED))
+    _point(0.0966, v, v * 0.99 * char.SETTLED, edge="fall")
+
+
+def test_resim_compare_fails_without_the_cell(resim_run):
+    cn, sims = resim_run
+    lib = liberty.read(committed(cn))
+    for s in sims:
+        lib2 = copy.deepcopy(lib)
+        lib2.groups = [g for g in lib2.groups if not (g.kind == "cell" and g.args == [s["cell"]])]
+        assert not all(r["ok"] for r in resim.compare(lib2, s))

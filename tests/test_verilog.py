@@ -1,0 +1,101 @@
+"""Verilog views (Iltri specification, sections 3.4 and 4.6): the specify
+block's delays come from the Liberty file; the committed views equal the
+regenerated ones; iverilog compiles every view with and without power pins.
+A copy with one delay changed must fail the check."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from iltri import char, liberty, verilog
+from iltri.cells import CELLS, cell_module
+
+LOGIC = [c for c in CELLS if getattr(cell_module(c), "ARCS", None)]
+
+
+def committed_lib() -> liberty.Group:
+    p = char.lib_path(verilog.SPECIFY_CORNER, committed=True)
+    assert p.is_file(), p
+    return liberty.read(p)
+
+
+def committed_view(cell: str) -> str:
+    p = verilog.view_path(cell, committed=True)
+    assert p.is_file(), p
+    return p.read_text()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_specify_matches_liberty(cell):
+    assert verilog.check(committed_view(cell), cell, committed_lib()) == []
+
+
+def test_library_view_holds_every_cell():
+    p = verilog.library_view_path(committed=True)
+    assert p.is_file(), p
+    text = p.read_text()
+    lib = committed_lib()
+    for c in CELLS:
+        m = re.search(rf"^module {c} \(.*?^endmodule$", text, re.S | re.M)
+        assert m, c
+        assert verilog.check(m.group(0), c, lib) == []
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_equals_regenerated(cell):
+    p = verilog.view_path(cell)
+    assert p.is_file(), f"{p} (run `python3 -m iltri.verilog`)"
+    assert committed_view(cell) == p.read_text()
+
+
+def test_every_logic_cell_has_paths():
+    for c in LOGIC:
+        paths = verilog.specify_delays(c, committed_lib())
+        arcs = sum(len(a["outputs"]) for a in cell_module(c).ARCS)
+        assert len(paths) == arcs, c
+        assert all(r > 0 and f > 0 for _, _, _, r, f in paths)
+
+
+@pytest.mark.parametrize("power", [False, True], ids=["no_power_pins", "power_pins"])
+def test_iverilog_compiles(power, tmp_path):
+    iv = shutil.which("iverilog")
+    assert iv, "iverilog not found"
+    files = [str(verilog.view_path(c, committed=True)) for c in CELLS]
+    for extra in ([], ["-gspecify"]):
+        cmd = [iv, "-g2005", *extra, "-o", str(tmp_path / "a.out")] + (["-DUSE_POWER_PINS"] if power else []) + files
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
+        assert p.returncode == 0 and not re.search(r"error|warning", p.stdout + p.stderr, re.I), \
+            p.stdout + p.stderr
+    lib_v = str(verilog.library_view_path(committed=True))
+    p = subprocess.run([iv, "-g2005", "-gspecify", "-o", str(tmp_path / "b.out")]
+                       + (["-DUSE_POWER_PINS"] if power else []) + [lib_v],
+                       capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stdout + p.stderr
+
+
+def _changed(text: str, delta: float) -> str:
+    """Deliberate test bug: the first specify delay changed by `delta` ns."""
+    m = re.search(r"(\) = \()([-0-9.]+)", text)
+    assert m
+    return text[:m.start(2)] + f"{float(m.group(2)) + delta:.3f}" + text[m.end(2):]
+
+
+@pytest.mark.parametrize("delta", [0.002, -0.002, 0.01])
+def test_check_fails_on_changed_delay(delta):
+    c = LOGIC[0]
+    assert verilog.check(_changed(committed_view(c), delta), c, committed_lib()) != []
+
+
+def test_check_fails_on_missing_or_extra_path():
+    c = LOGIC[0]
+    text = committed_view(c)
+    lines = text.splitlines()
+    k = next(i for i, s in enumerate(lines) if " => " in s)
+    dropped = "\n".join(lines[:k] + lines[k + 1:])
+    doubled = "\n".join(lines[:k + 1] + [lines[k]] + lines[k + 1:])
+    assert verilog.check(dropped, c, committed_lib()) != []
+    assert verilog.check(doubled, c, committed_lib()) != []
+    assert verilog.check(text.replace("specify", "spec_ify"), c, committed_lib()) != []

@@ -64,7 +64,7 @@ A new cell is its two sources in `cells/<name>/` and one line in
 | function | `python3 -m iltri.func` | `iltri/func.py` | extracted cell in ngspice (typ, slow) against the Verilog model in iverilog |
 | Liberty | `python3 -m iltri.char` | `iltri/char.py`, `iltri/liberty.py`, `iltri/resim.py` | typ and slow from the project's ngspice runs; regen and independent re-simulation |
 | LEF | `python3 -m iltri.lef` | `iltri/lef.py` | generated from the layout; pins on their shapes |
-| Verilog | `python3 -m iltri.verilog_view` | `iltri/verilog.py` | model with specify delays from the Liberty file |
+| Verilog | `python3 -m iltri.verilog` | `iltri/verilog.py` | model with specify delays from the Liberty file |
 | block | `python3 -m iltri.block` | `iltri/block.py`, `flow/block/` | OpenROAD place and route with the specification's SDC, derates, limits and RC; DRC and LVS of the merged GDS |
 | not a kit cell | `python3 -m iltri.kitxor` | `iltri/kitxor.py` | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell |
 | unmet list | `python3 -m iltri.unmet` | `iltri/unmet.py` | prints what is not met |
