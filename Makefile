@@ -16,7 +16,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: setup all gds cdl lef extract func liberty verilog block drc lvs test unmet \
+.PHONY: setup all gds cdl lef extract func liberty verilog block datasheet kitcmp drc lvs test unmet \
         commit-views clean
 
 setup: $(VENV)/.done build/venv-hdl21/.done
@@ -30,7 +30,7 @@ build/venv-hdl21/.done: scripts/setup_hdl21.sh
 	bash scripts/setup_hdl21.sh build/venv-hdl21
 	touch $@
 
-all: gds cdl lef extract func liberty verilog block
+all: gds cdl lef extract func liberty verilog block datasheet kitcmp
 
 gds: setup
 	$(PY) -m iltri.layout --out build/gds --png
@@ -56,6 +56,12 @@ verilog: liberty
 block: lef liberty gds cdl
 	$(PY) -m iltri.block
 
+datasheet: gds lef liberty cdl
+	$(PY) -m iltri.datasheet
+
+kitcmp: liberty
+	$(PY) -m iltri.kitcmp
+
 drc: gds
 	$(PY) -m iltri.drc
 
@@ -73,6 +79,9 @@ commit-views: all
 	$(PY) -m iltri.schematic --out build/views --commit
 	$(PY) -m iltri.lef --commit
 	$(PY) -m iltri.char --jobs $(JOBS) --commit
+	$(PY) -m iltri.verilog --commit
+	$(PY) -m iltri.datasheet --commit
+	$(PY) -m iltri.kitcmp --commit
 
 clean:
 	rm -rf build

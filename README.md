@@ -36,6 +36,8 @@ Everything else the specification names is on the unmet list
     spec/iltri-spec.yaml        the specification's values (copy)
     docs/specification.md       the specification (copy)
     docs/stick-format.md        the stick-diagram format
+    docs/datasheets/<cell>.md   one-page datasheets (generated, committed)
+    docs/kit-ratios.md          area, delay and energy against the kit's cells (generated)
     iltri/tech.py               the template and the kit's layers and rules (one module)
     iltri/cells.py              the list of built cells (one line a cell)
     cells/<name>/<name>.stick   layout source: stick diagram
@@ -66,6 +68,8 @@ A new cell is its two sources in `cells/<name>/` and one line in
 | LEF | `python3 -m iltri.lef` | `iltri/lef.py` | generated from the layout; pins on their shapes |
 | Verilog | `python3 -m iltri.verilog` | `iltri/verilog.py` | model with specify delays from the Liberty file |
 | block | `python3 -m iltri.block` | `iltri/block.py`, `flow/block/` | OpenROAD place and route with the specification's SDC, derates, limits and RC; DRC and LVS of the merged GDS |
+| datasheets | `python3 -m iltri.datasheet` | `iltri/datasheet.py` | one-page datasheets (section 3.6) from the committed Liberty, LEF, CDL and GDS; figures checked against the Liberty |
+| kit ratios | `python3 -m iltri.kitcmp` | `iltri/kitcmp.py` | Iltri/kit ratios of area, delay and energy (section 8) |
 | not a kit cell | `python3 -m iltri.kitxor` | `iltri/kitxor.py` | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell |
 | unmet list | `python3 -m iltri.unmet` | `iltri/unmet.py` | prints what is not met |
 

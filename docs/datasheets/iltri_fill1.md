@@ -1,0 +1,57 @@
+# iltri_fill1
+
+Iltri datasheet (Iltri specification, section 3.6), written by `python3 -m iltri.datasheet --commit`; do not edit. Every figure is read from the committed Liberty files named under "Run".
+
+## Function
+
+Filler, one site: VDD and VSS rails, NWell and pSD continuity.
+
+No logic function (fill cell): no signal pins, no timing arcs.
+
+## Layout
+
+- Area (Liberty, typ and slow): 2.4192 um2
+- prBoundary: 0.48 um x 5.04 um; LEF SIZE 0.48 BY 5.04
+- Transistors (committed CDL): 0
+
+![layout of iltri_fill1](../../build/datasheets/iltri_fill1.png)
+
+Picture: `build/datasheets/iltri_fill1.png` (a build product, not committed), made by `python3 -m iltri.datasheet` from the built GDS (`python3 -m iltri.layout --png`).
+
+## Pins
+
+| pin | direction | LEF direction, use | capacitance typ (fF) | capacitance slow (fF) |
+| --- | --- | --- | --- | --- |
+| VDD | power | inout power | - | - |
+| VSS | ground | inout ground | - | - |
+
+## Timing at 0.0966 ns input transition and 0.0234 pF load
+
+No timing arcs in the Liberty files (no signal pins).
+
+## Leakage
+
+| state (when) | leakage typ (pW) | leakage slow (pW) |
+| --- | --- | --- |
+| mean (cell_leakage_power) | 0.00 | 0.00 |
+
+## Run
+
+- Command: `python3 -m iltri.datasheet --commit`
+- Figures read at 0.0966 ns and 0.0234 pF from: typ: `lib/iltri_typ_1p20V_25C.lib` (library iltri_typ_1p20V_25C); slow: `lib/iltri_slow_1p08V_125C.lib` (library iltri_slow_1p08V_125C)
+- Made from these files (SHA-256, first 16 hex digits):
+
+| file | sha256 |
+| --- | --- |
+| `cells/iltri_fill1/iltri_fill1.py` | 71827853fd3d5a77 |
+| `cells/iltri_fill1/iltri_fill1.stick` | 21dd7da271901490 |
+| `cells/iltri_fill1/iltri_fill1.cdl` | bd3989bfb249cb5f |
+| `cells/iltri_fill1/iltri_fill1.lef` | 4b21afdb85ba41b7 |
+| `lib/iltri_typ_1p20V_25C.lib` | c47c72d7fceeb237 |
+| `lib/iltri_slow_1p08V_125C.lib` | 0905b8e46d1711a3 |
+
+- What the Liberty files record of the run that made them:
+  - typ: regenerate with: python3 -m iltri.char --commit
+  - typ: generation date: not recorded in the Liberty file
+  - slow: regenerate with: python3 -m iltri.char --commit
+  - slow: generation date: not recorded in the Liberty file
