@@ -267,6 +267,20 @@ def compare(cell: str, spice: list[dict[str, str]], vlog: list[dict[str, str]]) 
     return misses
 
 
+def margins(volts: list) -> tuple:
+    """The reported margins of a passing run: the lowest sample read as 1 and
+    the highest read as 0, each (fraction of VDD, step, pin), or None."""
+    ones = min((x for x in volts if x[0] > 0.5), default=None)
+    zeros = max((x for x in volts if x[0] <= 0.5), default=None)
+    return ones, zeros
+
+
+def largest_current(imax: float, imin: float) -> float:
+    """The DC test's judged figure: the largest supply current of the sweep,
+    whichever its sign."""
+    return max(abs(imax), abs(imin))
+
+
 def check_vectors(cell: str, corner_name: str, netlist: Path | None = None,
                   model: str | None = None, run_root: Path | None = None) -> Verdict:
     """One logic cell at one corner: ngspice on `netlist` (default: the
@@ -286,8 +300,7 @@ def check_vectors(cell: str, corner_name: str, netlist: Path | None = None,
         v.notes = misses[:12] + ([f"... {len(misses) - 12} more"] if len(misses) > 12 else [])
         if v.ok:
             n = len(sp) * len(sp[0]) if sp else 0
-            ones = min((x for x in volts if x[0] > 0.5), default=None)
-            zeros = max((x for x in volts if x[0] <= 0.5), default=None)
+            ones, zeros = margins(volts)
             v.notes = [f"{len(sp)} steps x {len(sp[0]) if sp else 0} pins = {n} samples agree"
                        + (f"; lowest 1 {ones[0]:.3f} VDD (step {ones[1]} {ones[2]})" if ones else "")
                        + (f", highest 0 {zeros[0]:.3f} VDD (step {zeros[1]} {zeros[2]})" if zeros else "")]
@@ -340,7 +353,7 @@ def check_dc(cell: str, corner_name: str, netlist: Path | None = None,
         n_cdl = pex.cdl_device_count(cell)
         deck, meas = dc_deck(cell, corner_name, netlist)
         vals = run(deck, root / f"dc_{corner_name}", meas, name="dc")
-        i_abs = max(abs(vals["imax"]), abs(vals["imin"]))
+        i_abs = largest_current(vals["imax"], vals["imin"])
         misses = dc_judge(i_abs, n_dev, n_cdl)
         v.ok = not misses
         v.notes = misses or [f"max |I(VDD)| {i_abs:.3e} A < {DC_LIMIT_A:.0e} A; "

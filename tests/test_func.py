@@ -250,3 +250,19 @@ def test_dc_without_cdl(cell, tmp_path, monkeypatch):
     monkeypatch.setattr(pex, "cell_dir", lambda name: tmp_path / "nothing")
     v = func.check_dc(cell, "typ", netlist=net, run_root=tmp_path / "run")
     assert not v.ok and any("CDL not found" in n for n in v.notes), v.line()
+
+
+# --- worst values judged or reported: unequal inputs, both orders -----------------
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_pick_lowest_one_and_highest_zero(order):
+    volts = [(0.91, 1, "QT"), (0.87, 2, "XF"), (0.02, 3, "QF"), (0.05, 4, "XT")][::order]
+    ones, zeros = func.margins(volts)
+    assert ones == (0.87, 2, "XF")
+    assert zeros == (0.05, 4, "XT")
+
+
+@pytest.mark.parametrize("imax,imin,want", [(2e-9, -1e-10, 2e-9), (1e-10, -2e-9, 2e-9),
+                                            (-1e-10, -2e-9, 2e-9), (2e-9, 1e-10, 2e-9)])
+def test_largest_current_either_sign_either_order(imax, imin, want):
+    assert func.largest_current(imax, imin) == want
+    assert func.largest_current(imin, imax) == want
