@@ -412,6 +412,13 @@ def _number(v: str):
         return None
 
 
+def regen_limit(regenerated: float, timed: bool, rel: float, abs_ns: float) -> float:
+    """How far a committed figure may lie from the regenerated one: `rel` of
+    it or, for a time figure, `abs_ns`, whichever is larger (Iltri
+    specification, section 4.4)."""
+    return max(rel * abs(regenerated), abs_ns if timed else 0.0)
+
+
 def compare_libraries(committed: Group, regenerated: Group, rel: float | None = None,
                       abs_ns: float | None = None) -> list[str]:
     """Differences between a committed library and the regenerated one: the
@@ -423,7 +430,7 @@ def compare_libraries(committed: Group, regenerated: Group, rel: float | None = 
     errors: list[str] = []
 
     def figure(where, a: float, b: float, timed: bool):
-        lim = max(rel * abs(b), abs_ns if timed else 0.0)
+        lim = regen_limit(b, timed, rel, abs_ns)
         if abs(a - b) > lim * (1 + 1e-12):
             errors.append(f"{where}: {a:.6g} committed, {b:.6g} regenerated "
                           f"(limit {lim:.3g})")

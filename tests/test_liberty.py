@@ -389,3 +389,42 @@ def test_resim_compare_fails_without_the_cell(resim_run):
         lib2 = copy.deepcopy(lib)
         lib2.groups = [g for g in lib2.groups if not (g.kind == "cell" and g.args == [s["cell"]])]
         assert not all(r["ok"] for r in resim.compare(lib2, s))
+
+
+# --- the two terms of each limit, each side, both orders -----------------------------
+def _regen_ok(a, b, timed):
+    s = spec()["liberty"]
+    lim = liberty.regen_limit(b, timed, s["regen_rel"], s["regen_abs_ps"] * 1e-3)
+    return abs(a - b) <= lim * (1 + 1e-12)
+
+
+@pytest.mark.parametrize("b,term", [(10.0, "rel"), (0.01, "abs")])
+@pytest.mark.parametrize("side", [1, -1])
+def test_regen_limit_each_term_each_side(b, term, side):
+    """A large time figure is held by regen_rel (1 %), a small one by
+    regen_abs_ps (0.5 ps): just inside passes, just past fails, above and below."""
+    s = spec()["liberty"]
+    lim = s["regen_rel"] * b if term == "rel" else s["regen_abs_ps"] * 1e-3
+    assert liberty.regen_limit(b, True, s["regen_rel"], s["regen_abs_ps"] * 1e-3) == \
+        pytest.approx(lim)
+    assert _regen_ok(b + side * 0.99 * lim, b, True)
+    assert not _regen_ok(b + side * 1.01 * lim, b, True)
+
+
+def test_regen_limit_non_time_has_no_abs_term():
+    """A capacitance is held by regen_rel alone (the 0.5 ps term is for times)."""
+    s = spec()["liberty"]
+    b = 0.002
+    assert not _regen_ok(b * (1 + 1.01 * s["regen_rel"]), b, False)
+    assert _regen_ok(b * (1 + 0.99 * s["regen_rel"]), b, False)
+
+
+@pytest.mark.parametrize("ns,term", [(1.0, "rel"), (0.01, "abs")])
+def test_resim_limit_takes_the_larger_term(ns, term):
+    """resim limit = max(resim_rel x table, resim_abs_ps): 5 % of 1 ns is 50 ps
+    (rel wins), 5 % of 10 ps is 0.5 ps (2 ps wins); min for max would give the other."""
+    s = spec()["liberty"]
+    rel, ab = s["resim_rel"] * ns, s["resim_abs_ps"] * 1e-3
+    want = rel if term == "rel" else ab
+    assert resim._lim_time(ns) == pytest.approx(want)
+    assert resim._lim_time(ns) == pytest.approx(max(ab, rel))
