@@ -6,12 +6,20 @@ kit's DRC and LVS sign it off, run and judged exactly as for the cells
 .lvsdb checks and each block port paired by name), and OpenSTA (inside
 OpenROAD) reports timing at each corner with the corner's RC rule set.
 
-The block: a chain of `STAGES` dual-rail SLG stages. PC and EV are block inputs
-shared by every stage; stage 0 takes the dual-rail input A_T/A_F on AT/AF;
-stage k takes its own dual-rail input B<k>_T/B<k>_F on BT/BF; stage k's QT/QF
-feed stage k+1's AT/AF; the last stage's QT/QF and XT/XF are block outputs and
-the other stages' XT/XF are left unconnected (they are the detector taps of a
-later pipeline). Taps by `tapcell`, the rest of each row by `filler_placement`.
+The block's netlist is generated from the cells' data (`plan`), with no code
+for any one cell: every logic cell of `CELLS` gets a chain of instances (its
+`BLOCK["instances"]`, default `DEFAULT_INSTANCES`); in a chain, each output
+named in `BLOCK["chain"]` feeds the next instance's input it names (default:
+the cell's outputs paired in PORTS order with its inputs not shared); inputs
+in `BLOCK["shared"]` are block inputs shared by every instance of every cell
+with an input of that name, split into nets of at most `max_fanout` loads;
+every other input is a block input of its own; every output of a chain's last
+instance is a block output; other outputs not chained are left open (for the
+SLG gates these are the XT/XF detector taps of a later pipeline). Taps by
+`tapcell`; the rest of each row by `filler_placement` with every fill cell,
+widest first. Kind `tie`: each output drives one input that would otherwise be
+a block input; kind `decap`: instances with the supplies only, placed by the
+placer. Any other kind fails.
 
 Every constraint, limit, derate, corner and RC pair comes from `block` and
 `corners` in the specification; `check_used` reads back what the run used (the
@@ -39,7 +47,7 @@ from .spec import LIB_DIR, ROOT, build_dir, pdk_root, spec
 from .tech import LAYERS, RULES, template
 
 TOP = "iltri_block"
-STAGES = 4              # SLG stages in the chain; PC and EV fan out to each
+DEFAULT_INSTANCES = 2   # instances of a logic cell without BLOCK["instances"]
 SEED = 7                # fixed seed for pin placement and the router
 UTILISATION = 0.45      # cell area / core area used to size the core
 FLOW_DIR = ROOT / "flow" / "block"
@@ -47,10 +55,13 @@ PLACED: dict = {}       # the floorplan of the last run (for the report)
 THREADS = 2             # the machine is shared: two threads per tool
 OPENROAD_TIMEOUT_S = 900
 
-# Ports a chained SLG gate must have (Iltri specification, section 1.1)
-SLG_PORTS = {"AT", "AF", "BT", "BF", "PC", "EV", "QT", "QF", "XT", "XF"}
 POWER = ("VDD", "VSS")
 TRACK_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+# Where each KIND of row cell goes: in the netlist (logic, tie, decap), by
+# tapcell (tap) or by filler_placement (fill). Any other kind has no place.
+KINDS = ("logic", "tie", "decap", "tap", "fill")
+NETLIST_KINDS = ("logic", "tie", "decap")
+BLOCK_KEYS = {"instances", "chain", "shared"}
 
 
 class BlockError(RuntimeError):
@@ -66,10 +77,11 @@ class Inputs:
     liberty: dict                 # corner -> Path
     gds: Path
     cdl: dict                     # flow cell name -> Path
-    logic: list                   # flow names of the chained logic cells
+    logic: list                   # flow names of the cells in the netlist
     tap: str
-    fill: list
+    fill: list                    # flow names of the fill cells, widest first
     ports: dict                   # flow cell name -> [port names], .SUBCKT order
+    names: dict = field(default_factory=dict)
     dev: bool = False
     missing: list = field(default_factory=list)
 
@@ -89,25 +101,74 @@ def tech_lef() -> Path:
     return pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 
 
-def _row_cells() -> dict:
-    kinds: dict = {"logic": [], "tap": [], "fill": []}
+def row_cells() -> dict:
+    """The cells of CELLS by kind; a kind without a place in the block fails."""
+    kinds: dict = {k: [] for k in KINDS}
     for name in CELLS:
         kind = cell_module(name).KIND
         if kind not in kinds:
             raise BlockError(f"{name}: kind {kind!r} has no place in the block")
         kinds[kind].append(name)
-    for name in kinds["logic"]:
-        ports = {p for p, _ in cell_module(name).PORTS}
-        if not SLG_PORTS <= ports:
-            raise BlockError(f"{name}: the block has no plan for this cell's ports")
     if len(kinds["tap"]) != 1 or not kinds["fill"] or not kinds["logic"]:
         raise BlockError(f"row cells incomplete: {kinds}")
     return kinds
 
 
+def directions(name: str) -> dict:
+    return dict(cell_module(name).PORTS)
+
+
+def block_data(name: str) -> dict:
+    """The cell's BLOCK constant with its defaults, checked against its PORTS."""
+    mod = cell_module(name)
+    b = dict(getattr(mod, "BLOCK", None) or {})
+    if set(b) - BLOCK_KEYS:
+        raise BlockError(f"{name}: BLOCK keys {sorted(set(b) - BLOCK_KEYS)} unknown")
+    d = directions(name)
+    ins = [p for p, x in mod.PORTS if x == "input"]
+    outs = [p for p, x in mod.PORTS if x == "output"]
+    if set(d.values()) - {"input", "output", "power", "ground"}:
+        raise BlockError(f"{name}: port directions {sorted(set(d.values()))} not input/output/power/ground")
+    if [p for p, x in mod.PORTS if x in ("power", "ground")] != list(POWER):
+        raise BlockError(f"{name}: supplies are not {list(POWER)} last")
+    shared = list(b.get("shared", []))
+    free = [p for p in ins if p not in shared]
+    chain = dict(b.get("chain", dict(zip(outs, free)) if mod.KIND == "logic" else {}))
+    n = b.get("instances", DEFAULT_INSTANCES if mod.KIND == "logic" else 1)
+    if not isinstance(n, int) or isinstance(n, bool) or n < 1:
+        raise BlockError(f"{name}: BLOCK instances {n!r} is not a whole number >= 1")
+    if not set(shared) <= set(ins) or len(set(shared)) != len(shared):
+        raise BlockError(f"{name}: BLOCK shared {shared} are not distinct inputs of {ins}")
+    if (not set(chain) <= set(outs) or not set(chain.values()) <= set(free)
+            or len(set(chain.values())) != len(chain)):
+        raise BlockError(f"{name}: BLOCK chain {chain} is not outputs {outs} into distinct "
+                         f"inputs {free}")
+    if mod.KIND != "logic" and (chain or shared or (mod.KIND == "tie" and ins)):
+        raise BlockError(f"{name}: a {mod.KIND} cell takes no chain, shared or inputs")
+    return {"instances": n, "chain": chain, "shared": shared, "ins": ins, "outs": outs}
+
+
+def lef_macros(path: Path) -> set:
+    return set(re.findall(r"^MACRO\s+(\S+)", Path(path).read_text(errors="replace"), re.M))
+
+
+def liberty_cells(path: Path) -> set:
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?([^\"\s)]+)\"?\s*\)",
+                          Path(path).read_text(errors="replace"), re.M))
+
+
+def gds_cells(path: Path) -> set:
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(path))
+    return {c.name for c in ly.each_cell() if not c.is_empty()}
+
+
 def real_inputs() -> Inputs:
-    """The library's own views; `missing` lists every one that is absent."""
-    kinds = _row_cells()
+    """The library's own views; `missing` lists every file that is absent and
+    every row cell absent from a file that exists (LEF MACRO, Liberty cell at
+    each corner, GDS cell, .SUBCKT in its CDL)."""
+    kinds = row_cells()
     names = CELLS
     lib = {c: LIB_DIR / f"{spec()['corners'][c]['liberty']}.lib" for c in corners()}
     inp = Inputs(
@@ -115,54 +176,182 @@ def real_inputs() -> Inputs:
         liberty=lib,
         gds=build_dir("gds") / f"{spec()['library']}_cells.gds",
         cdl={n: cell_dir(n) / f"{n}.cdl" for n in names},
-        logic=kinds["logic"], tap=kinds["tap"][0], fill=kinds["fill"],
+        logic=[n for k in NETLIST_KINDS for n in kinds[k]], tap=kinds["tap"][0],
+        fill=kinds["fill"],
         ports={n: [p for p, _ in cell_module(n).PORTS] for n in names},
+        names={n: n for n in names},
     )
     files = [*inp.lef, *inp.liberty.values(), inp.gds, *inp.cdl.values(),
              *(rc_rules(c) for c in corners())]
     inp.missing = [str(f) for f in files if not Path(f).is_file()]
+    holds = {inp.lef[1]: lef_macros, inp.gds: gds_cells,
+             **{f: liberty_cells for f in inp.liberty.values()}}
+    for f, reader in holds.items():
+        if Path(f).is_file():
+            have = reader(f)
+            inp.missing += [f"{n} in {f}" for n in names if n not in have]
+    for n, f in inp.cdl.items():
+        if Path(f).is_file() and not re.search(rf"^\.SUBCKT\s+{n}\s", Path(f).read_text(), re.M | re.I):
+            inp.missing.append(f".SUBCKT {n} in {f}")
+    if not inp.missing:
+        sizes = lef_sizes(inp.lef[1:])
+        inp.fill = sorted(inp.fill, key=lambda n: -sizes[n][0])
     return inp
 
 
-# --- The block's netlist ---------------------------------------------------------------
-def block_ports(logic: list, stages: int = STAGES) -> tuple[list, list]:
-    ins = ["A_T", "A_F", "PC", "EV"] + [f"B{k}_{r}" for k in range(stages) for r in "TF"]
-    outs = ["QT", "QF", "XT", "XF"]
-    return ins, outs
+# --- The block's netlist, from the cells' data ------------------------------------------
+@dataclass
+class Plan:
+    """The block's netlist: ports in order and instances (cell, name, {pin: net});
+    a signal pin absent from the map is open."""
+    ins: list
+    outs: list
+    insts: list
 
 
-def lvs_ports(stages: int = STAGES) -> list:
+def short(name: str) -> str:
+    return name[len("iltri_"):] if name.startswith("iltri_") else name
+
+
+def plan(names: dict | None = None) -> Plan:
+    """The block's netlist from CELLS (see the module doc); `names` maps a
+    library cell name to the name written in the netlist."""
+    kinds = row_cells()
+    names = names or {}
+    fanout = spec()["block"]["limits"]["max_fanout"]
+    insts, outs = [], []
+    free: list = []             # (instance index, pin): inputs that become block inputs
+    shared: dict = {}           # shared input name -> [(instance index, pin)]
+    for cell in [n for k in NETLIST_KINDS for n in kinds[k]]:
+        b, tie = block_data(cell), cell in kinds["tie"]
+        into = {i: o for o, i in b["chain"].items()}
+        for k in range(b["instances"]):
+            name, conns = f"{short(cell)}_{k}", {}
+            prev, last = f"{short(cell)}_{k - 1}", k == b["instances"] - 1
+            for p in b["ins"]:
+                if p in b["shared"]:
+                    shared.setdefault(p, []).append((len(insts), p))
+                elif k and p in into:
+                    conns[p] = f"{prev}_{into[p]}"
+                else:
+                    free.append((len(insts), p))
+            for p in b["outs"]:
+                if last or tie or p in b["chain"]:
+                    conns[p] = f"{name}_{p}"
+                if last and not tie:
+                    outs.append(conns[p])
+            insts.append([names.get(cell, cell), name, conns, tie])
+    # tie outputs each drive the last input still waiting for a block input
+    for _, name, conns, tie in insts:
+        for p, net in conns.items() if tie else ():
+            if not free:
+                raise BlockError(f"{name}: no input left for tie output {p}")
+            i, q = free.pop()
+            insts[i][2][q] = net
+    ins = []
+    for i, p in free:
+        insts[i][2][p] = f"{insts[i][1]}_{p}"
+        ins.append(insts[i][2][p])
+    for p, loads in shared.items():
+        for g in range(0, len(loads), fanout):
+            net = p if g == 0 else f"{p}_{g // fanout}"
+            ins.append(net)
+            for i, q in loads[g:g + fanout]:
+                insts[i][2][q] = net
+    ports = ins + outs
+    if len(set(ports)) != len(ports) or set(ports) & set(POWER):
+        raise BlockError(f"block ports not distinct: {ports}")
+    return Plan(ins, outs, [tuple(x[:3]) for x in insts])
+
+
+def block_ports() -> tuple[list, list]:
+    p = plan()
+    return p.ins, p.outs
+
+
+def lvs_ports() -> list:
     """The block subcircuit's ports, in order: inputs, outputs, supplies (the
     order of the block's CDL and of the LVS port check)."""
-    ins, outs = block_ports([], stages)
+    ins, outs = block_ports()
     return [*ins, *outs, *POWER]
 
 
-def verilog(logic: list, stages: int = STAGES) -> str:
-    """The block's structural Verilog: the chain described in the module doc."""
-    fanout = spec()["block"]["limits"]["max_fanout"]
-    if stages > fanout:
-        raise BlockError(f"{stages} stages exceed max_fanout {fanout} on PC/EV")
-    if stages < len(logic):
-        raise BlockError("fewer stages than logic cells: not every cell is used")
-    ins, outs = block_ports(logic, stages)
-    lines = [f"// {TOP}: chain of {stages} dual-rail SLG stages (generated by iltri.block)",
-             f"module {TOP} ({', '.join(ins + outs)});"]
-    lines += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
-    for k in range(stages - 1):
-        lines.append(f"  wire s{k}_qt, s{k}_qf;")
-    for k in range(stages):
-        cell = logic[k % len(logic)]
-        last = k == stages - 1
-        a = ("A_T", "A_F") if k == 0 else (f"s{k-1}_qt", f"s{k-1}_qf")
-        q = ("QT", "QF") if last else (f"s{k}_qt", f"s{k}_qf")
-        x = ("XT", "XF") if last else ("", "")
-        conn = dict(AT=a[0], AF=a[1], BT=f"B{k}_T", BF=f"B{k}_F", PC="PC", EV="EV",
-                    QT=q[0], QF=q[1], XT=x[0], XF=x[1])
-        pins = ", ".join(f".{p}({n})" for p, n in conn.items())
-        lines.append(f"  {cell} s{k} ({pins});")
+def verilog(p: Plan) -> str:
+    """The block's structural Verilog: one statement a declaration, every
+    signal pin of each instance named (open: empty)."""
+    ports = p.ins + p.outs
+    wires = sorted({n for _, _, c in p.insts for n in c.values()} - set(ports))
+    lines = [f"// {TOP}: every row cell of the Iltri library (generated by iltri.block)",
+             f"module {TOP} ({', '.join(ports)});"]
+    lines += [f"  input {x};" for x in p.ins] + [f"  output {x};" for x in p.outs]
+    lines += [f"  wire {w};" for w in wires]
+    for cell, name, conns in p.insts:
+        pins = [q for q, d in _dirs(cell).items() if d in ("input", "output")]
+        lines.append(f"  {cell} {name} (" + ", ".join(f".{q}({conns.get(q, '')})" for q in pins) + ");")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+def _dirs(cell: str) -> dict:
+    """Port directions of a cell by the name written in the netlist (a --dev
+    stand-in name maps back to its library cell)."""
+    for n in CELLS:
+        if cell in (n, DEV_PREFIX + short(n)):
+            return directions(n)
+    raise BlockError(f"{cell}: not a cell of the library")
+
+
+def net_loads(insts: list, outs: list) -> dict:
+    """Loads on each signal net: input pins of instances and block outputs."""
+    loads: dict = {p: 1 for p in outs}
+    for cell, _, conns in insts:
+        d = _dirs(cell)
+        for pin, net in conns.items():
+            if d.get(pin) == "input":
+                loads[net] = loads.get(net, 0) + 1
+    return loads
+
+
+def _count(insts: list) -> dict:
+    out: dict = {}
+    for c, _, _ in insts:
+        out[c] = out.get(c, 0) + 1
+    return out
+
+
+def netlist_problems(ports: list, insts: list, routed: bool = True, names: dict | None = None) -> list:
+    """The netlist against the plan from CELLS: the same ports and the same
+    instances with the same signal connections; every cell of the netlist
+    kinds used; no net over max_fanout; in the routed netlist also the tap
+    and every fill cell (the physical cells, added by OpenROAD)."""
+    names = names or {}
+    want = plan(names)
+    kinds = {k: [names.get(n, n) for n in v] for k, v in row_cells().items()}
+    probs = []
+    if set(ports) - set(POWER) != set(want.ins + want.outs):
+        probs.append(f"ports {sorted(set(ports) - set(POWER))} != plan {sorted(want.ins + want.outs)}")
+    known = {names.get(n, n) for n in CELLS}
+    probs += [f"instance {i}: {c} is not a row cell" for c, i, _ in insts if c not in known]
+    insts = [x for x in insts if x[0] in known]
+    used = _count(insts)
+    need = [n for k in NETLIST_KINDS for n in kinds[k]]
+    need += [*kinds["tap"], *kinds["fill"]] if routed else []
+    probs += [f"row cell {n} not used in the block" for n in need if not used.get(n)]
+    phys = set(kinds["tap"] + kinds["fill"])
+    got = {(c, i): {p: n for p, n in conns.items() if p not in POWER}
+           for c, i, conns in insts if c not in phys}
+    exp = {(c, i): conns for c, i, conns in want.insts}
+    for key in sorted(set(got) | set(exp)):
+        if got.get(key) != exp.get(key):
+            probs.append(f"instance {key[1]} ({key[0]}): {got.get(key)} != plan {exp.get(key)}")
+    return probs + fanout_problems(insts, want.outs)
+
+
+def fanout_problems(insts: list, outs: list) -> list:
+    """Nets with more loads than the specification's max_fanout."""
+    fan = spec()["block"]["limits"]["max_fanout"]
+    over = {n: k for n, k in net_loads(insts, outs).items() if k > fan}
+    return [f"nets over max_fanout {fan}: {over}"] if over else []
 
 
 # --- Constraints, from the specification -----------------------------------------------
@@ -255,17 +444,19 @@ def dev_inputs() -> Inputs:
     the template's rails and no devices."""
     d = build_dir("block-dev", "inputs")
     t = template()
-    kinds = _row_cells()
+    kinds = row_cells()
+    net = [n for k in NETLIST_KINDS for n in kinds[k]]
     real = real_inputs()
     views = [*real.lef, real.gds, *real.cdl.values()]
     if all(Path(f).is_file() for f in views):
         # the library's layout views exist: stand in for the Liberty only
         sizes = lef_sizes(real.lef[1:])
-        real.liberty = standin_liberty(d, {n: n for n in kinds["logic"]},
-                                       {n: sizes[n][0] * sizes[n][1] for n in kinds["logic"]})
+        real.liberty = standin_liberty(d, {n: n for n in net},
+                                       {n: sizes[n][0] * sizes[n][1] for n in net})
+        real.fill = sorted(real.fill, key=lambda n: -sizes[n][0])
         real.missing, real.dev = [], True
         return real
-    width = {n: (12 if cell_module(n).KIND == "logic" else 1) * t.site_w for n in CELLS}
+    width = {n: (12 if n in net else 1) * t.site_w for n in CELLS}
     names = {n: DEV_PREFIX + n.split("_", 1)[1] for n in CELLS}
     ports = {names[n]: [p for p, _ in cell_module(n).PORTS] for n in CELLS}
     shapes = {}
@@ -283,7 +474,7 @@ def dev_inputs() -> Inputs:
            f"  SIZE {t.site_w} BY {t.site_h} ;", f"END {t.site_name}"]
     for n in CELLS:
         m = names[n]
-        cls = "CORE" if cell_module(n).KIND == "logic" else (
+        cls = "CORE" if n in net else (
             "CORE WELLTAP" if cell_module(n).KIND == "tap" else "CORE SPACER")
         lef += [f"MACRO {m}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;",
                 f"  SIZE {r(width[n])} BY {t.site_h} ;", "  SYMMETRY X Y ;",
@@ -321,11 +512,11 @@ def dev_inputs() -> Inputs:
         cdl[m] = d / f"{m}.cdl"
         cdl[m].write_text(f"* stand-in, no devices\n.SUBCKT {m} {' '.join(pl)}\n.ENDS\n")
 
-    libs = standin_liberty(d, {names[n]: n for n in kinds["logic"]},
-                           {names[n]: width[n] * t.site_h for n in kinds["logic"]})
+    libs = standin_liberty(d, {names[n]: n for n in net},
+                           {names[n]: width[n] * t.site_h for n in net})
     inp = Inputs(lef=[tech_lef(), d / "devstub.lef"], liberty=libs,
-                 gds=d / "devstub_cells.gds", cdl=cdl,
-                 logic=[names[n] for n in kinds["logic"]], tap=names[kinds["tap"][0]],
+                 gds=d / "devstub_cells.gds", cdl=cdl, names=names,
+                 logic=[names[n] for n in net], tap=names[kinds["tap"][0]],
                  fill=[names[n] for n in kinds["fill"]], ports=ports, dev=True)
     return inp
 
@@ -416,9 +607,9 @@ def place_and_route(inp: Inputs, run: Path) -> int:
     absent = [n for n in need if n not in sizes]
     if absent:
         raise BlockError(f"cells missing from the LEF: {absent}")
-    v = verilog(inp.logic)
-    cells = re.findall(r"^\s+(\w+) s\d+ \(", v, re.M)
-    area = sum(sizes[c][0] * sizes[c][1] for c in cells)
+    p = plan(inp.names)
+    v = verilog(p)
+    area = sum(sizes[c][0] * sizes[c][1] for c, _, _ in p.insts)
     # taps every tap distance in each row: counted in the core area
     fp = floorplan(inp, area * 1.3)
     PLACED.update(fp)
@@ -668,7 +859,7 @@ def check_used(run: Path, inp: Inputs) -> list:
         probs.append(f"clocks {sorted(u['clocks'])} are not [{clk['name']}]")
     elif not _close(u["clocks"][clk["name"]], clk["period_ns"]):
         probs.append(f"clock period {u['clocks'][clk['name']]} != {clk['period_ns']}")
-    ins, outs = block_ports(inp.logic)
+    ins, outs = block_ports()
 
     def per_port(key, ports, want, with_clock):
         got = u[key]
@@ -724,6 +915,8 @@ def check_used(run: Path, inp: Inputs) -> list:
     rails = rec.get("rails", [])
     if len(rails) != 1 or rails[0][0] != "Metal1" or not _close(float(rails[0][1]), t.rail_w):
         probs.append(f"log: rails {rails} != Metal1 {t.rail_w}")
+    if rec.get("filler") != [inp.fill]:
+        probs.append(f"log: filler cells {rec.get('filler')}, expected [{inp.fill}] (every fill cell, widest first)")
     taps = rec.get("tapcell", [])
     lu = min(RULES["LU.a_ntap_dist"], RULES["LU.b_ptap_dist"])
     if len(taps) != 1 or taps[0][0] != inp.tap or float(taps[0][1]) > lu:
@@ -786,27 +979,10 @@ def parse_limits(text: str) -> dict:
     return out
 
 
-def netlist_fanout(run: Path) -> dict:
-    """Loads on each signal net of the routed netlist (input pins of cells and
-    output ports), counted independently of the timer."""
-    ports, insts = parse_routed_verilog((run / f"{TOP}.routed.v").read_text())
-    _, outs = block_ports([])
-    direction = {}
-    for n in CELLS:
-        for p, d in cell_module(n).PORTS:
-            direction[p] = d
-    loads: dict = {p: 1 for p in outs}
-    for _, _, conns in insts:
-        for pin, net in conns.items():
-            if direction.get(pin) == "input":
-                loads[net] = loads.get(net, 0) + 1
-    return loads
-
-
 def timing(run: Path) -> dict:
     """Per corner: worst setup and hold slack, TNS, and the limit checks."""
     res = {}
-    _, outs = block_ports([])
+    _, outs = block_ports()
     for c in corners():
         r: dict = {"problems": []}
         for f in (f"endpoints.{c}.rpt", f"limits.{c}.rpt"):
@@ -875,6 +1051,8 @@ def gate(kind: str, run: Path, inp: Inputs | None = None) -> list:
 def _gate(kind: str, run: Path, inp: Inputs | None) -> list:
     if kind == "used":
         return check_used(run, inp or real_inputs())
+    if kind == "netlist":
+        return netlist_problems(*parse_routed_verilog((run / f"{TOP}.routed.v").read_text()))
     if kind == "timing":
         return [p for r in timing(run).values() for p in r["problems"]]
     if kind == "drc":
@@ -933,10 +1111,9 @@ def flow(dev: bool = False) -> tuple[list, dict]:
     if (run / "drt.rpt").is_file() and (run / "drt.rpt").read_text().strip():
         fail.append("detailed_route: drt.rpt lists violations")
     # a driver without parasitics is only allowed where its pin has no net
-    _, insts = parse_routed_verilog((run / f"{TOP}.routed.v").read_text())
-    outs = {p for n in CELLS for p, d in cell_module(n).PORTS if d == "output"}
-    open_pins = {f"{i}/{p}" for c, i, conns in insts for p in inp.ports[c]
-                 if p in outs and p not in conns}
+    ports, insts = parse_routed_verilog((run / f"{TOP}.routed.v").read_text())
+    open_pins = {f"{i}/{p}" for c, i, conns in insts for p, d in _dirs(c).items()
+                 if d == "output" and p not in conns}
     un = lg["unannotated"]
     if (len(un) != 2 or [u[0] for u in un] != [False, True] or any(len(u[2]) != u[1] for u in un)
             or set(un[0][2]) != open_pins or un[1][1] != 0):
@@ -944,17 +1121,9 @@ def flow(dev: bool = False) -> tuple[list, dict]:
     fail += [f"specification: {p}" for p in gate("used", run, inp)]
     res["area"], res["util"] = design_area(log_text)
     res.update(die=PLACED["die"], rows=PLACED["rows"], sites=PLACED["sites"])
-    res["cells"] = {}
-    for c, _, _ in insts:
-        res["cells"][c] = res["cells"].get(c, 0) + 1
-    for c in [*inp.logic, inp.tap, *inp.fill]:
-        if not res["cells"].get(c):
-            fail.append(f"row cell {c} not used in the block")
-    fo = netlist_fanout(run)
-    res["max_net_fanout"] = max(fo.values())
-    over = {n: k for n, k in fo.items() if k > spec()["block"]["limits"]["max_fanout"]}
-    if over:
-        fail.append(f"nets over max_fanout: {over}")
+    res["cells"] = _count(insts)
+    fail += [f"netlist: {p}" for p in netlist_problems(ports, insts, names=inp.names)]
+    res["max_net_fanout"] = max(net_loads(insts, block_ports()[1]).values())
     res["timing"] = timing(run)
     for c, r in res["timing"].items():
         fail += r["problems"]
@@ -977,7 +1146,8 @@ def _report(inp: Inputs, run: Path, res: dict, t0: float) -> list:
     lines = [f"Iltri block {TOP} (Iltri specification, section 4.7)"
              + ("  [STAND-INS, not the library]" if inp.dev else ""),
              f"run folder: {run}",
-             f"chain: {STAGES} SLG stages of {', '.join(inp.logic)}; taps {inp.tap}; fill {', '.join(inp.fill)}"]
+             "netlist: " + ", ".join(f"{c} x{k}" for c, k in _count(plan(inp.names).insts).items())
+             + f"; taps {inp.tap}; fill {', '.join(inp.fill)} (widest first)"]
     if "cells" in res:
         lines.append("cells: " + ", ".join(f"{c} x{k}" for c, k in sorted(res["cells"].items())))
     if res.get("area") is not None:

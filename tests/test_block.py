@@ -1,7 +1,9 @@
 """The routed block (Iltri specification, section 4.7): reads the products of
 `python3 -m iltri.block` (run by the build before the tests) and fails if any
 is missing. Each gate is also run on copies of its input with a deliberate
-bug from tests/cases/block/ applied, removed, or garbled, and must fail."""
+bug from tests/cases/block/ applied, removed, or garbled, and must fail.
+The block's netlist is generated from the cells' data: it is tested on the
+library's CELLS and on made-up cells added to a patched copy of CELLS."""
 from __future__ import annotations
 
 import re
@@ -27,6 +29,7 @@ GATE_INPUTS = {
     "lvs_run": [f"{block.TOP}.gds", f"{block.TOP}.cdl"],   # runs the kit's LVS
     "drc_run": [f"{block.TOP}.gds"],                        # runs the kit's DRC
     "drt": ["openroad.log"],
+    "netlist": [f"{block.TOP}.routed.v"],                   # the plan from CELLS, fanout
 }
 
 
@@ -201,12 +204,119 @@ def test_case_files_cover_each_gate():
     assert checks == set(GATE_INPUTS)
 
 
-def test_chain_within_fanout_limit():
+# --- The netlist, generated from the cells' data ---------------------------------------
+def _netlist_kinds() -> list:
+    return [n for n in CELLS if cell_module(n).KIND in block.NETLIST_KINDS]
+
+
+def _with_cells(monkeypatch, extra: dict, drop=()):
+    """CELLS of the block with made-up cells (name -> module stand-in) added
+    and some left out; nothing of the block's code is changed."""
+    monkeypatch.setattr(block, "CELLS", [n for n in CELLS if n not in drop] + list(extra))
+    monkeypatch.setattr(block, "cell_module", lambda n: extra[n] if n in extra else cell_module(n))
+
+
+def _cell(kind, ports, **kw):
+    import types
+    return types.SimpleNamespace(KIND=kind, PORTS=[*ports, ("VDD", "power"), ("VSS", "ground")], **kw)
+
+
+def test_netlist_instantiates_every_logic_cell():
+    p = block.plan()
+    ports, insts = block.parse_routed_verilog(block.verilog(p))
+    assert set(_netlist_kinds()) <= {c for c, _, _ in insts}
+    assert block.netlist_problems(ports, insts, routed=False) == []
+    # the run placed this very netlist
+    assert (RUN / f"{block.TOP}.v").read_text() == block.verilog(p)
+
+
+def test_netlist_with_a_cell_left_out_fails(monkeypatch):
+    gone = _netlist_kinds()[0]
+    with monkeypatch.context() as m:      # a made-up cell keeps the block's kinds complete
+        _with_cells(m, {"iltri_widget_x1": _cell("logic", [("A", "input"), ("Y", "output")])},
+                    drop=[gone])
+        text = block.verilog(block.plan())
+    assert gone not in text
+    probs = block.netlist_problems(*block.parse_routed_verilog(text), routed=False)
+    assert f"row cell {gone} not used in the block" in probs, probs
+
+
+def test_made_up_logic_cell_needs_no_block_code(monkeypatch):
+    import inspect
+    ports = [("EN", "input"), ("D0", "input"), ("D1", "input"),
+             ("Z", "output"), ("ZN", "output"), ("RDY", "output")]
+    _with_cells(monkeypatch, {"iltri_widget_x3": _cell("logic", ports)})
+    p = block.plan()
+    ports_, insts = block.parse_routed_verilog(block.verilog(p))
+    mine = [(n, c) for cell, n, c in insts if cell == "iltri_widget_x3"]
+    assert len(mine) == block.DEFAULT_INSTANCES
+    assert all(set(c) >= {"EN", "D0", "D1"} for _, c in mine)     # every input driven
+    assert {f"{mine[-1][0]}_{q}" for q in ("Z", "ZN", "RDY")} <= set(p.outs)
+    assert mine[1][1]["EN"] == f"{mine[0][0]}_Z"                   # default chain, PORTS order
+    assert block.netlist_problems(ports_, insts, routed=False) == []
+    assert "widget" not in inspect.getsource(block)
+
+
+def test_unknown_kind_fails(monkeypatch):
+    _with_cells(monkeypatch, {"iltri_widget_x1": _cell("widget", [])})
+    with pytest.raises(block.BlockError, match="kind 'widget' has no place"):
+        block.plan()
+
+
+def test_tie_and_decap_have_a_place(monkeypatch):
+    _with_cells(monkeypatch, {"iltri_tiehi": _cell("tie", [("H", "output")]),
+                              "iltri_tielo": _cell("tie", [("L", "output")]),
+                              "iltri_decap_x4": _cell("decap", [])})
+    p = block.plan()
+    ports, insts = block.parse_routed_verilog(block.verilog(p))
+    cells = {c: (n, conns) for c, n, conns in insts}
+    assert cells["iltri_decap_x4"][1] == {}
+    loads = block.net_loads(insts, p.outs)
+    for tie, pin in (("iltri_tiehi", "H"), ("iltri_tielo", "L")):
+        net = cells[tie][1][pin]
+        assert loads.get(net) == 1 and net not in p.ins + p.outs, (tie, net)
+    assert block.netlist_problems(ports, insts, routed=False) == []
+
+
+def test_shared_inputs_split_at_max_fanout(monkeypatch):
     fan = spec()["block"]["limits"]["max_fanout"]
-    logic = [n for n in CELLS if cell_module(n).KIND == "logic"]
+    slg = cell_module("iltri_slg_and2_x1")
+    for n, nets in ((fan, ["PC"]), (fan + 1, ["PC", "PC_1"])):
+        mod = _cell("logic", [x for x in slg.PORTS if x[0] not in block.POWER],
+                    BLOCK={**slg.BLOCK, "instances": n})
+        with monkeypatch.context() as m:
+            _with_cells(m, {"iltri_slg_wide_x1": mod}, drop=["iltri_slg_and2_x1"])
+            p = block.plan()
+            assert [x for x in p.ins if x.startswith("PC")] == nets
+            loads = block.net_loads(p.insts, p.outs)
+            assert max(loads.values()) <= fan and loads["PC"] == min(n, fan)
+
+
+@pytest.mark.parametrize("extra,ok", [(0, True), (1, False)])
+def test_fanout_check_at_its_limit(extra, ok):
+    fan = spec()["block"]["limits"]["max_fanout"]
+    insts = [("iltri_slg_and2_x1", f"u{k}", {"AT": "n", "QT": f"q{k}"}) for k in range(fan + extra)]
+    assert (block.fanout_problems(insts, []) == []) is ok
+
+
+@pytest.mark.parametrize("data", [{"instances": 0}, {"instances": 1.5}, {"colour": 1},
+                                  {"chain": {"Y": "B"}}, {"chain": {"A": "Y"}},
+                                  {"shared": ["Y"]}, {"shared": ["A"], "chain": {"Y": "A"}}])
+def test_bad_block_data_fails(monkeypatch, data):
+    _with_cells(monkeypatch, {"iltri_widget_x1": _cell("logic", [("A", "input"), ("Y", "output")],
+                                                         BLOCK=data)})
     with pytest.raises(block.BlockError):
-        block.verilog(logic, stages=fan + 1)
-    assert block.verilog(logic, stages=fan).count(" s") >= fan
+        block.plan()
+
+
+def test_missing_views_of_a_cell_are_named(monkeypatch):
+    """A row cell without its LEF, Liberty, GDS or CDL makes the block fail
+    naming each missing view; it is never left out."""
+    _with_cells(monkeypatch, {"iltri_widget_x1": _cell("logic", [("A", "input"), ("Y", "output")])})
+    missing = block.real_inputs().missing
+    for what in ("iltri.lef", "iltri_typ_1p20V_25C.lib", "iltri_slow_1p08V_125C.lib",
+                 "iltri_cells.gds", "iltri_widget_x1.cdl"):
+        assert any("iltri_widget_x1" in m and what in m for m in missing), (what, missing)
 
 
 def test_sdc_values_come_from_spec(monkeypatch):

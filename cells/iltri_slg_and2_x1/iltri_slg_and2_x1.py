@@ -168,3 +168,8 @@ def schematic():
         MN4B = mos("n", 740)(d=N4, g=BF, s=NF, b=VSS)
 
     return iltri_slg_and2_x1
+
+
+# The routed block (Iltri specification, section 4.7): a chain of four stages,
+# each stage's QT/QF into the next stage's AT/AF; PC and EV shared block-wide.
+BLOCK = {"instances": 4, "chain": {"QT": "AT", "QF": "AF"}, "shared": ["PC", "EV"]}
