@@ -77,3 +77,44 @@ A new cell is its two sources in `cells/<name>/` and one line in
 
 `make unmet` prints the one list: every cell, row, fault and figure of the
 specification not yet built or met, each with its reason. CI prints it.
+
+## Decisions and limits of the checks, stated
+
+- **Extraction** is Magic's, capacitance only (coupling and to ground), no
+  resistance: Magic's `extresist` output on these cells was not usable (it
+  drops the subcircuit and counts each net's capacitance twice; the wire
+  resistances it found were 15 to 20 ohm beside kilo-ohm devices). The
+  extracted netlists set `pre_layout=0` on every device: the kit's model card
+  with `pre_layout=1` adds an estimate of the gate-overlap layout capacitance
+  that Magic extracts itself, so it would be counted twice. The reasons and
+  the measurement behind them are in `iltri/extract.py`.
+- **Liberty** comes from the extracted netlists (C only, `pre_layout=0`) with
+  gate-driven inputs; the header of each file says so.
+- **LVS of the tap and the filler**: the kit's deck purges device-less
+  circuits from the layout netlist, so a cell without devices leaves nothing
+  to compare on its own. Each is compared in a row `iltri_tap | cell |
+  iltri_slg_and2_x1 | iltri_tap`, where a short, a stray device or a broken
+  rail in it changes the logic cell's netlist (a planted VDD-VSS short in the
+  filler is caught this way). The tap and filler also get a DC test on their
+  extracted netlists (`iltri/func.py`).
+- **DRC** runs the kit's `run_drc.py --no_density` with one KLayout thread
+  (`--density_thr=1`, the kit's thread option; with more threads the extra
+  rule deck stalled or crashed now and then on the block). No rule is
+  disabled.
+- **Tolerances the specification does not set.** The independent
+  re-simulation compares every Liberty entry type, not only the one arc the
+  specification names; for pin capacitance, leakage and internal energy the
+  project holds them to 5 %, 2 % and 15 % (`iltri/resim.py`, `REL`), enough to
+  find a factor of two, a swapped edge, or a least value in place of a
+  greatest. The functional check reads a 1 above 0.8 VDD and a 0 below
+  0.2 VDD; the DC test of a cell without logic allows 1 nA from VDD.
+- **The block** is placed and routed by the project's own OpenROAD Tcl
+  (`flow/block/block.tcl`), not the flow scripts, which need a buffer cell.
+  Its netlist is generated from every row cell's ports (`iltri/block.py`); a
+  cell may add a `BLOCK` constant to say which pins chain and which are shared
+  controls.
+- **Observed on the SLG AND2**: in isolate, when new inputs arrive after a
+  precharge, the precharged nodes share charge with the stack's internal
+  nodes (the cross-coupled keepers are off while both nodes are high). On the
+  extracted cell the lowest 1 of the functional run is 0.87 VDD (XF); on the
+  schematic netlist alone it drops to 0.76 VDD at typ. QT and QF stay correct.
