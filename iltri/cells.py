@@ -15,6 +15,13 @@ CELLS = [
     "iltri_slg_and2_x1",
     "iltri_tap",
     "iltri_fill1",
+    "iltri_fill2",
+    "iltri_fill4",
+    "iltri_inv_x1",
+    "iltri_inv_x2",
+    "iltri_inv_x4",
+    "iltri_buf_x2",
+    "iltri_buf_x4",
 ]
 
 

@@ -7,10 +7,14 @@ sources, 20 ps edges), then moves its input through a gate: an inverter of
 sg13_lv devices, itself driven by a linear ramp, with a capacitor on its
 output. The capacitor is found per corner, input pin, edge and index
 transition by a fixed-count bisection so that the cell's input sees the index
-transition (20-80 %); every run measures that transition again and fails if
-it is more than CAL_TOL away. Delays are 50 % to 50 %, transitions 20-80 %
-(the specification's thresholds), each output loaded by the index load.
-Energy: the charge drawn from the cell's VDD from the start of the input edge
+transition (20-80 %) with the output unloaded; the driver's widths are
+scaled per pin and edge (DRV_FACTORS) so that it can reach the smallest index
+transition at all. Every run measures that transition again, and where the
+output's load moved it more than CAL_TOL away (through the gate-drain
+capacitance of the cell's input devices), the capacitor is corrected by
+secant steps, at most POINT_TRIES runs; then it fails. Delays are 50 % to
+50 %, transitions 20-80 % (the specification's thresholds), each output
+loaded by the index load. Energy: the charge drawn from the cell's VDD from the start of the input edge
 until the end of the run, times VDD, less C_load * VDD^2 when the output rises
 (the load's share, which a tool adds as switching power); tabulated once per
 arc, with the arc's last output. Pin capacitance: charge drawn through an
@@ -43,9 +47,12 @@ from .spec import BUILD, LIB_DIR, build_dir, spec
 
 MAX_JOBS = os.cpu_count() or 1  # ngspice processes at once (one thread each); --jobs sets fewer
 CAL_TOL = 0.01               # input transition within 1 % of the index value
+POINT_TRIES = 6              # runs of one table point at most (driver capacitor steps)
 BISECT_STEPS = 14            # driver capacitor search, log scale
 CDRV_LOG10 = (-16.5, 3e-12)  # its range: 10^-16.5 F to 3 pF per ns of index transition
-DRV_W = {"n": 2.96, "p": 4.48}   # driver inverter widths (um), L 0.13 um
+DRV_W = {"n": 2.96, "p": 4.48}   # driver inverter widths (um), L 0.13 um, times a factor:
+DRV_FACTORS = (1, 2, 4, 8)   # the first whose pin transition with no capacitor is at most
+DRV_HEADROOM = 0.9           # this times the smallest index transition (per pin and edge)
 EDGE_NS = 0.02               # edges of the ideal sources
 PHASE_NS = 1.0               # length of a setup state, plus this per pF of load:
 PHASE_NS_PER_PF = 30.0
@@ -111,7 +118,8 @@ def leakage_deck(cell: str, sub: str, corner_name: str, state: dict,
 
 
 def arc_when(cell: str, arc: dict) -> str:
-    """The other inputs' values while the arc's input moves."""
+    """The other inputs' values while the arc's input moves (empty for a
+    one-input cell: its groups carry no `when`)."""
     st = arc["setup"][-1]
     return "&".join(p if st[p] else f"!{p}" for p in inputs(cell) if p != arc["pin"])
 
@@ -146,12 +154,13 @@ def _levels(values: list[int], starts: list[float], vdd: float, ramp: float) -> 
 
 
 def deck(cell: str, sub: str, corner_name: str, arc: dict, *, slew: float, out: str | None,
-         load: float, cdrv: float | None, mode: str) -> tuple[str, list[str], dict]:
-    """One bench. mode 'drive': the arc's input through the driver gate (cdrv F
-    on its output), the output `out` loaded by `load` pF; 'cal': the same,
-    measuring the input transition only; 'ideal': every input from an ideal
-    source, measuring the pin's charge on the edge, on its return and
-    on the edge again, and the output levels left behind."""
+         load: float, cdrv: float | None, mode: str, drv: int = 1) -> tuple[str, list[str], dict]:
+    """One bench. mode 'drive': the arc's input through the driver gate (its
+    widths DRV_W times `drv`, cdrv F on its output), the output `out` loaded
+    by `load` pF; 'cal': the same, measuring the input transition only;
+    'ideal': every input from an ideal source, measuring the pin's charge on
+    the edge, on its return and on the edge again, and the output levels left
+    behind."""
     c = corner(corner_name)
     vdd = float(c["vdd_v"])
     ins = inputs(cell)
@@ -201,8 +210,10 @@ def deck(cell: str, sub: str, corner_name: str, arc: dict, *, slew: float, out: 
         inv = [1 - v for v in seq[pin]]
         lines += ["Vdrv vdrv 0 {vdd}",
                   f"Vdin din 0 {_pwl(_levels(inv, starts_e, vdd, ramp))}",
-                  f"Xdrvp n_{pin.lower()} din vdrv vdrv sg13_lv_pmos w={DRV_W['p']}u l=0.13u ng=1 m=1",
-                  f"Xdrvn n_{pin.lower()} din 0 0 sg13_lv_nmos w={DRV_W['n']}u l=0.13u ng=1 m=1",
+                  f"Xdrvp n_{pin.lower()} din vdrv vdrv sg13_lv_pmos w={DRV_W['p'] * drv:.6g}u "
+                  "l=0.13u ng=1 m=1",
+                  f"Xdrvn n_{pin.lower()} din 0 0 sg13_lv_nmos w={DRV_W['n'] * drv:.6g}u "
+                  "l=0.13u ng=1 m=1",
                   f"Cdrv n_{pin.lower()} 0 {cdrv:.6e}"]
         np_ = f"n_{pin.lower()}"
         lo, hi = 0.2 * vdd, 0.8 * vdd
@@ -256,15 +267,16 @@ class Char:
         with ThreadPoolExecutor(self.jobs) as ex:
             return list(ex.map(fn, items))
 
-    # driver capacitor for (pin, edge, slew): fixed-count bisection, cached
-    def calibrate(self, cell: str, sub: str, arcs: list[dict]) -> dict:
+    # driver for (pin, edge): width factor; its capacitor for (pin, edge,
+    # slew): fixed-count bisection; both cached
+    def calibrate(self, cell: str, sub: str, arcs: list[dict]) -> tuple[dict, dict]:
         key_arcs = {}
         for a in arcs:
             key_arcs.setdefault((a["pin"], a["edge"]), a)
         first_out = {k: a["outputs"][0][0] for k, a in key_arcs.items()}
         work = [(k, s) for k in key_arcs for s in self.lib["index_1_input_transition_ns"]]
         # the cache holds while every calibration deck (at a reference C) is unchanged
-        h = hashlib.sha256(f"{CDRV_LOG10} {BISECT_STEPS}".encode())
+        h = hashlib.sha256(f"{CDRV_LOG10} {BISECT_STEPS} {DRV_FACTORS} {DRV_HEADROOM}".encode())
         for (pin, edge), slew in work:
             h.update(deck(cell, sub, self.corner, key_arcs[(pin, edge)], slew=slew,
                           out=first_out[(pin, edge)], load=0.0, cdrv=1e-15, mode="cal")[0].encode())
@@ -273,8 +285,27 @@ class Char:
         if cache.is_file():
             data = json.loads(cache.read_text())
             if data.get("digest") == digest:
-                return {tuple(k.split(":")[:2]) + (float(k.split(":")[2]),): v
-                        for k, v in data["cdrv"].items()}
+                return ({tuple(k.split(":")[:2]) + (float(k.split(":")[2]),): v
+                         for k, v in data["cdrv"].items()},
+                        {tuple(k.split(":")): v for k, v in data["drv"].items()})
+
+        def strength(key):
+            """The first factor of DRV_FACTORS with which the driver, with the
+            least capacitor, gives the pin at most DRV_HEADROOM times the
+            smallest index transition (a large input needs a stronger gate)."""
+            pin, edge = key
+            slew = min(self.lib["index_1_input_transition_ns"])
+            for f in DRV_FACTORS:
+                d, meas, _ = deck(cell, sub, self.corner, key_arcs[key], slew=slew,
+                                  out=first_out[key], load=0.0, cdrv=10 ** CDRV_LOG10[0],
+                                  mode="cal", drv=f)
+                r = run(d, self.root / cell / "cal" / f"{pin}_{edge}_drv{f}", meas)
+                if abs(r["s_in"]) * 1e9 <= DRV_HEADROOM * slew:
+                    return f
+            raise SimError(f"{cell}: {pin} {edge}: no driver of {DRV_FACTORS} x DRV_W reaches "
+                           f"{DRV_HEADROOM} x {slew} ns")
+
+        drv = dict(zip(key_arcs, self._pool(strength, list(key_arcs))))
 
         def search(item):
             (pin, edge), slew = item
@@ -282,7 +313,8 @@ class Char:
             for step in range(BISECT_STEPS):
                 mid = (lo + hi) / 2
                 d, meas, _ = deck(cell, sub, self.corner, key_arcs[(pin, edge)], slew=slew,
-                                  out=first_out[(pin, edge)], load=0.0, cdrv=10 ** mid, mode="cal")
+                                  out=first_out[(pin, edge)], load=0.0, cdrv=10 ** mid, mode="cal",
+                                  drv=drv[(pin, edge)])
                 r = run(d, self.root / cell / "cal" / f"{pin}_{edge}_{slew}" / f"s{step:02d}", meas)
                 if abs(r["s_in"]) * 1e9 < slew:
                     lo = mid
@@ -293,14 +325,16 @@ class Char:
         vals = self._pool(search, work)
         out = {(k[0], k[1], s): v for (k, s), v in zip(work, vals)}
         cache.parent.mkdir(parents=True, exist_ok=True)
-        cache.write_text(json.dumps({"digest": digest, "cdrv": {f"{p}:{e}:{s}": v
-                                                                 for (p, e, s), v in out.items()}},
+        cache.write_text(json.dumps({"digest": digest,
+                                     "cdrv": {f"{p}:{e}:{s}": v for (p, e, s), v in out.items()},
+                                     "drv": {f"{p}:{e}": v for (p, e), v in drv.items()}},
                                     indent=1))
-        return out
+        return out, drv
 
     def cell(self, cell: str) -> dict:
         m = cell_module(cell)
-        data = {"name": cell, "kind": m.KIND, "ports": m.PORTS, "area": cell_area(cell)}
+        data = {"name": cell, "kind": m.KIND, "ports": m.PORTS, "area": cell_area(cell),
+                "function": getattr(m, "FUNCTION", {})}
         arcs = getattr(m, "ARCS", [])
         if m.KIND != "logic":
             return data
@@ -308,7 +342,7 @@ class Char:
             raise SimError(f"{cell}: a logic cell with no ARCS")
         sub, note = cell_netlist(cell, self.corner)
         data["netlist"] = note
-        cdrv = self.calibrate(cell, sub, arcs)
+        cdrv, drv = self.calibrate(cell, sub, arcs)
         i1, i2 = self.lib["index_1_input_transition_ns"], self.lib["index_2_output_load_pf"]
         work = [(k, out, i, j) for k, a in enumerate(arcs) for out, _ in a["outputs"]
                 for i in range(len(i1)) for j in range(len(i2))]
@@ -317,10 +351,30 @@ class Char:
             k, out, i, j = item
             a = arcs[k]
             slew, load = i1[i], i2[j]
-            d, meas, info = deck(cell, sub, self.corner, a, slew=slew, out=out, load=load,
-                                 cdrv=cdrv[(a["pin"], a["edge"], slew)], mode="drive")
-            rd = self.root / cell / f"arc{k:02d}_{a['pin']}_{out}" / f"p{i}{j}"
-            r = run(d, rd, meas)
+            rd0 = self.root / cell / f"arc{k:02d}_{a['pin']}_{out}" / f"p{i}{j}"
+            # the driver's capacitor from the calibration (no load); where the
+            # output's load moves the pin's transition (through the gate-drain
+            # capacitance) past CAL_TOL, secant steps on C, POINT_TRIES runs in
+            # all, the first with the slope of the calibration between this
+            # index transition and its neighbour
+            key = (a["pin"], a["edge"])
+            ii = i + 1 if i + 1 < len(i1) else i - 1
+            slope = (i1[ii] - slew) / (cdrv[key + (i1[ii],)] - cdrv[key + (slew,)])   # ns / F
+            cs, fs = [cdrv[key + (slew,)]], []
+            for n in range(POINT_TRIES):
+                if n == 1:
+                    cs.append(cs[0] - fs[0] / slope)
+                elif n > 1:
+                    c0, c1, f0, f1 = cs[-2], cs[-1], fs[-2], fs[-1]
+                    cs.append(c1 - f1 * (c1 - c0) / (f1 - f0) if f1 != f0 else c1)
+                cs[-1] = max(cs[-1], 10 ** CDRV_LOG10[0])
+                d, meas, info = deck(cell, sub, self.corner, a, slew=slew, out=out, load=load,
+                                     cdrv=cs[-1], mode="drive", drv=drv[key])
+                rd = rd0 if n == 0 else rd0 / f"try{n}"
+                r = run(d, rd, meas)
+                fs.append(abs(r["s_in"]) * 1e9 - slew)
+                if abs(fs[-1]) <= CAL_TOL * slew:
+                    break
             return check_point(r, info, slew, load, rd)
 
         res = dict(zip(work, self._pool(point, work)))
@@ -370,16 +424,25 @@ def assemble(cell: str, arcs: list[dict], res: dict, ideal: list[dict], n1: int,
     def grid(k, out, what):
         return [[res[(k, out, i, j)][what] for j in range(n2)] for i in range(n1)]
 
-    timing, power = [], []
+    # arcs with the same output, input and condition (a static cell's rise
+    # and fall of one input) share one timing and one internal_power group
+    timing, power = {}, {}
+
+    def group(groups, key, head, tables):
+        g = groups.setdefault(key, dict(head, tables={}))
+        if any(g[k] != v for k, v in head.items()) or set(g["tables"]) & set(tables):
+            raise SimError(f"{cell}: arcs {key} clash (sense or a table twice)")
+        g["tables"].update(tables)
+
     for k, a in enumerate(arcs):
         w = arc_when(cell, a)
         for out, oe in a["outputs"]:
-            timing.append({"pin": out, "related": a["pin"], "when": w, "sense": sense(a, oe),
-                           "tables": {f"cell_{oe}": grid(k, out, "delay"),
-                                      f"{oe}_transition": grid(k, out, "slew")}})
+            group(timing, (out, a["pin"], w),
+                  {"pin": out, "related": a["pin"], "when": w, "sense": sense(a, oe)},
+                  {f"cell_{oe}": grid(k, out, "delay"), f"{oe}_transition": grid(k, out, "slew")})
         out, oe = a["outputs"][-1]
-        power.append({"pin": out, "related": a["pin"], "when": w,
-                      "tables": {f"{oe}_power": grid(k, out, "energy")}})
+        group(power, (out, a["pin"], w), {"pin": out, "related": a["pin"], "when": w},
+              {f"{oe}_power": grid(k, out, "energy")})
     caps, leak = {}, {}
     for a, r in zip(arcs, ideal):
         if a["pin"] not in caps:
@@ -390,7 +453,8 @@ def assemble(cell: str, arcs: list[dict], res: dict, ideal: list[dict], n1: int,
     missing = [p for p in inputs(cell) if p not in caps]
     if missing:
         raise SimError(f"{cell}: no arc drives input(s) {missing}: no capacitance")
-    return {"timing": timing, "power": power, "caps": caps, "leakage": list(leak.items())}
+    return {"timing": list(timing.values()), "power": list(power.values()), "caps": caps,
+            "leakage": list(leak.items())}
 
 
 # --- Files -------------------------------------------------------------------
@@ -407,7 +471,9 @@ def comment(corner_name: str, notes: list[str]) -> list[str]:
         *[f"Netlist: {n}." for n in sorted(set(notes))],
         f"Delays {s['delay_threshold_pct']} % to {s['delay_threshold_pct']} %, transitions "
         f"{s['slew_threshold_pct'][0]}-{s['slew_threshold_pct'][1]} %; each input driven through "
-        "an sg13_lv inverter whose load is set by bisection so that the pin sees the index "
+        "an sg13_lv inverter (widths scaled per pin so that it reaches the smallest index "
+        "transition) whose load is set by bisection (and per table point, where the "
+        "output's load moves the pin, by secant steps) so that the pin sees the index "
         f"transition within {CAL_TOL:.0%}.",
         "internal_power: energy (pJ) drawn from VDD from the start of the input edge until the "
         "output has settled, less C_load * VDD^2 when the output rises; written once per arc, "

@@ -8,8 +8,9 @@ writes, for every cell of `iltri.cells.CELLS`:
   <cell>_wrap.gds   top cell <cell>_wrap: iltri_tap | <cell> | iltri_tap, with the
                     cell's pin labels repeated at the top for LVS
 and iltri_array.gds (top iltri_array: every cell beside itself and on both
-sides beside its neighbour in the list, taps at the row ends, three rows with
-the middle row mirrored about the x axis so that rows share their rails) and iltri_cells.gds
+sides beside its neighbour in the list, taps at the row ends and within the
+latch-up distance, three rows with the middle row mirrored about the x axis
+so that rows share their rails; see `array_row`) and iltri_cells.gds
 (every cell). With --png, <cell>.png pictures of the logic cells.
 """
 from __future__ import annotations
@@ -23,7 +24,7 @@ import klayout.db as kdb
 from .cells import CELLS, cell_dir, cell_module
 from .spec import build_dir, pdk_root
 from .stick import Compiled, compile_file
-from .tech import DBU_UM, LAYERS, template, um2dbu
+from .tech import DBU_UM, LAYERS, RULES, template, um2dbu
 
 TAP = "iltri_tap"
 
@@ -97,11 +98,29 @@ def write_wrap(compiled: dict, name: str, out: Path) -> Path:
 
 
 def array_row() -> list:
-    """Taps at the row ends; between them every other cell twice (beside
-    itself), each pair beside the next cell of the list, and the first cell
-    once more so that the last pair has it as its right-hand neighbour."""
+    """One row of the abutment array. Every cell but the tap, in list order,
+    as `a a b a` for each neighbour b of a in the list (a beside itself and b
+    on both sides of a), the last cell twice; taps at the row ends and
+    wherever the run since the last tap would grow past the latch-up distance
+    (the smaller of LU.a and LU.b), each such tap followed by the cell before
+    it again, so that no pair of neighbours is lost."""
     inner = [n for n in CELLS if n != TAP]
-    return [TAP] + [n for n in inner for _ in (0, 1)] + inner[:1] + [TAP]
+    seq = []
+    for a, b in zip(inner, inner[1:]):
+        seq += [a, a, b, a]
+    seq += inner[-1:] * 2
+    limit = min(RULES["LU.a_ntap_dist"], RULES["LU.b_ptap_dist"])
+    width = {n: compile_cell(n).width for n in set(seq)}
+    row, run = [TAP], 0.0
+    for k, n in enumerate(seq):
+        if run + width[n] > limit:
+            if k == 0 or width[seq[k - 1]] + width[n] > limit:
+                raise ValueError(f"{n}: wider than the latch-up distance {limit} um with its neighbour")
+            row += [TAP, seq[k - 1]]
+            run = width[seq[k - 1]]
+        row.append(n)
+        run += width[n]
+    return row + [TAP]
 
 
 def write_array(compiled: dict, out: Path) -> Path:

@@ -131,7 +131,9 @@ def cell_text(c: dict) -> str:
     """One `cell` group from the characteriser's figures for a cell:
     name, kind (logic|tap|fill), area, ports [(name, direction)], and for logic
     cells caps {pin: (rise, fall)}, leakage [(when, pW)], timing and power
-    lists of {pin, related, when, sense, tables}."""
+    lists of {pin, related, when, sense, tables} (an empty `when`: the group
+    holds under every state of the other inputs, and has no when/sdf_cond), and
+    function {output: Liberty expression} for static cells."""
     o = [f"  cell ({c['name']}) {{", f"    area : {num(c['area'])};"]
     if c["kind"] == "tap":
         o += ["    is_tap_cell : true;", "    dont_touch : true;", "    dont_use : true;"]
@@ -157,13 +159,16 @@ def cell_text(c: dict) -> str:
                   f"      rise_capacitance : {num(r)};",
                   f"      fall_capacitance : {num(f)};"]
         else:
+            if name in c.get("function", {}):
+                o.append(f'      function : "{c["function"][name]}";')
             o += [f"      max_capacitance : {num(spec()['liberty']['index_2_output_load_pf'][-1])};"]
         for t in c.get("timing", []):
             if t["pin"] != name:
                 continue
             o += ["      timing () {", f'        related_pin : "{t["related"]}";',
-                  f"        timing_sense : {t['sense']};", "        timing_type : combinational;",
-                  f'        when : "{t["when"]}";', f'        sdf_cond : "{sdf_cond(t["when"])}";']
+                  f"        timing_sense : {t['sense']};", "        timing_type : combinational;"]
+            if t["when"]:
+                o += [f'        when : "{t["when"]}";', f'        sdf_cond : "{sdf_cond(t["when"])}";']
             for k in TIME_TABLES:
                 if k in t["tables"]:
                     o += _table(k, DELAY_TEMPLATE, t["tables"][k], "        ")
@@ -171,8 +176,9 @@ def cell_text(c: dict) -> str:
         for p in c.get("power", []):
             if p["pin"] != name:
                 continue
-            o += ["      internal_power () {", f'        related_pin : "{p["related"]}";',
-                  f'        when : "{p["when"]}";']
+            o += ["      internal_power () {", f'        related_pin : "{p["related"]}";']
+            if p["when"]:
+                o.append(f'        when : "{p["when"]}";')
             for k in POWER_TABLES:
                 if k in p["tables"]:
                     o += _table(k, POWER_TEMPLATE, p["tables"][k], "        ")
@@ -368,9 +374,11 @@ def cell(lib: Group, name: str) -> Group:
 
 
 def timing_groups(cell_g: Group, pin: str, related: str, when: str | None = None) -> list[Group]:
+    """The timing groups of `pin` from `related`; with `when`, only those
+    under that condition ("" : the groups without one)."""
     out = []
     for t in cell_g.one("pin", pin).find("timing"):
-        if t.attrs.get("related_pin") == related and (when is None or t.attrs.get("when") == when):
+        if t.attrs.get("related_pin") == related and (when is None or t.attrs.get("when", "") == when):
             out.append(t)
     return out
 

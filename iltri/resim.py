@@ -277,7 +277,7 @@ def compare(lib: liberty.Group, sim: dict) -> list[dict]:
         if t["energy_here"]:
             kind = f"{t['edge']}_power"
             ps = [p for p in cg.one("pin", t["pin"]).find("internal_power")
-                  if p.attrs.get("related_pin") == t["related"] and p.attrs.get("when") == t["when"]]
+                  if p.attrs.get("related_pin") == t["related"] and p.attrs.get("when", "") == t["when"]]
             found = ps[0].find(kind) if len(ps) == 1 else []
             lv = liberty.table(found[0]).lookup(t["slew_in"], load) if len(found) == 1 else None
             row(f"{name}: {kind}", lv, t["energy"], REL["energy"] * abs(t["energy"]))

@@ -45,7 +45,7 @@ def module_text(cell: str, specify: str = "") -> str:
 # --- The specify block from the Liberty file ---------------------------------
 
 SPECIFY_CORNER = "typ"
-_PATH = re.compile(r"^\s*if \((.+)\) \((\w+) => (\w+)\) = \(([-0-9.]+), ([-0-9.]+)\);\s*$")
+_PATH = re.compile(r"^\s*(?:if \((.+)\) )?\((\w+) => (\w+)\) = \(([-0-9.]+), ([-0-9.]+)\);\s*$")
 
 
 def specify_point() -> tuple[float, float]:
@@ -58,7 +58,9 @@ def specify_point() -> tuple[float, float]:
 def specify_delays(cell: str, lib: liberty.Group) -> list[tuple[str, str, str, float, float]]:
     """(condition, input, output, rise, fall) in ns for every timing group of
     the cell. An arc that makes only one output edge gives that edge's delay
-    for both."""
+    for both. The condition is the group's `when` as a Verilog condition, or
+    empty for a group without `when` (a one-input cell), which must then be
+    the only group of its input and output."""
     x1, x2 = specify_point()
     cg = liberty.cell(lib, cell)
     out = []
@@ -76,9 +78,14 @@ def specify_delays(cell: str, lib: liberty.Group) -> list[tuple[str, str, str, f
             r = d.get("rise", d.get("fall"))
             f = d.get("fall", d.get("rise"))
             when = t.attrs.get("when")
-            if not when:
-                raise liberty.LibertyError(f"{cell}/{pin.args[0]}: a timing group without when")
-            out.append((liberty.sdf_cond(when), t.attrs["related_pin"], pin.args[0], r, f))
+            if when is not None and not when.strip():
+                raise liberty.LibertyError(f"{cell}/{pin.args[0]}: an empty when")
+            out.append((liberty.sdf_cond(when) if when else "", t.attrs["related_pin"],
+                        pin.args[0], r, f))
+    for c, i, o, _, _ in out:
+        if not c and sum((i, o) == (i2, o2) for _, i2, o2, _, _ in out) != 1:
+            raise liberty.LibertyError(f"{cell}: {i} -> {o} has a group without when "
+                                       "beside others")
     return out
 
 
@@ -90,7 +97,8 @@ def specify_text(cell: str, lib: liberty.Group) -> str:
     lines = [f"// delays (ns): {lib.args[0]} Liberty, cell_rise / cell_fall read by bilinear",
              f"// interpolation at {x1} ns input transition and {x2} pF load (the block's SDC,",
              "// Iltri specification, section 4.7); an arc with one output edge gives it for both."]
-    lines += [f"if ({c}) ({i} => {o}) = ({r:.3f}, {f:.3f});" for c, i, o, r, f in paths]
+    lines += [(f"if ({c}) " if c else "") + f"({i} => {o}) = ({r:.3f}, {f:.3f});"
+              for c, i, o, r, f in paths]
     return "\n".join(lines)
 
 
@@ -113,7 +121,7 @@ def check(text: str, cell: str, lib: liberty.Group) -> list[str]:
         if not m:
             errors.append(f"{cell}: specify line not understood: {s!r}")
             continue
-        key = (m.group(1), m.group(2), m.group(3))
+        key = (m.group(1) or "", m.group(2), m.group(3))
         if key in got:
             errors.append(f"{cell}: path {key} twice")
         got[key] = (float(m.group(4)), float(m.group(5)))

@@ -103,3 +103,139 @@ module iltri_fill1 (
   inout VSS;
 `endif
 endmodule
+`timescale 1ns/1ps
+// Filler, 2 sites: VDD and VSS rails, NWell and pSD continuity
+module iltri_fill2 (
+`ifdef USE_POWER_PINS
+  VDD, VSS
+`endif
+  
+);
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+endmodule
+`timescale 1ns/1ps
+// Filler, 4 sites: VDD and VSS rails, NWell and pSD continuity
+module iltri_fill4 (
+`ifdef USE_POWER_PINS
+  VDD, VSS
+`endif
+  
+);
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+endmodule
+`timescale 1ns/1ps
+// Inverter, Y = !A, 1 finger (NMOS 0.74 um, PMOS 1.12 um in total)
+module iltri_inv_x1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  A, Y
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign Y = ~A;
+  specify
+    // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
+    // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
+    // Iltri specification, section 4.7); an arc with one output edge gives it for both.
+    (A => Y) = (0.074, 0.070);
+  endspecify
+endmodule
+`timescale 1ns/1ps
+// Inverter, Y = !A, 2 fingers (NMOS 1.48 um, PMOS 2.24 um in total)
+module iltri_inv_x2 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  A, Y
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign Y = ~A;
+  specify
+    // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
+    // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
+    // Iltri specification, section 4.7); an arc with one output edge gives it for both.
+    (A => Y) = (0.055, 0.052);
+  endspecify
+endmodule
+`timescale 1ns/1ps
+// Inverter, Y = !A, 4 fingers (NMOS 2.96 um, PMOS 4.48 um in total)
+module iltri_inv_x4 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  A, Y
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign Y = ~A;
+  specify
+    // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
+    // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
+    // Iltri specification, section 4.7); an arc with one output edge gives it for both.
+    (A => Y) = (0.043, 0.042);
+  endspecify
+endmodule
+`timescale 1ns/1ps
+// Buffer, X = A, two stages, output stage 2 fingers (NMOS 1.48 um, PMOS 2.24 um)
+module iltri_buf_x2 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  A, X
+);
+  input A;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign X = A;
+  specify
+    // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
+    // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
+    // Iltri specification, section 4.7); an arc with one output edge gives it for both.
+    (A => X) = (0.095, 0.097);
+  endspecify
+endmodule
+`timescale 1ns/1ps
+// Buffer, X = A, two stages, output stage 4 fingers (NMOS 2.96 um, PMOS 4.48 um)
+module iltri_buf_x4 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  A, X
+);
+  input A;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign X = A;
+  specify
+    // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
+    // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
+    // Iltri specification, section 4.7); an arc with one output edge gives it for both.
+    (A => X) = (0.109, 0.115);
+  endspecify
+endmodule

@@ -293,6 +293,12 @@ def test_built_array_rows():
         assert [n for _, n in sorted(row)] == array_row()
     names = array_row()
     assert names[0] == names[-1] == TAP
+    # no run of cells between two taps longer than the latch-up distance
+    limit = min(RULES["LU.a_ntap_dist"], RULES["LU.b_ptap_dist"])
+    run = 0.0
+    for n in names[1:]:
+        run = 0.0 if n == TAP else run + compile_cell(n).width
+        assert run <= limit, names
     pairs = set(zip(names, names[1:]))
     inner = [n for n in CELLS if n != TAP]
     for a, b in zip(inner, inner[1:]):

@@ -6,6 +6,7 @@ bugs), which must fail, and on copies just inside a limit, which must pass."""
 from __future__ import annotations
 
 import copy
+import itertools
 import re
 import shutil
 import subprocess
@@ -14,7 +15,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from iltri import char, liberty, resim
+from iltri import char, liberty, resim, static
 from iltri.cells import CELLS, cell_module
 from iltri.ngspice import cell_netlist
 from iltri.spec import ROOT, spec
@@ -205,7 +206,34 @@ def test_every_cell_and_arc(cn):
                 gs = liberty.timing_groups(cg, out, a["pin"], char.arc_when(c, a))
                 assert len(gs) == 1, (c, a["pin"], out)
                 assert gs[0].find(f"cell_{oe}") and gs[0].find(f"{oe}_transition")
-                assert gs[0].attrs["sdf_cond"] == liberty.sdf_cond(gs[0].attrs["when"])
+                if char.arc_when(c, a):
+                    assert gs[0].attrs["sdf_cond"] == liberty.sdf_cond(gs[0].attrs["when"])
+                else:
+                    assert "when" not in gs[0].attrs and "sdf_cond" not in gs[0].attrs
+        # a static cell's output pins carry its function (OpenROAD needs it
+        # to use a buffer or an inverter); a dynamic cell's carry none
+        for out, d in m.PORTS:
+            if d == "output":
+                assert cg.one("pin", out).attrs.get("function") == getattr(m, "FUNCTION", {}).get(out)
+
+
+def test_function_agrees_with_behaviour():
+    """Each static cell's `function` (written on its output pins, checked in
+    test_every_cell_and_arc) gives the expected output of every functional
+    vector, and the vectors hold every input code. A negated function (a
+    deliberate test bug on a copy) and a garbled one are found."""
+    cells = [c for c in CELLS if getattr(cell_module(c), "FUNCTION", None)]
+    assert cells
+    for c in cells:
+        m = cell_module(c)
+        assert static.function_misses(m.FUNCTION, m.VECTORS) == [], c
+        ins = [p for p, d in m.PORTS if d == "input"]
+        assert ({tuple(st["in"][p] for p in ins) for st in m.VECTORS}
+                == set(itertools.product((0, 1), repeat=len(ins)))), c
+        assert static.function_misses({o: f"!({e})" for o, e in m.FUNCTION.items()},
+                                      m.VECTORS) != [], c
+        with pytest.raises(ValueError):
+            static.function_misses({o: f"({e}" for o, e in m.FUNCTION.items()}, m.VECTORS)
 
 
 @pytest.mark.parametrize("cn", CORNERS)

@@ -54,8 +54,10 @@ def test_committed_equals_regenerated(cell):
 def test_every_logic_cell_has_paths():
     for c in LOGIC:
         paths = verilog.specify_delays(c, committed_lib())
-        arcs = sum(len(a["outputs"]) for a in cell_module(c).ARCS)
-        assert len(paths) == arcs, c
+        # one path per timing group: per output, input and condition
+        groups = {(o, a["pin"], char.arc_when(c, a)) for a in cell_module(c).ARCS
+                  for o, _ in a["outputs"]}
+        assert len(paths) == len(groups), c
         assert all(r > 0 and f > 0 for _, _, _, r, f in paths)
 
 

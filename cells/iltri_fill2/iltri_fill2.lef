@@ -1,0 +1,33 @@
+# Iltri cell library LEF, generated from the layout by python3 -m iltri.lef.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO iltri_fill2
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN iltri_fill2 0 0 ;
+  SIZE 0.96 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE IltriSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.89 0.96 5.19 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.15 0.96 0.15 ;
+    END
+  END VSS
+END iltri_fill2
+
+END LIBRARY

@@ -1,0 +1,13 @@
+`timescale 1ns/1ps
+// Filler, 4 sites: VDD and VSS rails, NWell and pSD continuity
+module iltri_fill4 (
+`ifdef USE_POWER_PINS
+  VDD, VSS
+`endif
+  
+);
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+endmodule

@@ -127,12 +127,12 @@ Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ sh
 
 | file | sha256 |
 | --- | --- |
-| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.py` | ef2394e99bb7febc |
+| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.py` | a4060c5fd4271e70 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick` | ef53c7ef41c39cb5 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.cdl` | fef6238bf756f9c8 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.lef` | 0a7a0d1b14a1303a |
-| `lib/iltri_typ_1p20V_25C.lib` | c47c72d7fceeb237 |
-| `lib/iltri_slow_1p08V_125C.lib` | 0905b8e46d1711a3 |
+| `lib/iltri_typ_1p20V_25C.lib` | bb95f90e39e66792 |
+| `lib/iltri_slow_1p08V_125C.lib` | b8add6291f542386 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

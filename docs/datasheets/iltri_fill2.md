@@ -1,0 +1,57 @@
+# iltri_fill2
+
+Iltri datasheet (Iltri specification, section 3.6), written by `python3 -m iltri.datasheet --commit`; do not edit. Every figure is read from the committed Liberty files named under "Run".
+
+## Function
+
+Filler, 2 sites: VDD and VSS rails, NWell and pSD continuity.
+
+No logic function (fill cell): no signal pins, no timing arcs.
+
+## Layout
+
+- Area (Liberty, typ and slow): 4.8384 um2
+- prBoundary: 0.96 um x 5.04 um; LEF SIZE 0.96 BY 5.04
+- Transistors (committed CDL): 0
+
+![layout of iltri_fill2](../../build/datasheets/iltri_fill2.png)
+
+Picture: `build/datasheets/iltri_fill2.png` (a build product, not committed), made by `python3 -m iltri.datasheet` from the built GDS (`python3 -m iltri.layout --png`).
+
+## Pins
+
+| pin | direction | LEF direction, use | capacitance typ (fF) | capacitance slow (fF) |
+| --- | --- | --- | --- | --- |
+| VDD | power | inout power | - | - |
+| VSS | ground | inout ground | - | - |
+
+## Timing at 0.0966 ns input transition and 0.0234 pF load
+
+No timing arcs in the Liberty files (no signal pins).
+
+## Leakage
+
+| state (when) | leakage typ (pW) | leakage slow (pW) |
+| --- | --- | --- |
+| mean (cell_leakage_power) | 0.00 | 0.00 |
+
+## Run
+
+- Command: `python3 -m iltri.datasheet --commit`
+- Figures read at 0.0966 ns and 0.0234 pF from: typ: `lib/iltri_typ_1p20V_25C.lib` (library iltri_typ_1p20V_25C); slow: `lib/iltri_slow_1p08V_125C.lib` (library iltri_slow_1p08V_125C)
+- Made from these files (SHA-256, first 16 hex digits):
+
+| file | sha256 |
+| --- | --- |
+| `cells/iltri_fill2/iltri_fill2.py` | a09c5327b0d9ae0c |
+| `cells/iltri_fill2/iltri_fill2.stick` | 093d5a6579b19c78 |
+| `cells/iltri_fill2/iltri_fill2.cdl` | 7b99f4aa96148541 |
+| `cells/iltri_fill2/iltri_fill2.lef` | 9f057c72f0c117b8 |
+| `lib/iltri_typ_1p20V_25C.lib` | bb95f90e39e66792 |
+| `lib/iltri_slow_1p08V_125C.lib` | b8add6291f542386 |
+
+- What the Liberty files record of the run that made them:
+  - typ: regenerate with: python3 -m iltri.char --commit
+  - typ: generation date: not recorded in the Liberty file
+  - slow: regenerate with: python3 -m iltri.char --commit
+  - slow: generation date: not recorded in the Liberty file

@@ -1,0 +1,85 @@
+# iltri_inv_x2
+
+Iltri datasheet (Iltri specification, section 3.6), written by `python3 -m iltri.datasheet --commit`; do not edit. Every figure is read from the committed Liberty files named under "Run".
+
+## Function
+
+Inverter, Y = !A, 2 fingers (NMOS 1.48 um, PMOS 2.24 um in total).
+
+State table, from the cell's functional vectors (Iltri specification, section 4.3); `hold`: the output keeps its previous value.
+
+| A | Y |
+| --- | --- |
+| 0 | 1 |
+| 1 | 0 |
+
+## Layout
+
+- Area (Liberty, typ and slow): 9.6768 um2
+- prBoundary: 1.92 um x 5.04 um; LEF SIZE 1.92 BY 5.04
+- Transistors (committed CDL): 4 (sg13_lv_nmos 2, sg13_lv_pmos 2)
+
+![layout of iltri_inv_x2](../../build/datasheets/iltri_inv_x2.png)
+
+Picture: `build/datasheets/iltri_inv_x2.png` (a build product, not committed), made by `python3 -m iltri.datasheet` from the built GDS (`python3 -m iltri.layout --png`).
+
+## Pins
+
+| pin | direction | LEF direction, use | capacitance typ (fF) | capacitance slow (fF) |
+| --- | --- | --- | --- | --- |
+| A | input | input signal | 5.951 | 5.771 |
+| Y | output | output signal | - | - |
+| VDD | power | inout power | - | - |
+| VSS | ground | inout ground | - | - |
+
+## Timing at 0.0966 ns input transition and 0.0234 pF load
+
+Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the specification's 5x5 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
+
+| arc | when | output edge | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| A -> Y | - | rise | 86.85 | 116.40 | 68.40 | 92.42 |
+| A -> Y | - | fall | 81.73 | 111.38 | 58.31 | 80.41 |
+
+- Slowest arc, typ: 86.85 ps, A -> Y rise when -
+- Slowest arc, slow: 116.40 ps, A -> Y rise when -
+
+## Internal energy
+
+Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ shown as fJ), at the same point; one entry per switching event, on the output that carries it.
+
+| arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
+| --- | --- | --- | --- | --- |
+| A -> Y | - | rise | 6.977 | 5.650 |
+| A -> Y | - | fall | -1.633 | -1.081 |
+
+## Leakage
+
+| state (when) | leakage typ (pW) | leakage slow (pW) |
+| --- | --- | --- |
+| A | 157.03 | 949.98 |
+| !A | 74.96 | 263.57 |
+| mean (cell_leakage_power) | 116.00 | 606.77 |
+
+## Run
+
+- Command: `python3 -m iltri.datasheet --commit`
+- Figures read at 0.0966 ns and 0.0234 pF from: typ: `lib/iltri_typ_1p20V_25C.lib` (library iltri_typ_1p20V_25C); slow: `lib/iltri_slow_1p08V_125C.lib` (library iltri_slow_1p08V_125C)
+- Made from these files (SHA-256, first 16 hex digits):
+
+| file | sha256 |
+| --- | --- |
+| `cells/iltri_inv_x2/iltri_inv_x2.py` | c6972a33827a5318 |
+| `cells/iltri_inv_x2/iltri_inv_x2.stick` | 6053ce6ad33ec8d5 |
+| `cells/iltri_inv_x2/iltri_inv_x2.cdl` | 04a8fd775c15c50b |
+| `cells/iltri_inv_x2/iltri_inv_x2.lef` | 077ad8e81f22d22b |
+| `lib/iltri_typ_1p20V_25C.lib` | bb95f90e39e66792 |
+| `lib/iltri_slow_1p08V_125C.lib` | b8add6291f542386 |
+
+- What the Liberty files record of the run that made them:
+  - typ: regenerate with: python3 -m iltri.char --commit
+  - typ: Netlist: iltri_inv_x2: extracted netlist (Magic, C only, RC corner nom), pre_layout=0.
+  - typ: generation date: not recorded in the Liberty file
+  - slow: regenerate with: python3 -m iltri.char --commit
+  - slow: Netlist: iltri_inv_x2: extracted netlist (Magic, C only, RC corner max), pre_layout=0.
+  - slow: generation date: not recorded in the Liberty file
