@@ -22,11 +22,16 @@ environments), checks that the machine's EDA tools are there, and runs
 
 ## What is built
 
-| cell | function | sites |
-|---|---|---|
-| `iltri_slg_and2_x1` | dual-rail DR-SLG AND2, separate PC (active low) and EV (active high), dynamic nodes XT/XF as pins (Iltri specification, section 1.1) | 14 |
-| `iltri_tap` | well tap: ntap under VDD, ptap under VSS | 1 |
-| `iltri_fill1` | one-site filler: rails, NWell and pSD only | 1 |
+| cell | function | sites | transistors |
+|---|---|---|---|
+| `iltri_slg_and2_x1` | dual-rail DR-SLG AND2, separate PC (active low) and EV (active high), dynamic nodes XT/XF as pins (Iltri specification, section 1.1) | 14 | 17 |
+| `iltri_inv_x1`, `_x2`, `_x4` | inverter, 1, 2 and 4 fingers | 3, 4, 6 | 2, 4, 8 |
+| `iltri_buf_x2`, `_x4` | buffer | 5, 7 | 6, 10 |
+| `iltri_tap` | well tap: ntap under VDD, ptap under VSS | 1 | 0 |
+| `iltri_fill1`, `_fill2`, `_fill4` | fillers: rails, NWell and pSD only | 1, 2, 4 | 0 |
+
+Datasheets: `docs/datasheets/<cell>.md`; ratios against the kit's cells:
+`docs/kit-ratios.md`.
 
 Everything else the specification names is on the unmet list
 (`make unmet`; section "What is not met" below).
