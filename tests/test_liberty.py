@@ -305,25 +305,38 @@ def _failing(lib_text: str, sims: list[dict]) -> list[dict]:
     return [r for s in sims for r in resim.compare(lib, s) if not r["ok"]]
 
 
-def test_resim_within_limits(resim_run):
+@pytest.mark.parametrize("cell", resim.logic_cells())
+def test_resim_within_limits(resim_run, cell):
+    """Every entry the independent bench re-simulates for this cell lies within
+    its limit (one verdict a cell and corner, so that one cell's miss does not
+    hide or stand for another's)."""
     cn, sims = resim_run
     lib = liberty.read(committed(cn))
-    rows = [r for s in sims for r in resim.compare(lib, s)]
+    mine = [s for s in sims if s["cell"] == cell]
+    assert len(mine) == 1, cell
+    s = mine[0]
+    rows = resim.compare(lib, s)
+    assert rows, cell
     bad = [r for r in rows if not r["ok"]]
     assert bad == []
-    # every entry type of the SLG cell was compared
+    # at least one arc, off the index grid
+    s1, s2 = spec()["liberty"]["index_1_input_transition_ns"], spec()["liberty"]["index_2_output_load_pf"]
+    assert s["timing"], cell
+    for t in s["timing"]:
+        assert min(abs(t["slew_in"] - x) for x in s1) > 0.01
+    assert s["off_grid"][1] not in s2
+
+
+def test_resim_covers_every_entry_type(resim_run):
+    """Every Liberty entry type of the SLG cell is compared with the independent bench."""
+    cn, sims = resim_run
+    lib = liberty.read(committed(cn))
     slg = [r["what"] for s in sims if s["cell"] == "iltri_slg_and2_x1" for r in resim.compare(lib, s)]
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
                  "fall_power", "rise_capacitance", "fall_capacitance", "leakage_power when",
                  "cell_leakage_power", "timing_sense"):
         assert any(kind in w for w in slg), kind
-    # at least one arc of every logic cell, off the index grid
-    s1, s2 = spec()["liberty"]["index_1_input_transition_ns"], spec()["liberty"]["index_2_output_load_pf"]
-    for s in sims:
-        assert s["timing"], s["cell"]
-        for t in s["timing"]:
-            assert min(abs(t["slew_in"] - x) for x in s1) > 0.01
-        assert s["off_grid"][1] not in s2
+    assert {s["cell"] for s in sims} == set(resim.logic_cells())
 
 
 @pytest.mark.parametrize("case", cases("resim"), ids=lambda p: p.stem)
@@ -347,6 +360,7 @@ def test_resim_arc_past_limit(resim_run, sign):
     cn, sims = resim_run
     c = _load(CASES / "resim_arc_past_limit.yaml")
     lib = liberty.read(committed(cn))
+    sims = [s for s in sims if s["cell"] == c["target"]["cell"]]   # the arc's own cell
     row = _resim_row(lib, sims, c["target"])
     for times, must_fail in ((1 + c["past"], True), (1 - c["past"], False)):
         want = row["sim"] + sign * times * row["limit"]
