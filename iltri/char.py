@@ -14,10 +14,16 @@ output's load moved it more than CAL_TOL away (through the gate-drain
 capacitance of the cell's input devices), the capacitor is corrected by
 secant steps, at most POINT_TRIES runs; then it fails. Delays are 50 % to
 50 %, transitions 20-80 % (the specification's thresholds), each output
-loaded by the index load. Energy: the charge drawn from the cell's VDD from the start of the input edge
-until the end of the run, times VDD, less C_load * VDD^2 when the output rises
-(the load's share, which a tool adds as switching power); tabulated once per
-arc, with the arc's last output. Pin capacitance: charge drawn through an
+loaded by the index load. Energy (ENERGY_DEF): from the start of the input
+edge until the end of the run, the charge the cell returns to VSS less half the
+charge that enters the moving input pin, times VDD, less C_load * VDD^2 when the
+output falls (the load's charge, which a tool counts as switching power).
+Over a full input cycle the two edges sum to the energy drawn from VDD less
+C_load * VDD^2; per edge, the charge that the input pushes into its gates and
+that leaves through either rail is not counted, and charge stored on the
+cell's own nodes counts on the edge that dumps it into VSS. On the kit's own
+netlist this reproduces the kit's per-edge figures (test_liberty.py);
+tabulated once per arc, with the arc's last output. Pin capacitance: charge drawn through an
 ideal source ramping the pin (the index's first transition) in the state of
 the pin's first arc, over CAP_NS after the edge and after its return, divided
 by VDD. Leakage: the DC operating point of each state that an arc leaves behind
@@ -34,6 +40,7 @@ import hashlib
 import json
 import math
 import os
+import re
 import shutil
 import sys
 import time
@@ -43,7 +50,9 @@ from pathlib import Path
 from . import liberty
 from .cells import CELLS, cell_dir, cell_module
 from .ngspice import SimError, cell_netlist, corner, header, run
-from .spec import BUILD, LIB_DIR, build_dir, spec
+from .spec import BUILD, LIB_DIR, build_dir, pdk_root, spec
+
+KIT_SPICE = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 MAX_JOBS = os.cpu_count() or 1  # ngspice processes at once (one thread each); --jobs sets fewer
 CAL_TOL = 0.01               # input transition within 1 % of the index value
@@ -59,6 +68,9 @@ PHASE_NS_PER_PF = 30.0
 TMAX_NS = (0.001, 0.02)      # bounds of the largest time step
 CAP_NS = 2.0                 # pin charge: window after each edge
 LEVEL_TOL = 0.1              # leakage: a DC output level within 10 % of VDD of the transient's
+ENERGY_DEF = ("from the start of the input edge until the output has settled: VDD times "
+              "(the charge returned to VSS less half the charge into the moving input pin), "
+              "less C_load * VDD^2 when the output falls")
 SETTLED = 0.002              # an output ends within 0.2 % of its rail
 START = 0.01                 # and starts within 1 % of the other (or beyond it)
 
@@ -154,16 +166,20 @@ def _levels(values: list[int], starts: list[float], vdd: float, ramp: float) -> 
 
 
 def deck(cell: str, sub: str, corner_name: str, arc: dict, *, slew: float, out: str | None,
-         load: float, cdrv: float | None, mode: str, drv: int = 1) -> tuple[str, list[str], dict]:
+         load: float, cdrv: float | None, mode: str, drv: int = 1,
+         ports: list | None = None) -> tuple[str, list[str], dict]:
     """One bench. mode 'drive': the arc's input through the driver gate (its
     widths DRV_W times `drv`, cdrv F on its output), the output `out` loaded
     by `load` pF; 'cal': the same, measuring the input transition only;
     'ideal': every input from an ideal source, measuring the pin's charge on
     the edge, on its return and on the edge again, and the output levels left
-    behind."""
+    behind. `ports` ([(name, direction)] in .SUBCKT order) stands for the
+    cell's PORTS, for a subcircuit that is not an Iltri cell (drive and cal
+    modes)."""
     c = corner(corner_name)
     vdd = float(c["vdd_v"])
-    ins = inputs(cell)
+    ports = ports or cell_module(cell).PORTS
+    ins = [n for n, d in ports if d == "input"]
     pin, edge = arc["pin"], arc["edge"]
     seq = {p: [s[p] for s in arc["setup"]] for p in ins}
     seq[pin].append(1 if edge == "rise" else 0)
@@ -175,10 +191,15 @@ def deck(cell: str, sub: str, corner_name: str, arc: dict, *, slew: float, out: 
                         + (4.0 * slew if moved else 0.0))
     t_e = starts_e[-1]
     lines = [f"* {cell} {corner_name}: {pin} {edge}, mode {mode}", header(corner_name), sub,
-             "Vvdd vdd 0 {vdd}"]
-    ports = [("0" if d == "ground" else "vdd" if d == "power" else f"n_{p.lower()}")
-             for p, d in cell_module(cell).PORTS]
-    lines.append(f"Xdut {' '.join(ports)} {cell}")
+             "Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
+    # VSS through its own source; the driven pin through a 0 V source (its charge)
+    sense = mode != "ideal"
+    nodes = [("vss" if d == "ground" else "vdd" if d == "power"
+              else f"n_{p.lower()}_c" if sense and p == pin else f"n_{p.lower()}")
+             for p, d in ports]
+    lines.append(f"Xdut {' '.join(nodes)} {cell}")
+    if sense:
+        lines.append(f"Vpin n_{pin.lower()} n_{pin.lower()}_c 0")
     meas: list[str] = []
     m_lines: list[str] = []
     for p in ins:
@@ -199,7 +220,7 @@ def deck(cell: str, sub: str, corner_name: str, arc: dict, *, slew: float, out: 
         m_lines += [f".meas tran q_edge integ i(v_{pin.lower()}) from={t_e:.6g}n to={t_r:.6g}n",
                     f".meas tran q_back integ i(v_{pin.lower()}) from={t_r:.6g}n to={t_f:.6g}n"]
         meas += ["q_edge", "q_back"]
-        for p in outputs(cell):
+        for p in [n for n, d in ports if d == "output"]:
             m_lines.append(f".meas tran o_{p.lower()} find v(n_{p.lower()}) at={stop:.6g}n")
             meas.append(f"o_{p.lower()}")
         info.update(stop=stop, final=final_state(cell, arc))
@@ -236,8 +257,9 @@ def deck(cell: str, sub: str, corner_name: str, arc: dict, *, slew: float, out: 
                 f"targ v({no}) val={b2:.6g} {oe}=1 td={t_e:.6g}n",
                 f".meas tran v_start find v({no}) at={t_e:.6g}n",
                 f".meas tran v_end find v({no}) at={stop:.6g}n",
-                f".meas tran q_vdd integ i(vvdd) from={t_e:.6g}n to={stop:.6g}n"]
-            meas += ["d_out", "s_out", "v_start", "v_end", "q_vdd"]
+                f".meas tran q_vss integ i(vvss) from={t_e:.6g}n to={stop:.6g}n",
+                f".meas tran q_pin integ i(vpin) from={t_e:.6g}n to={stop:.6g}n"]
+            meas += ["d_out", "s_out", "v_start", "v_end", "q_vss", "q_pin"]
             info.update(out_edge=oe)
         info.update(stop=stop)
     lines += m_lines
@@ -257,10 +279,10 @@ def deck(cell: str, sub: str, corner_name: str, arc: dict, *, slew: float, out: 
 class Char:
     """The characterisation of a set of cells at one corner."""
 
-    def __init__(self, corner_name: str, jobs: int):
+    def __init__(self, corner_name: str, jobs: int, root: Path | None = None):
         self.corner = corner_name
         self.jobs = max(1, jobs)
-        self.root = build_dir("char", corner_name)
+        self.root = Path(root) if root else build_dir("char", corner_name)
         self.lib = spec()["liberty"]
 
     def _pool(self, fn, items):
@@ -269,7 +291,8 @@ class Char:
 
     # driver for (pin, edge): width factor; its capacitor for (pin, edge,
     # slew): fixed-count bisection; both cached
-    def calibrate(self, cell: str, sub: str, arcs: list[dict]) -> tuple[dict, dict]:
+    def calibrate(self, cell: str, sub: str, arcs: list[dict],
+                  ports: list | None = None) -> tuple[dict, dict]:
         key_arcs = {}
         for a in arcs:
             key_arcs.setdefault((a["pin"], a["edge"]), a)
@@ -279,7 +302,8 @@ class Char:
         h = hashlib.sha256(f"{CDRV_LOG10} {BISECT_STEPS} {DRV_FACTORS} {DRV_HEADROOM}".encode())
         for (pin, edge), slew in work:
             h.update(deck(cell, sub, self.corner, key_arcs[(pin, edge)], slew=slew,
-                          out=first_out[(pin, edge)], load=0.0, cdrv=1e-15, mode="cal")[0].encode())
+                          out=first_out[(pin, edge)], load=0.0, cdrv=1e-15, mode="cal",
+                          ports=ports)[0].encode())
         digest = h.hexdigest()
         cache = self.root / cell / "drivers.json"
         if cache.is_file():
@@ -298,7 +322,7 @@ class Char:
             for f in DRV_FACTORS:
                 d, meas, _ = deck(cell, sub, self.corner, key_arcs[key], slew=slew,
                                   out=first_out[key], load=0.0, cdrv=10 ** CDRV_LOG10[0],
-                                  mode="cal", drv=f)
+                                  mode="cal", drv=f, ports=ports)
                 r = run(d, self.root / cell / "cal" / f"{pin}_{edge}_drv{f}", meas)
                 if abs(r["s_in"]) * 1e9 <= DRV_HEADROOM * slew:
                     return f
@@ -314,7 +338,7 @@ class Char:
                 mid = (lo + hi) / 2
                 d, meas, _ = deck(cell, sub, self.corner, key_arcs[(pin, edge)], slew=slew,
                                   out=first_out[(pin, edge)], load=0.0, cdrv=10 ** mid, mode="cal",
-                                  drv=drv[(pin, edge)])
+                                  drv=drv[(pin, edge)], ports=ports)
                 r = run(d, self.root / cell / "cal" / f"{pin}_{edge}_{slew}" / f"s{step:02d}", meas)
                 if abs(r["s_in"]) * 1e9 < slew:
                     lo = mid
@@ -346,41 +370,43 @@ class Char:
         i1, i2 = self.lib["index_1_input_transition_ns"], self.lib["index_2_output_load_pf"]
         work = [(k, out, i, j) for k, a in enumerate(arcs) for out, _ in a["outputs"]
                 for i in range(len(i1)) for j in range(len(i2))]
-
-        def point(item):
-            k, out, i, j = item
-            a = arcs[k]
-            slew, load = i1[i], i2[j]
-            rd0 = self.root / cell / f"arc{k:02d}_{a['pin']}_{out}" / f"p{i}{j}"
-            # the driver's capacitor from the calibration (no load); where the
-            # output's load moves the pin's transition (through the gate-drain
-            # capacitance) past CAL_TOL, secant steps on C, POINT_TRIES runs in
-            # all, the first with the slope of the calibration between this
-            # index transition and its neighbour
-            key = (a["pin"], a["edge"])
-            ii = i + 1 if i + 1 < len(i1) else i - 1
-            slope = (i1[ii] - slew) / (cdrv[key + (i1[ii],)] - cdrv[key + (slew,)])   # ns / F
-            cs, fs = [cdrv[key + (slew,)]], []
-            for n in range(POINT_TRIES):
-                if n == 1:
-                    cs.append(cs[0] - fs[0] / slope)
-                elif n > 1:
-                    c0, c1, f0, f1 = cs[-2], cs[-1], fs[-2], fs[-1]
-                    cs.append(c1 - f1 * (c1 - c0) / (f1 - f0) if f1 != f0 else c1)
-                cs[-1] = max(cs[-1], 10 ** CDRV_LOG10[0])
-                d, meas, info = deck(cell, sub, self.corner, a, slew=slew, out=out, load=load,
-                                     cdrv=cs[-1], mode="drive", drv=drv[key])
-                rd = rd0 if n == 0 else rd0 / f"try{n}"
-                r = run(d, rd, meas)
-                fs.append(abs(r["s_in"]) * 1e9 - slew)
-                if abs(fs[-1]) <= CAL_TOL * slew:
-                    break
-            return check_point(r, info, slew, load, rd)
-
-        res = dict(zip(work, self._pool(point, work)))
+        res = dict(zip(work, self._pool(
+            lambda w: self.point(cell, sub, arcs[w[0]], cdrv, drv, w[1], w[2], w[3],
+                                 tag=f"arc{w[0]:02d}_{arcs[w[0]]['pin']}_{w[1]}"), work)))
         ideal = self._pool(lambda k: self._ideal(cell, sub, arcs, k), range(len(arcs)))
         data.update(assemble(cell, arcs, res, ideal, len(i1), len(i2)))
         return data
+
+    def point(self, cell: str, sub: str, a: dict, cdrv: dict, drv: dict, out: str, i: int,
+              j: int, tag: str, ports: list | None = None) -> dict:
+        """One table point of arc `a` (index transition i, load j), output
+        `out`: the driver's capacitor from the calibration (no load); where
+        the output's load moves the pin's transition (through the gate-drain
+        capacitance) past CAL_TOL, secant steps on C, POINT_TRIES runs in all,
+        the first with the slope of the calibration between this index
+        transition and its neighbour."""
+        i1, i2 = self.lib["index_1_input_transition_ns"], self.lib["index_2_output_load_pf"]
+        slew, load = i1[i], i2[j]
+        rd0 = self.root / cell / tag / f"p{i}{j}"
+        key = (a["pin"], a["edge"])
+        ii = i + 1 if i + 1 < len(i1) else i - 1
+        slope = (i1[ii] - slew) / (cdrv[key + (i1[ii],)] - cdrv[key + (slew,)])   # ns / F
+        cs, fs = [cdrv[key + (slew,)]], []
+        for n in range(POINT_TRIES):
+            if n == 1:
+                cs.append(cs[0] - fs[0] / slope)
+            elif n > 1:
+                c0, c1, f0, f1 = cs[-2], cs[-1], fs[-2], fs[-1]
+                cs.append(c1 - f1 * (c1 - c0) / (f1 - f0) if f1 != f0 else c1)
+            cs[-1] = max(cs[-1], 10 ** CDRV_LOG10[0])
+            d, meas, info = deck(cell, sub, self.corner, a, slew=slew, out=out, load=load,
+                                 cdrv=cs[-1], mode="drive", drv=drv[key], ports=ports)
+            rd = rd0 if n == 0 else rd0 / f"try{n}"
+            r = run(d, rd, meas)
+            fs.append(abs(r["s_in"]) * 1e9 - slew)
+            if abs(fs[-1]) <= CAL_TOL * slew:
+                break
+        return check_point(r, info, slew, load, rd)
 
     def _ideal(self, cell, sub, arcs, k):
         slew = self.lib["index_1_input_transition_ns"][0]
@@ -415,7 +441,8 @@ def check_point(r: dict, info: dict, slew: float, load: float, where) -> dict:
     if not started or abs(r["v_end"] - v1) > SETTLED * vdd:
         raise SimError(f"{where}: output from {r['v_start']:.4g} V to {r['v_end']:.4g} V, "
                        f"not a settled {info['out_edge']}")
-    energy = -vdd * r["q_vdd"] * 1e12 - (load * vdd * vdd if rise else 0.0)   # pJ
+    # ENERGY_DEF; i(vvss) > 0: into VSS; i(vpin) > 0: into the pin
+    energy = vdd * (r["q_vss"] - r["q_pin"] / 2) * 1e12 - (0.0 if rise else load * vdd * vdd)  # pJ
     return {"delay": r["d_out"] * 1e9, "slew": abs(r["s_out"]) * 1e9, "energy": energy}
 
 
@@ -457,6 +484,52 @@ def assemble(cell: str, arcs: list[dict], res: dict, ideal: list[dict], n1: int,
             "leakage": list(leak.items())}
 
 
+# --- Energy checks ------------------------------------------------------------
+
+def energy_errors(lib: liberty.Group) -> list[str]:
+    """Every internal_power table value of every cell must be >= 0 (an energy
+    of a switching event under ENERGY_DEF); a cell with timing groups but no
+    internal_power table, or a table that cannot be read, is an error too."""
+    errors = []
+    cells = lib.find("cell")
+    if not cells:
+        return ["no cell in the library"]
+    for cg in cells:
+        name = cg.args[0]
+        n_tables = n_timing = 0
+        for p in cg.find("pin"):
+            n_timing += len(p.find("timing"))
+            for g in p.find("internal_power"):
+                for kind in ("rise_power", "fall_power"):
+                    for t in g.find(kind):
+                        n_tables += 1
+                        try:
+                            vals = [v for row in liberty.table(t).values for v in row]
+                        except liberty.LibertyError as e:
+                            errors.append(f"{name}/{p.args[0]} {kind}: {e}")
+                            continue
+                        bad = [v for v in vals if not v >= 0.0]
+                        if bad:
+                            errors.append(f"{name}/{p.args[0]} from {g.attrs.get('related_pin')} "
+                                          f"when {g.attrs.get('when', '')!r} {kind}: "
+                                          f"{len(bad)} values below 0 (least {min(bad)})")
+        if n_timing and not n_tables:
+            errors.append(f"{name}: timing groups but no internal_power table")
+    return errors
+
+
+def kit_subckt(name: str) -> str:
+    """The .subckt of a standard cell from the kit's own SPICE netlist."""
+    path = pdk_root() / KIT_SPICE
+    if not path.is_file():
+        raise SimError(f"kit netlist not found: {path}")
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", path.read_text(),
+                  re.M | re.S | re.I)
+    if not m:
+        raise SimError(f"{path}: no subcircuit {name}")
+    return m.group(0) + "\n"
+
+
 # --- Files -------------------------------------------------------------------
 
 def comment(corner_name: str, notes: list[str]) -> list[str]:
@@ -475,9 +548,9 @@ def comment(corner_name: str, notes: list[str]) -> list[str]:
         "transition) whose load is set by bisection (and per table point, where the "
         "output's load moves the pin, by secant steps) so that the pin sees the index "
         f"transition within {CAL_TOL:.0%}.",
-        "internal_power: energy (pJ) drawn from VDD from the start of the input edge until the "
-        "output has settled, less C_load * VDD^2 when the output rises; written once per arc, "
-        "with its last output (XT/XF timing arcs carry no energy of their own).",
+        f"internal_power: energy (pJ) {ENERGY_DEF}; the two edges of an input cycle sum to "
+        "the energy drawn from VDD less C_load * VDD^2. Written once per arc, with its last "
+        "output (XT/XF timing arcs carry no energy of their own).",
         "Pin capacitance: charge through an ideal source ramping the pin / VDD. Leakage: the "
         "power of VDD and of the inputs held high at the DC operating point of each state "
         "that an arc leaves; cell_leakage_power is the mean of the states listed.",

@@ -458,9 +458,9 @@ def text(name: str, libs: dict, picture_ref: str) -> str:
             o.append(f"- Slowest arc, {c}: {fmt('delay', s.delay[c])} ps, "
                      f"{s.related} -> {s.pin} {s.edge} when {s.when or NONE}")
         o += ["", "## Internal energy", "",
-              "Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ "
-              "shown as fJ), at the same point; one entry per switching event, on the output "
-              "that carries it.", ""]
+              "Internal energy per transition (the Liberty's internal_power tables, pJ "
+              "shown as fJ; its definition is in the Liberty header), at the same point; one "
+              "entry per switching event, on the output that carries it.", ""]
         o += md_table(["arc", "when", "output edge"] + [f"energy {c} (fJ)" for c in cs],
                     [[f"{e.related} -> {e.pin}", e.when or NONE, e.edge]
                      + [_val("energy", e.value, c) for c in cs] for e in figs.energies])

@@ -13,7 +13,9 @@ waveform, so a table under the wrong edge or a wrong timing_sense is found.
 
 Besides the timing of every arc of each logic cell (delay and transition, the
 specification's resim limits), each entry type is compared for every cell at
-both corners: internal energy (same point), pin capacitance (charge drawn by
+both corners: internal energy (same point; the characteriser's definition,
+iltri.char.ENERGY_DEF, measured here by this bench's own sources: VSS through
+a 0 V source, the moving pin through another), pin capacitance (charge drawn by
 an ideal step of its own), leakage (each state, currents read at one instant
 after a hold of HOLD_NS) and cell_leakage_power. Their limits, REL below, are set to
 find a factor of two, a swapped rise/fall or a least value in place of a
@@ -62,11 +64,16 @@ class Bench:
         self.sub, self.note = cell_netlist(cell, corner_name)
         self.dir = build_dir("resim", corner_name, cell)
 
-    def _common(self) -> list[str]:
-        ports = " ".join("0" if d == "ground" else "vcc" if d == "power" else _node(p)
+    def _common(self, sensed: str | None = None) -> list[str]:
+        """Supply, ground (through Vgnd) and the cell; the pin `sensed` through Vsns."""
+        ports = " ".join("vssn" if d == "ground" else "vcc" if d == "power"
+                         else _node(p) + "_s" if p == sensed else _node(p)
                          for p, d in cell_module(self.cell).PORTS)
-        return [f"* resim {self.cell} {self.cn}", header(self.cn), self.sub,
-                "Vcc vcc 0 {vdd}", f"Xc {ports} {self.cell}"]
+        lines = [f"* resim {self.cell} {self.cn}", header(self.cn), self.sub,
+                 "Vcc vcc 0 {vdd}", "Vgnd vssn 0 0", f"Xc {ports} {self.cell}"]
+        if sensed:
+            lines.append(f"Vsns {_node(sensed)} {_node(sensed)}_s 0")
+        return lines
 
     def _wave(self, values: list[int], t0: float, dt: float) -> str:
         """Steps of STEP_NS at t0, t0+dt, ...: a PWL of the levels."""
@@ -88,7 +95,7 @@ class Bench:
         dt = 2.0 + 5.0 * OFF_GRID[0]
         t_edge = 1.0 + (len(states) - 2) * dt        # start of the measured step
         stop = t_edge + 3.0 + 60.0 * load + 6.0 * OFF_GRID[0]
-        lines = self._common()
+        lines = self._common(sensed=pin)
         for p in ins:
             vals = [s[p] for s in states]
             if p == pin:
@@ -114,7 +121,8 @@ class Bench:
                    f"o20 when v({o})={0.2 * v:.5g} cross=1 td={t_edge:.6g}n",
                    f"o50 when v({o})={0.5 * v:.5g} cross=1 td={t_edge:.6g}n",
                    f"o80 when v({o})={0.8 * v:.5g} cross=1 td={t_edge:.6g}n",
-                   f"e_cc integ i(vcc) from={t_edge:.6g}n to={stop:.6g}n"]
+                   f"q_gnd integ i(vgnd) from={t_edge:.6g}n to={stop:.6g}n",
+                   f"q_sns integ i(vsns) from={t_edge:.6g}n to={stop:.6g}n"]
         lines += [f".meas tran {m}" for m in ms]
         lines += [".option method=gear", f".tran 1p {stop + 0.05:.6g}n 0 1p", ".end"]
         r = run("\n".join(lines) + "\n", self.dir / tag, [m.split()[0] for m in ms])
@@ -128,7 +136,9 @@ class Bench:
             res.update(edge="rise" if rises else "fall", in_edge=ie,
                        delay=(r["o50"] - r["in50"]) * 1e9,
                        slew=abs(r["o80"] - r["o20"]) * 1e9,
-                       energy=-r["e_cc"] * v * 1e12 - (load * v * v if rises else 0.0))
+                       # charge into ground less half the pin's, less the load's on a fall
+                       energy=(r["q_gnd"] - r["q_sns"] / 2) * v * 1e12
+                       - (0.0 if rises else load * v * v))
         return res
 
     def find_cx(self, arc: dict, tag: str) -> float:

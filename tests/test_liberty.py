@@ -289,6 +289,101 @@ def test_regen_fails_on_missing_file(tmp_path):
         liberty.read(tmp_path / "absent.lib")
 
 
+# --- Internal energy: its definition against the kit, and its sign ---------------------------
+
+KIT_ENERGY_REL = 0.08     # the bench on the kit's netlist within 8 % of the kit's Liberty
+KIT_INV_PORTS = [("Y", "output"), ("A", "input"), ("VDD", "power"), ("VSS", "ground")]
+KIT_INV_POINTS = [(1, 1), (0, 0)]      # (index_1, index_2) positions: 0.0966 ns / 0.0234 pF, ...
+
+
+def test_energy_definition_reproduces_kit_inverter(tmp_path):
+    """The characteriser's bench and energy definition (char.ENERGY_DEF),
+    applied to the kit's own netlist of sg13g2_inv_1 (arcs of iltri_inv_x1,
+    which has its widths), give the kit's Liberty internal energy of each
+    output edge at two index points, typical corner, within KIT_ENERGY_REL;
+    an energy drawn from VDD alone gives a negative fall there."""
+    from iltri.kitcmp import kit_lib_path
+    ch = char.Char("typ", 2, root=tmp_path)
+    sub = char.kit_subckt("sg13g2_inv_1")
+    arcs = cell_module("iltri_inv_x1").ARCS
+    cdrv, drv = ch.calibrate("sg13g2_inv_1", sub, arcs, KIT_INV_PORTS)
+    g = liberty.cell(liberty.read(kit_lib_path("typ")), "sg13g2_inv_1").one("pin", "Y")
+    (ip,) = g.find("internal_power")
+    i1, i2 = ch.lib["index_1_input_transition_ns"], ch.lib["index_2_output_load_pf"]
+    seen = set()
+    for i, j in KIT_INV_POINTS:
+        for a in arcs:
+            out, oe = a["outputs"][-1]
+            ours = ch.point("sg13g2_inv_1", sub, a, cdrv, drv, out, i, j, tag=f"{a['edge']}",
+                            ports=KIT_INV_PORTS)["energy"]
+            kit = liberty.table(ip.one(f"{oe}_power")).lookup(i1[i], i2[j])
+            assert kit > 0 and abs(ours / kit - 1) <= KIT_ENERGY_REL, (i1[i], i2[j], oe, ours, kit)
+            seen.add(oe)
+    assert seen == {"rise", "fall"}
+
+
+def test_kit_subckt_fails_when_absent():
+    with pytest.raises(char.SimError):
+        char.kit_subckt("sg13g2_no_such_cell")
+
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_internal_power_not_negative(cn):
+    """Every internal_power value of every committed cell is >= 0."""
+    assert char.energy_errors(liberty.read(committed(cn))) == []
+
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_header_states_energy_definition(cn):
+    assert char.ENERGY_DEF in committed(cn).read_text()
+
+
+@pytest.mark.parametrize("case", cases("energy_sign"), ids=lambda p: p.stem)
+def test_energy_sign_catches(case):
+    lib = liberty.read(committed("typ"))
+    assert char.energy_errors(liberty.parse(apply_case(lib, _load(case)))) != []
+
+
+def _one_energy(lib: liberty.Group, value: float) -> liberty.Group:
+    """A copy with the first value of the first internal_power table set."""
+    lib = copy.deepcopy(lib)
+    for cg in lib.find("cell"):
+        for p in cg.find("pin"):
+            for g in p.find("internal_power"):
+                t = (g.find("rise_power") + g.find("fall_power"))[0]
+                rows = [liberty.floats([r]) for r in t.complex["values"][0]]
+                rows[0][0] = value
+                t.complex["values"][0] = [", ".join(repr(v) for v in r) for r in rows]
+                return lib
+    raise AssertionError("no internal_power table")
+
+
+def test_energy_sign_limit_each_side():
+    """Just below 0 fails, 0 itself passes; a library without energy tables
+    or without cells fails."""
+    lib = liberty.read(committed("typ"))
+    assert char.energy_errors(_one_energy(lib, -1e-9)) != []
+    assert char.energy_errors(_one_energy(lib, 0.0)) == []
+    bare = copy.deepcopy(lib)
+    for cg in bare.find("cell"):
+        for p in cg.find("pin"):
+            for g in p.find("internal_power"):
+                p.groups.remove(g)
+    assert char.energy_errors(bare) != []
+    empty = copy.deepcopy(lib)
+    for cg in empty.find("cell"):
+        empty.groups.remove(cg)
+    assert char.energy_errors(empty) != []
+
+
+def test_energy_sign_fails_on_garbled(tmp_path):
+    text = liberty.dump(liberty.read(committed("typ")))
+    bad = tmp_path / "garbled.lib"
+    bad.write_text(text.replace("fall_power", "fall_power {", 1))
+    with pytest.raises(liberty.LibertyError):
+        char.energy_errors(liberty.read(bad))
+
+
 # --- Gate 2: independent re-simulation -------------------------------------------------------------
 
 @pytest.fixture(scope="module", params=CORNERS)
@@ -398,7 +493,7 @@ def test_reader_refuses_garbage():
 
 def _point(s_in_ns, v_start, v_end, edge="rise", slew=0.0966):
     r = {"s_in": s_in_ns * 1e-9, "v_start": v_start, "v_end": v_end, "d_out": 1e-10,
-         "s_out": 1e-10, "q_vdd": -1e-14}
+         "s_out": 1e-10, "q_vss": 1e-14, "q_pin": 0.0}
     return char.check_point(r, {"vdd": 1.2, "out_edge": edge}, slew, 0.001, "unit")
 
 

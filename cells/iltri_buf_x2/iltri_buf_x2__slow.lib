@@ -21,9 +21,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00330378;
+      capacitance : 0.00330379;
       rise_capacitance : 0.00330265;
-      fall_capacitance : 0.00330492;
+      fall_capacitance : 0.00330493;
     }
     pin (X) {
       direction : output;
@@ -40,10 +40,10 @@
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.0729609, 0.126839, 0.216871, 0.31019, 0.465539", \
-            "0.112283, 0.166956, 0.257087, 0.350474, 0.505859", \
-            "0.18505, 0.244738, 0.334851, 0.427922, 0.583288", \
-            "0.24661, 0.314366, 0.404678, 0.497675, 0.652788", \
-            "0.329118, 0.411965, 0.503578, 0.595943, 0.750575" \
+            "0.112283, 0.166956, 0.257087, 0.350474, 0.505861", \
+            "0.18505, 0.244738, 0.334852, 0.427922, 0.583288", \
+            "0.24661, 0.314366, 0.404678, 0.497677, 0.652789", \
+            "0.329118, 0.411965, 0.503578, 0.595945, 0.750576" \
           );
         }
         cell_fall (iltri_delay_5x5) {
@@ -52,7 +52,7 @@
           values ( \
             "0.0779386, 0.128658, 0.20592, 0.285377, 0.417479", \
             "0.116056, 0.167677, 0.245112, 0.324614, 0.456739", \
-            "0.188833, 0.24578, 0.324481, 0.404086, 0.536149", \
+            "0.188833, 0.24578, 0.324481, 0.404085, 0.536149", \
             "0.248368, 0.313009, 0.39257, 0.472066, 0.604075", \
             "0.323844, 0.402035, 0.484625, 0.563863, 0.695407" \
           );
@@ -62,10 +62,10 @@
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.0198807, 0.0855035, 0.212856, 0.346212, 0.568537", \
-            "0.0227998, 0.0863696, 0.21306, 0.34629, 0.568571", \
+            "0.0227998, 0.0863696, 0.21306, 0.34629, 0.568572", \
             "0.0342857, 0.0908389, 0.214949, 0.347654, 0.569251", \
             "0.0472786, 0.098419, 0.217912, 0.349208, 0.570499", \
-            "0.0674021, 0.115636, 0.224729, 0.352764, 0.57273" \
+            "0.0674021, 0.115636, 0.224729, 0.352765, 0.57273" \
           );
         }
         fall_transition (iltri_delay_5x5) {
@@ -86,22 +86,22 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00518415, 0.00574949, 0.00587434, 0.00589896, 0.00591408", \
-            "0.00484881, 0.00530258, 0.00549785, 0.00555876, 0.00559764", \
-            "0.0048905, 0.00516575, 0.00530658, 0.00536004, 0.00553284", \
-            "0.00527423, 0.00539266, 0.00562032, 0.00574776, 0.0058428", \
-            "0.00629351, 0.00615568, 0.00629489, 0.0063882, 0.00648216" \
+            "0.00711038, 0.00767595, 0.00780086, 0.00782544, 0.00783946", \
+            "0.00677581, 0.00722787, 0.00742344, 0.00748469, 0.00752341", \
+            "0.00681756, 0.0070926, 0.00729273, 0.0073839, 0.00745569", \
+            "0.00720115, 0.00731968, 0.00751353, 0.00760685, 0.00769545", \
+            "0.00821952, 0.00808256, 0.00822212, 0.00831476, 0.00840858" \
           );
         }
         fall_power (iltri_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0088547, 0.00943709, 0.00954408, 0.00956854, 0.00958302", \
-            "0.0085486, 0.0090403, 0.00921661, 0.00926793, 0.0093016", \
-            "0.00861573, 0.00891764, 0.00914682, 0.00923531, 0.00930017", \
-            "0.00902074, 0.00913278, 0.00934722, 0.00944653, 0.00952887", \
-            "0.010067, 0.00987474, 0.0100312, 0.0101293, 0.0102218" \
+            "0.00692838, 0.00751072, 0.00761764, 0.0076421, 0.00765708", \
+            "0.00662157, 0.00711459, 0.00729062, 0.00734162, 0.00737509", \
+            "0.00668867, 0.00699066, 0.00721856, 0.00730641, 0.00737013", \
+            "0.00709369, 0.00720573, 0.00741954, 0.0075211, 0.00760317", \
+            "0.00814019, 0.00794771, 0.00810406, 0.0082018, 0.00829469" \
           );
         }
       }

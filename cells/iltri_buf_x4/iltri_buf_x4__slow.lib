@@ -39,10 +39,10 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0941984, 0.127729, 0.174875, 0.222088, 0.300121", \
+            "0.0941984, 0.12773, 0.174875, 0.222089, 0.300122", \
             "0.138319, 0.17271, 0.219829, 0.267022, 0.345064", \
-            "0.227142, 0.267289, 0.316308, 0.36315, 0.440971", \
-            "0.306306, 0.354041, 0.405698, 0.452919, 0.530165", \
+            "0.227142, 0.267289, 0.316309, 0.36315, 0.440971", \
+            "0.306306, 0.354041, 0.405698, 0.45292, 0.530167", \
             "0.415563, 0.474641, 0.533582, 0.582175, 0.658954" \
           );
         }
@@ -61,10 +61,10 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0263639, 0.0567542, 0.117543, 0.183341, 0.294118", \
+            "0.0263639, 0.0567546, 0.117543, 0.183341, 0.294118", \
             "0.0291039, 0.0587255, 0.118207, 0.183613, 0.294229", \
             "0.0423927, 0.0687124, 0.124572, 0.187126, 0.295891", \
-            "0.0581387, 0.0834142, 0.134151, 0.193309, 0.299216", \
+            "0.0581387, 0.0834142, 0.134151, 0.19331, 0.299217", \
             "0.0836931, 0.110418, 0.153874, 0.206875, 0.307003" \
           );
         }
@@ -86,22 +86,22 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.010175, 0.0108651, 0.011329, 0.0114955, 0.0116089", \
-            "0.00991192, 0.0104155, 0.0108492, 0.0110592, 0.0112266", \
-            "0.0100515, 0.0101993, 0.0106656, 0.0108475, 0.0111154", \
-            "0.0106632, 0.0104278, 0.0106875, 0.0109782, 0.0111931", \
-            "0.0122322, 0.0112915, 0.0113052, 0.0113994, 0.011543" \
+            "0.0121103, 0.0128006, 0.0132647, 0.0134311, 0.0135438", \
+            "0.0118481, 0.0123493, 0.0127836, 0.0129936, 0.0131607", \
+            "0.0119875, 0.0121352, 0.0124474, 0.0126338, 0.0128341", \
+            "0.0125992, 0.012364, 0.0125811, 0.0127404, 0.0129216", \
+            "0.0141673, 0.0132274, 0.013241, 0.0133352, 0.0134792" \
           );
         }
         fall_power (iltri_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0138784, 0.0145988, 0.0150509, 0.015205, 0.0153095", \
-            "0.0136183, 0.0141549, 0.0146108, 0.014807, 0.0149553", \
-            "0.0138272, 0.0139377, 0.0143253, 0.0145365, 0.0147323", \
-            "0.0145288, 0.0141756, 0.0144165, 0.0146012, 0.0147998", \
-            "0.0162106, 0.0150768, 0.0150612, 0.0151665, 0.0153233" \
+            "0.0119429, 0.0126633, 0.0131152, 0.0132694, 0.013374", \
+            "0.0116821, 0.0122204, 0.0126758, 0.0128716, 0.0130207", \
+            "0.0118912, 0.0120019, 0.0125529, 0.0126657, 0.0128061", \
+            "0.0125926, 0.0122394, 0.0125434, 0.0127239, 0.0128665", \
+            "0.0142746, 0.0131406, 0.0132022, 0.0132793, 0.0133873" \
           );
         }
       }

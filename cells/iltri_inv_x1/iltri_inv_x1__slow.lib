@@ -41,7 +41,7 @@
           values ( \
             "0.0284816, 0.127184, 0.30579, 0.492092, 0.802594", \
             "0.0549099, 0.171416, 0.35103, 0.537489, 0.848141", \
-            "0.0919676, 0.279967, 0.481434, 0.671222, 0.982506", \
+            "0.0919676, 0.279967, 0.481434, 0.671222, 0.982508", \
             "0.118107, 0.385359, 0.634388, 0.841924, 1.16213", \
             "0.147836, 0.532069, 0.874461, 1.13152, 1.49264" \
           );
@@ -63,7 +63,7 @@
           values ( \
             "0.0189537, 0.156196, 0.411896, 0.678722, 1.12343", \
             "0.0356277, 0.161053, 0.412341, 0.678785, 1.12345", \
-            "0.0750746, 0.210169, 0.437098, 0.690139, 1.12675", \
+            "0.0750746, 0.210169, 0.437098, 0.690139, 1.12676", \
             "0.113598, 0.284205, 0.503257, 0.73865, 1.15351", \
             "0.174173, 0.414, 0.653543, 0.879381, 1.2644" \
           );
@@ -86,22 +86,22 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0030952, 0.00334422, 0.00335135, 0.00335124, 0.00334908", \
-            "0.00296152, 0.00318816, 0.00327575, 0.00330264, 0.00331992", \
-            "0.00313532, 0.00310554, 0.00318578, 0.00323028, 0.00326808", \
-            "0.00351816, 0.0032035, 0.00318892, 0.00321084, 0.00324108", \
-            "0.00442547, 0.00362502, 0.00338915, 0.00332424, 0.003294" \
+            "0.00134689, 0.00159535, 0.00160238, 0.00160174, 0.00160034", \
+            "0.00121243, 0.00143974, 0.00152691, 0.00155341, 0.00157071", \
+            "0.00138618, 0.00135646, 0.00143622, 0.00148017, 0.00151767", \
+            "0.00176904, 0.0014544, 0.00143966, 0.00146104, 0.00149167", \
+            "0.00267655, 0.00187597, 0.00164001, 0.00157469, 0.00154492" \
           );
         }
         fall_power (iltri_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "-0.000351226, -0.000149023, -0.0001455, -0.000145541, -0.000143823", \
-            "-0.000531522, -0.000274184, -0.000200573, -0.000179551, -0.000165412", \
-            "-0.000362517, -0.000361871, -0.000274201, -0.000234177, -0.000202878", \
-            "2.89709e-05, -0.00026608, -0.000266981, -0.000244009, -0.000216988", \
-            "0.000946885, 0.000171719, -5.66655e-05, -0.000117888, -0.000147083" \
+            "0.00139721, 0.0015999, 0.00160347, 0.00160378, 0.00160512", \
+            "0.00121755, 0.00147444, 0.00154838, 0.00156929, 0.00158337", \
+            "0.00138662, 0.00138728, 0.00147598, 0.00151633, 0.00154765", \
+            "0.00177797, 0.00148303, 0.00148238, 0.00150534, 0.00153234", \
+            "0.00269504, 0.00192067, 0.00169249, 0.00163137, 0.0016022" \
           );
         }
       }

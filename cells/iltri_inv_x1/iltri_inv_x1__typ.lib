@@ -86,22 +86,22 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00372896, 0.0040944, 0.00413508, 0.0041424, 0.004146", \
-            "0.00371633, 0.003885, 0.00401256, 0.0040596, 0.0040932", \
-            "0.00437422, 0.00397536, 0.00396912, 0.0039984, 0.0040356", \
-            "0.00548832, 0.00449412, 0.00420648, 0.0041292, 0.0040944", \
-            "0.00792841, 0.00598332, 0.00513624, 0.0047916, 0.0045324" \
+            "0.00150999, 0.0018744, 0.00191482, 0.00192213, 0.00192562", \
+            "0.00149586, 0.00166447, 0.00179151, 0.00183843, 0.0018721", \
+            "0.0021537, 0.00175481, 0.00174572, 0.00177399, 0.00181106", \
+            "0.00326784, 0.0022736, 0.00198531, 0.00190749, 0.00187328", \
+            "0.00570832, 0.00376285, 0.0029156, 0.00257124, 0.00231103" \
           );
         }
         fall_power (iltri_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "-0.000669562, -0.00034129, -0.000314657, -0.000309419, -0.000305526", \
-            "-0.000756889, -0.000518556, -0.000404045, -0.000367129, -0.000342352", \
-            "-0.00015425, -0.000481604, -0.000450251, -0.000415673, -0.000382283", \
-            "0.000915172, -3.15146e-05, -0.000255581, -0.000305992, -0.000325052", \
-            "0.0032775, 0.00133806, 0.000566202, 0.000273326, 5.97919e-05" \
+            "0.00154966, 0.00187883, 0.00190559, 0.00191126, 0.00191462", \
+            "0.00146356, 0.00170339, 0.00181852, 0.00185555, 0.00188077", \
+            "0.00206626, 0.00173923, 0.00177762, 0.00181453, 0.00184811", \
+            "0.00313544, 0.00218906, 0.00196679, 0.00191753, 0.0018983", \
+            "0.00549643, 0.00355826, 0.00278717, 0.00249436, 0.00228073" \
           );
         }
       }

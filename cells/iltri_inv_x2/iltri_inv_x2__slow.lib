@@ -23,7 +23,7 @@
       related_ground_pin : VSS;
       capacitance : 0.00577084;
       rise_capacitance : 0.00576867;
-      fall_capacitance : 0.00577302;
+      fall_capacitance : 0.00577301;
     }
     pin (Y) {
       direction : output;
@@ -86,22 +86,22 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00548426, 0.00605826, 0.00612425, 0.006129, 0.00612684", \
-            "0.00532225, 0.00564959, 0.00586861, 0.00595404, 0.0060156", \
-            "0.00576502, 0.00559613, 0.00568804, 0.00577044, 0.005859", \
-            "0.00661491, 0.00596603, 0.0058145, 0.00580284, 0.00583308", \
-            "0.00855507, 0.0071294, 0.00651521, 0.0062802, 0.00611928" \
+            "0.00211906, 0.00269214, 0.00275772, 0.0027626, 0.00276101", \
+            "0.00195543, 0.00228446, 0.00250253, 0.00258782, 0.0026489", \
+            "0.00239812, 0.00222936, 0.0023206, 0.00240221, 0.00249067", \
+            "0.00324805, 0.00259914, 0.00244748, 0.002436, 0.0024659", \
+            "0.00518857, 0.00376256, 0.00314834, 0.00291306, 0.00275211" \
           );
         }
         fall_power (iltri_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "-0.00124353, -0.000712747, -0.000676102, -0.000671976, -0.000668352", \
-            "-0.00148418, -0.00108121, -0.000872329, -0.000800347, -0.000750306", \
-            "-0.00104082, -0.00116902, -0.00104386, -0.00095595, -0.000871638", \
-            "-0.000179379, -0.000794653, -0.00092046, -0.000917861, -0.000880557", \
-            "0.00176439, 0.00041533, -0.000192117, -0.000419361, -0.000570896" \
+            "0.00212206, 0.00265386, 0.00269044, 0.00269457, 0.00269767", \
+            "0.0018826, 0.00228431, 0.00249408, 0.00256579, 0.00261645", \
+            "0.00232606, 0.00219786, 0.00232477, 0.00241421, 0.00249846", \
+            "0.00318726, 0.00257224, 0.00244689, 0.00244972, 0.00248752", \
+            "0.00512945, 0.00378185, 0.00317484, 0.00294806, 0.00279577" \
           );
         }
       }

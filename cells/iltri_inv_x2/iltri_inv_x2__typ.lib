@@ -86,22 +86,22 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00670937, 0.00742128, 0.00759288, 0.0076296, 0.0076476", \
-            "0.00682294, 0.00697668, 0.00722508, 0.0073536, 0.0074592", \
-            "0.00830036, 0.0074838, 0.007314, 0.0073068, 0.0073476", \
-            "0.010663, 0.008922, 0.0081648, 0.0078744, 0.0076788", \
-            "0.015702, 0.0125977, 0.0108, 0.0099396, 0.009192" \
+            "0.00242099, 0.00313124, 0.00330206, 0.00333856, 0.00335704", \
+            "0.0025315, 0.00268579, 0.00293306, 0.00306079, 0.00316587", \
+            "0.00400882, 0.00319218, 0.00301739, 0.00300751, 0.00304733", \
+            "0.00637143, 0.0046304, 0.00387217, 0.00358142, 0.0033854", \
+            "0.0114113, 0.00830624, 0.00650827, 0.00564809, 0.00489951" \
           );
         }
         fall_power (iltri_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "-0.00190265, -0.00118398, -0.00107005, -0.00104651, -0.00103161", \
-            "-0.00192232, -0.0016328, -0.00136433, -0.00125156, -0.00116771", \
-            "-0.000536938, -0.00127608, -0.00135671, -0.00132517, -0.00126457", \
-            "0.001747, 2.98674e-05, -0.000631116, -0.000855019, -0.000989864", \
-            "0.00664159, 0.00350136, 0.00176519, 0.00098503, 0.000336883" \
+            "0.00238629, 0.00310659, 0.00322096, 0.00324468, 0.00325976", \
+            "0.00236909, 0.00266101, 0.00293095, 0.00304436, 0.00312841", \
+            "0.0037546, 0.00301603, 0.00296711, 0.00298514, 0.0030475", \
+            "0.00603809, 0.00432155, 0.00366385, 0.00344089, 0.00330643", \
+            "0.0109302, 0.00779243, 0.00605741, 0.00527738, 0.00462932" \
           );
         }
       }

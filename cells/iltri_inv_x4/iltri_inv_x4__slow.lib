@@ -86,22 +86,22 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0105696, 0.0115562, 0.0118519, 0.0119059, 0.011921", \
-            "0.0103299, 0.0107239, 0.0111313, 0.0113476, 0.0115312", \
-            "0.0112979, 0.0109159, 0.0109369, 0.0110268, 0.0111694", \
-            "0.0130756, 0.0119843, 0.011512, 0.0113616, 0.0113", \
-            "0.0170607, 0.0148718, 0.0135543, 0.0129341, 0.0124124" \
+            "0.00398765, 0.00497338, 0.00526798, 0.00532143, 0.00533717", \
+            "0.00374514, 0.00414328, 0.00454896, 0.00476427, 0.00494725", \
+            "0.00471299, 0.00433131, 0.00435186, 0.00444092, 0.00458258", \
+            "0.00649071, 0.00539949, 0.00492708, 0.00477601, 0.00471449", \
+            "0.0104764, 0.00828694, 0.00696935, 0.00634912, 0.00582748" \
           );
         }
         fall_power (iltri_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "-0.00257001, -0.00154066, -0.00135157, -0.00132152, -0.00131172", \
-            "-0.00293734, -0.00242477, -0.00197698, -0.00177134, -0.00161229", \
-            "-0.00195434, -0.00228993, -0.00221494, -0.00209235, -0.0019288", \
-            "-0.000153469, -0.00117909, -0.00162648, -0.00175424, -0.00178842", \
-            "0.00385059, 0.00183218, 0.00052563, -9.51345e-05, -0.000610296" \
+            "0.00401301, 0.00504328, 0.00523314, 0.00526252, 0.0052718", \
+            "0.00364732, 0.00415541, 0.00460566, 0.00481237, 0.0049721", \
+            "0.00463055, 0.00429457, 0.00440818, 0.00452666, 0.00465901", \
+            "0.00643108, 0.00540572, 0.00495634, 0.00483122, 0.00479666", \
+            "0.0104325, 0.00841655, 0.00711056, 0.00648994, 0.00597478" \
           );
         }
       }

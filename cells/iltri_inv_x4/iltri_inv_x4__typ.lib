@@ -40,7 +40,7 @@
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.0159484, 0.0346109, 0.0637959, 0.0936903, 0.143326", \
-            "0.029142, 0.0635673, 0.101983, 0.13497, 0.186169", \
+            "0.029142, 0.0635672, 0.101983, 0.13497, 0.186169", \
             "0.0440551, 0.107004, 0.173398, 0.223724, 0.29178", \
             "0.05297, 0.139317, 0.232659, 0.302897, 0.394361", \
             "0.0607159, 0.177955, 0.307994, 0.407121, 0.536224" \
@@ -63,7 +63,7 @@
           values ( \
             "0.00982905, 0.0305546, 0.0712034, 0.114244, 0.186144", \
             "0.0229834, 0.0481441, 0.0840809, 0.122857, 0.190527", \
-            "0.0479929, 0.0906682, 0.138532, 0.177809, 0.239407", \
+            "0.0479929, 0.0906682, 0.138533, 0.177809, 0.239407", \
             "0.0730918, 0.132463, 0.196469, 0.244881, 0.312845", \
             "0.115548, 0.197625, 0.286934, 0.353372, 0.441002" \
           );
@@ -86,22 +86,22 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0129959, 0.0140911, 0.014622, 0.014778, 0.0148656", \
-            "0.0133333, 0.0134111, 0.0137507, 0.0140028, 0.014262", \
-            "0.0164429, 0.015074, 0.014515, 0.0143352, 0.0142644", \
-            "0.0212837, 0.0186385, 0.0170216, 0.0162468, 0.0155964", \
-            "0.0314965, 0.0271266, 0.0237578, 0.0219216, 0.0201408" \
+            "0.00458636, 0.00567946, 0.00620849, 0.00636336, 0.00645119", \
+            "0.00491768, 0.00499704, 0.00533502, 0.00558623, 0.00584448", \
+            "0.00802706, 0.00665827, 0.0060905, 0.00590516, 0.00583162", \
+            "0.0128679, 0.0102226, 0.00860369, 0.00782864, 0.00717662", \
+            "0.0230821, 0.0187109, 0.0153417, 0.0135054, 0.0117238" \
           );
         }
         fall_power (iltri_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "-0.00387474, -0.00265776, -0.00225199, -0.00214836, -0.00208673", \
-            "-0.00376795, -0.00351103, -0.00305521, -0.00278647, -0.00254758", \
-            "-0.000853216, -0.00213113, -0.00255883, -0.00264554, -0.00263407", \
-            "0.00380977, 0.00119697, -0.000319936, -0.000990228, -0.00151523", \
-            "0.0137264, 0.00932604, 0.00597378, 0.00421027, 0.00256728" \
+            "0.00453606, 0.00575568, 0.0061626, 0.00626706, 0.00632808", \
+            "0.00464766, 0.00479832, 0.00536688, 0.005637, 0.0058767", \
+            "0.00756264, 0.00628662, 0.00591234, 0.00619134, 0.0060984", \
+            "0.0122248, 0.00961278, 0.00809742, 0.00759168, 0.00695118", \
+            "0.0221363, 0.0177408, 0.0143729, 0.0126276, 0.0109858" \
           );
         }
       }

@@ -217,11 +217,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00431213, 0.0046224, 0.00471571, 0.00474444, 0.00476388", \
-            "0.00430944, 0.00461171, 0.00470902, 0.00474012, 0.00476172", \
-            "0.00430082, 0.00457412, 0.00467035, 0.0047628, 0.00479196", \
-            "0.00430058, 0.00453427, 0.00466009, 0.00470232, 0.00473688", \
-            "0.00432672, 0.00448513, 0.00461376, 0.00466884, 0.00471312" \
+            "0.00998618, 0.0102969, 0.0103901, 0.0104184, 0.0104383", \
+            "0.00998402, 0.0102885, 0.0103859, 0.010416, 0.0104379", \
+            "0.00997545, 0.0102496, 0.0103533, 0.0103774, 0.010405", \
+            "0.00997521, 0.01021, 0.010332, 0.0103793, 0.0104137", \
+            "0.010001, 0.010161, 0.0102901, 0.0103445, 0.0103882" \
           );
         }
       }
@@ -232,11 +232,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0107004, 0.0111853, 0.0114069, 0.0115149, 0.01162", \
-            "0.0107234, 0.011164, 0.0113938, 0.0115052, 0.0116138", \
-            "0.0107959, 0.0111312, 0.011372, 0.0114862, 0.0116006", \
-            "0.0109029, 0.0111319, 0.0113565, 0.0114764, 0.0115874", \
-            "0.0110986, 0.0111737, 0.011357, 0.0114659, 0.011583" \
+            "0.0057099, 0.00607238, 0.00618733, 0.00623258, 0.00627183", \
+            "0.00571036, 0.00604234, 0.00617099, 0.00622175, 0.00626493", \
+            "0.00572637, 0.00597919, 0.00613536, 0.00618622, 0.00623911", \
+            "0.00577737, 0.00594519, 0.00609569, 0.00616877, 0.00623759", \
+            "0.00589929, 0.00593391, 0.00606187, 0.00613327, 0.00620236" \
           );
         }
       }
@@ -247,11 +247,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00389011, 0.00423684, 0.00434614, 0.0043848, 0.00441612", \
-            "0.0038816, 0.00419386, 0.00432475, 0.00437184, 0.00440856", \
-            "0.00388678, 0.00411437, 0.00426946, 0.00432972, 0.00438156", \
-            "0.00392564, 0.00407192, 0.00422118, 0.00429408, 0.0043578", \
-            "0.00403411, 0.00404881, 0.00417247, 0.00424764, 0.00432" \
+            "0.00579405, 0.00612915, 0.006226, 0.0062561, 0.00627836", \
+            "0.00578524, 0.00608549, 0.00620438, 0.00624284, 0.00627107", \
+            "0.0057874, 0.00600521, 0.00614739, 0.00620284, 0.00624599", \
+            "0.00582272, 0.00596082, 0.00609904, 0.00616551, 0.00622035", \
+            "0.00592504, 0.00593412, 0.00604883, 0.00611717, 0.00618148" \
           );
         }
       }
@@ -262,11 +262,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00408539, 0.00441007, 0.00450079, 0.00452628, 0.00454356", \
-            "0.00407892, 0.00438599, 0.00448924, 0.0045198, 0.00454032", \
-            "0.00407135, 0.0043159, 0.00444647, 0.00449064, 0.00452304", \
-            "0.00408713, 0.00426406, 0.00439906, 0.00445608, 0.00449928", \
-            "0.00415146, 0.00422107, 0.00434462, 0.00440964, 0.00446472" \
+            "0.00714578, 0.00747061, 0.00756066, 0.00758556, 0.00760207", \
+            "0.00713959, 0.00744731, 0.00755019, 0.0075795, 0.00759916", \
+            "0.00713213, 0.00737729, 0.00750732, 0.00753951, 0.00757007", \
+            "0.0071479, 0.00732562, 0.00746096, 0.00751736, 0.0075595", \
+            "0.00721153, 0.00728269, 0.00740598, 0.00747021, 0.0075246" \
           );
         }
       }
@@ -326,7 +326,7 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0341633, 0.139429, 0.34089, 0.552939, 0.906885", \
+            "0.0341633, 0.139429, 0.34089, 0.55294, 0.906885", \
             "0.0342456, 0.139373, 0.340798, 0.552874, 0.906849", \
             "0.0391596, 0.140584, 0.340799, 0.552758, 0.906756", \
             "0.0479593, 0.14444, 0.341993, 0.553294, 0.906944", \
@@ -384,7 +384,7 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0341814, 0.139456, 0.34091, 0.552953, 0.906894", \
+            "0.0341814, 0.139456, 0.34091, 0.552953, 0.906895", \
             "0.0342626, 0.139398, 0.340819, 0.552889, 0.906859", \
             "0.0391761, 0.140608, 0.340818, 0.552772, 0.906767", \
             "0.0479705, 0.144464, 0.342021, 0.553279, 0.906905", \
@@ -558,7 +558,7 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0463156, 0.172022, 0.421113, 0.68673, 1.13114", \
+            "0.0463155, 0.172022, 0.421113, 0.68673, 1.13114", \
             "0.0470221, 0.17234, 0.421167, 0.686755, 1.13114", \
             "0.0534374, 0.175302, 0.422487, 0.687373, 1.13144", \
             "0.0638806, 0.180162, 0.42439, 0.688603, 1.13225", \
@@ -631,11 +631,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00450346, 0.00483127, 0.00495158, 0.00499068, 0.00501876", \
-            "0.00450246, 0.00482134, 0.00494381, 0.00498528, 0.00501444", \
-            "0.00450193, 0.00478278, 0.0049113, 0.00497124, 0.00500688", \
-            "0.00451284, 0.00474271, 0.00488711, 0.00494964, 0.00499284", \
-            "0.00456526, 0.00469606, 0.00483689, 0.0049086, 0.00496152" \
+            "0.0121166, 0.0124448, 0.0125648, 0.0126032, 0.0126307", \
+            "0.0121162, 0.0124365, 0.012559, 0.0125994, 0.0126286", \
+            "0.0121158, 0.0123983, 0.0125336, 0.0125799, 0.0126153", \
+            "0.0121265, 0.012358, 0.012499, 0.0125553, 0.012598", \
+            "0.0121785, 0.0123106, 0.0124535, 0.0125165, 0.0125694" \
           );
         }
       }
@@ -646,11 +646,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.013649, 0.0141912, 0.0144647, 0.0145962, 0.0147233", \
-            "0.0136808, 0.0141754, 0.0144526, 0.0145868, 0.0147172", \
-            "0.0137702, 0.0141443, 0.0144257, 0.0145695, 0.0147069", \
-            "0.013894, 0.0141481, 0.0144097, 0.0145479, 0.0146877", \
-            "0.0141173, 0.0142005, 0.0144084, 0.0145437, 0.0146829" \
+            "0.00694907, 0.00734908, 0.00749796, 0.00755532, 0.00760541", \
+            "0.00695534, 0.00732348, 0.00748195, 0.0075445, 0.00759744", \
+            "0.00698062, 0.00725775, 0.00743388, 0.00751452, 0.00757932", \
+            "0.00703988, 0.00722159, 0.00739531, 0.00747743, 0.00755198", \
+            "0.00717703, 0.00721203, 0.00735573, 0.00744205, 0.00752305" \
           );
         }
       }
@@ -661,11 +661,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00450856, 0.00483656, 0.00495709, 0.00499608, 0.00502416", \
-            "0.00450756, 0.00482674, 0.00494942, 0.00499068, 0.00502092", \
-            "0.0045071, 0.00478818, 0.00491702, 0.00497664, 0.00501336", \
-            "0.0045181, 0.00474811, 0.00489272, 0.00495504, 0.00499932", \
-            "0.00457067, 0.00470146, 0.00484261, 0.004914, 0.004968" \
+            "0.0121293, 0.0124576, 0.0125779, 0.0126166, 0.0126445", \
+            "0.0121289, 0.0124494, 0.0125722, 0.0126128, 0.0126424", \
+            "0.0121284, 0.0124111, 0.0125469, 0.0125933, 0.0126292", \
+            "0.0121394, 0.012371, 0.0125124, 0.0125689, 0.012612", \
+            "0.0121915, 0.0123236, 0.012467, 0.0125303, 0.0125837" \
           );
         }
       }
@@ -676,11 +676,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.013658, 0.0141998, 0.0144728, 0.0146039, 0.0147301", \
-            "0.0136896, 0.0141841, 0.0144607, 0.0145945, 0.0147239", \
-            "0.0137791, 0.0141529, 0.0144338, 0.0145771, 0.0147136", \
-            "0.0139026, 0.0141565, 0.0144177, 0.0145552, 0.0146944", \
-            "0.014126, 0.0142088, 0.0144161, 0.0145509, 0.0146894" \
+            "0.00695083, 0.00735058, 0.00749946, 0.00755639, 0.00760539", \
+            "0.0069571, 0.00732514, 0.00748334, 0.00754556, 0.00759849", \
+            "0.00698241, 0.00725935, 0.00743528, 0.00751557, 0.00758037", \
+            "0.00704166, 0.0072232, 0.0073967, 0.0074785, 0.00756165", \
+            "0.00717883, 0.00721365, 0.00735701, 0.00744311, 0.00752411" \
           );
         }
       }
@@ -691,11 +691,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00449642, 0.00482933, 0.0049491, 0.00498744, 0.00501552", \
-            "0.00449517, 0.00481896, 0.004941, 0.00498204, 0.0050112", \
-            "0.00449204, 0.00478105, 0.00491432, 0.0049572, 0.00499284", \
-            "0.00449767, 0.0047399, 0.004883, 0.00493668, 0.00497988", \
-            "0.0045343, 0.00468947, 0.00483462, 0.00489996, 0.00495396" \
+            "0.0111396, 0.0114729, 0.0115926, 0.011631, 0.0116587", \
+            "0.0111388, 0.0114648, 0.011587, 0.0116274, 0.0116567", \
+            "0.0111358, 0.0114258, 0.0115608, 0.011609, 0.0116445", \
+            "0.0111415, 0.0113848, 0.011527, 0.0115842, 0.0116271", \
+            "0.0111777, 0.0113344, 0.0114802, 0.0115448, 0.0115982" \
           );
         }
       }
@@ -706,11 +706,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0127597, 0.0132888, 0.0135354, 0.0136515, 0.0137623", \
-            "0.0127857, 0.0132677, 0.0135208, 0.0136406, 0.0137552", \
-            "0.0128625, 0.013227, 0.0134905, 0.0136192, 0.0137418", \
-            "0.0129747, 0.0132221, 0.013469, 0.0135997, 0.0137265", \
-            "0.0131823, 0.0132615, 0.0134593, 0.0135861, 0.0137136" \
+            "0.00680132, 0.00720674, 0.00734611, 0.00739914, 0.00744381", \
+            "0.00680485, 0.00717692, 0.00732837, 0.00738616, 0.00743584", \
+            "0.00682511, 0.00710622, 0.0072791, 0.00735403, 0.00741559", \
+            "0.00688119, 0.00706682, 0.00723913, 0.00731911, 0.00740331", \
+            "0.0070147, 0.00705295, 0.00719642, 0.00728047, 0.0073593" \
           );
         }
       }
@@ -721,11 +721,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00412922, 0.00449582, 0.00463244, 0.00468072, 0.00472068", \
-            "0.00412592, 0.0044563, 0.00460966, 0.00466668, 0.00471204", \
-            "0.00413955, 0.00437627, 0.00454669, 0.00462348, 0.00468504", \
-            "0.00418656, 0.00433361, 0.0044969, 0.00458028, 0.00465372", \
-            "0.00430947, 0.00431352, 0.00444625, 0.00452952, 0.0046116" \
+            "0.00698279, 0.00733793, 0.00746228, 0.00750267, 0.00753319", \
+            "0.00697929, 0.00729786, 0.00743935, 0.00748803, 0.00752431", \
+            "0.00698999, 0.00721707, 0.00737637, 0.00744406, 0.00749631", \
+            "0.00703351, 0.00717249, 0.00732521, 0.00740118, 0.00746576", \
+            "0.00715034, 0.00714887, 0.00727275, 0.00734916, 0.00742301" \
           );
         }
       }
@@ -736,11 +736,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00438073, 0.00473202, 0.00484931, 0.00488376, 0.0049086", \
-            "0.00437628, 0.0046939, 0.00483149, 0.00487404, 0.00490428", \
-            "0.00438318, 0.00460922, 0.00477014, 0.00482976, 0.0048762", \
-            "0.00442179, 0.00456084, 0.00471053, 0.00478656, 0.00484812", \
-            "0.00453037, 0.0045319, 0.00465642, 0.00473364, 0.004806" \
+            "0.00734358, 0.00769507, 0.00781171, 0.00784547, 0.00786921", \
+            "0.00733943, 0.0076571, 0.00779423, 0.00783634, 0.00786478", \
+            "0.0073464, 0.00757285, 0.00773184, 0.0077936, 0.00783953", \
+            "0.00738491, 0.00752461, 0.00767604, 0.00775001, 0.00781031", \
+            "0.00749262, 0.00749569, 0.0076193, 0.00769485, 0.00776646" \
           );
         }
       }
@@ -751,11 +751,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00438009, 0.00473126, 0.00484801, 0.0048816, 0.00490644", \
-            "0.00437559, 0.00469303, 0.00482998, 0.00487296, 0.00490104", \
-            "0.00438237, 0.00460814, 0.00476874, 0.0048276, 0.00487404", \
-            "0.00442084, 0.00455954, 0.0047088, 0.0047844, 0.00484596", \
-            "0.00452916, 0.00453049, 0.00465448, 0.0047304, 0.00480276" \
+            "0.0073347, 0.00768597, 0.00780202, 0.00783527, 0.00785821", \
+            "0.00733049, 0.00764789, 0.00778444, 0.00782606, 0.00785371", \
+            "0.00733732, 0.00756349, 0.00772195, 0.00778317, 0.0078283", \
+            "0.00737567, 0.0075151, 0.007666, 0.00773946, 0.00779896", \
+            "0.00748308, 0.00748585, 0.00760896, 0.00768402, 0.00775482" \
           );
         }
       }
@@ -766,11 +766,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00418267, 0.0045184, 0.00463741, 0.00467532, 0.00470232", \
-            "0.00417997, 0.00449507, 0.0046224, 0.00466452, 0.00469584", \
-            "0.00418529, 0.00442735, 0.0045832, 0.0046224, 0.00466452", \
-            "0.00421883, 0.00437821, 0.00453114, 0.00459108, 0.00464508", \
-            "0.0043244, 0.00434516, 0.00447433, 0.00454572, 0.00461052" \
+            "0.00919683, 0.00953267, 0.00965089, 0.00968757, 0.00971382", \
+            "0.0091944, 0.00951038, 0.00963712, 0.00967836, 0.0097079", \
+            "0.00919979, 0.00944239, 0.00958786, 0.00964657, 0.0096879", \
+            "0.00923321, 0.00939347, 0.00954004, 0.00960682, 0.00965901", \
+            "0.0093379, 0.00936015, 0.0094861, 0.00955692, 0.00962024" \
           );
         }
       }
@@ -781,11 +781,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00434556, 0.00469562, 0.00481378, 0.00484812, 0.00487404", \
-            "0.00434235, 0.00467219, 0.00480254, 0.00484272, 0.00486972", \
-            "0.0043424, 0.00460058, 0.00475416, 0.00481356, 0.00485352", \
-            "0.00436465, 0.00454745, 0.00470286, 0.00477144, 0.00482544", \
-            "0.00444021, 0.00450544, 0.0046427, 0.00471852, 0.00478548" \
+            "0.00831351, 0.00866374, 0.00878136, 0.00881559, 0.00883949", \
+            "0.00831058, 0.0086412, 0.0087712, 0.00881041, 0.00883708", \
+            "0.00831076, 0.00856963, 0.0087232, 0.00878004, 0.00881991", \
+            "0.008333, 0.00851665, 0.00867202, 0.00874059, 0.00879336", \
+            "0.00840789, 0.0084747, 0.0086117, 0.00868677, 0.00875302" \
           );
         }
       }
@@ -796,11 +796,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00435213, 0.00469714, 0.00481594, 0.00485136, 0.0048762", \
-            "0.00434949, 0.00467348, 0.00480416, 0.00484488, 0.00487188", \
-            "0.0043542, 0.00460361, 0.00476334, 0.004806, 0.00484704", \
-            "0.00438587, 0.00455177, 0.00470826, 0.00476928, 0.00482328", \
-            "0.00448725, 0.00451602, 0.00464854, 0.004725, 0.00479196" \
+            "0.00924121, 0.00958624, 0.00970412, 0.00973831, 0.00976187", \
+            "0.00923884, 0.00956383, 0.00969402, 0.00973319, 0.00975948", \
+            "0.00924363, 0.00949286, 0.00964444, 0.00970405, 0.00974364", \
+            "0.0092751, 0.00944193, 0.00959415, 0.00966378, 0.00971605", \
+            "0.0093756, 0.00940591, 0.00953667, 0.00960961, 0.00967463" \
           );
         }
       }
@@ -864,7 +864,7 @@
             "0.099571, 0.301838, 0.684576, 1.08494, 1.75213", \
             "0.145077, 0.331527, 0.6948, 1.08847, 1.75281", \
             "0.205352, 0.39926, 0.740549, 1.11585, 1.76435", \
-            "0.312829, 0.542666, 0.877361, 1.22752, 1.83805" \
+            "0.312829, 0.542667, 0.877361, 1.22752, 1.83805" \
           );
         }
       }
@@ -899,7 +899,7 @@
             "0.139248, 0.425812, 0.960673, 1.51946, 2.45097", \
             "0.157973, 0.43654, 0.963799, 1.52034, 2.45114", \
             "0.190373, 0.467258, 0.981971, 1.52992, 2.45437", \
-            "0.260931, 0.543849, 1.04688, 1.57872, 2.48284" \
+            "0.260932, 0.543849, 1.04688, 1.57872, 2.48284" \
           );
         }
       }
@@ -1029,7 +1029,7 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0890599, 0.242803, 0.513865, 0.792132, 1.2519", \
+            "0.0890599, 0.242803, 0.513865, 0.792131, 1.2519", \
             "0.134625, 0.289011, 0.560098, 0.838376, 1.29816", \
             "0.237912, 0.4196, 0.696991, 0.97574, 1.43556", \
             "0.332058, 0.56513, 0.871297, 1.15738, 1.61948", \

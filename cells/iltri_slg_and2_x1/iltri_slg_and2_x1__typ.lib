@@ -108,7 +108,7 @@
             "0.12877, 0.200934, 0.315841, 0.43493, 0.63324", \
             "0.188642, 0.26442, 0.379816, 0.498947, 0.697197", \
             "0.234617, 0.316572, 0.43279, 0.552013, 0.750275", \
-            "0.277533, 0.373607, 0.491747, 0.610984, 0.809181" \
+            "0.277533, 0.373608, 0.491747, 0.610984, 0.809181" \
           );
         }
         rise_transition (iltri_delay_5x5) {
@@ -136,7 +136,7 @@
             "0.0767838, 0.136963, 0.230565, 0.326365, 0.485055", \
             "0.117199, 0.177452, 0.270895, 0.366668, 0.525327", \
             "0.193406, 0.25692, 0.350977, 0.446664, 0.605012", \
-            "0.252128, 0.321301, 0.415517, 0.510916, 0.669407", \
+            "0.252128, 0.321301, 0.415516, 0.510916, 0.669406", \
             "0.310774, 0.391619, 0.48659, 0.582065, 0.740482" \
           );
         }
@@ -217,11 +217,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00519284, 0.00558792, 0.00570828, 0.0057432, 0.0057672", \
-            "0.00518831, 0.00556428, 0.00569376, 0.0057348, 0.0057612", \
-            "0.00518993, 0.00549612, 0.00561504, 0.0057264, 0.0057672", \
-            "0.00522466, 0.0054384, 0.00567384, 0.005712, 0.0057636", \
-            "0.00535229, 0.00538884, 0.0055428, 0.0056472, 0.0057084" \
+            "0.0124573, 0.0128529, 0.0129733, 0.0130087, 0.0130319", \
+            "0.0124534, 0.0128287, 0.0129585, 0.0129978, 0.013026", \
+            "0.012455, 0.012764, 0.0128798, 0.0129236, 0.0129575", \
+            "0.0124897, 0.0127058, 0.012843, 0.0128969, 0.0129443", \
+            "0.0126165, 0.0126561, 0.0128106, 0.0128818, 0.0129424" \
           );
         }
       }
@@ -232,11 +232,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0134258, 0.0139762, 0.0142096, 0.0143168, 0.0144185", \
-            "0.0134458, 0.0139219, 0.0141769, 0.0142956, 0.0144036", \
-            "0.0135658, 0.013858, 0.0141307, 0.0142676, 0.0143752", \
-            "0.0137562, 0.0138599, 0.0141066, 0.0142216, 0.0143507", \
-            "0.0141364, 0.0139376, 0.014101, 0.014217, 0.014341" \
+            "0.00689963, 0.00733332, 0.00746489, 0.00751207, 0.00754997", \
+            "0.00689646, 0.00727048, 0.00742825, 0.00748746, 0.00753428", \
+            "0.00696013, 0.00717734, 0.00736499, 0.0074233, 0.00748192", \
+            "0.00709582, 0.00714497, 0.00731975, 0.00739594, 0.00746445", \
+            "0.00740665, 0.00717103, 0.00727949, 0.00735679, 0.00743481" \
           );
         }
       }
@@ -247,11 +247,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00460172, 0.00502668, 0.0051618, 0.0052056, 0.0052392", \
-            "0.00459498, 0.00494412, 0.00511548, 0.0051768, 0.0052224", \
-            "0.00465761, 0.00484008, 0.00503412, 0.005094, 0.0051648", \
-            "0.00478948, 0.00480456, 0.00498492, 0.0050712, 0.005154", \
-            "0.00510755, 0.00482412, 0.00492144, 0.0050004, 0.0050832" \
+            "0.00696608, 0.00738075, 0.00750473, 0.00754145, 0.00756683", \
+            "0.00695942, 0.00729814, 0.00745921, 0.00751253, 0.00755074", \
+            "0.00701974, 0.00719407, 0.00735475, 0.00742475, 0.00748372", \
+            "0.00714872, 0.007157, 0.00731068, 0.007393, 0.00746537", \
+            "0.00746114, 0.00717359, 0.00726374, 0.00733739, 0.00741367" \
           );
         }
       }
@@ -262,11 +262,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00493189, 0.00534228, 0.00546108, 0.0054936, 0.005514", \
-            "0.00492458, 0.00528792, 0.0054306, 0.0054744, 0.005502", \
-            "0.00495187, 0.00518412, 0.00536448, 0.0054192, 0.0054708", \
-            "0.0050367, 0.0051288, 0.00532848, 0.0054372, 0.0055008", \
-            "0.00526009, 0.00511272, 0.00523236, 0.0053076, 0.0053796" \
+            "0.0088232, 0.00923405, 0.00935282, 0.00938524, 0.00940571", \
+            "0.00881631, 0.00918394, 0.00932659, 0.00936867, 0.00939715", \
+            "0.00884364, 0.00907804, 0.00922171, 0.00927191, 0.0093177", \
+            "0.00892826, 0.00902244, 0.00917288, 0.00924515, 0.00930548", \
+            "0.00915023, 0.00900614, 0.00912604, 0.00920424, 0.00927588" \
           );
         }
       }
@@ -373,11 +373,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0936472, 0.156406, 0.250342, 0.346231, 0.505004", \
+            "0.0936472, 0.156406, 0.250342, 0.346231, 0.505005", \
             "0.135493, 0.198388, 0.292196, 0.388075, 0.546832", \
             "0.220549, 0.287061, 0.381649, 0.477417, 0.636025", \
             "0.29003, 0.362883, 0.4578, 0.553567, 0.712137", \
-            "0.366745, 0.452392, 0.549014, 0.644597, 0.803065" \
+            "0.366745, 0.452392, 0.549014, 0.644597, 0.803064" \
           );
         }
         fall_transition (iltri_delay_5x5) {
@@ -631,11 +631,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00541721, 0.00581784, 0.00597012, 0.006018, 0.0060492", \
-            "0.00541778, 0.00579864, 0.00595644, 0.0060096, 0.0060444", \
-            "0.00544066, 0.00572448, 0.0060306, 0.0060276, 0.006078", \
-            "0.00550926, 0.00567288, 0.00585924, 0.0059832, 0.0060408", \
-            "0.00572045, 0.00564516, 0.00580176, 0.0058752, 0.0059448" \
+            "0.0151085, 0.0155097, 0.0156621, 0.0157096, 0.0157416", \
+            "0.0151099, 0.0154855, 0.015644, 0.0156963, 0.0157324", \
+            "0.0151327, 0.0154233, 0.0155835, 0.0156398, 0.0156857", \
+            "0.0152013, 0.0153684, 0.0155487, 0.0156089, 0.0156674", \
+            "0.0154117, 0.0153394, 0.0154885, 0.0155689, 0.0156378" \
           );
         }
       }
@@ -646,11 +646,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0169781, 0.0175765, 0.0178642, 0.017995, 0.0181177", \
-            "0.0170098, 0.0175268, 0.0178308, 0.0179725, 0.0181016", \
-            "0.0171522, 0.0174649, 0.0177836, 0.0179335, 0.0180773", \
-            "0.0173678, 0.017474, 0.0177437, 0.0179017, 0.0180583", \
-            "0.0177901, 0.0175724, 0.0177524, 0.0178842, 0.018028" \
+            "0.00826454, 0.00872856, 0.00889781, 0.00895772, 0.00900642", \
+            "0.00827045, 0.00867012, 0.0088606, 0.00893312, 0.00898955", \
+            "0.00834914, 0.00857407, 0.0087899, 0.00887927, 0.00895492", \
+            "0.0085021, 0.00854384, 0.00872866, 0.00883103, 0.00889135", \
+            "0.00884323, 0.00858214, 0.00869647, 0.00878204, 0.00887207" \
           );
         }
       }
@@ -661,11 +661,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00542291, 0.00582372, 0.00597588, 0.0060228, 0.0060552", \
-            "0.0054235, 0.0058044, 0.00596232, 0.0060156, 0.0060504", \
-            "0.0054464, 0.00573024, 0.00603672, 0.0060336, 0.006084", \
-            "0.00551504, 0.00567876, 0.00586488, 0.0059892, 0.006048", \
-            "0.00572621, 0.00565092, 0.0058074, 0.0058812, 0.0059496" \
+            "0.0151224, 0.0155237, 0.0156761, 0.0157236, 0.0157556", \
+            "0.0151237, 0.0154995, 0.015658, 0.0157105, 0.0157465", \
+            "0.0151467, 0.0154373, 0.0155976, 0.0156536, 0.0156995", \
+            "0.0152152, 0.0153824, 0.0155627, 0.015623, 0.0156816", \
+            "0.0154256, 0.0153533, 0.0155026, 0.0155831, 0.015652" \
           );
         }
       }
@@ -676,11 +676,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.016988, 0.0175864, 0.0178739, 0.0180047, 0.0181272", \
-            "0.0170197, 0.0175378, 0.0178405, 0.0179821, 0.0181111", \
-            "0.0171622, 0.0174748, 0.0177934, 0.0179476, 0.0180917", \
-            "0.0173779, 0.0174839, 0.0177535, 0.0179113, 0.0180677", \
-            "0.0178001, 0.0175823, 0.0177623, 0.0178936, 0.0180373" \
+            "0.00826638, 0.00873035, 0.00889949, 0.00896011, 0.00900761", \
+            "0.0082723, 0.00867167, 0.00886239, 0.00893431, 0.00899074", \
+            "0.00835102, 0.00857586, 0.00879146, 0.00889861, 0.00897425", \
+            "0.008504, 0.00854563, 0.00873033, 0.00883222, 0.00889373", \
+            "0.00884515, 0.00858394, 0.00869826, 0.00878443, 0.00887326" \
           );
         }
       }
@@ -691,11 +691,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.005405, 0.00581628, 0.00596772, 0.0060144, 0.0060468", \
-            "0.00540401, 0.00579396, 0.00595104, 0.0060036, 0.0060384", \
-            "0.00541627, 0.00572376, 0.00595176, 0.0060084, 0.0060624", \
-            "0.00546317, 0.0056658, 0.00588456, 0.0060252, 0.0060852", \
-            "0.00561476, 0.00562032, 0.00578496, 0.005868, 0.0059376" \
+            "0.0138579, 0.0142696, 0.0144212, 0.0144682, 0.0144998", \
+            "0.0138575, 0.0142463, 0.0144041, 0.014456, 0.0144917", \
+            "0.0138699, 0.0141807, 0.0143317, 0.0143827, 0.0144289", \
+            "0.0139166, 0.0141216, 0.0142821, 0.0143464, 0.0144045", \
+            "0.0140675, 0.0140759, 0.014241, 0.0143242, 0.0143947" \
           );
         }
       }
@@ -706,11 +706,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0158087, 0.0164022, 0.0166637, 0.01678, 0.0168876", \
-            "0.0158334, 0.0163457, 0.0166276, 0.016756, 0.0168708", \
-            "0.0159629, 0.0162725, 0.0165768, 0.0166946, 0.0168252", \
-            "0.0161669, 0.0162721, 0.0165259, 0.0166778, 0.016821", \
-            "0.0165746, 0.0163554, 0.0165232, 0.0166398, 0.0167748" \
+            "0.00809443, 0.0085706, 0.00872989, 0.00878547, 0.00882937", \
+            "0.00809608, 0.00850559, 0.0086903, 0.00875851, 0.00881253", \
+            "0.00816913, 0.00840311, 0.0086207, 0.00867922, 0.00875125", \
+            "0.00831838, 0.00836858, 0.00855387, 0.00865037, 0.00871663", \
+            "0.00865651, 0.00840016, 0.00851536, 0.00859882, 0.00868646" \
           );
         }
       }
@@ -721,11 +721,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0048639, 0.00530184, 0.00546684, 0.0055212, 0.0055632", \
-            "0.00486654, 0.00522216, 0.0054162, 0.0054888, 0.0055416", \
-            "0.00494618, 0.00511992, 0.00530352, 0.0054144, 0.0054948", \
-            "0.00509653, 0.00508932, 0.00525924, 0.0053748, 0.0054648", \
-            "0.00544438, 0.00512292, 0.0052176, 0.005298, 0.005388" \
+            "0.00839386, 0.00882167, 0.00897567, 0.00902326, 0.00905651", \
+            "0.00839666, 0.00874195, 0.00892558, 0.00899047, 0.00903606", \
+            "0.00847402, 0.00863975, 0.00881573, 0.00890071, 0.00896953", \
+            "0.0086215, 0.00860764, 0.00876901, 0.00886048, 0.00894206", \
+            "0.00896371, 0.00863818, 0.00872515, 0.00880113, 0.00888444" \
           );
         }
       }
@@ -736,11 +736,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00528691, 0.00570972, 0.00585804, 0.0058992, 0.0059256", \
-            "0.00528763, 0.00563304, 0.00581496, 0.0058752, 0.0059124", \
-            "0.00535724, 0.00552312, 0.00576312, 0.0059196, 0.0059856", \
-            "0.0054965, 0.00548736, 0.00564864, 0.0057264, 0.0058044", \
-            "0.00582616, 0.00551028, 0.00559368, 0.0056664, 0.0057492" \
+            "0.00901809, 0.00944142, 0.00958984, 0.00963098, 0.00965734", \
+            "0.00901921, 0.00936431, 0.0095467, 0.00960595, 0.00964369", \
+            "0.00908891, 0.00925682, 0.0094417, 0.00952067, 0.00958421", \
+            "0.00922798, 0.00922028, 0.00938401, 0.0094719, 0.00955119", \
+            "0.00955618, 0.00924356, 0.00933251, 0.00940882, 0.00949166" \
           );
         }
       }
@@ -751,11 +751,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00528475, 0.00570732, 0.00585528, 0.0058968, 0.0059232", \
-            "0.00528545, 0.00563064, 0.0058122, 0.0058728, 0.0059088", \
-            "0.0053551, 0.00552072, 0.00576024, 0.005916, 0.005982", \
-            "0.00549444, 0.00548508, 0.00564624, 0.005724, 0.005802", \
-            "0.00582433, 0.005508, 0.00559116, 0.005664, 0.0057456" \
+            "0.00900578, 0.00942894, 0.00957691, 0.00961793, 0.00964405", \
+            "0.00900688, 0.00935177, 0.00953378, 0.00959291, 0.00963041", \
+            "0.00907662, 0.00924431, 0.00942899, 0.00950779, 0.0095711", \
+            "0.00921577, 0.00920782, 0.00937131, 0.009459, 0.00953806", \
+            "0.00954421, 0.00923115, 0.00931985, 0.00939596, 0.00947851" \
           );
         }
       }
@@ -766,11 +766,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00505386, 0.00546168, 0.00561276, 0.005658, 0.0056892", \
-            "0.00505678, 0.00541296, 0.00558048, 0.0056376, 0.0056748", \
-            "0.00512005, 0.00531084, 0.00553452, 0.0056556, 0.0057144", \
-            "0.00526142, 0.0052728, 0.00542496, 0.0055404, 0.0056088", \
-            "0.00560434, 0.00529788, 0.00539232, 0.0054576, 0.0055332" \
+            "0.0114156, 0.0118239, 0.011975, 0.0120204, 0.0120508", \
+            "0.0114189, 0.0117748, 0.0119425, 0.0119983, 0.0120364", \
+            "0.0114822, 0.0116774, 0.0118568, 0.0119129, 0.0119682", \
+            "0.0116234, 0.0116358, 0.011806, 0.0118842, 0.0119536", \
+            "0.0119649, 0.011662, 0.0117531, 0.0118287, 0.0119036" \
           );
         }
       }
@@ -781,11 +781,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0052312, 0.0056604, 0.00581064, 0.0058536, 0.0058812", \
-            "0.0052305, 0.00560664, 0.00577908, 0.0058344, 0.005868", \
-            "0.00527093, 0.00550104, 0.00570636, 0.0058392, 0.0059004", \
-            "0.00536947, 0.00544776, 0.00562656, 0.0057612, 0.0058344", \
-            "0.00561648, 0.00544044, 0.00556368, 0.0056472, 0.00573" \
+            "0.0102406, 0.0106705, 0.0108206, 0.0108631, 0.0108903", \
+            "0.0102404, 0.0106205, 0.0107931, 0.010847, 0.0108817", \
+            "0.0102809, 0.0105133, 0.0106842, 0.0107508, 0.0108054", \
+            "0.0103792, 0.0104596, 0.0106408, 0.0107204, 0.0107925", \
+            "0.0106248, 0.0104521, 0.0105759, 0.0106606, 0.0107431" \
           );
         }
       }
@@ -796,11 +796,11 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00524312, 0.0056616, 0.0058128, 0.005856, 0.0058836", \
-            "0.00524592, 0.00561012, 0.00578292, 0.005838, 0.0058728", \
-            "0.00530653, 0.00550524, 0.0057312, 0.0058908, 0.0059244", \
-            "0.00544356, 0.0054636, 0.00562512, 0.0057396, 0.0058116", \
-            "0.00577835, 0.00548556, 0.0055818, 0.005652, 0.0057312" \
+            "0.0114649, 0.011884, 0.0120351, 0.012078, 0.0121058", \
+            "0.0114682, 0.0118339, 0.0120069, 0.0120614, 0.0120965", \
+            "0.0115288, 0.0117321, 0.0119192, 0.0119866, 0.0120334", \
+            "0.0116657, 0.011688, 0.0118651, 0.0119438, 0.0120149", \
+            "0.011999, 0.0117093, 0.0118076, 0.0118868, 0.0119648" \
           );
         }
       }
@@ -853,7 +853,7 @@
             "0.0934108, 0.196643, 0.370903, 0.550836, 0.849746", \
             "0.165855, 0.308329, 0.499291, 0.682378, 0.982035", \
             "0.220834, 0.416694, 0.647138, 0.846897, 1.15612", \
-            "0.274791, 0.563184, 0.875291, 1.12108, 1.47109" \
+            "0.274791, 0.563184, 0.875292, 1.12108, 1.47109" \
           );
         }
         rise_transition (iltri_delay_5x5) {
@@ -862,8 +862,8 @@
           values ( \
             "0.062503, 0.195448, 0.443467, 0.702366, 1.13376", \
             "0.0727275, 0.198732, 0.44388, 0.702426, 1.13378", \
-            "0.118531, 0.242552, 0.468116, 0.714758, 1.13791", \
-            "0.173675, 0.314501, 0.532911, 0.764478, 1.16758", \
+            "0.118531, 0.242552, 0.468115, 0.714757, 1.13791", \
+            "0.173675, 0.314501, 0.53291, 0.764477, 1.16758", \
             "0.269801, 0.449311, 0.681523, 0.905501, 1.28331" \
           );
         }
@@ -916,7 +916,7 @@
             "0.065654, 0.163739, 0.337704, 0.517636, 0.816574", \
             "0.107069, 0.207984, 0.382127, 0.562078, 0.86101", \
             "0.187856, 0.321917, 0.51093, 0.693668, 0.993289", \
-            "0.252652, 0.434361, 0.660309, 0.858854, 1.16756", \
+            "0.252652, 0.434361, 0.66031, 0.858854, 1.16756", \
             "0.323048, 0.588494, 0.892223, 1.13529, 1.48355" \
           );
         }
@@ -927,7 +927,7 @@
             "0.0774832, 0.210568, 0.458634, 0.717575, 1.14902", \
             "0.0864234, 0.213421, 0.458999, 0.717628, 1.14904", \
             "0.133701, 0.255768, 0.48218, 0.729431, 1.15301", \
-            "0.192673, 0.327878, 0.546063, 0.778264, 1.18208", \
+            "0.192673, 0.327878, 0.546062, 0.778264, 1.18208", \
             "0.295953, 0.464558, 0.69448, 0.918526, 1.29681" \
           );
         }
@@ -974,7 +974,7 @@
             "0.0656874, 0.163776, 0.337744, 0.517678, 0.816617", \
             "0.107106, 0.208022, 0.382167, 0.562119, 0.861053", \
             "0.187918, 0.321963, 0.510971, 0.693708, 0.993329", \
-            "0.252747, 0.434421, 0.660357, 0.858899, 1.1676", \
+            "0.252747, 0.434421, 0.660358, 0.858899, 1.1676", \
             "0.323197, 0.588583, 0.892285, 1.13534, 1.48359" \
           );
         }
@@ -985,7 +985,7 @@
             "0.0775302, 0.210615, 0.458682, 0.717624, 1.14908", \
             "0.0864628, 0.213467, 0.459047, 0.717677, 1.14909", \
             "0.133737, 0.255805, 0.482222, 0.729478, 1.15306", \
-            "0.192713, 0.327913, 0.546101, 0.778306, 1.18213", \
+            "0.192713, 0.327913, 0.5461, 0.778306, 1.18213", \
             "0.296004, 0.464593, 0.694518, 0.918567, 1.29686" \
           );
         }
@@ -1029,9 +1029,9 @@
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.060511, 0.158725, 0.332652, 0.512563, 0.811483", \
+            "0.060511, 0.158725, 0.332652, 0.512562, 0.811483", \
             "0.101366, 0.202943, 0.377075, 0.557002, 0.85592", \
-            "0.178682, 0.315907, 0.505725, 0.688559, 0.988198", \
+            "0.178682, 0.315907, 0.505726, 0.688559, 0.988198", \
             "0.239317, 0.426562, 0.654421, 0.853478, 1.16237", \
             "0.302714, 0.577332, 0.884638, 1.12891, 1.47793" \
           );
@@ -1042,7 +1042,7 @@
           values ( \
             "0.0736451, 0.206328, 0.454194, 0.713037, 1.14439", \
             "0.0832756, 0.209372, 0.45458, 0.713094, 1.14441", \
-            "0.131022, 0.252574, 0.478365, 0.725097, 1.14846", \
+            "0.131022, 0.252574, 0.478364, 0.725096, 1.14846", \
             "0.18978, 0.325072, 0.542701, 0.774423, 1.17786", \
             "0.292422, 0.461894, 0.691586, 0.915157, 1.2931" \
           );

@@ -46,12 +46,12 @@ Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index po
 
 ## Internal energy
 
-Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ shown as fJ), at the same point; one entry per switching event, on the output that carries it.
+Internal energy per transition (the Liberty's internal_power tables, pJ shown as fJ; its definition is in the Liberty header), at the same point; one entry per switching event, on the output that carries it.
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| A -> X | - | rise | 6.383 | 5.303 |
-| A -> X | - | fall | 11.108 | 9.040 |
+| A -> X | - | rise | 8.802 | 7.228 |
+| A -> X | - | fall | 8.693 | 7.115 |
 
 ## Leakage
 
@@ -73,8 +73,8 @@ Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ sh
 | `cells/iltri_buf_x2/iltri_buf_x2.stick` | c340f552be03d1b3 |
 | `cells/iltri_buf_x2/iltri_buf_x2.cdl` | 3fae0b3e37292517 |
 | `cells/iltri_buf_x2/iltri_buf_x2.lef` | f942c7ffd5270c23 |
-| `lib/iltri_typ_1p20V_25C.lib` | bb95f90e39e66792 |
-| `lib/iltri_slow_1p08V_125C.lib` | b8add6291f542386 |
+| `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
+| `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

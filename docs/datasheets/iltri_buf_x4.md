@@ -46,12 +46,12 @@ Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index po
 
 ## Internal energy
 
-Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ shown as fJ), at the same point; one entry per switching event, on the output that carries it.
+Internal energy per transition (the Liberty's internal_power tables, pJ shown as fJ; its definition is in the Liberty header), at the same point; one entry per switching event, on the output that carries it.
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| A -> X | - | rise | 12.771 | 10.415 |
-| A -> X | - | fall | 17.443 | 14.155 |
+| A -> X | - | rise | 15.199 | 12.349 |
+| A -> X | - | fall | 14.994 | 12.220 |
 
 ## Leakage
 
@@ -73,8 +73,8 @@ Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ sh
 | `cells/iltri_buf_x4/iltri_buf_x4.stick` | 6971aa55b6fc3669 |
 | `cells/iltri_buf_x4/iltri_buf_x4.cdl` | f0efed6456daae85 |
 | `cells/iltri_buf_x4/iltri_buf_x4.lef` | ea7b9470e1519c3d |
-| `lib/iltri_typ_1p20V_25C.lib` | bb95f90e39e66792 |
-| `lib/iltri_slow_1p08V_125C.lib` | b8add6291f542386 |
+| `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
+| `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

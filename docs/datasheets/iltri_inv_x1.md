@@ -46,12 +46,12 @@ Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index po
 
 ## Internal energy
 
-Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ shown as fJ), at the same point; one entry per switching event, on the output that carries it.
+Internal energy per transition (the Liberty's internal_power tables, pJ shown as fJ; its definition is in the Liberty header), at the same point; one entry per switching event, on the output that carries it.
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| A -> Y | - | rise | 3.885 | 3.188 |
-| A -> Y | - | fall | -0.519 | -0.274 |
+| A -> Y | - | rise | 1.664 | 1.440 |
+| A -> Y | - | fall | 1.703 | 1.474 |
 
 ## Leakage
 
@@ -73,8 +73,8 @@ Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ sh
 | `cells/iltri_inv_x1/iltri_inv_x1.stick` | 7ffaeaede5fd51d2 |
 | `cells/iltri_inv_x1/iltri_inv_x1.cdl` | 3a72891fb7cd79ff |
 | `cells/iltri_inv_x1/iltri_inv_x1.lef` | a024023185f7b52c |
-| `lib/iltri_typ_1p20V_25C.lib` | bb95f90e39e66792 |
-| `lib/iltri_slow_1p08V_125C.lib` | b8add6291f542386 |
+| `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
+| `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -46,12 +46,12 @@ Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index po
 
 ## Internal energy
 
-Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ shown as fJ), at the same point; one entry per switching event, on the output that carries it.
+Internal energy per transition (the Liberty's internal_power tables, pJ shown as fJ; its definition is in the Liberty header), at the same point; one entry per switching event, on the output that carries it.
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| A -> Y | - | rise | 6.977 | 5.650 |
-| A -> Y | - | fall | -1.633 | -1.081 |
+| A -> Y | - | rise | 2.686 | 2.284 |
+| A -> Y | - | fall | 2.661 | 2.284 |
 
 ## Leakage
 
@@ -73,8 +73,8 @@ Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ sh
 | `cells/iltri_inv_x2/iltri_inv_x2.stick` | 6053ce6ad33ec8d5 |
 | `cells/iltri_inv_x2/iltri_inv_x2.cdl` | 04a8fd775c15c50b |
 | `cells/iltri_inv_x2/iltri_inv_x2.lef` | 077ad8e81f22d22b |
-| `lib/iltri_typ_1p20V_25C.lib` | bb95f90e39e66792 |
-| `lib/iltri_slow_1p08V_125C.lib` | b8add6291f542386 |
+| `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
+| `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

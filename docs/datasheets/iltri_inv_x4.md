@@ -46,12 +46,12 @@ Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index po
 
 ## Internal energy
 
-Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ shown as fJ), at the same point; one entry per switching event, on the output that carries it.
+Internal energy per transition (the Liberty's internal_power tables, pJ shown as fJ; its definition is in the Liberty header), at the same point; one entry per switching event, on the output that carries it.
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| A -> Y | - | rise | 13.411 | 10.724 |
-| A -> Y | - | fall | -3.511 | -2.425 |
+| A -> Y | - | rise | 4.997 | 4.143 |
+| A -> Y | - | fall | 4.798 | 4.155 |
 
 ## Leakage
 
@@ -73,8 +73,8 @@ Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ sh
 | `cells/iltri_inv_x4/iltri_inv_x4.stick` | d58e91ba4b3275df |
 | `cells/iltri_inv_x4/iltri_inv_x4.cdl` | f7b45caa96b5155b |
 | `cells/iltri_inv_x4/iltri_inv_x4.lef` | 0ea7a34fcf454976 |
-| `lib/iltri_typ_1p20V_25C.lib` | bb95f90e39e66792 |
-| `lib/iltri_slow_1p08V_125C.lib` | b8add6291f542386 |
+| `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
+| `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -84,26 +84,26 @@ Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index po
 
 ## Internal energy
 
-Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ shown as fJ), at the same point; one entry per switching event, on the output that carries it.
+Internal energy per transition (the Liberty's internal_power tables, pJ shown as fJ; its definition is in the Liberty header), at the same point; one entry per switching event, on the output that carries it.
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&BT&!BF&PC&EV | rise | 4.944 | 4.194 |
-| BT -> QT | AT&!AF&!BF&PC&EV | rise | 5.288 | 4.386 |
-| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 13.922 | 11.164 |
-| EV -> QT | AT&!AF&BT&!BF&PC | rise | 5.564 | 4.612 |
-| AT -> QF | !AF&!BT&BF&PC&EV | rise | 5.222 | 4.456 |
-| AF -> QF | !AT&!BT&BF&PC&EV | rise | 5.631 | 4.693 |
-| AF -> QF | !AT&BT&!BF&PC&EV | rise | 5.633 | 4.694 |
-| BT -> QF | !AT&AF&!BF&PC&EV | rise | 5.413 | 4.495 |
-| BF -> QF | !AT&AF&!BT&PC&EV | rise | 5.610 | 4.673 |
-| BF -> QF | AT&!AF&!BT&PC&EV | rise | 5.607 | 4.672 |
-| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 17.527 | 14.175 |
-| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 17.538 | 14.184 |
-| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 16.346 | 13.268 |
-| EV -> QF | !AT&AF&!BT&BF&PC | rise | 5.799 | 4.821 |
-| EV -> QF | !AT&AF&BT&!BF&PC | rise | 5.804 | 4.827 |
-| EV -> QF | AT&!AF&!BT&BF&PC | rise | 5.794 | 4.819 |
+| AT -> QT | !AF&BT&!BF&PC&EV | rise | 7.298 | 6.085 |
+| BT -> QT | AT&!AF&!BF&PC&EV | rise | 9.184 | 7.447 |
+| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 7.270 | 6.042 |
+| EV -> QT | AT&!AF&BT&!BF&PC | rise | 12.829 | 10.289 |
+| AT -> QF | !AF&!BT&BF&PC&EV | rise | 8.742 | 7.298 |
+| AF -> QF | !AT&!BT&BF&PC&EV | rise | 9.352 | 7.648 |
+| AF -> QF | !AT&BT&!BF&PC&EV | rise | 9.364 | 7.657 |
+| BT -> QF | !AT&AF&!BF&PC&EV | rise | 11.775 | 9.510 |
+| BF -> QF | !AT&AF&!BT&PC&EV | rise | 11.834 | 9.564 |
+| BF -> QF | AT&!AF&!BT&PC&EV | rise | 10.620 | 8.641 |
+| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 8.670 | 7.323 |
+| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 8.672 | 7.325 |
+| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 8.506 | 7.177 |
+| EV -> QF | !AT&AF&!BT&BF&PC | rise | 15.486 | 12.436 |
+| EV -> QF | !AT&AF&BT&!BF&PC | rise | 15.499 | 12.449 |
+| EV -> QF | AT&!AF&!BT&BF&PC | rise | 14.246 | 11.465 |
 
 ## Leakage
 
@@ -131,8 +131,8 @@ Energy drawn from VDD per transition (the Liberty's internal_power tables, pJ sh
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick` | ef53c7ef41c39cb5 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.cdl` | fef6238bf756f9c8 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.lef` | 0a7a0d1b14a1303a |
-| `lib/iltri_typ_1p20V_25C.lib` | bb95f90e39e66792 |
-| `lib/iltri_slow_1p08V_125C.lib` | b8add6291f542386 |
+| `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
+| `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit
