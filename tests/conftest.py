@@ -28,13 +28,20 @@ def pytest_runtest_makereport(item, call):
         return
     if rep.failed:
         _seen.append(f"{item.nodeid}: {_MISSES[item.nodeid]}")
-        rep.outcome = "passed"
+        rep.outcome = "passed"          # does not fail CI ...
+        rep.listed_miss = True          # ... but is counted and shown as a miss
         rep.longrepr = None
         rep.sections.append(("listed miss", _MISSES[item.nodeid]))
     else:
         rep.outcome = "failed"
         rep.longrepr = (f"{item.nodeid} is listed in unmet.yaml as a known miss "
                         "but passed: remove it from the list")
+
+
+def pytest_report_teststatus(report, config):
+    if getattr(report, "listed_miss", False) and report.when == "call":
+        return "listed miss", "m", "LISTED MISS"
+    return None
 
 
 def pytest_terminal_summary(terminalreporter):
