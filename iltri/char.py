@@ -1,37 +1,48 @@
 """Liberty characterisation of every cell at the typical and the slow corner
 (Iltri specification, sections 3.5, 4.4 and 5), from the project's own ngspice
-runs.
+runs, on the kit's 7x7 index points (the load points scaled by the cell's
+drive, as the kit's tables are).
 
-Benches. Each arc of a cell's ARCS list sets its input states in turn (ideal
-sources, 20 ps edges), then moves its input through a gate: an inverter of
-sg13_lv devices, itself driven by a linear ramp, with a capacitor on its
-output. The capacitor is found per corner, input pin, edge and index
-transition by a fixed-count bisection so that the cell's input sees the index
-transition (20-80 %) with the output unloaded; the driver's widths are
-scaled per pin and edge (DRV_FACTORS) so that it can reach the smallest index
-transition at all. Every run measures that transition again, and where the
-output's load moved it more than CAL_TOL away (through the gate-drain
-capacitance of the cell's input devices), the capacitor is corrected by
-secant steps, at most POINT_TRIES runs; then it fails. Delays are 50 % to
-50 %, transitions 20-80 % (the specification's thresholds), each output
-loaded by the index load. Energy (ENERGY_DEF): from the start of the input
-edge until the end of the run, the charge the cell returns to VSS less half the
-charge that enters the moving input pin, times VDD, less C_load * VDD^2 when the
-output falls (the load's charge, which a tool counts as switching power).
-Over a full input cycle the two edges sum to the energy drawn from VDD less
-C_load * VDD^2; per edge, the charge that the input pushes into its gates and
-that leaves through either rail is not counted, and charge stored on the
-cell's own nodes counts on the edge that dumps it into VSS. On the kit's own
-netlist this reproduces the kit's per-edge figures (test_liberty.py);
-tabulated once per arc, with the arc's last output. Pin capacitance: charge drawn through an
-ideal source ramping the pin (the index's first transition) in the state of
-the pin's first arc, over CAP_NS after the edge and after its return, divided
-by VDD. Leakage: the DC operating point of each state that an arc leaves behind
-(outputs started at the levels the transient left them, and checked to keep
-them), as the power of every source: VDD and each input held high, so the
-gate leakage drawn through the inputs counts; cell_leakage_power is their mean.
+Benches. The arcs of a cell's ARCS list are grouped into runs (`runs_of`): a
+run sets input states in turn and measures each of its arcs at the step where
+that arc's input moves (a DR-SLG gate's evaluate and precharge of one code
+share a run; every arc sees the same states before its edge as on a run of its
+own). Every input that an arc of the run moves comes through a gate of its
+own: an inverter of sg13_lv devices driven by a linear ramp, with a capacitor
+on its output; the other inputs come from ideal sources (20 ps edges). The
+capacitor of each (input, edge, index transition) is found by a search of a
+fixed number of rounds (`Char.calibrate`) so that the input sees the index
+transition (20-80 %) with the outputs unloaded; the driver's widths are scaled
+per pin and edge (DRV_FACTORS) so that it can reach the smallest index
+transition at all. One ngspice process serves all the points of a run at one
+index transition (each output at each load): the netlist is read once and
+each point alters the waveforms, capacitors and loads (`Bench`). Every point
+measures the input transitions again, and where the output's load moved one
+more than CAL_TOL away (through the gate-drain capacitance of the cell's input
+devices), that capacitor is corrected by secant steps, at most POINT_TRIES
+runs; then it fails. Time steps follow ngspice's truncation-error control
+with TRTOL (much tighter than its default), so that quiet setup states take
+few steps and the edges many. Delays are 50 % to 50 %, transitions 20-80 %
+(the specification's thresholds), the measured output loaded by the index
+load and the cell's other outputs unloaded. Energy (ENERGY_DEF): from the start
+of the input edge until the output has settled, the charge the cell returns to
+VSS less half the charge that enters the moving input pin, times VDD, less
+C_load * VDD^2 when the output falls (the load's charge, which a tool counts as
+switching power). Over a full input cycle the two edges sum to the energy
+drawn from VDD less C_load * VDD^2; per edge, the charge that the input pushes
+into its gates and that leaves through either rail is not counted, and charge
+stored on the cell's own nodes counts on the edge that dumps it into VSS. On
+the kit's own netlist this reproduces the kit's per-edge figures
+(test_liberty.py); tabulated once per arc, with the arc's last output. Pin
+capacitance: charge drawn through an ideal source ramping the pin (the
+index's first transition) in the state of the pin's first arc, over CAP_NS
+after the edge and after its return, divided by VDD. Leakage: the DC
+operating point of each state that an arc leaves behind (outputs started at
+the levels the transient left them, and checked to keep them), as the power
+of every source: VDD and each input held high, so the gate leakage drawn
+through the inputs counts; cell_leakage_power is their mean.
 
-CLI: python3 -m iltri.char [--corners typ slow] [--jobs N] [--commit]
+CLI: python3 -m iltri.char [--corners typ slow] [--jobs N] [--cells ...] [--commit]
 """
 from __future__ import annotations
 
@@ -49,7 +60,7 @@ from pathlib import Path
 
 from . import liberty
 from .cells import CELLS, cell_dir, cell_module
-from .ngspice import SimError, cell_netlist, corner, header, run
+from .ngspice import SimError, cell_netlist, corner, cpu_under, header, run, set_slots
 from .spec import BUILD, LIB_DIR, build_dir, pdk_root, spec
 
 KIT_SPICE = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -57,15 +68,22 @@ KIT_SPICE = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spic
 MAX_JOBS = os.cpu_count() or 1  # ngspice processes at once (one thread each); --jobs sets fewer
 CAL_TOL = 0.01               # input transition within 1 % of the index value
 POINT_TRIES = 6              # runs of one table point at most (driver capacitor steps)
-BISECT_STEPS = 14            # driver capacitor search, log scale
-CDRV_LOG10 = (-16.5, 3e-12)  # its range: 10^-16.5 F to 3 pF per ns of index transition
+CAL_ROUNDS = 10              # driver capacitor search: rounds at most (one process each)
+CAL_GUESS_F_PER_NS = 0.9e-12 # its first guess: this times the index transition
+CDRV_LOG10 = (-16.5,)        # the least driver capacitor: 10^-16.5 F
 DRV_W = {"n": 2.96, "p": 4.48}   # driver inverter widths (um), L 0.13 um, times a factor:
 DRV_FACTORS = (1, 2, 4, 8)   # the first whose pin transition with no capacitor is at most
 DRV_HEADROOM = 0.9           # this times the smallest index transition (per pin and edge)
 EDGE_NS = 0.02               # edges of the ideal sources
 PHASE_NS = 1.0               # length of a setup state, plus this per pF of load:
 PHASE_NS_PER_PF = 30.0
-TMAX_NS = (0.001, 0.02)      # bounds of the largest time step
+METHOD = "trap"                # trapezoidal integration: as accurate here as gear at the same
+                              # TRTOL (within the regen limits on the SLG gate), a third fewer steps
+RELTOL = None                # (None: the header's)
+TRTOL = 0.1                  # ngspice's truncation-error factor (default 7): time steps
+TSTEP_NS = 0.01              # follow the waveforms' curvature, so that quiet setup states
+TMAX_NS = 0.3                # take few steps and the edges many; the largest step
+IDEAL_TMAX_NS = 0.01         # the ideal-source (pin charge) runs' largest step
 CAP_NS = 2.0                 # pin charge: window after each edge
 LEVEL_TOL = 0.1              # leakage: a DC output level within 10 % of VDD of the transient's
 ENERGY_DEF = ("from the start of the input edge until the output has settled: VDD times "
@@ -156,6 +174,11 @@ def _pwl(points: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
 
 
+def _pwl_vector(points: list[tuple[float, float]]) -> str:
+    """The same points as the vector that `alter @V[pwl]` takes (seconds)."""
+    return "[ " + " ".join(f"{t * 1e-9:.9g} {v:.6g}" for t, v in points) + " ]"
+
+
 def _levels(values: list[int], starts: list[float], vdd: float, ramp: float) -> list[tuple[float, float]]:
     """Piecewise-linear levels: value k from starts[k], ramps of `ramp` ns."""
     pts = [(0.0, values[0] * vdd)]
@@ -165,113 +188,256 @@ def _levels(values: list[int], starts: list[float], vdd: float, ramp: float) -> 
     return pts
 
 
-def deck(cell: str, sub: str, corner_name: str, arc: dict, *, slew: float, out: str | None,
-         load: float, cdrv: float | None, mode: str, drv: int = 1,
-         ports: list | None = None) -> tuple[str, list[str], dict]:
-    """One bench. mode 'drive': the arc's input through the driver gate (its
-    widths DRV_W times `drv`, cdrv F on its output), the output `out` loaded
-    by `load` pF; 'cal': the same, measuring the input transition only;
-    'ideal': every input from an ideal source, measuring the pin's charge on
-    the edge, on its return and on the edge again, and the output levels left
-    behind. `ports` ([(name, direction)] in .SUBCKT order) stands for the
-    cell's PORTS, for a subcircuit that is not an Iltri cell (drive and cal
-    modes)."""
+def _sequence(arc: dict, ins: list[str]) -> dict:
+    """Each input's level in each state: the arc's setup states, then its edge."""
+    seq = {p: [s[p] for s in arc["setup"]] for p in ins}
+    seq[arc["pin"]].append(1 if arc["edge"] == "rise" else 0)
+    return seq
+
+
+def _starts(seq_pin: list[int], slew: float, settle: float, driven: bool) -> list[float]:
+    """Start of each state: PHASE_NS plus `settle` (the output's settling time
+    for its load) each, and 4 x slew more where the driven pin moved at the
+    state's start (the driver's edge)."""
+    starts = [0.0]
+    for k in range(1, len(seq_pin)):
+        moved = driven and k > 1 and seq_pin[k - 1] != seq_pin[k - 2]
+        starts.append(starts[-1] + PHASE_NS + settle + (4.0 * slew if moved else 0.0))
+    return starts
+
+
+def runs_of(cell: str, arcs: list[dict], ports: list | None = None) -> list[dict]:
+    """The arcs grouped into runs: each run a sequence of input states and
+    the arcs measured on it, [(step, arc index)] (step t: the arc's edge is
+    the change from state t-1 to state t). An arc joins a run when its own
+    sequence (setup states, then its edge) is a prefix of the run's, or the
+    run's sequence is a prefix of its own (the run is then extended), and no
+    arc of the run moves the same pin in the other direction (one driver
+    capacitor serves one pin and edge). A DR-SLG gate's evaluate and
+    precharge of one code so share one run; each arc is measured after the
+    same states as on a run of its own."""
+    ins = [n for n, d in (ports or cell_module(cell).PORTS) if d == "input"]
+
+    def seq(a):
+        st = [{p: s[p] for p in ins} for s in a["setup"]]
+        fin = dict(st[-1])
+        fin[a["pin"]] = 1 if a["edge"] == "rise" else 0
+        return st + [fin]
+
+    runs: list[dict] = []
+    for k, a in enumerate(arcs):
+        sq = seq(a)
+        for r in runs:
+            n = min(len(sq), len(r["states"]))
+            clash = any(arcs[j]["pin"] == a["pin"] and arcs[j]["edge"] != a["edge"]
+                        for _, j in r["edges"])
+            if r["states"][:n] == sq[:n] and not clash and len(sq) - 1 not in dict(r["edges"]):
+                if len(sq) > len(r["states"]):
+                    r["states"] = sq
+                r["edges"].append((len(sq) - 1, k))
+                break
+        else:
+            runs.append({"states": sq, "edges": [(len(sq) - 1, k)]})
+    for r in runs:
+        r["edges"].sort()
+        for t, k in r["edges"]:
+            moved = [p for p in ins if r["states"][t][p] != r["states"][t - 1][p]]
+            if moved != [arcs[k]["pin"]]:
+                raise SimError(f"{cell}: run step {t} moves {moved}, not the arc's pin {arcs[k]['pin']}")
+    return runs
+
+
+class Bench:
+    """The bench of one run (a sequence of input states and the arcs measured
+    on it), for a sweep of (input transition, output, load, driver
+    capacitors) points in one ngspice process: the netlist is written once,
+    and each point alters the sources' waveforms, the driver capacitors and
+    the loads, then runs its transient and its measurements (one process
+    serves many table points).
+
+    Every pin that an arc of the run moves is driven through a driver gate of
+    its own (widths DRV_W times its factor in `drv`), the other inputs by
+    ideal sources (EDGE_NS edges). mode 'drive': each output of `outs` has a
+    load capacitor (the point's output at the point's load, the others at
+    0); 'cal': no loads, the pins' transitions only. `ports` ([(name,
+    direction)] in .SUBCKT order) stands for the cell's PORTS, for a
+    subcircuit that is not an Iltri cell."""
+
+    def __init__(self, cell: str, sub: str, corner_name: str, run_: dict, arcs: list[dict], *,
+                 mode: str, drv: dict, outs: list[str], drive: int = 1, ports: list | None = None):
+        if mode not in ("drive", "cal"):
+            raise ValueError(mode)
+        self.cell, self.mode, self.drive = cell, mode, drive
+        self.corner = corner_name
+        self.vdd = float(corner(corner_name)["vdd_v"])
+        self.ports = ports or cell_module(cell).PORTS
+        self.ins = [n for n, d in self.ports if d == "input"]
+        self.states = run_["states"]
+        self.edges = [(t, arcs[k], k) for t, k in run_["edges"]]
+        self.driven = sorted({a["pin"] for _, a, _ in self.edges}, key=self.ins.index)
+        self.outs = list(outs) if mode == "drive" else []
+        nodes = [("vss" if d == "ground" else "vdd" if d == "power"
+                  else f"n_{p.lower()}_c" if p in self.driven else f"n_{p.lower()}")
+                 for p, d in self.ports]
+        lines = [f"* {cell} {corner_name}: edges "
+                 + ", ".join(f"{a['pin']} {a['edge']}" for _, a, _ in self.edges) + f", mode {mode}",
+                 header(corner_name), sub, "Vvdd vdd 0 {vdd}", "Vvss vss 0 0",
+                 "Vdrv vdrv 0 {vdd}", f"Xdut {' '.join(nodes)} {cell}"]
+        first, _ = self.waves(0.1, 0.0)
+        for p in self.ins:
+            q = p.lower()
+            if p in self.driven:
+                lines += [f"Vpin_{q} n_{q} n_{q}_c 0", f"Vdin_{q} din_{q} 0 {_pwl(first[f'vdin_{q}'])}",
+                          f"Xdrvp_{q} n_{q} din_{q} vdrv vdrv sg13_lv_pmos w={DRV_W['p'] * drv[p]:.6g}u "
+                          "l=0.13u ng=1 m=1",
+                          f"Xdrvn_{q} n_{q} din_{q} 0 0 sg13_lv_nmos w={DRV_W['n'] * drv[p]:.6g}u "
+                          "l=0.13u ng=1 m=1",
+                          f"Cdrv_{q} n_{q} 0 {10 ** CDRV_LOG10[0]:.6e}"]
+            else:
+                lines.append(f"V_{q} n_{q} 0 {_pwl(first[f'v_{q}'])}")
+        lines += [f"Cl_{o.lower()} n_{o.lower()} 0 0" for o in self.outs]
+        lines += [f".option method={METHOD} trtol={TRTOL}" + (f" reltol={RELTOL}" if RELTOL else "")]
+        self.netlist = lines
+        self.points: list[tuple[str, list[str], list[str], dict]] = []
+
+    def _span(self, slew: float, load: float) -> float:
+        """How long an edge is measured: until its output has settled."""
+        if self.mode == "cal":
+            return slew / 0.6 + 12.0 * slew + 0.5
+        return 1.0 + 4.0 * slew + 40.0 * load / self.drive
+
+    def waves(self, slew: float, load: float) -> tuple[dict, list[float]]:
+        """Every source's PWL points for one (transition, load), and the
+        start of each state. A state lasts PHASE_NS plus the settling time of
+        the load, 4 x slew more where a driven pin moved at its start, and at
+        least an edge's measuring span where it starts with a measured edge."""
+        settle = PHASE_NS_PER_PF * load / self.drive
+        measured = {t for t, _, _ in self.edges}
+        span = self._span(slew, load)
+        starts = [0.0]
+        for k in range(1, len(self.states)):
+            prev = k - 1
+            moved = prev > 0 and any(self.states[prev][p] != self.states[prev - 1][p]
+                                     for p in self.driven)
+            dur = PHASE_NS + settle + (4.0 * slew if moved else 0.0)
+            if prev in measured:
+                dur = max(dur, span + 0.1)
+            starts.append(starts[-1] + dur)
+        out = {}
+        for p in self.ins:
+            vals = [s[p] for s in self.states]
+            if p in self.driven:
+                out[f"vdin_{p.lower()}"] = _levels([1 - v for v in vals], starts, self.vdd, slew / 0.6)
+            else:
+                out[f"v_{p.lower()}"] = _levels(vals, starts, self.vdd, EDGE_NS)
+        return out, starts
+
+    def add(self, tag: str, slew: float, cdrv: dict, out: str | None = None,
+            load: float = 0.0) -> None:
+        """One point (`cdrv`: each driven pin's capacitor): its control lines
+        and measurement names (`tag`_e<edge>_...)."""
+        waves, starts = self.waves(slew, load)
+        vdd = self.vdd
+        ctl = [f"alter @{name}[pwl] = {_pwl_vector(pts)}" for name, pts in waves.items()]
+        ctl += [f"alter cdrv_{p.lower()} = {cdrv[p]:.6e}" for p in self.driven]
+        for o in self.outs:
+            ctl.append(f"alter cl_{o.lower()} = {load * 1e-12 if o == out else 0.0:.6e}")
+        lo, hi = 0.2 * vdd, 0.8 * vdd
+        span = self._span(slew, load)
+        meas, info = [], {"vdd": vdd, "edges": []}
+        for q, (t, a, k) in enumerate(self.edges):
+            t_e = starts[t]
+            stop = t_e + span
+            np_ = f"n_{a['pin'].lower()}"
+            e = a["edge"]
+            x, y = (lo, hi) if e == "rise" else (hi, lo)
+            g = f"{tag}_e{q}"
+            meas.append(f"{g}_s_in trig v({np_}) val={x:.6g} {e}=1 td={t_e:.6g}n "
+                        f"targ v({np_}) val={y:.6g} {e}=1 td={t_e:.6g}n")
+            ed = {"tag": g, "arc": k, "pin": a["pin"], "t_e": t_e, "stop": stop, "vdd": vdd}
+            oe = dict(a["outputs"]).get(out) if out else None
+            if self.mode == "drive" and oe:
+                no = f"n_{out.lower()}"
+                x2, y2 = (lo, hi) if oe == "rise" else (hi, lo)
+                meas += [
+                    f"{g}_d_out trig v({np_}) val={vdd / 2:.6g} {e}=1 td={t_e:.6g}n "
+                    f"targ v({no}) val={vdd / 2:.6g} {oe}=1 td={t_e:.6g}n",
+                    f"{g}_s_out trig v({no}) val={x2:.6g} {oe}=1 td={t_e:.6g}n "
+                    f"targ v({no}) val={y2:.6g} {oe}=1 td={t_e:.6g}n",
+                    f"{g}_v_start find v({no}) at={t_e:.6g}n",
+                    f"{g}_v_end find v({no}) at={stop:.6g}n",
+                    f"{g}_q_vss integ i(vvss) from={t_e:.6g}n to={stop:.6g}n",
+                    f"{g}_q_pin integ i(vpin_{a['pin'].lower()}) from={t_e:.6g}n to={stop:.6g}n"]
+                ed["out_edge"] = oe
+            info["edges"].append(ed)
+        stop = max(d["stop"] for d in info["edges"])
+        ctl.append(f"tran {TSTEP_NS:.4g}n {stop + 0.1:.6g}n 0 {TMAX_NS:.4g}n")
+        ctl += [f"meas tran {m}" for m in meas]
+        ctl.append("destroy all")
+        names = [m.split()[0] for m in meas]
+        self.points.append((tag, ctl, names, info))
+
+    def run(self, run_dir: Path, allow_missing: bool = False) -> dict:
+        """Run every point added, in one process: {tag: [figures of each
+        edge, with its info]}. With `allow_missing` (the calibration's
+        transitions only) a failed measurement is left out of its edge's
+        figures instead of failing."""
+        if not self.points:
+            return {}
+        lines = self.netlist + [".control"]
+        names = []
+        for _, ctl, nm, _ in self.points:
+            lines += ctl
+            names += nm
+        lines += [".endc", ".end"]
+        r = run("\n".join(lines) + "\n", run_dir, names, allow_missing=allow_missing)
+        out = {}
+        for tag, _, nm, info in self.points:
+            figs = []
+            for ed in info["edges"]:
+                g = ed["tag"]
+                figs.append(({n[len(g) + 1:]: r[n] for n in nm if n.startswith(g + "_") and n in r}, ed))
+            out[tag] = figs
+        self.points = []
+        return out
+
+
+def ideal_deck(cell: str, sub: str, corner_name: str, arc: dict) -> tuple[str, list[str], dict]:
+    """Every input from an ideal source: the pin ramps over the smallest index
+    transition, returns, and ramps again; the charge through its source on
+    the edge and on its return, and the output levels left behind."""
     c = corner(corner_name)
     vdd = float(c["vdd_v"])
-    ports = ports or cell_module(cell).PORTS
+    ports = cell_module(cell).PORTS
     ins = [n for n, d in ports if d == "input"]
-    pin, edge = arc["pin"], arc["edge"]
-    seq = {p: [s[p] for s in arc["setup"]] for p in ins}
-    seq[pin].append(1 if edge == "rise" else 0)
-    # each setup state lasts PHASE_NS, longer when the driven pin moves at its start
-    starts_e = [0.0]
-    for k in range(1, len(seq[pin])):
-        moved = mode != "ideal" and seq[pin][k - 1] != seq[pin][k - 2] if k > 1 else False
-        starts_e.append(starts_e[-1] + PHASE_NS + PHASE_NS_PER_PF * load
-                        + (4.0 * slew if moved else 0.0))
-    t_e = starts_e[-1]
-    lines = [f"* {cell} {corner_name}: {pin} {edge}, mode {mode}", header(corner_name), sub,
-             "Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
-    # VSS through its own source; the driven pin through a 0 V source (its charge)
-    sense = mode != "ideal"
-    nodes = [("vss" if d == "ground" else "vdd" if d == "power"
-              else f"n_{p.lower()}_c" if sense and p == pin else f"n_{p.lower()}")
-             for p, d in ports]
-    lines.append(f"Xdut {' '.join(nodes)} {cell}")
-    if sense:
-        lines.append(f"Vpin n_{pin.lower()} n_{pin.lower()}_c 0")
-    meas: list[str] = []
-    m_lines: list[str] = []
+    pin, slew = arc["pin"], spec()["liberty"]["index_1_input_transition_ns"][0]
+    seq = _sequence(arc, ins)
+    starts = _starts(seq[pin], slew, 0.0, False)
+    t_e = starts[-1]
+    t_r, t_f = t_e + CAP_NS, t_e + 2 * CAP_NS
+    stop = t_f + CAP_NS
+    lines = [f"* {cell} {corner_name}: {pin} {arc['edge']}, ideal sources", header(corner_name), sub,
+             "Vvdd vdd 0 {vdd}", "Vvss vss 0 0",
+             "Xdut " + " ".join("vss" if d == "ground" else "vdd" if d == "power"
+                                else f"n_{p.lower()}" for p, d in ports) + f" {cell}"]
     for p in ins:
         vals = seq[p] if p == pin else seq[p] + [seq[p][-1]]
-        if p == pin and mode != "ideal":
-            continue
-        pts = _levels(vals, starts_e, vdd, EDGE_NS)
-        t_r, t_f = t_e + CAP_NS, t_e + 2 * CAP_NS
-        if p == pin:       # ideal mode: the edge, its return, the edge again
+        pts = _levels(vals, starts, vdd, EDGE_NS)
+        if p == pin:       # the edge, its return, the edge again
             ramp = slew / 0.6
             v0, v1 = vals[-2] * vdd, vals[-1] * vdd
-            pts = _levels(vals, starts_e, vdd, EDGE_NS)[:-2] + [
-                (t_e, v0), (t_e + ramp, v1), (t_r, v1), (t_r + ramp, v0), (t_f, v0), (t_f + ramp, v1)]
+            pts = pts[:-2] + [(t_e, v0), (t_e + ramp, v1), (t_r, v1), (t_r + ramp, v0),
+                              (t_f, v0), (t_f + ramp, v1)]
         lines.append(f"V_{p} n_{p.lower()} 0 {_pwl(pts)}")
-    info = {"t_e": t_e, "vdd": vdd}
-    if mode == "ideal":
-        stop = t_f + CAP_NS
-        m_lines += [f".meas tran q_edge integ i(v_{pin.lower()}) from={t_e:.6g}n to={t_r:.6g}n",
-                    f".meas tran q_back integ i(v_{pin.lower()}) from={t_r:.6g}n to={t_f:.6g}n"]
-        meas += ["q_edge", "q_back"]
-        for p in [n for n, d in ports if d == "output"]:
-            m_lines.append(f".meas tran o_{p.lower()} find v(n_{p.lower()}) at={stop:.6g}n")
-            meas.append(f"o_{p.lower()}")
-        info.update(stop=stop, final=final_state(cell, arc))
-    else:
-        # the driver: its input is the inverse of the pin's levels, with the
-        # measured edge (and the earlier ones) ramped over slew / 0.6 (0-100 %)
-        ramp = slew / 0.6
-        inv = [1 - v for v in seq[pin]]
-        lines += ["Vdrv vdrv 0 {vdd}",
-                  f"Vdin din 0 {_pwl(_levels(inv, starts_e, vdd, ramp))}",
-                  f"Xdrvp n_{pin.lower()} din vdrv vdrv sg13_lv_pmos w={DRV_W['p'] * drv:.6g}u "
-                  "l=0.13u ng=1 m=1",
-                  f"Xdrvn n_{pin.lower()} din 0 0 sg13_lv_nmos w={DRV_W['n'] * drv:.6g}u "
-                  "l=0.13u ng=1 m=1",
-                  f"Cdrv n_{pin.lower()} 0 {cdrv:.6e}"]
-        np_ = f"n_{pin.lower()}"
-        lo, hi = 0.2 * vdd, 0.8 * vdd
-        a, b = (lo, hi) if edge == "rise" else (hi, lo)
-        m_lines.append(f".meas tran s_in trig v({np_}) val={a:.6g} {edge}=1 td={t_e:.6g}n "
-                       f"targ v({np_}) val={b:.6g} {edge}=1 td={t_e:.6g}n")
-        meas.append("s_in")
-        if mode == "cal":
-            stop = t_e + slew / 0.6 + 8.0 * slew + 0.5
-        else:
-            oe = dict(arc["outputs"])[out]
-            no = f"n_{out.lower()}"
-            stop = t_e + 1.0 + 4.0 * slew + 40.0 * load
-            lines.append(f"Cload {no} 0 {load:.6g}p")
-            a2, b2 = (lo, hi) if oe == "rise" else (hi, lo)
-            m_lines += [
-                f".meas tran d_out trig v({np_}) val={vdd / 2:.6g} {edge}=1 td={t_e:.6g}n "
-                f"targ v({no}) val={vdd / 2:.6g} {oe}=1 td={t_e:.6g}n",
-                f".meas tran s_out trig v({no}) val={a2:.6g} {oe}=1 td={t_e:.6g}n "
-                f"targ v({no}) val={b2:.6g} {oe}=1 td={t_e:.6g}n",
-                f".meas tran v_start find v({no}) at={t_e:.6g}n",
-                f".meas tran v_end find v({no}) at={stop:.6g}n",
-                f".meas tran q_vss integ i(vvss) from={t_e:.6g}n to={stop:.6g}n",
-                f".meas tran q_pin integ i(vpin) from={t_e:.6g}n to={stop:.6g}n"]
-            meas += ["d_out", "s_out", "v_start", "v_end", "q_vss", "q_pin"]
-            info.update(out_edge=oe)
-        info.update(stop=stop)
-    lines += m_lines
-    # largest step: a fifteenth of the faster of the input edge and the output's
-    # expected transition (about 17 ps + 4 ps per fF)
-    tmax = (slew if mode == "cal" else min(slew, 0.017 + 4.0 * load)) / 15.0
-    # ideal mode: the pin charge needs the finest steps over the edges
-    tmax = min(max(tmax, TMAX_NS[0]), TMAX_NS[1]) if mode != "ideal" else TMAX_NS[0]
-    lines.append(".option method=gear")
-    lines.append(f".tran {tmax:.4g}n {info['stop'] + 0.1:.6g}n 0 {tmax:.4g}n")
-    lines.append(".end")
-    return "\n".join(lines) + "\n", meas, info
+    meas = ["q_edge", "q_back"]
+    lines += [f".meas tran q_edge integ i(v_{pin.lower()}) from={t_e:.6g}n to={t_r:.6g}n",
+              f".meas tran q_back integ i(v_{pin.lower()}) from={t_r:.6g}n to={t_f:.6g}n"]
+    for p in [n for n, d in ports if d == "output"]:
+        lines.append(f".meas tran o_{p.lower()} find v(n_{p.lower()}) at={stop:.6g}n")
+        meas.append(f"o_{p.lower()}")
+    lines += [f".option method={METHOD} trtol={TRTOL}",
+              f".tran {TSTEP_NS:.4g}n {stop + 0.1:.6g}n 0 {IDEAL_TMAX_NS:.4g}n", ".end"]
+    return "\n".join(lines) + "\n", meas, {"vdd": vdd, "stop": stop, "final": final_state(cell, arc)}
 
 
 # --- Jobs --------------------------------------------------------------------
@@ -289,129 +455,165 @@ class Char:
         with ThreadPoolExecutor(self.jobs) as ex:
             return list(ex.map(fn, items))
 
-    # driver for (pin, edge): width factor; its capacitor for (pin, edge,
-    # slew): fixed-count bisection; both cached
-    def calibrate(self, cell: str, sub: str, arcs: list[dict],
-                  ports: list | None = None) -> tuple[dict, dict]:
+    def calibrate(self, cell: str, sub: str, arcs: list[dict], ports: list | None = None,
+                  drive: int = 1) -> tuple[dict, dict, dict]:
+        """For each (pin, edge), on the run of its first arc alone: the
+        driver's width factor (the first of DRV_FACTORS whose pin transition
+        with the least capacitor is at most DRV_HEADROOM times the smallest
+        index transition), then for each index transition the capacitor that
+        gives the pin that transition (no output load) within CAL_TOL / 3:
+        regula falsi on log C (`_next_guess`), CAL_ROUNDS rounds at most, each
+        round one process for all transitions still open. Returns the
+        capacitors {(pin, edge, transition): F}, the factors {(pin, edge): f}
+        and the slopes d(transition)/dC (ns / F) for the table points'
+        first correction."""
         key_arcs = {}
-        for a in arcs:
-            key_arcs.setdefault((a["pin"], a["edge"]), a)
-        first_out = {k: a["outputs"][0][0] for k, a in key_arcs.items()}
-        work = [(k, s) for k in key_arcs for s in self.lib["index_1_input_transition_ns"]]
-        # the cache holds while every calibration deck (at a reference C) is unchanged
-        h = hashlib.sha256(f"{CDRV_LOG10} {BISECT_STEPS} {DRV_FACTORS} {DRV_HEADROOM}".encode())
-        for (pin, edge), slew in work:
-            h.update(deck(cell, sub, self.corner, key_arcs[(pin, edge)], slew=slew,
-                          out=first_out[(pin, edge)], load=0.0, cdrv=1e-15, mode="cal",
-                          ports=ports)[0].encode())
-        digest = h.hexdigest()
-        cache = self.root / cell / "drivers.json"
-        if cache.is_file():
-            data = json.loads(cache.read_text())
-            if data.get("digest") == digest:
-                return ({tuple(k.split(":")[:2]) + (float(k.split(":")[2]),): v
-                         for k, v in data["cdrv"].items()},
-                        {tuple(k.split(":")): v for k, v in data["drv"].items()})
+        for k, a in enumerate(arcs):
+            key_arcs.setdefault((a["pin"], a["edge"]), k)
+        i1 = self.lib["index_1_input_transition_ns"]
+        ins = [n for n, d in (ports or cell_module(cell).PORTS) if d == "input"]
 
-        def strength(key):
-            """The first factor of DRV_FACTORS with which the driver, with the
-            least capacitor, gives the pin at most DRV_HEADROOM times the
-            smallest index transition (a large input needs a stronger gate)."""
+        def one(key):
             pin, edge = key
-            slew = min(self.lib["index_1_input_transition_ns"])
+            k = key_arcs[key]
+            a = arcs[k]
+            st = [{p: s[p] for p in ins} for s in a["setup"]]
+            fin = dict(st[-1], **{pin: 1 if edge == "rise" else 0})
+            run_ = {"states": st + [fin], "edges": [(len(st), k)]}
+            rd = self.root / cell / "cal" / f"{pin}_{edge}"
+            b = None
             for f in DRV_FACTORS:
-                d, meas, _ = deck(cell, sub, self.corner, key_arcs[key], slew=slew,
-                                  out=first_out[key], load=0.0, cdrv=10 ** CDRV_LOG10[0],
-                                  mode="cal", drv=f, ports=ports)
-                r = run(d, self.root / cell / "cal" / f"{pin}_{edge}_drv{f}", meas)
-                if abs(r["s_in"]) * 1e9 <= DRV_HEADROOM * slew:
-                    return f
-            raise SimError(f"{cell}: {pin} {edge}: no driver of {DRV_FACTORS} x DRV_W reaches "
-                           f"{DRV_HEADROOM} x {slew} ns")
+                b = Bench(cell, sub, self.corner, run_, arcs, mode="cal", drv={pin: f}, outs=[],
+                          drive=drive, ports=ports)
+                b.add("c", min(i1), {pin: 10 ** CDRV_LOG10[0]})
+                (r, _), = b.run(rd / f"drv{f}")["c"]
+                if abs(r["s_in"]) * 1e9 <= DRV_HEADROOM * min(i1):
+                    break
+            else:
+                raise SimError(f"{cell}: {pin} {edge}: no driver of {DRV_FACTORS} x DRV_W reaches "
+                               f"{DRV_HEADROOM} x {min(i1)} ns")
+            seen = {s: [(CDRV_LOG10[0], abs(r["s_in"]) * 1e9)] if s == min(i1) else [] for s in i1}
+            guess = {s: math.log10(max(s * CAL_GUESS_F_PER_NS / f, 10 ** CDRV_LOG10[0])) for s in i1}
+            done = {}
+            for rnd in range(CAL_ROUNDS):
+                todo = [s for s in i1 if s not in done]
+                if not todo:
+                    break
+                for n, s in enumerate(todo):
+                    x = _next_guess(seen[s], s, guess[s])
+                    b.add(f"s{n}", s, {pin: 10 ** x})
+                    seen[s].append((x, None))
+                res = b.run(rd / f"r{rnd}", allow_missing=True)
+                for n, s in enumerate(todo):
+                    x, _ = seen[s].pop()
+                    (r, _), = res[f"s{n}"]
+                    got = abs(r["s_in"]) * 1e9 if "s_in" in r else math.inf
+                    seen[s].append((x, got))
+                    if abs(got - s) <= CAL_TOL / 3 * s:
+                        done[s] = x
+            if len(done) != len(i1):
+                raise SimError(f"{cell}: {pin} {edge}: no driver capacitor within {CAL_TOL / 3:.2%} "
+                               f"of {[s for s in i1 if s not in done]} ns after {CAL_ROUNDS} rounds")
+            return f, {s: 10 ** done[s] for s in i1}, {s: _slope(seen[s], done[s]) for s in i1}
 
-        drv = dict(zip(key_arcs, self._pool(strength, list(key_arcs))))
+        keys = list(key_arcs)
+        got = dict(zip(keys, self._pool(one, keys)))
+        drv = {k: v[0] for k, v in got.items()}
+        cdrv = {k + (s,): c for k, v in got.items() for s, c in v[1].items()}
+        slope = {k + (s,): d for k, v in got.items() for s, d in v[2].items()}
+        return cdrv, drv, slope
 
-        def search(item):
-            (pin, edge), slew = item
-            lo, hi = CDRV_LOG10[0], math.log10(CDRV_LOG10[1] * slew)
-            for step in range(BISECT_STEPS):
-                mid = (lo + hi) / 2
-                d, meas, _ = deck(cell, sub, self.corner, key_arcs[(pin, edge)], slew=slew,
-                                  out=first_out[(pin, edge)], load=0.0, cdrv=10 ** mid, mode="cal",
-                                  drv=drv[(pin, edge)], ports=ports)
-                r = run(d, self.root / cell / "cal" / f"{pin}_{edge}_{slew}" / f"s{step:02d}", meas)
-                if abs(r["s_in"]) * 1e9 < slew:
-                    lo = mid
-                else:
-                    hi = mid
-            return 10 ** ((lo + hi) / 2)
-
-        vals = self._pool(search, work)
-        out = {(k[0], k[1], s): v for (k, s), v in zip(work, vals)}
-        cache.parent.mkdir(parents=True, exist_ok=True)
-        cache.write_text(json.dumps({"digest": digest,
-                                     "cdrv": {f"{p}:{e}:{s}": v for (p, e, s), v in out.items()},
-                                     "drv": {f"{p}:{e}": v for (p, e), v in drv.items()}},
-                                    indent=1))
-        return out, drv
+    def sweep(self, cell: str, sub: str, arcs: list[dict], run_: dict, cal: tuple, i: int,
+              tag: str, loads: list[float] | None = None, ports: list | None = None,
+              drive: int = 1) -> dict:
+        """The table points of every arc of run `run_` at index transition i:
+        each output of its arcs at each load, in one process; where the
+        output's load moved a pin's transition (through the gate-drain
+        capacitance) past CAL_TOL, that pin's capacitor is corrected by secant
+        steps (the first with the calibration's slope), each further round
+        one process for the points still off, POINT_TRIES runs of a point in
+        all; then it fails. Returns {(arc index, out, j): figures}."""
+        cdrv, drv, slope = cal
+        slew = self.lib["index_1_input_transition_ns"][i]
+        loads = loads if loads is not None else load_index(cell)
+        keys = {}
+        for _, k in run_["edges"]:
+            keys.setdefault(arcs[k]["pin"], (arcs[k]["pin"], arcs[k]["edge"]))
+        outs = []
+        for _, k in run_["edges"]:
+            outs += [o for o, _ in arcs[k]["outputs"] if o not in outs]
+        pts = [(o, j) for o in outs for j in range(len(loads))]
+        hist = {(p, pin): [] for p in pts for pin in keys}   # (C, transition error ns) per run
+        final = {}
+        rd = self.root / cell / tag / f"i{i}"
+        for n in range(POINT_TRIES):
+            todo = [p for p in pts if p not in final]
+            if not todo:
+                break
+            b = Bench(cell, sub, self.corner, run_, arcs, mode="drive",
+                      drv={pin: drv[key] for pin, key in keys.items()}, outs=outs, drive=drive,
+                      ports=ports)
+            for m, p in enumerate(todo):
+                cs = {}
+                for pin, key in keys.items():
+                    h = hist[(p, pin)]
+                    if not h:
+                        c = cdrv[key + (slew,)]
+                    elif abs(h[-1][1]) <= CAL_TOL * slew:
+                        c = h[-1][0]
+                    elif len(h) == 1:
+                        c = h[0][0] - h[0][1] / slope[key + (slew,)]
+                    else:
+                        (c0, f0), (c1, f1) = h[-2], h[-1]
+                        c = c1 - f1 * (c1 - c0) / (f1 - f0) if f1 != f0 else c1
+                    cs[pin] = max(c, 10 ** CDRV_LOG10[0])
+                    h.append((cs[pin], None))
+                b.add(f"p{m}", slew, cs, p[0], loads[p[1]])
+            res = b.run(rd / f"try{n}")
+            for m, p in enumerate(todo):
+                errs = {}
+                for r, ed in res[f"p{m}"]:
+                    errs[ed["pin"]] = abs(r["s_in"]) * 1e9 - slew
+                for pin in keys:
+                    h = hist[(p, pin)]
+                    h[-1] = (h[-1][0], errs[pin])
+                if all(abs(e) <= CAL_TOL * slew for e in errs.values()) or n == POINT_TRIES - 1:
+                    final[p] = {}
+                    for r, ed in res[f"p{m}"]:
+                        if "out_edge" in ed:
+                            final[p][ed["arc"]] = check_point(
+                                r, ed, slew, loads[p[1]],
+                                f"{rd}: arc {ed['arc']} {p[0]} load {loads[p[1]]} pF")
+        return {(k, o, j): v for (o, j), per in final.items() for k, v in per.items()}
 
     def cell(self, cell: str) -> dict:
         m = cell_module(cell)
         data = {"name": cell, "kind": m.KIND, "ports": m.PORTS, "area": cell_area(cell),
-                "function": getattr(m, "FUNCTION", {})}
+                "function": getattr(m, "FUNCTION", {}), "drive": liberty.drive(cell)}
         arcs = getattr(m, "ARCS", [])
         if m.KIND != "logic":
             return data
         if not arcs:
             raise SimError(f"{cell}: a logic cell with no ARCS")
+        drive = data["drive"]
         sub, note = cell_netlist(cell, self.corner)
         data["netlist"] = note
-        cdrv, drv = self.calibrate(cell, sub, arcs)
-        i1, i2 = self.lib["index_1_input_transition_ns"], self.lib["index_2_output_load_pf"]
-        work = [(k, out, i, j) for k, a in enumerate(arcs) for out, _ in a["outputs"]
-                for i in range(len(i1)) for j in range(len(i2))]
-        res = dict(zip(work, self._pool(
-            lambda w: self.point(cell, sub, arcs[w[0]], cdrv, drv, w[1], w[2], w[3],
-                                 tag=f"arc{w[0]:02d}_{arcs[w[0]]['pin']}_{w[1]}"), work)))
-        ideal = self._pool(lambda k: self._ideal(cell, sub, arcs, k), range(len(arcs)))
-        data.update(assemble(cell, arcs, res, ideal, len(i1), len(i2)))
+        shutil.rmtree(self.root / cell, ignore_errors=True)     # no run folder of an earlier build
+        cal = self.calibrate(cell, sub, arcs, drive=drive)
+        n1, loads = len(self.lib["index_1_input_transition_ns"]), load_index(cell)
+        runs = runs_of(cell, arcs)
+        work = [(r, i) for r in range(len(runs)) for i in range(n1)]
+        sweeps = self._pool(lambda w: self.sweep(cell, sub, arcs, runs[w[0]], cal, w[1],
+                                                 tag=f"run{w[0]:02d}", drive=drive), work)
+        res = {(k, out, i, j): v for (r, i), sw in zip(work, sweeps) for (k, out, j), v in sw.items()}
+        need = ideal_arcs(cell, arcs)
+        ideal = dict(zip(need, self._pool(lambda k: self._ideal(cell, sub, arcs, k), need)))
+        data.update(assemble(cell, arcs, res, ideal, n1, len(loads)))
+        data["loads"] = loads
         return data
 
-    def point(self, cell: str, sub: str, a: dict, cdrv: dict, drv: dict, out: str, i: int,
-              j: int, tag: str, ports: list | None = None) -> dict:
-        """One table point of arc `a` (index transition i, load j), output
-        `out`: the driver's capacitor from the calibration (no load); where
-        the output's load moves the pin's transition (through the gate-drain
-        capacitance) past CAL_TOL, secant steps on C, POINT_TRIES runs in all,
-        the first with the slope of the calibration between this index
-        transition and its neighbour."""
-        i1, i2 = self.lib["index_1_input_transition_ns"], self.lib["index_2_output_load_pf"]
-        slew, load = i1[i], i2[j]
-        rd0 = self.root / cell / tag / f"p{i}{j}"
-        key = (a["pin"], a["edge"])
-        ii = i + 1 if i + 1 < len(i1) else i - 1
-        slope = (i1[ii] - slew) / (cdrv[key + (i1[ii],)] - cdrv[key + (slew,)])   # ns / F
-        cs, fs = [cdrv[key + (slew,)]], []
-        for n in range(POINT_TRIES):
-            if n == 1:
-                cs.append(cs[0] - fs[0] / slope)
-            elif n > 1:
-                c0, c1, f0, f1 = cs[-2], cs[-1], fs[-2], fs[-1]
-                cs.append(c1 - f1 * (c1 - c0) / (f1 - f0) if f1 != f0 else c1)
-            cs[-1] = max(cs[-1], 10 ** CDRV_LOG10[0])
-            d, meas, info = deck(cell, sub, self.corner, a, slew=slew, out=out, load=load,
-                                 cdrv=cs[-1], mode="drive", drv=drv[key], ports=ports)
-            rd = rd0 if n == 0 else rd0 / f"try{n}"
-            r = run(d, rd, meas)
-            fs.append(abs(r["s_in"]) * 1e9 - slew)
-            if abs(fs[-1]) <= CAL_TOL * slew:
-                break
-        return check_point(r, info, slew, load, rd)
-
     def _ideal(self, cell, sub, arcs, k):
-        slew = self.lib["index_1_input_transition_ns"][0]
-        d, meas, info = deck(cell, sub, self.corner, arcs[k], slew=slew, out=None, load=0.0,
-                             cdrv=None, mode="ideal")
+        d, meas, info = ideal_deck(cell, sub, self.corner, arcs[k])
         r = run(d, self.root / cell / f"ideal{k:02d}", meas)
         vdd = info["vdd"]
         levels = {p: r[f"o_{p.lower()}"] for p in outputs(cell)}
@@ -425,6 +627,74 @@ class Char:
                                          for p, v in info["final"].items() if v)
         return {"q_edge": r["q_edge"], "q_back": r["q_back"], "vdd": vdd,
                 "leak_pw": power * 1e12, "final": info["final"]}
+
+
+def _next_guess(seen: list[tuple[float, float | None]], target: float, guess: float) -> float:
+    """The next log10(C) of the calibration: the first guess; then, with
+    points on both sides of the target, linear interpolation in C between
+    the nearest two (kept inside the bracket); with points on one side
+    only, a step towards the target along log(transition) against log C
+    (the slope of the two nearest points, or 1 with one point), at most a
+    decade. A transition that was not measured (it did not finish in the
+    run) counts as above the target."""
+    pts = [(x, s) for x, s in seen if s is not None]
+    if not pts:
+        return guess
+    lo = [(x, s) for x, s in pts if s < target]
+    hi = [(x, s) for x, s in pts if s >= target]
+    if lo and hi:
+        (x0, s0), (x1, s1) = max(lo, key=lambda p: p[0]), min(hi, key=lambda p: p[0])
+        if not math.isfinite(s1) or s1 == s0:
+            return (x0 + x1) / 2
+        c0, c1 = 10 ** x0, 10 ** x1     # the transition is near linear in C
+        c = c0 + (target - s0) * (c1 - c0) / (s1 - s0)
+        c = min(max(c, c0 + 0.02 * (c1 - c0)), c1 - 0.02 * (c1 - c0))
+        return math.log10(c)
+    side = sorted(lo or hi, key=lambda p: abs(math.log(p[1] / target)) if math.isfinite(p[1]) else 1e9)
+    x, s = side[0]
+    if not math.isfinite(s):
+        return x - 1.0
+    slope = 1.0
+    if len(side) >= 2 and math.isfinite(side[1][1]) and side[1][0] != x and side[1][1] != s:
+        slope = max((math.log10(side[1][1]) - math.log10(s)) / (side[1][0] - x), 0.05)
+    step = (math.log10(target) - math.log10(s)) / slope
+    return x + max(min(step, 1.0), -1.0)
+
+
+def _slope(seen: list[tuple[float, float | None]], x: float) -> float:
+    """d(transition)/dC (ns / F) near log10(C) = x from the calibration's own
+    points (the nearest other point; with one point, transition / C), for
+    the first correction step."""
+    pts = sorted({(px, s) for px, s in seen if s is not None and math.isfinite(s)},
+                 key=lambda p: abs(p[0] - x))
+    if not pts:
+        raise SimError("calibration without a measured point: no slope")
+    here = pts[0]
+    for px, s in pts[1:]:
+        if px != here[0] and s != here[1]:
+            return (s - here[1]) / (10 ** px - 10 ** here[0])
+    # one point only (the first guess was within the tolerance): transition
+    # proportional to C, a first step that the secant steps then correct
+    return here[1] / 10 ** here[0]
+
+
+def load_index(cell: str, drive: int | None = None) -> list[float]:
+    """The cell's load index (pF): the specification's, every point after
+    the first times the cell's drive (Iltri specification, section 5)."""
+    return liberty.load_index(cell) if drive is None else liberty.scaled_loads(drive)
+
+
+def ideal_arcs(cell: str, arcs: list[dict]) -> list[int]:
+    """The arcs whose ideal-source run is needed: the first of each pin (its
+    capacitance) and the first that leaves each state (its leakage)."""
+    need, pins, states = [], set(), set()
+    for k, a in enumerate(arcs):
+        st = state_when(final_state(cell, a))
+        if a["pin"] not in pins or st not in states:
+            need.append(k)
+        pins.add(a["pin"])
+        states.add(st)
+    return need
 
 
 def check_point(r: dict, info: dict, slew: float, load: float, where) -> dict:
@@ -446,7 +716,7 @@ def check_point(r: dict, info: dict, slew: float, load: float, where) -> dict:
     return {"delay": r["d_out"] * 1e9, "slew": abs(r["s_out"]) * 1e9, "energy": energy}
 
 
-def assemble(cell: str, arcs: list[dict], res: dict, ideal: list[dict], n1: int, n2: int) -> dict:
+def assemble(cell: str, arcs: list[dict], res: dict, ideal: dict, n1: int, n2: int) -> dict:
     """Liberty figures of a logic cell from its runs."""
     def grid(k, out, what):
         return [[res[(k, out, i, j)][what] for j in range(n2)] for i in range(n1)]
@@ -471,7 +741,8 @@ def assemble(cell: str, arcs: list[dict], res: dict, ideal: list[dict], n1: int,
         group(power, (out, a["pin"], w), {"pin": out, "related": a["pin"], "when": w},
               {f"{oe}_power": grid(k, out, "energy")})
     caps, leak = {}, {}
-    for a, r in zip(arcs, ideal):
+    for k, r in ideal.items():
+        a = arcs[k]
         if a["pin"] not in caps:
             c_edge = abs(r["q_edge"]) / r["vdd"] * 1e12
             c_back = abs(r["q_back"]) / r["vdd"] * 1e12
@@ -545,9 +816,10 @@ def comment(corner_name: str, notes: list[str]) -> list[str]:
         f"Delays {s['delay_threshold_pct']} % to {s['delay_threshold_pct']} %, transitions "
         f"{s['slew_threshold_pct'][0]}-{s['slew_threshold_pct'][1]} %; each input driven through "
         "an sg13_lv inverter (widths scaled per pin so that it reaches the smallest index "
-        "transition) whose load is set by bisection (and per table point, where the "
+        "transition) whose load is set by a fixed-count search (and per table point, where the "
         "output's load moves the pin, by secant steps) so that the pin sees the index "
-        f"transition within {CAL_TOL:.0%}.",
+        f"transition within {CAL_TOL:.0%}. Tables on the kit's 7x7 index points; a cell of "
+        "drive xN has every load point after the first times N, as the kit's tables.",
         f"internal_power: energy (pJ) {ENERGY_DEF}; the two edges of an input cycle sum to "
         "the energy drawn from VDD less C_load * VDD^2. Written once per arc, with its last "
         "output (XT/XF timing arcs carry no energy of their own).",
@@ -579,31 +851,45 @@ def main(argv=None) -> int:
                     help="copy the generated files to cells/<name>/ and lib/")
     args = ap.parse_args(argv)
     t0 = time.time()
+    set_slots(args.jobs)          # ngspice processes at once, over every cell and corner
+    chars = {cn: Char(cn, args.jobs) for cn in args.corners}
+    items = [(cn, cell) for cn in args.corners for cell in args.cells]
+
+    def one(item):
+        cn, cell = item
+        t1 = time.time()
+        data = chars[cn].cell(cell)
+        text = liberty.cell_text(data)
+        liberty.parse(liberty.header(cn, []) + text + "}\n")   # must read back
+        p = fragment_path(cell, cn)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(text)
+        cpu = cpu_under(chars[cn].root / cell)
+        print(f"{cn} {cell}: wall {time.time() - t1:.0f} s, ngspice CPU {cpu:.0f} s", flush=True)
+        return text, data.get("netlist"), cpu
+
+    # every cell of every corner at once: the slots above bound the processes
+    with ThreadPoolExecutor(len(items)) as ex:
+        done = dict(zip(items, ex.map(one, items)))
+    rows = ["corner\tcell\tngspice_cpu_s"]
     for cn in args.corners:
-        ch = Char(cn, args.jobs)
-        frags, notes = [], []
-        for cell in args.cells:
-            t1 = time.time()
-            data = ch.cell(cell)
-            text = liberty.cell_text(data)
-            liberty.parse(liberty.header(cn, []) + text + "}\n")   # must read back
-            p = fragment_path(cell, cn)
-            p.parent.mkdir(parents=True, exist_ok=True)
-            p.write_text(text)
-            frags.append(text)
-            if "netlist" in data:
-                notes.append(f"{cell}: {data['netlist']}")
-            print(f"{cn} {cell}: {time.time() - t1:.0f} s", flush=True)
+        frags = [done[(cn, c)][0] for c in args.cells]
+        notes = [f"{c}: {done[(cn, c)][1]}" for c in args.cells if done[(cn, c)][1]]
         out = lib_path(cn)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(liberty.library_text(cn, comment(cn, notes), frags))
         liberty.read(out)
         print(f"wrote {out}", flush=True)
+        rows += [f"{cn}\t{c}\t{done[(cn, c)][2]:.1f}" for c in args.cells]
         if args.commit:
             LIB_DIR.mkdir(exist_ok=True)
             shutil.copyfile(out, lib_path(cn, committed=True))
             for cell in args.cells:
                 shutil.copyfile(fragment_path(cell, cn), fragment_path(cell, cn, committed=True))
+    (build_dir("reports") / "char_cpu.tsv").write_text("\n".join(rows) + "\n")
+    for cell in args.cells:
+        print(f"{cell}: ngspice CPU over the corners "
+              f"{sum(done[(cn, cell)][2] for cn in args.corners):.0f} s", flush=True)
     print(f"characterisation wall time {time.time() - t0:.0f} s")
     return 0
 

@@ -6,6 +6,7 @@ sections 3.5, 4.4 and 5). The reader raises LibertyError on anything it cannot
 parse: a garbled file never reads as an empty or partial library."""
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,16 +20,106 @@ class LibertyError(ValueError):
 
 # --- The library header ------------------------------------------------------
 
-DELAY_TEMPLATE = "iltri_delay_5x5"
-POWER_TEMPLATE = "iltri_power_5x5"
+# The kit's own table templates (its Liberty: TIMING_DELAY_7x7ds1, POWER_7x7ds1,
+# CONSTRAINT_4x4, mpw_CONSTRAINT_4x4), with the specification's index points
+# (Iltri specification, section 5). A cell of drive xN overrides index_2 in
+# each table with the load points scaled as the kit scales them.
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+POWER_TEMPLATE = "POWER_7x7ds1"
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+MPW_TEMPLATE = "mpw_CONSTRAINT_4x4"
+KIT_LIB_DIR = Path("libs.ref") / "sg13g2_stdcell" / "lib"
+# Library-level defaults taken from the kit's Liberty of the same corner (its
+# wire-load and operating-condition defaults name groups of its own and are not taken).
+KIT_DEFAULTS = ("default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap",
+                "default_input_pin_cap", "default_leakage_power_density",
+                "default_max_capacitance", "default_max_fanout", "default_max_transition",
+                "default_output_pin_cap", "in_place_swap_mode")
 # Tables whose values are times (ns); the others are energies or capacitances.
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
 
 def num(v: float) -> str:
-    """A figure as written: six significant digits."""
+    """A figure as written: six significant digits (a NaN or an infinity is
+    refused: no reader could judge it)."""
+    if not math.isfinite(v):
+        raise LibertyError(f"{v} is not a finite number")
     return f"{v:.6g}"
+
+
+def number(text) -> float:
+    """A finite number from Liberty text; anything else (NaN and infinities
+    included, which compare false with every limit) raises LibertyError."""
+    try:
+        v = float(str(text).strip().strip('"'))
+    except ValueError:
+        raise LibertyError(f"not a number: {text!r}") from None
+    if not math.isfinite(v):
+        raise LibertyError(f"not a finite number: {text!r}")
+    return v
+
+
+def drive(cell: str) -> int:
+    """A cell's drive: N of a name ending in _xN, else 1."""
+    m = re.search(r"_x(\d+)$", cell)
+    return int(m.group(1)) if m else 1
+
+
+def scaled_loads(n: int) -> list[float]:
+    """The load index of a cell of drive xN: the specification's, every point
+    after the first times N when `index_2_scales_with_drive` (as the kit's tables)."""
+    lib = spec()["liberty"]
+    i2 = [float(v) for v in lib["index_2_output_load_pf"]]
+    if not lib.get("index_2_scales_with_drive", False) or n == 1:
+        return i2
+    return [i2[0]] + [float(f"{v * n:.6g}") for v in i2[1:]]
+
+
+def load_index(cell: str) -> list[float]:
+    return scaled_loads(drive(cell))
+
+
+def footprint(cell: str, kind: str) -> str:
+    """The cell's `cell_footprint`, in the kit's manner: the function without
+    the library prefix and the drive (cells that swap in place share it);
+    every filler is "fill", as in the kit."""
+    if kind == "fill":
+        return "fill"
+    base = re.sub(r"^iltri_", "", cell)
+    return re.sub(r"_x\d+$", "", base)
+
+
+def kit_lib_path(corner_name: str) -> Path:
+    """The kit's Liberty file of a corner: the Iltri library's name with the
+    kit library's prefix (same process corner, supply and temperature)."""
+    from .spec import pdk_root
+    kit = re.sub(r"^iltri_", "sg13g2_stdcell_", library_name(corner_name))
+    return pdk_root() / KIT_LIB_DIR / f"{kit}.lib"
+
+
+def kit_defaults(corner_name: str) -> dict:
+    """KIT_DEFAULTS as the kit's Liberty of the corner gives them (its
+    library header, before the first cell); a missing one is an error."""
+    path = kit_lib_path(corner_name)
+    if not path.is_file():
+        raise LibertyError(f"kit Liberty not found: {path}")
+    text = path.read_text()
+    head = text[: text.find("cell (")] if "cell (" in text else text
+    out = {}
+    for k in KIT_DEFAULTS:
+        m = re.findall(rf"^\s*{k}\s*:\s*([^;]+?)\s*;", head, re.M)
+        if len(m) != 1:
+            raise LibertyError(f"{path}: {len(m)} values of {k} in the library header")
+        v = m[0].strip('"')
+        if k != "in_place_swap_mode":
+            try:
+                if not math.isfinite(float(v)):
+                    raise ValueError
+            except ValueError:
+                raise LibertyError(f"{path}: {k} = {v!r} is not a finite number") from None
+        out[k] = v
+    return out
 
 
 def _index(values) -> str:
@@ -70,15 +161,10 @@ def header(corner_name: str, comment_lines: list[str]) -> str:
                 f"  output_threshold_pct_{edge} : {num(d)};",
                 f"  slew_lower_threshold_pct_{edge} : {num(lo)};",
                 f"  slew_upper_threshold_pct_{edge} : {num(hi)};"]
+    out.append("  slew_derate_from_library : 1;")
+    out += [f"  {k} : {v};" for k, v in kit_defaults(corner_name).items()]
+    ci = lib["constraint_index_ns"]
     out += [
-        "  slew_derate_from_library : 1;",
-        "  default_cell_leakage_power : 0;",
-        "  default_fanout_load : 1;",
-        "  default_inout_pin_cap : 0;",
-        "  default_input_pin_cap : 0;",
-        "  default_output_pin_cap : 0;",
-        "  default_leakage_power_density : 0;",
-        f"  default_max_transition : {num(i1[-1])};",
         f'  default_operating_conditions : {name};',
         f"  voltage_map (VDD, {num(c['vdd_v'])});",
         "  voltage_map (VSS, 0);",
@@ -99,16 +185,31 @@ def header(corner_name: str, comment_lines: list[str]) -> str:
         f"    index_1 {_index(i1)};",
         f"    index_2 {_index(i2)};",
         "  }",
+        f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f"    index_1 {_index(ci)};",
+        f"    index_2 {_index(ci)};",
+        "  }",
+        f"  lu_table_template ({MPW_TEMPLATE}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        f"    index_1 {_index(ci)};",
+        "  }",
     ]
     return "\n".join(out) + "\n"
 
 
-def _table(kind: str, template: str, values: list[list[float]], ind: str) -> list[str]:
+def _table(kind: str, template: str, values: list[list[float]], ind: str,
+           loads: list[float]) -> list[str]:
     s = spec()["liberty"]
+    for row in values:
+        for v in row:
+            if not math.isfinite(v):
+                raise LibertyError(f"{kind}: {v} is not a finite number")
     rows = [ind + '    "' + ", ".join(num(v) for v in row) + '"' for row in values]
     return ([f"{ind}{kind} ({template}) {{",
              f"{ind}  index_1 {_index(s['index_1_input_transition_ns'])};",
-             f"{ind}  index_2 {_index(s['index_2_output_load_pf'])};",
+             f"{ind}  index_2 {_index(loads)};",
              f"{ind}  values ( \\"]
             + [r + (", \\" if i < len(rows) - 1 else " \\") for i, r in enumerate(rows)]
             + [f"{ind}  );", f"{ind}}}"])
@@ -134,7 +235,9 @@ def cell_text(c: dict) -> str:
     lists of {pin, related, when, sense, tables} (an empty `when`: the group
     holds under every state of the other inputs, and has no when/sdf_cond), and
     function {output: Liberty expression} for static cells."""
-    o = [f"  cell ({c['name']}) {{", f"    area : {num(c['area'])};"]
+    o = [f"  cell ({c['name']}) {{", f"    area : {num(c['area'])};",
+         f'    cell_footprint : "{footprint(c["name"], c["kind"])}";']
+    loads = c.get("loads") or load_index(c["name"])
     if c["kind"] == "tap":
         o += ["    is_tap_cell : true;", "    dont_touch : true;", "    dont_use : true;"]
     elif c["kind"] == "fill":
@@ -161,7 +264,7 @@ def cell_text(c: dict) -> str:
         else:
             if name in c.get("function", {}):
                 o.append(f'      function : "{c["function"][name]}";')
-            o += [f"      max_capacitance : {num(spec()['liberty']['index_2_output_load_pf'][-1])};"]
+            o += [f"      max_capacitance : {num(loads[-1])};"]
         for t in c.get("timing", []):
             if t["pin"] != name:
                 continue
@@ -171,7 +274,7 @@ def cell_text(c: dict) -> str:
                 o += [f'        when : "{t["when"]}";', f'        sdf_cond : "{sdf_cond(t["when"])}";']
             for k in TIME_TABLES:
                 if k in t["tables"]:
-                    o += _table(k, DELAY_TEMPLATE, t["tables"][k], "        ")
+                    o += _table(k, DELAY_TEMPLATE, t["tables"][k], "        ", loads)
             o.append("      }")
         for p in c.get("power", []):
             if p["pin"] != name:
@@ -181,7 +284,7 @@ def cell_text(c: dict) -> str:
                 o.append(f'        when : "{p["when"]}";')
             for k in POWER_TABLES:
                 if k in p["tables"]:
-                    o += _table(k, POWER_TEMPLATE, p["tables"][k], "        ")
+                    o += _table(k, POWER_TEMPLATE, p["tables"][k], "        ", loads)
             o.append("      }")
         o.append("    }")
     o.append("  }")
@@ -315,10 +418,7 @@ def floats(items) -> list[float]:
             part = part.strip()
             if not part:
                 raise LibertyError(f"empty number in {it!r}")
-            try:
-                out.append(float(part))
-            except ValueError:
-                raise LibertyError(f"not a number: {part!r}") from None
+            out.append(number(part))
     return out
 
 
@@ -414,10 +514,15 @@ def dump(g: Group, ind: str = "") -> str:
 
 
 def _number(v: str):
+    """A simple attribute's number, None for a word; a NaN or an infinity
+    raises (it would pass every comparison)."""
     try:
-        return float(v)
+        f = float(v)
     except ValueError:
         return None
+    if not math.isfinite(f):
+        raise LibertyError(f"not a finite number: {v!r}")
+    return f
 
 
 def regen_limit(regenerated: float, timed: bool, rel: float, abs_ns: float) -> float:

@@ -10,9 +10,14 @@ extracted netlist.
 """
 from __future__ import annotations
 
+import math
+import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 from .spec import kit_env, pdk_root, spec
@@ -20,6 +25,48 @@ from .spec import kit_env, pdk_root, spec
 
 class SimError(RuntimeError):
     pass
+
+
+HANG_GUARD_S = 1800        # a run still going after this is killed and fails
+# ngspice processes at once in this Python process (one thread each); a step
+# sets it from its --jobs (`set_slots`), so that nested pools never oversubscribe
+SLOTS = threading.BoundedSemaphore(os.cpu_count() or 1)
+CPU_S: dict[str, float] = {}   # run folder -> CPU seconds (user + system) of its ngspice runs
+_CPU_LOCK = threading.Lock()
+
+
+def set_slots(n: int) -> None:
+    global SLOTS
+    SLOTS = threading.BoundedSemaphore(max(1, n))
+
+
+def cpu_under(folder: Path) -> float:
+    """CPU seconds of the ngspice runs in `folder` and below (this process)."""
+    f = str(Path(folder))
+    with _CPU_LOCK:
+        return sum(v for k, v in CPU_S.items() if k == f or k.startswith(f + os.sep))
+
+
+def _wait(p: subprocess.Popen, limit_s: float) -> tuple[int | None, float]:
+    """Wait for `p` and return (exit code, its CPU seconds user + system);
+    past `limit_s` its process group is killed and the code is None."""
+    t0 = time.monotonic()
+    nap = 0.001
+    while True:
+        pid, status, ru = os.wait4(p.pid, os.WNOHANG)
+        if pid == p.pid:
+            p.returncode = os.waitstatus_to_exitcode(status)
+            return p.returncode, ru.ru_utime + ru.ru_stime
+        if time.monotonic() - t0 > limit_s:
+            try:
+                os.killpg(p.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+            _, status, ru = os.wait4(p.pid, 0)
+            p.returncode = -9
+            return None, ru.ru_utime + ru.ru_stime
+        time.sleep(nap)
+        nap = min(nap * 2, 0.02)
 
 
 def corner(name: str) -> dict:
@@ -69,11 +116,15 @@ def cdl_to_spice(cdl: str) -> str:
 _MEAS = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
-def run(deck: str, run_dir: Path, measures: list[str], name: str = "bench") -> dict:
+def run(deck: str, run_dir: Path, measures: list[str], name: str = "bench",
+        allow_missing: bool = False) -> dict:
     """Run one deck in `run_dir` (its own folder) and return {measure: value}.
 
     `deck` is a whole netlist ending in `.end`; `measures` are the `.meas`
-    names that must all come back as numbers."""
+    names that must all come back as finite numbers. With `allow_missing`, a
+    measurement that ngspice reports as failed is left out of the result (the
+    caller decides what it means); a value that does not parse, or is not
+    finite, fails all the same."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     if shutil.which("ngspice") is None:
@@ -84,12 +135,22 @@ def run(deck: str, run_dir: Path, measures: list[str], name: str = "bench") -> d
     (run_dir / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     cir = run_dir / f"{name}.cir"
     cir.write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", cir.name], cwd=run_dir, env=kit_env(),
-                          capture_output=True, text=True, timeout=1800)
-    (run_dir / f"{name}.out").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
-    if proc.returncode != 0:
-        raise SimError(f"ngspice exit {proc.returncode} in {run_dir}: "
-                       f"{proc.stderr.strip()[-400:]}")
+    out_p, err_p = run_dir / f"{name}.stdout", run_dir / f"{name}.stderr"
+    with SLOTS, open(out_p, "w") as fo, open(err_p, "w") as fe:
+        p = subprocess.Popen(["ngspice", "-b", cir.name], cwd=run_dir, env=kit_env(),
+                             stdout=fo, stderr=fe, start_new_session=True)
+        rc, cpu = _wait(p, HANG_GUARD_S)
+    stdout, stderr = out_p.read_text(errors="replace"), err_p.read_text(errors="replace")
+    out_p.unlink()
+    err_p.unlink()
+    (run_dir / f"{name}.out").write_text(stdout + "\n--- stderr ---\n" + stderr)
+    with _CPU_LOCK:
+        CPU_S[str(run_dir)] = CPU_S.get(str(run_dir), 0.0) + cpu
+    if rc is None:
+        raise SimError(f"ngspice still running after {HANG_GUARD_S} s in {run_dir}: killed")
+    if rc != 0:
+        raise SimError(f"ngspice exit {rc} in {run_dir}: {stderr.strip()[-400:]}")
+    proc = subprocess.CompletedProcess([], rc, stdout, stderr)
     found: dict[str, float] = {}
     failed = []
     for line in proc.stdout.splitlines():
@@ -101,10 +162,17 @@ def run(deck: str, run_dir: Path, measures: list[str], name: str = "bench") -> d
         if not wanted:
             continue
         try:
-            found[wanted[0]] = float(m.group(2))
+            v = float(m.group(2))
         except ValueError:
+            v = math.nan
+        if not math.isfinite(v):
             failed.append(f"{wanted[0]}={m.group(2)}")
+        else:
+            found[wanted[0]] = v
     missing = [w for w in measures if w not in found]
+    if allow_missing:
+        missing = [w for w in missing if re.search(rf"^\s*meas\w*\s+\w+\s+{re.escape(w)}\s.*failed",
+                                                   proc.stdout + proc.stderr, re.I | re.M) is None]
     if failed or missing:
         raise SimError(f"measurements failed {failed} or missing {missing} in {run_dir}")
     return found
