@@ -1,9 +1,10 @@
 # Iltri: build the library (all cells, all views, reports) and run its checks.
 #   make setup   - the project's Python environments (build/venv, build/venv-hdl21)
 #   make all     - every cell and view: GDS, CDL, LEF, extraction and the functional
-#                  check, Liberty (typ, slow), Verilog, the routed block
+#                  check, Liberty (typ, slow), Verilog, the routed block, and the kit's
+#                  DRC of every target in one run (verdicts in build/reports/drc.json)
 #   make test    - the sign-off checks (pytest) after `make all`; prints the unmet list
-#   make drc lvs - the kit's DRC / LVS on every cell (also run by `make test`)
+#   make drc lvs - the kit's DRC / LVS on every cell (the tests read the DRC verdict file)
 #   make unmet   - print what is not met (Iltri specification, section 9)
 #   make commit-views - copy the regenerated views over the committed ones
 SHELL := /bin/bash
@@ -30,7 +31,7 @@ build/venv-hdl21/.done: scripts/setup_hdl21.sh
 	bash scripts/setup_hdl21.sh build/venv-hdl21
 	touch $@
 
-all: gds cdl lef extract func liberty verilog block datasheet kitcmp
+all: gds cdl lef extract func liberty verilog block datasheet kitcmp drc
 
 gds: setup
 	$(PY) -m iltri.layout --out build/gds --png

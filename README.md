@@ -65,7 +65,7 @@ A new cell is its two sources in `cells/<name>/` and one line in
 |---|---|---|---|
 | layout | `python3 -m iltri.layout --out build/gds` | `iltri/stick.py`, `iltri/layout.py` | compiles stick diagrams; writes each cell, TAP\|cell\|TAP, the abutment array (rows flipped about shared rails) and all cells |
 | schematic | `python3 -m iltri.schematic` | `iltri/schematic.py` | Hdl21 module to kit-style CDL (M lines) |
-| DRC | `python3 -m iltri.drc` | `iltri/drc.py` | the kit's `run_drc.py --no_density`; zero items in the result database |
+| DRC | `python3 -m iltri.drc` | `iltri/drc.py` | the kit's `run_drc.py --no_density`, once over one layout of all targets; zero items in each target's box (verdicts in `build/reports/drc.json`) |
 | LVS | `python3 -m iltri.lvs` | `iltri/lvs.py` | the kit's `run_lvs.py`; verdict from the log and the LVS database, port order checked |
 | extraction | `python3 -m iltri.extract` | `iltri/extract.py` | Magic, C only, `pre_layout=0` (reason in the module) |
 | function | `python3 -m iltri.func` | `iltri/func.py` | extracted cell in ngspice (typ, slow) against the Verilog model in iverilog |
@@ -106,6 +106,22 @@ specification not yet built or met, each with its reason. CI prints it.
   (`--density_thr=1`, the kit's thread option; with more threads the extra
   rule deck stalled or crashed now and then on the block). No rule is
   disabled.
+- **One DRC run for all targets.** The build (`make drc`, part of `make
+  all`) copies every `<cell>_wrap` layout and the abutment array, each
+  flattened into a cell of its own, into one layout, 60 um apart (beyond the
+  20 um latch-up distance and every other reach of the kit's decks), and runs
+  the kit once. The kit's exit code and its clean or failed line speak for the
+  whole layout; the run counts as complete only when they agree with the
+  result database (exit 0 and no item, or exit 1 with the rules the kit names
+  equal to the items' rules and no other logged error). Each item is then
+  assigned to the target whose placed box holds it: a target passes only with
+  a complete run and no item in its box, so an item fails its own target
+  alone. An item outside every box, or one that cannot be placed, a missing
+  report section or target fails the whole run and every target. The tests
+  read the verdict file and fail when it or a layout is older than what it
+  was made from (`iltri.drc.check_report`); the damaged copies of fault
+  `spacing_below_rule`, one per built cell, are checked together in one more
+  run in the tests.
 - **Tolerances the specification does not set.** The independent
   re-simulation compares every Liberty entry type, not only the one arc the
   specification names; for pin capacitance, leakage and internal energy the
