@@ -22,8 +22,35 @@ faults:
      patch: tests/cases/lvs/subckt_ports_swapped.patch,
      test: "tests/test_lvs.py::test_damage_caught[subckt_ports_swapped]"}
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_slg_and2_x1,
-     patch: tests/cases/drc/spacing_below_rule_cell.yaml,
-     test: "tests/test_drc.py::test_cell_case[spacing_below_rule_cell]"}
+     patch: tests/cases/drc/spacing_below_rule_iltri_slg_and2_x1.yaml,
+     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_slg_and2_x1]"}
+  - {id: spacing_below_rule, caught_by: drc, cell: iltri_tap,
+     patch: tests/cases/drc/spacing_below_rule_iltri_tap.yaml,
+     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_tap]"}
+  - {id: spacing_below_rule, caught_by: drc, cell: iltri_fill1,
+     patch: tests/cases/drc/spacing_below_rule_iltri_fill1.yaml,
+     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_fill1]"}
+  - {id: spacing_below_rule, caught_by: drc, cell: iltri_fill2,
+     patch: tests/cases/drc/spacing_below_rule_iltri_fill2.yaml,
+     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_fill2]"}
+  - {id: spacing_below_rule, caught_by: drc, cell: iltri_fill4,
+     patch: tests/cases/drc/spacing_below_rule_iltri_fill4.yaml,
+     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_fill4]"}
+  - {id: spacing_below_rule, caught_by: drc, cell: iltri_inv_x1,
+     patch: tests/cases/drc/spacing_below_rule_iltri_inv_x1.yaml,
+     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_inv_x1]"}
+  - {id: spacing_below_rule, caught_by: drc, cell: iltri_inv_x2,
+     patch: tests/cases/drc/spacing_below_rule_iltri_inv_x2.yaml,
+     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_inv_x2]"}
+  - {id: spacing_below_rule, caught_by: drc, cell: iltri_inv_x4,
+     patch: tests/cases/drc/spacing_below_rule_iltri_inv_x4.yaml,
+     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_inv_x4]"}
+  - {id: spacing_below_rule, caught_by: drc, cell: iltri_buf_x2,
+     patch: tests/cases/drc/spacing_below_rule_iltri_buf_x2.yaml,
+     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_buf_x2]"}
+  - {id: spacing_below_rule, caught_by: drc, cell: iltri_buf_x4,
+     patch: tests/cases/drc/spacing_below_rule_iltri_buf_x4.yaml,
+     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_buf_x4]"}
   - {id: lef_pin_off_shape, caught_by: lef, cell: iltri_slg_and2_x1,
      patch: tests/cases/lef/pin_off_shape.yaml,
      test: "tests/test_lef.py::test_case[pin_off_shape]"}
