@@ -138,6 +138,27 @@ def row_cdl(top: str, row: list[str], labelled: str, cdls: dict) -> tuple[str, l
     return "\n".join(parts) + "\n", problems
 
 
+def read_layout(gds: Path, top: str | None = None):
+    """The layout in `gds` (a klayout.db.Layout), read before any LVS run so
+    that a missing, empty (0 bytes) or unreadable file, or one without the
+    top cell `top`, is a failure that says so. Raises LvsError."""
+    import klayout.db as kdb
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise LvsError(f"layout missing: {gds}")
+    if gds.stat().st_size == 0:
+        raise LvsError(f"layout empty (0 bytes): {gds}")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except Exception as exc:  # KLayout raises RuntimeError with its message
+        raise LvsError(f"layout does not read: {gds}: {exc}") from None
+    if top is not None and ly.cell(top) is None:
+        raise LvsError(f"layout {gds} has no cell {top}")
+    return ly
+
+
 def row_gds(top: str, row: list[str], labelled: str, cells_gds: Path, out: Path) -> Path:
     """A row of the library's cells (read from the layout step's file of all
     cells) under `top`, abutted at their prBoundary widths, with the labelled
@@ -146,10 +167,7 @@ def row_gds(top: str, row: list[str], labelled: str, cells_gds: Path, out: Path)
 
     from .tech import LAYERS
 
-    if not cells_gds.is_file():
-        raise LvsError(f"layout missing: {cells_gds}")
-    ly = kdb.Layout()
-    ly.read(str(cells_gds))
+    ly = read_layout(cells_gds)
     pr = ly.layer(*LAYERS["prBoundary"])
     topc = ly.create_cell(top)
     x = 0
@@ -262,6 +280,7 @@ def launch_kit(gds: Path, netlist: Path, top: str, run_dir: Path) -> None:
     script = pdk_root() / RUN_LVS
     if not script.is_file():
         raise LvsError(f"kit LVS script missing: {script}")
+    read_layout(gds, top)
     python = os.environ.get("PYTHON_EXE") or sys.executable
     # The kit names its log and .lvsdb after the layout file: use a copy.
     layout = run_dir / f"{top}.gds"
@@ -316,8 +335,7 @@ def run_cell(cell: str, gds: Path | None = None, cell_cdl: Path | None = None,
             res.problems.append(f"top ports {back} != PORTS of {labelled} {ports}")
         if labelled == cell:
             gds = Path(gds or BUILD / "gds" / f"{top}.gds").resolve()
-            if not gds.is_file():
-                raise LvsError(f"layout missing: {gds}")
+            read_layout(gds, top)
         else:
             gds = row_gds(top, row, labelled,
                           Path(cells_gds or BUILD / "gds" / "iltri_cells.gds").resolve(),

@@ -3,7 +3,8 @@
 a copy of a cell's source (its CDL or its stick file) makes the step fail, and
 the kit's deck itself reports the mismatch; a missing, truncated or garbled
 input, log or report, a run past its time limit and a missing kit script
-each make the step fail. The routed block uses the same launcher and verdict
+each make the step fail, and so does an empty (0-byte) layout or one without its
+top cell. The routed block uses the same launcher and verdict
 (tests/test_block.py).
 
 Runs after the build: reads build/gds (written by `python3 -m iltri.layout`)
@@ -26,6 +27,8 @@ from iltri.spec import BUILD, ROOT
 CASES = ROOT / "tests" / "cases" / "lvs"
 PATCHES = sorted(CASES.glob("*.patch"))
 LOGIC = next(c for c in CELLS if lvs.has_devices(lvs.read_subckt(lvs.committed_cdl(c), c)))
+# a cell without devices, compared in a row beside the reference cell
+CTX = next(c for c in CELLS if not lvs.has_devices(lvs.read_subckt(lvs.committed_cdl(c), c)))
 
 
 def gds_of(cell: str) -> Path:
@@ -33,11 +36,22 @@ def gds_of(cell: str) -> Path:
     return BUILD / "gds" / (f"{top}.gds" if labelled == cell else "iltri_cells.gds")
 
 
+class _Clean(dict):
+    """One LVS run of a cell, each in its own run folder, made when a test
+    first asks for it (so that parallel workers run only the cells they need)."""
+
+    def __init__(self, base: Path):
+        super().__init__()
+        self.base = base
+
+    def __missing__(self, cell: str) -> lvs.Result:
+        self[cell] = r = lvs.run_cell(cell, run_dir=self.base / cell)
+        return r
+
+
 @pytest.fixture(scope="session")
 def clean(tmp_path_factory):
-    """One LVS run of every cell, each in its own run folder."""
-    base = tmp_path_factory.mktemp("lvs_clean")
-    return {c: lvs.run_cell(c, run_dir=base / c) for c in CELLS}
+    return _Clean(tmp_path_factory.mktemp("lvs_clean"))
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -115,6 +129,32 @@ def test_truncated_gds(clean, tmp_path):
     assert not r.ok and r.kit_match is not True, r.line()
 
 
+@pytest.mark.parametrize("kind", ["wrap", "ctx"])
+def test_empty_gds(kind, tmp_path):
+    """A 0-byte layout is a FAIL that says so, for a cell with devices (its
+    wrap file) and for one compared in a row (the file of all cells)."""
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    if kind == "wrap":
+        r = lvs.run_cell(LOGIC, gds=empty, run_dir=tmp_path / "run")
+    else:
+        r = lvs.run_cell(CTX, cells_gds=empty, run_dir=tmp_path / "run")
+    assert not r.ok and r.kit_match is None, r.line()
+    assert "layout empty (0 bytes)" in r.line(), r.line()
+
+
+def test_gds_without_top(tmp_path):
+    """A layout that reads but lacks the top cell fails before the kit runs."""
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.create_cell("other")
+    bad = tmp_path / "other.gds"
+    ly.write(str(bad))
+    r = lvs.run_cell(LOGIC, gds=bad, run_dir=tmp_path / "run")
+    assert not r.ok and r.kit_match is None and "has no cell" in r.line(), r.line()
+
+
 def test_missing_gds(tmp_path):
     r = lvs.run_cell(LOGIC, gds=tmp_path / "none.gds", run_dir=tmp_path / "run")
     assert not r.ok and "layout missing" in r.line()
@@ -122,9 +162,7 @@ def test_missing_gds(tmp_path):
 
 def test_missing_cells_gds(tmp_path):
     """A cell compared in context needs the file of all cells."""
-    ctx = [c for c in CELLS if c != LOGIC and lvs.row_of(c, lvs.committed_cdl(c))[2] != c]
-    assert ctx, "no cell without devices in CELLS"
-    r = lvs.run_cell(ctx[0], cells_gds=tmp_path / "none.gds", run_dir=tmp_path / "run")
+    r = lvs.run_cell(CTX, cells_gds=tmp_path / "none.gds", run_dir=tmp_path / "run")
     assert not r.ok and "layout missing" in r.line()
 
 
