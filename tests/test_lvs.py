@@ -66,13 +66,15 @@ def test_cell_matches(cell, clean):
 
 def apply_patch(patch: Path, dest: Path) -> tuple[str, Path]:
     """Copy the source the patch names (its `--- a/cells/<cell>/<file>` line)
-    into dest and apply the patch there. Returns (cell, damaged copy)."""
+    into dest and apply the patch there. Returns (cell, damaged copy). A
+    patch is named <variant>-<cell>.patch, after the cell it damages."""
     text = patch.read_text()
     head = "\n".join(text.splitlines()[:3]).lower()
     assert "deliberate test bug" in head, f"{patch}: first lines must say so"
     m = re.search(r"^--- a/(cells/([^/]+)/[^\s]+)$", text, re.M)
     assert m, f"{patch}: no '--- a/cells/<cell>/<file>' line"
     src, cell = ROOT / m.group(1), m.group(2)
+    assert patch.stem.endswith(f"-{cell}"), f"{patch.name}: not named after {cell}"
     copy = dest / src.name
     shutil.copyfile(src, copy)
     res = subprocess.run(["patch", "--batch", "--silent", "--no-backup-if-mismatch",
@@ -98,10 +100,12 @@ def damaged_result(patch: Path, tmp_path: Path) -> lvs.Result:
 
 
 def test_patches_present():
-    names = {p.stem for p in PATCHES}
+    """Both sides of the W and L tolerance are planted somewhere; that every
+    fault is planted on every cell it applies to is tests/test_faults.py's."""
+    variants = {p.stem.rsplit("-", 1)[0] for p in PATCHES}
     for need in ("device_w_plus_1nm", "device_w_minus_1nm", "device_l_plus_1nm",
                  "device_l_minus_1nm", "subckt_ports_swapped"):
-        assert need in names, f"missing damage patch {need}"
+        assert need in variants, f"missing damage patch {need}"
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
@@ -112,9 +116,14 @@ def test_damage_caught(patch, tmp_path):
     assert r.kit_match is False, f"{patch.name}: kit verdict {r.kit_match}: {r.line()}"
 
 
-def test_subckt_ports_swapped_named(tmp_path):
+SWAPS = sorted(CASES.glob("subckt_ports_swapped-*.patch"))
+
+
+@pytest.mark.parametrize("patch", SWAPS, ids=[p.stem for p in SWAPS])
+def test_subckt_ports_swapped_named(patch, tmp_path):
     """The step names the swapped .SUBCKT line itself, beside the kit's mismatch."""
-    r = damaged_result(CASES / "subckt_ports_swapped.patch", tmp_path)
+    r = damaged_result(patch, tmp_path)
+    assert r.kit_match is False, r.line()
     assert any(".SUBCKT" in p and "!= PORTS" in p for p in r.problems), r.line()
 
 

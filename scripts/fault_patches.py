@@ -1,0 +1,124 @@
+"""Writes the LVS fault patches of tests/cases/lvs/ (Iltri specification,
+section 4.9) for the cells below, from each cell's committed source. Run once
+when a cell's source changes (`python3 scripts/fault_patches.py`); the patches
+themselves are committed and are what the tests apply, to copies.
+
+Each patch is named <variant>-<cell>.patch; its first lines say it is a
+deliberate test bug, name the fault and say what it changes."""
+from __future__ import annotations
+
+import difflib
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "tests" / "cases" / "lvs"
+SECTION = "Iltri specification, section 4.9"
+APPLIED = "Applied by tests/test_lvs.py to a copy; never to the cell."
+
+# (variant, fault, cell, file suffix, [(old, new)], what it does)
+EDITS = []
+
+
+def cdl_edits(cell: str, dev_w: str, dev_l: str, ports: tuple[str, str], w: int, l: int):
+    """W + 1 nm on dev_w, L + 1 nm on dev_l, ports[0] and ports[1] exchanged in
+    the .SUBCKT line, all in the CDL."""
+    EDITS.append(("device_w_plus_1nm", "device_w_past_tolerance", cell, "cdl",
+                  [(f"\n{dev_w} ", None, ("w=", f"w={w}.00n", f"w={w + 1}.00n"))],
+                  f"Widens {dev_w} in the CDL by 1 nm ({w} to {w + 1} nm) while the layout keeps "
+                  f"{w} nm;\n# only LVS sees it."))
+    EDITS.append(("device_l_plus_1nm", "device_l_past_tolerance", cell, "cdl",
+                  [(f"\n{dev_l} ", None, ("l=", f"l={l}.00n", f"l={l + 1}.00n"))],
+                  f"Lengthens {dev_l} in the CDL by 1 nm ({l} to {l + 1} nm) while the layout "
+                  f"keeps {l} nm;\n# only LVS sees it."))
+    a, b = ports
+    EDITS.append(("subckt_ports_swapped", "subckt_ports_swapped", cell, "cdl",
+                  [(f".SUBCKT {cell} ", ("swap", a, b), None)],
+                  f"Swaps ports {a} and {b} in the cell's .SUBCKT line of the CDL, so that a "
+                  f"caller's {a}\n# reaches the cell's {b}; only LVS sees it."))
+
+
+for c in ("iltri_inv_x1", "iltri_inv_x2", "iltri_inv_x4"):
+    cdl_edits(c, "MN0", "MP0", ("A", "Y"), 740, 130)
+for c in ("iltri_buf_x2", "iltri_buf_x4"):
+    cdl_edits(c, "MN1", "MP0", ("A", "X"), 740, 130)
+
+# only_contact_removed: the A gate's only poly contact
+EDITS += [
+    ("only_contact_removed", "only_contact_removed", "iltri_inv_x1", "stick",
+     [("pcont N.1 t6 l v\nm1 A 0.24,t6 N.1\n", "m1 A 0.24,t6 0.64,t6\n", None)],
+     "Deletes the A gate's only poly contact (the pcont with its poly pad): the A wire\n"
+     "# still ends where the contact was, the gates float and the pin reaches nothing."),
+    ("only_contact_removed", "only_contact_removed", "iltri_inv_x2", "stick",
+     [("pcon 0.72,t7\n", "", None)],
+     "Deletes the only poly contact from the A pin's Metal1 to the gates' poly bar,\n"
+     "# so that the gates float and the pin reaches nothing."),
+    ("only_contact_removed", "only_contact_removed", "iltri_inv_x4", "stick",
+     [("pcon 0.72,t7\n", "", None)],
+     "Deletes the only poly contact from the A pin's Metal1 to the gates' poly bar,\n"
+     "# so that the four gates float and the pin reaches nothing."),
+    ("only_contact_removed", "only_contact_removed", "iltri_buf_x2", "stick",
+     [("pcont N.1 t6 r v\nm1 A N.1 1.20,t6\n", "m1 A 0.775,t6 1.20,t6\n", None)],
+     "Deletes the A gate's only poly contact (the pcont with its poly pad): the A wire\n"
+     "# still ends where the contact was, the first stage's gates float."),
+    ("only_contact_removed", "only_contact_removed", "iltri_buf_x4", "stick",
+     [("pcont N.1 t6 r v\nm1 A N.1 1.20,t6\n", "m1 A 0.745,t6 1.20,t6\n", None)],
+     "Deletes the A gate's only poly contact (the pcont with its poly pad): the A wire\n"
+     "# still ends where the contact was, the first stage's gates float."),
+]
+
+# inner_node_cut: the buffers' inner node AN, cut on t7 between the first
+# stage's drains and the output stage's gate contact
+EDITS += [
+    ("inner_node_cut", "inner_node_cut", "iltri_buf_x2", "stick",
+     [("m1 AN N.0,t7 N.4,t7\n", "m1 AN N.0,t7 0.60,t7\nm1 AN 0.96,t7 N.4,t7\n", None)],
+     "Cuts the AN wire on t7 between the first stage's drain column and the output\n"
+     "# stage's gate contact: the output stage's gates float."),
+    ("inner_node_cut", "inner_node_cut", "iltri_buf_x4", "stick",
+     [("m1 AN N.0,t7 N.4,t7\n", "m1 AN N.0,t7 0.57,t7\nm1 AN 0.93,t7 N.4,t7\n", None)],
+     "Cuts the AN wire on t7 between the first stage's drain column and the output\n"
+     "# stage's gate contact: the output stage's gates float."),
+]
+
+
+def edited(text: str, edits, where: str) -> str:
+    for key, new, sub in edits:
+        if text.count(key) != 1:
+            raise SystemExit(f"{where}: {key!r} found {text.count(key)} times")
+        if isinstance(new, str):
+            text = text.replace(key, new)
+        elif new and new[0] == "swap":      # exchange two ports on the line starting with key
+            i = text.index(key)
+            j = text.index("\n", i)
+            ports = text[i + len(key):j].split()
+            a, b = ports.index(new[1]), ports.index(new[2])
+            ports[a], ports[b] = ports[b], ports[a]
+            text = text[:i + len(key)] + " ".join(ports) + text[j:]
+        else:                               # change one value on the line starting with key
+            _, old, rep = sub
+            i = text.index(key)
+            j = text.index("\n", i + 1)
+            line = text[i:j]
+            if line.count(old) != 1:
+                raise SystemExit(f"{where}: {old!r} not once on {line!r}")
+            text = text[:i] + line.replace(old, rep) + text[j:]
+    return text
+
+
+def main() -> int:
+    for variant, fault, cell, suffix, edits, what in EDITS:
+        rel = f"cells/{cell}/{cell}.{suffix}"
+        src = (ROOT / rel).read_text()
+        new = edited(src, edits, rel)
+        diff = difflib.unified_diff(src.splitlines(True), new.splitlines(True),
+                                    f"a/{rel}", f"b/{rel}", n=3)
+        head = (f"# DELIBERATE TEST BUG (fault {fault}, {SECTION}) on {cell}.\n"
+                f"# {what}\n# {APPLIED}\n")
+        out = OUT / f"{variant}-{cell}.patch"
+        out.write_text(head + "".join(diff))
+        print(out.relative_to(ROOT))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
