@@ -8,4 +8,4 @@ fault: lef_pin_off_shape
 cell: iltri_slg_and2_x1
 patch: {op: move_rect, pin: EV, rect: 0, dx: 0, dy: 1, steps: edge+1}
 expect: fail
-expect_text: "EV: RECT"
+expect_text: "iltri_slg_and2_x1.EV: RECT"
