@@ -1,8 +1,10 @@
 """The one list of what is not met (Iltri specification, section 9).
 
 Merges three sources: the cells of the specification that are not in the
-build list, the faults of the specification that are not in the damage
-catalogue, and the rows of unmet.yaml (everything else, each with its reason).
+build list, every (fault, cell) pair of the specification that CI does not
+plant (a built cell the fault applies to without a catalogue entry, as
+`iltri.faults.applies` decides, or a named cell not built), and the rows of
+unmet.yaml (everything else, each with its reason).
 `python3 -m iltri.unmet` prints the list; it is empty only when all are built
 and met."""
 from __future__ import annotations
@@ -11,11 +13,11 @@ import sys
 
 import yaml
 
+from . import faults
 from .cells import CELLS
 from .spec import ROOT, spec
 
 UNMET_FILE = ROOT / "unmet.yaml"
-FAULTS_FILE = ROOT / "tests" / "cases" / "faults.yaml"
 
 
 def _load(path) -> dict:
@@ -32,12 +34,9 @@ def spec_cells() -> list[str]:
 
 
 def fault_catalogue() -> list[dict]:
-    """The damage catalogue: the faults applied in CI, each with its patch and test."""
-    data = _load(FAULTS_FILE)
-    faults = data.get("faults")
-    if not isinstance(faults, list):
-        raise ValueError(f"{FAULTS_FILE}: no 'faults' list")
-    return faults
+    """The damage catalogue: the faults planted in CI, one entry per fault and
+    cell, each with its patch and test."""
+    return faults.catalogue()
 
 
 def rows() -> list[dict]:
@@ -51,12 +50,10 @@ def rows() -> list[dict]:
     for blk in spec()["cells"].get("later_blocks", []):
         out.append({"id": f"block:{blk}", "what": f"block {blk}",
                     "reason": "later release (Iltri specification, section 1.3)"})
-    applied = {f["id"] for f in fault_catalogue()}
-    for f in spec()["faults"]:
-        if f["id"] not in applied:
-            out.append({"id": f"fault:{f['id']}",
-                        "what": f"fault {f['id']} (caught by {f['caught_by']})",
-                        "reason": "not applied in CI yet: " + _fault_reason(f["id"])})
+    for m in faults.missing():
+        out.append({"id": f"fault:{m['id']}:{m['cell']}",
+                    "what": f"fault {m['id']} on {m['cell']} (caught by {m['caught_by']})",
+                    "reason": "not applied in CI yet: " + _fault_reason(m)})
     data = _load(UNMET_FILE)
     for r in data.get("rows") or []:
         if not {"id", "what", "reason"} <= set(r):
@@ -68,13 +65,13 @@ def rows() -> list[dict]:
     return out
 
 
-def _fault_reason(fid: str) -> str:
+def _fault_reason(m: dict) -> str:
     pending = {
         "stagectl_pc_ev_swapped": "iltri_stagectl_x1 is not built",
         "voter_branch_node_cut": "no TMR cell or MAJ3 is built",
         "cd_single_rail": "iltri_cd_x1 is not built",
     }
-    return pending.get(fid, "no patch or test yet")
+    return pending.get(m["id"], m["reason"])
 
 
 def known_misses() -> dict[str, str]:

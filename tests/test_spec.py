@@ -9,7 +9,7 @@ import yaml
 from iltri import spec as S
 from iltri.cells import CELLS, cell_dir, cell_module
 from iltri.tech import LAYERS, template
-from iltri import unmet
+from iltri import faults, unmet
 
 SHARED = S.ROOT.parent / "shared" / "spec"
 
@@ -91,9 +91,13 @@ def test_unmet_list_covers_the_specification():
     rows = {r["id"] for r in unmet.rows()}
     for name in unmet.spec_cells():
         assert name in CELLS or f"cell:{name}" in rows, name
-    applied = {f["id"] for f in unmet.fault_catalogue()}
+    planted = {(f["id"], f["cell"]) for f in unmet.fault_catalogue()}
+    for fid, cell in faults.required():
+        assert (fid, cell) in planted or f"fault:{fid}:{cell}" in rows, (fid, cell)
     for f in S.spec()["faults"]:
-        assert f["id"] in applied or f"fault:{f['id']}" in rows, f["id"]
+        if isinstance(f["applies_to"], list):
+            for cell in f["applies_to"]:
+                assert (f["id"], cell) in planted or f"fault:{f['id']}:{cell}" in rows, (f["id"], cell)
     # nothing built is listed as missing
     for name in CELLS:
         assert f"cell:{name}" not in rows

@@ -1,0 +1,203 @@
+"""Which fault of the specification applies to which cell (Iltri
+specification, section 4.9: each fault is applied "to a copy of every cell it
+applies to"), decided from the cell's data, and the damage catalogue
+(tests/cases/faults.yaml) read back.
+
+The `applies_to` classes of the specification's `faults`, and what decides
+each (one function, `applies`, used by the unmet list and the tests):
+
+  every_cell                   every cell
+  every_cell_with_devices      the cell's CDL (written from its Hdl21 module) has M devices
+  cells_with_stacked_inputs    the CDL has a series stack of two devices gated by two
+                               different inputs: a net that is no port, joins the channels
+                               of exactly two devices and gates none; the inputs then sit
+                               at different heights of the stack
+  cells_with_internal_nodes    the CDL has a device net that is no port
+  cells_with_signal_pins       PORTS has an input, output or inout
+  cells_with_two_signal_ports  PORTS has at least two of them
+  cells_with_timing_arcs       the cell's ARCS (its Liberty timing arcs) is not empty
+  [list of names]              the cell is named in the list
+
+A cell may state the answer itself where its circuit cannot tell, by a
+module constant STACKED_INPUTS or INTERNAL_NODES (True/False); a stated value
+that contradicts the circuit is an error. An unknown class is an error."""
+from __future__ import annotations
+
+from functools import lru_cache
+
+import yaml
+
+from .cells import CELLS, cell_module
+from .spec import ROOT, spec
+
+FAULTS_FILE = ROOT / "tests" / "cases" / "faults.yaml"
+SIGNAL = ("input", "output", "inout")
+CLASSES = ("every_cell", "every_cell_with_devices", "cells_with_stacked_inputs",
+           "cells_with_internal_nodes", "cells_with_signal_pins",
+           "cells_with_two_signal_ports", "cells_with_timing_arcs")
+
+
+class FaultDataError(ValueError):
+    """A class, a cell or a catalogue entry that cannot be decided or read."""
+
+
+@lru_cache(maxsize=None)
+def devices(cell: str) -> tuple[tuple[str, str, str, str, str], ...]:
+    """(name, d, g, s, b) of each M device in the cell's committed CDL."""
+    from .schematic import committed_cdl, parse_cdl
+
+    path = committed_cdl(cell)
+    if not path.is_file():
+        raise FaultDataError(f"{cell}: CDL missing: {path}")
+    subs = parse_cdl(path.read_text(), str(path))
+    if cell not in subs:
+        raise FaultDataError(f"{path}: no .SUBCKT {cell}")
+    out = []
+    for _ln, line in subs[cell]["lines"]:
+        tok = line.split()
+        if tok[0][0].upper() == "M":
+            if len(tok) < 6:
+                raise FaultDataError(f"{path}: device line not understood: {line!r}")
+            out.append(tuple(tok[:5]))
+    return tuple(out)
+
+
+def ports(cell: str) -> dict[str, str]:
+    return dict(cell_module(cell).PORTS)
+
+
+def signal_ports(cell: str) -> list[str]:
+    return [p for p, d in cell_module(cell).PORTS if d in SIGNAL]
+
+
+def internal_nodes(cell: str) -> list[str]:
+    """Nets of the cell's devices that are not ports."""
+    p = ports(cell)
+    nets = {n for dev in devices(cell) for n in dev[1:]}
+    return sorted(n for n in nets if n not in p)
+
+
+def stacked_input_pairs(cell: str) -> list[tuple[str, str, str]]:
+    """(input, input, joining net) of each series pair of devices gated by two
+    different inputs: the net is no port, joins the channels of exactly these
+    two devices and gates none, so the two inputs sit at different heights of
+    one stack."""
+    inputs = {n for n, d in ports(cell).items() if d == "input"}
+    out = []
+    for net in internal_nodes(cell):
+        chan = [d for d in devices(cell) if net in (d[1], d[3])]
+        gated = [d for d in devices(cell) if d[2] == net]
+        if len(chan) == 2 and not gated:
+            a, b = chan[0][2], chan[1][2]
+            if a in inputs and b in inputs and a != b:
+                out.append((a, b, net))
+    return out
+
+
+def _stated(cell: str, attr: str, found: bool) -> bool:
+    mod = cell_module(cell)
+    if hasattr(mod, attr):
+        v = getattr(mod, attr)
+        if not isinstance(v, bool):
+            raise FaultDataError(f"{cell}: {attr} must be True or False, not {v!r}")
+        if found and not v:
+            raise FaultDataError(f"{cell}: {attr} = False, but its CDL has them")
+        return v
+    return found
+
+
+def applies(fault: dict, cell: str) -> tuple[bool, str]:
+    """(True, why) if the fault applies to the built cell, else (False, why
+    not). Raises FaultDataError on an unknown class or missing cell data."""
+    cls = fault["applies_to"]
+    if isinstance(cls, list):
+        return (cell in cls, "named in applies_to" if cell in cls else "not named in applies_to")
+    if cls not in CLASSES:
+        raise FaultDataError(f"fault {fault['id']}: unknown applies_to class {cls!r}")
+    if cls == "every_cell":
+        return True, "every cell"
+    if cls == "every_cell_with_devices":
+        n = len(devices(cell))
+        return (n > 0, f"{n} devices in its CDL" if n else "no devices in its CDL")
+    if cls == "cells_with_stacked_inputs":
+        pairs = stacked_input_pairs(cell)
+        yes = _stated(cell, "STACKED_INPUTS", bool(pairs))
+        if pairs:
+            return True, "series stacks in its CDL: " + ", ".join(
+                f"{a}-{b} via {n}" for a, b, n in pairs)
+        return (yes, "stated by STACKED_INPUTS" if yes else
+                "no two inputs at different heights of a series stack in its CDL")
+    if cls == "cells_with_internal_nodes":
+        nodes = internal_nodes(cell)
+        yes = _stated(cell, "INTERNAL_NODES", bool(nodes))
+        if nodes:
+            return True, "internal nodes in its CDL: " + " ".join(nodes)
+        return (yes, "stated by INTERNAL_NODES" if yes else
+                "every net of its CDL is a port" if devices(cell) else "no devices, no nets")
+    if cls == "cells_with_signal_pins":
+        s = signal_ports(cell)
+        return (bool(s), f"signal pins {' '.join(s)}" if s else "supply pins only")
+    if cls == "cells_with_two_signal_ports":
+        s = signal_ports(cell)
+        return (len(s) >= 2, f"signal ports {' '.join(s)}" if len(s) >= 2 else
+                f"{len(s)} signal ports")
+    arcs = getattr(cell_module(cell), "ARCS", None) or []
+    return (bool(arcs), f"{len(arcs)} timing arcs" if arcs else "no timing arcs (no ARCS)")
+
+
+# --- the catalogue ------------------------------------------------------------------
+def _load() -> dict:
+    with open(FAULTS_FILE) as fh:
+        data = yaml.safe_load(fh)
+    if not isinstance(data, dict):
+        raise FaultDataError(f"{FAULTS_FILE}: not a mapping")
+    return data
+
+
+def catalogue() -> list[dict]:
+    """The faults planted in CI: one entry per fault and cell, with its patch and test."""
+    faults = _load().get("faults")
+    if not isinstance(faults, list):
+        raise FaultDataError(f"{FAULTS_FILE}: no 'faults' list")
+    for f in faults:
+        if not {"id", "caught_by", "cell", "patch", "test"} <= set(f):
+            raise FaultDataError(f"{FAULTS_FILE}: entry without id/caught_by/cell/patch/test: {f}")
+    return faults
+
+
+def not_applicable() -> list[dict]:
+    """The (fault, built cell) pairs the catalogue states do not apply, each with its reason."""
+    rows = _load().get("not_applicable") or []
+    for r in rows:
+        if not {"id", "cell", "reason"} <= set(r):
+            raise FaultDataError(f"{FAULTS_FILE}: not_applicable entry without id/cell/reason: {r}")
+    return rows
+
+
+def required(cells=None) -> list[tuple[str, str]]:
+    """(fault id, cell) for every fault of the specification and every built
+    cell it applies to."""
+    return [(f["id"], c) for f in spec()["faults"] for c in (cells or CELLS)
+            if applies(f, c)[0]]
+
+
+def missing() -> list[dict]:
+    """Every (fault, cell) pair the specification asks for and CI does not
+    plant: built cells the fault applies to without a catalogue entry, and
+    cells named by an explicit list that are not built."""
+    planted = {(f["id"], f["cell"]) for f in catalogue()}
+    out = []
+    for f in spec()["faults"]:
+        for c in CELLS:
+            if (f["id"], c) not in planted and applies(f, c)[0]:
+                out.append({"id": f["id"], "cell": c, "caught_by": f["caught_by"],
+                            "reason": "not planted yet"})
+        if isinstance(f["applies_to"], list):
+            for c in f["applies_to"]:
+                if c not in CELLS:
+                    out.append({"id": f["id"], "cell": c, "caught_by": f["caught_by"],
+                                "reason": f"{c} is not built"})
+        elif not any(applies(f, c)[0] for c in CELLS):
+            out.append({"id": f["id"], "cell": f["applies_to"], "caught_by": f["caught_by"],
+                        "reason": "no built cell is of this class yet"})
+    return out
