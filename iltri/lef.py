@@ -10,6 +10,15 @@ and build/lib/iltri.lef (the IltriSite SITE from the template, then every
 MACRO). `python3 -m iltri.lef` generates and checks; `--commit` then copies the
 files to cells/<cell>/<cell>.lef and lib/iltri.lef.
 
+Antenna data (Iltri specification, section 3, item 3), as the kit's LEF gives
+it: each input pin `ANTENNAMODEL OXIDE1 ;` and `ANTENNAGATEAREA a LAYER
+Metal1 ;`, each output pin `ANTENNADIFFAREA a LAYER Metal1 ;` (an input that
+also reaches diffusion gets its ANTENNADIFFAREA too), in um2, exact at the
+1 nm database unit. The areas come from the layout's own netlist
+(`iltri.antenna`: KLayout's LayoutToNetlist, nets named by their labels):
+gate area = GatPoly over Activ on the pin's net, diffusion area = Activ
+outside GatPoly contacted by it.
+
 The checks read a LEF back (a parser for the subset written here; anything
 else is an error) and compare it with the layout:
   - SIZE equals the prBoundary, CLASS fits the cell kind, SITE is IltriSite;
@@ -21,6 +30,8 @@ else is an error) and compare it with the layout:
   - every signal pin holds a Via1 (V1.a square, V1.c enclosure on two sides,
     V1.c1 line-end enclosure on the other two, either way round) centred on a
     Metal1-track / Metal2-track crossing of `template().pin_access_points`;
+  - every signal pin's antenna areas equal the layout's, and no pin carries
+    others;
   - OpenROAD reads the library LEF after the kit's tech LEF.
 """
 from __future__ import annotations
@@ -35,6 +46,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from .antenna import AntennaError, Areas, net_areas
 from .cells import CELLS, cell_dir, cell_module
 from .spec import BUILD, LIB_DIR, build_dir, kit_env, pdk_root
 from .tech import DBU_UM, LAYERS, RULES, template, um2dbu
@@ -50,6 +62,8 @@ PIN_KIND = {                       # PORTS direction -> (DIRECTION, USE)
     "ground": ("INOUT", "GROUND"),
 }
 OBS_LAYERS = ("Metal1", "Metal2")
+ANTENNA_MODEL = "OXIDE1"           # the kit's LEF: every input pin's gate area is OXIDE1
+ANTENNA_LAYER = "Metal1"           # the pin layer, as in the kit's LEF
 HEADER = ('VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n')
 
 
@@ -82,6 +96,7 @@ class CellGeom:
     pins: dict[str, list[tuple[int, int, int, int]]]  # from Metal1.pin, by label
     obs: dict[str, list[tuple[int, int, int, int]]]   # layer -> rects
     nets: dict[str, object]                           # label -> Metal1 (8/0) Region of that net
+    antenna: dict[str, Areas] = field(default_factory=dict)  # label -> gate and diffusion area
 
 
 def _boxes(region) -> list[tuple[int, int, int, int]]:
@@ -164,8 +179,12 @@ def read_cell(gds: Path, name: str) -> CellGeom:
     pins = {n: _boxes(r) for n, r in _group_by_label(list(pin_reg.each()), labels, "Metal1.pin", True).items()}
     nets = _group_by_label(list(m1.each()), labels, "Metal1", False)
     obs = {"Metal1": _boxes(m1 - pin_reg), "Metal2": _boxes(_region(kdb, ly, cell, "Metal2"))}
+    try:
+        antenna = net_areas(ly, cell)
+    except AntennaError as exc:
+        raise LefError(f"{name}: antenna areas: {exc}") from None
     return CellGeom(name, (b.left, b.bottom, b.right, b.top), pins,
-                    {k: v for k, v in obs.items() if v}, nets)
+                    {k: v for k, v in obs.items() if v}, nets, antenna)
 
 
 # --- Writing ---------------------------------------------------------------
@@ -173,6 +192,35 @@ def um(v: int) -> str:
     """dbu -> LEF micrometres, exact at 1 nm, no trailing zeros."""
     s = f"{v * DBU_UM:.3f}".rstrip("0").rstrip(".")
     return "0" if s in ("-0", "") else s
+
+
+def area_um2(nm2: int) -> str:
+    """nm2 -> LEF um2, exact, no trailing zeros."""
+    s = f"{nm2 * 1e-6:.6f}".rstrip("0").rstrip(".")
+    return "0" if s in ("-0", "") else s
+
+
+def antenna_lines(name: str, pin: str, direction: str, geom: CellGeom) -> list[str]:
+    """The antenna statements of one pin, as the kit's LEF writes them: gate
+    area on inputs (with the oxide model), diffusion area on outputs and on
+    any input that reaches diffusion. Raises on an input without gate area
+    or an output without diffusion area (the layout's net reaches nothing)."""
+    if direction not in ("input", "output", "inout"):
+        return []
+    a = geom.antenna.get(pin)
+    if a is None:
+        raise LefError(f"{name}.{pin}: no labelled net in the layout for its antenna areas")
+    if direction in ("input", "inout") and a.gate_nm2 <= 0:
+        raise LefError(f"{name}.{pin}: input pin without gate area in the layout")
+    if direction == "output" and a.diff_nm2 <= 0:
+        raise LefError(f"{name}.{pin}: output pin without diffusion area in the layout")
+    out = []
+    if a.diff_nm2 > 0:
+        out.append(f"    ANTENNADIFFAREA {area_um2(a.diff_nm2)} LAYER {ANTENNA_LAYER} ;")
+    if direction in ("input", "inout"):
+        out += [f"    ANTENNAMODEL {ANTENNA_MODEL} ;",
+                f"    ANTENNAGATEAREA {area_um2(a.gate_nm2)} LAYER {ANTENNA_LAYER} ;"]
+    return out
 
 
 def _rect(r) -> str:
@@ -196,6 +244,7 @@ def macro_text(name: str, geom: CellGeom) -> str:
         L += [f"  PIN {pname}", f"    DIRECTION {d} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):
             L.append("    SHAPE ABUTMENT ;")
+        L += antenna_lines(name, pname, direction, geom)
         L += ["    PORT", "      LAYER Metal1 ;"]
         L += [f"        {_rect(r)}" for r in geom.pins[pname]]
         L += ["    END", f"  END {pname}"]
@@ -266,6 +315,10 @@ class Pin:
     use: str = ""
     shape: str = ""
     rects: list[tuple[str, tuple[int, int, int, int]]] = field(default_factory=list)
+    # (area in nm2, layer, oxide model in force) of each statement, in order
+    gate_area: list[tuple[int, str, str]] = field(default_factory=list)
+    diff_area: list[tuple[int, str]] = field(default_factory=list)
+    model: str = ""
 
 
 @dataclass
@@ -416,9 +469,30 @@ def _parse_pin(rd: _Reader, name: str, m: Macro) -> Pin:
             p.use = " ".join(w[1:])
         elif w[0] == "SHAPE":
             p.shape = " ".join(w[1:])
+        elif w[0] == "ANTENNAMODEL" and len(w) == 2:
+            p.model = w[1]
+        elif w[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and len(w) == 4 and w[2] == "LAYER":
+            a = _area(w[1])
+            if w[0] == "ANTENNAGATEAREA":
+                p.gate_area.append((a, w[3], p.model))
+            else:
+                p.diff_area.append((a, w[3]))
         else:
             raise rd.bad(line)
     return p
+
+
+def _area(tok: str) -> int:
+    """A LEF area in um2 -> nm2; it must be a whole number of nm2 (the areas
+    are exact at the 1 nm database unit) and not negative."""
+    try:
+        v = float(tok)
+    except ValueError:
+        raise LefError(f"not a number: {tok!r}") from None
+    n = v * 1e6
+    if v < 0 or abs(n - round(n)) > 1e-3:
+        raise LefError(f"area {tok} is not a whole number of nm2")
+    return int(round(n))
 
 
 def _parse_shapes(rd: _Reader, out: list, m: Macro) -> None:
@@ -503,6 +577,34 @@ def check_on_shapes(m: Macro, geom: CellGeom) -> list[str]:
     return p
 
 
+def check_antenna(m: Macro, geom: CellGeom) -> list[str]:
+    """Each pin's antenna statements are exactly the ones `antenna_lines`
+    gives from the layout: the same areas (exact), layer and oxide model, and
+    none on a pin that should carry none."""
+    ports = dict(cell_module(m.name).PORTS)
+    p = []
+    for n, pin in m.pins.items():
+        if n not in ports:
+            continue
+        want_gate, want_diff = [], []
+        a = geom.antenna.get(n)
+        if ports[n] in ("input", "output", "inout"):
+            if a is None:
+                p.append(f"{m.name}.{n}: no labelled net in the layout for its antenna areas")
+                continue
+            if a.diff_nm2 > 0:
+                want_diff = [(a.diff_nm2, ANTENNA_LAYER)]
+            if ports[n] in ("input", "inout"):
+                want_gate = [(a.gate_nm2, ANTENNA_LAYER, ANTENNA_MODEL)]
+        for kind, got, want in (("ANTENNAGATEAREA", pin.gate_area, want_gate),
+                                ("ANTENNADIFFAREA", pin.diff_area, want_diff)):
+            if got != want:
+                show = lambda xs: [" ".join([area_um2(x[0]), *x[1:]]) for x in xs]  # noqa: E731
+                p.append(f"{m.name}.{n}: {kind} {show(got) or 'none'} is not the layout's "
+                         f"{show(want) or 'none'}")
+    return p
+
+
 def via_fits(region, x: int, y: int) -> bool:
     """A Via1 centred on (x, y) with its Metal1 enclosure (V1.c on two sides,
     V1.c1 at the line ends on the other two, either way round) lies in region."""
@@ -531,7 +633,8 @@ def check_access(m: Macro, geom: CellGeom) -> list[str]:
 
 
 def check_macro(m: Macro, geom: CellGeom) -> list[str]:
-    return check_header(m, geom) + check_names(m) + check_on_shapes(m, geom) + check_access(m, geom)
+    return (check_header(m, geom) + check_names(m) + check_on_shapes(m, geom)
+            + check_access(m, geom) + check_antenna(m, geom))
 
 
 def check_cell_lef(text: str, name: str, geom: CellGeom) -> list[str]:

@@ -19,6 +19,8 @@ MACRO iltri_slg_and2_x1
   PIN AT
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.925 0.34 4.115 0.5 ;
@@ -29,6 +31,8 @@ MACRO iltri_slg_and2_x1
   PIN AF
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.055 0.76 5.245 0.92 ;
@@ -39,6 +43,8 @@ MACRO iltri_slg_and2_x1
   PIN BT
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.27 2.44 2.98 2.6 ;
@@ -50,6 +56,8 @@ MACRO iltri_slg_and2_x1
   PIN BF
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.22 2.44 4.93 2.6 ;
@@ -61,6 +69,8 @@ MACRO iltri_slg_and2_x1
   PIN PC
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.52 4.12 3.43 4.28 ;
@@ -71,6 +81,8 @@ MACRO iltri_slg_and2_x1
   PIN EV
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.04 0.71 1.2 0.735 ;
@@ -83,6 +95,7 @@ MACRO iltri_slg_and2_x1
   PIN QT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.135 1.955 0.35 2.245 ;
@@ -93,6 +106,7 @@ MACRO iltri_slg_and2_x1
   PIN QF
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.31 1.55 6.47 1.955 ;
@@ -103,6 +117,7 @@ MACRO iltri_slg_and2_x1
   PIN XT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.502 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.53 2.81 0.69 2.86 ;
@@ -117,6 +132,7 @@ MACRO iltri_slg_and2_x1
   PIN XF
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0718 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.455 2.37 3.715 2.53 ;
@@ -282,6 +298,8 @@ MACRO iltri_inv_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.135 2.375 0.345 2.44 ;
@@ -294,6 +312,7 @@ MACRO iltri_inv_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.9 1.55 1.06 1.995 ;
@@ -336,6 +355,8 @@ MACRO iltri_inv_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.575 2.835 0.865 2.86 ;
@@ -346,6 +367,7 @@ MACRO iltri_inv_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.88 1.55 1.04 1.995 ;
@@ -392,6 +414,8 @@ MACRO iltri_inv_x4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.575 2.835 0.865 2.86 ;
@@ -402,6 +426,7 @@ MACRO iltri_inv_x4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.4136 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.85 1.55 1.01 1.995 ;
@@ -452,6 +477,8 @@ MACRO iltri_buf_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.695 2.39 0.855 2.44 ;
@@ -464,6 +491,7 @@ MACRO iltri_buf_x2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.375 1.55 1.535 1.995 ;
@@ -513,6 +541,8 @@ MACRO iltri_buf_x4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.665 2.39 0.825 2.44 ;
@@ -525,6 +555,7 @@ MACRO iltri_buf_x4
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.4136 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.345 1.55 1.505 1.995 ;

@@ -1,11 +1,15 @@
 """The LEF view (Iltri specification, sections 3 and 4.5): the committed LEF
 equals the one regenerated from the layout; every pin lies on its shape, holds
-a Via1 on a track crossing and is named as the cell's ports; OpenROAD reads the
-library after the kit's tech LEF. Then the cases of tests/cases/lef, each a
-patch to a copy. Of a committed LEF: the fault lef_pin_off_shape of section
-4.9 one grid step past the zero tolerance (fails) and exactly at it (passes),
-two pins' names swapped (each on the other's net), a pin missing, a cut file,
-a SIZE one grid step off the prBoundary each way. Of a layout: a cut GDS, no
+a Via1 on a track crossing and is named as the cell's ports; each signal pin's
+antenna areas equal the layout's, the gate areas also the CDL's W x L and the
+diffusion areas Magic's drain and source areas, and the method reproduces the
+kit's own LEF figures on kit cells; OpenROAD reads the library after the
+kit's tech LEF. Then the cases of tests/cases/lef, each a patch to a copy. Of
+a committed LEF: the fault lef_pin_off_shape of section 4.9 on every cell
+with signal pins, one grid step past the zero tolerance (fails), and exactly
+at it (passes), two pins' names swapped (each on the other's net), a pin
+missing, a cut file, a SIZE one grid step off the prBoundary each way, an
+antenna area halved, doubled or dropped. Of a layout: a cut GDS, no
 prBoundary, a pin without its label, no layout at all."""
 from __future__ import annotations
 
@@ -16,7 +20,7 @@ import pytest
 import yaml
 
 from iltri import lef
-from iltri.cells import CELLS
+from iltri.cells import CELLS, cell_module
 from iltri.tech import LAYERS, RULES, um2dbu
 
 CASES = Path(__file__).parent / "cases" / "lef"
@@ -168,6 +172,17 @@ def _apply(case: dict, text: str) -> str:
         swap = {f"  PIN {a}": f"  PIN {b}", f"  END {a}": f"  END {b}",
                 f"  PIN {b}": f"  PIN {a}", f"  END {b}": f"  END {a}"}
         lines = [swap.get(ln, ln) for ln in lines]
+    elif op in ("antenna_scale", "antenna_drop"):
+        a, b = _pin_block(lines, p["pin"])
+        hits = [i for i in range(a, b) if lines[i].strip().startswith(p["statement"] + " ")]
+        assert len(hits) == 1, f"{p['pin']}: {len(hits)} {p['statement']} lines"
+        i = hits[0]
+        if op == "antenna_drop":
+            del lines[i]
+        else:
+            w = lines[i].split()
+            n = round(float(w[1]) * 1e6 * p["factor"])
+            lines[i] = lines[i].replace(f" {w[1]} ", f" {lef.area_um2(n)} ")
     elif op == "cut":
         return text[: int(len(text) * p["keep_fraction"])]
     elif op == "size":
@@ -243,3 +258,170 @@ def test_every_case_file_is_marked():
     for f in CASE_FILES:
         first = f.read_text().splitlines()[0]
         assert first.startswith(("# Deliberate test bug", "# Test case, not a bug")), f.name
+
+
+# --- antenna areas (Iltri specification, section 3, item 3) -------------------------
+KIT_GDS = Path("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+KIT_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+KIT_CELLS = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_buf_2", "sg13g2_nand2_1"]
+SIGNAL = ("input", "output", "inout")
+
+
+def _kit_antenna(cell: str) -> dict[str, dict[str, float]]:
+    """{pin: {ANTENNAGATEAREA|ANTENNADIFFAREA: um2}} of a MACRO of the kit's LEF."""
+    text = (lef.pdk_root() / KIT_LEF).read_text()
+    m = re.search(rf"^MACRO {cell}$(.*?)^END {cell}$", text, re.M | re.S)
+    assert m, f"kit LEF has no MACRO {cell}"
+    out, pin = {}, None
+    for line in m.group(1).splitlines():
+        w = line.split()
+        if w[:1] == ["PIN"]:
+            pin = w[1]
+            out[pin] = {}
+        elif w[:1] in (["ANTENNAGATEAREA"], ["ANTENNADIFFAREA"]) and pin:
+            assert w[2:4] == ["LAYER", "Metal1"], line
+            out[pin][w[0]] = float(w[1])
+    return out
+
+
+@pytest.mark.parametrize("cell", KIT_CELLS)
+def test_antenna_method_gives_kit_figures(cell):
+    """The layout method (iltri.antenna on the kit's GDS) gives the kit LEF's
+    own figures, pin by pin, on kit cells."""
+    import klayout.db as kdb
+
+    from iltri import antenna
+
+    ly = kdb.Layout()
+    ly.read(str(lef.pdk_root() / KIT_GDS))
+    got = antenna.net_areas(ly, ly.cell(cell))
+    kit = _kit_antenna(cell)
+    signal = [p for p, v in kit.items() if v]
+    assert signal, f"{cell}: no antenna figures in the kit's LEF"
+    for pin in signal:
+        for key, val in kit[pin].items():
+            mine = got[pin].gate_um2 if key == "ANTENNAGATEAREA" else got[pin].diff_um2
+            assert abs(mine - val) < 1e-6, (cell, pin, key, mine, val)
+
+
+def _cdl_gate_nm2(cell: str) -> dict[str, int]:
+    """{net: sum of W x L (nm2) of the gates on it}, from the committed CDL
+    written from the Hdl21 module (independent of the layout)."""
+    from iltri.schematic import committed_cdl, parse_cdl
+
+    out: dict[str, int] = {}
+    for _ln, line in parse_cdl(committed_cdl(cell).read_text(), cell)[cell]["lines"]:
+        tok = line.split()
+        kv = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+        w, l = (round(float(kv[k].rstrip("n"))) for k in ("w", "l"))
+        m = int(kv.get("m", "1")) * int(kv.get("ng", "1"))
+        out[tok[2]] = out.get(tok[2], 0) + w * l * m
+    return out
+
+
+def _cdl_terminal_w_nm(cell: str) -> dict[str, int]:
+    """{net: sum of W (nm) of the device channel terminals (drain, source) on it}."""
+    from iltri.schematic import committed_cdl, parse_cdl
+
+    out: dict[str, int] = {}
+    for _ln, line in parse_cdl(committed_cdl(cell).read_text(), cell)[cell]["lines"]:
+        tok = line.split()
+        kv = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+        w = round(float(kv["w"].rstrip("n")))
+        for net in (tok[1], tok[3]):
+            out[net] = out.get(net, 0) + w
+    return out
+
+
+MAGIC_REL = 0.01   # Magic prints AD/AS to 4 digits; a halved or doubled area is far outside
+
+
+def _magic_diff_um2(cell: str) -> dict[str, float]:
+    """{net: sum of the drain (ad) and source (as) areas of the devices on it}
+    in Magic's extracted netlist of the cell (the extraction step's output):
+    a second tool's count of the diffusion on each net (Magic splits a shared
+    diffusion between its devices)."""
+    from iltri import extract
+
+    path = extract.pex_path(cell)
+    assert path.is_file(), f"extracted netlist missing: {path} (run python3 -m iltri.extract)"
+    out: dict[str, float] = {}
+    n = 0
+    for line in path.read_text().splitlines():
+        tok = line.split()
+        if not tok or tok[0][0].upper() != "X" or len(tok) < 6 or not tok[5].startswith("sg13_lv_"):
+            continue
+        kv = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+        assert "ad" in kv and "as" in kv, f"{path}: device without ad/as: {line}"
+        for net, key in ((tok[1], "ad"), (tok[3], "as")):
+            out[net] = out.get(net, 0.0) + extract.spice_value(kv[key]) * 1e12
+        n += 1
+    assert n, f"{path}: no devices read"
+    return out
+
+
+def _lef_antenna(text: str, cell: str):
+    _, macros = lef.parse_lef(text)
+    return macros[cell].pins
+
+
+def cdl_antenna_problems(text: str, cell: str) -> list[str]:
+    """The independent check of a cell LEF's antenna figures: each input's
+    ANTENNAGATEAREA equals the CDL's sum of W x L on that pin; each output's
+    ANTENNADIFFAREA is there, nonzero, within sane bounds of the W on its
+    drains and sources in the CDL (at least W x (Cnt.a / 2 + Cnt.f), half a
+    contacted diffusion shared by two gates, the least a contacted terminal
+    has; at most W x 1 um), and within MAGIC_REL of the drain and source
+    areas Magic's extraction gives the net."""
+    ports = dict(cell_module(cell).PORTS)
+    gates, ws = _cdl_gate_nm2(cell), _cdl_terminal_w_nm(cell)
+    magic = _magic_diff_um2(cell)
+    least = um2dbu(RULES["Cnt.a_size"] / 2 + RULES["Cnt.f_to_gate"])
+    p = []
+    for n, pin in _lef_antenna(text, cell).items():
+        d = ports[n]
+        if d in ("input", "inout"):
+            got = [a for a, _l, _m in pin.gate_area]
+            if got != [gates.get(n, 0)] or not gates.get(n):
+                p.append(f"{cell}.{n}: ANTENNAGATEAREA {got} nm2, CDL W x L {gates.get(n, 0)} nm2")
+        if d == "output":
+            got = [a for a, _l in pin.diff_area]
+            w = ws.get(n, 0)
+            if len(got) != 1 or not (0 < w * least <= got[0] <= w * 1000):
+                p.append(f"{cell}.{n}: ANTENNADIFFAREA {got} nm2 outside "
+                         f"[{w * least}, {w * 1000}] for W {w} nm on its terminals")
+            elif abs(got[0] * 1e-6 - magic.get(n, 0.0)) > MAGIC_REL * magic.get(n, 0.0) or n not in magic:
+                p.append(f"{cell}.{n}: ANTENNADIFFAREA {got[0] * 1e-6} um2, Magic's "
+                         f"drain and source areas {magic.get(n)} um2")
+        if d not in SIGNAL and (pin.gate_area or pin.diff_area):
+            p.append(f"{cell}.{n}: antenna area on a supply pin")
+    return p
+
+
+SIGNAL_CELLS = [c for c in CELLS if any(d in SIGNAL for _, d in cell_module(c).PORTS)]
+
+
+@pytest.mark.parametrize("cell", SIGNAL_CELLS)
+def test_antenna_against_cdl(cell):
+    assert cdl_antenna_problems(_committed(lef.committed_lef(cell)), cell) == []
+
+
+def test_antenna_figures_kit_counterparts():
+    """iltri_inv_x2 has the kit's sg13g2_inv_2 devices (W 2 x 0.74 / 2 x 1.12
+    um) and gives its figures; iltri_buf_x2's output stage is sg13g2_buf_2's."""
+    inv = _lef_antenna(_committed(lef.committed_lef("iltri_inv_x2")), "iltri_inv_x2")
+    kit = _kit_antenna("sg13g2_inv_2")
+    assert inv["A"].gate_area[0][0] == round(kit["A"]["ANTENNAGATEAREA"] * 1e6)
+    buf = _lef_antenna(_committed(lef.committed_lef("iltri_buf_x2")), "iltri_buf_x2")
+    assert buf["X"].diff_area[0][0] > 0 and buf["A"].gate_area[0][0] > 0
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+@pytest.mark.parametrize("statement,pin", [("ANTENNAGATEAREA", "A"), ("ANTENNADIFFAREA", "X")])
+def test_antenna_cdl_check_catches(statement, pin, factor):
+    """The independent check fails on a copy with an area halved or doubled."""
+    text = _committed(lef.committed_lef("iltri_buf_x4"))
+    bad = _apply({"cell": "iltri_buf_x4", "patch": {"op": "antenna_scale", "pin": pin,
+                  "statement": statement, "factor": factor}}, text)
+    assert bad != text
+    assert cdl_antenna_problems(bad, "iltri_buf_x4") != []

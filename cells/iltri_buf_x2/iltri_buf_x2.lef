@@ -13,6 +13,8 @@ MACRO iltri_buf_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.695 2.39 0.855 2.44 ;
@@ -25,6 +27,7 @@ MACRO iltri_buf_x2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.375 1.55 1.535 1.995 ;

@@ -13,6 +13,8 @@ MACRO iltri_buf_x4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.665 2.39 0.825 2.44 ;
@@ -25,6 +27,7 @@ MACRO iltri_buf_x4
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.4136 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.345 1.55 1.505 1.995 ;

@@ -13,6 +13,8 @@ MACRO iltri_inv_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.135 2.375 0.345 2.44 ;
@@ -25,6 +27,7 @@ MACRO iltri_inv_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.9 1.55 1.06 1.995 ;

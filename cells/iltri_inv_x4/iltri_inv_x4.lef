@@ -13,6 +13,8 @@ MACRO iltri_inv_x4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.575 2.835 0.865 2.86 ;
@@ -23,6 +25,7 @@ MACRO iltri_inv_x4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.4136 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.85 1.55 1.01 1.995 ;

@@ -13,6 +13,8 @@ MACRO iltri_slg_and2_x1
   PIN AT
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.925 0.34 4.115 0.5 ;
@@ -23,6 +25,8 @@ MACRO iltri_slg_and2_x1
   PIN AF
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.055 0.76 5.245 0.92 ;
@@ -33,6 +37,8 @@ MACRO iltri_slg_and2_x1
   PIN BT
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.27 2.44 2.98 2.6 ;
@@ -44,6 +50,8 @@ MACRO iltri_slg_and2_x1
   PIN BF
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.22 2.44 4.93 2.6 ;
@@ -55,6 +63,8 @@ MACRO iltri_slg_and2_x1
   PIN PC
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.52 4.12 3.43 4.28 ;
@@ -65,6 +75,8 @@ MACRO iltri_slg_and2_x1
   PIN EV
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.04 0.71 1.2 0.735 ;
@@ -77,6 +89,7 @@ MACRO iltri_slg_and2_x1
   PIN QT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.135 1.955 0.35 2.245 ;
@@ -87,6 +100,7 @@ MACRO iltri_slg_and2_x1
   PIN QF
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.31 1.55 6.47 1.955 ;
@@ -97,6 +111,7 @@ MACRO iltri_slg_and2_x1
   PIN XT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.502 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.53 2.81 0.69 2.86 ;
@@ -111,6 +126,7 @@ MACRO iltri_slg_and2_x1
   PIN XF
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0718 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.455 2.37 3.715 2.53 ;

@@ -70,7 +70,7 @@ A new cell is its two sources in `cells/<name>/` and one line in
 | extraction | `python3 -m iltri.extract` | `iltri/extract.py` | Magic, C only, `pre_layout=0` (reason in the module) |
 | function | `python3 -m iltri.func` | `iltri/func.py` | extracted cell in ngspice (typ, slow) against the Verilog model in iverilog |
 | Liberty | `python3 -m iltri.char` | `iltri/char.py`, `iltri/liberty.py`, `iltri/resim.py` | typ and slow from the project's ngspice runs; regen and independent re-simulation |
-| LEF | `python3 -m iltri.lef` | `iltri/lef.py` | generated from the layout; pins on their shapes |
+| LEF | `python3 -m iltri.lef` | `iltri/lef.py`, `iltri/antenna.py` | generated from the layout; pins on their shapes; antenna gate and diffusion areas per pin from the layout's own netlist |
 | Verilog | `python3 -m iltri.verilog` | `iltri/verilog.py` | model with specify delays from the Liberty file |
 | block | `python3 -m iltri.block` | `iltri/block.py`, `flow/block/` | OpenROAD place and route with the specification's SDC, derates, limits and RC; DRC and LVS of the merged GDS |
 | datasheets | `python3 -m iltri.datasheet` | `iltri/datasheet.py` | one-page datasheets (section 3.6) from the committed Liberty, LEF, CDL and GDS; figures checked against the Liberty |

@@ -72,7 +72,7 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_buf_x2/iltri_buf_x2.py` | b548a723585fc758 |
 | `cells/iltri_buf_x2/iltri_buf_x2.stick` | c340f552be03d1b3 |
 | `cells/iltri_buf_x2/iltri_buf_x2.cdl` | 3fae0b3e37292517 |
-| `cells/iltri_buf_x2/iltri_buf_x2.lef` | f942c7ffd5270c23 |
+| `cells/iltri_buf_x2/iltri_buf_x2.lef` | f438e2e3565fd91d |
 | `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
 | `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
 

@@ -72,7 +72,7 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_buf_x4/iltri_buf_x4.py` | d1a253bf6c391565 |
 | `cells/iltri_buf_x4/iltri_buf_x4.stick` | 6971aa55b6fc3669 |
 | `cells/iltri_buf_x4/iltri_buf_x4.cdl` | f0efed6456daae85 |
-| `cells/iltri_buf_x4/iltri_buf_x4.lef` | ea7b9470e1519c3d |
+| `cells/iltri_buf_x4/iltri_buf_x4.lef` | 2779666497c0b0b7 |
 | `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
 | `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
 

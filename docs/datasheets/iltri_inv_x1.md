@@ -72,7 +72,7 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_inv_x1/iltri_inv_x1.py` | c8e12fb198b5b705 |
 | `cells/iltri_inv_x1/iltri_inv_x1.stick` | 7ffaeaede5fd51d2 |
 | `cells/iltri_inv_x1/iltri_inv_x1.cdl` | 3a72891fb7cd79ff |
-| `cells/iltri_inv_x1/iltri_inv_x1.lef` | a024023185f7b52c |
+| `cells/iltri_inv_x1/iltri_inv_x1.lef` | 882f7f08353f110f |
 | `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
 | `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
 

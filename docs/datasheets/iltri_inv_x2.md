@@ -72,7 +72,7 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_inv_x2/iltri_inv_x2.py` | c6972a33827a5318 |
 | `cells/iltri_inv_x2/iltri_inv_x2.stick` | 6053ce6ad33ec8d5 |
 | `cells/iltri_inv_x2/iltri_inv_x2.cdl` | 04a8fd775c15c50b |
-| `cells/iltri_inv_x2/iltri_inv_x2.lef` | 077ad8e81f22d22b |
+| `cells/iltri_inv_x2/iltri_inv_x2.lef` | 38343e2e0c8e12aa |
 | `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
 | `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
 

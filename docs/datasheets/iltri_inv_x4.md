@@ -72,7 +72,7 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_inv_x4/iltri_inv_x4.py` | 0508c3ae312af307 |
 | `cells/iltri_inv_x4/iltri_inv_x4.stick` | d58e91ba4b3275df |
 | `cells/iltri_inv_x4/iltri_inv_x4.cdl` | f7b45caa96b5155b |
-| `cells/iltri_inv_x4/iltri_inv_x4.lef` | 0ea7a34fcf454976 |
+| `cells/iltri_inv_x4/iltri_inv_x4.lef` | 09b912c807f5ec5b |
 | `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
 | `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
 

@@ -130,7 +130,7 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.py` | a4060c5fd4271e70 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick` | ef53c7ef41c39cb5 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.cdl` | fef6238bf756f9c8 |
-| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.lef` | 0a7a0d1b14a1303a |
+| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.lef` | dfb67ecab38eb34c |
 | `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
 | `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
 
