@@ -7,6 +7,7 @@ catalogue, and the rows of unmet.yaml (everything else, each with its reason).
 and met."""
 from __future__ import annotations
 
+import math
 import sys
 
 import yaml
@@ -62,8 +63,9 @@ def rows() -> list[dict]:
         if not {"id", "what", "reason"} <= set(r):
             raise ValueError(f"unmet.yaml row without id/what/reason: {r}")
         out.append(r)
-    for m in data.get("known_misses") or []:
-        out.append({"id": f"miss:{m['test']}", "what": f"test {m['test']} fails",
+    for test, m in known_misses().items():
+        out.append({"id": f"miss:{test}",
+                    "what": f"test {test} fails (measured {m['figure']:g} {m['unit']})",
                     "reason": m["reason"]})
     return out
 
@@ -77,8 +79,25 @@ def _fault_reason(fid: str) -> str:
     return pending.get(fid, "no patch or test yet")
 
 
-def known_misses() -> dict[str, str]:
-    return {m["test"]: m["reason"] for m in (_load(UNMET_FILE).get("known_misses") or [])}
+def known_misses() -> dict[str, dict]:
+    """The listed misses of unmet.yaml: test node id -> {reason, figure, unit}.
+    `figure` is the measured figure of the miss (a number, larger is worse,
+    in `unit`); tests/conftest.py fails a listed miss that reports a figure
+    past it. Raises ValueError on an entry without test, reason, a finite
+    number as figure, or a unit, and on a test listed twice."""
+    out: dict[str, dict] = {}
+    for m in _load(UNMET_FILE).get("known_misses") or []:
+        if not isinstance(m, dict) or not {"test", "reason", "figure", "unit"} <= set(m):
+            raise ValueError(f"unmet.yaml known miss without test/reason/figure/unit: {m}")
+        fig = m["figure"]
+        if isinstance(fig, bool) or not isinstance(fig, (int, float)) or not math.isfinite(fig):
+            raise ValueError(f"unmet.yaml known miss {m['test']}: figure {fig!r} is not a number")
+        if not isinstance(m["unit"], str) or not m["unit"].strip():
+            raise ValueError(f"unmet.yaml known miss {m['test']}: no unit")
+        if m["test"] in out:
+            raise ValueError(f"unmet.yaml known miss listed twice: {m['test']}")
+        out[m["test"]] = {"reason": m["reason"], "figure": float(fig), "unit": m["unit"]}
+    return out
 
 
 def main() -> int:

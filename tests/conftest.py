@@ -3,9 +3,39 @@
 Known misses: a test listed under `known_misses` in unmet.yaml runs as usual;
 when it fails, its failure is reported as a listed miss (printed, and on the
 unmet list) and does not fail CI; when it passes, it fails, so that the list
-is corrected. Nothing else is allowed to not pass."""
+is corrected. Nothing else is allowed to not pass.
+
+Measured figure of a listed miss. Each known miss in unmet.yaml carries the
+figure measured when it was listed (`figure`, a number; larger is worse) and
+its `unit` (e.g. `figure: 7.5`, `unit: "% off"`). A listed test reports the
+figure it measures, under the name MISS_FIGURE ("miss_figure"), BEFORE it
+fails, in either of these ways (both fill the test item's user_properties):
+
+    def test_x(request):
+        worst = ...                      # e.g. the worst relative error, in %
+        request.node.user_properties.append(("miss_figure", worst))
+        assert worst <= limit
+
+    def test_y(record_property):
+        record_property("miss_figure", worst)
+        ...
+
+When a listed test fails:
+- it reported a figure no larger than its recorded figure times
+  (1 + MISS_MARGIN), MISS_MARGIN = 0.05 (5 % of the recorded figure): a
+  listed miss;
+- it reported a larger figure (the miss got worse): the test FAILS;
+- it reported no figure, or a figure that is not a finite number: the test
+  FAILS. When it reported several, the largest counts.
+A failure in setup or teardown is never a listed miss.
+
+Under pytest-xdist the rewriting happens on the worker that ran the test; the
+outcome, the `listed_miss` flag and the figures travel to the controller in
+the test report (its attributes and user_properties), and the summary of the
+listed misses is written from the reports the controller received."""
 from __future__ import annotations
 
+import math
 import sys
 from pathlib import Path
 
@@ -16,8 +46,34 @@ sys.path.insert(0, str(ROOT))
 
 from iltri.unmet import known_misses  # noqa: E402
 
+MISS_FIGURE = "miss_figure"
+MISS_MARGIN = 0.05
+
 _MISSES = known_misses()
-_seen: list[str] = []
+
+
+def _figures(props) -> list:
+    return [v for k, v in props if k == MISS_FIGURE]
+
+
+def judge_miss(entry: dict, reported: list) -> str | None:
+    """None when a failed listed test is a listed miss; otherwise why it fails."""
+    if not reported:
+        return (f"listed miss reported no figure (it must report "
+                f"user_properties ('{MISS_FIGURE}', x) before failing; recorded "
+                f"{entry['figure']:g} {entry['unit']})")
+    bad = [v for v in reported if isinstance(v, bool) or not isinstance(v, (int, float))
+           or not math.isfinite(v)]
+    if bad:
+        return f"listed miss reported a figure that is not a finite number: {bad!r}"
+    worst = max(reported)
+    allowed = entry["figure"] * (1 + MISS_MARGIN) if entry["figure"] >= 0 \
+        else entry["figure"] * (1 - MISS_MARGIN)
+    if worst > allowed + 1e-12:
+        return (f"listed miss got worse: figure {worst:g} {entry['unit']}, past the "
+                f"recorded {entry['figure']:g} {entry['unit']} (allowed up to "
+                f"{allowed:g}, margin {MISS_MARGIN:.0%})")
+    return None
 
 
 @pytest.hookimpl(hookwrapper=True)
@@ -26,12 +82,20 @@ def pytest_runtest_makereport(item, call):
     rep = outcome.get_result()
     if rep.when != "call" or item.nodeid not in _MISSES:
         return
+    entry = _MISSES[item.nodeid]
     if rep.failed:
-        _seen.append(f"{item.nodeid}: {_MISSES[item.nodeid]}")
+        reported = _figures(item.user_properties)
+        why = judge_miss(entry, reported)
+        if why is not None:              # stays a failure, with the reason first
+            rep.longrepr = f"{item.nodeid}: {why}\n\n{rep.longrepr}"
+            return
+        worst = max(reported)
         rep.outcome = "passed"          # does not fail CI ...
         rep.listed_miss = True          # ... but is counted and shown as a miss
+        rep.miss_line = (f"{item.nodeid}: {worst:g} {entry['unit']} (recorded "
+                         f"{entry['figure']:g}): {entry['reason']}")
         rep.longrepr = None
-        rep.sections.append(("listed miss", _MISSES[item.nodeid]))
+        rep.sections.append(("listed miss", entry["reason"]))
     else:
         rep.outcome = "failed"
         rep.longrepr = (f"{item.nodeid} is listed in unmet.yaml as a known miss "
@@ -45,7 +109,9 @@ def pytest_report_teststatus(report, config):
 
 
 def pytest_terminal_summary(terminalreporter):
-    if _seen:
-        terminalreporter.write_sep("=", f"listed misses (unmet.yaml): {len(_seen)}")
-        for s in _seen:
-            terminalreporter.write_line(s)
+    seen = [r for r in terminalreporter.stats.get("listed miss", [])
+            if getattr(r, "listed_miss", False)]
+    if seen:
+        terminalreporter.write_sep("=", f"listed misses (unmet.yaml): {len(seen)}")
+        for r in sorted(seen, key=lambda r: r.nodeid):
+            terminalreporter.write_line(getattr(r, "miss_line", r.nodeid))
