@@ -2,10 +2,14 @@
 #   make setup   - the project's Python environments (build/venv, build/venv-hdl21)
 #   make all     - every cell and view: GDS, CDL, LEF, extraction and the functional
 #                  check, Liberty (typ, slow), Verilog, the routed block
-#   make test    - the sign-off checks (pytest) after `make all`; prints the unmet list
+#   make test    - the sign-off checks (pytest, TEST_JOBS workers) after `make all`;
+#                  prints the unmet list
 #   make drc lvs - the kit's DRC / LVS on every cell (also run by `make test`)
 #   make unmet   - print what is not met (Iltri specification, section 9)
 #   make commit-views - copy the regenerated views over the committed ones
+# Every build step and the pytest run go through scripts/timed: each prints its
+# wall time and the CPU time of itself and its children, and appends a row to
+# build/reports/steps.tsv (`scripts/timed --table` prints it with the totals).
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -15,6 +19,13 @@ export TMPDIR ?= /tmp
 VENV := build/venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
+# pytest-xdist workers. --dist loadscope keeps each test module on one worker:
+# a module's shared fixtures (one LVS run of every cell, the re-simulation of a
+# corner) then run once, and the run folders they keep under build/ are never
+# written by two workers at once.
+TEST_JOBS ?= auto
+TEST_DIST ?= loadscope
+TIMED := scripts/timed
 
 .PHONY: setup all gds cdl lef extract func liberty verilog block datasheet kitcmp drc lvs test unmet \
         commit-views clean
@@ -33,44 +44,45 @@ build/venv-hdl21/.done: scripts/setup_hdl21.sh
 all: gds cdl lef extract func liberty verilog block datasheet kitcmp
 
 gds: setup
-	$(PY) -m iltri.layout --out build/gds --png
+	$(TIMED) gds -- $(PY) -m iltri.layout --out build/gds --png
 
 cdl: setup
-	$(PY) -m iltri.schematic --out build/views
+	$(TIMED) cdl -- $(PY) -m iltri.schematic --out build/views
 
 lef: gds
-	$(PY) -m iltri.lef
+	$(TIMED) lef -- $(PY) -m iltri.lef
 
 extract: gds
-	$(PY) -m iltri.extract
+	$(TIMED) extract -- $(PY) -m iltri.extract
 
 func: extract
-	$(PY) -m iltri.func
+	$(TIMED) func -- $(PY) -m iltri.func
 
 liberty: extract
-	$(PY) -m iltri.char --jobs $(JOBS)
+	$(TIMED) liberty -- $(PY) -m iltri.char --jobs $(JOBS)
 
 verilog: liberty
-	$(PY) -m iltri.verilog
+	$(TIMED) verilog -- $(PY) -m iltri.verilog
 
 block: lef liberty gds cdl
-	$(PY) -m iltri.block
+	$(TIMED) block -- $(PY) -m iltri.block
 
 datasheet: gds lef liberty cdl
-	$(PY) -m iltri.datasheet
+	$(TIMED) datasheet -- $(PY) -m iltri.datasheet
 
 kitcmp: liberty
-	$(PY) -m iltri.kitcmp
+	$(TIMED) kitcmp -- $(PY) -m iltri.kitcmp
 
 drc: gds
-	$(PY) -m iltri.drc
+	$(TIMED) drc -- $(PY) -m iltri.drc
 
 lvs: gds cdl
-	$(PY) -m iltri.lvs
+	$(TIMED) lvs -- $(PY) -m iltri.lvs
 
+# pytest's own exit codes fail the target: 1 a failed test, 5 no test collected.
 test: all
 	$(PY) -m iltri.unmet
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	$(TIMED) pytest -- $(PY) -m pytest -q -p no:cacheprovider -n $(TEST_JOBS) --dist $(TEST_DIST) tests
 
 unmet: setup
 	$(PY) -m iltri.unmet
