@@ -13,12 +13,13 @@ from .spec import BUILD, LIB_DIR, spec
 
 
 def module_text(cell: str, specify: str = "") -> str:
-    """The whole Verilog module of `cell`; `specify` is the text of a specify
+    """The whole Verilog module of `cell` inside `celldefine / `endcelldefine
+    (Iltri specification, section 3.4); `specify` is the text of a specify
     block (without `specify`/`endspecify`), or empty for the bare model."""
     m = cell_module(cell)
     sig = [(n, d) for n, d in m.PORTS if d not in ("power", "ground")]
     pwr = [n for n, d in m.PORTS if d in ("power", "ground")]
-    lines = ["`timescale 1ns/1ps", f"// {m.DESCRIPTION}", f"module {cell} ("]
+    lines = ["`timescale 1ns/1ps", "`celldefine", f"// {m.DESCRIPTION}", f"module {cell} ("]
     names = [n for n, _ in sig]
     lines.append("`ifdef USE_POWER_PINS")
     lines.append("  " + ", ".join(pwr) + ("," if names else ""))
@@ -39,6 +40,7 @@ def module_text(cell: str, specify: str = "") -> str:
         lines.extend("    " + s for s in specify.strip().splitlines())
         lines.append("  endspecify")
     lines.append("endmodule")
+    lines.append("`endcelldefine")
     return "\n".join(lines) + "\n"
 
 
@@ -134,6 +136,40 @@ def check(text: str, cell: str, lib: liberty.Group) -> list[str]:
             errors.append(f"{cell}: path {key} = ({gr}, {gf}), Liberty ({r:.5f}, {f:.5f})")
     errors += [f"{cell}: path {key} not in the Liberty file" for key in got if key not in want]
     return errors
+
+
+def celldefine_problems(text: str) -> list[str]:
+    """Modules of a Verilog text not each inside its own `celldefine ...
+    `endcelldefine pair (Iltri specification, section 3.4), and directives
+    without a module between them."""
+    toks = re.findall(r"^\s*(`celldefine|`endcelldefine|module\s+\w+|endmodule)\b", text, re.M)
+    problems, state, name = [], "out", ""
+    for tok in toks:
+        if tok == "`celldefine":
+            if state != "out":
+                problems.append(f"`celldefine inside {state} {name}".rstrip())
+            state, name = "open", ""
+        elif tok.startswith("module"):
+            name = tok.split()[1]
+            if state != "open":
+                problems.append(f"module {name} not after `celldefine")
+            state = "module"
+        elif tok == "endmodule":
+            if state != "module":
+                problems.append("endmodule without module")
+            state = "closing"
+        else:
+            if state != "closing":
+                problems.append(f"`endcelldefine {'without a module' if state == 'open' else 'misplaced'}"
+                                + (f" ({name})" if name else ""))
+            elif not name:
+                problems.append("`endcelldefine without a module")
+            state, name = "out", ""
+    if state != "out":
+        problems.append(f"no `endcelldefine after {name or 'the last `celldefine'}")
+    if not any(t.startswith("module") for t in toks):
+        problems.append("no module")
+    return problems
 
 
 def view_path(cell: str, committed: bool = False) -> Path:

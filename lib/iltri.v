@@ -1,5 +1,6 @@
 // iltri: Verilog views of every cell; regenerate with python3 -m iltri.verilog --commit
 `timescale 1ns/1ps
+`celldefine
 // Dual-rail DR-SLG AND2 (Q = A and B), precharge PC active low, evaluate EV active high; XT/XF are the dynamic nodes for a PD-Hybrid completion detector
 module iltri_slg_and2_x1 (
 `ifdef USE_POWER_PINS
@@ -77,7 +78,9 @@ module iltri_slg_and2_x1 (
     if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.144, 0.144);
   endspecify
 endmodule
+`endcelldefine
 `timescale 1ns/1ps
+`celldefine
 // Well tap: ntap to VDD under the VDD rail, ptap to VSS under the VSS rail
 module iltri_tap (
 `ifdef USE_POWER_PINS
@@ -90,7 +93,9 @@ module iltri_tap (
   inout VSS;
 `endif
 endmodule
+`endcelldefine
 `timescale 1ns/1ps
+`celldefine
 // Filler, one site: VDD and VSS rails, NWell and pSD continuity
 module iltri_fill1 (
 `ifdef USE_POWER_PINS
@@ -103,7 +108,9 @@ module iltri_fill1 (
   inout VSS;
 `endif
 endmodule
+`endcelldefine
 `timescale 1ns/1ps
+`celldefine
 // Filler, 2 sites: VDD and VSS rails, NWell and pSD continuity
 module iltri_fill2 (
 `ifdef USE_POWER_PINS
@@ -116,7 +123,9 @@ module iltri_fill2 (
   inout VSS;
 `endif
 endmodule
+`endcelldefine
 `timescale 1ns/1ps
+`celldefine
 // Filler, 4 sites: VDD and VSS rails, NWell and pSD continuity
 module iltri_fill4 (
 `ifdef USE_POWER_PINS
@@ -129,7 +138,9 @@ module iltri_fill4 (
   inout VSS;
 `endif
 endmodule
+`endcelldefine
 `timescale 1ns/1ps
+`celldefine
 // Inverter, Y = !A, 1 finger (NMOS 0.74 um, PMOS 1.12 um in total)
 module iltri_inv_x1 (
 `ifdef USE_POWER_PINS
@@ -151,7 +162,9 @@ module iltri_inv_x1 (
     (A => Y) = (0.074, 0.070);
   endspecify
 endmodule
+`endcelldefine
 `timescale 1ns/1ps
+`celldefine
 // Inverter, Y = !A, 2 fingers (NMOS 1.48 um, PMOS 2.24 um in total)
 module iltri_inv_x2 (
 `ifdef USE_POWER_PINS
@@ -173,7 +186,9 @@ module iltri_inv_x2 (
     (A => Y) = (0.055, 0.052);
   endspecify
 endmodule
+`endcelldefine
 `timescale 1ns/1ps
+`celldefine
 // Inverter, Y = !A, 4 fingers (NMOS 2.96 um, PMOS 4.48 um in total)
 module iltri_inv_x4 (
 `ifdef USE_POWER_PINS
@@ -195,7 +210,9 @@ module iltri_inv_x4 (
     (A => Y) = (0.043, 0.042);
   endspecify
 endmodule
+`endcelldefine
 `timescale 1ns/1ps
+`celldefine
 // Buffer, X = A, two stages, output stage 2 fingers (NMOS 1.48 um, PMOS 2.24 um)
 module iltri_buf_x2 (
 `ifdef USE_POWER_PINS
@@ -217,7 +234,9 @@ module iltri_buf_x2 (
     (A => X) = (0.095, 0.097);
   endspecify
 endmodule
+`endcelldefine
 `timescale 1ns/1ps
+`celldefine
 // Buffer, X = A, two stages, output stage 4 fingers (NMOS 2.96 um, PMOS 4.48 um)
 module iltri_buf_x4 (
 `ifdef USE_POWER_PINS
@@ -239,3 +258,4 @@ module iltri_buf_x4 (
     (A => X) = (0.109, 0.115);
   endspecify
 endmodule
+`endcelldefine

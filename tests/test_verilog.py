@@ -1,6 +1,7 @@
 """Verilog views (Iltri specification, sections 3.4 and 4.6): the specify
-block's delays come from the Liberty file; the committed views equal the
-regenerated ones; iverilog compiles every view with and without power pins.
+block's delays come from the Liberty file; each module is inside
+`celldefine; the committed views equal the regenerated ones; iverilog
+compiles every view with and without power pins.
 A copy with one delay changed must fail the check."""
 from __future__ import annotations
 
@@ -49,6 +50,30 @@ def test_committed_equals_regenerated(cell):
     p = verilog.view_path(cell)
     assert p.is_file(), f"{p} (run `python3 -m iltri.verilog`)"
     assert committed_view(cell) == p.read_text()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_module_inside_celldefine(cell):
+    """Each module inside `celldefine (Iltri specification, section 3.4): the
+    cell's committed view, its module in the library view, and the generator."""
+    assert verilog.celldefine_problems(committed_view(cell)) == []
+    assert verilog.celldefine_problems(verilog.module_text(cell)) == []
+    text = verilog.library_view_path(committed=True).read_text()
+    assert verilog.celldefine_problems(text) == []
+    assert re.search(rf"^`celldefine\n//[^\n]*\nmodule {cell} \(.*?^endmodule\n`endcelldefine$",
+                     text, re.S | re.M), cell
+
+
+@pytest.mark.parametrize("damage", ["drop_open", "drop_close", "two_in_one", "outside"])
+def test_celldefine_check_fails_on_damage(damage):
+    """Deliberate test bugs on copies of a view: a directive dropped, two
+    modules in one pair, a module outside any pair."""
+    text = committed_view(CELLS[0])
+    bad = {"drop_open": text.replace("`celldefine\n", "", 1),
+           "drop_close": text.replace("`endcelldefine\n", "", 1),
+           "two_in_one": text.replace("endmodule\n", "endmodule\nmodule extra ();\nendmodule\n", 1),
+           "outside": text + "module extra ();\nendmodule\n"}[damage]
+    assert verilog.celldefine_problems(bad) != []
 
 
 def test_every_logic_cell_has_paths():

@@ -1,4 +1,5 @@
 `timescale 1ns/1ps
+`celldefine
 // Buffer, X = A, two stages, output stage 2 fingers (NMOS 1.48 um, PMOS 2.24 um)
 module iltri_buf_x2 (
 `ifdef USE_POWER_PINS
@@ -20,3 +21,4 @@ module iltri_buf_x2 (
     (A => X) = (0.095, 0.097);
   endspecify
 endmodule
+`endcelldefine

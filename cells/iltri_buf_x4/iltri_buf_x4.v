@@ -1,4 +1,5 @@
 `timescale 1ns/1ps
+`celldefine
 // Buffer, X = A, two stages, output stage 4 fingers (NMOS 2.96 um, PMOS 4.48 um)
 module iltri_buf_x4 (
 `ifdef USE_POWER_PINS
@@ -20,3 +21,4 @@ module iltri_buf_x4 (
     (A => X) = (0.109, 0.115);
   endspecify
 endmodule
+`endcelldefine

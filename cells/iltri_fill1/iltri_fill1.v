@@ -1,4 +1,5 @@
 `timescale 1ns/1ps
+`celldefine
 // Filler, one site: VDD and VSS rails, NWell and pSD continuity
 module iltri_fill1 (
 `ifdef USE_POWER_PINS
@@ -11,3 +12,4 @@ module iltri_fill1 (
   inout VSS;
 `endif
 endmodule
+`endcelldefine

@@ -1,4 +1,5 @@
 `timescale 1ns/1ps
+`celldefine
 // Filler, 4 sites: VDD and VSS rails, NWell and pSD continuity
 module iltri_fill4 (
 `ifdef USE_POWER_PINS
@@ -11,3 +12,4 @@ module iltri_fill4 (
   inout VSS;
 `endif
 endmodule
+`endcelldefine

@@ -1,4 +1,5 @@
 `timescale 1ns/1ps
+`celldefine
 // Inverter, Y = !A, 1 finger (NMOS 0.74 um, PMOS 1.12 um in total)
 module iltri_inv_x1 (
 `ifdef USE_POWER_PINS
@@ -20,3 +21,4 @@ module iltri_inv_x1 (
     (A => Y) = (0.074, 0.070);
   endspecify
 endmodule
+`endcelldefine

@@ -1,4 +1,5 @@
 `timescale 1ns/1ps
+`celldefine
 // Inverter, Y = !A, 2 fingers (NMOS 1.48 um, PMOS 2.24 um in total)
 module iltri_inv_x2 (
 `ifdef USE_POWER_PINS
@@ -20,3 +21,4 @@ module iltri_inv_x2 (
     (A => Y) = (0.055, 0.052);
   endspecify
 endmodule
+`endcelldefine

@@ -1,4 +1,5 @@
 `timescale 1ns/1ps
+`celldefine
 // Inverter, Y = !A, 4 fingers (NMOS 2.96 um, PMOS 4.48 um in total)
 module iltri_inv_x4 (
 `ifdef USE_POWER_PINS
@@ -20,3 +21,4 @@ module iltri_inv_x4 (
     (A => Y) = (0.043, 0.042);
   endspecify
 endmodule
+`endcelldefine

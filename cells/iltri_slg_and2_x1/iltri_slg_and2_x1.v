@@ -1,4 +1,5 @@
 `timescale 1ns/1ps
+`celldefine
 // Dual-rail DR-SLG AND2 (Q = A and B), precharge PC active low, evaluate EV active high; XT/XF are the dynamic nodes for a PD-Hybrid completion detector
 module iltri_slg_and2_x1 (
 `ifdef USE_POWER_PINS
@@ -76,3 +77,4 @@ module iltri_slg_and2_x1 (
     if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.144, 0.144);
   endspecify
 endmodule
+`endcelldefine

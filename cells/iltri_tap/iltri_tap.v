@@ -1,4 +1,5 @@
 `timescale 1ns/1ps
+`celldefine
 // Well tap: ntap to VDD under the VDD rail, ptap to VSS under the VSS rail
 module iltri_tap (
 `ifdef USE_POWER_PINS
@@ -11,3 +12,4 @@ module iltri_tap (
   inout VSS;
 `endif
 endmodule
+`endcelldefine
