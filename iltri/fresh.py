@@ -1,0 +1,112 @@
+"""Whether a build output was made from the sources as they are now.
+
+A check that reads a build output (a report, a regenerated view) instead of
+making it judges only what the build made last time; run on its own (pytest
+without the build first) it could pass on an output made from older sources,
+or by tools no longer there. `require_fresh(output, sources)` raises
+StaleOutput when the output is missing, when a source is missing, or when any
+source was modified after the output (file modification times, to the
+nanosecond). The sources of a step's output are, as a rule: the step's module
+and every project module it imports (`module_sources`), the sources of the
+cells (`cell_sources`: cells/<name>/<name>.py and .stick, and the cell list),
+the specification's values (spec/iltri-spec.yaml), and the build outputs the
+step reads (for example the extracted netlists).
+
+For DRC and LVS: a GDS is older than its stick diagram when
+`require_fresh(gds, cell_sources([cell]) + module_sources("iltri.layout"))`
+raises."""
+from __future__ import annotations
+
+import ast
+from pathlib import Path
+
+from .spec import CELLS_DIR, ROOT, SPEC_FILE
+
+PACKAGE = ROOT / "iltri"
+
+
+class StaleOutput(Exception):
+    """A build output that is missing or older than one of its sources."""
+
+
+def _shown(p: Path) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
+def require_fresh(output: Path, sources, remedy: str = "") -> None:
+    """Raise StaleOutput unless `output` exists and is at least as new as
+    every one of `sources` (each of which must exist). `remedy` is the
+    command that remakes the output, named in the message."""
+    output = Path(output)
+    sources = [Path(s) for s in sources]
+    hint = f" (run `{remedy}`)" if remedy else ""
+    if not sources:
+        raise StaleOutput(f"{_shown(output)}: no sources given to judge its age")
+    if not output.is_file():
+        raise StaleOutput(f"{_shown(output)}: missing{hint}")
+    missing = [s for s in sources if not s.exists()]
+    if missing:
+        raise StaleOutput(f"{_shown(output)}: its sources are missing: "
+                          + ", ".join(_shown(s) for s in missing[:5]))
+    t_out = output.stat().st_mtime_ns
+    newer = sorted((s for s in sources if s.stat().st_mtime_ns > t_out),
+                   key=lambda s: s.stat().st_mtime_ns, reverse=True)
+    if newer:
+        raise StaleOutput(
+            f"{_shown(output)} is older than {len(newer)} of its {len(sources)} sources, "
+            f"modified after it was made: " + ", ".join(_shown(s) for s in newer[:5])
+            + (", ..." if len(newer) > 5 else "") + f"{hint}")
+
+
+def _imports(path: Path, name: str) -> set[str]:
+    """The project modules (iltri.<x>) that the module `name` at `path` imports."""
+    tree = ast.parse(path.read_text(), str(path))
+    pkg = name.rsplit(".", 1)[0]
+    out: set[str] = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom):
+            base = node.module or ""
+            if node.level:
+                base = pkg + ("." + base if base else "")
+            if base == "iltri":
+                out |= {f"iltri.{a.name}" for a in node.names}
+            elif base.startswith("iltri."):
+                out.add(base)
+        elif isinstance(node, ast.Import):
+            out |= {a.name for a in node.names if a.name.startswith("iltri.")}
+    return {m for m in out if (PACKAGE / f"{m.split('.', 1)[1]}.py").is_file()}
+
+
+def module_sources(module: str) -> list[Path]:
+    """The file of project module `module` (e.g. "iltri.func") and of every
+    project module it imports, directly or not (read from the source, at any
+    place in the file)."""
+    seen: dict[str, Path] = {}
+    todo = [module]
+    while todo:
+        m = todo.pop()
+        if m in seen:
+            continue
+        path = PACKAGE / f"{m.split('.', 1)[1]}.py"
+        if not path.is_file():
+            raise StaleOutput(f"no project module {m} ({_shown(path)})")
+        seen[m] = path
+        todo += sorted(_imports(path, m) - set(seen))
+    return sorted(seen.values())
+
+
+def cell_sources(cells) -> list[Path]:
+    """The two sources of each cell (cells/<name>/<name>.py and
+    <name>.stick; require_fresh fails on one that is missing) and the cell
+    list (iltri/cells.py)."""
+    out = [PACKAGE / "cells.py"]
+    for c in cells:
+        out += [CELLS_DIR / c / f"{c}.py", CELLS_DIR / c / f"{c}.stick"]
+    return out
+
+
+def spec_sources() -> list[Path]:
+    return [SPEC_FILE]
