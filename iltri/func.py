@@ -18,6 +18,18 @@ A step passes when both agree with each other and with the step's expected
 values. A pin sampled but not given in a step's "out" must still agree between
 the two. Step 0 must set every input. One verdict per cell per corner.
 
+Power-up. Before the VECTORS (before any precharge), each logic cell runs its
+power-up steps: the cell's POWERUP, or by default one step with every input
+unset. A power-up step names the inputs it sets (each 0 or 1, kept by the
+steps after it, as in VECTORS); every other input stays unset. In iverilog an
+unset input is x (never assigned), and every SAMPLE pin must show the step's
+expected value, x unless the cell says otherwise: a model that starts from a
+known state (an `initial` of 0 or 1) where the circuit has none fails. In
+ngspice the power-up steps run too, with an unset input held at its level of
+step 0 (an analog node has no x), and nothing sampled in them is judged; they
+take the first POWERUP steps of the time axis, so that the VECTORS sample
+times are the same in both runs.
+
 Cells without VECTORS (tap, fill and the other cells with no logic) get a DC
 test instead, on the extracted netlist at the typical and the slow corner:
 the supply VDD is swept from 0 to the corner's supply with VSS at 0 V, and the
@@ -28,10 +40,13 @@ holds exactly as many devices as the cell's CDL (0 for tap and fill).
 Anything that cannot run fails: a missing netlist, ngspice or iverilog, an
 unread measurement, a model that does not compile, a sample that is missing.
 CLI: `python3 -m iltri.func [cell ...]` prints the verdicts, writes
-build/reports/func.txt and exits 1 on any miss.
+build/reports/func.txt and exits 1 on any miss. The report is judged only
+when it is newer than everything it was made from (`report_sources`,
+`iltri.fresh`).
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
@@ -41,6 +56,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import extract as pex
+from . import fresh
 from .cells import CELLS, cell_module
 from .ngspice import SimError, corner, header, run
 from .spec import BUILD, build_dir
@@ -121,8 +137,45 @@ def steps(cell: str) -> list[dict[str, int]]:
     return out
 
 
-def sample_times_ns(n_steps: int) -> list[float]:
-    return [round((k + 1) * STEP_NS - SAMPLE_BEFORE_NS, 6) for k in range(n_steps)]
+def powerup(cell: str) -> list[dict]:
+    """The power-up steps, each {"in": {pin: 0/1} (every input set so far),
+    "out": {pin: "x" / 0 / 1} (every SAMPLE pin)}: the cell's POWERUP, or one
+    step with every input unset and every SAMPLE pin expected x. Raises on an
+    empty list, a pin that is not an input or a SAMPLE pin, or a level that
+    is not one."""
+    m = cell_module(cell)
+    ins, _, sample = _pins(cell)
+    given = getattr(m, "POWERUP", None)
+    if given is None:
+        given = [{"in": {}, "out": {p: "x" for p in sample}}]
+    if not given:
+        raise ValueError(f"{cell}: no power-up step")
+    cur: dict[str, int] = {}
+    out = []
+    for j, st in enumerate(given):
+        for p, v in st.get("in", {}).items():
+            if p not in ins or v not in (0, 1):
+                raise ValueError(f"{cell}: power-up step {j}: input {p}={v!r} not an input level")
+            cur[p] = v
+        want = st.get("out", {})
+        if set(want) != set(sample) or any(v not in ("x", 0, 1) for v in want.values()):
+            raise ValueError(f"{cell}: power-up step {j}: out must give every SAMPLE pin "
+                             f"x, 0 or 1: {want}")
+        out.append({"in": dict(cur), "out": {p: str(v) for p, v in want.items()}})
+    return out
+
+
+def sample_times_ns(n_steps: int, first: int = 0) -> list[float]:
+    """Sample times of steps first .. first + n_steps - 1 of the time axis."""
+    return [round((k + 1) * STEP_NS - SAMPLE_BEFORE_NS, 6)
+            for k in range(first, first + n_steps)]
+
+
+def _run_root(cell: str) -> Path:
+    """The default run folder: build/func/<cell>, or under pytest-xdist
+    build/func/<worker>/<cell>, so that two workers never share one."""
+    worker = os.environ.get("PYTEST_XDIST_WORKER")
+    return build_dir("func", worker, cell) if worker else build_dir("func", cell)
 
 
 # ---------------------------------------------------------------- ngspice
@@ -143,25 +196,29 @@ def vector_deck(cell: str, corner_name: str, netlist: Path) -> tuple[str, list[s
     m = cell_module(cell)
     ins, outs, sample = _pins(cell)
     seq = steps(cell)
+    pu = powerup(cell)
     ports = [n for n, _ in m.PORTS]
     lines = [f"* {cell}: functional vectors on the extracted netlist, corner {corner_name}",
+             f"* the first {len(pu)} step(s) are the power-up, not judged (unset inputs at "
+             "their step-0 level)",
              header(corner_name),
              f".include {Path(netlist).resolve()}",
              "Vdd VDD 0 {vdd}", "Vss VSS 0 0", "Vdrv VDRV 0 {vdd}",
              f"Xdut {' '.join(ports)} {cell}"]
     for p in ins:
-        lines += [f"Vin_{p} {p}_drv 0 {_pwl([s[p] for s in seq])}",
+        levels = [st["in"].get(p, seq[0][p]) for st in pu] + [s[p] for s in seq]
+        lines += [f"Vin_{p} {p}_drv 0 {_pwl(levels)}",
                   f"Xdrvn_{p} {p} {p}_drv 0 0 sg13_lv_nmos {DRIVER['sg13_lv_nmos']}",
                   f"Xdrvp_{p} {p} {p}_drv VDRV VDRV sg13_lv_pmos {DRIVER['sg13_lv_pmos']}"]
     for p in outs:
         lines.append(f"Cload_{p} {p} 0 {LOAD_F:.3g}")
     meas = []
-    for k, t in enumerate(sample_times_ns(len(seq))):
+    for k, t in enumerate(sample_times_ns(len(seq), len(pu))):
         for p in sample:
             name = f"s{k}_{p}".lower()
             meas.append(name)
             lines.append(f".meas tran {name} find v({p}) at={t}n")
-    lines += [f".tran {TSTEP_NS}n {len(seq) * STEP_NS}n", ".end"]
+    lines += [f".tran {TSTEP_NS}n {(len(pu) + len(seq)) * STEP_NS}n", ".end"]
     return "\n".join(lines) + "\n", meas
 
 
@@ -184,11 +241,14 @@ def spice_samples(cell: str, corner_name: str, netlist: Path, run_dir: Path,
 
 # ---------------------------------------------------------------- iverilog
 def testbench(cell: str) -> str:
-    """A Verilog testbench applying the steps and printing each SAMPLE pin at
-    the same times as the ngspice run."""
+    """A Verilog testbench applying the power-up steps (lines "P j pin v"; an
+    input not yet set is never assigned, so it is x) and then the steps
+    (lines "S k pin v"), printing each SAMPLE pin at the same times as the
+    ngspice run."""
     m = cell_module(cell)
     ins, outs, sample = _pins(cell)
     seq = steps(cell)
+    pu = powerup(cell)
     sig = [n for n, d in m.PORTS if d not in ("power", "ground")]
     ps = lambda ns: int(round(ns * 1000))  # noqa: E731
     lines = ["`timescale 1ns/1ps", "module iltri_func_tb;"]
@@ -197,8 +257,19 @@ def testbench(cell: str) -> str:
     lines.append(f"  {cell} dut (" + ", ".join(f".{p}({p})" for p in sig) + ");")
     lines.append("  initial begin")
     t_now = 0
-    for k, (st, ts) in enumerate(zip(seq, sample_times_ns(len(seq)))):
-        t_step = ps(k * STEP_NS)
+    for j, (st, ts) in enumerate(zip(pu, sample_times_ns(len(pu)))):
+        t_step = ps(j * STEP_NS)
+        if t_step > t_now:
+            lines.append(f"    #{(t_step - t_now) / 1000:.3f};")
+            t_now = t_step
+        if st["in"]:
+            lines.append("    " + " ".join(f"{p} = 1'b{v};" for p, v in st["in"].items()))
+        lines.append(f"    #{(ps(ts) - t_now) / 1000:.3f};")
+        t_now = ps(ts)
+        for p in sample:
+            lines.append(f'    $display("P {j} {p} %b", {p});')
+    for k, (st, ts) in enumerate(zip(seq, sample_times_ns(len(seq), len(pu)))):
+        t_step = ps((len(pu) + k) * STEP_NS)
         if t_step > t_now:
             lines.append(f"    #{(t_step - t_now) / 1000:.3f};")
             t_now = t_step
@@ -211,9 +282,12 @@ def testbench(cell: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def verilog_samples(cell: str, run_dir: Path, model: str | None = None) -> list[dict[str, str]]:
+def verilog_samples(cell: str, run_dir: Path, model: str | None = None,
+                    powerup_out: list | None = None) -> list[dict[str, str]]:
     """Values ('0', '1', 'x', 'z') of each SAMPLE pin at the end of each step
-    in iverilog; `model` replaces the cell's Verilog model text (tests)."""
+    in iverilog; `model` replaces the cell's Verilog model text (tests). The
+    values of the power-up steps are appended to `powerup_out`, one dict a
+    step."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimError(f"{tool} not found on PATH")
@@ -232,18 +306,22 @@ def verilog_samples(cell: str, run_dir: Path, model: str | None = None) -> list[
         raise SimError(f"vvp exit {sim.returncode}: {sim.stderr.strip()[-400:]}")
     _, _, sample = _pins(cell)
     n = len(steps(cell))
-    got: dict[tuple[int, str], str] = {}
+    n_pu = len(powerup(cell))
+    got: dict[tuple[str, int, str], str] = {}
     ended = False
     for line in sim.stdout.splitlines():
-        mm = re.fullmatch(r"S (\d+) (\S+) ([01xzXZ])", line.strip())
+        mm = re.fullmatch(r"([SP]) (\d+) (\S+) ([01xzXZ])", line.strip())
         if mm:
-            got[(int(mm.group(1)), mm.group(2))] = mm.group(3).lower()
+            got[(mm.group(1), int(mm.group(2)), mm.group(3))] = mm.group(4).lower()
         elif line.strip() == "END":
             ended = True
-    missing = [(k, p) for k in range(n) for p in sample if (k, p) not in got]
+    missing = [("P", j, p) for j in range(n_pu) for p in sample if ("P", j, p) not in got]
+    missing += [("S", k, p) for k in range(n) for p in sample if ("S", k, p) not in got]
     if missing or not ended:
         raise SimError(f"vvp output incomplete: missing samples {missing[:5]}, end seen {ended}")
-    return [{p: got[(k, p)] for p in sample} for k in range(n)]
+    if powerup_out is not None:
+        powerup_out += [{p: got[("P", j, p)] for p in sample} for j in range(n_pu)]
+    return [{p: got[("S", k, p)] for p in sample} for k in range(n)]
 
 
 # ---------------------------------------------------------------- verdicts
@@ -267,6 +345,18 @@ def compare(cell: str, spice: list[dict[str, str]], vlog: list[dict[str, str]]) 
     return misses
 
 
+def compare_powerup(cell: str, vlog: list[dict[str, str]]) -> list[str]:
+    """Misses of the power-up steps: each step and SAMPLE pin where the
+    Verilog model does not show the expected value (x unless the cell's
+    POWERUP says otherwise)."""
+    pu = powerup(cell)
+    if len(vlog) != len(pu):
+        return [f"power-up sample count: Verilog {len(vlog)}, power-up steps {len(pu)}"]
+    return [f"power-up {j} {p}: Verilog {vlog[j].get(p, 'missing')}, expected {want}"
+            for j, st in enumerate(pu) for p, want in st["out"].items()
+            if vlog[j].get(p) != want]
+
+
 def margins(volts: list) -> tuple:
     """The reported margins of a passing run: the lowest sample read as 1 and
     the highest read as 0, each (fraction of VDD, step, pin), or None."""
@@ -287,21 +377,24 @@ def check_vectors(cell: str, corner_name: str, netlist: Path | None = None,
     extracted netlist at the corner's RC corner) against iverilog on `model`
     (default: the cell's Verilog model) against VECTORS."""
     t0 = time.monotonic()
-    root = Path(run_root) if run_root else build_dir("func", cell)
+    root = Path(run_root) if run_root else _run_root(cell)
     v = Verdict(cell, corner_name, False, "vectors")
     try:
         if netlist is None:
             netlist = pex.extracted_netlist(cell, corner(corner_name)["rc"])
         volts: list = []
         sp = spice_samples(cell, corner_name, netlist, root / corner_name, volts)
-        vl = verilog_samples(cell, root / f"verilog_{corner_name}", model)
-        misses = compare(cell, sp, vl)
+        vpu: list = []
+        vl = verilog_samples(cell, root / f"verilog_{corner_name}", model, vpu)
+        misses = compare_powerup(cell, vpu) + compare(cell, sp, vl)
         v.ok = not misses
         v.notes = misses[:12] + ([f"... {len(misses) - 12} more"] if len(misses) > 12 else [])
         if v.ok:
             n = len(sp) * len(sp[0]) if sp else 0
             ones, zeros = margins(volts)
-            v.notes = [f"{len(sp)} steps x {len(sp[0]) if sp else 0} pins = {n} samples agree"
+            v.notes = [f"power-up: {len(vpu)} step(s), the model's outputs as expected "
+                       f"({', '.join(sorted({w for s in powerup(cell) for w in s['out'].values()}))})",
+                       f"{len(sp)} steps x {len(sp[0]) if sp else 0} pins = {n} samples agree"
                        + (f"; lowest 1 {ones[0]:.3f} VDD (step {ones[1]} {ones[2]})" if ones else "")
                        + (f", highest 0 {zeros[0]:.3f} VDD (step {zeros[1]} {zeros[2]})" if zeros else "")]
         v.notes.append(f"netlist {_shown(netlist)}")
@@ -341,7 +434,7 @@ def dc_judge(i_max_abs: float, n_dev: int, n_cdl: int) -> list[str]:
 def check_dc(cell: str, corner_name: str, netlist: Path | None = None,
              run_root: Path | None = None) -> Verdict:
     t0 = time.monotonic()
-    root = Path(run_root) if run_root else build_dir("func", cell)
+    root = Path(run_root) if run_root else _run_root(cell)
     v = Verdict(cell, corner_name, False, "dc")
     try:
         if netlist is None:
@@ -372,6 +465,19 @@ def check(cell: str, corner_name: str, **kw) -> Verdict:
     return check_dc(cell, corner_name, **kw)
 
 
+def report_path() -> Path:
+    return BUILD / "reports" / "func.txt"
+
+
+def report_sources() -> list[Path]:
+    """What the report is made from: this step's modules, the cells' sources,
+    the specification's values and the extracted netlist of every cell at
+    the RC corner of each simulated corner."""
+    nets = [pex.pex_path(c, corner(k)["rc"]) for c in CELLS for k in CORNERS]
+    return (fresh.module_sources("iltri.func") + fresh.cell_sources(CELLS)
+            + fresh.spec_sources() + nets)
+
+
 def main(argv: list[str]) -> int:
     cells = argv or CELLS
     verdicts = [check(c, k) for c in cells for k in CORNERS]
@@ -380,7 +486,8 @@ def main(argv: list[str]) -> int:
             f"load {LOAD_F * 1e15:.0f} fF, 1 > {HI_FRAC} VDD, 0 < {LO_FRAC} VDD; "
             f"DC limit {DC_LIMIT_A:.0e} A\n"
             + "\n".join(v.line() for v in verdicts) + "\n")
-    (build_dir("reports") / "func.txt").write_text(text)
+    report_path().parent.mkdir(parents=True, exist_ok=True)
+    report_path().write_text(text)
     print(text, end="")
     return 0 if all(v.ok for v in verdicts) else 1
 

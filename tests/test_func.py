@@ -1,5 +1,6 @@
 """The functional check after extraction (Iltri specification, section 4.3):
-every cell at the typical and the slow corner, and the deliberate test bugs of
+every cell at the typical and the slow corner, the power-up steps, the report
+(judged only when newer than its sources), and the deliberate test bugs of
 tests/cases/func/ that it must catch."""
 from __future__ import annotations
 
@@ -12,10 +13,9 @@ from pathlib import Path
 import pytest
 
 from iltri import extract as pex
-from iltri import func
+from iltri import fresh, func
 from iltri.cells import CELLS, cell_dir, cell_module
 from iltri.ngspice import cdl_to_spice, corner
-from iltri.spec import BUILD
 from iltri.verilog import module_text
 
 CASES = Path(__file__).parent / "cases" / "func"
@@ -67,14 +67,72 @@ def test_cell(cell, corner_name, tmp_path):
     assert v.ok, v.line()
 
 
-def test_report():
-    """build/reports/func.txt (from `python3 -m iltri.func`): PASS for every
-    cell at every corner."""
-    text = (BUILD / "reports" / "func.txt").read_text()
+def check_report() -> None:
+    """build/reports/func.txt (from `python3 -m iltri.func`): newer than
+    everything it was made from, and PASS for every cell at every corner."""
+    path = func.report_path()
+    fresh.require_fresh(path, func.report_sources(), remedy="python3 -m iltri.func")
+    text = path.read_text()
     for cell in CELLS:
         for c in func.CORNERS:
             assert re.search(rf"^{cell}\s+{c}\s+\S+\s+PASS", text, re.M), f"{cell} {c}"
     assert "FAIL" not in text
+
+
+def test_report():
+    check_report()
+
+
+def _old_report(tmp_path: Path, monkeypatch) -> Path:
+    """A copy of the report dated before its sources, put in the report's place."""
+    src = func.report_path()
+    assert src.is_file(), f"{src} (run `python3 -m iltri.func`)"
+    old = tmp_path / "func.txt"
+    shutil.copyfile(src, old)
+    os.utime(old, ns=(10**18, 10**18))          # 2001: older than every source
+    monkeypatch.setattr(func, "report_path", lambda: old)
+    return old
+
+
+def test_report_older_than_its_sources_fails(tmp_path, monkeypatch):
+    _old_report(tmp_path, monkeypatch)
+    with pytest.raises(fresh.StaleOutput, match="older than"):
+        check_report()
+
+
+def test_report_older_than_a_touched_source_fails(tmp_path, monkeypatch):
+    """A copy of one source (the SLG cell's .py) touched after the report."""
+    rep = tmp_path / "func.txt"
+    shutil.copyfile(func.report_path(), rep)
+    src = tmp_path / "iltri_slg_and2_x1.py"
+    shutil.copyfile(cell_dir("iltri_slg_and2_x1") / "iltri_slg_and2_x1.py", src)
+    t = rep.stat().st_mtime_ns
+    os.utime(src, ns=(t + 10**9, t + 10**9))
+    real = func.report_sources()
+    monkeypatch.setattr(func, "report_path", lambda: rep)
+    monkeypatch.setattr(func, "report_sources", lambda: real + [src])
+    os.utime(rep, ns=(t, t))
+    with pytest.raises(fresh.StaleOutput, match="iltri_slg_and2_x1.py"):
+        check_report()
+    os.utime(src, ns=(t, t))                    # as old as the report: judged
+    fresh.require_fresh(rep, [src])
+
+
+def test_report_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(func, "report_path", lambda: tmp_path / "none.txt")
+    with pytest.raises(fresh.StaleOutput, match="missing"):
+        check_report()
+
+
+def test_stale_report_without_ngspice_fails(tmp_path, monkeypatch):
+    """ngspice gone from PATH and an old report: the report test fails (it
+    does not pass on what an earlier run wrote)."""
+    _old_report(tmp_path, monkeypatch)
+    b = _bin_with(tmp_path, {"iverilog": None, "vvp": None})
+    monkeypatch.setenv("PATH", str(b))
+    assert shutil.which("ngspice") is None
+    with pytest.raises(fresh.StaleOutput):
+        check_report()
 
 
 # ------------------------------------------------------------- the judges' limits
@@ -121,7 +179,76 @@ def test_compare_refuses_undecided_x_z(cell):
     assert func.compare(cell, exp[:-1], exp)               # a step missing
 
 
+# ------------------------------------------------------------- power-up
+@pytest.mark.parametrize("cell", LOGIC)
+def test_powerup_steps(cell):
+    """Every logic cell has power-up steps; inputs they do not set stay x in
+    the testbench, and the expected values cover every SAMPLE pin."""
+    pu = func.powerup(cell)
+    assert pu and all(set(s["out"]) == set(cell_module(cell).SAMPLE) for s in pu)
+    assert set(pu[0]["in"]) < set(func._pins(cell)[0])            # some input unset
+    tb = func.testbench(cell)
+    assert re.search(r'\$display\("P 0 ', tb)
+    before = tb.split('$display("P 0 ')[0]
+    assert not re.search(r"^\s+\w+ = 1'b", before, re.M)   # nothing assigned before the first sample
+
+
+def test_powerup_of_the_slg_is_x_then_isolate():
+    pu = func.powerup("iltri_slg_and2_x1")
+    assert [s["in"] for s in pu] == [{}, {"PC": 1, "EV": 0}]
+    assert all(v == "x" for s in pu for v in s["out"].values())
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_powerup_judge(cell):
+    pu = func.powerup(cell)
+    exp = [dict(s["out"]) for s in pu]
+    assert func.compare_powerup(cell, exp) == []
+    p = cell_module(cell).SAMPLE[0]
+    for bad in ("0", "1", "z"):
+        got = [dict(d) for d in exp]
+        got[-1][p] = bad
+        assert func.compare_powerup(cell, got), bad
+    assert func.compare_powerup(cell, exp[:-1])                   # a step missing
+
+
+def test_powerup_not_judged_in_ngspice():
+    """The ngspice deck runs the power-up steps (unset inputs at their
+    step-0 level) and measures only the vector steps, at the same times as
+    the testbench."""
+    cell = "iltri_slg_and2_x1"
+    deck, meas = func.vector_deck(cell, "typ", Path("x.spice"))
+    n_pu, n = len(func.powerup(cell)), len(func.steps(cell))
+    assert len(meas) == n * len(cell_module(cell).SAMPLE)
+    t0 = func.sample_times_ns(1, n_pu)[0]
+    assert f"s0_qt find v(QT) at={t0}n" in deck
+    assert f".tran {func.TSTEP_NS}n {(n_pu + n) * func.STEP_NS}n" in deck
+    tb = func.testbench(cell)
+    before = tb.split('$display("S 0 ')[0]
+    assert math.isclose(sum(float(x) for x in re.findall(r"#([0-9.]+);", before)), t0)
+
+
 # ------------------------------------------------------------- deliberate test bugs
+def test_verilog_initial_state_zero(tmp_path):
+    """The model copy's XF starts at 0, not x: every vector step still agrees,
+    but the power-up steps catch it, and the whole check fails."""
+    case = load_case("verilog_initial_state_zero.sub")
+    assert case["kind"] == "verilog"
+    cell = case["cell"]
+    model = apply_case(case, module_text(cell))
+    exp = [{p: str(st["out"][p]) for p in cell_module(cell).SAMPLE} for st in cell_module(cell).VECTORS]
+    pu_ok: list = []
+    assert func.compare(cell, exp, func.verilog_samples(cell, tmp_path / "unpatched", None, pu_ok)) == []
+    assert func.compare_powerup(cell, pu_ok) == []
+    pu_bad: list = []
+    assert func.compare(cell, exp, func.verilog_samples(cell, tmp_path / "patched", model, pu_bad)) == []
+    assert func.compare_powerup(cell, pu_bad)
+    v = func.check_vectors(cell, "typ", model=model, run_root=tmp_path / "check")
+    assert not v.ok
+    assert any(n.startswith("power-up 0 XF: Verilog 0, expected x") for n in v.notes), v.line()
+    assert not _misses(v), v.line()                 # only the power-up misses
+
+
 def test_verilog_isolate_no_hold(tmp_path):
     """The model copy's isolate does not hold: iverilog misses the expected
     values, and the whole check fails on the model side."""

@@ -94,6 +94,17 @@ def _vectors():
 VECTORS = _vectors()
 SAMPLE = ["QT", "QF", "XT", "XF"]
 
+# Power-up, run by the functional check before VECTORS (before any
+# precharge): first every input unset, then isolate (PC,EV)=(1,0) with the
+# data inputs still unset. Nothing has set the dynamic nodes yet, so the
+# model must show x on every sampled pin in both steps (a model that starts
+# from a known state fails). In ngspice these steps are run but not judged.
+_X = dict(QT="x", QF="x", XT="x", XF="x")
+POWERUP = [
+    {"in": {}, "out": _X},
+    {"in": dict(PC=1, EV=0), "out": _X},
+]
+
 # Timing arcs for the Liberty characteriser (Iltri specification, section
 # 3.5). A dynamic cell's arcs depend on the order of its control inputs, which
 # the behaviour above does not give: each arc sets the listed input states in
