@@ -180,6 +180,30 @@ def library_view_path(committed: bool = False) -> Path:
     return (LIB_DIR if committed else BUILD / "lib") / f"{spec()['library']}.v"
 
 
+def library_text(texts: list[str]) -> str:
+    """The library view: a header line and every cell's view, in order."""
+    return (f"// {spec()['library']}: Verilog views of every cell; regenerate with "
+            "python3 -m iltri.verilog --commit\n" + "".join(texts))
+
+
+def build_liberty_path() -> Path:
+    """The Liberty file the build wrote at SPECIFY_CORNER (the default input)."""
+    return BUILD / "lib" / f"{liberty.library_name(SPECIFY_CORNER)}.lib"
+
+
+def liberty_sources() -> list[Path]:
+    """What the build's Liberty file at SPECIFY_CORNER is made from (see
+    iltri.fresh): the characteriser's modules, the cells' sources, the
+    specification's values and the extracted netlists at the corner's RC
+    corner."""
+    from . import fresh
+    from .extract import pex_path
+    from .ngspice import corner
+    rc = corner(SPECIFY_CORNER)["rc"]
+    return (fresh.module_sources("iltri.char") + fresh.cell_sources(CELLS)
+            + fresh.spec_sources() + [pex_path(c, rc) for c in CELLS])
+
+
 def main(argv=None) -> int:
     import argparse
     import shutil
@@ -189,8 +213,7 @@ def main(argv=None) -> int:
                     help=f"the {SPECIFY_CORNER} Liberty file (default: the one the build wrote)")
     ap.add_argument("--commit", action="store_true", help="copy to cells/<name>/ and lib/")
     args = ap.parse_args(argv)
-    path = Path(args.liberty) if args.liberty else (
-        BUILD / "lib" / f"{liberty.library_name(SPECIFY_CORNER)}.lib")
+    path = Path(args.liberty) if args.liberty else build_liberty_path()
     lib = liberty.read(path)
     texts = []
     for c in CELLS:
@@ -201,8 +224,7 @@ def main(argv=None) -> int:
         texts.append(t)
     lp = library_view_path()
     lp.parent.mkdir(parents=True, exist_ok=True)
-    lp.write_text(f"// {spec()['library']}: Verilog views of every cell; regenerate with "
-                  "python3 -m iltri.verilog --commit\n" + "".join(texts))
+    lp.write_text(library_text(texts))
     print(f"wrote {lp}")
     if args.commit:
         for c in CELLS:

@@ -5,14 +5,15 @@ compiles every view with and without power pins.
 A copy with one delay changed must fail the check."""
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
 
 import pytest
 
-from iltri import char, liberty, verilog
-from iltri.cells import CELLS, cell_module
+from iltri import char, fresh, liberty, verilog
+from iltri.cells import CELLS, cell_dir, cell_module
 
 LOGIC = [c for c in CELLS if getattr(cell_module(c), "ARCS", None)]
 
@@ -45,11 +46,64 @@ def test_library_view_holds_every_cell():
         assert verilog.check(m.group(0), c, lib) == []
 
 
+def regenerate() -> dict[str, str]:
+    """The Verilog views made afresh, as `python3 -m iltri.verilog` makes them,
+    from the build's Liberty file, which must be newer than everything it is
+    made from: {cell: view, None: library view}."""
+    p = verilog.build_liberty_path()
+    fresh.require_fresh(p, verilog.liberty_sources(), remedy="python3 -m iltri.char")
+    lib = liberty.read(p)
+    views = {c: verilog.module_text(c, verilog.specify_text(c, lib)) for c in CELLS}
+    return {**views, None: verilog.library_text([views[c] for c in CELLS])}
+
+
+@pytest.fixture(scope="module")
+def regenerated():
+    return regenerate()
+
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_committed_equals_regenerated(cell):
-    p = verilog.view_path(cell)
-    assert p.is_file(), f"{p} (run `python3 -m iltri.verilog`)"
-    assert committed_view(cell) == p.read_text()
+def test_committed_equals_regenerated(cell, regenerated):
+    assert committed_view(cell) == regenerated[cell]
+
+
+def test_committed_library_view_equals_regenerated(regenerated):
+    assert verilog.library_view_path(committed=True).read_text() == regenerated[None]
+
+
+def test_regeneration_from_an_old_liberty_fails(tmp_path, monkeypatch):
+    """A copy of the build's Liberty file dated before its sources: the
+    regeneration refuses it; dated after them, it is read."""
+    src = verilog.build_liberty_path()
+    assert src.is_file(), f"{src} (run `python3 -m iltri.char`)"
+    old = tmp_path / src.name
+    shutil.copyfile(src, old)
+    monkeypatch.setattr(verilog, "build_liberty_path", lambda: old)
+    os.utime(old, ns=(10**18, 10**18))          # 2001: older than every source
+    with pytest.raises(fresh.StaleOutput, match="older than"):
+        regenerate()
+    newest = max(s.stat().st_mtime_ns for s in verilog.liberty_sources())
+    os.utime(old, ns=(newest, newest))
+    assert set(regenerate()) == set(CELLS) | {None}
+
+
+def test_regeneration_after_a_touched_source_fails(tmp_path, monkeypatch):
+    """A copy of one source (the SLG cell's .py) touched after the Liberty file."""
+    lib = verilog.build_liberty_path()
+    src = tmp_path / "iltri_slg_and2_x1.py"
+    shutil.copyfile(cell_dir("iltri_slg_and2_x1") / "iltri_slg_and2_x1.py", src)
+    t = lib.stat().st_mtime_ns
+    os.utime(src, ns=(t + 10**9, t + 10**9))
+    real = verilog.liberty_sources()
+    monkeypatch.setattr(verilog, "liberty_sources", lambda: real + [src])
+    with pytest.raises(fresh.StaleOutput, match="iltri_slg_and2_x1.py"):
+        regenerate()
+
+
+def test_regeneration_without_liberty_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(verilog, "build_liberty_path", lambda: tmp_path / "none.lib")
+    with pytest.raises(fresh.StaleOutput, match="missing"):
+        regenerate()
 
 
 @pytest.mark.parametrize("cell", CELLS)
