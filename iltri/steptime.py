@@ -115,21 +115,34 @@ def render(rows: list[Row]) -> str:
     return "\n".join(out)
 
 
+class _Terminated(Exception):
+    pass
+
+
 def run(step: str, cmd: list[str], path: Path | None = None) -> int:
-    """Run `cmd`, append its row, return its exit code (128 + N for signal N)."""
+    """Run `cmd`, append its row, return its exit code (128 + N for signal N).
+    SIGTERM or SIGINT to the wrapper ends the command and still writes the
+    row (exit 143 or 130), so that a step cut short is shown."""
     if not cmd:
         raise ValueError("no command to run")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.monotonic()
     code = 127
+
+    def _terminated(signum, frame):
+        raise _Terminated()
+    old = signal.signal(signal.SIGTERM, _terminated)
     try:
-        code = subprocess.call(cmd)
+        code = subprocess.call(cmd)        # kills the command on an exception
         code = 128 - code if code < 0 else code
     except FileNotFoundError as e:
         print(f"timed: {step}: {e}", file=sys.stderr)
     except KeyboardInterrupt:
         code = 128 + signal.SIGINT
+    except _Terminated:
+        code = 128 + signal.SIGTERM
     finally:
+        signal.signal(signal.SIGTERM, old)
         wall = time.monotonic() - t0
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         r = Row(step, code, wall, max(0.0, after.ru_utime - before.ru_utime),

@@ -6,8 +6,10 @@ that did not run or did not pass."""
 from __future__ import annotations
 
 import os
+import signal
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -106,3 +108,16 @@ def test_require_fails_on_a_step_missing_or_failed(tmp_path):
     assert table("gds") == 0
     assert table("gds", "pytest") == 1       # ran, exit 5
     assert table("gds", "lef") == 1          # did not run
+
+
+def test_step_cut_short_is_recorded(tmp_path):
+    """SIGTERM to the wrapper (a CI time-out) ends the step and writes its row."""
+    p = tmp_path / "steps.tsv"
+    env = dict(os.environ, ILTRI_STEPS=str(p))
+    proc = subprocess.Popen([str(TIMED), "slow", "--", "sleep", "30"], env=env,
+                            stderr=subprocess.PIPE, text=True)
+    time.sleep(1.0)
+    proc.terminate()
+    assert proc.wait(timeout=20) == 128 + signal.SIGTERM
+    (row,) = steptime.read(p)
+    assert row.step == "slow" and row.exit == 128 + signal.SIGTERM and 0 < row.wall_s < 20
