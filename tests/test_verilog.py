@@ -90,6 +90,7 @@ def test_regeneration_from_an_old_liberty_fails(tmp_path, monkeypatch):
 def test_regeneration_after_a_touched_source_fails(tmp_path, monkeypatch):
     """A copy of one source (the SLG cell's .py) touched after the Liberty file."""
     lib = verilog.build_liberty_path()
+    assert lib.is_file(), f"{lib} (run `python3 -m iltri.char`)"
     src = tmp_path / "iltri_slg_and2_x1.py"
     shutil.copyfile(cell_dir("iltri_slg_and2_x1") / "iltri_slg_and2_x1.py", src)
     t = lib.stat().st_mtime_ns
