@@ -13,12 +13,13 @@ from .spec import BUILD, LIB_DIR, spec
 
 
 def module_text(cell: str, specify: str = "") -> str:
-    """The whole Verilog module of `cell`; `specify` is the text of a specify
+    """The whole Verilog module of `cell` inside `celldefine / `endcelldefine
+    (Iltri specification, section 3.4); `specify` is the text of a specify
     block (without `specify`/`endspecify`), or empty for the bare model."""
     m = cell_module(cell)
     sig = [(n, d) for n, d in m.PORTS if d not in ("power", "ground")]
     pwr = [n for n, d in m.PORTS if d in ("power", "ground")]
-    lines = ["`timescale 1ns/1ps", f"// {m.DESCRIPTION}", f"module {cell} ("]
+    lines = ["`timescale 1ns/1ps", "`celldefine", f"// {m.DESCRIPTION}", f"module {cell} ("]
     names = [n for n, _ in sig]
     lines.append("`ifdef USE_POWER_PINS")
     lines.append("  " + ", ".join(pwr) + ("," if names else ""))
@@ -39,6 +40,7 @@ def module_text(cell: str, specify: str = "") -> str:
         lines.extend("    " + s for s in specify.strip().splitlines())
         lines.append("  endspecify")
     lines.append("endmodule")
+    lines.append("`endcelldefine")
     return "\n".join(lines) + "\n"
 
 
@@ -136,12 +138,70 @@ def check(text: str, cell: str, lib: liberty.Group) -> list[str]:
     return errors
 
 
+def celldefine_problems(text: str) -> list[str]:
+    """Modules of a Verilog text not each inside its own `celldefine ...
+    `endcelldefine pair (Iltri specification, section 3.4), and directives
+    without a module between them."""
+    toks = re.findall(r"^\s*(`celldefine|`endcelldefine|module\s+\w+|endmodule)\b", text, re.M)
+    problems, state, name = [], "out", ""
+    for tok in toks:
+        if tok == "`celldefine":
+            if state != "out":
+                problems.append(f"`celldefine inside {state} {name}".rstrip())
+            state, name = "open", ""
+        elif tok.startswith("module"):
+            name = tok.split()[1]
+            if state != "open":
+                problems.append(f"module {name} not after `celldefine")
+            state = "module"
+        elif tok == "endmodule":
+            if state != "module":
+                problems.append("endmodule without module")
+            state = "closing"
+        else:
+            if state != "closing":
+                problems.append(f"`endcelldefine {'without a module' if state == 'open' else 'misplaced'}"
+                                + (f" ({name})" if name else ""))
+            elif not name:
+                problems.append("`endcelldefine without a module")
+            state, name = "out", ""
+    if state != "out":
+        problems.append(f"no `endcelldefine after {name or 'the last `celldefine'}")
+    if not any(t.startswith("module") for t in toks):
+        problems.append("no module")
+    return problems
+
+
 def view_path(cell: str, committed: bool = False) -> Path:
     return (cell_dir(cell) if committed else BUILD / "views" / cell) / f"{cell}.v"
 
 
 def library_view_path(committed: bool = False) -> Path:
     return (LIB_DIR if committed else BUILD / "lib") / f"{spec()['library']}.v"
+
+
+def library_text(texts: list[str]) -> str:
+    """The library view: a header line and every cell's view, in order."""
+    return (f"// {spec()['library']}: Verilog views of every cell; regenerate with "
+            "python3 -m iltri.verilog --commit\n" + "".join(texts))
+
+
+def build_liberty_path() -> Path:
+    """The Liberty file the build wrote at SPECIFY_CORNER (the default input)."""
+    return BUILD / "lib" / f"{liberty.library_name(SPECIFY_CORNER)}.lib"
+
+
+def liberty_sources() -> list[Path]:
+    """What the build's Liberty file at SPECIFY_CORNER is made from (see
+    iltri.fresh): the characteriser's modules, the cells' sources, the
+    specification's values and the extracted netlists at the corner's RC
+    corner."""
+    from . import fresh
+    from .extract import pex_path
+    from .ngspice import corner
+    rc = corner(SPECIFY_CORNER)["rc"]
+    return (fresh.module_sources("iltri.char") + fresh.cell_sources(CELLS)
+            + fresh.spec_sources() + [pex_path(c, rc) for c in CELLS])
 
 
 def main(argv=None) -> int:
@@ -153,8 +213,7 @@ def main(argv=None) -> int:
                     help=f"the {SPECIFY_CORNER} Liberty file (default: the one the build wrote)")
     ap.add_argument("--commit", action="store_true", help="copy to cells/<name>/ and lib/")
     args = ap.parse_args(argv)
-    path = Path(args.liberty) if args.liberty else (
-        BUILD / "lib" / f"{liberty.library_name(SPECIFY_CORNER)}.lib")
+    path = Path(args.liberty) if args.liberty else build_liberty_path()
     lib = liberty.read(path)
     texts = []
     for c in CELLS:
@@ -165,8 +224,7 @@ def main(argv=None) -> int:
         texts.append(t)
     lp = library_view_path()
     lp.parent.mkdir(parents=True, exist_ok=True)
-    lp.write_text(f"// {spec()['library']}: Verilog views of every cell; regenerate with "
-                  "python3 -m iltri.verilog --commit\n" + "".join(texts))
+    lp.write_text(library_text(texts))
     print(f"wrote {lp}")
     if args.commit:
         for c in CELLS:
