@@ -1,7 +1,8 @@
 # Iltri: build the library (all cells, all views, reports) and run its checks.
 #   make setup   - the project's Python environments (build/venv, build/venv-hdl21)
 #   make all     - every cell and view: GDS, CDL, LEF, extraction and the functional
-#                  check, Liberty (typ, slow), Verilog, the routed block, and the kit's
+#                  check, Liberty (typ, slow) and its independent re-simulation,
+#                  Verilog, the routed block, and the kit's
 #                  DRC of every target in one run (verdicts in build/reports/drc.json)
 #   make test    - the sign-off checks (pytest, TEST_JOBS workers) after `make all`;
 #                  prints the unmet list
@@ -28,7 +29,7 @@ TEST_JOBS ?= auto
 TEST_DIST ?= loadscope
 TIMED := scripts/timed
 
-.PHONY: setup all gds cdl lef extract func liberty verilog block datasheet kitcmp drc lvs test unmet \
+.PHONY: setup all gds cdl lef extract func liberty resim verilog block datasheet kitcmp drc lvs test unmet \
         commit-views clean
 
 setup: $(VENV)/.done build/venv-hdl21/.done
@@ -42,7 +43,7 @@ build/venv-hdl21/.done: scripts/setup_hdl21.sh
 	bash scripts/setup_hdl21.sh build/venv-hdl21
 	touch $@
 
-all: gds cdl lef extract func liberty verilog block datasheet kitcmp drc
+all: gds cdl lef extract func liberty resim verilog block datasheet kitcmp drc
 
 gds: setup
 	$(TIMED) gds -- $(PY) -m iltri.layout --out build/gds --png
@@ -61,6 +62,9 @@ func: extract
 
 liberty: extract
 	$(TIMED) liberty -- $(PY) -m iltri.char --jobs $(JOBS)
+
+resim: liberty
+	$(TIMED) resim -- $(PY) -m iltri.resim --jobs $(JOBS)
 
 verilog: liberty
 	$(TIMED) verilog -- $(PY) -m iltri.verilog

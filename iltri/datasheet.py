@@ -62,11 +62,14 @@ def corners() -> list[str]:
     return [c for c, v in spec()["corners"].items() if v.get("release") != "later"]
 
 
-def point() -> tuple[float, float]:
-    """Where every table is read: the second index point of each axis of the
-    specification's 5x5 tables (0.0966 ns input transition, 0.0234 pF load)."""
+def point(cell: str | None = None) -> tuple[float, float]:
+    """Where a cell's tables are read: the second index point of each axis
+    of its own 7x7 tables (0.0966 ns input transition; 0.0234 pF times the
+    cell's drive, as its load points are scaled, Iltri specification,
+    section 5). Without a cell, the x1 point."""
     s = spec()["liberty"]
-    return float(s["index_1_input_transition_ns"][1]), float(s["index_2_output_load_pf"][1])
+    loads = liberty.load_index(cell) if cell else s["index_2_output_load_pf"]
+    return float(s["index_1_input_transition_ns"][1]), float(loads[1])
 
 
 def lib_path(corner: str) -> Path:
@@ -195,7 +198,7 @@ def figures(name: str, libs: dict) -> Figures:
     """Every figure of a cell's sheet, from {corner: parsed library}; raises
     DatasheetError where a figure the cell must have is missing."""
     mod = cell_module(name)
-    x1, x2 = point()
+    x1, x2 = point(name)
     ports = dict(mod.PORTS)
     area, caps, leak, mean = {}, {}, {}, {}
     arcs: dict = {}
@@ -406,7 +409,7 @@ def text(name: str, libs: dict, picture_ref: str) -> str:
     cs = list(libs)
     figs = figures(name, {c: g for c, (_, g) in libs.items()})
     facts = layout_facts(name)
-    x1, x2 = point()
+    x1, x2 = point(name)
     w, h = facts["boundary_um"]
     area = figs.area[cs[0]]
     if abs(w * h - area) > 1e-6 * max(1.0, area):
@@ -445,7 +448,7 @@ def text(name: str, libs: dict, picture_ref: str) -> str:
     o += ["", f"## Timing at {x1:g} ns input transition and {x2:g} pF load", ""]
     if figs.arcs:
         o += [f"Bilinear interpolation in the Liberty tables at ({x1:g} ns, {x2:g} pF), "
-              "index points of the specification's 5x5 tables (section 5). Delay 50 % to 50 %, "
+              "index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, "
               "transition 20 % to 80 %; `when`: the state of the other pins.", ""]
         o += md_table(["arc", "when", "output edge"] + [f"delay {c} (ps)" for c in cs]
                     + [f"transition {c} (ps)" for c in cs],
@@ -573,7 +576,7 @@ def check(md: str, name: str, libs: dict) -> list[str]:
     related pin, when, edge), and the rows must cover every arc, energy and
     leakage state of the Liberty, no more."""
     errs: list[str] = []
-    x1, x2 = point()
+    x1, x2 = point(name)
     cs = list(libs)
     try:
         tb = tables(md)

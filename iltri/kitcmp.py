@@ -42,15 +42,11 @@ MAPPING = {
 COMMAND = "python3 -m iltri.kitcmp --commit"
 DOC = ROOT / "docs" / "kit-ratios.md"
 RATIO_DECIMALS = 4
-KIT_LIB_DIR = Path("libs.ref") / "sg13g2_stdcell" / "lib"
 
 
 def kit_lib_path(corner: str) -> Path:
-    """The kit's Liberty file of a corner: the Iltri library's name with the
-    kit library's prefix (same process corner, supply and temperature)."""
-    name = liberty.library_name(corner)
-    kit = re.sub(r"^iltri_", "sg13g2_stdcell_", name)
-    return pdk_root() / KIT_LIB_DIR / f"{kit}.lib"
+    """The kit's Liberty file of a corner (liberty.kit_lib_path)."""
+    return liberty.kit_lib_path(corner)
 
 
 @dataclass
@@ -91,18 +87,26 @@ def _partner(b_groups: list, pin: str, related: str, when: str, where: str):
     return cand[0]
 
 
-def _lookup(g: liberty.Group, table: str, x1: float, x2: float, where: str) -> float:
+def _lookup(g: liberty.Group, table: str, x1: float, x2: float, where: str,
+            grid: bool = True) -> float:
+    """A table's value at (x1, x2); with `grid`, (x1, x2) must be one of its
+    index points (figures compare point by point, with no interpolation)."""
     found = g.find(table)
     if len(found) != 1:
         raise KitCmpError(f"{where}: {len(found)} {table} tables")
-    return liberty.table(found[0]).lookup(x1, x2)
+    t = liberty.table(found[0])
+    if grid and not (any(abs(x1 - v) <= 1e-9 * max(1.0, v) for v in t.index_1)
+                     and any(abs(x2 - v) <= 1e-9 * max(1.0, v) for v in t.index_2)):
+        raise KitCmpError(f"{where}: ({x1:g} ns, {x2:g} pF) is not a grid point of its {table} table")
+    return t.lookup(x1, x2)
 
 
 def compare(a_lib: liberty.Group, a_cell: str, b_lib: liberty.Group, b_cell: str,
-            pins: dict, x1: float, x2: float) -> list[Row]:
+            pins: dict, x1: float, x2: float, grid: bool = True) -> list[Row]:
     """Rows of a_cell (in a_lib) against b_cell (in b_lib) at (x1 ns, x2 pF):
     area, then for every delay and energy table of a_cell the same table of
-    b_cell (pins renamed by `pins`); ratio = a / b."""
+    b_cell (pins renamed by `pins`); ratio = a / b. With `grid` (the report),
+    (x1, x2) must be an index point of both tables."""
     try:
         ag, bg = liberty.cell(a_lib, a_cell), liberty.cell(b_lib, b_cell)
     except liberty.LibertyError as e:
@@ -127,8 +131,8 @@ def compare(a_lib: liberty.Group, a_cell: str, b_lib: liberty.Group, b_cell: str
                 raise KitCmpError(f"{where}: no {table.format('*')} table")
             for e in edges:
                 rows.append(Row(quantity, f"{r} -> {p}", w or NONE, e,
-                                _lookup(g, table.format(e), x1, x2, where),
-                                _lookup(partner, table.format(e), x1, x2, where + " (kit)")))
+                                _lookup(g, table.format(e), x1, x2, where, grid),
+                                _lookup(partner, table.format(e), x1, x2, where + " (kit)", grid)))
     return rows
 
 
@@ -152,9 +156,11 @@ def report(cells: list[str], mapping: dict, a_libs: dict, b_libs: dict) -> str:
     x1, x2 = point()
     o = ["# Iltri against the kit's standard cells", "",
          f"Figures reported against the kit (Iltri specification, section 8), written by "
-         f"`{COMMAND}`; do not edit. Ratios Iltri/kit at {x1:g} ns input transition and "
-         f"{x2:g} pF load, each Liberty table read by bilinear interpolation at that point; "
-         "delay 50 % to 50 %, internal energy per output edge.", "",
+         f"`{COMMAND}`; do not edit. Ratios Iltri/kit at the second index point of each axis "
+         f"of the cell's own tables: {x1:g} ns input transition and {x2:g} pF load times the "
+         "cell's drive (the column `load`), an index point of both cells' tables (the kit "
+         "scales a cell's loads by its drive as Iltri does), so that figures compare point "
+         "by point; delay 50 % to 50 %, internal energy per output edge.", "",
          "## Mapping", ""]
     o += md_table(["Iltri cell", "kit cell", "pins (Iltri: kit)", "built"],
                 [[a, b, ", ".join(f"{k}: {v}" for k, v in pins.items()), "yes" if a in cells else "no"]
@@ -173,17 +179,18 @@ def report(cells: list[str], mapping: dict, a_libs: dict, b_libs: dict) -> str:
     rows = []
     for a in pairs:
         b, pins = mapping[a]
+        x1, x2 = point(a)
         for c in a_libs:
             tag = run_tag(a_libs[c][0], b_libs[c][0])
             for r in compare(a_libs[c][1], a, b_libs[c][1], b, pins, x1, x2):
                 k = r.quantity
-                rows.append([a, b, c, f"{r.quantity} ({UNITS[r.quantity]})", r.arc, r.when, r.edge,
-                             fmt(k, r.a), fmt(k, r.b), f"{r.ratio:.{RATIO_DECIMALS}f}", tag])
+                rows.append([a, b, c, f"{x2:g}", f"{r.quantity} ({UNITS[r.quantity]})", r.arc, r.when,
+                             r.edge, fmt(k, r.a), fmt(k, r.b), f"{r.ratio:.{RATIO_DECIMALS}f}", tag])
     o += md_table(HEAD, rows)
     return "\n".join(o) + "\n"
 
 
-HEAD = ["Iltri cell", "kit cell", "corner", "quantity", "arc", "when", "output edge",
+HEAD = ["Iltri cell", "kit cell", "corner", "load (pF)", "quantity", "arc", "when", "output edge",
         "Iltri", "kit", "Iltri/kit", "run"]
 
 
@@ -206,7 +213,6 @@ def check(md: str, cells: list[str], mapping: dict, a_libs: dict, b_libs: dict) 
         tb = tables(md)
     except Exception as e:  # noqa: BLE001 - a report that does not parse fails
         return [str(e)]
-    x1, x2 = point()
     pairs = built_pairs(cells, mapping)
     if not pairs:
         if "Ratios" in tb or "No built cell has a counterpart" not in md:
@@ -221,15 +227,17 @@ def check(md: str, cells: list[str], mapping: dict, a_libs: dict, b_libs: dict) 
     errs = []
     for a in pairs:
         b, pins = mapping[a]
+        x1, x2 = point(a)
         for c in a_libs:
             try:
                 for x in compare(a_libs[c][1], a, b_libs[c][1], b, pins, x1, x2):
-                    want[(a, b, c, f"{x.quantity} ({UNITS[x.quantity]})", x.arc, x.when, x.edge)] = (c, x)
+                    want[(a, b, c, f"{x2:g}", f"{x.quantity} ({UNITS[x.quantity]})", x.arc, x.when,
+                          x.edge)] = (c, x)
             except KitCmpError as e:
                 errs.append(f"{a}/{b} {c}: {e}")
     seen = set()
     for r in rows:
-        key, (va, vb, ratio, tag) = tuple(r[:7]), r[7:]
+        key, (va, vb, ratio, tag) = tuple(r[:8]), r[8:]
         where = " ".join(key)
         if key in seen:
             errs.append(f"{where}: row twice")

@@ -337,6 +337,17 @@ def _unquote(t: str) -> str:
     return t[1:-1] if t.startswith('"') else t
 
 
+def _finite_or_word(name: str, text: str) -> None:
+    """A value that reads as a number must be finite: a NaN or an infinity
+    compares false with every limit, so every reader refuses it here."""
+    try:
+        v = float(text)
+    except ValueError:
+        return
+    if not math.isfinite(v):
+        raise LibertyError(f"{name}: {text!r} is not a finite number")
+
+
 def parse(text: str) -> Group:
     """The library group of a Liberty text (exactly one, nothing after it)."""
     toks = list(_tokens(text))
@@ -366,6 +377,7 @@ def parse(text: str) -> Group:
             need(";")
             if len(value) != 1:
                 raise LibertyError(f"{name}: {len(value)} values")
+            _finite_or_word(name, value[0])
             if name in parent.attrs:
                 raise LibertyError(f"{parent.kind}: attribute {name} twice")
             parent.attrs[name] = value[0]
@@ -381,6 +393,10 @@ def parse(text: str) -> Group:
             args.append(_unquote(toks[pos]))
             pos += 1
         need(")")
+        if not (pos < len(toks) and toks[pos] == "{"):     # a complex attribute's numbers
+            for a in args:
+                for part in str(a).split(","):
+                    _finite_or_word(name, part.strip())
         if pos < len(toks) and toks[pos] == "{":
             pos += 1
             g = Group(name, args)

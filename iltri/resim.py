@@ -32,12 +32,16 @@ from pathlib import Path
 
 from . import liberty
 from .cells import CELLS, cell_module
-from .ngspice import SimError, cell_netlist, corner, header, run
-from .spec import build_dir, spec
+from .ngspice import SimError, cell_netlist, corner, cpu_under, header, run, set_slots
+from .spec import BUILD, build_dir, spec
 
-OFF_GRID = (0.2, 0.04)        # input transition (ns), load (pF): off the index grid
+OFF_GRID = (0.2, 0.04)        # input transition (ns), load (pF) of a x1 cell: off the index
+                              # grid; the load times the cell's drive, as the tables' loads
 SLEW_WINDOW = 0.05            # the pin's transition within 5 % of OFF_GRID[0]
 SECANT_STEPS = 6
+STEP_PS = 2                   # fixed largest time step of this bench (its own choice, not the
+                              # characteriser's error control); against 1 ps it moved no figure of
+                              # iltri_slg_and2_x1 (typ) or iltri_inv_x1 (slow) by more than 0.15 %
 HOLD_NS = 1.0e7               # leakage: read after 10 ms in a state (the slow nodes settle)
 STEP_NS = 0.05                # ideal edges (steps) of this bench
 REL = {"capacitance": 0.05, "leakage": 0.02, "energy": 0.15}
@@ -58,11 +62,11 @@ def _node(p: str) -> str:
 
 
 class Bench:
-    def __init__(self, cell: str, corner_name: str):
+    def __init__(self, cell: str, corner_name: str, root: Path | None = None):
         self.cell, self.cn = cell, corner_name
         self.vdd = float(corner(corner_name)["vdd_v"])
         self.sub, self.note = cell_netlist(cell, corner_name)
-        self.dir = build_dir("resim", corner_name, cell)
+        self.dir = (Path(root) / corner_name / cell) if root else build_dir("resim", corner_name, cell)
 
     def _common(self, sensed: str | None = None) -> list[str]:
         """Supply, ground (through Vgnd) and the cell; the pin `sensed` through Vsns."""
@@ -124,7 +128,7 @@ class Bench:
                    f"q_gnd integ i(vgnd) from={t_edge:.6g}n to={stop:.6g}n",
                    f"q_sns integ i(vsns) from={t_edge:.6g}n to={stop:.6g}n"]
         lines += [f".meas tran {m}" for m in ms]
-        lines += [".option method=gear", f".tran 1p {stop + 0.05:.6g}n 0 1p", ".end"]
+        lines += [".option method=gear", f".tran {STEP_PS}p {stop + 0.05:.6g}n 0 {STEP_PS}p", ".end"]
         r = run("\n".join(lines) + "\n", self.dir / tag, [m.split()[0] for m in ms])
         res = {"slew_in": (r["in80"] - r["in20"]) * 1e9 * (1 if ie == "rise" else -1)}
         if out:
@@ -152,7 +156,7 @@ class Bench:
                 xs.append(x1 - f1 * (x1 - x0) / (f1 - f0) if f1 != f0 else x1)
             s = self.timing(arc, "", math.exp(xs[k]), 0.0, f"{tag}/cx{k}")["slew_in"]
             fs.append(math.log(s / target))
-            if abs(s / target - 1) < SLEW_WINDOW / 5:
+            if abs(s / target - 1) < SLEW_WINDOW / 2:
                 return math.exp(xs[k])
         best = min(range(len(fs)), key=lambda i: abs(fs[i]))
         if abs(math.exp(fs[best]) - 1) > SLEW_WINDOW:
@@ -173,7 +177,7 @@ class Bench:
         if pin:     # pin charge: fine steps over the edges
             ms = [f"q_a integ i(v{pin.lower()}) from={t_last - dt:.6g}n to={t_last - 0.2:.6g}n",
                   f"q_b integ i(v{pin.lower()}) from={t_last:.6g}n to={t_last + dt - 0.2:.6g}n"]
-            tran = f".tran 1p {t_last + dt:.6g}n 0 1p"
+            tran = f".tran {STEP_PS}p {t_last + dt:.6g}n 0 {STEP_PS}p"
         else:       # leakage: steps grow over the hold
             t_read = (t_last + HOLD_NS) * 1e-9
             ms = [f"i_cc find i(vcc) at={t_read:.9g}"]
@@ -192,14 +196,23 @@ def _when(cell, st: dict, skip: str | None) -> str:
     return "&".join(p if st[p] else f"!{p}" for p in _ins(cell) if p != skip)
 
 
-def simulate(cell: str, corner_name: str, jobs: int = JOBS) -> dict:
-    """Every arc of `cell` at OFF_GRID, the capacitance of every input, the
-    leakage of every state an arc leaves: the figures to compare."""
-    b = Bench(cell, corner_name)
+def off_grid(cell: str) -> tuple[float, float]:
+    """The off-grid point of a cell: OFF_GRID with the load times its drive."""
+    return OFF_GRID[0], OFF_GRID[1] * liberty.drive(cell)
+
+
+def simulate(cell: str, corner_name: str, jobs: int = JOBS, root: Path | None = None) -> dict:
+    """Every arc of `cell` at its off-grid point, the capacitance of every
+    input, the leakage of every state an arc leaves: the figures to compare."""
+    b = Bench(cell, corner_name, root)
+    og = off_grid(cell)
     arcs = cell_module(cell).ARCS
+    # the capacitor in front of each pin, per edge (the inverter chain's rise
+    # and fall differ); the timing run measures the transition it gives anew,
+    # and the table is read there
     keys = {}
     for a in arcs:
-        keys.setdefault((a["pin"], tuple(sorted(a["setup"][-1].items()))), a)
+        keys.setdefault((a["pin"], a["edge"]), a)
     with ThreadPoolExecutor(max(1, min(jobs, JOBS))) as ex:
         order = list(keys)
         cx = dict(zip(order, ex.map(lambda n: b.find_cx(keys[order[n]], f"cx{n:02d}_{order[n][0]}"),
@@ -209,8 +222,8 @@ def simulate(cell: str, corner_name: str, jobs: int = JOBS) -> dict:
         def one(item):
             i, out = item
             a = arcs[i]
-            k = (a["pin"], tuple(sorted(a["setup"][-1].items())))
-            r = b.timing(a, out, cx[k], OFF_GRID[1], f"arc{i:02d}_{out}")
+            k = (a["pin"], a["edge"])
+            r = b.timing(a, out, cx[k], og[1], f"arc{i:02d}_{out}")
             r.update(pin=out, related=a["pin"], when=_when(cell, a["setup"][-1], a["pin"]),
                      energy_here=(out == a["outputs"][-1][0]))
             return r
@@ -245,9 +258,15 @@ def simulate(cell: str, corner_name: str, jobs: int = JOBS) -> dict:
         # states_of(..., True): the pin's edge, then its return
         cap_out[p] = {"rise": edge_q if a["edge"] == "rise" else back_q,
                       "fall": back_q if a["edge"] == "rise" else edge_q}
-    return {"cell": cell, "corner": corner_name, "netlist": b.note, "off_grid": OFF_GRID,
+    return {"cell": cell, "corner": corner_name, "netlist": b.note, "off_grid": list(og),
             "timing": timing, "caps": cap_out,
             "leakage": {w: r["leak_pw"] for w, r in leaks.items()}}
+
+
+def _attr(g: liberty.Group, name: str) -> float | None:
+    """A number attribute; None when absent; a NaN, an infinity or a word
+    raises LibertyError (it would pass every comparison)."""
+    return liberty.number(g.attrs[name]) if name in g.attrs else None
 
 
 def compare(lib: liberty.Group, sim: dict) -> list[dict]:
@@ -256,7 +275,8 @@ def compare(lib: liberty.Group, sim: dict) -> list[dict]:
     rows = []
 
     def row(what, lv, sv, lim):
-        ok = lv is not None and abs(lv - sv) <= lim
+        ok = (lv is not None and math.isfinite(lv) and math.isfinite(sv) and math.isfinite(lim)
+              and abs(lv - sv) <= lim)
         rows.append({"what": what, "lib": lv, "sim": sv, "limit": lim, "ok": ok})
 
     try:
@@ -294,15 +314,13 @@ def compare(lib: liberty.Group, sim: dict) -> list[dict]:
     for p, c in sim["caps"].items():
         pg = cg.find("pin", p)
         for edge in ("rise", "fall"):
-            lv = float(pg[0].attrs[f"{edge}_capacitance"]) if pg and f"{edge}_capacitance" in pg[0].attrs else None
+            lv = _attr(pg[0], f"{edge}_capacitance") if pg else None
             row(f"{p}: {edge}_capacitance", lv, c[edge], REL["capacitance"] * c[edge])
-    lk = {g.attrs.get("when"): float(g.attrs["value"]) for g in cg.find("leakage_power")
-          if "value" in g.attrs}
+    lk = {g.attrs.get("when"): _attr(g, "value") for g in cg.find("leakage_power")}
     for w, v in sim["leakage"].items():
         row(f"leakage_power when {w}", lk.get(w), v, REL["leakage"] * abs(v))
     mean = sum(sim["leakage"].values()) / len(sim["leakage"])
-    clp = cg.attrs.get("cell_leakage_power")
-    row("cell_leakage_power (mean of the states)", float(clp) if clp is not None else None,
+    row("cell_leakage_power (mean of the states)", _attr(cg, "cell_leakage_power"),
         mean, REL["leakage"] * abs(mean))
     return rows
 
@@ -312,29 +330,79 @@ def logic_cells() -> list[str]:
 
 
 def results_path(corner_name: str) -> Path:
-    return build_dir("resim", corner_name) / "results.json"
+    return BUILD / "resim" / corner_name / "results.json"
+
+
+def sources(corner_name: str) -> list[Path]:
+    """What the re-simulation of a corner is made from: this bench and every
+    project module it imports, the cells' sources, the specification and
+    the extracted netlists it simulates."""
+    from . import extract, fresh
+    rc = corner(corner_name)["rc"]
+    return (fresh.module_sources("iltri.resim") + fresh.cell_sources(logic_cells())
+            + fresh.spec_sources()
+            + [Path(extract.extracted_netlist(c, rc)) for c in logic_cells()])
+
+
+def results(corner_name: str) -> list[dict]:
+    """The build's re-simulation of a corner (python3 -m iltri.resim), after
+    checking that it is newer than everything it was made from and holds
+    every logic cell once; anything else raises (fresh.StaleOutput,
+    SimError)."""
+    from . import fresh
+    p = results_path(corner_name)
+    fresh.require_fresh(p, sources(corner_name), remedy="python3 -m iltri.resim")
+    try:
+        sims = json.loads(p.read_text())
+    except json.JSONDecodeError as e:
+        raise SimError(f"{p}: not JSON ({e})") from None
+    if not isinstance(sims, list) or sorted(s.get("cell") for s in sims) != sorted(logic_cells()):
+        raise SimError(f"{p}: not one result for each logic cell {logic_cells()}")
+    for s in sims:
+        if s.get("corner") != corner_name or not s.get("timing"):
+            raise SimError(f"{p}: {s.get('cell')}: wrong corner or no timing")
+    return sims
 
 
 def main(argv=None) -> int:
+    """Re-simulate every logic cell at each corner (all cells and corners at
+    once, --jobs ngspice processes), write build/resim/<corner>/results.json,
+    and print each comparison against the built Liberty (build/lib). The
+    tests read the results (`results`) and judge the committed Liberty
+    against them; this step fails only when it cannot run."""
     import argparse
+    import time
     ap = argparse.ArgumentParser(prog="python3 -m iltri.resim")
     ap.add_argument("--corners", nargs="+", default=["typ", "slow"])
-    ap.add_argument("--lib-dir", default=None, help="Liberty folder (default: the committed lib/)")
+    ap.add_argument("--lib-dir", default=None, help="Liberty folder (default: the build's, build/lib)")
     ap.add_argument("--jobs", type=int, default=JOBS)
     args = ap.parse_args(argv)
-    from .spec import LIB_DIR
+    t0 = time.time()
+    set_slots(args.jobs)
+    items = [(cn, c) for cn in args.corners for c in logic_cells()]
+    for cn in args.corners:
+        p = results_path(cn)
+        if p.exists():
+            p.unlink()
+    with ThreadPoolExecutor(len(items)) as ex:
+        sims = dict(zip(items, ex.map(lambda it: simulate(it[1], it[0], args.jobs), items)))
     bad = 0
     for cn in args.corners:
-        path = Path(args.lib_dir or LIB_DIR) / f"{liberty.library_name(cn)}.lib"
+        mine = [sims[(cn, c)] for c in logic_cells()]
+        results_path(cn).parent.mkdir(parents=True, exist_ok=True)
+        results_path(cn).write_text(json.dumps(mine, indent=1))
+        path = Path(args.lib_dir or BUILD / "lib") / f"{liberty.library_name(cn)}.lib"
         lib = liberty.read(path)
-        sims = [simulate(c, cn, args.jobs) for c in logic_cells()]
-        results_path(cn).write_text(json.dumps(sims, indent=1))
-        for s in sims:
+        for s in mine:
             for r in compare(lib, s):
                 bad += not r["ok"]
                 print(f"{cn} {s['cell']} {r['what']}: lib {r['lib']} sim {r['sim']} "
                       f"limit {r['limit']:.3g} {'ok' if r['ok'] else 'FAIL'}")
-    return 1 if bad else 0
+    # the rows are judged by the tests (tests/test_liberty.py), where a listed
+    # miss is told from a failure; this step only fails when it cannot run
+    print(f"re-simulation: {bad} rows past their limits; wall {time.time() - t0:.0f} s, ngspice CPU "
+          f"{sum(cpu_under(BUILD / 'resim' / cn) for cn in args.corners):.0f} s")
+    return 0
 
 
 if __name__ == "__main__":

@@ -52,30 +52,30 @@ module iltri_slg_and2_x1 (
     // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
     // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
     // Iltri specification, section 4.7); an arc with one output edge gives it for both.
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => QT) = (0.159, 0.159);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => QT) = (0.143, 0.143);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => QT) = (0.157, 0.157);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => QT) = (0.142, 0.142);
     if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.132, 0.132);
     if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.141, 0.141);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => QF) = (0.181, 0.181);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => QF) = (0.162, 0.162);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => QF) = (0.181, 0.181);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => QF) = (0.162, 0.162);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => QF) = (0.174, 0.174);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => QF) = (0.156, 0.156);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => QF) = (0.179, 0.179);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => QF) = (0.161, 0.161);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => QF) = (0.179, 0.179);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => QF) = (0.161, 0.161);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => QF) = (0.172, 0.172);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => QF) = (0.155, 0.155);
     if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => QF) = (0.149, 0.149);
     if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.158, 0.158);
     if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.158, 0.158);
     if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QF) = (0.163, 0.163);
     if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.159, 0.159);
     if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.166, 0.166);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => XT) = (0.162, 0.162);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => XT) = (0.161, 0.161);
     if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => XT) = (0.136, 0.136);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => XF) = (0.172, 0.172);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => XF) = (0.170, 0.170);
     if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.149, 0.149);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => XF) = (0.172, 0.172);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => XF) = (0.171, 0.171);
     if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => XF) = (0.149, 0.149);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => XF) = (0.171, 0.171);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.144, 0.144);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => XF) = (0.170, 0.170);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.143, 0.143);
   endspecify
 endmodule
 `endcelldefine
@@ -183,7 +183,7 @@ module iltri_inv_x2 (
     // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
     // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
     // Iltri specification, section 4.7); an arc with one output edge gives it for both.
-    (A => Y) = (0.055, 0.052);
+    (A => Y) = (0.051, 0.049);
   endspecify
 endmodule
 `endcelldefine
@@ -207,7 +207,7 @@ module iltri_inv_x4 (
     // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
     // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
     // Iltri specification, section 4.7); an arc with one output edge gives it for both.
-    (A => Y) = (0.043, 0.042);
+    (A => Y) = (0.039, 0.038);
   endspecify
 endmodule
 `endcelldefine
@@ -231,7 +231,7 @@ module iltri_buf_x2 (
     // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
     // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
     // Iltri specification, section 4.7); an arc with one output edge gives it for both.
-    (A => X) = (0.095, 0.097);
+    (A => X) = (0.094, 0.096);
   endspecify
 endmodule
 `endcelldefine
@@ -255,7 +255,7 @@ module iltri_buf_x4 (
     // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
     // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
     // Iltri specification, section 4.7); an arc with one output edge gives it for both.
-    (A => X) = (0.109, 0.115);
+    (A => X) = (0.107, 0.113);
   endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ INV1 = {"area_um2": 5.44, "rise_ps": 20.6, "fall_ps": 19.9, "x1": 0.0186, "x2": 
 PINS = {"A": "A", "Y": "Y"}
 # A pair of kit cells stands in for an Iltri cell and its counterpart where a
 # report with figures is needed.
-KIT_PAIR = {"sg13g2_inv_2": ("sg13g2_inv_1", PINS)}
+KIT_PAIR = {"sg13g2_inv_1": ("sg13g2_buf_1", {"A": "A", "Y": "X"})}   # one grid (both x1)
 
 
 @pytest.fixture(scope="module")
@@ -47,8 +47,9 @@ def test_reader_gives_kit_inv1_figures(kit):
 def test_swapped_libraries_give_reciprocals(kit):
     x1, x2 = ds.point()
     for c, (_, lib) in kit.items():
-        ab = kitcmp.compare(lib, "sg13g2_inv_1", lib, "sg13g2_inv_2", PINS, x1, x2)
-        ba = kitcmp.compare(lib, "sg13g2_inv_2", lib, "sg13g2_inv_1", PINS, x1, x2)
+        # inv_2's loads are scaled: x2 is off its grid, so read by interpolation here
+        ab = kitcmp.compare(lib, "sg13g2_inv_1", lib, "sg13g2_inv_2", PINS, x1, x2, grid=False)
+        ba = kitcmp.compare(lib, "sg13g2_inv_2", lib, "sg13g2_inv_1", PINS, x1, x2, grid=False)
         assert [(r.quantity, r.arc, r.edge) for r in ab] == [(r.quantity, r.arc, r.edge) for r in ba]
         assert {r.quantity for r in ab} == {"area", "delay", "energy"}
         assert any(abs(r.ratio - 1) > 0.01 for r in ab), "the two cells compare equal: no test"
@@ -81,6 +82,17 @@ def test_kit_table_missing_fails(case, kit):
     x1, x2 = ds.point()
     with pytest.raises(kitcmp.KitCmpError):
         kitcmp.compare(kit["typ"][1], "sg13g2_inv_1", bad, "sg13g2_inv_1", PINS, x1, x2)
+
+
+def test_report_point_must_be_on_both_grids(kit):
+    """The report compares at index points both tables hold: a load point
+    that is not one of the kit cell's (inv_2's loads are scaled by 2) fails."""
+    lib = kit["typ"][1]
+    x1, x2 = ds.point()
+    assert kitcmp.compare(lib, "sg13g2_inv_1", lib, "sg13g2_inv_1", PINS, x1, x2)
+    with pytest.raises(kitcmp.KitCmpError):
+        kitcmp.compare(lib, "sg13g2_inv_1", lib, "sg13g2_inv_2", PINS, x1, x2)
+    assert ds.point("iltri_inv_x4") == (x1, pytest.approx(4 * x2))
 
 
 def test_kit_files_missing_fail(tmp_path):

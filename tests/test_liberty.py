@@ -129,6 +129,10 @@ def sta_read(path: Path, tmp: Path) -> list[str]:
     """Problems OpenSTA reports reading a Liberty file (empty: read clean)."""
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) not found"
+    try:              # the project's reader first: it refuses what OpenSTA would take (NaN)
+        liberty.read(path)
+    except liberty.LibertyError as e:
+        return [f"unreadable: {e}"]
     names = " ".join(CELLS)
     script = tmp / "read.tcl"
     script.write_text(f"read_liberty {path}\n"
@@ -302,23 +306,25 @@ def test_energy_definition_reproduces_kit_inverter(tmp_path):
     which has its widths), give the kit's Liberty internal energy of each
     output edge at two index points, typical corner, within KIT_ENERGY_REL;
     an energy drawn from VDD alone gives a negative fall there."""
-    from iltri.kitcmp import kit_lib_path
     ch = char.Char("typ", 2, root=tmp_path)
     sub = char.kit_subckt("sg13g2_inv_1")
     arcs = cell_module("iltri_inv_x1").ARCS
-    cdrv, drv = ch.calibrate("sg13g2_inv_1", sub, arcs, KIT_INV_PORTS)
-    g = liberty.cell(liberty.read(kit_lib_path("typ")), "sg13g2_inv_1").one("pin", "Y")
+    cal = ch.calibrate("sg13g2_inv_1", sub, arcs, KIT_INV_PORTS)
+    g = liberty.cell(liberty.read(liberty.kit_lib_path("typ")), "sg13g2_inv_1").one("pin", "Y")
     (ip,) = g.find("internal_power")
     i1, i2 = ch.lib["index_1_input_transition_ns"], ch.lib["index_2_output_load_pf"]
+    runs = char.runs_of("sg13g2_inv_1", arcs, KIT_INV_PORTS)
     seen = set()
     for i, j in KIT_INV_POINTS:
-        for a in arcs:
-            out, oe = a["outputs"][-1]
-            ours = ch.point("sg13g2_inv_1", sub, a, cdrv, drv, out, i, j, tag=f"{a['edge']}",
-                            ports=KIT_INV_PORTS)["energy"]
-            kit = liberty.table(ip.one(f"{oe}_power")).lookup(i1[i], i2[j])
-            assert kit > 0 and abs(ours / kit - 1) <= KIT_ENERGY_REL, (i1[i], i2[j], oe, ours, kit)
-            seen.add(oe)
+        for n, r in enumerate(runs):
+            got = ch.sweep("sg13g2_inv_1", sub, arcs, r, cal, i, tag=f"run{n}", loads=[i2[j]],
+                           ports=KIT_INV_PORTS)
+            for (k, out, _), fig in got.items():
+                oe = dict(arcs[k]["outputs"])[out]
+                kit = liberty.table(ip.one(f"{oe}_power")).lookup(i1[i], i2[j])
+                assert kit > 0 and abs(fig["energy"] / kit - 1) <= KIT_ENERGY_REL, \
+                    (i1[i], i2[j], oe, fig["energy"], kit)
+                seen.add(oe)
     assert seen == {"rise", "fall"}
 
 
@@ -388,8 +394,10 @@ def test_energy_sign_fails_on_garbled(tmp_path):
 
 @pytest.fixture(scope="module", params=CORNERS)
 def resim_run(request):
+    """The build's independent re-simulation of a corner (python3 -m
+    iltri.resim), refused when older than what it was made from."""
     cn = request.param
-    return cn, [resim.simulate(c, cn) for c in resim.logic_cells()]
+    return cn, resim.results(cn)
 
 
 def _failing(lib_text: str, sims: list[dict]) -> list[dict]:
@@ -400,11 +408,27 @@ def _failing(lib_text: str, sims: list[dict]) -> list[dict]:
     return [r for s in sims for r in resim.compare(lib, s) if not r["ok"]]
 
 
+def miss_figure(rows: list[dict]) -> float:
+    """The figure a listed resim miss carries (unmet.yaml): the worst
+    |Liberty - bench| / |bench| of the rows past their limits, in percent
+    (larger is worse); a row without a Liberty value counts as infinite."""
+    worst = 0.0
+    for r in rows:
+        if r["ok"]:
+            continue
+        try:
+            worst = max(worst, abs(float(r["lib"]) - float(r["sim"])) / abs(float(r["sim"])) * 100)
+        except (TypeError, ValueError, ZeroDivisionError):
+            worst = float("inf")
+    return worst
+
+
 @pytest.mark.parametrize("cell", resim.logic_cells())
-def test_resim_within_limits(resim_run, cell):
+def test_resim_within_limits(resim_run, cell, request):
     """Every entry the independent bench re-simulates for this cell lies within
     its limit (one verdict a cell and corner, so that one cell's miss does not
-    hide or stand for another's)."""
+    hide or stand for another's). A failure reports its figure (`miss_figure`)
+    for the listed-miss rule of tests/conftest.py."""
     cn, sims = resim_run
     lib = liberty.read(committed(cn))
     mine = [s for s in sims if s["cell"] == cell]
@@ -412,14 +436,27 @@ def test_resim_within_limits(resim_run, cell):
     s = mine[0]
     rows = resim.compare(lib, s)
     assert rows, cell
-    bad = [r for r in rows if not r["ok"]]
-    assert bad == []
-    # at least one arc, off the index grid
-    s1, s2 = spec()["liberty"]["index_1_input_transition_ns"], spec()["liberty"]["index_2_output_load_pf"]
+    # at least one arc, off the index grid of the cell's own tables
+    s1, s2 = spec()["liberty"]["index_1_input_transition_ns"], char.load_index(cell)
     assert s["timing"], cell
     for t in s["timing"]:
         assert min(abs(t["slew_in"] - x) for x in s1) > 0.01
-    assert s["off_grid"][1] not in s2
+    assert min(abs(s["off_grid"][1] - x) for x in s2) > 1e-4
+    bad = [r for r in rows if not r["ok"]]
+    request.node.user_properties.append(("miss_figure", miss_figure(rows)))
+    assert bad == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_miss_figure_takes_the_worst(order):
+    """The figure is the worst failing row, whichever order the rows come in;
+    passing rows do not count."""
+    rows = [{"ok": False, "lib": 1.10, "sim": 1.0}, {"ok": False, "lib": 0.7, "sim": 1.0},
+            {"ok": True, "lib": 5.0, "sim": 1.0}]
+    if order:
+        rows.reverse()
+    assert miss_figure(rows) == pytest.approx(30.0)
+    assert miss_figure([{"ok": False, "lib": None, "sim": 1.0}]) == float("inf")
 
 
 def test_resim_covers_every_entry_type(resim_run):
@@ -436,9 +473,16 @@ def test_resim_covers_every_entry_type(resim_run):
 
 @pytest.mark.parametrize("case", cases("resim"), ids=lambda p: p.stem)
 def test_resim_catches(resim_run, case):
+    """The damaged copy fails a row of its own cell that the committed file
+    passes (a row that already fails, a listed miss, does not count)."""
     cn, sims = resim_run
     lib = liberty.read(committed(cn))
-    assert _failing(apply_case(lib, _load(case)), sims) != []
+    c = _load(case)
+    mine = [s for s in sims if s["cell"] == c["target"]["cell"]]
+    assert len(mine) == 1, c["target"]
+    before = {r["what"] for r in _failing(liberty.dump(lib), mine)}
+    new = [r for r in _failing(apply_case(lib, c), mine) if r["what"] not in before]
+    assert new != []
 
 
 def _resim_row(lib, sims, t):
@@ -565,3 +609,148 @@ def test_resim_limit_takes_the_larger_term(ns, term):
     want = rel if term == "rel" else ab
     assert resim._lim_time(ns) == pytest.approx(want)
     assert resim._lim_time(ns) == pytest.approx(max(ab, rel))
+
+
+# --- The kit's conventions: templates, drive-scaled loads, defaults, footprints ---------------
+
+def _kit_header(cn: str) -> liberty.Group:
+    """The kit's Liberty header of a corner (the text before its first cell), parsed."""
+    text = liberty.kit_lib_path(cn).read_text()
+    return liberty.parse(text[: text.index("\n  cell (")] + "\n}\n")
+
+
+def _kit_table_index(cn: str, cell: str) -> list[float]:
+    """index_2 of the first delay table of a kit cell (read from the kit's file)."""
+    text = liberty.kit_lib_path(cn).read_text()
+    at = text.index(f"cell ({cell})")
+    m = re.search(r"cell_rise \(TIMING_DELAY_7x7ds1\) \{\s*index_1 \(\"[^\"]*\"\);\s*index_2 \(\"([^\"]*)\"\)",
+                  text[at:])
+    assert m, cell
+    return liberty.floats([m.group(1)])
+
+
+def defaults_errors(ours: liberty.Group, kit: liberty.Group) -> list[str]:
+    """Library-level defaults of ours that differ from (or are missing beside) the kit's."""
+    errs = []
+    for k in liberty.KIT_DEFAULTS:
+        if k not in kit.attrs:
+            errs.append(f"{k}: not in the kit's header")
+        elif ours.attrs.get(k) != kit.attrs[k]:
+            errs.append(f"{k}: {ours.attrs.get(k)!r}, the kit's {kit.attrs[k]!r}")
+    return errs
+
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_library_defaults_are_the_kits(cn):
+    """Iltri specification, section 3.5: the kit's library-level defaults
+    (input pin capacitance, max capacitance, max fanout, ...); a copy with one
+    changed fails."""
+    ours, kit = liberty.read(committed(cn)), _kit_header(cn)
+    assert defaults_errors(ours, kit) == []
+    for k in ("default_max_fanout", "default_input_pin_cap", "default_max_capacitance"):
+        bad = copy.deepcopy(ours)
+        bad.attrs[k] = liberty.num(float(bad.attrs[k]) * 2)
+        assert defaults_errors(bad, kit) != [], k
+
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_templates_are_the_kits(cn):
+    """The kit's own template names and index points (section 5)."""
+    ours, kit = liberty.read(committed(cn)), _kit_header(cn)
+    for name in (liberty.DELAY_TEMPLATE, liberty.POWER_TEMPLATE, liberty.CONSTRAINT_TEMPLATE,
+                 liberty.MPW_TEMPLATE):
+        kinds = ("lu_table_template", "power_lut_template")
+        a = [g for k in kinds for g in ours.find(k, name)]
+        b = [g for k in kinds for g in kit.find(k, name)]
+        assert len(a) == 1 and len(b) == 1, name
+        assert a[0].kind == b[0].kind and a[0].attrs == b[0].attrs, name
+        for ix in ("index_1", "index_2"):
+            assert ([liberty.floats(x) for x in a[0].complex.get(ix, [])]
+                    == [liberty.floats(x) for x in b[0].complex.get(ix, [])]), (name, ix)
+
+
+def test_scaled_loads_are_the_kits():
+    """A cell of drive xN has every load point after the first times N, as
+    the kit's sg13g2_inv_2/_4 and sg13g2_buf_2/_4 tables; x1 the template's."""
+    s = spec()["liberty"]
+    assert liberty.scaled_loads(1) == s["index_2_output_load_pf"]
+    for n, kit_cell in ((2, "sg13g2_inv_2"), (4, "sg13g2_inv_4"), (2, "sg13g2_buf_2"), (4, "sg13g2_buf_4")):
+        assert liberty.scaled_loads(n) == pytest.approx(_kit_table_index("typ", kit_cell), rel=1e-9)
+    assert liberty.drive("iltri_inv_x4") == 4 and liberty.drive("iltri_tap") == 1
+
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_every_table_on_the_cells_grid(cn):
+    """Every delay, transition and energy table is 7x7 on the cell's own grid
+    (index_2 scaled by its drive); each output's max_capacitance is its last
+    load point."""
+    lib = liberty.read(committed(cn))
+    i1 = spec()["liberty"]["index_1_input_transition_ns"]
+    n = 0
+    for c in CELLS:
+        loads = char.load_index(c)
+        cg = liberty.cell(lib, c)
+        for p in cg.find("pin"):
+            if p.attrs.get("direction") == "output":
+                assert liberty.number(p.attrs["max_capacitance"]) == pytest.approx(loads[-1]), (c, p.args)
+            for g in p.find("timing") + p.find("internal_power"):
+                for t in g.groups:
+                    tb = liberty.table(t)
+                    assert tb.index_1 == i1 and tb.index_2 == pytest.approx(loads), (c, t.kind)
+                    assert len(tb.values) == 7 and all(len(r) == 7 for r in tb.values)
+                    n += 1
+    assert n > 0
+
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_cell_footprints(cn):
+    """A cell_footprint per cell (section 3.5): drive variants share one, so
+    that a tool swaps them in place; fillers share "fill" as in the kit."""
+    lib = liberty.read(committed(cn))
+    assert lib.attrs.get("in_place_swap_mode") == "match_footprint"
+    fp = {c: liberty.cell(lib, c).attrs.get("cell_footprint") for c in CELLS}
+    assert all(fp.values()), fp
+    for c in CELLS:
+        assert fp[c] == liberty.footprint(c, cell_module(c).KIND)
+    assert fp["iltri_inv_x1"] == fp["iltri_inv_x2"] == fp["iltri_inv_x4"] == "inv"
+    assert fp["iltri_buf_x2"] == fp["iltri_buf_x4"] == "buf"
+    assert fp["iltri_fill1"] == fp["iltri_fill4"] == "fill"
+    assert len({fp["iltri_inv_x1"], fp["iltri_buf_x2"], fp["iltri_slg_and2_x1"], fp["iltri_tap"]}) == 4
+
+
+# --- Numbers that are not numbers -----------------------------------------------------------
+
+def _with_nan(lib: liberty.Group, where: str) -> str:
+    """Liberty text of a copy with NaN as one pin capacitance or one table value
+    (written as text, since the writer itself refuses it)."""
+    text = liberty.dump(lib)
+    if where == "capacitance":
+        new = re.sub(r"(rise_capacitance : )[0-9.eE+-]+", r"\1nan", text, count=1)
+    else:
+        new = re.sub(r'(values \("?)([0-9.eE+-]+)', r"\1nan", text, count=1)
+    assert new != text
+    return new
+
+
+@pytest.mark.parametrize("where", ["capacitance", "table"])
+def test_nan_refused_by_every_reader(where, tmp_path):
+    """NaN compares false with every limit: a copy with NaN as a pin
+    capacitance or as one table value fails the regen and fragment checks
+    (the reader refuses it), the OpenSTA gate and the re-simulation's reader;
+    the writer refuses to write it."""
+    lib = liberty.read(committed("typ"))
+    text = _with_nan(lib, where)
+    assert _regen_errors(text) != []
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text)
+    bad = tmp_path / "nan.lib"
+    bad.write_text(text)
+    assert sta_read(bad, tmp_path) != []
+    with pytest.raises(liberty.LibertyError):
+        liberty.num(float("nan"))
+    for v in ("nan", "inf", "-inf", "NaN"):
+        with pytest.raises(liberty.LibertyError):
+            liberty.number(v)
+    g = liberty.Group("pin", ["A"], attrs={"rise_capacitance": "nan"})
+    with pytest.raises(liberty.LibertyError):
+        resim._attr(g, "rise_capacitance")

@@ -18,7 +18,7 @@ module iltri_buf_x2 (
     // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
     // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
     // Iltri specification, section 4.7); an arc with one output edge gives it for both.
-    (A => X) = (0.095, 0.097);
+    (A => X) = (0.094, 0.096);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,6 @@
   cell (iltri_buf_x2) {
     area : 12.096;
+    cell_footprint : "buf";
     cell_leakage_power : 910.231;
     leakage_power () {
       value : 738.572;
@@ -21,87 +22,99 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00330379;
-      rise_capacitance : 0.00330265;
-      fall_capacitance : 0.00330493;
+      capacitance : 0.0032995;
+      rise_capacitance : 0.00329578;
+      fall_capacitance : 0.00330322;
     }
     pin (X) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "A";
-      max_capacitance : 0.18;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (iltri_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0729609, 0.126839, 0.216871, 0.31019, 0.465539", \
-            "0.112283, 0.166956, 0.257087, 0.350474, 0.505861", \
-            "0.18505, 0.244738, 0.334852, 0.427922, 0.583288", \
-            "0.24661, 0.314366, 0.404678, 0.497677, 0.652789", \
-            "0.329118, 0.411965, 0.503578, 0.595945, 0.750576" \
+            "0.0729578, 0.177946, 0.245571, 0.356866, 0.543628, 0.854542, 1.37237", \
+            "0.112197, 0.217807, 0.285515, 0.397079, 0.58343, 0.894274, 1.4124", \
+            "0.141248, 0.248269, 0.315944, 0.427405, 0.613841, 0.924696, 1.44283", \
+            "0.184992, 0.295613, 0.363284, 0.47475, 0.661147, 0.971896, 1.48922", \
+            "0.246473, 0.36521, 0.432522, 0.543794, 0.730041, 1.04034, 1.55785", \
+            "0.328737, 0.464103, 0.530864, 0.641499, 0.827409, 1.13796, 1.65469", \
+            "0.437148, 0.602856, 0.670645, 0.780693, 0.966104, 1.27596, 1.79313" \
           );
         }
-        cell_fall (iltri_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0779386, 0.128658, 0.20592, 0.285377, 0.417479", \
-            "0.116056, 0.167677, 0.245112, 0.324614, 0.456739", \
-            "0.188833, 0.24578, 0.324481, 0.404085, 0.536149", \
-            "0.248368, 0.313009, 0.39257, 0.472066, 0.604075", \
-            "0.323844, 0.402035, 0.484625, 0.563863, 0.695407" \
+            "0.0779347, 0.1727, 0.23036, 0.325106, 0.483617, 0.747647, 1.18781", \
+            "0.116027, 0.211593, 0.269265, 0.36423, 0.522668, 0.786703, 1.22706", \
+            "0.145273, 0.24273, 0.300443, 0.395341, 0.553828, 0.81792, 1.2583", \
+            "0.188669, 0.29031, 0.348142, 0.443062, 0.601482, 0.86524, 1.30524", \
+            "0.247847, 0.358019, 0.415939, 0.510892, 0.669133, 0.932814, 1.37221", \
+            "0.323011, 0.449478, 0.507649, 0.602233, 0.760428, 1.02369, 1.4629", \
+            "0.414756, 0.568776, 0.629678, 0.724488, 0.882244, 1.14517, 1.5841" \
           );
         }
-        rise_transition (iltri_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0198807, 0.0855035, 0.212856, 0.346212, 0.568537", \
-            "0.0227998, 0.0863696, 0.21306, 0.34629, 0.568572", \
-            "0.0342857, 0.0908389, 0.214949, 0.347654, 0.569251", \
-            "0.0472786, 0.098419, 0.217912, 0.349208, 0.570499", \
-            "0.0674021, 0.115636, 0.224729, 0.352765, 0.57273" \
+            "0.0200256, 0.157468, 0.253986, 0.413659, 0.67995, 1.12517, 1.86664", \
+            "0.0228397, 0.157821, 0.254323, 0.413357, 0.680861, 1.12599, 1.87016", \
+            "0.0269025, 0.158315, 0.254253, 0.413834, 0.680869, 1.12698, 1.86815", \
+            "0.0346844, 0.160073, 0.255587, 0.414753, 0.681834, 1.12647, 1.86942", \
+            "0.0475852, 0.163669, 0.257654, 0.416071, 0.681732, 1.12772, 1.86928", \
+            "0.0679397, 0.173318, 0.262573, 0.418433, 0.684007, 1.12965, 1.87113", \
+            "0.0985312, 0.198547, 0.278088, 0.426535, 0.689723, 1.13306, 1.87334" \
           );
         }
-        fall_transition (iltri_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0212503, 0.0736295, 0.173896, 0.279938, 0.45707", \
-            "0.0233398, 0.0746083, 0.174126, 0.280018, 0.457112", \
-            "0.0343266, 0.0807218, 0.177505, 0.281945, 0.458048", \
-            "0.0475808, 0.0898677, 0.181981, 0.284681, 0.459983", \
-            "0.0682799, 0.10835, 0.19178, 0.290404, 0.463509" \
+            "0.0213576, 0.130045, 0.206382, 0.333234, 0.545965, 0.900725, 1.49158", \
+            "0.0234168, 0.130347, 0.206472, 0.333316, 0.545945, 0.900578, 1.49189", \
+            "0.0270956, 0.13131, 0.206991, 0.333518, 0.546098, 0.900737, 1.49182", \
+            "0.034508, 0.133854, 0.208613, 0.334458, 0.546437, 0.900772, 1.49198", \
+            "0.0480374, 0.139463, 0.212148, 0.336847, 0.547967, 0.901413, 1.49214", \
+            "0.0682924, 0.152062, 0.220059, 0.341409, 0.551391, 0.904107, 1.49317", \
+            "0.100011, 0.17974, 0.239509, 0.353293, 0.558356, 0.908878, 1.49745" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (iltri_power_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00711038, 0.00767595, 0.00780086, 0.00782544, 0.00783946", \
-            "0.00677581, 0.00722787, 0.00742344, 0.00748469, 0.00752341", \
-            "0.00681756, 0.0070926, 0.00729273, 0.0073839, 0.00745569", \
-            "0.00720115, 0.00731968, 0.00751353, 0.00760685, 0.00769545", \
-            "0.00821952, 0.00808256, 0.00822212, 0.00831476, 0.00840858" \
+            "0.00711154, 0.0077547, 0.00781703, 0.00783072, 0.00784259, 0.00784675, 0.00785057", \
+            "0.00678586, 0.0073689, 0.00744039, 0.00749593, 0.00752495, 0.00753817, 0.0075632", \
+            "0.00674887, 0.00726501, 0.00735179, 0.00742905, 0.00746592, 0.00749877, 0.00751996", \
+            "0.00683888, 0.00724265, 0.00734338, 0.00743045, 0.00749514, 0.0075407, 0.00757104", \
+            "0.00722227, 0.00745282, 0.00755042, 0.00764747, 0.00773042, 0.00779479, 0.00783848", \
+            "0.0082851, 0.00817476, 0.00826258, 0.00835725, 0.0084468, 0.00852337, 0.00858208", \
+            "0.0106242, 0.0100242, 0.0100689, 0.0101317, 0.010211, 0.0102923, 0.0103659" \
           );
         }
-        fall_power (iltri_power_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00692838, 0.00751072, 0.00761764, 0.0076421, 0.00765708", \
-            "0.00662157, 0.00711459, 0.00729062, 0.00734162, 0.00737509", \
-            "0.00668867, 0.00699066, 0.00721856, 0.00730641, 0.00737013", \
-            "0.00709369, 0.00720573, 0.00741954, 0.0075211, 0.00760317", \
-            "0.00814019, 0.00794771, 0.00810406, 0.0082018, 0.00829469" \
+            "0.00693177, 0.00759083, 0.00763258, 0.00766187, 0.00765203, 0.00765538, 0.00768383", \
+            "0.00662927, 0.00724414, 0.00731042, 0.00735443, 0.00738017, 0.00739841, 0.00741138", \
+            "0.00660221, 0.00715604, 0.0072429, 0.00730191, 0.00733422, 0.00737132, 0.00738974", \
+            "0.00671178, 0.00715006, 0.00725023, 0.00732912, 0.00738215, 0.00742311, 0.00745782", \
+            "0.00713582, 0.00734904, 0.00745486, 0.00755146, 0.00762903, 0.00768036, 0.00771697", \
+            "0.00817102, 0.00805141, 0.00815136, 0.0082453, 0.00832488, 0.00839821, 0.00845062", \
+            "0.010536, 0.00985322, 0.00991, 0.00998711, 0.0100765, 0.010163, 0.0102248" \
           );
         }
       }

@@ -18,7 +18,7 @@ module iltri_buf_x4 (
     // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
     // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
     // Iltri specification, section 4.7); an arc with one output edge gives it for both.
-    (A => X) = (0.109, 0.115);
+    (A => X) = (0.107, 0.113);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,6 @@
   cell (iltri_fill1) {
     area : 2.4192;
+    cell_footprint : "fill";
     is_filler_cell : true;
     dont_touch : true;
     dont_use : true;

@@ -1,5 +1,6 @@
   cell (iltri_fill2) {
     area : 4.8384;
+    cell_footprint : "fill";
     is_filler_cell : true;
     dont_touch : true;
     dont_use : true;

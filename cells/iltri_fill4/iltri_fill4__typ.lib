@@ -1,5 +1,6 @@
   cell (iltri_fill4) {
     area : 9.6768;
+    cell_footprint : "fill";
     is_filler_cell : true;
     dont_touch : true;
     dont_use : true;

@@ -1,5 +1,6 @@
   cell (iltri_inv_x2) {
     area : 9.6768;
+    cell_footprint : "inv";
     cell_leakage_power : 115.996;
     leakage_power () {
       value : 157.029;
@@ -21,87 +22,99 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0059507;
-      rise_capacitance : 0.00594439;
-      fall_capacitance : 0.00595701;
+      capacitance : 0.00598278;
+      rise_capacitance : 0.00596829;
+      fall_capacitance : 0.00599728;
     }
     pin (Y) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.18;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (iltri_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0171233, 0.0511396, 0.108459, 0.167978, 0.267092", \
-            "0.0319214, 0.0868494, 0.150572, 0.211194, 0.310649", \
-            "0.0489066, 0.148608, 0.246207, 0.322804, 0.433509", \
-            "0.059513, 0.197487, 0.333267, 0.434198, 0.569909", \
-            "0.0694877, 0.258453, 0.449824, 0.59139, 0.77495" \
+            "0.0171702, 0.0836837, 0.126722, 0.197939, 0.317009, 0.51532, 0.845906", \
+            "0.0319029, 0.12427, 0.169414, 0.241152, 0.360594, 0.559226, 0.889731", \
+            "0.0394998, 0.157043, 0.207037, 0.282093, 0.40252, 0.602248, 0.93332", \
+            "0.0488561, 0.20887, 0.271132, 0.357343, 0.48564, 0.687682, 1.01895", \
+            "0.0593367, 0.281512, 0.36632, 0.477282, 0.629609, 0.850034, 1.19071", \
+            "0.0693678, 0.376579, 0.49634, 0.650555, 0.85236, 1.12302, 1.50557", \
+            "0.0748902, 0.494383, 0.662837, 0.881517, 1.16562, 1.5328, 2.01764" \
           );
         }
-        cell_fall (iltri_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0166183, 0.0455168, 0.0912537, 0.138639, 0.21754", \
-            "0.0317791, 0.081735, 0.137265, 0.187371, 0.267312", \
-            "0.0524206, 0.143673, 0.232157, 0.300854, 0.397472", \
-            "0.0680296, 0.195809, 0.31947, 0.411333, 0.533814", \
-            "0.0879181, 0.265235, 0.440777, 0.569866, 0.737043" \
+            "0.0165917, 0.0713983, 0.105699, 0.162282, 0.257009, 0.414791, 0.677925", \
+            "0.0317352, 0.114996, 0.153036, 0.211741, 0.307159, 0.46511, 0.728246", \
+            "0.0404528, 0.147976, 0.192288, 0.256264, 0.355179, 0.514579, 0.777659", \
+            "0.0523134, 0.198324, 0.254659, 0.331369, 0.441828, 0.60893, 0.8753", \
+            "0.0679159, 0.272511, 0.349704, 0.450442, 0.587149, 0.779485, 1.06518", \
+            "0.0876197, 0.373676, 0.483038, 0.623518, 0.806983, 1.05138, 1.38909", \
+            "0.113027, 0.508415, 0.663685, 0.86372, 1.12261, 1.45702, 1.89626" \
           );
         }
-        rise_transition (iltri_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0105309, 0.0530537, 0.135491, 0.221795, 0.365656", \
-            "0.0246446, 0.0683983, 0.142526, 0.22499, 0.366602", \
-            "0.0510659, 0.11861, 0.19651, 0.270791, 0.398259", \
-            "0.0773618, 0.17133, 0.266139, 0.344998, 0.469101", \
-            "0.121297, 0.252377, 0.381854, 0.479223, 0.61601" \
+            "0.0105197, 0.0998251, 0.162087, 0.265689, 0.438577, 0.727241, 1.20822", \
+            "0.0248886, 0.109304, 0.167484, 0.267826, 0.439353, 0.727566, 1.20579", \
+            "0.0351812, 0.126582, 0.181358, 0.276352, 0.443165, 0.728611, 1.20839", \
+            "0.051395, 0.163571, 0.217945, 0.307447, 0.463865, 0.73799, 1.21078", \
+            "0.0774447, 0.228882, 0.290435, 0.381963, 0.53046, 0.786963, 1.23619", \
+            "0.122304, 0.332208, 0.41451, 0.521514, 0.68042, 0.928866, 1.34852", \
+            "0.200013, 0.49187, 0.607, 0.754184, 0.949542, 1.22562, 1.64218" \
           );
         }
-        fall_transition (iltri_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00922651, 0.0408494, 0.101514, 0.165524, 0.272353", \
-            "0.0218315, 0.0583074, 0.113557, 0.172957, 0.275687", \
-            "0.0472468, 0.105116, 0.169772, 0.227909, 0.322229", \
-            "0.0730024, 0.154219, 0.234878, 0.300435, 0.39916", \
-            "0.116022, 0.231766, 0.342071, 0.424958, 0.539754" \
+            "0.00920776, 0.0750088, 0.121142, 0.197643, 0.326044, 0.539547, 0.895832", \
+            "0.0220794, 0.0893604, 0.131426, 0.203526, 0.328235, 0.540377, 0.896492", \
+            "0.0318465, 0.107997, 0.149412, 0.218458, 0.337999, 0.544678, 0.897191", \
+            "0.0477439, 0.14296, 0.186805, 0.255291, 0.369828, 0.566808, 0.908315", \
+            "0.0733936, 0.203406, 0.255667, 0.33125, 0.446523, 0.636177, 0.96032", \
+            "0.117164, 0.300253, 0.368891, 0.46244, 0.593639, 0.788967, 1.10626", \
+            "0.192396, 0.452926, 0.550669, 0.676253, 0.843454, 1.07106, 1.41343" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (iltri_power_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00242099, 0.00313124, 0.00330206, 0.00333856, 0.00335704", \
-            "0.0025315, 0.00268579, 0.00293306, 0.00306079, 0.00316587", \
-            "0.00400882, 0.00319218, 0.00301739, 0.00300751, 0.00304733", \
-            "0.00637143, 0.0046304, 0.00387217, 0.00358142, 0.0033854", \
-            "0.0114113, 0.00830624, 0.00650827, 0.00564809, 0.00489951" \
+            "0.00242291, 0.00328789, 0.00331589, 0.00337448, 0.00335548, 0.00342735, 0.00341677", \
+            "0.00253891, 0.00284353, 0.00297836, 0.00310133, 0.00319576, 0.00326321, 0.0033078", \
+            "0.00297651, 0.00279259, 0.00288412, 0.00299585, 0.00310519, 0.00319425, 0.00326088", \
+            "0.00403378, 0.00303794, 0.00299079, 0.0030034, 0.00306098, 0.00313794, 0.00321062", \
+            "0.00639647, 0.00408487, 0.0037458, 0.00348718, 0.00333095, 0.00326394, 0.00325728", \
+            "0.0114553, 0.00707636, 0.00617771, 0.00535636, 0.00466309, 0.00414118, 0.00379426", \
+            "0.0219654, 0.0145475, 0.0126479, 0.0107545, 0.00894857, 0.00734704, 0.00604703" \
           );
         }
-        fall_power (iltri_power_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00238629, 0.00310659, 0.00322096, 0.00324468, 0.00325976", \
-            "0.00236909, 0.00266101, 0.00293095, 0.00304436, 0.00312841", \
-            "0.0037546, 0.00301603, 0.00296711, 0.00298514, 0.0030475", \
-            "0.00603809, 0.00432155, 0.00366385, 0.00344089, 0.00330643", \
-            "0.0109302, 0.00779243, 0.00605741, 0.00527738, 0.00462932" \
+            "0.00239582, 0.00318166, 0.00329245, 0.00323287, 0.00326199, 0.00326533, 0.00326939", \
+            "0.00237415, 0.00283738, 0.0029629, 0.00307349, 0.00314421, 0.00319209, 0.00322483", \
+            "0.00277488, 0.00275864, 0.00286894, 0.00298114, 0.00307297, 0.00314582, 0.00319372", \
+            "0.00377125, 0.00292876, 0.00292856, 0.0029747, 0.00304398, 0.00311282, 0.00316819", \
+            "0.00607531, 0.00384242, 0.00356488, 0.00337634, 0.0032768, 0.00323588, 0.00323201", \
+            "0.0109795, 0.0065975, 0.0057719, 0.00503732, 0.00445525, 0.0040207, 0.00373258", \
+            "0.0212071, 0.0136968, 0.0118158, 0.0100195, 0.00835093, 0.00691898, 0.00579421" \
           );
         }
       }

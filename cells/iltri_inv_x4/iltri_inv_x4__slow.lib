@@ -1,5 +1,6 @@
   cell (iltri_inv_x4) {
     area : 14.5152;
+    cell_footprint : "inv";
     cell_leakage_power : 1213.55;
     leakage_power () {
       value : 1899.95;
@@ -21,87 +22,99 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0112864;
-      rise_capacitance : 0.011282;
-      fall_capacitance : 0.0112907;
+      capacitance : 0.0112941;
+      rise_capacitance : 0.0112972;
+      fall_capacitance : 0.0112909;
     }
     pin (Y) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.18;
+      max_capacitance : 1.2;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (iltri_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.022428, 0.0496237, 0.0948663, 0.141553, 0.21922", \
-            "0.042225, 0.0857369, 0.137478, 0.185629, 0.263957", \
-            "0.0678479, 0.149545, 0.233802, 0.29828, 0.389299", \
-            "0.0844397, 0.201378, 0.320456, 0.407923, 0.523193", \
-            "0.10158, 0.265541, 0.438642, 0.565339, 0.727122" \
+            "0.0224042, 0.126091, 0.193503, 0.304768, 0.4912, 0.802318, 1.32037", \
+            "0.0421183, 0.169678, 0.237886, 0.349535, 0.536359, 0.847548, 1.36482", \
+            "0.0534504, 0.210048, 0.281476, 0.394175, 0.581317, 0.891925, 1.41091", \
+            "0.0677031, 0.278154, 0.360309, 0.480544, 0.671117, 0.982309, 1.50084", \
+            "0.0842842, 0.381103, 0.487442, 0.630612, 0.838019, 1.15818, 1.67826", \
+            "0.101234, 0.525625, 0.676332, 0.868965, 1.12586, 1.48657, 2.03014", \
+            "0.114973, 0.714062, 0.934331, 1.21201, 1.56734, 2.03046, 2.66472" \
           );
         }
-        cell_fall (iltri_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0216051, 0.0455989, 0.0839697, 0.123609, 0.189589", \
-            "0.041871, 0.082568, 0.13002, 0.172377, 0.239636", \
-            "0.0706312, 0.147141, 0.225401, 0.285625, 0.369359", \
-            "0.0922536, 0.201759, 0.31331, 0.39582, 0.504557", \
-            "0.119748, 0.27446, 0.436296, 0.554956, 0.707103" \
+            "0.0215917, 0.110417, 0.167636, 0.262308, 0.420595, 0.684445, 1.12484", \
+            "0.0417868, 0.158669, 0.217512, 0.312662, 0.471199, 0.735246, 1.17507", \
+            "0.0538213, 0.19994, 0.263682, 0.361613, 0.520999, 0.785197, 1.22516", \
+            "0.0705331, 0.26703, 0.342946, 0.451379, 0.617349, 0.883805, 1.32421", \
+            "0.0921452, 0.370445, 0.470777, 0.604812, 0.794604, 1.07754, 1.52457", \
+            "0.119453, 0.518206, 0.659946, 0.841636, 1.08319, 1.41677, 1.90267", \
+            "0.153804, 0.718642, 0.924242, 1.18428, 1.51829, 1.95415, 2.54393" \
           );
         }
-        rise_transition (iltri_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0133042, 0.0465737, 0.110232, 0.176904, 0.288065", \
-            "0.0280064, 0.0612831, 0.117909, 0.180819, 0.28944", \
-            "0.0608134, 0.111279, 0.172809, 0.229386, 0.325465", \
-            "0.0926681, 0.16576, 0.241365, 0.302682, 0.397342", \
-            "0.144355, 0.250442, 0.357577, 0.436167, 0.544217" \
+            "0.0132926, 0.154784, 0.251631, 0.411277, 0.678677, 1.12341, 1.86543", \
+            "0.0282381, 0.15968, 0.253266, 0.411388, 0.67798, 1.12409, 1.86621", \
+            "0.0411744, 0.17317, 0.26189, 0.415127, 0.67958, 1.12406, 1.86777", \
+            "0.0614718, 0.209191, 0.291886, 0.435626, 0.689335, 1.12583, 1.86817", \
+            "0.0934543, 0.282331, 0.365917, 0.500757, 0.736357, 1.15161, 1.87402", \
+            "0.145321, 0.410752, 0.508842, 0.651713, 0.876565, 1.26148, 1.94043", \
+            "0.234669, 0.618947, 0.75385, 0.9286, 1.17634, 1.5562, 2.18688" \
           );
         }
-        fall_transition (iltri_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0110266, 0.0372326, 0.0875755, 0.14065, 0.229243", \
-            "0.0253829, 0.0543739, 0.0996043, 0.148319, 0.232897", \
-            "0.0568047, 0.102615, 0.156096, 0.204017, 0.280805", \
-            "0.0880344, 0.154315, 0.222279, 0.276894, 0.357807", \
-            "0.138949, 0.236875, 0.333039, 0.4038, 0.500182" \
+            "0.0110042, 0.123005, 0.19981, 0.326936, 0.539578, 0.894175, 1.48489", \
+            "0.0257533, 0.131826, 0.2044, 0.328615, 0.54007, 0.894509, 1.48545", \
+            "0.0376623, 0.149264, 0.218089, 0.336757, 0.543533, 0.895299, 1.48522", \
+            "0.0572899, 0.186965, 0.254329, 0.366669, 0.562629, 0.903911, 1.48795", \
+            "0.0890652, 0.259582, 0.331883, 0.443215, 0.629314, 0.950253, 1.51085", \
+            "0.13966, 0.382045, 0.471109, 0.595491, 0.785328, 1.09249, 1.61894", \
+            "0.227281, 0.580037, 0.702304, 0.860417, 1.07683, 1.40437, 1.91743" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (iltri_power_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00398765, 0.00497338, 0.00526798, 0.00532143, 0.00533717", \
-            "0.00374514, 0.00414328, 0.00454896, 0.00476427, 0.00494725", \
-            "0.00471299, 0.00433131, 0.00435186, 0.00444092, 0.00458258", \
-            "0.00649071, 0.00539949, 0.00492708, 0.00477601, 0.00471449", \
-            "0.0104764, 0.00828694, 0.00696935, 0.00634912, 0.00582748" \
+            "0.00399514, 0.00527871, 0.00536584, 0.00536631, 0.00533299, 0.00539128, 0.00528351", \
+            "0.00375182, 0.00470447, 0.00489932, 0.00504722, 0.00514915, 0.00521952, 0.00526107", \
+            "0.00400319, 0.00447821, 0.00468423, 0.00487148, 0.00502308, 0.00513357, 0.00520734", \
+            "0.00473389, 0.00439563, 0.00452659, 0.00469383, 0.00486405, 0.00501101, 0.00512198", \
+            "0.00651768, 0.004802, 0.00471483, 0.00472033, 0.00479853, 0.00491571, 0.00503413", \
+            "0.0105014, 0.00650081, 0.00594767, 0.00553082, 0.00526118, 0.00513632, 0.00511557", \
+            "0.0190953, 0.0113556, 0.00990527, 0.00858788, 0.00746191, 0.00660721, 0.00602666" \
           );
         }
-        fall_power (iltri_power_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00401301, 0.00504328, 0.00523314, 0.00526252, 0.0052718", \
-            "0.00364732, 0.00415541, 0.00460566, 0.00481237, 0.0049721", \
-            "0.00463055, 0.00429457, 0.00440818, 0.00452666, 0.00465901", \
-            "0.00643108, 0.00540572, 0.00495634, 0.00483122, 0.00479666", \
-            "0.0104325, 0.00841655, 0.00711056, 0.00648994, 0.00597478" \
+            "0.00400405, 0.00524615, 0.00526414, 0.00525733, 0.00526127, 0.00525701, 0.00524885", \
+            "0.00365818, 0.00474871, 0.00491918, 0.00504295, 0.00512071, 0.00517639, 0.00520922", \
+            "0.00391333, 0.00453011, 0.00473434, 0.00490498, 0.00502891, 0.00511461, 0.00517617", \
+            "0.00464951, 0.00443032, 0.00458968, 0.00475907, 0.00491103, 0.00503242, 0.00512206", \
+            "0.0064584, 0.00485249, 0.00478742, 0.00481091, 0.00489553, 0.00499365, 0.00507892", \
+            "0.0104792, 0.00666814, 0.00611064, 0.00570769, 0.00543332, 0.00530361, 0.00526241", \
+            "0.018985, 0.0117755, 0.0103084, 0.0089647, 0.00782914, 0.00694316, 0.00633172" \
           );
         }
       }

@@ -1,5 +1,6 @@
   cell (iltri_tap) {
     area : 2.4192;
+    cell_footprint : "tap";
     is_tap_cell : true;
     dont_touch : true;
     dont_use : true;

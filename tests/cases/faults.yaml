@@ -140,8 +140,23 @@ faults:
      patch: tests/cases/drc/spacing_below_rule_iltri_buf_x4.yaml,
      test: "tests/test_drc.py::test_spacing_fault_caught[iltri_buf_x4]"}
   - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_slg_and2_x1,
-     patch: tests/cases/liberty/liberty_delay_halved.yaml,
-     test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved]"}
+     patch: tests/cases/liberty/liberty_delay_halved-iltri_slg_and2_x1.yaml,
+     test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_slg_and2_x1]"}
+  - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_inv_x1,
+     patch: tests/cases/liberty/liberty_delay_halved-iltri_inv_x1.yaml,
+     test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_inv_x1]"}
+  - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_inv_x2,
+     patch: tests/cases/liberty/liberty_delay_halved-iltri_inv_x2.yaml,
+     test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_inv_x2]"}
+  - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_inv_x4,
+     patch: tests/cases/liberty/liberty_delay_halved-iltri_inv_x4.yaml,
+     test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_inv_x4]"}
+  - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_buf_x2,
+     patch: tests/cases/liberty/liberty_delay_halved-iltri_buf_x2.yaml,
+     test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_buf_x2]"}
+  - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_buf_x4,
+     patch: tests/cases/liberty/liberty_delay_halved-iltri_buf_x4.yaml,
+     test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_buf_x4]"}
 
 # (fault, built cell) pairs to which a fault of a class (not an explicit list)
 # does not apply, with the reason iltri/faults.py finds in the cell's data;

@@ -27,22 +27,22 @@ Picture: `build/datasheets/iltri_buf_x2.png` (a build product, not committed), m
 
 | pin | direction | LEF direction, use | capacitance typ (fF) | capacitance slow (fF) |
 | --- | --- | --- | --- | --- |
-| A | input | input signal | 3.360 | 3.304 |
+| A | input | input signal | 3.364 | 3.300 |
 | X | output | output signal | - | - |
 | VDD | power | inout power | - | - |
 | VSS | ground | inout ground | - | - |
 
-## Timing at 0.0966 ns input transition and 0.0234 pF load
+## Timing at 0.0966 ns input transition and 0.0468 pF load
 
-Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the specification's 5x5 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
+Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0468 pF), index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
 
 | arc | when | output edge | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| A -> X | - | rise | 115.53 | 166.96 | 56.24 | 86.37 |
-| A -> X | - | fall | 116.22 | 167.68 | 46.82 | 74.61 |
+| A -> X | - | rise | 147.91 | 217.81 | 102.06 | 157.82 |
+| A -> X | - | fall | 142.70 | 211.59 | 79.49 | 130.35 |
 
-- Slowest arc, typ: 116.22 ps, A -> X fall when -
-- Slowest arc, slow: 167.68 ps, A -> X fall when -
+- Slowest arc, typ: 147.91 ps, A -> X rise when -
+- Slowest arc, slow: 217.81 ps, A -> X rise when -
 
 ## Internal energy
 
@@ -50,8 +50,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| A -> X | - | rise | 8.802 | 7.228 |
-| A -> X | - | fall | 8.693 | 7.115 |
+| A -> X | - | rise | 8.985 | 7.369 |
+| A -> X | - | fall | 8.867 | 7.244 |
 
 ## Leakage
 
@@ -64,7 +64,7 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 ## Run
 
 - Command: `python3 -m iltri.datasheet --commit`
-- Figures read at 0.0966 ns and 0.0234 pF from: typ: `lib/iltri_typ_1p20V_25C.lib` (library iltri_typ_1p20V_25C); slow: `lib/iltri_slow_1p08V_125C.lib` (library iltri_slow_1p08V_125C)
+- Figures read at 0.0966 ns and 0.0468 pF from: typ: `lib/iltri_typ_1p20V_25C.lib` (library iltri_typ_1p20V_25C); slow: `lib/iltri_slow_1p08V_125C.lib` (library iltri_slow_1p08V_125C)
 - Made from these files (SHA-256, first 16 hex digits):
 
 | file | sha256 |
@@ -73,8 +73,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_buf_x2/iltri_buf_x2.stick` | c340f552be03d1b3 |
 | `cells/iltri_buf_x2/iltri_buf_x2.cdl` | 3fae0b3e37292517 |
 | `cells/iltri_buf_x2/iltri_buf_x2.lef` | f438e2e3565fd91d |
-| `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
-| `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
+| `lib/iltri_typ_1p20V_25C.lib` | 1425c3c40e48ba25 |
+| `lib/iltri_slow_1p08V_125C.lib` | eeadd7e78dc14fd2 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -27,22 +27,22 @@ Picture: `build/datasheets/iltri_buf_x4.png` (a build product, not committed), m
 
 | pin | direction | LEF direction, use | capacitance typ (fF) | capacitance slow (fF) |
 | --- | --- | --- | --- | --- |
-| A | input | input signal | 3.375 | 3.320 |
+| A | input | input signal | 3.371 | 3.329 |
 | X | output | output signal | - | - |
 | VDD | power | inout power | - | - |
 | VSS | ground | inout ground | - | - |
 
-## Timing at 0.0966 ns input transition and 0.0234 pF load
+## Timing at 0.0966 ns input transition and 0.0936 pF load
 
-Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the specification's 5x5 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
+Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0936 pF), index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
 
 | arc | when | output edge | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| A -> X | - | rise | 121.62 | 172.71 | 39.36 | 58.73 |
-| A -> X | - | fall | 127.71 | 180.04 | 38.03 | 58.20 |
+| A -> X | - | rise | 171.71 | 251.19 | 104.59 | 161.94 |
+| A -> X | - | fall | 171.75 | 251.64 | 85.36 | 138.95 |
 
-- Slowest arc, typ: 127.71 ps, A -> X fall when -
-- Slowest arc, slow: 180.04 ps, A -> X fall when -
+- Slowest arc, typ: 171.75 ps, A -> X fall when -
+- Slowest arc, slow: 251.64 ps, A -> X fall when -
 
 ## Internal energy
 
@@ -50,8 +50,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| A -> X | - | rise | 15.199 | 12.349 |
-| A -> X | - | fall | 14.994 | 12.220 |
+| A -> X | - | rise | 15.890 | 12.931 |
+| A -> X | - | fall | 15.753 | 12.815 |
 
 ## Leakage
 
@@ -64,7 +64,7 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 ## Run
 
 - Command: `python3 -m iltri.datasheet --commit`
-- Figures read at 0.0966 ns and 0.0234 pF from: typ: `lib/iltri_typ_1p20V_25C.lib` (library iltri_typ_1p20V_25C); slow: `lib/iltri_slow_1p08V_125C.lib` (library iltri_slow_1p08V_125C)
+- Figures read at 0.0966 ns and 0.0936 pF from: typ: `lib/iltri_typ_1p20V_25C.lib` (library iltri_typ_1p20V_25C); slow: `lib/iltri_slow_1p08V_125C.lib` (library iltri_slow_1p08V_125C)
 - Made from these files (SHA-256, first 16 hex digits):
 
 | file | sha256 |
@@ -73,8 +73,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_buf_x4/iltri_buf_x4.stick` | 6971aa55b6fc3669 |
 | `cells/iltri_buf_x4/iltri_buf_x4.cdl` | f0efed6456daae85 |
 | `cells/iltri_buf_x4/iltri_buf_x4.lef` | 2779666497c0b0b7 |
-| `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
-| `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
+| `lib/iltri_typ_1p20V_25C.lib` | 1425c3c40e48ba25 |
+| `lib/iltri_slow_1p08V_125C.lib` | eeadd7e78dc14fd2 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -27,22 +27,22 @@ Picture: `build/datasheets/iltri_inv_x1.png` (a build product, not committed), m
 
 | pin | direction | LEF direction, use | capacitance typ (fF) | capacitance slow (fF) |
 | --- | --- | --- | --- | --- |
-| A | input | input signal | 3.081 | 2.998 |
+| A | input | input signal | 3.095 | 3.006 |
 | Y | output | output signal | - | - |
 | VDD | power | inout power | - | - |
 | VSS | ground | inout ground | - | - |
 
 ## Timing at 0.0966 ns input transition and 0.0234 pF load
 
-Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the specification's 5x5 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
+Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
 
 | arc | when | output edge | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| A -> Y | - | rise | 124.88 | 171.42 | 110.35 | 161.05 |
-| A -> Y | - | fall | 115.64 | 160.99 | 90.04 | 134.22 |
+| A -> Y | - | rise | 125.07 | 171.32 | 110.31 | 161.16 |
+| A -> Y | - | fall | 115.68 | 161.02 | 89.88 | 134.23 |
 
-- Slowest arc, typ: 124.88 ps, A -> Y rise when -
-- Slowest arc, slow: 171.42 ps, A -> Y rise when -
+- Slowest arc, typ: 125.07 ps, A -> Y rise when -
+- Slowest arc, slow: 171.32 ps, A -> Y rise when -
 
 ## Internal energy
 
@@ -50,8 +50,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| A -> Y | - | rise | 1.664 | 1.440 |
-| A -> Y | - | fall | 1.703 | 1.474 |
+| A -> Y | - | rise | 1.662 | 1.440 |
+| A -> Y | - | fall | 1.700 | 1.473 |
 
 ## Leakage
 
@@ -73,8 +73,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_inv_x1/iltri_inv_x1.stick` | 7ffaeaede5fd51d2 |
 | `cells/iltri_inv_x1/iltri_inv_x1.cdl` | 3a72891fb7cd79ff |
 | `cells/iltri_inv_x1/iltri_inv_x1.lef` | 882f7f08353f110f |
-| `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
-| `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
+| `lib/iltri_typ_1p20V_25C.lib` | 1425c3c40e48ba25 |
+| `lib/iltri_slow_1p08V_125C.lib` | eeadd7e78dc14fd2 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

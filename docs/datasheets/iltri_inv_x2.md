@@ -27,22 +27,22 @@ Picture: `build/datasheets/iltri_inv_x2.png` (a build product, not committed), m
 
 | pin | direction | LEF direction, use | capacitance typ (fF) | capacitance slow (fF) |
 | --- | --- | --- | --- | --- |
-| A | input | input signal | 5.951 | 5.771 |
+| A | input | input signal | 5.983 | 5.775 |
 | Y | output | output signal | - | - |
 | VDD | power | inout power | - | - |
 | VSS | ground | inout ground | - | - |
 
-## Timing at 0.0966 ns input transition and 0.0234 pF load
+## Timing at 0.0966 ns input transition and 0.0468 pF load
 
-Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the specification's 5x5 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
+Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0468 pF), index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
 
 | arc | when | output edge | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| A -> Y | - | rise | 86.85 | 116.40 | 68.40 | 92.42 |
-| A -> Y | - | fall | 81.73 | 111.38 | 58.31 | 80.41 |
+| A -> Y | - | rise | 124.27 | 169.75 | 109.30 | 159.12 |
+| A -> Y | - | fall | 115.00 | 159.38 | 89.36 | 132.43 |
 
-- Slowest arc, typ: 86.85 ps, A -> Y rise when -
-- Slowest arc, slow: 116.40 ps, A -> Y rise when -
+- Slowest arc, typ: 124.27 ps, A -> Y rise when -
+- Slowest arc, slow: 169.75 ps, A -> Y rise when -
 
 ## Internal energy
 
@@ -50,8 +50,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| A -> Y | - | rise | 2.686 | 2.284 |
-| A -> Y | - | fall | 2.661 | 2.284 |
+| A -> Y | - | rise | 2.844 | 2.436 |
+| A -> Y | - | fall | 2.837 | 2.431 |
 
 ## Leakage
 
@@ -64,7 +64,7 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 ## Run
 
 - Command: `python3 -m iltri.datasheet --commit`
-- Figures read at 0.0966 ns and 0.0234 pF from: typ: `lib/iltri_typ_1p20V_25C.lib` (library iltri_typ_1p20V_25C); slow: `lib/iltri_slow_1p08V_125C.lib` (library iltri_slow_1p08V_125C)
+- Figures read at 0.0966 ns and 0.0468 pF from: typ: `lib/iltri_typ_1p20V_25C.lib` (library iltri_typ_1p20V_25C); slow: `lib/iltri_slow_1p08V_125C.lib` (library iltri_slow_1p08V_125C)
 - Made from these files (SHA-256, first 16 hex digits):
 
 | file | sha256 |
@@ -73,8 +73,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_inv_x2/iltri_inv_x2.stick` | 6053ce6ad33ec8d5 |
 | `cells/iltri_inv_x2/iltri_inv_x2.cdl` | 04a8fd775c15c50b |
 | `cells/iltri_inv_x2/iltri_inv_x2.lef` | 38343e2e0c8e12aa |
-| `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
-| `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
+| `lib/iltri_typ_1p20V_25C.lib` | 1425c3c40e48ba25 |
+| `lib/iltri_slow_1p08V_125C.lib` | eeadd7e78dc14fd2 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

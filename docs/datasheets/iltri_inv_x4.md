@@ -27,22 +27,22 @@ Picture: `build/datasheets/iltri_inv_x4.png` (a build product, not committed), m
 
 | pin | direction | LEF direction, use | capacitance typ (fF) | capacitance slow (fF) |
 | --- | --- | --- | --- | --- |
-| A | input | input signal | 11.668 | 11.286 |
+| A | input | input signal | 11.664 | 11.294 |
 | Y | output | output signal | - | - |
 | VDD | power | inout power | - | - |
 | VSS | ground | inout ground | - | - |
 
-## Timing at 0.0966 ns input transition and 0.0234 pF load
+## Timing at 0.0966 ns input transition and 0.0936 pF load
 
-Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the specification's 5x5 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
+Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0936 pF), index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
 
 | arc | when | output edge | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| A -> Y | - | rise | 63.57 | 85.74 | 48.14 | 61.28 |
-| A -> Y | - | fall | 60.48 | 82.57 | 41.69 | 54.37 |
+| A -> Y | - | rise | 124.32 | 169.68 | 109.56 | 159.68 |
+| A -> Y | - | fall | 114.80 | 158.67 | 89.26 | 131.83 |
 
-- Slowest arc, typ: 63.57 ps, A -> Y rise when -
-- Slowest arc, slow: 85.74 ps, A -> Y rise when -
+- Slowest arc, typ: 124.32 ps, A -> Y rise when -
+- Slowest arc, slow: 169.68 ps, A -> Y rise when -
 
 ## Internal energy
 
@@ -50,8 +50,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| A -> Y | - | rise | 4.997 | 4.143 |
-| A -> Y | - | fall | 4.798 | 4.155 |
+| A -> Y | - | rise | 5.505 | 4.704 |
+| A -> Y | - | fall | 5.543 | 4.749 |
 
 ## Leakage
 
@@ -64,7 +64,7 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 ## Run
 
 - Command: `python3 -m iltri.datasheet --commit`
-- Figures read at 0.0966 ns and 0.0234 pF from: typ: `lib/iltri_typ_1p20V_25C.lib` (library iltri_typ_1p20V_25C); slow: `lib/iltri_slow_1p08V_125C.lib` (library iltri_slow_1p08V_125C)
+- Figures read at 0.0966 ns and 0.0936 pF from: typ: `lib/iltri_typ_1p20V_25C.lib` (library iltri_typ_1p20V_25C); slow: `lib/iltri_slow_1p08V_125C.lib` (library iltri_slow_1p08V_125C)
 - Made from these files (SHA-256, first 16 hex digits):
 
 | file | sha256 |
@@ -73,8 +73,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_inv_x4/iltri_inv_x4.stick` | d58e91ba4b3275df |
 | `cells/iltri_inv_x4/iltri_inv_x4.cdl` | f7b45caa96b5155b |
 | `cells/iltri_inv_x4/iltri_inv_x4.lef` | 09b912c807f5ec5b |
-| `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
-| `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
+| `lib/iltri_typ_1p20V_25C.lib` | 1425c3c40e48ba25 |
+| `lib/iltri_slow_1p08V_125C.lib` | eeadd7e78dc14fd2 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -36,11 +36,11 @@ Picture: `build/datasheets/iltri_slg_and2_x1.png` (a build product, not committe
 | pin | direction | LEF direction, use | capacitance typ (fF) | capacitance slow (fF) |
 | --- | --- | --- | --- | --- |
 | AT | input | input signal | 2.907 | 2.940 |
-| AF | input | input signal | 3.063 | 3.019 |
-| BT | input | input signal | 2.463 | 2.396 |
-| BF | input | input signal | 2.592 | 2.539 |
-| PC | input | input signal | 1.935 | 1.896 |
-| EV | input | input signal | 1.469 | 1.444 |
+| AF | input | input signal | 3.062 | 3.018 |
+| BT | input | input signal | 2.464 | 2.396 |
+| BF | input | input signal | 2.593 | 2.539 |
+| PC | input | input signal | 1.928 | 1.907 |
+| EV | input | input signal | 1.470 | 1.445 |
 | QT | output | output signal | - | - |
 | QF | output | output signal | - | - |
 | XT | output | output signal | - | - |
@@ -50,37 +50,37 @@ Picture: `build/datasheets/iltri_slg_and2_x1.png` (a build product, not committe
 
 ## Timing at 0.0966 ns input transition and 0.0234 pF load
 
-Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the specification's 5x5 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
+Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
 
 | arc | when | output edge | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&BT&!BF&PC&EV | rise | 174.50 | 263.05 | 106.28 | 164.66 |
-| BT -> QT | AT&!AF&!BF&PC&EV | rise | 183.52 | 278.77 | 106.29 | 164.75 |
-| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 177.45 | 259.87 | 82.51 | 136.11 |
-| EV -> QT | AT&!AF&BT&!BF&PC | rise | 200.93 | 305.13 | 106.00 | 164.62 |
-| AT -> QF | !AF&!BT&BF&PC&EV | rise | 193.61 | 294.81 | 108.98 | 169.43 |
-| AF -> QF | !AT&!BT&BF&PC&EV | rise | 204.99 | 311.53 | 111.14 | 172.25 |
-| AF -> QF | !AT&BT&!BF&PC&EV | rise | 205.05 | 311.59 | 111.14 | 172.26 |
-| BT -> QF | !AT&AF&!BF&PC&EV | rise | 209.76 | 322.37 | 110.79 | 172.34 |
-| BF -> QF | !AT&AF&!BT&PC&EV | rise | 212.59 | 327.41 | 110.90 | 172.43 |
-| BF -> QF | AT&!AF&!BT&PC&EV | rise | 203.19 | 312.52 | 108.99 | 169.50 |
-| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 198.32 | 292.01 | 84.63 | 139.37 |
-| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 198.39 | 292.11 | 84.65 | 139.40 |
-| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 191.80 | 282.94 | 84.35 | 138.92 |
-| EV -> QF | !AT&AF&!BT&BF&PC | rise | 227.31 | 350.76 | 110.56 | 172.40 |
-| EV -> QF | !AT&AF&BT&!BF&PC | rise | 227.38 | 350.89 | 110.56 | 172.41 |
-| EV -> QF | AT&!AF&!BT&BF&PC | rise | 217.87 | 335.01 | 108.74 | 169.42 |
-| PC -> XT | AT&!AF&BT&!BF&!EV | rise | 196.64 | 278.61 | 198.73 | 301.84 |
-| EV -> XT | AT&!AF&BT&!BF&PC | fall | 243.06 | 377.92 | 234.17 | 383.67 |
-| PC -> XF | !AT&AF&!BT&BF&!EV | rise | 207.98 | 296.44 | 213.42 | 325.89 |
-| PC -> XF | !AT&AF&BT&!BF&!EV | rise | 208.02 | 296.50 | 213.47 | 325.97 |
-| PC -> XF | AT&!AF&!BT&BF&!EV | rise | 202.94 | 289.01 | 209.37 | 319.89 |
-| EV -> XF | !AT&AF&!BT&BF&PC | fall | 252.51 | 393.95 | 258.57 | 425.81 |
-| EV -> XF | !AT&AF&BT&!BF&PC | fall | 252.58 | 394.09 | 258.58 | 425.83 |
-| EV -> XF | AT&!AF&!BT&BF&PC | fall | 251.25 | 392.30 | 248.43 | 409.08 |
+| AT -> QT | !AF&BT&!BF&PC&EV | rise | 174.24 | 262.89 | 106.34 | 164.79 |
+| BT -> QT | AT&!AF&!BF&PC&EV | rise | 183.32 | 278.67 | 106.28 | 165.00 |
+| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 176.39 | 258.60 | 82.44 | 136.14 |
+| EV -> QT | AT&!AF&BT&!BF&PC | rise | 198.82 | 302.71 | 106.16 | 165.00 |
+| AT -> QF | !AF&!BT&BF&PC&EV | rise | 193.42 | 294.69 | 108.85 | 169.69 |
+| AF -> QF | !AT&!BT&BF&PC&EV | rise | 204.78 | 311.44 | 111.02 | 172.53 |
+| AF -> QF | !AT&BT&!BF&PC&EV | rise | 204.85 | 311.50 | 111.14 | 172.51 |
+| BT -> QF | !AT&AF&!BF&PC&EV | rise | 209.58 | 322.33 | 110.86 | 172.61 |
+| BF -> QF | !AT&AF&!BT&PC&EV | rise | 212.44 | 327.33 | 110.87 | 172.68 |
+| BF -> QF | AT&!AF&!BT&PC&EV | rise | 203.07 | 312.49 | 109.05 | 169.65 |
+| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 197.41 | 290.89 | 84.51 | 139.39 |
+| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 197.50 | 290.98 | 84.50 | 139.40 |
+| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 190.83 | 281.78 | 84.20 | 138.94 |
+| EV -> QF | !AT&AF&!BT&BF&PC | rise | 225.45 | 348.76 | 110.59 | 172.68 |
+| EV -> QF | !AT&AF&BT&!BF&PC | rise | 225.51 | 348.91 | 110.61 | 172.58 |
+| EV -> QF | AT&!AF&!BT&BF&PC | rise | 216.01 | 333.04 | 108.80 | 169.69 |
+| PC -> XT | AT&!AF&BT&!BF&!EV | rise | 196.18 | 277.82 | 198.99 | 302.15 |
+| EV -> XT | AT&!AF&BT&!BF&PC | fall | 242.06 | 377.12 | 234.42 | 384.07 |
+| PC -> XF | !AT&AF&!BT&BF&!EV | rise | 207.54 | 295.70 | 213.71 | 325.96 |
+| PC -> XF | !AT&AF&BT&!BF&!EV | rise | 207.58 | 295.78 | 213.76 | 326.28 |
+| PC -> XF | AT&!AF&!BT&BF&!EV | rise | 202.49 | 288.28 | 209.46 | 320.07 |
+| EV -> XF | !AT&AF&!BT&BF&PC | fall | 251.56 | 393.22 | 258.90 | 426.19 |
+| EV -> XF | !AT&AF&BT&!BF&PC | fall | 251.63 | 393.36 | 258.91 | 426.19 |
+| EV -> XF | AT&!AF&!BT&BF&PC | fall | 250.31 | 391.56 | 248.78 | 409.57 |
 
-- Slowest arc, typ: 252.58 ps, EV -> XF fall when !AT&AF&BT&!BF&PC
-- Slowest arc, slow: 394.09 ps, EV -> XF fall when !AT&AF&BT&!BF&PC
+- Slowest arc, typ: 251.63 ps, EV -> XF fall when !AT&AF&BT&!BF&PC
+- Slowest arc, slow: 393.36 ps, EV -> XF fall when !AT&AF&BT&!BF&PC
 
 ## Internal energy
 
@@ -88,22 +88,22 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&BT&!BF&PC&EV | rise | 7.298 | 6.085 |
-| BT -> QT | AT&!AF&!BF&PC&EV | rise | 9.184 | 7.447 |
-| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 7.270 | 6.042 |
-| EV -> QT | AT&!AF&BT&!BF&PC | rise | 12.829 | 10.289 |
-| AT -> QF | !AF&!BT&BF&PC&EV | rise | 8.742 | 7.298 |
+| AT -> QT | !AF&BT&!BF&PC&EV | rise | 7.296 | 6.088 |
+| BT -> QT | AT&!AF&!BF&PC&EV | rise | 9.181 | 7.446 |
+| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 7.228 | 6.012 |
+| EV -> QT | AT&!AF&BT&!BF&PC | rise | 12.780 | 10.250 |
+| AT -> QF | !AF&!BT&BF&PC&EV | rise | 8.741 | 7.298 |
 | AF -> QF | !AT&!BT&BF&PC&EV | rise | 9.352 | 7.648 |
-| AF -> QF | !AT&BT&!BF&PC&EV | rise | 9.364 | 7.657 |
-| BT -> QF | !AT&AF&!BF&PC&EV | rise | 11.775 | 9.510 |
-| BF -> QF | !AT&AF&!BT&PC&EV | rise | 11.834 | 9.564 |
-| BF -> QF | AT&!AF&!BT&PC&EV | rise | 10.620 | 8.641 |
-| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 8.670 | 7.323 |
-| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 8.672 | 7.325 |
-| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 8.506 | 7.177 |
-| EV -> QF | !AT&AF&!BT&BF&PC | rise | 15.486 | 12.436 |
-| EV -> QF | !AT&AF&BT&!BF&PC | rise | 15.499 | 12.449 |
-| EV -> QF | AT&!AF&!BT&BF&PC | rise | 14.246 | 11.465 |
+| AF -> QF | !AT&BT&!BF&PC&EV | rise | 9.363 | 7.657 |
+| BT -> QF | !AT&AF&!BF&PC&EV | rise | 11.777 | 9.512 |
+| BF -> QF | !AT&AF&!BT&PC&EV | rise | 11.838 | 9.566 |
+| BF -> QF | AT&!AF&!BT&PC&EV | rise | 10.615 | 8.641 |
+| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 8.631 | 7.295 |
+| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 8.633 | 7.295 |
+| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 8.464 | 7.147 |
+| EV -> QF | !AT&AF&!BT&BF&PC | rise | 15.473 | 12.428 |
+| EV -> QF | !AT&AF&BT&!BF&PC | rise | 15.487 | 12.441 |
+| EV -> QF | AT&!AF&!BT&BF&PC | rise | 14.232 | 11.459 |
 
 ## Leakage
 
@@ -127,12 +127,12 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | file | sha256 |
 | --- | --- |
-| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.py` | a4060c5fd4271e70 |
+| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.py` | 72ba55699ad0cf54 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick` | ef53c7ef41c39cb5 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.cdl` | fef6238bf756f9c8 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.lef` | dfb67ecab38eb34c |
-| `lib/iltri_typ_1p20V_25C.lib` | 71e2936f9fe64b27 |
-| `lib/iltri_slow_1p08V_125C.lib` | 4b8dc8dc319929a6 |
+| `lib/iltri_typ_1p20V_25C.lib` | 1425c3c40e48ba25 |
+| `lib/iltri_slow_1p08V_125C.lib` | eeadd7e78dc14fd2 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit
