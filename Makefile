@@ -35,12 +35,11 @@ TIMED := scripts/timed
 setup: $(VENV)/.done build/venv-hdl21/.done
 
 $(VENV)/.done: requirements.txt
-	python3 -m venv $(VENV)
-	$(PY) -m pip install -q -r requirements.txt
+	$(TIMED) venv -- bash -c 'python3 -m venv $(VENV) && $(PY) -m pip install -q -r requirements.txt'
 	touch $@
 
 build/venv-hdl21/.done: scripts/setup_hdl21.sh
-	bash scripts/setup_hdl21.sh build/venv-hdl21
+	$(TIMED) venv-hdl21 -- bash scripts/setup_hdl21.sh build/venv-hdl21
 	touch $@
 
 all: gds cdl lef extract func liberty resim verilog block datasheet kitcmp drc

@@ -179,9 +179,9 @@ def _attr(g: liberty.Group, name: str, where: str) -> float:
     if name not in g.attrs:
         raise DatasheetError(f"{where}: no {name}")
     try:
-        return float(g.attrs[name])
-    except ValueError:
-        raise DatasheetError(f"{where}: {name} {g.attrs[name]!r} is not a number") from None
+        return liberty.number(g.attrs[name])
+    except liberty.LibertyError:
+        raise DatasheetError(f"{where}: {name} {g.attrs[name]!r} is not a finite number") from None
 
 
 @dataclass
@@ -611,14 +611,14 @@ def check(md: str, name: str, libs: dict) -> list[str]:
         errs.append("area line missing")
     else:
         for c in cs:
-            compare(f"area {c}", "area", m.group(2), float(cgs[c].attrs.get("area", "nan")))
+            compare(f"area {c}", "area", m.group(2), _attr(cgs[c], "area", f"{name} {c}"))
     # pins
     for r in need("Pins", ["pin", "direction", "LEF direction, use"]
                   + [f"capacitance {c} (fF)" for c in cs]):
         for c, shown in zip(cs, r[3:]):
             pins = {p.args[0]: p for p in cgs[c].find("pin")}
             v = pins[r[0]].attrs.get("capacitance") if r[0] in pins else None
-            compare(f"pin {r[0]} capacitance {c}", "cap", shown, None if v is None else float(v))
+            compare(f"pin {r[0]} capacitance {c}", "cap", shown, None if v is None else liberty.number(v))
     # timing
     timing_head = next((s for s in tb if s.startswith("Timing at ")), None)
     expect_t = f"Timing at {x1:g} ns input transition and {x2:g} pF load"
@@ -710,12 +710,12 @@ def check(md: str, name: str, libs: dict) -> list[str]:
         for i, c in enumerate(cs):
             if r[0] == "mean (cell_leakage_power)":
                 v = cgs[c].attrs.get("cell_leakage_power")
-                compare(f"leakage mean {c}", "leakage", r[1 + i], None if v is None else float(v))
+                compare(f"leakage mean {c}", "leakage", r[1 + i], None if v is None else liberty.number(v))
                 continue
             when = "" if r[0] == NONE else r[0]
             gs = [g for g in cgs[c].find("leakage_power") if g.attrs.get("when", "") == when]
             compare(f"leakage {r[0]} {c}", "leakage", r[1 + i],
-                    float(gs[0].attrs["value"]) if len(gs) == 1 else None)
+                    liberty.number(gs[0].attrs["value"]) if len(gs) == 1 else None)
         seen_l.add(r[0])
     if rows and "mean (cell_leakage_power)" not in seen_l:
         errs.append("leakage mean row missing")

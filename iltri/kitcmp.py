@@ -115,7 +115,11 @@ def compare(a_lib: liberty.Group, a_cell: str, b_lib: liberty.Group, b_cell: str
     for g in (ag, bg):
         if "area" not in g.attrs:
             raise KitCmpError(f"{g.args[0]}: no area")
-    rows.append(Row("area", NONE, NONE, NONE, float(ag.attrs["area"]), float(bg.attrs["area"])))
+    try:
+        areas = liberty.number(ag.attrs["area"]), liberty.number(bg.attrs["area"])
+    except liberty.LibertyError as e:
+        raise KitCmpError(f"{a_cell}/{b_cell} area: {e}") from None
+    rows.append(Row("area", NONE, NONE, NONE, *areas))
     for kind, quantity, table in (("timing", "delay", "cell_{}"), ("internal_power", "energy", "{}_power")):
         b_groups = _groups(bg, kind)
         a_groups = _groups(ag, kind)
