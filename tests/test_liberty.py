@@ -754,3 +754,84 @@ def test_nan_refused_by_every_reader(where, tmp_path):
     g = liberty.Group("pin", ["A"], attrs={"rise_capacitance": "nan"})
     with pytest.raises(liberty.LibertyError):
         resim._attr(g, "rise_capacitance")
+
+
+# --- The build's re-simulation as the tests read it ---------------------------------------
+
+def test_resim_results_refused_when_missing_stale_or_garbled(tmp_path, monkeypatch):
+    """The re-simulation is read from the build (python3 -m iltri.resim): a
+    fresh copy reads; one older than a source it was made from, a garbled
+    one, one lacking a cell and a missing one are refused."""
+    import json
+    import os
+
+    from iltri import fresh
+    from iltri.ngspice import SimError
+    src = resim.results_path("typ")
+    p = tmp_path / "results.json"
+    shutil.copy(src, p)
+    monkeypatch.setattr(resim, "results_path", lambda cn: p)
+    assert len(resim.results("typ")) == len(resim.logic_cells())
+    newest = max(s.stat().st_mtime_ns for s in resim.sources("typ"))
+    os.utime(p, ns=(newest - 10**9, newest - 10**9))
+    with pytest.raises(fresh.StaleOutput):
+        resim.results("typ")
+    data = json.loads(src.read_text())
+    for text in ("{not json", json.dumps(data[1:]), json.dumps(data + data[:1]),
+                 json.dumps([dict(d, corner="slow") for d in data])):
+        p.write_text(text)
+        with pytest.raises(SimError):
+            resim.results("typ")
+    p.unlink()
+    with pytest.raises(fresh.StaleOutput):
+        resim.results("typ")
+
+
+def test_kit_defaults_need_the_kits_file(monkeypatch, tmp_path):
+    monkeypatch.setattr(liberty, "kit_lib_path", lambda cn: tmp_path / "none.lib")
+    with pytest.raises(liberty.LibertyError):
+        liberty.kit_defaults("typ")
+    bad = tmp_path / "bad.lib"
+    bad.write_text("library (x) {\n  default_max_fanout : nan;\n}\n")
+    monkeypatch.setattr(liberty, "kit_lib_path", lambda cn: bad)
+    with pytest.raises(liberty.LibertyError):
+        liberty.kit_defaults("typ")
+
+
+# --- The characteriser's runs and searches ------------------------------------------------
+
+def test_runs_share_setup_only_as_prefixes():
+    """The DR-SLG gate's evaluate and precharge of one code share a run (the
+    evaluate's sequence is a prefix of the precharge's); its data arcs and a
+    static cell's rise and fall (same pin, other edge) run alone."""
+    slg = cell_module("iltri_slg_and2_x1").ARCS
+    runs = char.runs_of("iltri_slg_and2_x1", slg)
+    assert sorted(k for r in runs for _, k in r["edges"]) == list(range(len(slg)))
+    chained = [r for r in runs if len(r["edges"]) == 2]
+    assert len(chained) == 4 and len(runs) == 12
+    for r in chained:
+        (t0, k0), (t1, k1) = r["edges"]
+        assert (slg[k0]["pin"], slg[k1]["pin"]) == ("EV", "PC") and t0 < t1
+        # each arc's own sequence is a prefix of the run's
+        for t, k in r["edges"]:
+            assert len(slg[k]["setup"]) == t
+    inv = cell_module("iltri_inv_x1").ARCS
+    assert len(char.runs_of("iltri_inv_x1", inv)) == len(inv) == 2
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_calibration_step_stays_in_its_bracket(order):
+    """With points on both sides of the target the next guess lies between
+    the nearest two (in either order); one-sided it steps towards the target."""
+    pts = [(-14.0, 0.05), (-13.0, 0.2), (-12.0, 2.0), (-15.0, 0.01)]
+    if order:
+        pts.reverse()
+    x = char._next_guess(pts, 0.1, -13.5)
+    assert -14.0 < x < -13.0
+    assert char._next_guess([(-14.0, 0.05)], 0.1, -13.5) > -14.0
+    assert char._next_guess([(-14.0, 0.2)], 0.1, -13.5) < -14.0
+    assert char._next_guess([(-14.0, float("inf"))], 0.1, -13.5) == -15.0
+    assert char._next_guess([], 0.1, -13.5) == -13.5
+    # slope from the nearest other point; one point alone: transition / C
+    assert char._slope([(-14.0, 0.1), (-13.0, 1.0)], -14.0) == pytest.approx(0.9 / 9e-14)
+    assert char._slope([(-14.0, 0.1)], -14.0) == pytest.approx(0.1 / 1e-14)
