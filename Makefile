@@ -68,7 +68,8 @@ resim: liberty
 verilog: liberty
 	$(TIMED) verilog -- $(PY) -m iltri.verilog
 
-block: lef liberty gds cdl
+# the block reads the committed views (lib/, cells/*/*.cdl) and the built GDS
+block: gds cdl lef
 	$(TIMED) block -- $(PY) -m iltri.block
 
 datasheet: gds lef liberty cdl

@@ -18,7 +18,13 @@ Run the tests (the sign-off checks; builds first, prints the unmet list):
 
 `.ci/run` installs what the project uses (Debian packages, the two Python
 environments), checks that the machine's EDA tools are there, and runs
-`make test`.
+`make test`. Every build step and the pytest run go through `scripts/timed`,
+which prints the step's wall time and the CPU time of it and its children;
+`.ci/run` prints the table and its totals at the end (`scripts/timed
+--table`). `make test` runs pytest with one worker a core (pytest-xdist); a
+check that the build ran once (DRC, the re-simulation) is read by the tests
+from the build's verdict files, each refused when it is older than what it
+was made from.
 
 ## What is built
 
@@ -69,7 +75,8 @@ A new cell is its two sources in `cells/<name>/` and one line in
 | LVS | `python3 -m iltri.lvs` | `iltri/lvs.py` | the kit's `run_lvs.py`; verdict from the log and the LVS database, port order checked |
 | extraction | `python3 -m iltri.extract` | `iltri/extract.py` | Magic, C only, `pre_layout=0` (reason in the module) |
 | function | `python3 -m iltri.func` | `iltri/func.py` | extracted cell in ngspice (typ, slow) against the Verilog model in iverilog |
-| Liberty | `python3 -m iltri.char` | `iltri/char.py`, `iltri/liberty.py`, `iltri/resim.py` | typ and slow from the project's ngspice runs; regen and independent re-simulation |
+| Liberty | `python3 -m iltri.char` | `iltri/char.py`, `iltri/liberty.py` | typ and slow from the project's ngspice runs, on the kit's 7x7 grid (loads scaled by drive); regen check in the tests |
+| re-simulation | `python3 -m iltri.resim` | `iltri/resim.py` | an independent bench of every arc and entry type at an off-grid point, run once in the build (`build/resim/<corner>/results.json`); the tests judge the committed Liberty against it |
 | LEF | `python3 -m iltri.lef` | `iltri/lef.py`, `iltri/antenna.py` | generated from the layout; pins on their shapes; antenna gate and diffusion areas per pin from the layout's own netlist |
 | Verilog | `python3 -m iltri.verilog` | `iltri/verilog.py` | model with specify delays from the Liberty file |
 | block | `python3 -m iltri.block` | `iltri/block.py`, `flow/block/` | OpenROAD place and route with the specification's SDC, derates, limits and RC; DRC and LVS of the merged GDS |
@@ -94,7 +101,26 @@ specification not yet built or met, each with its reason. CI prints it.
   that Magic extracts itself, so it would be counted twice. The reasons and
   the measurement behind them are in `iltri/extract.py`.
 - **Liberty** comes from the extracted netlists (C only, `pre_layout=0`) with
-  gate-driven inputs; the header of each file says so.
+  gate-driven inputs; the header of each file says so. Its tables are on the
+  kit's own templates and index points (`TIMING_DELAY_7x7ds1`,
+  `POWER_7x7ds1`; `CONSTRAINT_4x4` and `mpw_CONSTRAINT_4x4` declared for the
+  sequential cells to come); a cell of drive xN has every load point after the
+  first times N, as the kit's tables (so `iltri_inv_x4` and `sg13g2_inv_4`
+  compare point by point); each output's `max_capacitance` is its last load
+  point. The library-level defaults are read from the kit's Liberty of the
+  same corner; each cell has a `cell_footprint` (drive variants share one).
+- **How the characterisation is kept cheap** (`iltri/char.py`): the arcs of a
+  cell are grouped into runs (a DR-SLG gate's evaluate and precharge of one
+  code share one), and one ngspice process serves every point of a run at
+  one input transition (each output at each load), altering waveforms,
+  capacitors and loads between transients instead of starting a process a
+  point; the driver capacitors are found in a fixed number of rounds, each
+  one process for all transitions still open; time steps follow ngspice's
+  truncation-error control with a tight `trtol` (0.1) and trapezoidal
+  integration (on the SLG gate within the regeneration limits of gear at the
+  same setting, a third fewer steps); every cell of both corners runs at
+  once, bounded by one ngspice process a core. The step prints each cell's
+  ngspice CPU time and writes `build/reports/char_cpu.tsv`.
 - **LVS of the tap and the filler**: the kit's deck purges device-less
   circuits from the layout netlist, so a cell without devices leaves nothing
   to compare on its own. Each is compared in a row `iltri_tap | cell |
