@@ -146,12 +146,17 @@ def applies(fault: dict, cell: str) -> tuple[bool, str]:
 
 
 # --- the catalogue ------------------------------------------------------------------
-def _load() -> dict:
-    with open(FAULTS_FILE) as fh:
+def load_mapping(path) -> dict:
+    """A YAML file that must hold a mapping (the catalogue, the unmet list)."""
+    with open(path) as fh:
         data = yaml.safe_load(fh)
     if not isinstance(data, dict):
-        raise FaultDataError(f"{FAULTS_FILE}: not a mapping")
+        raise FaultDataError(f"{path}: not a mapping")
     return data
+
+
+def _load() -> dict:
+    return load_mapping(FAULTS_FILE)
 
 
 def catalogue() -> list[dict]:

@@ -12,7 +12,6 @@ from __future__ import annotations
 import math
 import sys
 
-import yaml
 
 from . import faults
 from .cells import CELLS
@@ -21,12 +20,7 @@ from .spec import ROOT, spec
 UNMET_FILE = ROOT / "unmet.yaml"
 
 
-def _load(path) -> dict:
-    with open(path) as fh:
-        data = yaml.safe_load(fh)
-    if not isinstance(data, dict):
-        raise ValueError(f"{path}: not a mapping")
-    return data
+_load = faults.load_mapping
 
 
 def spec_cells() -> list[str]:
