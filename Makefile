@@ -1,11 +1,13 @@
 # Iltri: build the library (all cells, all views, reports) and run its checks.
 #   make setup   - the project's Python environments (build/venv, build/venv-hdl21)
 #   make all     - every cell and view: GDS, CDL, LEF, extraction and the functional
-#                  check, Liberty (typ, slow), Verilog, the routed block, and the kit's
+#                  check, Liberty (typ, slow), Verilog, the routed block, the kit's
 #                  DRC of every target in one run (verdicts in build/reports/drc.json)
+#                  and the kit's LVS of every cell and row, at most JOBS runs at once
+#                  (verdicts in build/reports/lvs.json)
 #   make test    - the sign-off checks (pytest, TEST_JOBS workers) after `make all`;
 #                  prints the unmet list
-#   make drc lvs - the kit's DRC / LVS on every cell (the tests read the DRC verdict file)
+#   make drc lvs - the kit's DRC / LVS on every cell (the tests read both verdict files)
 #   make unmet   - print what is not met (Iltri specification, section 9)
 #   make commit-views - copy the regenerated views over the committed ones
 # Every build step and the pytest run go through scripts/timed: each prints its
@@ -42,7 +44,7 @@ build/venv-hdl21/.done: scripts/setup_hdl21.sh
 	bash scripts/setup_hdl21.sh build/venv-hdl21
 	touch $@
 
-all: gds cdl lef extract func liberty verilog block datasheet kitcmp drc
+all: gds cdl lef extract func liberty verilog block datasheet kitcmp drc lvs
 
 gds: setup
 	$(TIMED) gds -- $(PY) -m iltri.layout --out build/gds --png
@@ -78,7 +80,7 @@ drc: gds
 	$(TIMED) drc -- $(PY) -m iltri.drc
 
 lvs: gds cdl
-	$(TIMED) lvs -- $(PY) -m iltri.lvs
+	$(TIMED) lvs -- $(PY) -m iltri.lvs --jobs $(JOBS)
 
 # pytest's own exit codes fail the target: 1 a failed test, 5 no test collected.
 test: all

@@ -1,16 +1,30 @@
 """The LVS step (Iltri specification, section 4.2) and its damaged copies
-(section 4.9): every cell matches; every patch in tests/cases/lvs/ applied to
+(section 4.9).
+
+The clean cells: `python3 -m iltri.lvs` (part of `make all`) runs the kit
+once a row, in parallel, and writes build/reports/lvs.json; the tests here
+READ that file. A row fails when the file is missing, does not parse, lacks
+the row, is older than a layout, CDL or source it was made from, when a
+layout, CDL or run-folder file it hashed changed since, when its layout is
+older than one of its sources, when the stored run folder judged again
+disagrees, or when its verdict (the kit's log, the .lvsdb, the port order)
+is not a pass. Each of these is tested on a verdict file made for the test.
+
+Every cell matches; every patch in tests/cases/lvs/ applied to
 a copy of a cell's source (its CDL or its stick file) makes the step fail, and
 the kit's deck itself reports the mismatch; a missing, truncated or garbled
 input, log or report, a run past its time limit and a missing kit script
 each make the step fail, and so does an empty (0-byte) layout or one without its
 top cell. The routed block uses the same launcher and verdict
-(tests/test_block.py).
+(tests/test_block.py). Each damaged copy is a test of its own, with its own
+run folder, so that parallel workers share nothing.
 
 Runs after the build: reads build/gds (written by `python3 -m iltri.layout`)
-and fails if it is missing."""
+and build/reports/lvs.json (`python3 -m iltri.lvs`), and fails if either is
+missing."""
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
@@ -36,30 +50,224 @@ def gds_of(cell: str) -> Path:
     return BUILD / "gds" / (f"{top}.gds" if labelled == cell else "iltri_cells.gds")
 
 
-class _Clean(dict):
-    """One LVS run of a cell, each in its own run folder, made when a test
-    first asks for it (so that parallel workers run only the cells they need)."""
-
-    def __init__(self, base: Path):
-        super().__init__()
-        self.base = base
-
-    def __missing__(self, cell: str) -> lvs.Result:
-        self[cell] = r = lvs.run_cell(cell, run_dir=self.base / cell)
-        return r
+REPORT = BUILD / "reports" / lvs.REPORT_JSON
 
 
-@pytest.fixture(scope="session")
-def clean(tmp_path_factory):
-    return _Clean(tmp_path_factory.mktemp("lvs_clean"))
+@pytest.fixture(scope="module")
+def build_report():
+    """The build's verdict file, with its problems (cheap: hashes and times)."""
+    return lvs.check_report(REPORT, lvs.expected_rows())
+
+
+def test_build_verdict_file(build_report):
+    data, probs = build_report
+    assert not probs[""], probs[""]
+    assert sorted(data["rows"]) == sorted(CELLS)
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_cell_matches(cell, clean):
+def test_cell_matches(cell, build_report):
     assert gds_of(cell).is_file(), f"layout not built: {gds_of(cell)}"
-    r = clean[cell]
-    assert r.ok, r.line()
-    assert r.kit_match is True
+    data, probs = build_report
+    assert not probs[""], probs[""]
+    assert not probs[cell], probs[cell]
+    e = data["rows"][cell]
+    assert e["passed"] and not e["reasons"], e["line"]
+    assert e["kit_match"] is True and e["log_verdict"] == "match", e["line"]
+    assert e["port_order"] == {"checked": True, "ok": True, "problems": []}, e["port_order"]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_build_run_folder_agrees(cell, build_report):
+    """The stored run folder, judged again, gives the verdict of the file."""
+    data, probs = build_report
+    assert not probs[""] and not probs[cell], probs
+    e = data["rows"][cell]
+    _, row, labelled = lvs.row_of(cell, lvs.committed_cdl(cell))
+    assert e["row"] == row
+    problems = lvs.kit_verdict(Path(e["run_dir"]), e["top"], lvs.ports_of(labelled))
+    assert (problems == []) == e["kit_match"], problems
+
+
+def _build_run(build_report, cell: str = LOGIC) -> Path:
+    """The build's run folder of `cell`, usable only when its verdict is."""
+    data, probs = build_report
+    assert not probs[""] and not probs[cell], probs
+    e = data["rows"][cell]
+    assert e["passed"], e["line"]
+    return Path(e["run_dir"])
+
+
+# --- the verdict file's own checks, on a file made for the test ---------------------
+@pytest.fixture
+def fake_report(tmp_path):
+    """A verdict file for LOGIC made from copies of its built layout and its
+    row's committed CDLs, with a run folder of stand-in files: fresh, so it
+    has no problem."""
+    top, row, _ = lvs.row_of(LOGIC, lvs.committed_cdl(LOGIC))
+    src = gds_of(LOGIC)
+    assert src.is_file(), f"{src} not built"
+    gds = tmp_path / src.name
+    shutil.copy(src, gds)
+    cdl = {}
+    for c in dict.fromkeys(row):
+        cdl[c] = tmp_path / f"{c}.cdl"
+        shutil.copy(lvs.committed_cdl(c), cdl[c])
+    run = tmp_path / "run"
+    run.mkdir()
+    files = {}
+    for f in lvs.RUN_FILES:
+        name = f.format(top=top)
+        (run / name).write_text(f"stand-in {name}\n")
+        files[name] = {"path": str(run / name), "sha256": lvs.sha256(run / name)}
+    hashed = lambda q: {"path": str(q.resolve()), "sha256": lvs.sha256(q)}
+    data = {"gate": "test", "jobs": 1, "wall_s": 1.0, "cpu_s": 1.0, "passed": True,
+            "rows": {LOGIC: {"cell": LOGIC, "top": top, "row": row, "passed": True,
+                             "reasons": [], "kit_match": True, "log_verdict": "match",
+                             "port_order": {"checked": True, "ok": True, "problems": []},
+                             "gds": hashed(gds), "cdl": {c: hashed(q) for c, q in cdl.items()},
+                             "run_dir": str(run), "run_files": files, "seconds": 1.0,
+                             "line": f"{LOGIC}: PASS"}}}
+    rep = tmp_path / "lvs.json"
+    rep.write_text(json.dumps(data))
+    expected = [{"cell": LOGIC, "top": top, "row": row, "gds": gds.resolve(),
+                 "cdl": {c: q.resolve() for c, q in cdl.items()}}]
+    return rep, expected, data
+
+
+def _problems(rep, expected):
+    return [p for ps in lvs.check_report(rep, expected)[1].values() for p in ps]
+
+
+def _older(path: Path, than: Path) -> None:
+    t = than.stat().st_mtime
+    os.utime(path, (t - 10, t - 10))
+
+
+def test_fresh_fake_report_has_no_problem(fake_report):
+    rep, expected, _ = fake_report
+    assert _problems(rep, expected) == []
+
+
+def test_missing_verdict_file_fails(fake_report):
+    rep, expected, _ = fake_report
+    rep.unlink()
+    assert any("verdict file missing" in p for p in _problems(rep, expected))
+
+
+@pytest.mark.parametrize("change", ["truncated", "not_json", "wrong_types", "no_rows"])
+def test_garbled_verdict_file_fails(change, fake_report):
+    rep, expected, data = fake_report
+    if change == "truncated":
+        rep.write_text(rep.read_text()[:60])
+    elif change == "not_json":
+        rep.write_text("\x00\xff LVS ?\n")
+    elif change == "wrong_types":
+        data["rows"][LOGIC]["passed"] = "yes"
+        rep.write_text(json.dumps(data))
+    else:
+        del data["rows"]
+        rep.write_text(json.dumps(data))
+    probs = _problems(rep, expected)
+    assert any("does not parse" in p or "not an LVS verdict" in p for p in probs), probs
+
+
+def test_verdict_file_without_the_row_fails(fake_report):
+    rep, expected, data = fake_report
+    data["rows"] = {}
+    rep.write_text(json.dumps(data))
+    _, probs = lvs.check_report(rep, expected)
+    assert any("not in the verdict file" in p for p in probs[LOGIC]), probs
+
+
+def test_verdict_file_with_a_row_not_built_fails(fake_report):
+    rep, expected, data = fake_report
+    data["rows"]["iltri_gone_x1"] = data["rows"][LOGIC]
+    rep.write_text(json.dumps(data))
+    _, probs = lvs.check_report(rep, expected)
+    assert any("no longer built" in p for p in probs[""]), probs
+
+
+def test_verdict_older_than_gds_fails(fake_report):
+    rep, expected, _ = fake_report
+    gds = expected[0]["gds"]
+    _older(rep, gds)
+    _, probs = lvs.check_report(rep, expected)
+    assert any(f"older than {gds}" in p for p in probs[""]), probs
+
+
+def test_verdict_older_than_cdl_fails(fake_report):
+    rep, expected, _ = fake_report
+    cdl = expected[0]["cdl"][LOGIC]
+    os.utime(cdl, None)                 # the CDL rewritten after the verdict
+    _older(rep, cdl)
+    _, probs = lvs.check_report(rep, expected)
+    assert any(f"older than {cdl}" in p for p in probs[""]), probs
+
+
+@pytest.mark.parametrize("source", ["stick", "cell_py", "iltri/stick.py", "iltri/layout.py",
+                                    "iltri/tech.py", "iltri/schematic.py", "iltri/lvs.py",
+                                    "iltri/cells.py", "spec"])
+def test_verdict_older_than_a_source_fails(source, fake_report):
+    """The verdict must be newer than every source its layout and CDL are made
+    from (the real sources are left alone: the verdict file is made older)."""
+    rep, expected, _ = fake_report
+    src = {"stick": lvs.committed_cdl(LOGIC).with_suffix(".stick"),
+           "cell_py": lvs.committed_cdl(LOGIC).with_suffix(".py"),
+           "spec": lvs.SPEC_FILE}.get(source, ROOT / source)
+    assert src in lvs.row_sources(expected[0]["row"]), src
+    _older(rep, src)
+    _, probs = lvs.check_report(rep, expected)
+    assert any(p == f"verdict file is older than {src}" for p in probs[""]), probs
+
+
+def test_changed_gds_fails(fake_report):
+    rep, expected, _ = fake_report
+    gds = expected[0]["gds"]
+    gds.write_bytes(gds.read_bytes() + b"\0")
+    _older(gds, rep)
+    _, probs = lvs.check_report(rep, expected)
+    assert any("layout" in p and "changed since the verdict" in p for p in probs[LOGIC]), probs
+
+
+def test_changed_cdl_fails(fake_report):
+    rep, expected, _ = fake_report
+    cdl = expected[0]["cdl"][LOGIC]
+    cdl.write_text(cdl.read_text().replace(".ENDS", "* changed\n.ENDS"))
+    _older(cdl, rep)
+    _, probs = lvs.check_report(rep, expected)
+    assert any(f"CDL of {LOGIC}" in p and "changed since" in p for p in probs[LOGIC]), probs
+
+
+def test_verdict_made_from_another_gds_fails(fake_report, tmp_path):
+    rep, expected, _ = fake_report
+    other = tmp_path / "other.gds"
+    shutil.copy(expected[0]["gds"], other)
+    _older(other, rep)
+    expected[0]["gds"] = other.resolve()
+    _, probs = lvs.check_report(rep, expected)
+    assert any("verdict made from" in p for p in probs[LOGIC]), probs
+
+
+@pytest.mark.parametrize("change", ["changed", "missing"])
+def test_changed_run_folder_fails(change, fake_report):
+    rep, expected, data = fake_report
+    log = Path(data["rows"][LOGIC]["run_files"][f"{expected[0]['top']}.log"]["path"])
+    if change == "missing":
+        log.unlink()
+    else:
+        log.write_text(log.read_text() + lvs.LOG_MATCH + "\n")
+    _, probs = lvs.check_report(rep, expected)
+    assert any(str(log) in p for p in probs[LOGIC]), probs
+
+
+def test_gds_older_than_its_stick_fails(fake_report):
+    """A layout step that failed and left an old layout: its verdict must not count."""
+    rep, expected, _ = fake_report
+    stick = lvs.committed_cdl(LOGIC).with_suffix(".stick")
+    _older(expected[0]["gds"], stick)
+    _, probs = lvs.check_report(rep, expected)
+    assert any("older than its source" in p and stick.name in p for p in probs[LOGIC]), probs
 
 
 # --- damaged copies -----------------------------------------------------------
@@ -108,28 +316,39 @@ def test_patches_present():
         assert need in variants, f"missing damage patch {need}"
 
 
+SWAPS = sorted(CASES.glob("subckt_ports_swapped-*.patch"))
+
+
+def _swap_named(problems: list[str]) -> bool:
+    return any(".SUBCKT" in p and "!= PORTS" in p for p in problems)
+
+
 @pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
 def test_damage_caught(patch, tmp_path):
     r = damaged_result(patch, tmp_path)
     assert not r.ok, f"{patch.name}: LVS passed a damaged copy"
     # caught by the kit's deck, not only by this step's own port checks
     assert r.kit_match is False, f"{patch.name}: kit verdict {r.kit_match}: {r.line()}"
-
-
-SWAPS = sorted(CASES.glob("subckt_ports_swapped-*.patch"))
+    if patch in SWAPS:
+        # the step names the swapped .SUBCKT line itself, in the same run
+        assert _swap_named(r.problems) and not r.port_order_ok, r.line()
 
 
 @pytest.mark.parametrize("patch", SWAPS, ids=[p.stem for p in SWAPS])
 def test_subckt_ports_swapped_named(patch, tmp_path):
-    """The step names the swapped .SUBCKT line itself, beside the kit's mismatch."""
-    r = damaged_result(patch, tmp_path)
-    assert r.kit_match is False, r.line()
-    assert any(".SUBCKT" in p and "!= PORTS" in p for p in r.problems), r.line()
+    """The step names the swapped .SUBCKT line itself (its own check, before
+    the kit runs; the kit's mismatch on the same copy: test_damage_caught)."""
+    cell, copy = apply_patch(patch, tmp_path)
+    top, row, labelled = lvs.row_of(cell, copy)
+    cdls = {c: lvs.committed_cdl(c) for c in row}
+    cdls[cell] = copy
+    _, problems = lvs.row_cdl(top, row, labelled, cdls)
+    assert _swap_named(problems), problems
 
 
 # --- broken inputs and outputs -------------------------------------------------
 
-def test_truncated_gds(clean, tmp_path):
+def test_truncated_gds(tmp_path):
     src = gds_of(LOGIC)
     bad = tmp_path / src.name
     data = src.read_bytes()
@@ -201,30 +420,28 @@ def test_timeout_fails(tmp_path, monkeypatch):
     assert not r.ok and "killed with its process group" in r.line(), r.line()
 
 
-def test_exit_code_recorded(clean):
+def test_exit_code_recorded(build_report):
     """The kit's output is kept in the run folder with its exit code."""
-    text = (clean[LOGIC].run_dir / lvs.OUT_NAME).read_text()
+    text = (_build_run(build_report) / lvs.OUT_NAME).read_text()
     assert text.startswith("# ") and "run_lvs.py" in text.splitlines()[0]
     assert text.rstrip().endswith("# exit code: 0")
 
 
-def _copy_run(clean, tmp_path) -> tuple[Path, str, list[str]]:
-    r = clean[LOGIC]
-    assert r.ok, r.line()
+def _copy_run(build_report, tmp_path) -> tuple[Path, str, list[str]]:
     run = tmp_path / "run"
-    shutil.copytree(r.run_dir, run)
+    shutil.copytree(_build_run(build_report), run)
     return run, f"{LOGIC}_wrap", lvs.ports_of(LOGIC)
 
 
-def test_clean_run_copy_passes(clean, tmp_path):
+def test_clean_run_copy_passes(build_report, tmp_path):
     """The copied run the next tests damage is itself a pass."""
-    run, top, ports = _copy_run(clean, tmp_path)
+    run, top, ports = _copy_run(build_report, tmp_path)
     assert lvs.kit_verdict(run, top, ports) == []
 
 
 @pytest.mark.parametrize("change", ["missing", "empty", "garbled", "no_verdict", "both_verdicts"])
-def test_broken_log(change, clean, tmp_path):
-    run, top, ports = _copy_run(clean, tmp_path)
+def test_broken_log(change, build_report, tmp_path):
+    run, top, ports = _copy_run(build_report, tmp_path)
     log = run / f"{top}.log"
     text = log.read_text()
     new = {"missing": None, "empty": "", "garbled": "\x00\x13 ?? LVS ??\n" * 20,
@@ -239,8 +456,8 @@ def test_broken_log(change, clean, tmp_path):
 
 
 @pytest.mark.parametrize("change", ["missing", "empty", "truncated"])
-def test_broken_lvsdb(change, clean, tmp_path):
-    run, top, ports = _copy_run(clean, tmp_path)
+def test_broken_lvsdb(change, build_report, tmp_path):
+    run, top, ports = _copy_run(build_report, tmp_path)
     db = run / f"{top}.lvsdb"
     if change == "missing":
         db.unlink()
@@ -253,29 +470,38 @@ def test_broken_lvsdb(change, clean, tmp_path):
         lvs.kit_verdict(run, top, ports)
 
 
-def test_top_port_order_checked(clean, tmp_path):
+def test_top_port_order_checked(build_report, tmp_path):
     """Neither the kit's script nor its deck checks the top's port order; the
     step does: the same run read against two ports exchanged must fail."""
-    run, top, ports = _copy_run(clean, tmp_path)
+    run, top, ports = _copy_run(build_report, tmp_path)
     swapped = [ports[1], ports[0], *ports[2:]]
     problems = lvs.kit_verdict(run, top, swapped)
     assert any("top ports" in p for p in problems), problems
 
 
-def test_cli(clean, tmp_path):
-    """`python3 -m iltri.lvs CELL` prints a verdict line, writes the report and
-    exits 0 on a pass and 1 on a failure (here: no kit script)."""
+def test_cli(tmp_path):
+    """`python3 -m iltri.lvs CELL` prints a verdict line, writes the reports
+    (the verdict file fresh and readable by `check_report`) and exits 0 on a
+    pass and 1 on a failure (here: no kit script), with no verdict left over."""
     build = tmp_path / "build"
     (build / "gds").mkdir(parents=True)
     shutil.copyfile(gds_of(LOGIC), build / "gds" / gds_of(LOGIC).name)
     env = dict(os.environ, ILTRI_BUILD=str(build), PYTHONPATH=str(ROOT))
-    cmd = [sys.executable, "-m", "iltri.lvs", LOGIC]
+    cmd = [sys.executable, "-m", "iltri.lvs", "--jobs", "2", LOGIC]
     ok = subprocess.run(cmd, env=env, cwd=ROOT, capture_output=True, text=True)
     assert ok.returncode == 0, ok.stdout + ok.stderr
     assert f"{LOGIC}: PASS" in ok.stdout
+    assert re.search(r"wall [\d.]+ s, CPU [\d.]+ s \(user\+sys of children\)", ok.stdout), ok.stdout
     assert f"{LOGIC}: PASS" in (build / "reports" / "lvs.txt").read_text()
+    rep = build / "reports" / lvs.REPORT_JSON
+    data, probs = lvs.check_report(rep, lvs.expected_rows([LOGIC], build=build))
+    assert not any(probs.values()), probs
+    assert data["rows"][LOGIC]["passed"] and data["passed"], data
     (tmp_path / "kit" / "ihp-sg13g2").mkdir(parents=True)
     env["PDK_ROOT"] = str(tmp_path / "kit")
     bad = subprocess.run(cmd, env=env, cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode == 1 and f"{LOGIC}: FAIL" in bad.stdout, bad.stdout + bad.stderr
     assert f"{LOGIC}: FAIL" in (build / "reports" / "lvs.txt").read_text()
+    bad_data = json.loads(rep.read_text())
+    assert bad_data["passed"] is False and bad_data["rows"][LOGIC]["passed"] is False
+    assert bad_data["rows"][LOGIC]["kit_match"] is None, bad_data["rows"][LOGIC]
