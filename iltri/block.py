@@ -28,10 +28,20 @@ it with the specification.
 
   python3 -m iltri.block          run the flow on the real library views
   python3 -m iltri.block --dev    run it on stand-ins under build/block-dev/
+
+The sign-off verdicts of the real run (the kit's DRC and LVS of the merged
+GDS) are also written to build/reports/block.json with the SHA-256 of the GDS
+and CDL they judged and of the run-folder files they were read from; the
+tests read them there (`check_signoff`: a missing, garbled or incomplete
+file, one older than the GDS, CDL or a source they are made from, or a
+hashed file changed since, is a problem) instead of running the kit again.
+The file is removed before the run, so no old verdict survives a failed one.
 """
 from __future__ import annotations
 
 import argparse
+import hashlib
+import json
 import math
 import re
 import shutil
@@ -42,6 +52,7 @@ from pathlib import Path
 
 from . import drc, lvs
 from .cells import CELLS, cell_dir, cell_module
+from .fresh import module_sources
 from .proc import run_in_group
 from .spec import LIB_DIR, ROOT, build_dir, pdk_root, spec
 from .tech import LAYERS, RULES, template
@@ -1182,10 +1193,92 @@ def _report(inp: Inputs, run: Path, res: dict, t0: float) -> list:
     return lines
 
 
+# --- The sign-off verdict file ------------------------------------------------------------
+SIGNOFF_JSON = "block.json"
+
+
+def _sha256(path: Path) -> str | None:
+    path = Path(path)
+    return hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else None
+
+
+def signoff_judged(run: Path) -> dict:
+    """role -> path of each file a sign-off verdict is made from or read from."""
+    return {"gds": run / f"{TOP}.gds", "cdl": run / f"{TOP}.cdl",
+            **{f"drc:{f.name}": f for f in drc_files(run)},
+            **{f"lvs:{f.name}": f for f in lvs_files(run)},
+            f"lvs:{lvs.OUT_NAME}": lvs_dir(run) / lvs.OUT_NAME}
+
+
+def signoff_sources(inp: Inputs | None = None) -> list[Path]:
+    """What the block's GDS and CDL are made from: the block's code with every
+    project module it imports, its Tcl, the specification and the library
+    views it reads."""
+    inp = inp or real_inputs()
+    return [*module_sources("iltri.block"), *sorted(FLOW_DIR.glob("*.tcl")), ROOT / "spec" / "iltri-spec.yaml",
+            *map(Path, inp.lef), *map(Path, inp.liberty.values()), Path(inp.gds),
+            *map(Path, inp.cdl.values())]
+
+
+def signoff_dict(run: Path, res: dict) -> dict:
+    d = res.get("drc")
+    return {"top": TOP, "run": str(run.resolve()),
+            "drc": None if d is None else {"passed": d.passed, "reasons": list(d.reasons),
+                                           "violations": d.violations, "rc": d.rc, "line": d.line()},
+            "lvs": None if "lvs" not in res else {"passed": not res["lvs"], "problems": list(res["lvs"])},
+            "files": {k: {"path": str(Path(f).resolve()), "sha256": _sha256(f)}
+                      for k, f in signoff_judged(run).items()}}
+
+
+def check_signoff(report: Path, run: Path, inp: Inputs | None = None) -> tuple[dict | None, list]:
+    """(the sign-off verdict file's data or None, its problems): missing,
+    garbled, without a DRC or LVS verdict, older than a file it judged or a
+    source of the GDS and CDL, made from another run folder, or a file it
+    hashed changed since."""
+    report, run = Path(report), Path(run)
+    if not report.is_file():
+        return None, [f"sign-off verdict file missing: {report} (run `python3 -m iltri.block`)"]
+    try:
+        data = json.loads(report.read_text())
+    except (ValueError, OSError) as exc:
+        return None, [f"sign-off verdict file does not parse: {exc}"]
+    ok = (isinstance(data, dict) and isinstance(data.get("files"), dict)
+          and isinstance(data.get("drc"), dict) and isinstance(data.get("lvs"), dict)
+          and isinstance(data["drc"].get("passed"), bool) and isinstance(data["drc"].get("reasons"), list)
+          and isinstance(data["lvs"].get("passed"), bool) and isinstance(data["lvs"].get("problems"), list))
+    if not ok:
+        return None, ["sign-off verdict file lacks a DRC or LVS verdict (keys or types wrong)"]
+    probs = []
+    if Path(data.get("run", "")) != run.resolve():
+        probs.append(f"sign-off verdicts are of run folder {data.get('run')}, not {run}")
+    t_rep = report.stat().st_mtime_ns
+    judged = signoff_judged(run)
+    try:
+        sources = signoff_sources(inp)
+    except Exception as exc:  # noqa: BLE001 - sources that cannot be listed are a problem
+        probs.append(f"sources of the block cannot be listed: {exc}")
+        sources = []
+    for f in dict.fromkeys([*judged.values(), *sources]):
+        if not Path(f).exists():
+            probs.append(f"{f} is missing")
+        elif Path(f).stat().st_mtime_ns > t_rep:
+            probs.append(f"sign-off verdict file is older than {f}")
+    for k, f in judged.items():
+        h = data["files"].get(k)
+        if not isinstance(h, dict) or Path(h.get("path", "")) != Path(f).resolve():
+            probs.append(f"{k}: the verdict did not judge {f}")
+        elif Path(f).is_file() and _sha256(f) != h.get("sha256"):
+            probs.append(f"{f} changed since the verdict")
+    return data, probs
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m iltri.block", description=__doc__.split("\n\n")[0])
     ap.add_argument("--dev", action="store_true", help="run on stand-ins (build/block-dev/)")
     args = ap.parse_args(argv)
+    signoff = build_dir("reports") / SIGNOFF_JSON
+    if not args.dev:
+        signoff.unlink(missing_ok=True)         # no old verdict survives a failed run
     try:
         lines, res = flow(dev=args.dev)
     except (BlockError, FileNotFoundError, OSError) as e:
@@ -1194,6 +1287,8 @@ def main(argv=None) -> int:
     print(text, end="")
     name = "block-dev.txt" if args.dev else "block.txt"
     (build_dir("reports") / name).write_text(text)
+    if not args.dev and ("drc" in res or "lvs" in res):
+        signoff.write_text(json.dumps(signoff_dict(build_dir("block"), res), indent=1) + "\n")
     return 1 if res["fail"] else 0
 
 

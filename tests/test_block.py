@@ -3,9 +3,18 @@
 is missing. Each gate is also run on copies of its input with a deliberate
 bug from tests/cases/block/ applied, removed, or garbled, and must fail.
 The block's netlist is generated from the cells' data: it is tested on the
-library's CELLS and on made-up cells added to a patched copy of CELLS."""
+library's CELLS and on made-up cells added to a patched copy of CELLS.
+
+The kit's DRC and LVS of the merged GDS run once, in the build; their
+verdicts are read from build/reports/block.json (`block.check_signoff`: it
+must be present, parse, be newer than the GDS, the CDL and their sources,
+and have judged these very files). The gates that run the kit (drc_run,
+lvs_run) still run it on every damaged copy; the clean copy of a case is
+the build's input byte for byte, whose verdict is read from the file."""
 from __future__ import annotations
 
+import json
+import os
 import re
 import shutil
 from pathlib import Path
@@ -18,6 +27,8 @@ from iltri.spec import BUILD, spec
 
 RUN = BUILD / "block"
 REPORT = BUILD / "reports" / "block.txt"
+SIGNOFF = BUILD / "reports" / block.SIGNOFF_JSON
+RUN_KINDS = {"drc_run": "drc", "lvs_run": "lvs"}     # the gates that run the kit
 CASES = sorted((Path(__file__).parent / "cases" / "block").glob("*.case"))
 
 # The files each gate reads, relative to the run folder
@@ -114,9 +125,94 @@ def test_block_report_passes():
     assert re.search(r"^RESULT: PASS$", text, re.M), text
 
 
+@pytest.fixture(scope="module")
+def signoff():
+    return block.check_signoff(SIGNOFF, RUN)
+
+
+def _build_verdict_covers(kind: str, run: Path, signoff) -> None:
+    """The build ran gate `kind` on exactly the files in `run`, and it passed:
+    the verdict file is fresh, its verdict a pass, and it hashed these files."""
+    data, probs = signoff
+    assert not probs, probs
+    verdict = data[RUN_KINDS[kind]]
+    assert verdict["passed"], verdict
+    assert not verdict.get("reasons") and not verdict.get("problems"), verdict
+    for f in GATE_INPUTS[kind]:
+        role = "gds" if f.endswith(".gds") else "cdl"
+        assert block._sha256(run / f) == data["files"][role]["sha256"], \
+            f"{f}: not the file the build's {kind} judged"
+
+
 @pytest.mark.parametrize("kind", sorted(GATE_INPUTS))
-def test_gate_passes_on_run(kind, tmp_path):
-    assert block.gate(kind, _copy(GATE_INPUTS[kind], tmp_path)) == []
+def test_gate_passes_on_run(kind, tmp_path, signoff):
+    run = _copy(GATE_INPUTS[kind], tmp_path)
+    if kind in RUN_KINDS:           # run once by the build: its verdict is read
+        _build_verdict_covers(kind, run, signoff)
+    else:
+        assert block.gate(kind, run) == []
+
+
+def test_signoff_agrees_with_run_folders(signoff):
+    """The build's stored DRC and LVS run folders, judged again, pass."""
+    _, probs = signoff
+    assert not probs, probs
+    assert block.gate("drc", RUN) == [] and block.gate("lvs", RUN) == []
+
+
+@pytest.fixture
+def fake_signoff(tmp_path):
+    """A sign-off verdict file over copies of the build's judged files: fresh."""
+    run = tmp_path / "run"
+    dst = block.signoff_judged(run)
+    for k, f in block.signoff_judged(RUN).items():
+        assert f.is_file(), f"block run product missing: {f}"
+        dst[k].parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(f, dst[k])
+    v = drc.Verdict(target=str(run / f"{block.TOP}.gds"), top=block.TOP, passed=True, rc=0)
+    rep = tmp_path / "block.json"
+    rep.write_text(json.dumps(block.signoff_dict(run, {"drc": v, "lvs": []})))
+    return rep, run
+
+
+def test_fresh_fake_signoff_has_no_problem(fake_signoff):
+    assert block.check_signoff(*fake_signoff)[1] == []
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "no_lvs", "older_than_gds",
+                                    "older_than_source", "gds_changed", "cdl_changed",
+                                    "lvsdb_changed", "other_run"])
+def older(path: Path, than: Path) -> None:
+    t = than.stat().st_mtime
+    os.utime(path, (t - 10, t - 10))
+
+
+def test_bad_signoff_fails(change, fake_signoff, tmp_path):
+    rep, run = fake_signoff
+    gds, cdl = run / f"{block.TOP}.gds", run / f"{block.TOP}.cdl"
+    if change == "missing":
+        rep.unlink()
+    elif change == "garbled":
+        rep.write_text(rep.read_text()[:50])
+    elif change == "no_lvs":
+        data = json.loads(rep.read_text())
+        del data["lvs"]
+        rep.write_text(json.dumps(data))
+    elif change == "older_than_gds":
+        older(rep, gds)
+    elif change == "older_than_source":
+        older(rep, block.FLOW_DIR / "block.tcl")
+    elif change in ("gds_changed", "cdl_changed", "lvsdb_changed"):
+        f = {"gds_changed": gds, "cdl_changed": cdl,
+             "lvsdb_changed": block.lvs_dir(run) / f"{block.TOP}.lvsdb"}[change]
+        f.write_bytes(f.read_bytes() + b"\n")
+        older(f, rep)
+    else:
+        other = tmp_path / "other"
+        shutil.copytree(run, other)
+        run = other
+    _, probs = block.check_signoff(rep, run)
+    assert probs, f"{change}: the sign-off verdict file was accepted"
 
 
 def test_timing_reported_at_each_corner():
@@ -154,10 +250,13 @@ def test_rc_per_corner_differs():
 
 # --- The gates on deliberate bugs ---------------------------------------------------------
 @pytest.mark.parametrize("case", CASES, ids=[c.stem for c in CASES])
-def test_case(case, tmp_path):
+def test_case(case, tmp_path, signoff):
     c = read_case(case)
     run = _copy(GATE_INPUTS[c["check"]], tmp_path)
-    assert block.gate(c["check"], run) == [], "the unpatched copy must pass"
+    if c["check"] in RUN_KINDS:     # the unpatched copy is the build's input: read its verdict
+        _build_verdict_covers(c["check"], run, signoff)
+    else:
+        assert block.gate(c["check"], run) == [], "the unpatched copy must pass"
     apply_case(c, run)
     probs = block.gate(c["check"], run)
     if c["expect"] == "fail":
