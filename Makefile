@@ -22,12 +22,14 @@ export TMPDIR ?= /tmp
 VENV := build/venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
-# pytest-xdist workers. --dist loadscope keeps each test module on one worker:
-# a module's shared fixtures (one LVS run of every cell, the re-simulation of a
-# corner) then run once, and the run folders they keep under build/ are never
-# written by two workers at once.
+# pytest-xdist workers. --dist loadgroup sends each test to a free worker,
+# except the tests that share one expensive run of a module fixture (the DRC
+# runs over the damaged copies, a corner's re-simulation): tests/conftest.py
+# marks those with xdist_group, so that each such run is made once. The clean
+# cells' DRC and LVS and the block's sign-off are run by the build and read
+# from its verdict files (build/reports/drc.json, lvs.json, block.json).
 TEST_JOBS ?= auto
-TEST_DIST ?= loadscope
+TEST_DIST ?= loadgroup
 TIMED := scripts/timed
 
 .PHONY: setup all gds cdl lef extract func liberty verilog block datasheet kitcmp drc lvs test unmet \

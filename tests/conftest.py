@@ -32,7 +32,18 @@ A failure in setup or teardown is never a listed miss.
 Under pytest-xdist the rewriting happens on the worker that ran the test; the
 outcome, the `listed_miss` flag and the figures travel to the controller in
 the test report (its attributes and user_properties), and the summary of the
-listed misses is written from the reports the controller received."""
+listed misses is written from the reports the controller received.
+
+Spreading the tests (`make test`: pytest-xdist with --dist loadgroup). Each
+test goes to whichever worker is free, except the tests that use one of the
+SHARED fixtures below: one run of a kit tool or simulator that a whole set of
+tests reads, which a worker would otherwise repeat for itself. Those tests
+carry the mark xdist_group(<fixture>), so each such run is made once, on one
+worker (all parameters of a fixture on the same worker: the re-simulation's
+corners share run folders under build/). (The clean cells' LVS and DRC, and the block's sign-off, are
+run by the build and read from its verdict files; they need no group.) The
+group suffix pytest-xdist adds to a grouped test's node id ("@<group>") is
+removed before a node id is looked up in the known misses."""
 from __future__ import annotations
 
 import math
@@ -48,6 +59,40 @@ from iltri.unmet import known_misses  # noqa: E402
 
 MISS_FIGURE = "miss_figure"
 MISS_MARGIN = 0.05
+
+# Module-scoped fixtures that make one expensive run shared by many tests
+# (fixture -> what it runs). See "Spreading the tests" above.
+SHARED = {
+    "fault_run": "the kit's DRC over the damaged copies of every cell (tests/test_drc.py)",
+    "clean_run": "the kit's DRC over the clean pattern pair (tests/test_drc.py)",
+    "resim_run": "the independent re-simulation of a corner (tests/test_liberty.py)",
+}
+
+
+def _group(item) -> str | None:
+    used = sorted(f for f in getattr(item, "fixturenames", ()) if f in SHARED)
+    return "+".join(used) if used else None
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_collection_modifyitems(config, items):
+    """Mark the tests that share one SHARED run with xdist_group (before
+    pytest-xdist reads the marks)."""
+    for item in items:
+        g = _group(item)
+        if g is not None:
+            item.add_marker(pytest.mark.xdist_group(name=g))
+
+
+def base_nodeid(item) -> str:
+    """The node id without pytest-xdist's "@<group>" suffix."""
+    nid = item.nodeid
+    mark = item.get_closest_marker("xdist_group")
+    if mark is not None:
+        name = mark.kwargs.get("name", mark.args[0] if mark.args else "")
+        if nid.endswith(f"@{name}"):
+            nid = nid[: -len(name) - 1]
+    return nid
 
 _MISSES = known_misses()
 
@@ -80,25 +125,26 @@ def judge_miss(entry: dict, reported: list) -> str | None:
 def pytest_runtest_makereport(item, call):
     outcome = yield
     rep = outcome.get_result()
-    if rep.when != "call" or item.nodeid not in _MISSES:
+    nid = base_nodeid(item)
+    if rep.when != "call" or nid not in _MISSES:
         return
-    entry = _MISSES[item.nodeid]
+    entry = _MISSES[nid]
     if rep.failed:
         reported = _figures(item.user_properties)
         why = judge_miss(entry, reported)
         if why is not None:              # stays a failure, with the reason first
-            rep.longrepr = f"{item.nodeid}: {why}\n\n{rep.longrepr}"
+            rep.longrepr = f"{nid}: {why}\n\n{rep.longrepr}"
             return
         worst = max(reported)
         rep.outcome = "passed"          # does not fail CI ...
         rep.listed_miss = True          # ... but is counted and shown as a miss
-        rep.miss_line = (f"{item.nodeid}: {worst:g} {entry['unit']} (recorded "
+        rep.miss_line = (f"{nid}: {worst:g} {entry['unit']} (recorded "
                          f"{entry['figure']:g}): {entry['reason']}")
         rep.longrepr = None
         rep.sections.append(("listed miss", entry["reason"]))
     else:
         rep.outcome = "failed"
-        rep.longrepr = (f"{item.nodeid} is listed in unmet.yaml as a known miss "
+        rep.longrepr = (f"{nid} is listed in unmet.yaml as a known miss "
                         "but passed: remove it from the list")
 
 

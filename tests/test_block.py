@@ -179,14 +179,14 @@ def test_fresh_fake_signoff_has_no_problem(fake_signoff):
     assert block.check_signoff(*fake_signoff)[1] == []
 
 
-@pytest.mark.parametrize("change", ["missing", "garbled", "no_lvs", "older_than_gds",
-                                    "older_than_source", "gds_changed", "cdl_changed",
-                                    "lvsdb_changed", "other_run"])
 def older(path: Path, than: Path) -> None:
     t = than.stat().st_mtime
     os.utime(path, (t - 10, t - 10))
 
 
+@pytest.mark.parametrize("change", ["missing", "garbled", "no_lvs", "older_than_gds",
+                                    "older_than_source", "gds_changed", "cdl_changed",
+                                    "lvsdb_changed", "other_run"])
 def test_bad_signoff_fails(change, fake_signoff, tmp_path):
     rep, run = fake_signoff
     gds, cdl = run / f"{block.TOP}.gds", run / f"{block.TOP}.cdl"
