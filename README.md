@@ -66,7 +66,7 @@ A new cell is its two sources in `cells/<name>/` and one line in
 | layout | `python3 -m iltri.layout --out build/gds` | `iltri/stick.py`, `iltri/layout.py` | compiles stick diagrams; writes each cell, TAP\|cell\|TAP, the abutment array (rows flipped about shared rails) and all cells |
 | schematic | `python3 -m iltri.schematic` | `iltri/schematic.py` | Hdl21 module to kit-style CDL (M lines) |
 | DRC | `python3 -m iltri.drc` | `iltri/drc.py` | the kit's `run_drc.py --no_density`, once over one layout of all targets; zero items in each target's box (verdicts in `build/reports/drc.json`) |
-| LVS | `python3 -m iltri.lvs` | `iltri/lvs.py` | the kit's `run_lvs.py`; verdict from the log and the LVS database, port order checked |
+| LVS | `python3 -m iltri.lvs --jobs N` | `iltri/lvs.py` | the kit's `run_lvs.py`, one run a row, at most N at once; verdict from the log and the LVS database, port order checked (verdicts in `build/reports/lvs.json`) |
 | extraction | `python3 -m iltri.extract` | `iltri/extract.py` | Magic, C only, `pre_layout=0` (reason in the module) |
 | function | `python3 -m iltri.func` | `iltri/func.py` | extracted cell in ngspice (typ, slow) against the Verilog model in iverilog |
 | Liberty | `python3 -m iltri.char` | `iltri/char.py`, `iltri/liberty.py`, `iltri/resim.py` | typ and slow from the project's ngspice runs; regen and independent re-simulation |
