@@ -2,11 +2,13 @@
 #   make setup   - the project's Python environments (build/venv, build/venv-hdl21)
 #   make all     - every cell and view: GDS, CDL, LEF, extraction and the functional
 #                  check, Liberty (typ, slow) and its independent re-simulation,
-#                  Verilog, the routed block, and the kit's
+#                  Verilog, the routed block, the kit's
 #                  DRC of every target in one run (verdicts in build/reports/drc.json)
+#                  and the kit's LVS of every cell and row, at most JOBS runs at once
+#                  (verdicts in build/reports/lvs.json)
 #   make test    - the sign-off checks (pytest, TEST_JOBS workers) after `make all`;
 #                  prints the unmet list
-#   make drc lvs - the kit's DRC / LVS on every cell (the tests read the DRC verdict file)
+#   make drc lvs - the kit's DRC / LVS on every cell (the tests read both verdict files)
 #   make unmet   - print what is not met (Iltri specification, section 9)
 #   make commit-views - copy the regenerated views over the committed ones
 # Every build step and the pytest run go through scripts/timed: each prints its
@@ -21,12 +23,14 @@ export TMPDIR ?= /tmp
 VENV := build/venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
-# pytest-xdist workers. --dist loadscope keeps each test module on one worker:
-# a module's shared fixtures (one LVS run of every cell, the re-simulation of a
-# corner) then run once, and the run folders they keep under build/ are never
-# written by two workers at once.
+# pytest-xdist workers. --dist loadgroup sends each test to a free worker,
+# except the tests that share one expensive run of a module fixture (the DRC
+# runs over the damaged copies, a corner's re-simulation): tests/conftest.py
+# marks those with xdist_group, so that each such run is made once. The clean
+# cells' DRC and LVS and the block's sign-off are run by the build and read
+# from its verdict files (build/reports/drc.json, lvs.json, block.json).
 TEST_JOBS ?= auto
-TEST_DIST ?= loadscope
+TEST_DIST ?= loadgroup
 TIMED := scripts/timed
 
 .PHONY: setup all gds cdl lef extract func liberty resim verilog block datasheet kitcmp drc lvs test unmet \
@@ -42,7 +46,7 @@ build/venv-hdl21/.done: scripts/setup_hdl21.sh
 	$(TIMED) venv-hdl21 -- bash scripts/setup_hdl21.sh build/venv-hdl21
 	touch $@
 
-all: gds cdl lef extract func liberty resim verilog block datasheet kitcmp drc
+all: gds cdl lef extract func liberty resim verilog block datasheet kitcmp drc lvs
 
 gds: setup
 	$(TIMED) gds -- $(PY) -m iltri.layout --out build/gds --png
@@ -82,7 +86,7 @@ drc: gds
 	$(TIMED) drc -- $(PY) -m iltri.drc
 
 lvs: gds cdl
-	$(TIMED) lvs -- $(PY) -m iltri.lvs
+	$(TIMED) lvs -- $(PY) -m iltri.lvs --jobs $(JOBS)
 
 # pytest's own exit codes fail the target: 1 a failed test, 5 no test collected.
 test: all
