@@ -117,10 +117,14 @@ specification not yet built or met, each with its reason. CI prints it.
   point; the driver capacitors are found in a fixed number of rounds, each
   one process for all transitions still open; time steps follow ngspice's
   truncation-error control with a tight `trtol` (0.1) and trapezoidal
-  integration (on the SLG gate within the regeneration limits of gear at the
-  same setting, a third fewer steps); every cell of both corners runs at
-  once, bounded by one ngspice process a core. The step prints each cell's
-  ngspice CPU time and writes `build/reports/char_cpu.tsv`.
+  integration (a comparison run on 2026-12-17, a script outside the project
+  calling `Char.cell` on the SLG gate at typ with each method: every table
+  value within the regeneration limits of gear at the same setting but one
+  energy, 2.5 % apart; 191 s of ngspice CPU against 268 s); every cell of
+  both corners runs at once, bounded by one ngspice process a core. The step
+  prints each cell's ngspice CPU time and writes `build/reports/char_cpu.tsv`.
+  In the clean-clone CI run of 2026-12-17 on 8 cores the SLG gate's two
+  corners took 410 s of ngspice CPU, the whole characterisation 74 s wall.
 - **LVS of the tap and the filler**: the kit's deck purges device-less
   circuits from the layout netlist, so a cell without devices leaves nothing
   to compare on its own. Each is compared in a row `iltri_tap | cell |
