@@ -160,7 +160,9 @@ specification not yet built or met, each with its reason. CI prints it.
   greatest. The functional check reads a 1 above 0.8 VDD and a 0 below
   0.2 VDD; the DC test of a cell without logic allows 1 nA from VDD.
 - **The block** is placed and routed by the project's own OpenROAD Tcl
-  (`flow/block/block.tcl`), not the flow scripts, which need a buffer cell.
+  (`flow/block/block.tcl`), not OpenROAD-flow-scripts with a platform of the
+  project's own, which the Iltri specification, section 4.7, now asks for
+  (row `block_orfs` of the unmet list).
   Its netlist is generated from every row cell's ports (`iltri/block.py`); a
   cell may add a `BLOCK` constant to say which pins chain and which are shared
   controls.
