@@ -50,7 +50,6 @@ import argparse
 import hashlib
 import json
 import math
-import os
 import re
 import shutil
 import sys
@@ -61,11 +60,11 @@ from pathlib import Path
 from . import liberty
 from .cells import CELLS, cell_dir, cell_module
 from .ngspice import SimError, cell_netlist, corner, cpu_under, header, run, set_slots
-from .spec import BUILD, LIB_DIR, build_dir, pdk_root, spec
+from .spec import BUILD, LIB_DIR, build_dir, cores, pdk_root, spec
 
 KIT_SPICE = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-MAX_JOBS = os.cpu_count() or 1  # ngspice processes at once (one thread each); --jobs sets fewer
+MAX_JOBS = cores()              # ngspice processes at once (one thread each); --jobs sets fewer
 CAL_TOL = 0.01               # input transition within 1 % of the index value
 POINT_TRIES = 6              # runs of one table point at most (driver capacitor steps)
 CAL_ROUNDS = 10              # driver capacitor search: rounds at most (one process each)

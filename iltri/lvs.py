@@ -61,7 +61,7 @@ from .cells import CELLS, cell_module
 from .fresh import cell_sources, module_sources
 from .proc import run_in_group
 from .schematic import SchematicError, committed_cdl, parse_cdl
-from .spec import BUILD, SPEC_FILE, build_dir, pdk_root
+from .spec import BUILD, SPEC_FILE, build_dir, cores, pdk_root
 
 TAP = "iltri_tap"
 RUN_LVS = Path("libs.tech/klayout/tech/lvs/run_lvs.py")
@@ -619,7 +619,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m iltri.lvs",
                                  description="LVS of each cell against its CDL.")
     ap.add_argument("cells", nargs="*", help="cells (default: every cell)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+    ap.add_argument("--jobs", type=int, default=cores(),
                     help="LVS runs at once (default: the number of cores)")
     args = ap.parse_args(argv)
     cells = args.cells or list(CELLS)

@@ -20,7 +20,7 @@ import threading
 import time
 from pathlib import Path
 
-from .spec import kit_env, pdk_root, spec
+from .spec import cores, kit_env, pdk_root, spec
 
 
 class SimError(RuntimeError):
@@ -30,7 +30,7 @@ class SimError(RuntimeError):
 HANG_GUARD_S = 1800        # a run still going after this is killed and fails
 # ngspice processes at once in this Python process (one thread each); a step
 # sets it from its --jobs (`set_slots`), so that nested pools never oversubscribe
-SLOTS = threading.BoundedSemaphore(os.cpu_count() or 1)
+SLOTS = threading.BoundedSemaphore(cores())
 CPU_S: dict[str, float] = {}   # run folder -> CPU seconds (user + system) of its ngspice runs
 _CPU_LOCK = threading.Lock()
 

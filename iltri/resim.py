@@ -25,7 +25,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -33,7 +32,7 @@ from pathlib import Path
 from . import liberty
 from .cells import CELLS, cell_module
 from .ngspice import SimError, cell_netlist, corner, cpu_under, header, run, set_slots
-from .spec import BUILD, build_dir, spec
+from .spec import BUILD, build_dir, cores, spec
 
 OFF_GRID = (0.2, 0.04)        # input transition (ns), load (pF) of a x1 cell: off the index
                               # grid; the load times the cell's drive, as the tables' loads
@@ -45,7 +44,7 @@ STEP_PS = 2                   # fixed largest time step of this bench (its own c
 HOLD_NS = 1.0e7               # leakage: read after 10 ms in a state (the slow nodes settle)
 STEP_NS = 0.05                # ideal edges (steps) of this bench
 REL = {"capacitance": 0.05, "leakage": 0.02, "energy": 0.15}
-JOBS = os.cpu_count() or 1  # ngspice processes at once (one thread each)
+JOBS = cores()              # ngspice processes at once (one thread each)
 
 
 def _lim_time(ns: float) -> float:

@@ -45,6 +45,15 @@ def kit_env() -> dict:
     return env
 
 
+def cores() -> int:
+    """The cores this process may run on (its affinity: `taskset -c 0,1`
+    gives 2 on an 8-core machine, where os.cpu_count() says 8)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def build_dir(*parts: str) -> Path:
     p = BUILD.joinpath(*parts)
     p.mkdir(parents=True, exist_ok=True)
