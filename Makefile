@@ -25,10 +25,11 @@ PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 # pytest-xdist workers. --dist loadgroup sends each test to a free worker,
 # except the tests that share one expensive run of a module fixture (the DRC
-# runs over the damaged copies, a corner's re-simulation): tests/conftest.py
+# runs over the damaged copies and over the clean patterns): tests/conftest.py
 # marks those with xdist_group, so that each such run is made once. The clean
-# cells' DRC and LVS and the block's sign-off are run by the build and read
-# from its verdict files (build/reports/drc.json, lvs.json, block.json).
+# cells' DRC and LVS, the block's sign-off and the re-simulation are run by
+# the build and read from its files (build/reports/drc.json, lvs.json,
+# block.json, build/resim/<corner>/results.json).
 TEST_JOBS ?= auto
 TEST_DIST ?= loadgroup
 TIMED := scripts/timed

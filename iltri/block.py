@@ -52,7 +52,7 @@ from pathlib import Path
 
 from . import drc, lvs
 from .cells import CELLS, cell_dir, cell_module
-from .fresh import module_sources
+from .fresh import cell_sources, module_sources
 from .proc import run_in_group
 from .spec import LIB_DIR, ROOT, build_dir, pdk_root, spec
 from .tech import LAYERS, RULES, template
@@ -1212,12 +1212,14 @@ def signoff_judged(run: Path) -> dict:
 
 def signoff_sources(inp: Inputs | None = None) -> list[Path]:
     """What the block's GDS and CDL are made from: the block's code with every
-    project module it imports, its Tcl, the specification and the library
-    views it reads."""
+    project module it imports, its Tcl, the specification, the library views
+    it reads, and what the cells' GDS is made from (every cell's sources and
+    the layout step's code), so that a verdict older than a changed stick
+    diagram is refused even while the cells' GDS has not been remade."""
     inp = inp or real_inputs()
     return [*module_sources("iltri.block"), *sorted(FLOW_DIR.glob("*.tcl")), ROOT / "spec" / "iltri-spec.yaml",
             *map(Path, inp.lef), *map(Path, inp.liberty.values()), Path(inp.gds),
-            *map(Path, inp.cdl.values())]
+            *map(Path, inp.cdl.values()), *cell_sources(CELLS), *module_sources("iltri.layout")]
 
 
 def signoff_dict(run: Path, res: dict) -> dict:
@@ -1251,6 +1253,8 @@ def check_signoff(report: Path, run: Path, inp: Inputs | None = None) -> tuple[d
     probs = []
     if Path(data.get("run", "")) != run.resolve():
         probs.append(f"sign-off verdicts are of run folder {data.get('run')}, not {run}")
+    if data.get("top") != TOP:
+        probs.append(f"sign-off verdicts are of top {data.get('top')!r}, not {TOP}")
     t_rep = report.stat().st_mtime_ns
     judged = signoff_judged(run)
     try:

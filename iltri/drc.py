@@ -58,7 +58,8 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .cells import CELLS, cell_dir
+from . import fresh
+from .cells import CELLS
 from .proc import run_in_group  # noqa: F401  (the launcher of every kit tool)
 from .spec import BUILD, ROOT, SPEC_FILE, build_dir, kit_env, pdk_root  # noqa: F401
 
@@ -104,8 +105,6 @@ GEOM_KINDS = ("polygon", "box", "edge-pair", "edge", "path")
 _NUM = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 _PAIR = re.compile(rf"({_NUM}),({_NUM})")
 
-# What each built layout is made from: its cells' stick files and the layout code.
-LAYOUT_CODE = ("iltri/stick.py", "iltri/tech.py", "iltri/layout.py", "iltri/cells.py")
 TAP = "iltri_tap"
 REPORT_JSON = "drc.json"
 REPORT_TXT = "drc.txt"
@@ -588,8 +587,9 @@ def _all_fail(run: Verdict, names: list[str]) -> Combined:
 
 # --- the build's verdict file and what it was made from --------------------------
 def target_sources(name: str) -> list[Path]:
-    """The sources a built target layout is made from: the stick files of its
-    cells (with the tap), the layout code and the specification (template)."""
+    """The sources a built target layout is made from: the two sources of each
+    of its cells (with the tap), the layout step's code with every project
+    module it imports, and the specification (template)."""
     if name == "iltri_array":
         cells = list(CELLS)
     elif name.endswith("_wrap"):
@@ -597,8 +597,8 @@ def target_sources(name: str) -> list[Path]:
     else:
         raise ValueError(f"not a built DRC target: {name}")
     cells += [TAP] if TAP not in cells else []
-    return ([cell_dir(c) / f"{c}.stick" for c in cells]
-            + [ROOT / p for p in LAYOUT_CODE] + [SPEC_FILE])
+    return (fresh.cell_sources(cells) + fresh.module_sources("iltri.layout")
+            + fresh.spec_sources())
 
 
 def sha256(path: Path) -> str:
@@ -665,7 +665,12 @@ def check_report(report: Path, expected: list[tuple[Path, str]]) -> tuple[dict |
         probs[""].append("verdict file is not a DRC verdict (keys or types wrong)")
         return None, probs
     t_rep = _mtime(report)
-    made_from = [Path(data["gds"].get("path") or ""), ROOT / "iltri" / "drc.py"]
+    comb = Path(data["gds"].get("path") or "")
+    if not data["gds"].get("path") or not comb.is_file():
+        probs[""].append(f"combined layout {data['gds'].get('path')!r} of the verdict is not a file")
+    elif sha256(comb) != data["gds"].get("sha256"):
+        probs[""].append(f"combined layout {comb} changed since the verdict")
+    made_from = ([comb] if comb.is_file() else []) + fresh.module_sources("iltri.drc")
     for gds, name in expected:
         made_from += [gds] + target_sources(name)
     for p in dict.fromkeys(made_from):
@@ -674,9 +679,6 @@ def check_report(report: Path, expected: list[tuple[Path, str]]) -> tuple[dict |
             probs[""].append(f"{p} is missing")
         elif t > t_rep:
             probs[""].append(f"verdict file is older than {p}")
-    comb = Path(data["gds"].get("path") or "")
-    if comb.is_file() and sha256(comb) != data["gds"].get("sha256"):
-        probs[""].append(f"combined layout {comb} changed since the verdict")
     names = {n for _, n in expected}
     extra = sorted(set(data["targets"]) - names)
     if extra:

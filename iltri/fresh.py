@@ -12,9 +12,11 @@ cells (`cell_sources`: cells/<name>/<name>.py and .stick, and the cell list),
 the specification's values (spec/iltri-spec.yaml), and the build outputs the
 step reads (for example the extracted netlists).
 
-For DRC and LVS: a GDS is older than its stick diagram when
-`require_fresh(gds, cell_sources([cell]) + module_sources("iltri.layout"))`
-raises."""
+The sources of a cell's GDS are `cell_sources([cell]) +
+module_sources("iltri.layout")` and the specification: the DRC and LVS
+verdict files (iltri.drc.check_report, iltri.lvs.check_report) and the
+block's (iltri.block.check_signoff) are refused when one of those is newer
+than the GDS or the verdict."""
 from __future__ import annotations
 
 import ast

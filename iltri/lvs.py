@@ -327,7 +327,10 @@ def launch_kit(gds: Path, netlist: Path, top: str, run_dir: Path) -> None:
     if not script.is_file():
         raise LvsError(f"kit LVS script missing: {script}")
     read_layout(gds, top)
-    python = os.environ.get("PYTHON_EXE") or sys.executable
+    python = os.environ.get("PYTHON_EXE", "")
+    if not python or not Path(python).is_file() or not os.access(python, os.X_OK):
+        # the kit's scripts need the Python that has its klayout module; no other stands in
+        raise LvsError(f"PYTHON_EXE (the kit's Python) not set or not executable: {python!r}")
     # The kit names its log and .lvsdb after the layout file: use a copy.
     layout = run_dir / f"{top}.gds"
     if layout.resolve() != gds.resolve():

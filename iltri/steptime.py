@@ -21,6 +21,7 @@ Standard library only: the wrapper runs with the machine's python3, before
 and without the project's environments."""
 from __future__ import annotations
 
+import fcntl
 import math
 import os
 import resource
@@ -68,10 +69,17 @@ def append(r: Row, path: Path | None = None) -> None:
     path = Path(path or table_path())
     path.parent.mkdir(parents=True, exist_ok=True)
     line = format_row(r) + "\n"
-    if not path.is_file() or path.stat().st_size == 0:
-        line = HEADER + "\n" + line
+    # steps that end together (make -j) append under one lock, so that the
+    # header is written once and rows never interleave
     with open(path, "a") as fh:
-        fh.write(line)
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        try:
+            if fh.tell() == 0:
+                line = HEADER + "\n" + line
+            fh.write(line)
+            fh.flush()
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
 
 
 def parse_row(line: str, where: str = "") -> Row:

@@ -39,9 +39,9 @@ test goes to whichever worker is free, except the tests that use one of the
 SHARED fixtures below: one run of a kit tool or simulator that a whole set of
 tests reads, which a worker would otherwise repeat for itself. Those tests
 carry the mark xdist_group(<fixture>), so each such run is made once, on one
-worker (all parameters of a fixture on the same worker: the re-simulation's
-corners share run folders under build/). (The clean cells' LVS and DRC, and the block's sign-off, are
-run by the build and read from its verdict files; they need no group.) The
+worker. (The clean cells' LVS and DRC, the block's sign-off and the
+independent re-simulation are run by the build and read from its files; they
+need no group.) The
 group suffix pytest-xdist adds to a grouped test's node id ("@<group>") is
 removed before a node id is looked up in the known misses."""
 from __future__ import annotations
@@ -65,7 +65,6 @@ MISS_MARGIN = 0.05
 SHARED = {
     "fault_run": "the kit's DRC over the damaged copies of every cell (tests/test_drc.py)",
     "clean_run": "the kit's DRC over the clean pattern pair (tests/test_drc.py)",
-    "resim_run": "the independent re-simulation of a corner (tests/test_liberty.py)",
 }
 
 

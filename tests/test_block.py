@@ -185,8 +185,8 @@ def older(path: Path, than: Path) -> None:
 
 
 @pytest.mark.parametrize("change", ["missing", "garbled", "no_lvs", "older_than_gds",
-                                    "older_than_source", "gds_changed", "cdl_changed",
-                                    "lvsdb_changed", "other_run"])
+                                    "older_than_source", "older_than_stick", "gds_changed",
+                                    "cdl_changed", "lvsdb_changed", "other_run", "other_top"])
 def test_bad_signoff_fails(change, fake_signoff, tmp_path):
     rep, run = fake_signoff
     gds, cdl = run / f"{block.TOP}.gds", run / f"{block.TOP}.cdl"
@@ -202,6 +202,12 @@ def test_bad_signoff_fails(change, fake_signoff, tmp_path):
         older(rep, gds)
     elif change == "older_than_source":
         older(rep, block.FLOW_DIR / "block.tcl")
+    elif change == "older_than_stick":      # a stick diagram changed, the cells' GDS not remade
+        older(rep, Path(block.ROOT) / "cells" / "iltri_inv_x1" / "iltri_inv_x1.stick")
+    elif change == "other_top":
+        data = json.loads(rep.read_text())
+        data["top"] = "another_block"
+        rep.write_text(json.dumps(data))
     elif change in ("gds_changed", "cdl_changed", "lvsdb_changed"):
         f = {"gds_changed": gds, "cdl_changed": cdl,
              "lvsdb_changed": block.lvs_dir(run) / f"{block.TOP}.lvsdb"}[change]
@@ -428,3 +434,13 @@ def test_sdc_values_come_from_spec(monkeypatch):
     monkeypatch.setattr(block, "spec", lambda: s)
     text = block.sdc()
     assert "set_input_delay 0.37 " in text and "-late 1.11" in text
+
+
+def test_signoff_sources_hold_what_the_cells_gds_is_made_from():
+    """The block's verdict is refused when any cell's stick diagram or .py,
+    or the layout step's code, is newer than it: they are among its sources."""
+    from iltri import fresh
+    srcs = set(block.signoff_sources())
+    want = set(fresh.cell_sources(CELLS)) | set(fresh.module_sources("iltri.layout"))
+    assert want <= srcs, sorted(map(str, want - srcs))
+    assert any(p.suffix == ".stick" for p in srcs)

@@ -413,6 +413,14 @@ def test_missing_kit_script(tmp_path, monkeypatch):
     assert not r.ok and "kit LVS script missing" in r.line(), r.line()
 
 
+@pytest.mark.parametrize("exe", ["", "/nonexistent/python3"])
+def test_missing_kit_python(exe, tmp_path, monkeypatch):
+    """Without the kit's Python (PYTHON_EXE) the check fails; no other Python stands in."""
+    monkeypatch.setenv("PYTHON_EXE", exe)
+    r = lvs.run_cell(LOGIC, run_dir=tmp_path / "run")
+    assert not r.ok and "PYTHON_EXE" in r.line(), r.line()
+
+
 def test_timeout_fails(tmp_path, monkeypatch):
     """A run past the time limit is killed (with its process group) and fails."""
     monkeypatch.setattr(lvs, "TIMEOUT_S", 0.5)
