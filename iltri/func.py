@@ -18,15 +18,16 @@ A step passes when both agree with each other and with the step's expected
 values. A pin sampled but not given in a step's "out" must still agree between
 the two. Step 0 must set every input. One verdict per cell per corner.
 
-Power-up. Before the VECTORS (before any precharge), each logic cell runs its
-power-up steps: the cell's POWERUP, or by default one step with every input
+Power-up. Before the VECTORS (in the Verilog model, before any precharge),
+each logic cell runs its power-up steps: the cell's POWERUP, or by default one step with every input
 unset. A power-up step names the inputs it sets (each 0 or 1, kept by the
 steps after it, as in VECTORS); every other input stays unset. In iverilog an
 unset input is x (never assigned), and every SAMPLE pin must show the step's
 expected value, x unless the cell says otherwise: a model that starts from a
 known state (an `initial` of 0 or 1) where the circuit has none fails. In
 ngspice the power-up steps run too, with an unset input held at its level of
-step 0 (an analog node has no x), and nothing sampled in them is judged; they
+step 0 (an analog node has no x; a dynamic cell whose step 0 holds PC and EV
+at 0 so precharges in them), and nothing sampled in them is judged; they
 take the first POWERUP steps of the time axis, so that the VECTORS sample
 times are the same in both runs.
 

@@ -24,6 +24,7 @@ from __future__ import annotations
 import fcntl
 import math
 import os
+import re
 import resource
 import signal
 import subprocess
@@ -56,8 +57,13 @@ class Row:
         return self.user_s + self.sys_s
 
 
+_STEP = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
+# a row exactly as format_row writes it: name, exit code, three times with 3 decimals
+_ROW = re.compile(r"([A-Za-z0-9][A-Za-z0-9_.-]*)\t(0|[1-9][0-9]*)\t(\d+\.\d{3})\t(\d+\.\d{3})\t(\d+\.\d{3})")
+
+
 def format_row(r: Row) -> str:
-    if not r.step or any(c in r.step for c in "\t\n#"):
+    if not _STEP.fullmatch(r.step or ""):
         raise ValueError(f"step name not writable: {r.step!r}")
     for v in (r.wall_s, r.user_s, r.sys_s):
         if not (math.isfinite(v) and v >= 0):
@@ -83,17 +89,13 @@ def append(r: Row, path: Path | None = None) -> None:
 
 
 def parse_row(line: str, where: str = "") -> Row:
-    f = line.rstrip("\n").split("\t")
-    if len(f) != 5 or not f[0]:
-        raise ValueError(f"{where}garbled row (want 5 tab-separated fields): {line!r}")
-    try:
-        ex = int(f[1])
-        t = [float(x) for x in f[2:]]
-    except ValueError:
-        raise ValueError(f"{where}garbled row (exit or time not a number): {line!r}") from None
-    if not all(math.isfinite(x) and x >= 0 for x in t):
-        raise ValueError(f"{where}garbled row (time not a finite number >= 0): {line!r}")
-    return Row(f[0], ex, *t)
+    """A row as format_row writes it (anything else is garbled: the table is
+    only ever written by format_row)."""
+    m = _ROW.fullmatch(line.rstrip("\n"))
+    if not m:
+        raise ValueError(f"{where}garbled row (want: step, exit, three times with 3 decimals, "
+                         f"tab-separated): {line!r}")
+    return Row(m.group(1), int(m.group(2)), *(float(m.group(k)) for k in (3, 4, 5)))
 
 
 def read(path: Path | None = None) -> list[Row]:
@@ -166,7 +168,7 @@ def main(argv: list[str]) -> int:
              "[--require STEP ...]")
     if argv[:1] == ["--table"]:
         req = argv[2:] if argv[1:2] == ["--require"] else None
-        if argv[1:] and req is None:
+        if (argv[1:] and req is None) or req == []:
             print(usage, file=sys.stderr)
             return 2
         try:
@@ -176,7 +178,8 @@ def main(argv: list[str]) -> int:
             return 1
         print(render(rows))
         if req:
-            ok = {r.step for r in rows if r.exit == 0}
+            last = {r.step: r for r in rows}          # a step run twice: its last row counts
+            ok = {s for s, r in last.items() if r.exit == 0}
             missing = [s for s in req if s not in ok]
             if missing:
                 print(f"timed: steps not run or not passed: {', '.join(missing)}", file=sys.stderr)

@@ -67,6 +67,8 @@ def _fault_reason(m: dict) -> str:
         "voter_branch_node_cut": "no TMR cell or MAJ3 is built",
         "cd_single_rail": "iltri_cd_x1 is not built",
     }
+    if m.get("cell") in CELLS:          # built: the catalogue lacks its entry
+        return m["reason"]
     return pending.get(m["id"], m["reason"])
 
 

@@ -21,13 +21,13 @@ fails, in either of these ways (both fill the test item's user_properties):
         ...
 
 When a listed test fails:
-- it reported a figure no larger than its recorded figure times
-  (1 + MISS_MARGIN), MISS_MARGIN = 0.05 (5 % of the recorded figure): a
-  listed miss;
+- it reported a figure no larger than its recorded figure: a listed miss;
 - it reported a larger figure (the miss got worse): the test FAILS;
 - it reported no figure, or a figure that is not a finite number: the test
   FAILS. When it reported several, the largest counts.
-A failure in setup or teardown is never a listed miss.
+A failure in setup or teardown is never a listed miss; a listed test that is
+skipped in any phase FAILS, and so does a run that collects a listed test's
+file without collecting the test itself (a renamed test leaves no stale row).
 
 Under pytest-xdist the rewriting happens on the worker that ran the test; the
 outcome, the `listed_miss` flag and the figures travel to the controller in
@@ -58,7 +58,6 @@ sys.path.insert(0, str(ROOT))
 from iltri.unmet import known_misses  # noqa: E402
 
 MISS_FIGURE = "miss_figure"
-MISS_MARGIN = 0.05
 
 # Module-scoped fixtures that make one expensive run shared by many tests
 # (fixture -> what it runs). See "Spreading the tests" above.
@@ -81,6 +80,29 @@ def pytest_collection_modifyitems(config, items):
         g = _group(item)
         if g is not None:
             item.add_marker(pytest.mark.xdist_group(name=g))
+
+
+def _whole_files(config, got: set) -> set:
+    """The collected test files that the run asked for whole (a file or a
+    folder named without '::', no -k or -m selection)."""
+    if config.option.keyword or config.option.markexpr:
+        return set()
+    root = Path(str(config.rootpath)).resolve()
+    asked = [Path(a).resolve() for a in config.args if "::" not in a]
+    files = {n.split("::")[0] for n in got}
+    return {f for f in files
+            if any((root / f).resolve() == a or a in (root / f).resolve().parents for a in asked)}
+
+
+@pytest.hookimpl(trylast=True)
+def pytest_collection_finish(session):
+    """A listed test whose file was collected whole must itself be collected."""
+    got = {base_nodeid(i) for i in session.items}
+    files = _whole_files(session.config, got)
+    lost = sorted(t for t in _MISSES if t.split("::")[0] in files and t not in got)
+    if lost:
+        raise pytest.UsageError("unmet.yaml lists known misses that are not collected "
+                                f"(renamed or removed?): {lost}")
 
 
 def base_nodeid(item) -> str:
@@ -111,12 +133,9 @@ def judge_miss(entry: dict, reported: list) -> str | None:
     if bad:
         return f"listed miss reported a figure that is not a finite number: {bad!r}"
     worst = max(reported)
-    allowed = entry["figure"] * (1 + MISS_MARGIN) if entry["figure"] >= 0 \
-        else entry["figure"] * (1 - MISS_MARGIN)
-    if worst > allowed + 1e-12:
+    if worst > entry["figure"]:
         return (f"listed miss got worse: figure {worst:g} {entry['unit']}, past the "
-                f"recorded {entry['figure']:g} {entry['unit']} (allowed up to "
-                f"{allowed:g}, margin {MISS_MARGIN:.0%})")
+                f"recorded {entry['figure']:g} {entry['unit']}")
     return None
 
 
@@ -125,7 +144,13 @@ def pytest_runtest_makereport(item, call):
     outcome = yield
     rep = outcome.get_result()
     nid = base_nodeid(item)
-    if rep.when != "call" or nid not in _MISSES:
+    if nid not in _MISSES:
+        return
+    if rep.skipped:                     # a listed test must run: a skip is a failure
+        rep.outcome = "failed"
+        rep.longrepr = f"{nid} is listed in unmet.yaml as a known miss but was skipped"
+        return
+    if rep.when != "call":
         return
     entry = _MISSES[nid]
     if rep.failed:

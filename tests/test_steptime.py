@@ -44,6 +44,12 @@ def test_written_rows_read_back(tmp_path):
     "gds\t0\t-1.0\t1.0\t0.1",           # negative time
     "\t0\t1.0\t1.0\t0.1",               # no step name
     "",                                 # empty line
+    "gds\t0\t1_000.000\t1.000\t0.100",  # a number the writer never writes
+    "gds\t 0 \t1.000\t1.000\t0.100",    # padded exit
+    "gds\t-3\t1.000\t1.000\t0.100",     # a negative exit (the wrapper writes 128 + N)
+    "#x\t0\t1.000\t1.000\t0.100",       # a name the writer refuses
+    "   \t0\t1.000\t1.000\t0.100",      # a blank name
+    "gds\t0\t1.0\t1.000\t0.100",        # not the writer's 3 decimals
 ])
 def test_garbled_row_is_refused(tmp_path, line):
     p = tmp_path / "steps.tsv"
@@ -108,6 +114,9 @@ def test_require_fails_on_a_step_missing_or_failed(tmp_path):
     assert table("gds") == 0
     assert table("gds", "pytest") == 1       # ran, exit 5
     assert table("gds", "lef") == 1          # did not run
+    assert table() == 2                      # --require without a step: a usage error
+    steptime.append(steptime.Row("gds", 1, 1.0, 1.0, 0.1), p)
+    assert table("gds") == 1                 # its last run failed
 
 
 def test_step_cut_short_is_recorded(tmp_path):

@@ -94,11 +94,13 @@ def _vectors():
 VECTORS = _vectors()
 SAMPLE = ["QT", "QF", "XT", "XF"]
 
-# Power-up, run by the functional check before VECTORS (before any
-# precharge): first every input unset, then isolate (PC,EV)=(1,0) with the
-# data inputs still unset. Nothing has set the dynamic nodes yet, so the
-# model must show x on every sampled pin in both steps (a model that starts
-# from a known state fails). In ngspice these steps are run but not judged.
+# Power-up, run by the functional check before VECTORS (in the Verilog model
+# before any precharge): first every input unset, then isolate (PC,EV)=(1,0)
+# with the data inputs still unset. Nothing has set the dynamic nodes yet, so
+# the model must show x on every sampled pin in both steps (a model that
+# starts from a known state fails). In ngspice these steps are run but not
+# judged; there an unset input is held at its level of the first vector, so
+# PC and EV sit at 0 and the analog cell precharges during them.
 _X = dict(QT="x", QF="x", XT="x", XF="x")
 POWERUP = [
     {"in": {}, "out": _X},
