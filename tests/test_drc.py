@@ -146,8 +146,7 @@ def test_gds_older_than_its_stick_fails(fake_report):
     than its cell's stick file, and its verdict must not count."""
     rep, expected, _ = fake_report
     gds, top = expected[0]
-    stick = drc.target_sources(top)[0]
-    assert stick.suffix == ".stick"
+    stick = next(p for p in drc.target_sources(top) if p.suffix == ".stick")
     t = stick.stat().st_mtime
     os.utime(gds, (t - 10, t - 10))
     _, probs = drc.check_report(rep, expected)

@@ -127,7 +127,7 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | file | sha256 |
 | --- | --- |
-| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.py` | 72ba55699ad0cf54 |
+| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.py` | 9c0798b52e50ee80 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick` | ef53c7ef41c39cb5 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.cdl` | fef6238bf756f9c8 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.lef` | dfb67ecab38eb34c |
