@@ -40,7 +40,6 @@ The file is removed before the run, so no old verdict survives a failed one.
 from __future__ import annotations
 
 import argparse
-import hashlib
 import json
 import math
 import re
@@ -52,6 +51,7 @@ from pathlib import Path
 
 from . import drc, lvs
 from .cells import CELLS, cell_dir, cell_module
+from . import fresh
 from .fresh import cell_sources, module_sources
 from .proc import run_in_group
 from .spec import LIB_DIR, ROOT, build_dir, pdk_root, spec
@@ -1198,8 +1198,7 @@ SIGNOFF_JSON = "block.json"
 
 
 def _sha256(path: Path) -> str | None:
-    path = Path(path)
-    return hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else None
+    return fresh.sha256(path) if Path(path).is_file() else None
 
 
 def signoff_judged(run: Path) -> dict:
@@ -1255,18 +1254,13 @@ def check_signoff(report: Path, run: Path, inp: Inputs | None = None) -> tuple[d
         probs.append(f"sign-off verdicts are of run folder {data.get('run')}, not {run}")
     if data.get("top") != TOP:
         probs.append(f"sign-off verdicts are of top {data.get('top')!r}, not {TOP}")
-    t_rep = report.stat().st_mtime_ns
     judged = signoff_judged(run)
     try:
         sources = signoff_sources(inp)
     except Exception as exc:  # noqa: BLE001 - sources that cannot be listed are a problem
         probs.append(f"sources of the block cannot be listed: {exc}")
         sources = []
-    for f in dict.fromkeys([*judged.values(), *sources]):
-        if not Path(f).exists():
-            probs.append(f"{f} is missing")
-        elif Path(f).stat().st_mtime_ns > t_rep:
-            probs.append(f"sign-off verdict file is older than {f}")
+    probs += fresh.older_than(report, [*judged.values(), *sources], "sign-off verdict file")
     for k, f in judged.items():
         h = data["files"].get(k)
         if not isinstance(h, dict) or Path(h.get("path", "")) != Path(f).resolve():

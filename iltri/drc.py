@@ -45,7 +45,6 @@ on any failure. `--gds X --top T` checks one layout alone.
 from __future__ import annotations
 
 import argparse
-import hashlib
 import json
 import os
 import re
@@ -601,8 +600,7 @@ def target_sources(name: str) -> list[Path]:
             + fresh.spec_sources())
 
 
-def sha256(path: Path) -> str:
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+sha256 = fresh.sha256
 
 
 def report_dict(res: Combined, items: list[tuple[str, Path, str]], shas: dict) -> dict:
@@ -627,13 +625,6 @@ def report_dict(res: Combined, items: list[tuple[str, Path, str]], shas: dict) -
                 "line": res.targets[n].line()}
             for n, g, t in items},
     }
-
-
-def _mtime(p: Path) -> int | None:
-    try:
-        return Path(p).stat().st_mtime_ns
-    except OSError:
-        return None
 
 
 def check_report(report: Path, expected: list[tuple[Path, str]]) -> tuple[dict | None, dict]:
@@ -664,7 +655,6 @@ def check_report(report: Path, expected: list[tuple[Path, str]]) -> tuple[dict |
     if not ok:
         probs[""].append("verdict file is not a DRC verdict (keys or types wrong)")
         return None, probs
-    t_rep = _mtime(report)
     comb = Path(data["gds"].get("path") or "")
     if not data["gds"].get("path") or not comb.is_file():
         probs[""].append(f"combined layout {data['gds'].get('path')!r} of the verdict is not a file")
@@ -673,12 +663,7 @@ def check_report(report: Path, expected: list[tuple[Path, str]]) -> tuple[dict |
     made_from = ([comb] if comb.is_file() else []) + fresh.module_sources("iltri.drc")
     for gds, name in expected:
         made_from += [gds] + target_sources(name)
-    for p in dict.fromkeys(made_from):
-        t = _mtime(p)
-        if t is None:
-            probs[""].append(f"{p} is missing")
-        elif t > t_rep:
-            probs[""].append(f"verdict file is older than {p}")
+    probs[""] += fresh.older_than(report, made_from)
     names = {n for _, n in expected}
     extra = sorted(set(data["targets"]) - names)
     if extra:
@@ -695,12 +680,7 @@ def check_report(report: Path, expected: list[tuple[Path, str]]) -> tuple[dict |
             continue
         if sha256(gds) != t.get("sha256"):
             probs[name].append(f"{gds} changed since the verdict")
-        t_gds = _mtime(gds)
-        for src in target_sources(name):
-            ts = _mtime(src)
-            if ts is not None and ts > t_gds:
-                probs[name].append(f"{gds.name} is older than its source {src} "
-                                   "(the layout step did not rewrite it)")
+        probs[name] += fresh.layout_older_than_sources(gds, target_sources(name))
     return data, probs
 
 

@@ -112,3 +112,40 @@ def cell_sources(cells) -> list[Path]:
 
 def spec_sources() -> list[Path]:
     return [SPEC_FILE]
+
+
+def mtime(p) -> int | None:
+    """A file's modification time (ns), None when it cannot be read."""
+    try:
+        return Path(p).stat().st_mtime_ns
+    except OSError:
+        return None
+
+
+def sha256(path) -> str:
+    import hashlib
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def older_than(output, sources, what: str = "verdict file") -> list[str]:
+    """The problems of an output (a verdict file) made from `sources`: each
+    source that is missing, and each modified after the output."""
+    t_out = mtime(output)
+    out = []
+    for p in dict.fromkeys(Path(s) for s in sources):
+        t = mtime(p)
+        if t is None:
+            out.append(f"{p} is missing")
+        elif t_out is None or t > t_out:
+            out.append(f"{what} is older than {p}")
+    return out
+
+
+def layout_older_than_sources(gds, sources) -> list[str]:
+    """A layout older than one of its sources: the layout step failed (or
+    did not run) and left an old file."""
+    t_gds = mtime(gds)
+    if t_gds is None:
+        return []
+    return [f"{Path(gds).name} is older than its source {s} (the layout step did not rewrite it)"
+            for s in sources if (mtime(s) or 0) > t_gds]

@@ -45,7 +45,6 @@ file) -- each is a problem, and a test that finds one fails.
 from __future__ import annotations
 
 import argparse
-import hashlib
 import json
 import os
 import resource
@@ -58,6 +57,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cells import CELLS, cell_module
+from . import fresh
 from .fresh import cell_sources, module_sources
 from .proc import run_in_group
 from .schematic import SchematicError, committed_cdl, parse_cdl
@@ -366,8 +366,7 @@ def kit_verdict_parts(run_dir: Path, top: str, ports: list[str]) -> tuple[bool, 
     return log_match, problems + db, port
 
 
-def sha256(path: Path) -> str:
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+sha256 = fresh.sha256
 
 
 def _hashed(path: Path) -> dict:
@@ -497,13 +496,6 @@ def report_dict(results: list[Result], jobs: int, wall_s: float, cpu_s: float) -
             "rows": {r.cell: row_entry(r) for r in results}}
 
 
-def _mtime(p) -> int | None:
-    try:
-        return Path(p).stat().st_mtime_ns
-    except OSError:
-        return None
-
-
 def _is_hashed(h) -> bool:
     return isinstance(h, dict) and isinstance(h.get("path"), str) and isinstance(h.get("sha256"), str)
 
@@ -549,16 +541,10 @@ def check_report(report: Path, expected: list[dict]) -> tuple[dict | None, dict]
     if not _well_formed(data):
         probs[""].append("verdict file is not an LVS verdict (keys or types wrong)")
         return None, probs
-    t_rep = _mtime(report)
     made_from: list[Path] = []
     for e in expected:
         made_from += [Path(e["gds"]), *map(Path, e["cdl"].values()), *row_sources(e["row"])]
-    for p in dict.fromkeys(made_from):
-        t = _mtime(p)
-        if t is None:
-            probs[""].append(f"{p} is missing")
-        elif t > t_rep:
-            probs[""].append(f"verdict file is older than {p}")
+    probs[""] += fresh.older_than(report, made_from)
     extra = sorted(set(data["rows"]) - {e["cell"] for e in expected})
     if extra:
         probs[""].append(f"verdict file holds rows no longer built: {extra}")
@@ -592,13 +578,7 @@ def check_report(report: Path, expected: list[dict]) -> tuple[dict | None, dict]
                 mine.append(f"run folder file {h['path']} is missing")
             elif sha256(h["path"]) != h["sha256"]:
                 mine.append(f"run folder file {h['path']} changed since the verdict")
-        t_gds = _mtime(e["gds"])
-        if t_gds is not None:
-            for src in gds_sources(e["row"]):
-                ts = _mtime(src)
-                if ts is not None and ts > t_gds:
-                    mine.append(f"{Path(e['gds']).name} is older than its source {src} "
-                                "(the layout step did not rewrite it)")
+        mine += fresh.layout_older_than_sources(e["gds"], gds_sources(e["row"]))
     return data, probs
 
 

@@ -74,3 +74,24 @@ def test_cell_sources_are_the_two_sources_of_each_cell():
     for c in CELLS:
         assert ROOT / "cells" / c / f"{c}.py" in srcs and ROOT / "cells" / c / f"{c}.stick" in srcs
     assert all(s.is_file() for s in srcs)
+
+
+def test_older_than_names_each_missing_or_newer_source(tmp_path):
+    """The age check shared by the DRC, LVS and block verdict files: a source
+    newer than the output, or missing, is a problem; all older: none."""
+    import os
+
+    from iltri import fresh
+    out, a, b = tmp_path / "v.json", tmp_path / "a", tmp_path / "b"
+    for p in (a, b, out):
+        p.write_text("x")
+    t = out.stat().st_mtime
+    os.utime(a, (t - 10, t - 10))
+    os.utime(b, (t - 10, t - 10))
+    assert fresh.older_than(out, [a, b]) == []
+    os.utime(b, (t + 10, t + 10))
+    assert fresh.older_than(out, [a, b]) == [f"verdict file is older than {b}"]
+    assert fresh.older_than(out, [tmp_path / "gone"]) == [f"{tmp_path / 'gone'} is missing"]
+    assert fresh.older_than(tmp_path / "no-output", [a]) != []
+    assert fresh.layout_older_than_sources(out, [a]) == []
+    assert fresh.layout_older_than_sources(out, [b]) != []
