@@ -200,13 +200,19 @@ def area_um2(nm2: int) -> str:
     return "0" if s in ("-0", "") else s
 
 
-def antenna_lines(name: str, pin: str, direction: str, geom: CellGeom) -> list[str]:
-    """The antenna statements of one pin, as the kit's LEF writes them: gate
-    area on inputs (with the oxide model), diffusion area on outputs and on
-    any input that reaches diffusion. Raises on an input without gate area
-    or an output without diffusion area (the layout's net reaches nothing)."""
+def antenna_expected(name: str, pin: str, direction: str,
+                     geom: CellGeom) -> tuple[list[tuple[int, str, str]], list[tuple[int, str]]]:
+    """The antenna statements one pin must carry, from the layout, as the
+    kit's LEF gives them: (gate statements [(area nm2, layer, oxide model)],
+    diffusion statements [(area nm2, layer)]). Gate area on inputs (with the
+    oxide model), diffusion area on outputs and on any input that reaches
+    diffusion, nothing on supply pins. The one statement of this rule: the
+    writer (`antenna_lines`) and the check (`check_antenna`) both use it.
+    Raises on a signal pin without a labelled net, an input without gate
+    area or an output without diffusion area (the layout's net reaches
+    nothing)."""
     if direction not in ("input", "output", "inout"):
-        return []
+        return [], []
     a = geom.antenna.get(pin)
     if a is None:
         raise LefError(f"{name}.{pin}: no labelled net in the layout for its antenna areas")
@@ -214,12 +220,19 @@ def antenna_lines(name: str, pin: str, direction: str, geom: CellGeom) -> list[s
         raise LefError(f"{name}.{pin}: input pin without gate area in the layout")
     if direction == "output" and a.diff_nm2 <= 0:
         raise LefError(f"{name}.{pin}: output pin without diffusion area in the layout")
-    out = []
-    if a.diff_nm2 > 0:
-        out.append(f"    ANTENNADIFFAREA {area_um2(a.diff_nm2)} LAYER {ANTENNA_LAYER} ;")
-    if direction in ("input", "inout"):
-        out += [f"    ANTENNAMODEL {ANTENNA_MODEL} ;",
-                f"    ANTENNAGATEAREA {area_um2(a.gate_nm2)} LAYER {ANTENNA_LAYER} ;"]
+    gate = [(a.gate_nm2, ANTENNA_LAYER, ANTENNA_MODEL)] if direction in ("input", "inout") else []
+    diff = [(a.diff_nm2, ANTENNA_LAYER)] if a.diff_nm2 > 0 else []
+    return gate, diff
+
+
+def antenna_lines(name: str, pin: str, direction: str, geom: CellGeom) -> list[str]:
+    """The antenna statements of one pin (`antenna_expected`) as LEF lines:
+    the diffusion area first, then the oxide model and the gate area."""
+    gate, diff = antenna_expected(name, pin, direction, geom)
+    out = [f"    ANTENNADIFFAREA {area_um2(a)} LAYER {layer} ;" for a, layer in diff]
+    for a, layer, model in gate:
+        out += [f"    ANTENNAMODEL {model} ;",
+                f"    ANTENNAGATEAREA {area_um2(a)} LAYER {layer} ;"]
     return out
 
 
@@ -578,24 +591,20 @@ def check_on_shapes(m: Macro, geom: CellGeom) -> list[str]:
 
 
 def check_antenna(m: Macro, geom: CellGeom) -> list[str]:
-    """Each pin's antenna statements are exactly the ones `antenna_lines`
-    gives from the layout: the same areas (exact), layer and oxide model, and
-    none on a pin that should carry none."""
+    """Each pin's antenna statements are exactly the ones `antenna_expected`
+    gives from the layout (the rule the writer uses): the same areas (exact),
+    layer and oxide model, and none on a pin that should carry none. A pin
+    for which the layout gives no figures is a problem."""
     ports = dict(cell_module(m.name).PORTS)
     p = []
     for n, pin in m.pins.items():
         if n not in ports:
             continue
-        want_gate, want_diff = [], []
-        a = geom.antenna.get(n)
-        if ports[n] in ("input", "output", "inout"):
-            if a is None:
-                p.append(f"{m.name}.{n}: no labelled net in the layout for its antenna areas")
-                continue
-            if a.diff_nm2 > 0:
-                want_diff = [(a.diff_nm2, ANTENNA_LAYER)]
-            if ports[n] in ("input", "inout"):
-                want_gate = [(a.gate_nm2, ANTENNA_LAYER, ANTENNA_MODEL)]
+        try:
+            want_gate, want_diff = antenna_expected(m.name, n, ports[n], geom)
+        except LefError as exc:
+            p.append(str(exc))
+            continue
         for kind, got, want in (("ANTENNAGATEAREA", pin.gate_area, want_gate),
                                 ("ANTENNADIFFAREA", pin.diff_area, want_diff)):
             if got != want:
