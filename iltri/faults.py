@@ -41,25 +41,27 @@ class FaultDataError(ValueError):
     """A class, a cell or a catalogue entry that cannot be decided or read."""
 
 
-@lru_cache(maxsize=None)
-def devices(cell: str) -> tuple[tuple[str, str, str, str, str], ...]:
-    """(name, d, g, s, b) of each M device in the cell's committed CDL."""
-    from .schematic import committed_cdl, parse_cdl
+def devices_in(path, cell: str) -> tuple:
+    """The devices (`iltri.schematic.Device`: name, d, g, s, b, model, W, L,
+    ng, m) of `.SUBCKT cell` in the CDL file `path`. Raises FaultDataError on
+    a missing file and on any line it cannot read as a device, a .SUBCKT or
+    .ENDS line, a comment or a continuation (an `X` call included)."""
+    from .schematic import SchematicError, cdl_devices
 
-    path = committed_cdl(cell)
     if not path.is_file():
         raise FaultDataError(f"{cell}: CDL missing: {path}")
-    subs = parse_cdl(path.read_text(), str(path))
-    if cell not in subs:
-        raise FaultDataError(f"{path}: no .SUBCKT {cell}")
-    out = []
-    for _ln, line in subs[cell]["lines"]:
-        tok = line.split()
-        if tok[0][0].upper() == "M":
-            if len(tok) < 6:
-                raise FaultDataError(f"{path}: device line not understood: {line!r}")
-            out.append(tuple(tok[:5]))
-    return tuple(out)
+    try:
+        return tuple(cdl_devices(path.read_text(), str(path), cell))
+    except SchematicError as exc:
+        raise FaultDataError(str(exc)) from None
+
+
+@lru_cache(maxsize=None)
+def devices(cell: str) -> tuple:
+    """The devices of the cell's committed CDL (see `devices_in`)."""
+    from .schematic import committed_cdl
+
+    return devices_in(committed_cdl(cell), cell)
 
 
 def ports(cell: str) -> dict[str, str]:
@@ -73,7 +75,7 @@ def signal_ports(cell: str) -> list[str]:
 def internal_nodes(cell: str) -> list[str]:
     """Nets of the cell's devices that are not ports."""
     p = ports(cell)
-    nets = {n for dev in devices(cell) for n in dev[1:]}
+    nets = {n for dev in devices(cell) for n in (dev.d, dev.g, dev.s, dev.b)}
     return sorted(n for n in nets if n not in p)
 
 
@@ -85,10 +87,10 @@ def stacked_input_pairs(cell: str) -> list[tuple[str, str, str]]:
     inputs = {n for n, d in ports(cell).items() if d == "input"}
     out = []
     for net in internal_nodes(cell):
-        chan = [d for d in devices(cell) if net in (d[1], d[3])]
-        gated = [d for d in devices(cell) if d[2] == net]
+        chan = [d for d in devices(cell) if net in (d.d, d.s)]
+        gated = [d for d in devices(cell) if d.g == net]
         if len(chan) == 2 and not gated:
-            a, b = chan[0][2], chan[1][2]
+            a, b = chan[0].g, chan[1].g
             if a in inputs and b in inputs and a != b:
                 out.append((a, b, net))
     return out

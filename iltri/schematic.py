@@ -26,6 +26,7 @@ import subprocess
 import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
+from typing import NamedTuple
 
 from .cells import CELLS, cell_dir, cell_module
 from .spec import BUILD, ROOT, spec
@@ -244,6 +245,43 @@ def parse_cdl(text: str, source: str) -> dict:
     if cur is not None:
         raise SchematicError(f"{source}: .SUBCKT {cur} has no .ENDS")
     return subckts
+
+
+class Device(NamedTuple):
+    """One M line of a CDL in the form this step writes."""
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    w_nm: float
+    l_nm: float
+    ng: int
+    m: int
+
+
+_DEVICE = re.compile(r"(M\S*) (\S+) (\S+) (\S+) (\S+) (\S+) "
+                     r"w=(\d+\.\d\d)n l=(\d+\.\d\d)n ng=(\d+) m=(\d+)")
+
+
+def cdl_devices(text: str, source: str, cell: str) -> list[Device]:
+    """The devices of `.SUBCKT cell` of a CDL in the form this step writes
+    (`M` name, drain, gate, source, bulk, model, `w=..n l=..n ng=.. m=..`).
+    Raises SchematicError on any line that is not a comment, a continuation,
+    a .SUBCKT or .ENDS line or such a device line (an `X` call included),
+    and when the file has no `.SUBCKT cell`."""
+    subs = parse_cdl(text, source)
+    if cell not in subs:
+        raise SchematicError(f"{source}: no .SUBCKT {cell}")
+    out = []
+    for ln, line in subs[cell]["lines"]:
+        m = _DEVICE.fullmatch(line)
+        if not m:
+            raise SchematicError(f"{source}:{ln}: not a device line: {line!r}")
+        name, d, g, s, b, model, w, l, ng, mult = m.groups()
+        out.append(Device(name, d, g, s, b, model, float(w), float(l), int(ng), int(mult)))
+    return out
 
 
 def committed_cdl(name: str) -> Path:

@@ -7,6 +7,7 @@ the cell; the test exists. The pairs to which a fault does not apply are
 listed in the catalogue with their reason, and agree with that decision."""
 from __future__ import annotations
 
+import re
 import subprocess
 import sys
 from functools import lru_cache
@@ -101,6 +102,56 @@ def test_classes_from_cell_data():
     assert no_dev == {"iltri_tap", "iltri_fill1", "iltri_fill2", "iltri_fill4"}
     assert set(on("every_cell_with_devices")) == set(CELLS) - no_dev
     assert set(on("cells_with_signal_pins")) == set(CELLS) - no_dev
+
+
+GARBLED_CDL = {
+    "subckt_call": lambda t: t.replace(".ENDS", "XI0 A Y VDD VSS iltri_inv_x1\n.ENDS"),
+    "resistor": lambda t: t.replace(".ENDS", "R1 A Y 1k\n.ENDS"),
+    "junk_line": lambda t: t.replace(".ENDS", "this is not spice\n.ENDS"),
+    "device_short": lambda t: t.replace(" VSS sg13_lv_nmos", " sg13_lv_nmos", 1),
+    "device_no_w": lambda t: re.sub(r" w=\S+", "", t, count=1),
+    "device_param_garbled": lambda t: t.replace("l=130.00n", "l=13O.00n", 1),
+    "line_outside_subckt": lambda t: t + "MN9 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1\n",
+    "no_ends": lambda t: t.replace(".ENDS", ""),
+    "other_subckt": lambda t: t.replace(".SUBCKT iltri_inv_x1 ", ".SUBCKT iltri_inv_y1 "),
+}
+
+
+def test_cdl_copy_reads():
+    """The copy the garbled cases start from reads as the committed CDL does."""
+    from iltri.schematic import committed_cdl
+
+    assert faults.devices_in(committed_cdl("iltri_inv_x1"), "iltri_inv_x1") == \
+        faults.devices("iltri_inv_x1")
+    assert [d.name for d in faults.devices("iltri_inv_x1")] == ["MN0", "MP0"]
+
+
+@pytest.mark.parametrize("change", sorted(GARBLED_CDL))
+def test_garbled_cdl_fails(change, tmp_path, monkeypatch):
+    """A copy of a cell's CDL with a line that is no device, .SUBCKT/.ENDS,
+    comment or continuation (an X call included) is an error, not skipped;
+    also through `devices(cell)` with the cell's CDL pointing at the copy."""
+    from iltri import schematic
+
+    text = schematic.committed_cdl("iltri_inv_x1").read_text()
+    bad = tmp_path / "iltri_inv_x1.cdl"
+    bad.write_text(GARBLED_CDL[change](text))
+    assert bad.read_text() != text
+    with pytest.raises(faults.FaultDataError):
+        faults.devices_in(bad, "iltri_inv_x1")
+    monkeypatch.setattr(schematic, "committed_cdl", lambda cell: bad)
+    faults.devices.cache_clear()
+    try:
+        with pytest.raises(faults.FaultDataError):
+            faults.devices("iltri_inv_x1")
+    finally:
+        monkeypatch.undo()
+        faults.devices.cache_clear()
+
+
+def test_missing_cdl_fails(tmp_path):
+    with pytest.raises(faults.FaultDataError, match="CDL missing"):
+        faults.devices_in(tmp_path / "none.cdl", "iltri_inv_x1")
 
 
 def test_unknown_class_fails():
