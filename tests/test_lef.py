@@ -2,24 +2,30 @@
 equals the one regenerated from the layout; every pin lies on its shape, holds
 a Via1 on a track crossing and is named as the cell's ports; each signal pin's
 antenna areas equal the layout's, the gate areas also the CDL's W x L and the
-diffusion areas Magic's drain and source areas, and the method reproduces the
+diffusion areas within 1 % of Magic's drain and source areas (the last
+whole nm2 inside that limit on each side passes, one nm2 past it fails), and
+the method reproduces the
 kit's own LEF figures on kit cells; OpenROAD reads the library after the
 kit's tech LEF. Then the cases of tests/cases/lef, each a patch to a copy. Of
 a committed LEF: the fault lef_pin_off_shape of section 4.9 on every cell
 with signal pins, one grid step past the zero tolerance (fails), and exactly
 at it (passes), two pins' names swapped (each on the other's net), a pin
 missing, a cut file, a SIZE one grid step off the prBoundary each way, an
-antenna area halved, doubled or dropped. Of a layout: a cut GDS, no
+antenna area halved, doubled or dropped, a gate and a diffusion area one nm2
+(the smallest step the LEF writes) above and below the layout's. Of a layout: a cut GDS, no
 prBoundary, a pin without its label, no layout at all."""
 from __future__ import annotations
 
+import math
 import re
+from decimal import Decimal
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
 import yaml
 
-from iltri import lef
+from iltri import faults, lef
 from iltri.cells import CELLS, cell_module
 from iltri.tech import LAYERS, RULES, um2dbu
 
@@ -172,7 +178,7 @@ def _apply(case: dict, text: str) -> str:
         swap = {f"  PIN {a}": f"  PIN {b}", f"  END {a}": f"  END {b}",
                 f"  PIN {b}": f"  PIN {a}", f"  END {b}": f"  END {a}"}
         lines = [swap.get(ln, ln) for ln in lines]
-    elif op in ("antenna_scale", "antenna_drop"):
+    elif op in ("antenna_scale", "antenna_drop", "antenna_add"):
         a, b = _pin_block(lines, p["pin"])
         hits = [i for i in range(a, b) if lines[i].strip().startswith(p["statement"] + " ")]
         assert len(hits) == 1, f"{p['pin']}: {len(hits)} {p['statement']} lines"
@@ -181,7 +187,8 @@ def _apply(case: dict, text: str) -> str:
             del lines[i]
         else:
             w = lines[i].split()
-            n = round(float(w[1]) * 1e6 * p["factor"])
+            n = round(float(w[1]) * 1e6)
+            n = round(n * p["factor"]) if op == "antenna_scale" else n + p["nm2"]
             lines[i] = lines[i].replace(f" {w[1]} ", f" {lef.area_um2(n)} ")
     elif op == "cut":
         return text[: int(len(text) * p["keep_fraction"])]
@@ -306,46 +313,47 @@ def test_antenna_method_gives_kit_figures(cell):
 
 def _cdl_gate_nm2(cell: str) -> dict[str, int]:
     """{net: sum of W x L (nm2) of the gates on it}, from the committed CDL
-    written from the Hdl21 module (independent of the layout)."""
-    from iltri.schematic import committed_cdl, parse_cdl
-
+    written from the Hdl21 module (independent of the layout; read by
+    `faults.devices`, the one reader of a cell's CDL devices). W is the
+    width of all fingers together, as in the kit's CDL (sg13g2_buf_2's
+    output NMOS: w=1.48u ng=2), so a device counts W x L x m."""
     out: dict[str, int] = {}
-    for _ln, line in parse_cdl(committed_cdl(cell).read_text(), cell)[cell]["lines"]:
-        tok = line.split()
-        kv = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
-        w, l = (round(float(kv[k].rstrip("n"))) for k in ("w", "l"))
-        m = int(kv.get("m", "1")) * int(kv.get("ng", "1"))
-        out[tok[2]] = out.get(tok[2], 0) + w * l * m
+    for d in faults.devices(cell):
+        out[d.g] = out.get(d.g, 0) + round(d.w_nm) * round(d.l_nm) * d.m
     return out
 
 
 def _cdl_terminal_w_nm(cell: str) -> dict[str, int]:
     """{net: sum of W (nm) of the device channel terminals (drain, source) on it}."""
-    from iltri.schematic import committed_cdl, parse_cdl
-
     out: dict[str, int] = {}
-    for _ln, line in parse_cdl(committed_cdl(cell).read_text(), cell)[cell]["lines"]:
-        tok = line.split()
-        kv = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
-        w = round(float(kv["w"].rstrip("n")))
-        for net in (tok[1], tok[3]):
-            out[net] = out.get(net, 0) + w
+    for d in faults.devices(cell):
+        for net in (d.d, d.s):
+            out[net] = out.get(net, 0) + round(d.w_nm)
     return out
 
 
-MAGIC_REL = 0.01   # Magic prints AD/AS to 4 digits; a halved or doubled area is far outside
+MAGIC_REL = Fraction(1, 100)  # Magic prints AD/AS to 4 digits; a halved or doubled area is far outside
+_SI = {"": 1, "a": Fraction(1, 10**18), "f": Fraction(1, 10**15), "p": Fraction(1, 10**12),
+       "n": Fraction(1, 10**9), "u": Fraction(1, 10**6), "m": Fraction(1, 10**3)}
 
 
-def _magic_diff_um2(cell: str) -> dict[str, float]:
-    """{net: sum of the drain (ad) and source (as) areas of the devices on it}
-    in Magic's extracted netlist of the cell (the extraction step's output):
-    a second tool's count of the diffusion on each net (Magic splits a shared
-    diffusion between its devices)."""
+def _exact_m2_to_nm2(text: str) -> Fraction:
+    """A SPICE area in m2 as Magic writes it (`0.2516p`) -> nm2, exactly."""
+    m = re.fullmatch(r"(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([a-zA-Z]?)", text)
+    assert m and m.group(2).lower() in _SI, f"area not understood: {text!r}"
+    return Fraction(Decimal(m.group(1))) * _SI[m.group(2).lower()] * 10**18
+
+
+def _magic_diff_nm2(cell: str) -> dict[str, Fraction]:
+    """{net: sum of the drain (ad) and source (as) areas of the devices on it},
+    in nm2, exact, in Magic's extracted netlist of the cell (the extraction
+    step's output): a second tool's count of the diffusion on each net (Magic
+    splits a shared diffusion between its devices)."""
     from iltri import extract
 
     path = extract.pex_path(cell)
     assert path.is_file(), f"extracted netlist missing: {path} (run python3 -m iltri.extract)"
-    out: dict[str, float] = {}
+    out: dict[str, Fraction] = {}
     n = 0
     for line in path.read_text().splitlines():
         tok = line.split()
@@ -354,7 +362,7 @@ def _magic_diff_um2(cell: str) -> dict[str, float]:
         kv = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
         assert "ad" in kv and "as" in kv, f"{path}: device without ad/as: {line}"
         for net, key in ((tok[1], "ad"), (tok[3], "as")):
-            out[net] = out.get(net, 0.0) + extract.spice_value(kv[key]) * 1e12
+            out[net] = out.get(net, Fraction(0)) + _exact_m2_to_nm2(kv[key])
         n += 1
     assert n, f"{path}: no devices read"
     return out
@@ -371,11 +379,12 @@ def cdl_antenna_problems(text: str, cell: str) -> list[str]:
     ANTENNADIFFAREA is there, nonzero, within sane bounds of the W on its
     drains and sources in the CDL (at least W x (Cnt.a / 2 + Cnt.f), half a
     contacted diffusion shared by two gates, the least a contacted terminal
-    has; at most W x 1 um), and within MAGIC_REL of the drain and source
-    areas Magic's extraction gives the net."""
+    has; at most W x 1 um), and within MAGIC_REL (1 %, at most, compared
+    exactly in nm2) of the drain and source areas Magic's extraction gives
+    the net."""
     ports = dict(cell_module(cell).PORTS)
     gates, ws = _cdl_gate_nm2(cell), _cdl_terminal_w_nm(cell)
-    magic = _magic_diff_um2(cell)
+    magic = _magic_diff_nm2(cell)
     least = um2dbu(RULES["Cnt.a_size"] / 2 + RULES["Cnt.f_to_gate"])
     p = []
     for n, pin in _lef_antenna(text, cell).items():
@@ -390,9 +399,10 @@ def cdl_antenna_problems(text: str, cell: str) -> list[str]:
             if len(got) != 1 or not (0 < w * least <= got[0] <= w * 1000):
                 p.append(f"{cell}.{n}: ANTENNADIFFAREA {got} nm2 outside "
                          f"[{w * least}, {w * 1000}] for W {w} nm on its terminals")
-            elif abs(got[0] * 1e-6 - magic.get(n, 0.0)) > MAGIC_REL * magic.get(n, 0.0) or n not in magic:
-                p.append(f"{cell}.{n}: ANTENNADIFFAREA {got[0] * 1e-6} um2, Magic's "
-                         f"drain and source areas {magic.get(n)} um2")
+            elif n not in magic or abs(got[0] - magic[n]) > MAGIC_REL * magic[n]:
+                p.append(f"{cell}.{n}: ANTENNADIFFAREA {lef.area_um2(got[0])} um2, Magic's "
+                         f"drain and source areas "
+                         f"{float(magic[n]) * 1e-6 if n in magic else None} um2")
         if d not in SIGNAL and (pin.gate_area or pin.diff_area):
             p.append(f"{cell}.{n}: antenna area on a supply pin")
     return p
@@ -408,12 +418,72 @@ def test_antenna_against_cdl(cell):
 
 def test_antenna_figures_kit_counterparts():
     """iltri_inv_x2 has the kit's sg13g2_inv_2 devices (W 2 x 0.74 / 2 x 1.12
-    um) and gives its figures; iltri_buf_x2's output stage is sg13g2_buf_2's."""
+    um): its A gate area equals the kit's. iltri_buf_x2's output stage has
+    sg13g2_buf_2's (W 2 x 0.74 / 2 x 1.12 um): its X diffusion area equals
+    the kit's 0.7068 um2. Its A gate area is not the kit's: its first stage
+    is wider (W 0.74 / 1.12 um against the kit's 0.64 / 1.00 um), 0.2418 um2
+    against the kit's 0.2132 um2."""
     inv = _lef_antenna(_committed(lef.committed_lef("iltri_inv_x2")), "iltri_inv_x2")
     kit = _kit_antenna("sg13g2_inv_2")
     assert inv["A"].gate_area[0][0] == round(kit["A"]["ANTENNAGATEAREA"] * 1e6)
     buf = _lef_antenna(_committed(lef.committed_lef("iltri_buf_x2")), "iltri_buf_x2")
-    assert buf["X"].diff_area[0][0] > 0 and buf["A"].gate_area[0][0] > 0
+    kit = _kit_antenna("sg13g2_buf_2")
+    assert kit["X"]["ANTENNADIFFAREA"] == 0.7068 and kit["A"]["ANTENNAGATEAREA"] == 0.2132, kit
+    assert [a for a, _l in buf["X"].diff_area] == [706800]
+    assert [a for a, _l, _m in buf["A"].gate_area] == [241800]
+
+
+def _with_area(text: str, pin: str, statement: str, nm2: int) -> str:
+    """A copy of a cell LEF with one pin's statement set to nm2."""
+    lines = text.split("\n")
+    a, b = _pin_block(lines, pin)
+    hits = [i for i in range(a, b) if lines[i].strip().startswith(statement + " ")]
+    assert len(hits) == 1, f"{pin}: {len(hits)} {statement} lines"
+    w = lines[hits[0]].split()
+    lines[hits[0]] = lines[hits[0]].replace(f" {w[1]} ", f" {lef.area_um2(nm2)} ")
+    out = "\n".join(lines)
+    assert out != text
+    return out
+
+
+def test_lef_area_step_is_1nm2():
+    """The LEF writes areas to 0.000001 um2 (1 nm2), and reads them back exactly:
+    the +-1 nm2 cases of tests/cases/lef are one step of what it writes."""
+    assert lef.area_um2(1) == "0.000001" and lef.area_um2(706801) == "0.706801"
+    text = _committed(lef.committed_lef("iltri_buf_x2"))
+    for n in (706799, 706801):
+        pins = _lef_antenna(_with_area(text, "X", "ANTENNADIFFAREA", n), "iltri_buf_x2")
+        assert pins["X"].diff_area == [(n, "Metal1")]
+
+
+# outputs whose W bound (above) lies outside 1 % of Magic's figure on both
+# sides; the buffers' X has exactly the least area of that bound, so an area
+# 1 % lower fails that bound first
+MAGIC_CELLS = [("iltri_inv_x1", "Y"), ("iltri_slg_and2_x1", "XF")]
+
+
+@pytest.mark.parametrize("side", ["above", "below"])
+@pytest.mark.parametrize("where", ["past", "inside"])
+@pytest.mark.parametrize("cell,pin", MAGIC_CELLS)
+def test_antenna_magic_limit(cell, pin, side, where):
+    """The 1 % comparison with Magic's areas at its limit: an output's
+    ANTENNADIFFAREA set to the last whole nm2 within 1 % of Magic's figure on
+    each side passes the independent check; one nm2 further fails it."""
+    magic = _magic_diff_nm2(cell)[pin]
+    if side == "above":
+        edge = math.floor(magic * (1 + MAGIC_REL))
+        n = edge + 1 if where == "past" else edge
+    else:
+        edge = math.ceil(magic * (1 - MAGIC_REL))
+        n = edge - 1 if where == "past" else edge
+    assert (abs(n - magic) > MAGIC_REL * magic) == (where == "past")  # the case is what it says
+    text = _with_area(_committed(lef.committed_lef(cell)), pin, "ANTENNADIFFAREA", n)
+    problems = cdl_antenna_problems(text, cell)
+    if where == "past":
+        assert any(p.startswith(f"{cell}.{pin}: ANTENNADIFFAREA {lef.area_um2(n)} um2, Magic's")
+                   for p in problems), problems
+    else:
+        assert problems == [], problems
 
 
 @pytest.mark.parametrize("factor", [0.5, 2.0])
