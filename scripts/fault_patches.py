@@ -4,7 +4,12 @@ when a cell's source changes (`python3 scripts/fault_patches.py`); the patches
 themselves are committed and are what the tests apply, to copies.
 
 Each patch is named <variant>-<cell>.patch; its first lines say it is a
-deliberate test bug, name the fault and say what it changes."""
+deliberate test bug, name the fault and say what it changes.
+
+The fault only_contact_removed is not a patch of a source: its cases
+(tests/cases/lvs/only_contact_removed-<cell>.yaml, written by hand) each name
+one Cont or Via1 cut of the built layout, which tests/test_lvs.py deletes
+from a copy, nothing else."""
 from __future__ import annotations
 
 import difflib
@@ -42,30 +47,6 @@ for c in ("iltri_inv_x1", "iltri_inv_x2", "iltri_inv_x4"):
     cdl_edits(c, "MN0", "MP0", ("A", "Y"), 740, 130)
 for c in ("iltri_buf_x2", "iltri_buf_x4"):
     cdl_edits(c, "MN1", "MP0", ("A", "X"), 740, 130)
-
-# only_contact_removed: the A gate's only poly contact
-EDITS += [
-    ("only_contact_removed", "only_contact_removed", "iltri_inv_x1", "stick",
-     [("pcont N.1 t6 l v\nm1 A 0.24,t6 N.1\n", "m1 A 0.24,t6 0.64,t6\n", None)],
-     "Deletes the A gate's only poly contact (the pcont with its poly pad): the A wire\n"
-     "# still ends where the contact was, the gates float and the pin reaches nothing."),
-    ("only_contact_removed", "only_contact_removed", "iltri_inv_x2", "stick",
-     [("pcon 0.72,t7\n", "", None)],
-     "Deletes the only poly contact from the A pin's Metal1 to the gates' poly bar,\n"
-     "# so that the gates float and the pin reaches nothing."),
-    ("only_contact_removed", "only_contact_removed", "iltri_inv_x4", "stick",
-     [("pcon 0.72,t7\n", "", None)],
-     "Deletes the only poly contact from the A pin's Metal1 to the gates' poly bar,\n"
-     "# so that the four gates float and the pin reaches nothing."),
-    ("only_contact_removed", "only_contact_removed", "iltri_buf_x2", "stick",
-     [("pcont N.1 t6 r v\nm1 A N.1 1.20,t6\n", "m1 A 0.775,t6 1.20,t6\n", None)],
-     "Deletes the A gate's only poly contact (the pcont with its poly pad): the A wire\n"
-     "# still ends where the contact was, the first stage's gates float."),
-    ("only_contact_removed", "only_contact_removed", "iltri_buf_x4", "stick",
-     [("pcont N.1 t6 r v\nm1 A N.1 1.20,t6\n", "m1 A 0.745,t6 1.20,t6\n", None)],
-     "Deletes the A gate's only poly contact (the pcont with its poly pad): the A wire\n"
-     "# still ends where the contact was, the first stage's gates float."),
-]
 
 # inner_node_cut: the buffers' inner node AN, cut on t7 between the first
 # stage's drains and the output stage's gate contact

@@ -11,8 +11,10 @@ disagrees, or when its verdict (the kit's log, the .lvsdb, the port order)
 is not a pass. Each of these is tested on a verdict file made for the test.
 
 Every cell matches; every patch in tests/cases/lvs/ applied to
-a copy of a cell's source (its CDL or its stick file) makes the step fail, and
-the kit's deck itself reports the mismatch; a missing, truncated or garbled
+a copy of a cell's source (its CDL or its stick file), and every cut case
+there (a YAML file naming one Cont or Via1 cut, deleted from a copy of the
+built layout of the cell between two taps, nothing else changed), makes the
+step fail, and the kit's deck itself reports the mismatch; a missing, truncated or garbled
 input, log or report, a run past its time limit and a missing kit script
 each make the step fail, and so does an empty (0-byte) layout or one without its
 top cell. The routed block uses the same launcher and verdict
@@ -40,6 +42,7 @@ from iltri.spec import BUILD, ROOT
 
 CASES = ROOT / "tests" / "cases" / "lvs"
 PATCHES = sorted(CASES.glob("*.patch"))
+CUTS = sorted(CASES.glob("*.yaml"))          # a cut deleted from a copy of a built layout
 LOGIC = next(c for c in CELLS if lvs.has_devices(lvs.read_subckt(lvs.committed_cdl(c), c)))
 # a cell without devices, compared in a row beside the reference cell
 CTX = next(c for c in CELLS if not lvs.has_devices(lvs.read_subckt(lvs.committed_cdl(c), c)))
@@ -292,7 +295,118 @@ def apply_patch(patch: Path, dest: Path) -> tuple[str, Path]:
     return cell, copy
 
 
+CUT_LAYERS = ("Cont", "Via1")
+
+
+def _snapshot(ly, top) -> dict:
+    """Every layer's shapes of the layout below `top`, flattened and merged,
+    and its texts: what a cut case must leave unchanged but for the cut."""
+    import klayout.db as kdb
+
+    out = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        key = (info.layer, info.datatype)
+        out[key] = kdb.Region(top.begin_shapes_rec(li)).merged()
+        out[(key, "texts")] = sorted((t.string, t.x, t.y) for t in
+                                     kdb.Texts(top.begin_shapes_rec(li)).each())
+    return out
+
+
+def apply_cut(case_file: Path, dest: Path) -> tuple[str, Path]:
+    """Copy the built layout `<cell>_wrap` into dest and delete there the one
+    shape of the case's cut layer (Cont or Via1) in the cell `<cell>` that
+    holds the case's point (cell coordinates, um). Asserts that exactly one
+    cut went, that nothing else changed (every layer's shapes and texts
+    compared before and after) and that the cut opened the net of the pin
+    it names (the pin's gate area, from the layout's own netlist, drops to
+    none). Returns (cell, damaged copy). A case is named <variant>-<cell>.yaml."""
+    import klayout.db as kdb
+    import yaml
+
+    from iltri.antenna import net_areas
+    from iltri.tech import LAYERS, um2dbu
+
+    text = case_file.read_text()
+    head = "\n".join(text.splitlines()[:3]).lower()
+    assert "deliberate test bug" in head, f"{case_file}: first lines must say so"
+    case = yaml.safe_load(text)
+    cell, layer = case["cell"], case["layer"]
+    assert case_file.stem.endswith(f"-{cell}"), f"{case_file.name}: not named after {cell}"
+    assert layer in CUT_LAYERS, f"{case_file}: layer {layer} is not a cut layer {CUT_LAYERS}"
+    top_name, _, labelled = lvs.row_of(cell, lvs.committed_cdl(cell))
+    assert labelled == cell, f"{cell}: no devices, no wrapped layout to cut"
+    src = gds_of(cell)
+    assert src.is_file(), f"layout not built: {src}"
+    ly = kdb.Layout()
+    ly.read(str(src))
+    top, target = ly.cell(top_name), ly.cell(cell)
+    assert top is not None and target is not None, f"{src}: no {top_name} or {cell}"
+    before = _snapshot(ly, top)
+    areas_before = net_areas(ly, target)
+    li = ly.find_layer(*LAYERS[layer])
+    assert li is not None, f"{src}: no {layer} layer"
+    x, y = case["at"]
+    pt = kdb.Point(um2dbu(x), um2dbu(y))
+    shapes = target.shapes(li)
+    hits = [sh for sh in shapes.each() if sh.polygon is not None and sh.polygon.inside(pt)]
+    assert len(hits) == 1, f"{case_file.name}: {len(hits)} {layer} shapes of {cell} hold ({x}, {y})"
+    cut = hits[0].polygon
+    n_before = shapes.size()
+    shapes.erase(hits[0])
+    assert shapes.size() == n_before - 1
+    # nothing else changed: every other layer as it was, the cut layer less
+    # the cut alone (at each place the cell is placed)
+    after = _snapshot(ly, top)
+    assert set(after) == set(before), "layers changed"
+    removed = kdb.Region()
+    for inst in top.each_inst():
+        if inst.cell_index == target.cell_index():
+            removed.insert(cut.transformed(inst.cplx_trans))
+    assert removed.count() == 1, f"{cell} placed {removed.count()} times in {top_name}"
+    key = LAYERS[layer]
+    for k in before:
+        if k == key:
+            assert (removed - before[k]).is_empty(), f"{layer}: the cut was not there"
+            assert (after[k] ^ (before[k] - removed)).is_empty(), f"{layer}: more than the cut changed"
+            assert after[k].count() == before[k].count() - 1, f"{layer}: not exactly one cut removed"
+        elif isinstance(before[k], list):
+            assert after[k] == before[k], f"texts of layer {k[0]} changed"
+        else:
+            assert (after[k] ^ before[k]).is_empty(), f"layer {k} changed"
+    # the cut opened the pin's net: its gates are no longer on it
+    pin = case["opens"]
+    areas_after = net_areas(ly, target)
+    assert areas_before[pin].gate_nm2 > 0 and areas_after[pin].gate_nm2 == 0, \
+        (pin, areas_before.get(pin), areas_after.get(pin))
+    copy = dest / src.name
+    ly.write(str(copy))
+    return cell, copy
+
+
+@pytest.mark.parametrize("change", ["no_cut_there", "opens_nothing", "not_a_cut_layer"])
+def test_cut_case_checked(change, tmp_path):
+    """A cut case that misses its cut, deletes a cut that opens no pin's
+    gates, or names a layer that is no cut layer is refused before LVS runs."""
+    src = next(f for f in CUTS if f.stem.endswith("-iltri_inv_x1"))
+    text = src.read_text()
+    new = {"no_cut_there": text.replace("at: [0.64, 2.52]", "at: [0.30, 2.52]"),
+           # the NMOS drain's contact: Y keeps its PMOS drain, A keeps its gates
+           "opens_nothing": text.replace("at: [0.64, 2.52]", "at: [0.98, 1.68]"),
+           "not_a_cut_layer": text.replace("layer: Cont", "layer: Metal1")}[change]
+    assert new != text
+    bad = tmp_path / src.name
+    bad.write_text(new)
+    why = {"no_cut_there": "0 Cont shapes of iltri_inv_x1 hold", "opens_nothing": "^\\('A', ",
+           "not_a_cut_layer": "is not a cut layer"}[change]
+    with pytest.raises(AssertionError, match=why):
+        apply_cut(bad, tmp_path)
+
+
 def damaged_result(patch: Path, tmp_path: Path) -> lvs.Result:
+    if patch.suffix == ".yaml":
+        cell, copy = apply_cut(patch, tmp_path)
+        return lvs.run_cell(cell, gds=copy, run_dir=tmp_path / "run")
     cell, copy = apply_patch(patch, tmp_path)
     if copy.suffix == ".cdl":
         return lvs.run_cell(cell, cell_cdl=copy, run_dir=tmp_path / "run")
@@ -323,7 +437,7 @@ def _swap_named(problems: list[str]) -> bool:
     return any(".SUBCKT" in p and "!= PORTS" in p for p in problems)
 
 
-@pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
+@pytest.mark.parametrize("patch", PATCHES + CUTS, ids=[p.stem for p in PATCHES + CUTS])
 def test_damage_caught(patch, tmp_path):
     r = damaged_result(patch, tmp_path)
     assert not r.ok, f"{patch.name}: LVS passed a damaged copy"

@@ -1,6 +1,7 @@
 # The damage catalogue (Iltri specification, section 4.9): each fault of the
-# specification planted in CI on each built cell it applies to, as a patch to a
-# copy, with the test that applies it and the check that must catch it (alone:
+# specification planted in CI on each built cell it applies to, as a patch or a
+# case (`patch:`) that its test applies to a copy, with that test and the check
+# that must catch it (alone:
 # the check named catches it by itself, as the specification says). One entry
 # per fault and cell. Which cells a fault applies to is decided from the cells'
 # data by iltri/faults.py (`applies`); tests/test_faults.py fails on a built cell
@@ -8,22 +9,22 @@
 # (fault, cell) pair.
 faults:
   - {id: only_contact_removed, caught_by: lvs, cell: iltri_slg_and2_x1,
-     patch: tests/cases/lvs/only_contact_removed-iltri_slg_and2_x1.patch,
+     patch: tests/cases/lvs/only_contact_removed-iltri_slg_and2_x1.yaml,
      test: "tests/test_lvs.py::test_damage_caught[only_contact_removed-iltri_slg_and2_x1]"}
   - {id: only_contact_removed, caught_by: lvs, cell: iltri_inv_x1,
-     patch: tests/cases/lvs/only_contact_removed-iltri_inv_x1.patch,
+     patch: tests/cases/lvs/only_contact_removed-iltri_inv_x1.yaml,
      test: "tests/test_lvs.py::test_damage_caught[only_contact_removed-iltri_inv_x1]"}
   - {id: only_contact_removed, caught_by: lvs, cell: iltri_inv_x2,
-     patch: tests/cases/lvs/only_contact_removed-iltri_inv_x2.patch,
+     patch: tests/cases/lvs/only_contact_removed-iltri_inv_x2.yaml,
      test: "tests/test_lvs.py::test_damage_caught[only_contact_removed-iltri_inv_x2]"}
   - {id: only_contact_removed, caught_by: lvs, cell: iltri_inv_x4,
-     patch: tests/cases/lvs/only_contact_removed-iltri_inv_x4.patch,
+     patch: tests/cases/lvs/only_contact_removed-iltri_inv_x4.yaml,
      test: "tests/test_lvs.py::test_damage_caught[only_contact_removed-iltri_inv_x4]"}
   - {id: only_contact_removed, caught_by: lvs, cell: iltri_buf_x2,
-     patch: tests/cases/lvs/only_contact_removed-iltri_buf_x2.patch,
+     patch: tests/cases/lvs/only_contact_removed-iltri_buf_x2.yaml,
      test: "tests/test_lvs.py::test_damage_caught[only_contact_removed-iltri_buf_x2]"}
   - {id: only_contact_removed, caught_by: lvs, cell: iltri_buf_x4,
-     patch: tests/cases/lvs/only_contact_removed-iltri_buf_x4.patch,
+     patch: tests/cases/lvs/only_contact_removed-iltri_buf_x4.yaml,
      test: "tests/test_lvs.py::test_damage_caught[only_contact_removed-iltri_buf_x4]"}
   - {id: asymmetric_inputs_swapped, caught_by: lvs, cell: iltri_slg_and2_x1,
      patch: tests/cases/lvs/asymmetric_inputs_swapped-iltri_slg_and2_x1.patch,
