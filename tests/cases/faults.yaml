@@ -1,12 +1,11 @@
 # The damage catalogue (Iltri specification, section 4.9): each fault of the
 # specification planted in CI on each built cell it applies to, as a patch or a
 # case (`patch:`) that its test applies to a copy, with that test and the check
-# that must catch it (alone:
-# the check named catches it by itself, as the specification says). One entry
-# per fault and cell. Which cells a fault applies to is decided from the cells'
-# data by iltri/faults.py (`applies`); tests/test_faults.py fails on a built cell
-# that lacks a fault that applies to it, and the unmet list prints every such
-# (fault, cell) pair.
+# that must catch it (alone: the check named catches it by itself, as the
+# specification says). One entry per fault and cell. Which cells a fault
+# applies to is decided from the cells' data by iltri/faults.py (`applies`);
+# tests/test_faults.py fails on a built cell that lacks a fault that applies to
+# it, and the unmet list prints every such (fault, cell) pair.
 faults:
   - {id: only_contact_removed, caught_by: lvs, cell: iltri_slg_and2_x1,
      patch: tests/cases/lvs/only_contact_removed-iltri_slg_and2_x1.yaml,
