@@ -264,7 +264,7 @@ def fault_run(tmp_path_factory):
     return res, cases, errors
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", CELLS, ids=[fault_name(c) for c in CELLS])
 def test_spacing_fault_caught(cell, fault_run):
     """Fault spacing_below_rule on this cell: its damaged copy, checked in the
     one combined run, shows M1.b (and nothing else) inside its own box."""

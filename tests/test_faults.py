@@ -1,18 +1,25 @@
 """The damage catalogue (Iltri specification, section 4.9) as data: every
 fault of the specification is planted on every built cell it applies to (as
 `iltri.faults.applies` decides from the cell's data), one catalogue entry per
-fault and cell, naming its patch and the test that applies it; the patch says
-in its first lines that it is a deliberate test bug and names the fault and
-the cell; the test exists. The pairs to which a fault does not apply are
+fault and cell, naming its patch or case and the test that applies it; the
+patch or case says in its first lines that it is a deliberate test bug, names
+the fault and the cell and damages that cell; the test exists and its
+parametrisation names that patch or case. A catalogue lacking a pair puts it
+on the unmet list. The pairs to which a fault does not apply are
 listed in the catalogue with their reason, and agree with that decision."""
 from __future__ import annotations
 
+import difflib
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 from functools import lru_cache
+from pathlib import Path
 
 import pytest
+import yaml
 
 from iltri import faults, unmet
 from iltri.cells import CELLS
@@ -29,6 +36,75 @@ def _caught(f):
 
 def _eid(f):
     return f"{f['id']}-{f['cell']}"
+
+
+def _names_case(nodeid: str, patch: Path) -> bool:
+    """Whether the test id's parametrisation names the patch or case: the
+    id in brackets is the file's stem, or ends with "-<stem>" after the
+    other parameters (a corner)."""
+    m = re.fullmatch(r"[^\[\]]+::\w+\[([^\[\]]+)\]", nodeid)
+    return bool(m) and (m.group(1) == patch.stem or m.group(1).endswith("-" + patch.stem))
+
+
+def _enclosing_subckt(lines: list[str], j: int) -> str | None:
+    """The name of the .SUBCKT that line j of a CDL lies in (its .SUBCKT and
+    .ENDS lines included), or None."""
+    for k in range(j, -1, -1):
+        word = lines[k].split()[:1]
+        head = word[0].upper() if word else ""
+        if head == ".ENDS" and k != j:
+            return None
+        if head == ".SUBCKT":
+            return lines[k].split()[1] if len(lines[k].split()) > 1 else None
+    return None
+
+
+def _target_problems(fault, patch) -> list[str]:
+    """Whether the patch or case of a catalogue entry damages the entry's
+    cell: a patch of a stick file patches cells/<cell>/; a patch of a CDL,
+    applied to a copy, changes only lines of `.SUBCKT <cell>` (its line
+    included); a YAML case names the cell as its `cell:` and as its target's
+    `cell:` (when it has a target). Anything else is a problem."""
+    cell = fault["cell"]
+    text = patch.read_text()
+    if patch.suffix == ".yaml":
+        case = yaml.safe_load(text)
+        named = [v for v in (case.get("cell"), (case.get("target") or {}).get("cell"))
+                 if v is not None]
+        if not named:
+            return [f"{patch.name}: names no cell (cell: or target: cell:)"]
+        return [f"{patch.name}: damages {v}, not {cell}" for v in named if v != cell]
+    if patch.suffix != ".patch":
+        return [f"{patch.name}: neither a patch nor a YAML case"]
+    files = re.findall(r"^--- a/(\S+)$", text, re.M)
+    if len(files) != 1:
+        return [f"{patch.name}: patches {len(files)} files, not one"]
+    src = ROOT / files[0]
+    if Path(files[0]).parent != Path("cells") / cell:
+        return [f"{patch.name}: patches {files[0]}, not a file of cells/{cell}/"]
+    if src.suffix == ".stick":
+        return []
+    if src.suffix != ".cdl":
+        return [f"{patch.name}: patches {files[0]}, neither a stick file nor a CDL"]
+    with tempfile.TemporaryDirectory() as d:
+        copy = Path(d) / src.name
+        shutil.copyfile(src, copy)
+        r = subprocess.run(["patch", "--batch", "--silent", "--no-backup-if-mismatch",
+                            str(copy), "-i", str(patch)], capture_output=True, text=True)
+        if r.returncode:
+            return [f"{patch.name} does not apply: {r.stdout}{r.stderr}"]
+        new = copy.read_text().splitlines()
+    old = src.read_text().splitlines()
+    changed = sorted({min(j, len(new) - 1) for tag, _i1, _i2, j1, j2 in
+                      difflib.SequenceMatcher(None, old, new).get_opcodes() if tag != "equal"
+                      for j in range(j1, max(j2, j1 + 1))})
+    if not changed:
+        return [f"{patch.name}: changes nothing"]
+    out = []
+    for j in changed:
+        if _enclosing_subckt(new, j) != cell:
+            out.append(f"{patch.name}: changes line {j + 1} outside .SUBCKT {cell}")
+    return out
 
 
 @pytest.mark.parametrize("fault", CATALOGUE, ids=[_eid(f) for f in CATALOGUE])
@@ -49,11 +125,55 @@ def test_catalogue_entry(fault, request):
         f"{patch}: first lines must say it is a deliberate test bug"
     assert fault["id"] in text and fault["cell"] in (text + patch.name), \
         f"{patch}: must name the fault {fault['id']} and the cell {fault['cell']}"
+    assert _target_problems(fault, patch) == []
     nodeid = fault["test"]
+    assert _names_case(nodeid, patch), f"{nodeid}: its parametrisation does not name {patch.name}"
     collected = {i.nodeid for i in request.session.items}
     if nodeid not in collected:           # its file is not part of this session
         collected = _collect(nodeid.split("::")[0])
     assert nodeid in collected, f"{nodeid} not collected"
+
+
+def _entry(fid: str, cell: str) -> dict:
+    return next(f for f in CATALOGUE if (f["id"], f["cell"]) == (fid, cell))
+
+
+@pytest.mark.parametrize("kind", ["stick", "cdl_path", "cdl_outside_subckt", "lef_case",
+                                  "liberty_target", "lvs_cut_case"])
+def test_target_check_catches(kind, tmp_path):
+    """An entry whose patch or case damages another cell is found: each kind
+    of patch and case, given the entry of another cell (or, for a CDL patch
+    of the right file, a change outside the cell's .SUBCKT)."""
+    pairs = {"stick": ("inner_node_cut", "iltri_buf_x2", "iltri_buf_x4"),
+             "cdl_path": ("device_w_past_tolerance", "iltri_inv_x1", "iltri_inv_x2"),
+             "lef_case": ("lef_pin_off_shape", "iltri_inv_x1", "iltri_inv_x2"),
+             "liberty_target": ("liberty_delay_halved", "iltri_inv_x1", "iltri_inv_x2"),
+             "lvs_cut_case": ("only_contact_removed", "iltri_inv_x1", "iltri_inv_x2")}
+    if kind == "cdl_outside_subckt":
+        e = _entry("device_w_past_tolerance", "iltri_inv_x1")
+        assert _target_problems(e, ROOT / e["patch"]) == []
+        rel = "cells/iltri_inv_x1/iltri_inv_x1.cdl"
+        old = (ROOT / rel).read_text()
+        new = old.replace(".SUBCKT", "* planted comment\n.SUBCKT", 1)
+        bad = tmp_path / "outside-iltri_inv_x1.patch"
+        bad.write_text("".join(difflib.unified_diff(old.splitlines(True), new.splitlines(True),
+                                                    f"a/{rel}", f"b/{rel}")))
+        assert _target_problems(e, bad) == [f"{bad.name}: changes line 4 outside .SUBCKT iltri_inv_x1"]
+        return
+    fid, right, wrong = pairs[kind]
+    e = _entry(fid, right)
+    assert _target_problems(e, ROOT / e["patch"]) == []
+    assert _target_problems({**e, "cell": wrong}, ROOT / e["patch"]) != []
+
+
+def test_test_id_must_name_case():
+    e = _entry("only_contact_removed", "iltri_inv_x1")
+    assert _names_case(e["test"], ROOT / e["patch"])
+    other = _entry("only_contact_removed", "iltri_inv_x2")
+    assert not _names_case(e["test"], ROOT / other["patch"])
+    assert not _names_case(e["test"].split("[")[0], ROOT / e["patch"])
+    liberty = _entry("liberty_delay_halved", "iltri_inv_x1")
+    assert _names_case(liberty["test"], ROOT / liberty["patch"])
 
 
 def test_catalogue_entries_unique():
@@ -71,22 +191,17 @@ def test_fault_planted_on_every_cell(fid):
     assert not lacking, f"fault {fid} is not planted on {len(lacking)} built cells it applies to: {lacking}"
 
 
-def test_missing_pairs_on_unmet_list():
-    """Every (fault, cell) pair not planted is a row of the unmet list."""
-    rows = {r["id"] for r in unmet.rows()}
-    for m in faults.missing():
-        assert f"fault:{m['id']}:{m['cell']}" in rows, m
-
-
 def test_not_applicable_agrees():
     """The catalogue's not_applicable list is exactly the (fault, built cell)
-    pairs of the classes to which the fault does not apply, each with a reason."""
+    pairs of the classes to which the fault does not apply, each with the
+    reason `faults.applies` gives, after the class, word for word."""
     stated = {(r["id"], r["cell"]): r["reason"] for r in faults.not_applicable()}
     decided = {(f["id"], c) for f in spec()["faults"] if not isinstance(f["applies_to"], list)
                for c in CELLS if not faults.applies(f, c)[0]}
     assert set(stated) == decided, (sorted(set(stated) - decided), sorted(decided - set(stated)))
     for (fid, c), why in stated.items():
-        assert why.startswith(SPEC_FAULTS[fid]["applies_to"] + ":"), (fid, c, why)
+        f = SPEC_FAULTS[fid]
+        assert why == f"{f['applies_to']}: {faults.applies(f, c)[1]}", (fid, c, why)
 
 
 def test_classes_from_cell_data():
@@ -167,12 +282,27 @@ def test_stated_attribute_contradicting_circuit_fails(monkeypatch):
         faults.applies(f, "iltri_buf_x2")
 
 
-def test_dropped_entry_is_missing(monkeypatch):
-    """A catalogue without one planted pair: the pair is reported missing."""
-    drop = next(f for f in CATALOGUE if f["id"] == "inner_node_cut" and f["cell"] == "iltri_buf_x4")
-    monkeypatch.setattr(faults, "catalogue", lambda: [f for f in CATALOGUE if f is not drop])
-    assert any(m["id"] == "inner_node_cut" and m["cell"] == "iltri_buf_x4"
-               for m in faults.missing())
+DROP = ("inner_node_cut", "iltri_buf_x4")
+
+
+def test_dropped_entry_is_missing_and_unmet(monkeypatch, tmp_path):
+    """A copy of the catalogue without one planted pair, put in its place: the
+    pair is then reported by `faults.missing()` and is a row of the unmet
+    list (neither holds with the real catalogue)."""
+    row = f"fault:{DROP[0]}:{DROP[1]}"
+    assert not any((m["id"], m["cell"]) == DROP for m in faults.missing())
+    assert row not in {r["id"] for r in unmet.rows()}
+    data = faults.load_mapping(faults.FAULTS_FILE)
+    kept = [f for f in data["faults"] if (f["id"], f["cell"]) != DROP]
+    assert len(kept) == len(data["faults"]) - 1
+    copy = tmp_path / "faults.yaml"
+    copy.write_text(yaml.safe_dump({**data, "faults": kept}, sort_keys=False))
+    monkeypatch.setattr(faults, "FAULTS_FILE", copy)
+    assert len(faults.catalogue()) == len(kept)
+    miss = [m for m in faults.missing() if (m["id"], m["cell"]) == DROP]
+    assert [m["reason"] for m in miss] == ["not planted yet"], miss
+    rows = [r for r in unmet.rows() if r["id"] == row]
+    assert len(rows) == 1 and rows[0]["reason"] == "not applied in CI yet: not planted yet", rows
 
 
 @lru_cache(maxsize=None)

@@ -111,34 +111,34 @@ faults:
      test: "tests/test_lef.py::test_case[pin_off_shape-iltri_buf_x4]"}
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_slg_and2_x1,
      patch: tests/cases/drc/spacing_below_rule_iltri_slg_and2_x1.yaml,
-     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_slg_and2_x1]"}
+     test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_slg_and2_x1]"}
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_tap,
      patch: tests/cases/drc/spacing_below_rule_iltri_tap.yaml,
-     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_tap]"}
+     test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_tap]"}
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_fill1,
      patch: tests/cases/drc/spacing_below_rule_iltri_fill1.yaml,
-     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_fill1]"}
+     test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_fill1]"}
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_fill2,
      patch: tests/cases/drc/spacing_below_rule_iltri_fill2.yaml,
-     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_fill2]"}
+     test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_fill2]"}
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_fill4,
      patch: tests/cases/drc/spacing_below_rule_iltri_fill4.yaml,
-     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_fill4]"}
+     test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_fill4]"}
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_inv_x1,
      patch: tests/cases/drc/spacing_below_rule_iltri_inv_x1.yaml,
-     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_inv_x1]"}
+     test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_inv_x1]"}
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_inv_x2,
      patch: tests/cases/drc/spacing_below_rule_iltri_inv_x2.yaml,
-     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_inv_x2]"}
+     test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_inv_x2]"}
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_inv_x4,
      patch: tests/cases/drc/spacing_below_rule_iltri_inv_x4.yaml,
-     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_inv_x4]"}
+     test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_inv_x4]"}
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_buf_x2,
      patch: tests/cases/drc/spacing_below_rule_iltri_buf_x2.yaml,
-     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_buf_x2]"}
+     test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_buf_x2]"}
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_buf_x4,
      patch: tests/cases/drc/spacing_below_rule_iltri_buf_x4.yaml,
-     test: "tests/test_drc.py::test_spacing_fault_caught[iltri_buf_x4]"}
+     test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_buf_x4]"}
   - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_slg_and2_x1,
      patch: tests/cases/liberty/liberty_delay_halved-iltri_slg_and2_x1.yaml,
      test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_slg_and2_x1]"}
