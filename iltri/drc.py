@@ -277,13 +277,18 @@ def judge(v: Verdict, run_dir: Path, gds: Path) -> Verdict:
     if items is not None and v.rc is not None and (v.rc == 0) != (n_items == 0):
         v.fail(f"exit code {v.rc} disagrees with {n_items} item(s) in the result database")
     if text is not None and v.rc == 0:
-        if KIT_CLEAN not in text:
-            v.fail(f"exit 0 but the run output lacks '{KIT_CLEAN}'")
-        errs = [ln.strip() for ln in text.splitlines() if KIT_ERROR.search(ln)]
-        if errs:
-            v.fail(f"exit 0 but run_drc.py logged an error: {errs[0][:200]}")
+        _clean_exit_agrees(text, v)
     v.passed = not v.reasons
     return v
+
+
+def _clean_exit_agrees(text: str, v: "Verdict") -> None:
+    """Exit 0 counts only with the kit's clean line and no logged error."""
+    if KIT_CLEAN not in text:
+        v.fail(f"exit 0 but the run output lacks '{KIT_CLEAN}'")
+    errs = [ln.strip() for ln in text.splitlines() if KIT_ERROR.search(ln)]
+    if errs:
+        v.fail(f"exit 0 but run_drc.py logged an error: {errs[0][:200]}")
 
 
 def _recorded_rc(run_dir: Path) -> int | None:
@@ -413,11 +418,7 @@ def judge_combined(run: Verdict, run_dir: Path, gds: Path, names: list[str]) -> 
     elif items is not None and (run.rc == 0) != (n_items == 0):
         run.fail(f"exit code {run.rc} disagrees with {n_items} item(s) in the result database")
     if text is not None and run.rc == 0:
-        if KIT_CLEAN not in text:
-            run.fail(f"exit 0 but the run output lacks '{KIT_CLEAN}'")
-        errs = [ln.strip() for ln in text.splitlines() if KIT_ERROR.search(ln)]
-        if errs:
-            run.fail(f"exit 0 but run_drc.py logged an error: {errs[0][:200]}")
+        _clean_exit_agrees(text, run)
     if text is not None and run.rc == 1:
         if KIT_FAILED not in text:
             run.fail(f"exit 1 but the run output lacks '{KIT_FAILED}'")
