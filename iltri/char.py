@@ -6,9 +6,13 @@ drive, as the kit's tables are).
 Benches. The arcs of a cell's ARCS list are grouped into runs (`runs_of`): a
 run sets input states in turn and measures each of its arcs at the step where
 that arc's input moves (a DR-SLG gate's evaluate and precharge of one code
-share a run; every arc sees the same states before its edge as on a run of its
-own). Every input that an arc of the run moves comes through a gate of its
-own: an inverter of sg13_lv devices driven by a linear ramp, with a capacitor
+share a run; every arc sees the same input states before its edge as on a run
+of its own, but an input that another arc of the run measures moves through
+its gate at the run's transition in every state change, where a run of its
+own would move it by a 20 ps ideal edge; in a comparison run of 2026-12-17
+(gear, trtol 0.05) the SLG gate's PC->XF delay at 2.5074 ns and 0.001 pF was
+360.7 ps with its arc alone and 350.6 ps in the shared run). Every input that
+an arc of the run moves comes through a gate of its own: an inverter of sg13_lv devices driven by a linear ramp, with a capacitor
 on its output; the other inputs come from ideal sources (20 ps edges). The
 capacitor of each (input, edge, index transition) is found by a search of a
 fixed number of rounds (`Char.calibrate`) so that the input sees the index
@@ -214,7 +218,8 @@ def runs_of(cell: str, arcs: list[dict], ports: list | None = None) -> list[dict
     arc of the run moves the same pin in the other direction (one driver
     capacitor serves one pin and edge). A DR-SLG gate's evaluate and
     precharge of one code so share one run; each arc is measured after the
-    same states as on a run of its own."""
+    same input states as on a run of its own (the pins that the run drives
+    move at the run's transition in every state change)."""
     ins = [n for n, d in (ports or cell_module(cell).PORTS) if d == "input"]
 
     def seq(a):
