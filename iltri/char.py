@@ -12,8 +12,9 @@ its gate at the run's transition in every state change, where a run of its
 own would move it by a 20 ps ideal edge; in a comparison run of 2026-12-17
 (gear, trtol 0.05) the SLG gate's PC->XF delay at 2.5074 ns and 0.001 pF was
 360.7 ps with its arc alone and 350.6 ps in the shared run). Every input that
-an arc of the run moves comes through a gate of its own: an inverter of sg13_lv devices driven by a linear ramp, with a capacitor
-on its output; the other inputs come from ideal sources (20 ps edges). The
+an arc of the run moves comes through a gate of its own: an inverter of
+sg13_lv devices driven by a linear ramp, with a capacitor on its output; the
+other inputs come from ideal sources (20 ps edges). The
 capacitor of each (input, edge, index transition) is found by a search of a
 fixed number of rounds (`Char.calibrate`) so that the input sees the index
 transition (20-80 %) with the outputs unloaded; the driver's widths are scaled
