@@ -11,6 +11,12 @@ MPQT QT XT VDD VDD sg13_lv_pmos w=1120.00n l=130.00n ng=1 m=1
 MPQF QF XF VDD VDD sg13_lv_pmos w=1120.00n l=130.00n ng=1 m=1
 MNQT QT XT VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
 MNQF QF XF VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+MFT XT QT VDD VDD sg13_lv_pmos w=300.00n l=600.00n ng=1 m=1
+MFF XF QF VDD VDD sg13_lv_pmos w=300.00n l=600.00n ng=1 m=1
+MLT XT QT KT VSS sg13_lv_nmos w=300.00n l=130.00n ng=1 m=1
+MLPT KT PC VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1 m=1
+MLF XF QF KF VSS sg13_lv_nmos w=300.00n l=130.00n ng=1 m=1
+MLPF KF PC VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1 m=1
 MNEV NF EV VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
 MN1A XT AT N1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
 MN1B N1 BT NF VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1

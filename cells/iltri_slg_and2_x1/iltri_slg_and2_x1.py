@@ -9,144 +9,48 @@ conducts for a valid input; cross-coupled PMOS keepers on XT and XF;
 QT = not XT, QF = not XF. States: evaluate (PC,EV)=(1,1), isolate (1,0)
 holds, precharge (0,0).
 
+Full keeper (Iltri specification, section 4.3: both states held while a
+pipeline stalls): besides the cross-coupled keepers, each dynamic node has a
+feedback keeper from its output inverter, a weak PMOS (W 0.30, L 0.60) that
+holds it high while its output is low, and an NMOS pair gated by its output
+and by PC that holds it low while its output is high. The NMOS pair is off
+in precharge (PC=0), so it never fights the precharge devices; the weak PMOS
+is on at the start of evaluate and costs delay (stated on the datasheet).
+
 This file is one of the cell's two sources (the other is the stick diagram):
 ports, description and behaviour here are data read by the views and checks;
 the Hdl21 module is built by `schematic()` in the Hdl21 environment only.
 """
+from iltri import slg
+
 NAME = "iltri_slg_and2_x1"
 KIND = "logic"  # logic | tap | fill
 DESCRIPTION = ("Dual-rail DR-SLG AND2 (Q = A and B), precharge PC active low, "
                "evaluate EV active high; XT/XF are the dynamic nodes for a "
                "PD-Hybrid completion detector")
 
+INPUTS = ["A", "B"]
+
+
+def FUNCTION_OF(code: dict) -> int:
+    """Q as a function of the valid input code."""
+    return code["A"] & code["B"]
+
+
 # Port order of the .SUBCKT line and of the Verilog module; (name, direction)
-PORTS = [
-    ("AT", "input"), ("AF", "input"), ("BT", "input"), ("BF", "input"),
-    ("PC", "input"), ("EV", "input"),
-    ("QT", "output"), ("QF", "output"), ("XT", "output"), ("XF", "output"),
-    ("VDD", "power"), ("VSS", "ground"),
-]
-
-# Behaviour: the body of the Verilog model (the views step writes the module
-# header, the power-pin guard and the specify block from the Liberty file).
-# X on an illegal input code (both rails of an input high) in evaluate, and on
-# (PC,EV)=(0,1), where precharge and evaluate fight.
-VERILOG = r"""
-  reg xt, xf;
-  wire a_bad = (AT === 1'b1) && (AF === 1'b1);
-  wire b_bad = (BT === 1'b1) && (BF === 1'b1);
-  wire path_t = AT & BT;
-  wire path_f = (AT & BF) | (AF & BT) | (AF & BF);
-  initial begin xt = 1'bx; xf = 1'bx; end
-  always @(AT or AF or BT or BF or PC or EV) begin
-    if (PC === 1'b0 && EV === 1'b0) begin          // precharge
-      xt = 1'b1; xf = 1'b1;
-    end else if (PC === 1'b1 && EV === 1'b0) begin // isolate: hold
-      xt = xt; xf = xf;
-    end else if (PC === 1'b1 && EV === 1'b1) begin // evaluate: nodes only fall
-      if (a_bad || b_bad) begin
-        xt = 1'bx; xf = 1'bx;
-      end else begin
-        if (path_t === 1'b1) xt = 1'b0; else if (path_t !== 1'b0) xt = 1'bx;
-        if (path_f === 1'b1) xf = 1'b0; else if (path_f !== 1'b0) xf = 1'bx;
-      end
-    end else begin                                  // (0,1) or unknown controls
-      xt = 1'bx; xf = 1'bx;
-    end
-  end
-  assign XT = xt;
-  assign XF = xf;
-  assign QT = ~xt;
-  assign QF = ~xf;
-"""
-
-# Functional vector sequence, run on the extracted netlist in ngspice and on
-# the Verilog model in iverilog (Iltri specification, section 4.3): precharge;
-# evaluate each of the four input codes; isolate while the inputs change
-# (outputs must hold); precharge again. Each step: the inputs applied, then
-# the expected sampled outputs at the end of the step.
-_SP = dict(AT=0, AF=0, BT=0, BF=0)                      # spacer
-_CODES = {(a, b): dict(AT=a, AF=1 - a, BT=b, BF=1 - b) for a in (0, 1) for b in (0, 1)}
-
-
-def _step(pc, ev, ins, xt, xf):
-    return {"in": dict(PC=pc, EV=ev, **ins),
-            "out": dict(XT=xt, XF=xf, QT=1 - xt, QF=1 - xf)}
-
-
-def _vectors():
-    seq = [_step(0, 0, _SP, 1, 1)]                       # precharge
-    codes = list(_CODES)
-    for i, (a, b) in enumerate(codes):
-        q = a & b
-        xt, xf = (0, 1) if q else (1, 0)
-        nxt = _CODES[codes[(i + 1) % len(codes)]]
-        seq += [
-            _step(1, 0, _CODES[(a, b)], 1, 1),            # isolate, inputs arrive
-            _step(1, 1, _CODES[(a, b)], xt, xf),          # evaluate
-            _step(1, 0, nxt, xt, xf),                     # isolate, inputs change: hold
-            _step(1, 0, _SP, xt, xf),                     # isolate, inputs to spacer: hold
-            _step(0, 0, _SP, 1, 1),                       # precharge again
-        ]
-    return seq
-
-
-VECTORS = _vectors()
-SAMPLE = ["QT", "QF", "XT", "XF"]
-
-# Power-up, run by the functional check before VECTORS (in the Verilog model
-# before any precharge): first every input unset, then isolate (PC,EV)=(1,0)
-# with the data inputs still unset. Nothing has set the dynamic nodes yet, so
-# the model must show x on every sampled pin in both steps (a model that
-# starts from a known state fails). In ngspice these steps are run but not
-# judged; there an unset input is held at its level of the first vector, so
-# PC and EV sit at 0 and the analog cell precharges during them.
-_X = dict(QT="x", QF="x", XT="x", XF="x")
-POWERUP = [
-    {"in": {}, "out": _X},
-    {"in": dict(PC=1, EV=0), "out": _X},
-]
-
-# Timing arcs for the Liberty characteriser (Iltri specification, section
-# 3.5). A dynamic cell's arcs depend on the order of its control inputs, which
-# the behaviour above does not give: each arc sets the listed input states in
-# turn (every input named), then moves `pin` in the direction `edge`; each
-# output listed switches in the direction given. EV rise evaluates a code
-# (PC=1, nodes precharged); PC fall precharges from the evaluated state with
-# EV=0; a data input rises in evaluate (PC=EV=1) with the other input valid.
-# The switching energy of an arc is tabulated once, with its last output.
-
-
-def _st(pc, ev, ins):
-    return dict(PC=pc, EV=ev, **ins)
-
-
-def _arcs():
-    arcs = []
-    for (a, b), code in _CODES.items():
-        r = "T" if a & b else "F"                     # the rail that discharges
-        arcs.append(dict(pin="EV", edge="rise",
-                         setup=[_st(0, 0, code), _st(1, 0, code)],
-                         outputs=[(f"X{r}", "fall"), (f"Q{r}", "rise")]))
-        arcs.append(dict(pin="PC", edge="fall",
-                         setup=[_st(0, 0, code), _st(1, 0, code), _st(1, 1, code), _st(1, 0, code)],
-                         outputs=[(f"X{r}", "rise"), (f"Q{r}", "fall")]))
-    for pin, other in (("AT", "BT"), ("AT", "BF"), ("AF", "BT"), ("AF", "BF"),
-                       ("BT", "AT"), ("BT", "AF"), ("BF", "AT"), ("BF", "AF")):
-        ins = dict(_SP, **{other: 1})
-        r = "T" if {pin, other} == {"AT", "BT"} else "F"
-        arcs.append(dict(pin=pin, edge="rise",
-                         setup=[_st(0, 0, ins), _st(1, 0, ins), _st(1, 1, ins)],
-                         outputs=[(f"Q{r}", "rise")]))
-    return arcs
-
-
-ARCS = _arcs()
+PORTS = slg.ports(INPUTS)
+# Behaviour, functional vectors (with data arriving in evaluate), power-up
+# steps and timing arcs: shared by every DR-SLG gate (iltri/slg.py).
+VERILOG = slg.verilog(INPUTS, FUNCTION_OF)
+VECTORS = slg.vectors(INPUTS, FUNCTION_OF)
+SAMPLE = slg.SAMPLE
+POWERUP = slg.powerup()
+ARCS = slg.arcs(INPUTS, FUNCTION_OF)
 
 
 def schematic():
     """The Hdl21 module (built in the Hdl21 environment; see the schematic
-    step). Widths in nm, every L = 130 nm; terminals d g s b."""
+    step). Widths in nm, L = 130 nm unless given; terminals d g s b."""
     import hdl21 as h
 
     from iltri.schematic import mos
@@ -156,7 +60,7 @@ def schematic():
         AT, AF, BT, BF, PC, EV = h.Inputs(6)
         QT, QF, XT, XF = h.Outputs(4)
         VDD, VSS = h.Ports(2)
-        N1, N2, N3, N4, NF = h.Signals(5)
+        N1, N2, N3, N4, NF, KT, KF = h.Signals(7)
         # precharge XT and XF while PC is low
         MPT = mos("p", 740)(d=XT, g=PC, s=VDD, b=VDD)
         MPF = mos("p", 740)(d=XF, g=PC, s=VDD, b=VDD)
@@ -168,6 +72,14 @@ def schematic():
         MPQF = mos("p", 1120)(d=QF, g=XF, s=VDD, b=VDD)
         MNQT = mos("n", 740)(d=QT, g=XT, s=VSS, b=VSS)
         MNQF = mos("n", 740)(d=QF, g=XF, s=VSS, b=VSS)
+        # full keeper: weak feedback PMOS from each output, and an NMOS pair
+        # gated by the output and by PC (off in precharge)
+        MFT = mos("p", 300, 600)(d=XT, g=QT, s=VDD, b=VDD)
+        MFF = mos("p", 300, 600)(d=XF, g=QF, s=VDD, b=VDD)
+        MLT = mos("n", 300)(d=XT, g=QT, s=KT, b=VSS)
+        MLPT = mos("n", 300)(d=KT, g=PC, s=VSS, b=VSS)
+        MLF = mos("n", 300)(d=XF, g=QF, s=KF, b=VSS)
+        MLPF = mos("n", 300)(d=KF, g=PC, s=VSS, b=VSS)
         # evaluate foot
         MNEV = mos("n", 740)(d=NF, g=EV, s=VSS, b=VSS)
         # four pull-down paths, two series devices each above the foot
