@@ -264,6 +264,58 @@ def test_verilog_isolate_no_hold(tmp_path):
     assert any(s == e and vl != e for _, _, s, vl, e in _misses(v)), v.line()
 
 
+@pytest.mark.parametrize("cell", [c for c in LOGIC if hasattr(cell_module(c), "FUNCTION_OF")])
+def test_vectors_have_data_arriving_in_evaluate(cell):
+    """Every valid code of a DR-SLG gate also arrives while the gate is
+    already in evaluate (Iltri specification, section 4.3): a step in
+    evaluate with spacer inputs expects both nodes high, and the step where
+    the code's last input arrives in evaluate expects the code's result."""
+    m = cell_module(cell)
+    vec = m.VECTORS
+    seen = set()
+    for k in range(1, len(vec)):
+        prev, st = vec[k - 1]["in"], vec[k]["in"]
+        if not (prev["PC"] == prev["EV"] == st["PC"] == st["EV"] == 1):
+            continue
+        code = {}
+        for i in m.INPUTS:
+            t, f = st[f"{i}T"], st[f"{i}F"]
+            if t + f != 1:
+                break
+            code[i] = t
+        else:
+            was_spacer_somewhere = any(prev[f"{i}T"] + prev[f"{i}F"] == 0 for i in m.INPUTS)
+            if was_spacer_somewhere:
+                q = m.FUNCTION_OF(code)
+                assert vec[k]["out"]["XT"] == 1 - q and vec[k]["out"]["XF"] == q
+                seen.add(tuple(sorted(code.items())))
+    assert len(seen) == 2 ** len(m.INPUTS), f"codes arriving in evaluate: {sorted(seen)}"
+
+
+def test_verilog_late_evaluation(tmp_path):
+    """The model copy reads continuously assigned paths in its always block
+    (the landed model): data that arrives in evaluate is seen one event late,
+    iverilog misses the expected values of those steps, and the whole check
+    fails on the model side."""
+    case = load_case("verilog_late_evaluation.sub")
+    assert case["kind"] == "verilog"
+    cell = case["cell"]
+    model = apply_case(case, module_text(cell))
+    assert "wire path_t" in model and "reg bad;" in model
+    m = cell_module(cell)
+    exp = [{p: str(st["out"][p]) for p in m.SAMPLE} for st in m.VECTORS]
+    assert func.compare(cell, exp, func.verilog_samples(cell, tmp_path / "unpatched")) == []
+    bad = func.compare(cell, exp, func.verilog_samples(cell, tmp_path / "patched", model))
+    assert bad
+    # every miss is a step in evaluate (PC=EV=1) where data arrived
+    for line in bad:
+        k = int(re.match(r"step (\d+)", line).group(1))
+        assert m.VECTORS[k]["in"]["PC"] == m.VECTORS[k]["in"]["EV"] == 1, line
+    v = func.check_vectors(cell, "typ", model=model, run_root=tmp_path / "check")
+    assert not v.ok
+    assert any(s == e and vl != e for _, _, s, vl, e in _misses(v)), v.line()
+
+
 @pytest.mark.parametrize("corner_name", func.CORNERS)
 def test_netlist_gate_moved(corner_name, tmp_path):
     """A device gate moved in the extracted netlist copy: ngspice misses the
