@@ -34,7 +34,7 @@ TEST_JOBS ?= auto
 TEST_DIST ?= loadgroup
 TIMED := scripts/timed
 
-.PHONY: setup all gds cdl lef extract func liberty resim verilog block datasheet kitcmp drc lvs test unmet \
+.PHONY: setup all gds cdl lef extract func liberty resim verilog block keeper datasheet kitcmp drc lvs test unmet \
         commit-views clean
 
 setup: $(VENV)/.done build/venv-hdl21/.done
@@ -47,7 +47,7 @@ build/venv-hdl21/.done: scripts/setup_hdl21.sh
 	$(TIMED) venv-hdl21 -- bash scripts/setup_hdl21.sh build/venv-hdl21
 	touch $@
 
-all: gds cdl lef extract func liberty resim verilog block datasheet kitcmp drc lvs
+all: gds cdl lef extract func liberty resim verilog block keeper datasheet kitcmp drc lvs
 
 gds: setup
 	$(TIMED) gds -- $(PY) -m iltri.layout --out build/gds --png
@@ -77,7 +77,11 @@ verilog: liberty
 block: gds cdl lef
 	$(TIMED) block -- $(PY) -m iltri.block
 
-datasheet: gds lef liberty cdl
+# the delay cost of each DR-SLG gate's full keeper, printed on its datasheet
+keeper: extract
+	$(TIMED) keeper -- $(PY) -m iltri.keeper --jobs $(JOBS)
+
+datasheet: gds lef liberty cdl keeper
 	$(TIMED) datasheet -- $(PY) -m iltri.datasheet
 
 kitcmp: liberty

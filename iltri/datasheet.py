@@ -469,6 +469,7 @@ def text(name: str, libs: dict, picture_ref: str) -> str:
                      + [_val("energy", e.value, c) for c in cs] for e in figs.energies])
     else:
         o += ["No timing arcs in the Liberty files (no signal pins)."]
+    o += keeper_section(name, cs)
     o += ["", "## Leakage", ""]
     lrows = [[w_ or NONE] + [_val("leakage", v, c) for c in cs] for w_, v in figs.leakage.items()]
     lrows.append(["mean (cell_leakage_power)"] + [fmt("leakage", figs.leakage_mean[c]) for c in cs])
@@ -483,6 +484,37 @@ def text(name: str, libs: dict, picture_ref: str) -> str:
         for line in liberty_provenance(p, g, name):
             o.append(f"  - {c}: {line}")
     return "\n".join(o) + "\n"
+
+
+def keeper_section(name: str, cs: list[str]) -> list[str]:
+    """The delay cost of a DR-SLG gate's full keeper, from the keeper step's
+    report (build/reports/keeper.json, `python3 -m iltri.keeper`); nothing
+    for other cells."""
+    from . import keeper
+    if not keeper.is_slg(name):
+        return []
+    try:
+        data = keeper.report()["cells"][name]
+    except (keeper.SimError, OSError) as e:
+        raise DatasheetError(f"{name}: keeper figures: {e}") from None
+    o = ["", "## Full keeper: delay cost", "",
+         "EV to the rising output on the cell's extracted netlist, as drawn and with the "
+         "keeper's output-gated devices taken out (" + ", ".join(
+             sorted({ln.split()[0] for c in cs for ln in data["corners"][c]["removed"]}))
+         + f"), ideal sources, EV transition {data['slew_ns']:g} ns, {data['load_pf']:g} pF "
+         "on each output, XT and XF each loaded by the stated detector load; the slowest "
+         "valid code (A B ... as bits). Made by `python3 -m iltri.keeper` "
+         "(build/reports/keeper.json).", ""]
+    rows = []
+    for c in cs:
+        f = data["corners"][c]
+        rows.append([c, f"{f['detector_load_pf'] * 1e3:.3f}",
+                     f"{f['with'][1] * 1e3:.2f} (code {f['with'][0]})",
+                     f"{f['without'][1] * 1e3:.2f} (code {f['without'][0]})",
+                     f"{f['cost'] * 100:+.1f}"])
+    o += md_table(["corner", "XT/XF load (fF)", "with the keeper (ps)", "without (ps)",
+                   "delay cost (%)"], rows)
+    return o
 
 
 def load_libraries(paths: dict | None = None) -> dict:

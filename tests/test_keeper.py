@@ -1,0 +1,148 @@
+"""The delay cost of the DR-SLG gates' full keeper (iltri/keeper.py), printed
+on their datasheets (Iltri specification, sections 3.6 and 4.3): the report
+read with its freshness, the keeper's devices found and taken out, the
+slowest code picked, and the keeper's figure compared with the Liberty."""
+from __future__ import annotations
+
+import json
+import os
+import re
+
+import pytest
+
+from iltri import datasheet as ds
+from iltri import keeper, liberty
+from iltri.ngspice import SimError, cell_netlist
+
+SLG = keeper.slg_cells()
+LANDED_LIKE = """.subckt g AT AF PC EV QT QF XT XF VDD VSS
+X0 XT PC VDD VDD sg13_lv_pmos w=0.74u l=0.13u
+X1 VDD XF XT VDD sg13_lv_pmos w=0.3u l=0.13u
+X2 QT XT VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+"""
+
+
+def test_there_are_slg_cells():
+    assert "iltri_slg_and2_x1" in SLG
+
+
+@pytest.mark.parametrize("cell", SLG)
+def test_without_keeper_takes_out_the_output_gated_devices(cell):
+    sub, _ = cell_netlist(cell, "typ")
+    bare, gone = keeper.without_keeper(sub)
+    # the weak feedback PMOS and the output-gated NMOS of each node: four
+    assert len(gone) == 4, gone
+    kinds = sorted(ln.split()[5] for ln in gone)
+    assert kinds == ["sg13_lv_nmos", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_lv_pmos"], gone
+    assert all(ln.split()[2] in ("QT", "QF") for ln in gone)
+    assert all(ln.split()[1] in ("XT", "XF") or ln.split()[3] in ("XT", "XF")
+               for ln in gone if ln.split()[5] == "sg13_lv_pmos")
+    assert len(bare.splitlines()) == len(sub.splitlines()) - 4
+
+
+def test_a_cell_without_a_full_keeper_is_refused():
+    with pytest.raises(SimError, match="no full keeper"):
+        keeper.without_keeper(LANDED_LIKE)
+
+
+@pytest.mark.parametrize("order", [(("00", 0.2), ("11", 0.3)), (("11", 0.3), ("00", 0.2))])
+def test_slowest_is_the_largest_in_either_order(order):
+    assert keeper.slowest(dict(order)) == ("11", 0.3)
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(SimError):
+        keeper.slowest({})
+
+
+# --- The report ------------------------------------------------------------------
+
+def test_report_is_fresh_and_whole():
+    data = keeper.report()
+    for c in SLG:
+        for cn in ds.corners():
+            f = data["cells"][c]["corners"][cn]
+            assert f["with"][1] > 0 and f["without"][1] > 0
+            # the keeper fights the pull-down at the start of evaluate: a cost, never a gain
+            assert f["with"][1] > f["without"][1], (c, cn, f)
+            assert f["cost"] == pytest.approx(f["with"][1] / f["without"][1] - 1)
+            assert f["detector_load_pf"] == pytest.approx(liberty.detector_load(cn))
+
+
+def test_report_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(keeper, "report_path", lambda: tmp_path / "keeper.json")
+    with pytest.raises(Exception, match="missing"):
+        keeper.report()
+
+
+def test_report_garbled_fails(tmp_path, monkeypatch):
+    p = tmp_path / "keeper.json"
+    p.write_text("{ not json")
+    monkeypatch.setattr(keeper, "report_path", lambda: p)
+    monkeypatch.setattr(keeper, "report_sources", lambda cells: [keeper.__file__])
+    os.utime(p, None)
+    with pytest.raises(SimError, match="unreadable"):
+        keeper.report()
+
+
+def test_report_short_of_a_cell_fails(tmp_path, monkeypatch):
+    data = json.loads(keeper.report_path().read_text())
+    data["cells"].pop(SLG[-1])
+    p = tmp_path / "keeper.json"
+    p.write_text(json.dumps(data))
+    monkeypatch.setattr(keeper, "report_path", lambda: p)
+    monkeypatch.setattr(keeper, "report_sources", lambda cells: [keeper.__file__])
+    with pytest.raises(SimError, match="no figures"):
+        keeper.report()
+
+
+def test_report_older_than_a_source_fails(tmp_path, monkeypatch):
+    p = tmp_path / "keeper.json"
+    p.write_text(keeper.report_path().read_text())
+    src = tmp_path / "source.py"
+    src.write_text("# newer than the report\n")
+    os.utime(p, ns=(1_000_000_000, 1_000_000_000))
+    monkeypatch.setattr(keeper, "report_path", lambda: p)
+    monkeypatch.setattr(keeper, "report_sources", lambda cells: [src])
+    with pytest.raises(Exception, match="older than"):
+        keeper.report()
+
+
+# --- Against the Liberty ------------------------------------------------------------
+
+def _when_of(cell: str, code: str) -> str:
+    """The Liberty `when` of the EV rise arc of a code (bits in INPUTS order)."""
+    from iltri import char, slg
+    from iltri.cells import cell_module
+    m = cell_module(cell)
+    c = dict(zip(m.INPUTS, (int(b) for b in code)))
+    for a in m.ARCS:
+        if a["pin"] == "EV" and a["edge"] == "rise" and all(
+                a["setup"][-1][p] == v for p, v in slg.levels(c).items()):
+            return char.arc_when(cell, a)
+    raise AssertionError(f"{cell}: no EV rise arc of code {code}")
+
+
+KEEPER_VS_LIBERTY_REL = 0.10   # an ideal ramp against the characteriser's driven edge
+
+
+@pytest.mark.parametrize("cell", SLG)
+def test_keeper_figure_against_the_liberty(cell):
+    """The with-keeper figure (ideal EV ramp) lies within 10 % of the
+    Liberty's EV -> output table at the same point and code: a factor of 2,
+    a falling edge (the precharge arcs) or another output would be past it."""
+    data = keeper.report()["cells"][cell]
+    libs = ds.load_libraries()
+    for cn, (_, lib) in libs.items():
+        f = data["corners"][cn]
+        code, ns = f["with"]
+        when = _when_of(cell, code)
+        from iltri.cells import cell_module
+        m = cell_module(cell)
+        q = "QT" if m.FUNCTION_OF(dict(zip(m.INPUTS, (int(b) for b in code)))) else "QF"
+        tg = liberty.timing_groups(liberty.cell(lib, cell), q, "EV", when)
+        assert len(tg) == 1, (cn, q, when)
+        tab = liberty.table(tg[0].find("cell_rise")[0])
+        lib_ns = tab.lookup(data["slew_ns"], data["load_pf"])
+        assert abs(ns - lib_ns) <= KEEPER_VS_LIBERTY_REL * lib_ns, (cn, code, ns, lib_ns)
