@@ -1,7 +1,8 @@
 # Iltri: build the library (all cells, all views, reports) and run its checks.
 #   make setup   - the project's Python environments (build/venv, build/venv-hdl21)
 #   make all     - every cell and view: GDS, CDL, LEF, extraction and the functional
-#                  check, Liberty (typ, slow) and its independent re-simulation,
+#                  check, the hold check of the dynamic cells (build/reports/hold.json),
+#                  Liberty (typ, slow) and its independent re-simulation,
 #                  Verilog, the routed block, the kit's
 #                  DRC of every target in one run (verdicts in build/reports/drc.json)
 #                  and the kit's LVS of every cell and row, at most JOBS runs at once
@@ -34,7 +35,7 @@ TEST_JOBS ?= auto
 TEST_DIST ?= loadgroup
 TIMED := scripts/timed
 
-.PHONY: setup all gds cdl lef extract func liberty resim verilog block datasheet kitcmp drc lvs test unmet \
+.PHONY: setup all gds cdl lef extract func hold liberty resim verilog block datasheet kitcmp drc lvs test unmet \
         commit-views clean
 
 setup: $(VENV)/.done build/venv-hdl21/.done
@@ -47,7 +48,7 @@ build/venv-hdl21/.done: scripts/setup_hdl21.sh
 	$(TIMED) venv-hdl21 -- bash scripts/setup_hdl21.sh build/venv-hdl21
 	touch $@
 
-all: gds cdl lef extract func liberty resim verilog block datasheet kitcmp drc lvs
+all: gds cdl lef extract func hold liberty resim verilog block datasheet kitcmp drc lvs
 
 gds: setup
 	$(TIMED) gds -- $(PY) -m iltri.layout --out build/gds --png
@@ -63,6 +64,10 @@ extract: gds
 
 func: extract
 	$(TIMED) func -- $(PY) -m iltri.func
+
+# hold of the dynamic cells' states and their charge-sharing case (section 4.3)
+hold: extract
+	$(TIMED) hold -- $(PY) -m iltri.hold --jobs $(JOBS)
 
 liberty: extract
 	$(TIMED) liberty -- $(PY) -m iltri.char --jobs $(JOBS)

@@ -75,6 +75,7 @@ A new cell is its two sources in `cells/<name>/` and one line in
 | LVS | `python3 -m iltri.lvs --jobs N` | `iltri/lvs.py` | the kit's `run_lvs.py`, one run a row, at most N at once; verdict from the log and the LVS database, port order checked (verdicts in `build/reports/lvs.json`) |
 | extraction | `python3 -m iltri.extract` | `iltri/extract.py` | Magic, C only, `pre_layout=0` (reason in the module) |
 | function | `python3 -m iltri.func` | `iltri/func.py` | extracted cell in ngspice (typ, slow) against the Verilog model in iverilog |
+| hold | `python3 -m iltri.hold --jobs N` | `iltri/hold.py` | each dynamic cell (a cell with `FUNCTION_OF`) on its extracted netlist at `dynamic.corner`: for every valid code the evaluated state in isolate with spacer inputs and the precharged state in isolate and in evaluate, each held `dynamic.isolate_hold_us`, the dynamic nodes within `dynamic.level_frac` x VDD of their rails over the whole window; the charge-sharing case (every previous code, next code and arrival order in isolate), each node's lowest 1 against its output inverter's switching threshold (report in `build/reports/hold.json`, `hold.txt`) |
 | Liberty | `python3 -m iltri.char` | `iltri/char.py`, `iltri/liberty.py` | typ and slow from the project's ngspice runs, on the kit's 7x7 grid (loads scaled by drive); regen check in the tests |
 | re-simulation | `python3 -m iltri.resim` | `iltri/resim.py` | an independent bench of every arc and entry type at an off-grid point, run once in the build (`build/resim/<corner>/results.json`); the tests judge the committed Liberty against it |
 | LEF | `python3 -m iltri.lef` | `iltri/lef.py`, `iltri/antenna.py` | generated from the layout; pins on their shapes; antenna gate and diffusion areas per pin from the layout's own netlist |
@@ -166,6 +167,14 @@ specification not yet built or met, each with its reason. CI prints it.
   Its netlist is generated from every row cell's ports (`iltri/block.py`); a
   cell may add a `BLOCK` constant to say which pins chain and which are shared
   controls.
+- **Hold check** (`iltri/hold.py`): nothing is connected to QT, QF, XT or
+  XF (no completion-detector load: the least capacitance on the dynamic
+  nodes); the inputs are ideal PWL sources with 50 ps edges. In the
+  charge-sharing case every node of the stack is first discharged (every
+  rail high in evaluate) before the previous code's evaluation, and the
+  functional threshold of a node is the level at which its own output
+  inverter crosses VDD/2 (a DC sweep on the extracted netlist); the lowest 1
+  is also printed against (1 - `level_frac`) x VDD, as information.
 - **Observed on the SLG AND2**: in isolate, when new inputs arrive after a
   precharge, the precharged nodes share charge with the stack's internal
   nodes (the cross-coupled keepers are off while both nodes are high). On the
