@@ -171,7 +171,7 @@ def run(deck: str, run_dir: Path, measures: list[str], name: str = "bench",
             found[wanted[0]] = v
     missing = [w for w in measures if w not in found]
     if allow_missing:
-        missing = [w for w in missing if re.search(rf"^\s*meas\w*\s+\w+\s+{re.escape(w)}\s.*failed",
+        missing = [w for w in missing if re.search(rf"^\s*\.?meas\w*\s+\w+\s+{re.escape(w)}\s.*failed",
                                                    proc.stdout + proc.stderr, re.I | re.M) is None]
     if failed or missing:
         raise SimError(f"measurements failed {failed} or missing {missing} in {run_dir}")
