@@ -29,11 +29,17 @@ runs; then it fails. Time steps follow ngspice's truncation-error control
 with TRTOL (much tighter than its default), so that quiet setup states take
 few steps and the edges many. Delays are 50 % to 50 %, transitions 20-80 %
 (the specification's thresholds), the measured output loaded by the index
-load and the cell's other outputs unloaded. Energy (ENERGY_DEF): from the start
+load and the cell's other outputs unloaded, except the dynamic nodes of a
+dynamic cell (liberty.detector_pins: a DR-SLG gate's XT and XF), which carry
+the stated load of a completion detector (liberty.detector_load) wherever they
+are not the measured output; a dynamic node's own tables run on the detector
+index (liberty.detector_index: the template's load points scaled to end at the
+stated load, which is its max_capacitance), Iltri specification, section 3.5.
+Energy (ENERGY_DEF): from the start
 of the input edge until the output has settled, the charge the cell returns to
 VSS less half the charge that enters the moving input pin, times VDD, less
-C_load * VDD^2 when the output falls (the load's charge, which a tool counts as
-switching power). Over a full input cycle the two edges sum to the energy
+C_load * VDD^2 of each loaded output that falls (the load's charge, which a
+tool counts as switching power). Over a full input cycle the two edges sum to the energy
 drawn from VDD less C_load * VDD^2; per edge, the charge that the input pushes
 into its gates and that leaves through either rail is not counted, and charge
 stored on the cell's own nodes counts on the edge that dumps it into VSS. On
@@ -92,7 +98,8 @@ CAP_NS = 2.0                 # pin charge: window after each edge
 LEVEL_TOL = 0.1              # leakage: a DC output level within 10 % of VDD of the transient's
 ENERGY_DEF = ("from the start of the input edge until the output has settled: VDD times "
               "(the charge returned to VSS less half the charge into the moving input pin), "
-              "less C_load * VDD^2 when the output falls")
+              "less C_load * VDD^2 of each loaded output that falls (a dynamic node's "
+              "detector load included)")
 SETTLED = 0.002              # an output ends within 0.2 % of its rail
 START = 0.01                 # and starts within 1 % of the other (or beyond it)
 
@@ -263,13 +270,16 @@ class Bench:
     Every pin that an arc of the run moves is driven through a driver gate of
     its own (widths DRV_W times its factor in `drv`), the other inputs by
     ideal sources (EDGE_NS edges). mode 'drive': each output of `outs` has a
-    load capacitor (the point's output at the point's load, the others at
-    0); 'cal': no loads, the pins' transitions only. `ports` ([(name,
-    direction)] in .SUBCKT order) stands for the cell's PORTS, for a
-    subcircuit that is not an Iltri cell."""
+    load capacitor (the point's output at the point's load, each other at
+    its fixed load in `side`, else 0: a dynamic node carries the detector's
+    stated load wherever it is not the measured output); 'cal': no loads,
+    the pins' transitions only. `ports` ([(name, direction)] in .SUBCKT
+    order) stands for the cell's PORTS, for a subcircuit that is not an
+    Iltri cell."""
 
     def __init__(self, cell: str, sub: str, corner_name: str, run_: dict, arcs: list[dict], *,
-                 mode: str, drv: dict, outs: list[str], drive: int = 1, ports: list | None = None):
+                 mode: str, drv: dict, outs: list[str], drive: int = 1, ports: list | None = None,
+                 side: dict | None = None):
         if mode not in ("drive", "cal"):
             raise ValueError(mode)
         self.cell, self.mode, self.drive = cell, mode, drive
@@ -280,7 +290,9 @@ class Bench:
         self.states = run_["states"]
         self.edges = [(t, arcs[k], k) for t, k in run_["edges"]]
         self.driven = sorted({a["pin"] for _, a, _ in self.edges}, key=self.ins.index)
+        self.side = dict(side or {}) if mode == "drive" else {}
         self.outs = list(outs) if mode == "drive" else []
+        self.outs += [o for o in self.side if o not in self.outs]
         nodes = [("vss" if d == "ground" else "vdd" if d == "power"
                   else f"n_{p.lower()}_c" if p in self.driven else f"n_{p.lower()}")
                  for p, d in self.ports]
@@ -345,8 +357,9 @@ class Bench:
         vdd = self.vdd
         ctl = [f"alter @{name}[pwl] = {_pwl_vector(pts)}" for name, pts in waves.items()]
         ctl += [f"alter cdrv_{p.lower()} = {cdrv[p]:.6e}" for p in self.driven]
+        cl = {o: load if o == out else self.side.get(o, 0.0) for o in self.outs}    # pF
         for o in self.outs:
-            ctl.append(f"alter cl_{o.lower()} = {load * 1e-12 if o == out else 0.0:.6e}")
+            ctl.append(f"alter cl_{o.lower()} = {cl[o] * 1e-12:.6e}")
         lo, hi = 0.2 * vdd, 0.8 * vdd
         span = self._span(slew, load)
         meas, info = [], {"vdd": vdd, "edges": []}
@@ -374,6 +387,10 @@ class Bench:
                     f"{g}_q_vss integ i(vvss) from={t_e:.6g}n to={stop:.6g}n",
                     f"{g}_q_pin integ i(vpin_{a['pin'].lower()}) from={t_e:.6g}n to={stop:.6g}n"]
                 ed["out_edge"] = oe
+                # ENERGY_DEF: the charge of every loaded output that this arc
+                # makes fall (the measured one, a loaded dynamic node) leaves
+                # through VSS; a tool counts it as switching power
+                ed["c_fall"] = sum(cl.get(o, 0.0) for o, d in a["outputs"] if d == "fall")
             info["edges"].append(ed)
         stop = max(d["stop"] for d in info["edges"])
         ctl.append(f"tran {TSTEP_NS:.4g}n {stop + 0.1:.6g}n 0 {TMAX_NS:.4g}n")
@@ -529,10 +546,13 @@ class Char:
         return cdrv, drv, slope
 
     def sweep(self, cell: str, sub: str, arcs: list[dict], run_: dict, cal: tuple, i: int,
-              tag: str, loads: list[float] | None = None, ports: list | None = None,
-              drive: int = 1) -> dict:
+              tag: str, loads: list[float] | dict | None = None, ports: list | None = None,
+              drive: int = 1, side: dict | None = None) -> dict:
         """The table points of every arc of run `run_` at index transition i:
-        each output of its arcs at each load, in one process; where the
+        each output of its arcs at each of its loads (`loads`: {output:
+        index}, or one index for every output; default the cell's load
+        index), with the fixed loads `side` ({output: pF}, the dynamic nodes'
+        detector load) on every other output that has one, in one process; where the
         output's load moved a pin's transition (through the gate-drain
         capacitance) past CAL_TOL, that pin's capacitor is corrected by secant
         steps (the first with the calibration's slope), each further round
@@ -541,13 +561,15 @@ class Char:
         cdrv, drv, slope = cal
         slew = self.lib["index_1_input_transition_ns"][i]
         loads = loads if loads is not None else load_index(cell)
+        idx = loads if isinstance(loads, dict) else None
         keys = {}
         for _, k in run_["edges"]:
             keys.setdefault(arcs[k]["pin"], (arcs[k]["pin"], arcs[k]["edge"]))
         outs = []
         for _, k in run_["edges"]:
             outs += [o for o, _ in arcs[k]["outputs"] if o not in outs]
-        pts = [(o, j) for o in outs for j in range(len(loads))]
+        lo = {o: (idx[o] if idx is not None else loads) for o in outs}
+        pts = [(o, j) for o in outs for j in range(len(lo[o]))]
         hist = {(p, pin): [] for p in pts for pin in keys}   # (C, transition error ns) per run
         final = {}
         rd = self.root / cell / tag / f"i{i}"
@@ -557,7 +579,7 @@ class Char:
                 break
             b = Bench(cell, sub, self.corner, run_, arcs, mode="drive",
                       drv={pin: drv[key] for pin, key in keys.items()}, outs=outs, drive=drive,
-                      ports=ports)
+                      ports=ports, side=side)
             for m, p in enumerate(todo):
                 cs = {}
                 for pin, key in keys.items():
@@ -573,7 +595,7 @@ class Char:
                         c = c1 - f1 * (c1 - c0) / (f1 - f0) if f1 != f0 else c1
                     cs[pin] = max(c, 10 ** CDRV_LOG10[0])
                     h.append((cs[pin], None))
-                b.add(f"p{m}", slew, cs, p[0], loads[p[1]])
+                b.add(f"p{m}", slew, cs, p[0], lo[p[0]][p[1]])
             res = b.run(rd / f"try{n}")
             for m, p in enumerate(todo):
                 errs = {}
@@ -587,8 +609,8 @@ class Char:
                     for r, ed in res[f"p{m}"]:
                         if "out_edge" in ed:
                             final[p][ed["arc"]] = check_point(
-                                r, ed, slew, loads[p[1]],
-                                f"{rd}: arc {ed['arc']} {p[0]} load {loads[p[1]]} pF")
+                                r, ed, slew, lo[p[0]][p[1]],
+                                f"{rd}: arc {ed['arc']} {p[0]} load {lo[p[0]][p[1]]} pF")
         return {(k, o, j): v for (o, j), per in final.items() for k, v in per.items()}
 
     def cell(self, cell: str) -> dict:
@@ -606,15 +628,24 @@ class Char:
         shutil.rmtree(self.root / cell, ignore_errors=True)     # no run folder of an earlier build
         cal = self.calibrate(cell, sub, arcs, drive=drive)
         n1, loads = len(self.lib["index_1_input_transition_ns"]), load_index(cell)
+        # each output's own index; the dynamic nodes (Iltri specification,
+        # section 3.5) tabulated up to the detector's stated load, and loaded
+        # by it wherever they are not the measured output
+        det = liberty.detector_pins(cell)
+        pin_loads = {o: liberty.pin_loads(cell, o, self.corner) for o in outputs(cell)}
+        side = {p: liberty.detector_load(self.corner) for p in det}
         runs = runs_of(cell, arcs)
         work = [(r, i) for r in range(len(runs)) for i in range(n1)]
         sweeps = self._pool(lambda w: self.sweep(cell, sub, arcs, runs[w[0]], cal, w[1],
-                                                 tag=f"run{w[0]:02d}", drive=drive), work)
+                                                 tag=f"run{w[0]:02d}", drive=drive,
+                                                 loads=pin_loads, side=side), work)
         res = {(k, out, i, j): v for (r, i), sw in zip(work, sweeps) for (k, out, j), v in sw.items()}
         need = ideal_arcs(cell, arcs)
         ideal = dict(zip(need, self._pool(lambda k: self._ideal(cell, sub, arcs, k), need)))
-        data.update(assemble(cell, arcs, res, ideal, n1, len(loads)))
+        data.update(assemble(cell, arcs, res, ideal, n1, {o: len(v) for o, v in pin_loads.items()}))
         data["loads"] = loads
+        data["pin_loads"] = pin_loads
+        data["pin_notes"] = {p: detector_note(self.corner) for p in det}
         return data
 
     def _ideal(self, cell, sub, arcs, k):
@@ -716,15 +747,19 @@ def check_point(r: dict, info: dict, slew: float, load: float, where) -> dict:
     if not started or abs(r["v_end"] - v1) > SETTLED * vdd:
         raise SimError(f"{where}: output from {r['v_start']:.4g} V to {r['v_end']:.4g} V, "
                        f"not a settled {info['out_edge']}")
-    # ENERGY_DEF; i(vvss) > 0: into VSS; i(vpin) > 0: into the pin
-    energy = vdd * (r["q_vss"] - r["q_pin"] / 2) * 1e12 - (0.0 if rise else load * vdd * vdd)  # pJ
+    # ENERGY_DEF; i(vvss) > 0: into VSS; i(vpin) > 0: into the pin; c_fall:
+    # the loads of the outputs that fall (without it: the measured output's)
+    c_fall = info.get("c_fall", 0.0 if rise else load)
+    energy = vdd * (r["q_vss"] - r["q_pin"] / 2) * 1e12 - c_fall * vdd * vdd  # pJ
     return {"delay": r["d_out"] * 1e9, "slew": abs(r["s_out"]) * 1e9, "energy": energy}
 
 
-def assemble(cell: str, arcs: list[dict], res: dict, ideal: dict, n1: int, n2: int) -> dict:
-    """Liberty figures of a logic cell from its runs."""
+def assemble(cell: str, arcs: list[dict], res: dict, ideal: dict, n1: int, n2: int | dict) -> dict:
+    """Liberty figures of a logic cell from its runs (n2: the number of load
+    points, or {output: number})."""
     def grid(k, out, what):
-        return [[res[(k, out, i, j)][what] for j in range(n2)] for i in range(n1)]
+        n = n2[out] if isinstance(n2, dict) else n2
+        return [[res[(k, out, i, j)][what] for j in range(n)] for i in range(n1)]
 
     # arcs with the same output, input and condition (a static cell's rise
     # and fall of one input) share one timing and one internal_power group
@@ -794,6 +829,73 @@ def energy_errors(lib: liberty.Group) -> list[str]:
     return errors
 
 
+# --- A dynamic cell's arcs and loads (Iltri specification, section 3.5) --------
+
+def dynamic_cells(cells: list[str] | None = None) -> list[str]:
+    """The cells with dynamic nodes (liberty.detector_pins)."""
+    return [c for c in (cells if cells is not None else CELLS) if liberty.detector_pins(c)]
+
+
+def dynamic_errors(lib: liberty.Group, cell: str, corner_name: str) -> list[str]:
+    """What a dynamic cell's Liberty misses of section 3.5: every input (each
+    data input, PC and EV) has arcs; each arc of ARCS (its input under its
+    `when`) has a timing group to a dynamic node and one to another output;
+    each dynamic node's max_capacitance is the stated load as written
+    (liberty.detector_load, from the kit's Liberty) and each of its tables
+    runs on the detector index, whose last point is that load; the other
+    outputs' tables on the cell's load index. A cell without dynamic nodes,
+    missing from the file, or a table that cannot be read is an error; the
+    kit's Liberty missing raises LibertyError."""
+    det = liberty.detector_pins(cell)
+    if not det:
+        return [f"{cell}: no dynamic nodes"]
+    stated = float(liberty.num(liberty.detector_load(corner_name)))
+    dix = liberty.detector_index(corner_name)
+    if dix[-1] != liberty.detector_load(corner_name):
+        return [f"{cell}: detector index {dix} does not end at the stated load"]
+    try:
+        cg = liberty.cell(lib, cell)
+    except liberty.LibertyError as e:
+        return [str(e)]
+    errs = []
+    arcs = cell_module(cell).ARCS
+    others = [o for o in outputs(cell) if o not in det]
+    for p in inputs(cell):
+        if not any(a["pin"] == p for a in arcs):
+            errs.append(f"{cell}: no arc from {p}")
+    for a in arcs:
+        w = arc_when(cell, a)
+        for kind, pins in (("dynamic node", det), ("output", others)):
+            if not any(cg.find("pin", o) and liberty.timing_groups(cg, o, a["pin"], w) for o in pins):
+                errs.append(f"{cell}: no timing group from {a['pin']} when {w!r} to a {kind} "
+                            f"({', '.join(pins)})")
+    for o in outputs(cell):
+        pg = cg.find("pin", o)
+        if len(pg) != 1:
+            errs.append(f"{cell}: {len(pg)} pin groups {o}")
+            continue
+        want = dix if o in det else load_index(cell)
+        if o in det:
+            mc = pg[0].attrs.get("max_capacitance")
+            try:
+                got = liberty.number(mc) if mc is not None else None
+            except liberty.LibertyError as e:
+                got, mc = None, f"{mc} ({e})"
+            if got != stated:
+                errs.append(f"{cell}/{o}: max_capacitance {mc}, the stated load {stated} pF")
+        for g in pg[0].find("timing") + pg[0].find("internal_power"):
+            for t in g.groups:
+                try:
+                    ix = liberty.table(t).index_2
+                except liberty.LibertyError as e:
+                    errs.append(f"{cell}/{o} {t.kind}: {e}")
+                    continue
+                if ix != want:
+                    errs.append(f"{cell}/{o} from {g.attrs.get('related_pin')} when "
+                                f"{g.attrs.get('when', '')!r} {t.kind}: index_2 {ix}, not {want}")
+    return errs
+
+
 def kit_subckt(name: str) -> str:
     """The .subckt of a standard cell from the kit's own SPICE netlist."""
     path = pdk_root() / KIT_SPICE
@@ -807,6 +909,29 @@ def kit_subckt(name: str) -> str:
 
 
 # --- Files -------------------------------------------------------------------
+
+def detector_note(corner_name: str) -> str:
+    """What a dynamic node's pin group says of its load (its comment)."""
+    return (f"Dynamic node read by a completion detector. Stated load "
+            f"{liberty.detector_source(corner_name)}; index_2 of its tables ends at it and "
+            "max_capacitance is it; the outputs' tables have both dynamic nodes so loaded.")
+
+
+def detector_comment(corner_name: str) -> str:
+    """The Liberty file's statement of the dynamic nodes' load (Iltri
+    specification, section 3.5)."""
+    from . import slg
+    i2 = spec()["liberty"]["index_2_output_load_pf"]
+    return (f"Dynamic nodes (a DR-SLG gate's {', '.join(slg.DETECTOR_PINS)}): the stated load of "
+            f"each, until the library has its completion detector, is "
+            f"{liberty.detector_source(corner_name)}. Every table of QT/QF is made with each "
+            "dynamic node loaded by it (and QT/QF's own index load); each table of a dynamic "
+            "node with that node at its own index load, the other dynamic node at the stated "
+            "load, QT/QF unloaded. Their index_2 is the template's points times (stated load / "
+            f"{liberty.num(float(i2[-1]))} pF), its last point the stated load, which is their "
+            "max_capacitance. Arcs from every data input and from PC and EV go to both a "
+            "dynamic node and an output.")
+
 
 def comment(corner_name: str, notes: list[str]) -> list[str]:
     c = corner(corner_name)
@@ -832,8 +957,10 @@ def comment(corner_name: str, notes: list[str]) -> list[str]:
         "power of VDD and of the inputs held high at the DC operating point of each state "
         "that an arc leaves; cell_leakage_power is the mean of the states listed.",
         "Area: width x height of the cell's prBoundary.",
+        detector_comment(corner_name),
         f"The Verilog view's specify delays come from the typical corner's tables, read at "
-        f"{blk['input_transition_ns']} ns and {blk['output_load_pf']} pF.",
+        f"{blk['input_transition_ns']} ns and {blk['output_load_pf']} pF (a dynamic node's at "
+        "its max_capacitance).",
     ]
 
 

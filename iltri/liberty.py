@@ -80,6 +80,107 @@ def load_index(cell: str) -> list[float]:
     return scaled_loads(drive(cell))
 
 
+# --- The dynamic nodes' stated load (Iltri specification, section 3.5) ----------
+
+def detector_pins(cell: str) -> tuple[str, ...]:
+    """The outputs of `cell` that are dynamic nodes read by a completion
+    detector: the cell's DETECTOR_PINS when its file names them; for a DR-SLG
+    gate (a cell with FUNCTION_OF and INPUTS whose PORTS are slg.ports of its
+    inputs) slg.DETECTOR_PINS; none for any other cell."""
+    from . import slg
+    from .cells import cell_module
+    m = cell_module(cell)
+    pins = getattr(m, "DETECTOR_PINS", None)
+    if pins is None and hasattr(m, "FUNCTION_OF") and hasattr(m, "INPUTS") \
+            and list(m.PORTS) == slg.ports(m.INPUTS):
+        pins = slg.DETECTOR_PINS
+    pins = tuple(pins or ())
+    outs = [n for n, d in m.PORTS if d == "output"]
+    bad = [p for p in pins if p not in outs]
+    if bad:
+        raise LibertyError(f"{cell}: detector pins {bad} are not outputs of the cell")
+    return pins
+
+
+def _kit_cell_group(corner_name: str, cell: str) -> "Group":
+    """One cell group of the kit's Liberty of a corner, parsed by this
+    module's reader (the group's text, matched brace by brace)."""
+    path = kit_lib_path(corner_name)
+    if not path.is_file():
+        raise LibertyError(f"kit Liberty not found: {path}")
+    text = path.read_text()
+    starts = [m.start() for m in re.finditer(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{",
+                                             text, re.M)]
+    if len(starts) != 1:
+        raise LibertyError(f"{path}: {len(starts)} cell groups {cell}")
+    depth, end = 0, None
+    for k in range(text.index("{", starts[0]), len(text)):
+        if text[k] == "{":
+            depth += 1
+        elif text[k] == "}":
+            depth -= 1
+            if depth == 0:
+                end = k + 1
+                break
+    if end is None:
+        raise LibertyError(f"{path}: cell {cell} not closed")
+    return parse("library (kit) {\n" + text[starts[0]:end] + "\n}\n").one("cell", cell)
+
+
+_KIT_CAPS: dict = {}
+
+
+def kit_pin_capacitance(corner_name: str, cell: str, pin: str) -> float:
+    """The `capacitance` of an input pin of a kit cell in the kit's Liberty
+    of the corner (pF); missing or not a finite number: LibertyError."""
+    key = (corner_name, cell, pin)
+    if key not in _KIT_CAPS:
+        pg = _kit_cell_group(corner_name, cell).one("pin", pin)
+        if "capacitance" not in pg.attrs:
+            raise LibertyError(f"{kit_lib_path(corner_name)}: {cell}/{pin} has no capacitance")
+        v = number(pg.attrs["capacitance"])
+        if v <= 0:
+            raise LibertyError(f"{kit_lib_path(corner_name)}: {cell}/{pin} capacitance {v}")
+        _KIT_CAPS[key] = v
+    return _KIT_CAPS[key]
+
+
+def detector_load(corner_name: str) -> float:
+    """The stated load of each dynamic node at a corner (pF): until the
+    library has its completion detector, the input capacitance of the kit
+    pin slg.DETECTOR_LOAD_PIN in the kit's Liberty of the same corner."""
+    from . import slg
+    return kit_pin_capacitance(corner_name, *slg.DETECTOR_LOAD_PIN)
+
+
+def detector_source(corner_name: str) -> str:
+    """The stated load with what it is: the words that name it in the
+    Liberty file's comment and in each dynamic node's pin group."""
+    from . import slg
+    cell, pin = slg.DETECTOR_LOAD_PIN
+    return (f"{num(detector_load(corner_name))} pF, the capacitance of pin {pin} of {cell} in "
+            f"the kit's Liberty {kit_lib_path(corner_name).stem}")
+
+
+def detector_index(corner_name: str) -> list[float]:
+    """index_2 of a dynamic node's tables: the template's load points times
+    (stated load / the template's last point), the first point included,
+    the last point the stated load itself (its max_capacitance)."""
+    i2 = [float(v) for v in spec()["liberty"]["index_2_output_load_pf"]]
+    c = detector_load(corner_name)
+    out = [float(num(v * c / i2[-1])) for v in i2[:-1]] + [c]
+    if any(b <= a for a, b in zip(out, out[1:])):
+        raise LibertyError(f"detector index not increasing: {out}")
+    return out
+
+
+def pin_loads(cell: str, pin: str, corner_name: str) -> list[float]:
+    """index_2 of the tables of output `pin` of `cell` (its max_capacitance is
+    the last point): the detector index for a dynamic node, else the cell's
+    load index."""
+    return detector_index(corner_name) if pin in detector_pins(cell) else load_index(cell)
+
+
 def footprint(cell: str, kind: str) -> str:
     """The cell's `cell_footprint`, in the kit's manner: the function without
     the library prefix and the drive (cells that swap in place share it);
@@ -234,10 +335,15 @@ def cell_text(c: dict) -> str:
     cells caps {pin: (rise, fall)}, leakage [(when, pW)], timing and power
     lists of {pin, related, when, sense, tables} (an empty `when`: the group
     holds under every state of the other inputs, and has no when/sdf_cond), and
-    function {output: Liberty expression} for static cells."""
+    function {output: Liberty expression} for static cells; optional
+    pin_loads {output: index_2} (a dynamic node's own index) and pin_notes
+    {pin: text}, written as a comment at the top of the pin group."""
     o = [f"  cell ({c['name']}) {{", f"    area : {num(c['area'])};",
          f'    cell_footprint : "{footprint(c["name"], c["kind"])}";']
     loads = c.get("loads") or load_index(c["name"])
+    # index_2 (and max_capacitance) per output: {pin: loads}, else `loads`
+    pin_loads_ = c.get("pin_loads", {})
+    notes = c.get("pin_notes", {})
     if c["kind"] == "tap":
         o += ["    is_tap_cell : true;", "    dont_touch : true;", "    dont_use : true;"]
     elif c["kind"] == "fill":
@@ -254,8 +360,14 @@ def cell_text(c: dict) -> str:
     for name, d in c["ports"]:
         if d not in ("input", "output"):
             continue
-        o += [f"    pin ({name}) {{", f"      direction : {d};",
+        o += [f"    pin ({name}) {{"]
+        if name in notes:
+            if "*/" in notes[name]:
+                raise LibertyError(f"{name}: a pin note may not hold '*/'")
+            o += [f"      /* {line} */" for line in notes[name].splitlines()]
+        o += [f"      direction : {d};",
               "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        here = pin_loads_.get(name, loads)
         if d == "input":
             r, f = c["caps"][name]
             o += [f"      capacitance : {num((r + f) / 2)};",
@@ -264,7 +376,7 @@ def cell_text(c: dict) -> str:
         else:
             if name in c.get("function", {}):
                 o.append(f'      function : "{c["function"][name]}";')
-            o += [f"      max_capacitance : {num(loads[-1])};"]
+            o += [f"      max_capacitance : {num(here[-1])};"]
         for t in c.get("timing", []):
             if t["pin"] != name:
                 continue
@@ -274,7 +386,7 @@ def cell_text(c: dict) -> str:
                 o += [f'        when : "{t["when"]}";', f'        sdf_cond : "{sdf_cond(t["when"])}";']
             for k in TIME_TABLES:
                 if k in t["tables"]:
-                    o += _table(k, DELAY_TEMPLATE, t["tables"][k], "        ", loads)
+                    o += _table(k, DELAY_TEMPLATE, t["tables"][k], "        ", here)
             o.append("      }")
         for p in c.get("power", []):
             if p["pin"] != name:
@@ -284,7 +396,7 @@ def cell_text(c: dict) -> str:
                 o.append(f'        when : "{p["when"]}";')
             for k in POWER_TABLES:
                 if k in p["tables"]:
-                    o += _table(k, POWER_TEMPLATE, p["tables"][k], "        ", loads)
+                    o += _table(k, POWER_TEMPLATE, p["tables"][k], "        ", here)
             o.append("      }")
         o.append("    }")
     o.append("  }")

@@ -5,8 +5,13 @@ ngspice runner and the netlist (iltri/ngspice.py) and the cell's ARCS data.
 Stimulus: the moving input comes from a chain of two sg13_lv inverters (an
 ideal 50 ps ramp into a small inverter, a larger one driving the pin, a
 capacitor on the pin found by secant steps so that the pin's 20-80 %
-transition lies near OFF_GRID[0]); the output carries OFF_GRID[1]. Both lie
-off the index grid. Times come from separate `when` measurements; the table is
+transition lies near OFF_GRID[0]); the output carries OFF_GRID[1] (times the
+cell's drive). Both lie off the index grid. A dynamic cell's dynamic nodes
+(liberty.detector_pins: a DR-SLG gate's XT and XF) carry the stated load of a
+completion detector (liberty.detector_load, read from the kit's Liberty)
+wherever they are not the measured output; a dynamic node that is measured
+carries DETECTOR_OFF_GRID of its own index (liberty.detector_index), the
+tables' load axis of that pin (Iltri specification, section 3.5). Times come from separate `when` measurements; the table is
 read by bilinear interpolation at the transition measured at the pin and at
 the load, never at the nearest index point. The output's edge is read from the
 waveform, so a table under the wrong edge or a wrong timing_sense is found.
@@ -45,6 +50,10 @@ HOLD_NS = 1.0e7               # leakage: read after 10 ms in a state (the slow n
 STEP_NS = 0.05                # ideal edges (steps) of this bench
 REL = {"capacitance": 0.05, "leakage": 0.02, "energy": 0.15}
 JOBS = cores()              # ngspice processes at once (one thread each)
+
+
+DETECTOR_OFF_GRID = (2, 3, 0.5)   # a measured dynamic node's load: halfway between these two
+                                 # points of its index (off the grid, inside the table)
 
 
 def _lim_time(ns: float) -> float:
@@ -87,8 +96,11 @@ class Bench:
                     f"{t + STEP_NS:.6g}n {values[k] * self.vdd:.4g}"]
         return "PWL(" + " ".join(pts) + ")"
 
-    def timing(self, arc: dict, out: str, cx: float, load: float, tag: str) -> dict:
-        """One arc with its input through the inverter chain."""
+    def timing(self, arc: dict, out: str, cx: float, load: float, tag: str,
+               side: dict | None = None) -> dict:
+        """One arc with its input through the inverter chain; `out` loaded by
+        `load` (pF), each output of `side` by its load (pF)."""
+        side = {p: c for p, c in (side or {}).items() if p != out}
         pin = arc["pin"]
         ins = _ins(self.cell)
         states = [dict(s) for s in arc["setup"]]
@@ -112,6 +124,7 @@ class Bench:
                 lines.append(f"V{p} {_node(p)} 0 {self._wave(vals, 1.0, dt)}")
         if out:
             lines.append(f"Cl {_node(out)} 0 {load:.6g}p")
+        lines += [f"Cs_{p.lower()} {_node(p)} 0 {c:.6g}p" for p, c in side.items()]
         v = self.vdd
         ie = "rise" if end[pin] else "fall"
         ms = [f"in20 when v({_node(pin)})={0.2 * v:.5g} {ie}=1 td={t_edge:.6g}n",
@@ -126,12 +139,19 @@ class Bench:
                    f"o80 when v({o})={0.8 * v:.5g} cross=1 td={t_edge:.6g}n",
                    f"q_gnd integ i(vgnd) from={t_edge:.6g}n to={stop:.6g}n",
                    f"q_sns integ i(vsns) from={t_edge:.6g}n to={stop:.6g}n"]
+            for p in side:       # a loaded output that falls dumps its load into ground
+                ms += [f"s_{p.lower()}_before find v({_node(p)}) at={t_edge:.6g}n",
+                       f"s_{p.lower()}_after find v({_node(p)}) at={stop:.6g}n"]
         lines += [f".meas tran {m}" for m in ms]
         lines += [".option method=gear", f".tran {STEP_PS}p {stop + 0.05:.6g}n 0 {STEP_PS}p", ".end"]
         r = run("\n".join(lines) + "\n", self.dir / tag, [m.split()[0] for m in ms])
         res = {"slew_in": (r["in80"] - r["in20"]) * 1e9 * (1 if ie == "rise" else -1)}
         if out:
             rises = r["o_after"] > r["o_before"]
+            # the side loads' charge that went to ground: outputs from above
+            # half VDD to below it
+            c_side = sum(c for p, c in side.items()
+                         if r[f"s_{p.lower()}_before"] > 0.5 * v > r[f"s_{p.lower()}_after"])
             a, b = (r["o_before"], r["o_after"]) if rises else (v - r["o_before"], v - r["o_after"])
             if a > 0.05 * v or abs(b - v) > 0.005 * v:     # from near one rail to the other
                 raise SimError(f"{self.dir / tag}: {out} moved from {r['o_before']:.3g} V to "
@@ -141,7 +161,7 @@ class Bench:
                        slew=abs(r["o80"] - r["o20"]) * 1e9,
                        # charge into ground less half the pin's, less the load's on a fall
                        energy=(r["q_gnd"] - r["q_sns"] / 2) * v * 1e12
-                       - (0.0 if rises else load * v * v))
+                       - ((0.0 if rises else load) + c_side) * v * v)
         return res
 
     def find_cx(self, arc: dict, tag: str) -> float:
@@ -200,6 +220,38 @@ def off_grid(cell: str) -> tuple[float, float]:
     return OFF_GRID[0], OFF_GRID[1] * liberty.drive(cell)
 
 
+def detector_off_grid(corner_name: str) -> float:
+    """A measured dynamic node's load (pF): DETECTOR_OFF_GRID of its index."""
+    a, b, f = DETECTOR_OFF_GRID
+    ix = liberty.detector_index(corner_name)
+    return ix[a] + f * (ix[b] - ix[a])
+
+
+def loads_of(cell: str, corner_name: str, out: str) -> tuple[float, dict]:
+    """The measured output's load and the side loads {pin: pF} of a point:
+    a dynamic node at detector_off_grid, any other output at off_grid; every
+    dynamic node that is not measured at the detector's stated load."""
+    det = liberty.detector_pins(cell)
+    side = {p: liberty.detector_load(corner_name) for p in det if p != out}
+    return (detector_off_grid(corner_name) if out in det else off_grid(cell)[1]), side
+
+
+def point(cell: str, corner_name: str, k: int, out: str, side: dict | None = None,
+          root: Path | None = None) -> dict:
+    """Arc k of `cell` at its off-grid point measured at `out`, as `simulate`
+    measures it, but with the side loads `side` ({pin: pF}) when given
+    (for a check that a table holds the load it says it holds)."""
+    b = Bench(cell, corner_name, root)
+    a = cell_module(cell).ARCS[k]
+    load, side0 = loads_of(cell, corner_name, out)
+    side = side0 if side is None else side
+    cx = b.find_cx(a, f"pt{k:02d}_cx")
+    r = b.timing(a, out, cx, load, f"pt{k:02d}_{out}", side=side)
+    r.update(pin=out, related=a["pin"], when=_when(cell, a["setup"][-1], a["pin"]),
+             load=load, side=side, energy_here=False)
+    return r
+
+
 def simulate(cell: str, corner_name: str, jobs: int = JOBS, root: Path | None = None) -> dict:
     """Every arc of `cell` at its off-grid point, the capacitance of every
     input, the leakage of every state an arc leaves: the figures to compare."""
@@ -222,9 +274,10 @@ def simulate(cell: str, corner_name: str, jobs: int = JOBS, root: Path | None = 
             i, out = item
             a = arcs[i]
             k = (a["pin"], a["edge"])
-            r = b.timing(a, out, cx[k], og[1], f"arc{i:02d}_{out}")
+            load, side = loads_of(cell, corner_name, out)
+            r = b.timing(a, out, cx[k], load, f"arc{i:02d}_{out}", side=side)
             r.update(pin=out, related=a["pin"], when=_when(cell, a["setup"][-1], a["pin"]),
-                     energy_here=(out == a["outputs"][-1][0]))
+                     energy_here=(out == a["outputs"][-1][0]), load=load, side=side)
             return r
 
         timing = list(ex.map(one, work))
@@ -283,8 +336,8 @@ def compare(lib: liberty.Group, sim: dict) -> list[dict]:
     except liberty.LibertyError as e:
         return [{"what": f"cell {sim['cell']}", "lib": None, "sim": None, "limit": 0,
                  "ok": False, "error": str(e)}]
-    load = sim["off_grid"][1]
     for t in sim["timing"]:
+        load = t["load"]         # the measured output's load (pF)
         name = f"{t['related']}->{t['pin']} when {t['when']}"
         groups = []
         try:
@@ -375,21 +428,30 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", nargs="+", default=["typ", "slow"])
     ap.add_argument("--lib-dir", default=None, help="Liberty folder (default: the build's, build/lib)")
     ap.add_argument("--jobs", type=int, default=JOBS)
+    ap.add_argument("--cells", nargs="+", default=None,
+                    help="only these cells: written to results_partial.json beside the results, "
+                         "which the tests do not read")
     args = ap.parse_args(argv)
     t0 = time.time()
     set_slots(args.jobs)
-    items = [(cn, c) for cn in args.corners for c in logic_cells()]
+    cells = args.cells or logic_cells()
+    bad_cells = [c for c in cells if c not in logic_cells()]
+    if bad_cells:
+        raise SystemExit(f"not logic cells: {bad_cells}")
+    out_path = results_path if args.cells is None else \
+        (lambda cn: results_path(cn).with_name("results_partial.json"))
+    items = [(cn, c) for cn in args.corners for c in cells]
     for cn in args.corners:
-        p = results_path(cn)
+        p = out_path(cn)
         if p.exists():
             p.unlink()
     with ThreadPoolExecutor(len(items)) as ex:
         sims = dict(zip(items, ex.map(lambda it: simulate(it[1], it[0], args.jobs), items)))
     bad = 0
     for cn in args.corners:
-        mine = [sims[(cn, c)] for c in logic_cells()]
-        results_path(cn).parent.mkdir(parents=True, exist_ok=True)
-        results_path(cn).write_text(json.dumps(mine, indent=1))
+        mine = [sims[(cn, c)] for c in cells]
+        out_path(cn).parent.mkdir(parents=True, exist_ok=True)
+        out_path(cn).write_text(json.dumps(mine, indent=1))
         path = Path(args.lib_dir or BUILD / "lib") / f"{liberty.library_name(cn)}.lib"
         lib = liberty.read(path)
         for s in mine:

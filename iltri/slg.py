@@ -191,3 +191,15 @@ def arcs(inputs: list[str], fn: Fn) -> list[dict]:
                                        _st(inputs, 1, 1, lv)],
                                 outputs=[(f"X{r}", "fall"), (f"Q{r}", "rise")]))
     return out
+
+
+# The dynamic nodes that a PD-Hybrid completion detector reads, and the load
+# that each carries (Iltri specification, section 3.5): the characteriser
+# loads both with it in every table of the outputs QT/QF, tabulates XT/XF up
+# to it, and writes it as their max_capacitance. Until the library has its
+# completion detector (iltri_cd_x1) the load is stated as the input
+# capacitance of one kit-sized NAND2 input: pin A of sg13g2_nand2_1 in the
+# kit's Liberty of the same corner (iltri.liberty.detector_load). A cell
+# file may name its own DETECTOR_PINS; a DR-SLG gate without them has these.
+DETECTOR_PINS = ("XT", "XF")
+DETECTOR_LOAD_PIN = ("sg13g2_nand2_1", "A")

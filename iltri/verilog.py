@@ -57,16 +57,31 @@ def specify_point() -> tuple[float, float]:
     return float(sdc["input_transition_ns"]), float(sdc["output_load_pf"])
 
 
+def pin_load(cell: str, pin: liberty.Group, x2: float) -> float:
+    """The load at which an output's tables are read: the block's (`x2`),
+    except for a dynamic node (liberty.detector_pins), which is read at its
+    max_capacitance, the completion detector's load that its tables assume
+    (Iltri specification, section 3.5); a dynamic node without
+    max_capacitance is an error."""
+    if pin.args[0] not in liberty.detector_pins(cell):
+        return x2
+    if "max_capacitance" not in pin.attrs:
+        raise liberty.LibertyError(f"{cell}/{pin.args[0]}: a dynamic node without max_capacitance")
+    return liberty.number(pin.attrs["max_capacitance"])
+
+
 def specify_delays(cell: str, lib: liberty.Group) -> list[tuple[str, str, str, float, float]]:
     """(condition, input, output, rise, fall) in ns for every timing group of
-    the cell. An arc that makes only one output edge gives that edge's delay
-    for both. The condition is the group's `when` as a Verilog condition, or
-    empty for a group without `when` (a one-input cell), which must then be
-    the only group of its input and output."""
-    x1, x2 = specify_point()
+    the cell, read at specify_point (a dynamic node at its stated load,
+    `pin_load`). An arc that makes only one output edge gives that edge's
+    delay for both. The condition is the group's `when` as a Verilog
+    condition, or empty for a group without `when` (a one-input cell), which
+    must then be the only group of its input and output."""
+    x1, x2_block = specify_point()
     cg = liberty.cell(lib, cell)
     out = []
     for pin in cg.find("pin"):
+        x2 = pin_load(cell, pin, x2_block)
         for t in pin.find("timing"):
             d = {}
             for edge in ("rise", "fall"):
@@ -99,6 +114,10 @@ def specify_text(cell: str, lib: liberty.Group) -> str:
     lines = [f"// delays (ns): {lib.args[0]} Liberty, cell_rise / cell_fall read by bilinear",
              f"// interpolation at {x1} ns input transition and {x2} pF load (the block's SDC,",
              "// Iltri specification, section 4.7); an arc with one output edge gives it for both."]
+    det = [p for p in liberty.detector_pins(cell) if liberty.cell(lib, cell).find("pin", p)]
+    if det:
+        lines.append(f"// {', '.join(det)}: dynamic nodes, read at their max_capacitance (the "
+                     "completion detector's stated load, section 3.5).")
     lines += [(f"if ({c}) " if c else "") + f"({i} => {o}) = ({r:.3f}, {f:.3f});"
               for c, i, o, r, f in paths]
     return "\n".join(lines)

@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import copy
 import itertools
+import math
 import re
 import shutil
 import subprocess
@@ -67,8 +68,10 @@ def _scale_table(tg: liberty.Group, k: float):
     tg.complex["values"][0] = [", ".join(liberty.num(v * k) for v in liberty.floats([r])) for r in rows]
 
 
-def apply_case(lib: liberty.Group, case: dict, regen: liberty.Group | None = None) -> str:
-    """The Liberty text of a patched copy of `lib`."""
+def apply_case(lib: liberty.Group, case: dict, regen: liberty.Group | None = None,
+               cn: str = "typ") -> str:
+    """The Liberty text of a patched copy of `lib` (`cn`: the corner whose
+    stated detector load a maxcap_step counts from)."""
     op = case["op"]
     if "garble" in op:
         text = liberty.dump(lib)
@@ -97,6 +100,18 @@ def apply_case(lib: liberty.Group, case: dict, regen: liberty.Group | None = Non
     elif "remove" in op:
         parent, _ = _target(lib, {k: v for k, v in case["target"].items() if k != "table"})
         parent.groups.remove(g)
+    elif "remove_group" in op:     # a timing group off its pin
+        pin = liberty.cell(lib, case["target"]["cell"]).one("pin", case["target"]["pin"])
+        pin.groups.remove(g)
+    elif "remove_attr" in op:
+        del g.attrs[op["remove_attr"]]
+    elif "maxcap_step" in op:      # steps of the sixth significant digit from the stated load
+        c = liberty.detector_load(cn)
+        unit = 10 ** (math.floor(math.log10(c)) - 5)
+        g.attrs["max_capacitance"] = liberty.num(c + op["maxcap_step"] * unit)
+    elif "index_2_template" in op:
+        g.complex["index_2"] = [[", ".join(liberty.num(v) for v in
+                                           spec()["liberty"]["index_2_output_load_pf"])]]
     elif "leakage_extreme" in op:
         vals = [float(x.attrs["value"]) for x in g.find("leakage_power")]
         g.attrs[attr] = liberty.num(min(vals) if op["leakage_extreme"] == "min" else max(vals))
@@ -681,16 +696,17 @@ def test_scaled_loads_are_the_kits():
 
 @pytest.mark.parametrize("cn", CORNERS)
 def test_every_table_on_the_cells_grid(cn):
-    """Every delay, transition and energy table is 7x7 on the cell's own grid
-    (index_2 scaled by its drive); each output's max_capacitance is its last
-    load point."""
+    """Every delay, transition and energy table is 7x7 on its output's own
+    grid (index_2 scaled by the cell's drive; a dynamic node's the detector
+    index, section 3.5); each output's max_capacitance is its last load
+    point."""
     lib = liberty.read(committed(cn))
     i1 = spec()["liberty"]["index_1_input_transition_ns"]
     n = 0
     for c in CELLS:
-        loads = char.load_index(c)
         cg = liberty.cell(lib, c)
         for p in cg.find("pin"):
+            loads = liberty.pin_loads(c, p.args[0], cn)
             if p.attrs.get("direction") == "output":
                 assert liberty.number(p.attrs["max_capacitance"]) == pytest.approx(loads[-1]), (c, p.args)
             for g in p.find("timing") + p.find("internal_power"):
@@ -835,3 +851,191 @@ def test_calibration_step_stays_in_its_bracket(order):
     # slope from the nearest other point; one point alone: transition / C
     assert char._slope([(-14.0, 0.1), (-13.0, 1.0)], -14.0) == pytest.approx(0.9 / 9e-14)
     assert char._slope([(-14.0, 0.1)], -14.0) == pytest.approx(0.1 / 1e-14)
+
+
+# --- Dynamic cells: arcs to the dynamic nodes, the detector's stated load (section 3.5) ---------
+
+DYNAMIC = char.dynamic_cells()
+KIT_NAND2_A = re.compile(r"cell \(sg13g2_nand2_1\) \{.*?pin \(A\) \{.*?\n\s*capacitance : ([0-9.eE+-]+);",
+                         re.S)
+
+
+def built_or_committed(which: str, cn: str) -> Path:
+    return committed(cn) if which == "committed" else regenerated(cn)
+
+
+def test_dynamic_cells_are_the_dr_slg_gates():
+    """Every DR-SLG gate of the library has XT and XF as dynamic nodes; a
+    static cell has none."""
+    assert "iltri_slg_and2_x1" in DYNAMIC
+    for c in DYNAMIC:
+        assert liberty.detector_pins(c) == ("XT", "XF"), c
+    assert liberty.detector_pins("iltri_inv_x1") == ()
+
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_detector_load_is_the_kits_nand2_input(cn):
+    """The stated load is the capacitance of pin A of sg13g2_nand2_1 in the
+    kit's Liberty of the corner (read here by a pattern of its own); the
+    detector index ends at it and is the template's points scaled to it."""
+    m = KIT_NAND2_A.search(liberty.kit_lib_path(cn).read_text())
+    assert m
+    kit = float(m.group(1))
+    assert liberty.detector_load(cn) == kit
+    ix = liberty.detector_index(cn)
+    i2 = spec()["liberty"]["index_2_output_load_pf"]
+    assert ix[-1] == kit and len(ix) == len(i2)
+    assert ix == pytest.approx([v * kit / i2[-1] for v in i2], rel=1e-5)
+
+
+def test_detector_load_needs_the_kits_file(monkeypatch, tmp_path):
+    """A missing kit Liberty, one without the NAND2, and one whose pin A has
+    no finite capacitance: the stated load cannot be read, and the dynamic
+    check raises instead of passing."""
+    src = liberty.kit_lib_path("typ").read_text()
+    lib = liberty.parse(liberty.header("typ", []) + "}\n")
+    monkeypatch.setattr(liberty, "_KIT_CAPS", {})
+    monkeypatch.setattr(liberty, "kit_lib_path", lambda cn: tmp_path / "none.lib")
+    with pytest.raises(liberty.LibertyError):
+        liberty.detector_load("typ")
+    with pytest.raises(liberty.LibertyError):
+        char.dynamic_errors(lib, "iltri_slg_and2_x1", "typ")
+    for bad in (src.replace("cell (sg13g2_nand2_1)", "cell (sg13g2_nand2_9)", 1),
+                KIT_NAND2_A.sub(lambda m: m.group(0).replace(m.group(1), "nan"), src, count=1)):
+        f = tmp_path / "kit.lib"
+        f.write_text(bad)
+        monkeypatch.setattr(liberty, "_KIT_CAPS", {})
+        monkeypatch.setattr(liberty, "kit_lib_path", lambda cn: f)
+        with pytest.raises(liberty.LibertyError):
+            liberty.detector_load("typ")
+
+
+@pytest.mark.parametrize("which", ["committed", "built"])
+@pytest.mark.parametrize("cn", CORNERS)
+def test_dynamic_cells_liberty(which, cn):
+    """Each DR-SLG gate: arcs from every data input and from PC and EV to a
+    dynamic node and to an output; XT/XF max_capacitance the stated load,
+    their tables on the detector index; QT/QF tables on the cell's index."""
+    lib = liberty.read(built_or_committed(which, cn))
+    for c in DYNAMIC:
+        assert char.dynamic_errors(lib, c, cn) == [], c
+
+
+@pytest.mark.parametrize("which", ["committed", "built"])
+@pytest.mark.parametrize("cn", CORNERS)
+def test_detector_load_named_in_the_file(which, cn):
+    """The stated load (cell, pin, kit Liberty, value) is named in the file's
+    comment and in the comment of each dynamic node's pin group."""
+    text = built_or_committed(which, cn).read_text()
+    words = liberty.detector_source(cn)
+    head = text[: text.index("library (")]
+    assert words in head and "0.3 pF" not in words
+    for c in DYNAMIC:
+        cell_text = text[text.index(f"cell ({c})"):]
+        for p in liberty.detector_pins(c):
+            m = re.search(rf"pin \({p}\) \{{\s*/\*(.*?)\*/", cell_text, re.S)
+            assert m and words in m.group(1), (c, p)
+
+
+def _dynamic_copy_errors(lib: liberty.Group, case: dict, cn: str) -> list[str]:
+    try:
+        bad = liberty.parse(apply_case(lib, case, cn=cn))
+    except liberty.LibertyError as e:
+        return [f"unreadable: {e}"]
+    return char.dynamic_errors(bad, case["target"]["cell"], cn)
+
+
+@pytest.mark.parametrize("case", cases("dynamic"), ids=lambda p: p.stem)
+@pytest.mark.parametrize("cn", CORNERS)
+def test_dynamic_check_catches(case, cn):
+    """Each deliberate test bug (an arc removed, a max_capacitance of 0.18 pF
+    or 0.3 pF or none, one a digit past the stated load on either side, a
+    table on the template's loads) fails the check on a copy of the built
+    file, which itself passes."""
+    lib = liberty.read(regenerated(cn))
+    c = _load(case)
+    assert char.dynamic_errors(lib, c["target"]["cell"], cn) == []
+    assert _dynamic_copy_errors(lib, c, cn) != []
+
+
+def test_dynamic_check_fails_without_cell_or_nodes():
+    """A file without the cell, a cell without dynamic nodes, and a garbled
+    file: the check fails (or the reader refuses the file)."""
+    lib = liberty.read(regenerated("typ"))
+    bare = copy.deepcopy(lib)
+    bare.groups = [g for g in bare.groups if not (g.kind == "cell" and g.args == ["iltri_slg_and2_x1"])]
+    assert char.dynamic_errors(bare, "iltri_slg_and2_x1", "typ") != []
+    assert char.dynamic_errors(lib, "iltri_inv_x1", "typ") != []
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(apply_case(lib, _load(CASES / "regen_garbled.yaml")))
+
+
+@pytest.mark.parametrize("pin", ["XT", "XF"])
+@pytest.mark.parametrize("step", [1, -1], ids=["above", "below"])
+def test_detector_maxcap_each_side_each_pin(pin, step):
+    """One dynamic node's max_capacitance one step of the sixth digit above
+    or below the stated load fails while the other node is right; the
+    stated load itself (step 0) passes."""
+    cn = "typ"
+    lib = liberty.read(regenerated(cn))
+    c = _load(CASES / f"dynamic_maxcap_{'above' if step > 0 else 'below'}.yaml")
+    c["target"]["pin"] = pin
+    errs = _dynamic_copy_errors(lib, c, cn)
+    assert errs and all(f"/{pin}:" in e for e in errs), errs
+    c["op"]["maxcap_step"] = 0
+    assert _dynamic_copy_errors(lib, c, cn) == []
+
+
+def _ev_arc(cell: str, out: str) -> int:
+    """The index of the EV arc whose outputs include `out`."""
+    arcs = cell_module(cell).ARCS
+    return next(k for k, a in enumerate(arcs) if a["pin"] == "EV" and out in dict(a["outputs"]))
+
+
+@pytest.mark.parametrize("which", ["committed", "built"])
+def test_output_tables_hold_the_detector_load(which, tmp_path):
+    """The load in the QT tables is the detector's: the independent bench
+    (iltri.resim) at one off-grid QT point of the EV arc, with XT and XF each
+    loaded by the stated load, lies within the resim limit of the table; the
+    same point with XT and XF unloaded does not; and a copy of the table
+    scaled to the unloaded figure (a table made with XT unloaded) fails the
+    comparison with the loaded point."""
+    cn, cell = "typ", "iltri_slg_and2_x1"
+    lib = liberty.read(built_or_committed(which, cn))
+    k = _ev_arc(cell, "QT")
+    loaded = resim.point(cell, cn, k, "QT", root=tmp_path / "loaded")
+    assert loaded["side"] == {p: liberty.detector_load(cn) for p in ("XT", "XF")}
+    bare = resim.point(cell, cn, k, "QT", side={}, root=tmp_path / "bare")
+    sim = {"cell": cell, "timing": [loaded], "caps": {}, "leakage": {"x": 0.0}}
+    what = f"EV->QT when {loaded['when']}: cell_{loaded['edge']}"
+    row = [r for r in resim.compare(lib, sim) if r["what"] == what]
+    assert len(row) == 1 and row[0]["ok"], row
+    assert abs(bare["delay"] - row[0]["lib"]) > resim._lim_time(bare["delay"]), \
+        (bare["delay"], row[0]["lib"])
+    case = {"target": {"cell": cell, "pin": "QT", "group": "timing", "related": "EV",
+                       "when": loaded["when"], "table": f"cell_{loaded['edge']}"},
+            "op": {"scale": bare["delay"] / row[0]["lib"]}}
+    made_bare = liberty.parse(apply_case(lib, case))
+    row2 = [r for r in resim.compare(made_bare, sim) if r["what"] == what]
+    assert len(row2) == 1 and not row2[0]["ok"], row2
+
+
+def test_resim_covers_data_to_dynamic_node(resim_run):
+    """The independent re-simulation holds, for each DR-SLG gate, a data
+    input's arc to XT or XF measured at a load of the dynamic node's own
+    index (inside it, off its grid), and each QT/QF row with XT and XF
+    loaded by the stated load."""
+    cn, sims = resim_run
+    ix = liberty.detector_index(cn)
+    for c in DYNAMIC:
+        (s,) = [s for s in sims if s["cell"] == c]
+        det = liberty.detector_pins(c)
+        data = [p for p, d in cell_module(c).PORTS if d == "input" and p not in ("PC", "EV")]
+        rows = [t for t in s["timing"] if t["related"] in data and t["pin"] in det]
+        assert rows, c
+        for t in rows:
+            assert ix[0] < t["load"] < ix[-1]
+            assert min(abs(t["load"] - x) for x in ix) > 0.1 * min(b - a for a, b in zip(ix, ix[1:]))
+        for t in s["timing"]:
+            if t["pin"] not in det:
+                assert t["side"] == {p: liberty.detector_load(cn) for p in det}, t

@@ -181,3 +181,69 @@ def test_check_fails_on_missing_or_extra_path():
     assert verilog.check(dropped, c, committed_lib()) != []
     assert verilog.check(doubled, c, committed_lib()) != []
     assert verilog.check(text.replace("specify", "spec_ify"), c, committed_lib()) != []
+
+
+# --- Dynamic cells: paths to the dynamic nodes (Iltri specification, section 3.5) --------------
+
+def _lib(which: str) -> liberty.Group:
+    if which == "committed":
+        return committed_lib()
+    p = verilog.build_liberty_path()
+    assert p.is_file(), f"{p} (run `python3 -m iltri.char`)"
+    return liberty.read(p)
+
+
+@pytest.mark.parametrize("which", ["committed", "built"])
+def test_dynamic_node_paths(which, tmp_path):
+    """Each DR-SLG gate's specify block, made from the Liberty file, has a
+    path from every data input and from PC and EV to a dynamic node (XT or
+    XF) and to an output, each under its group's `when`; a dynamic node's
+    delays are its tables read at its max_capacitance (the stated detector
+    load: its tables end there), the others' at the block's load; the
+    check passes on it and iverilog -gspecify compiles it."""
+    lib = _lib(which)
+    x1, x2 = verilog.specify_point()
+    cells = char.dynamic_cells(LOGIC)
+    assert cells
+    for c in cells:
+        det = liberty.detector_pins(c)
+        paths = verilog.specify_delays(c, lib)
+        for p in char.inputs(c):
+            assert any(i == p and o in det for _, i, o, _, _ in paths), (c, p)
+            assert any(i == p and o not in det for _, i, o, _, _ in paths), (c, p)
+        cg = liberty.cell(lib, c)
+        n = 0
+        for cond, i, o, r, f in paths:
+            pg = cg.one("pin", o)
+            load = liberty.number(pg.attrs["max_capacitance"]) if o in det else x2
+            if o in det:
+                assert load == float(liberty.num(liberty.detector_load(verilog.SPECIFY_CORNER)))
+            (t,) = [t for t in pg.find("timing") if t.attrs["related_pin"] == i
+                    and liberty.sdf_cond(t.attrs["when"]) == cond]
+            got = {e: liberty.table(t.one(f"cell_{e}")).lookup(x1, load)
+                   for e in ("rise", "fall") if t.find(f"cell_{e}")}
+            assert (r, f) == (got.get("rise", got.get("fall")), got.get("fall", got.get("rise")))
+            n += o in det
+        assert n >= len(char.inputs(c))
+        text = verilog.module_text(c, verilog.specify_text(c, lib))
+        assert verilog.check(text, c, lib) == []
+        assert re.search(r"^\s*if \(.+\) \(AT => X[TF]\) = ", text, re.M), c
+        src = tmp_path / f"{c}.v"
+        src.write_text(text)
+        iv = shutil.which("iverilog")
+        assert iv, "iverilog not found"
+        p = subprocess.run([iv, "-g2005", "-gspecify", "-o", str(tmp_path / "a.out"), str(src)],
+                           capture_output=True, text=True, timeout=120)
+        assert p.returncode == 0 and not re.search(r"error|warning", p.stdout + p.stderr, re.I), \
+            p.stdout + p.stderr
+
+
+def test_dynamic_node_without_max_capacitance_fails():
+    """Deliberate test bug on a copy: XT without max_capacitance; the specify
+    block cannot say where its delays were read and must not be written."""
+    import copy
+    lib = copy.deepcopy(_lib("built"))
+    c = char.dynamic_cells(LOGIC)[0]
+    del liberty.cell(lib, c).one("pin", "XT").attrs["max_capacitance"]
+    with pytest.raises(liberty.LibertyError):
+        verilog.specify_delays(c, lib)
