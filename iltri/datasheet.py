@@ -72,6 +72,16 @@ def point(cell: str | None = None) -> tuple[float, float]:
     return float(s["index_1_input_transition_ns"][1]), float(loads[1])
 
 
+def pin_load(name: str, pin: str, corner: str) -> float:
+    """Where an output pin's tables are read: a dynamic node read by a
+    completion detector (`liberty.detector_pins`) at its stated detector load
+    of the corner (its max_capacitance, the load its tables end at and the
+    cell's other tables assume); any other output at `point(name)`'s load."""
+    if pin in liberty.detector_pins(name):
+        return liberty.detector_load(corner)
+    return point(name)[1]
+
+
 def lib_path(corner: str) -> Path:
     return LIB_DIR / f"{liberty.library_name(corner)}.lib"
 
@@ -124,11 +134,13 @@ def _one_table(g: liberty.Group, kind: str, where: str):
     return liberty.table(found[0]) if found else None
 
 
-def timing_arcs(cg: liberty.Group, x1: float, x2: float) -> dict:
+def timing_arcs(cg: liberty.Group, x1: float, x2: float, x2_of: dict | None = None) -> dict:
     """{(pin, related, when, edge): (delay ns, transition ns)} of a cell group;
-    every timing group needs a delay table and its transition table."""
+    every timing group needs a delay table and its transition table. A pin
+    in `x2_of` is read at its own load."""
     out = {}
     for pin in cg.find("pin"):
+        x2p = (x2_of or {}).get(pin.args[0], x2)
         for t in pin.find("timing"):
             where = f"{cg.args[0]}/{pin.args[0]} timing related {t.attrs.get('related_pin')!r}"
             if "related_pin" not in t.attrs:
@@ -146,16 +158,18 @@ def timing_arcs(cg: liberty.Group, x1: float, x2: float) -> dict:
                 key = (pin.args[0], t.attrs["related_pin"], t.attrs.get("when", ""), edge)
                 if key in out:
                     raise DatasheetError(f"{where}: arc {key} twice")
-                out[key] = (d.lookup(x1, x2), tr.lookup(x1, x2))
+                out[key] = (d.lookup(x1, x2p), tr.lookup(x1, x2p))
             if not found:
                 raise DatasheetError(f"{where} when {t.attrs.get('when', '')!r}: no delay table")
     return out
 
 
-def energy_arcs(cg: liberty.Group, x1: float, x2: float) -> dict:
-    """{(pin, related, when, edge): energy pJ} of the cell's internal_power groups."""
+def energy_arcs(cg: liberty.Group, x1: float, x2: float, x2_of: dict | None = None) -> dict:
+    """{(pin, related, when, edge): energy pJ} of the cell's internal_power
+    groups; a pin in `x2_of` is read at its own load."""
     out = {}
     for pin in cg.find("pin"):
+        x2p = (x2_of or {}).get(pin.args[0], x2)
         for p in pin.find("internal_power"):
             where = f"{cg.args[0]}/{pin.args[0]} internal_power related {p.attrs.get('related_pin')!r}"
             if "related_pin" not in p.attrs:
@@ -169,7 +183,7 @@ def energy_arcs(cg: liberty.Group, x1: float, x2: float) -> dict:
                 key = (pin.args[0], p.attrs["related_pin"], p.attrs.get("when", ""), edge)
                 if key in out:
                     raise DatasheetError(f"{where}: energy {key} twice")
-                out[key] = tb.lookup(x1, x2)
+                out[key] = tb.lookup(x1, x2p)
             if not found:
                 raise DatasheetError(f"{where} when {p.attrs.get('when', '')!r}: no energy table")
     return out
@@ -227,8 +241,9 @@ def figures(name: str, libs: dict) -> Figures:
             if c in leak.get(w, {}):
                 raise DatasheetError(f"{where}: leakage state {w!r} twice")
             leak.setdefault(w, {})[c] = _attr(g, "value", f"{where} leakage {w!r}")
-        t = timing_arcs(cg, x1, x2)
-        e = energy_arcs(cg, x1, x2)
+        x2_of = {p: pin_load(name, p, c) for p in liberty.detector_pins(name)}
+        t = timing_arcs(cg, x1, x2, x2_of)
+        e = energy_arcs(cg, x1, x2, x2_of)
         for k, (d, tr) in t.items():
             a = arcs.setdefault(k, Arc(*k))
             a.delay[c], a.transition[c] = d, tr
@@ -450,6 +465,13 @@ def text(name: str, libs: dict, picture_ref: str) -> str:
         o += [f"Bilinear interpolation in the Liberty tables at ({x1:g} ns, {x2:g} pF), "
               "index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, "
               "transition 20 % to 80 %; `when`: the state of the other pins.", ""]
+        dets = liberty.detector_pins(name)
+        if dets:
+            o[-1:] = ["", f"The dynamic nodes {' and '.join(dets)} are read at their stated "
+                      "detector load instead, the load their tables end at (their "
+                      "max_capacitance) and the other tables assume on them: "
+                      + "; ".join(f"{c} {pin_load(name, dets[0], c):g} pF" for c in cs)
+                      + " (Iltri specification, section 3.5).", ""]
         o += md_table(["arc", "when", "output edge"] + [f"delay {c} (ps)" for c in cs]
                     + [f"transition {c} (ps)" for c in cs],
                     [[f"{a.related} -> {a.pin}", a.when or NONE, a.edge]
@@ -667,11 +689,12 @@ def check(md: str, name: str, libs: dict) -> list[str]:
               and g.attrs.get("when", "") == when]
         return gs[0] if len(gs) == 1 else None
 
-    def lookup(g, table):
+    def lookup(g, table, pin, c):
         if g is None:
             return None
         found = g.find(table)
-        return liberty.table(found[0]).lookup(x1, x2) if len(found) == 1 else None
+        return (liberty.table(found[0]).lookup(x1, pin_load(name, pin, c))
+                if len(found) == 1 else None)
 
     arc_re = re.compile(r"(\S+) -> (\S+)")
     if timing_head == expect_t and expect_t in tb:
@@ -691,9 +714,9 @@ def check(md: str, name: str, libs: dict) -> list[str]:
                     errs.append(f"{r[0]} when {r[1]}: no such timing group at {c}")
                     continue
                 compare(f"{r[0]} {edge} when {r[1]} delay {c}", "delay", r[3 + i],
-                        lookup(g, f"cell_{edge}"))
+                        lookup(g, f"cell_{edge}", pin, c))
                 compare(f"{r[0]} {edge} when {r[1]} transition {c}", "transition",
-                        r[3 + len(cs) + i], lookup(g, f"{edge}_transition"))
+                        r[3 + len(cs) + i], lookup(g, f"{edge}_transition", pin, c))
         for r in need("Internal energy", ["arc", "when", "output edge"]
                       + [f"energy {c} (fJ)" for c in cs]):
             am = arc_re.fullmatch(r[0])
@@ -705,7 +728,8 @@ def check(md: str, name: str, libs: dict) -> list[str]:
             seen_e.add((pin, related, when, edge))
             for i, c in enumerate(cs):
                 compare(f"{r[0]} {edge} when {r[1]} energy {c}", "energy", r[3 + i],
-                        lookup(group(c, "internal_power", pin, related, when), f"{edge}_power"))
+                        lookup(group(c, "internal_power", pin, related, when), f"{edge}_power",
+                               pin, c))
         # the slowest arc of each corner
         for c in cs:
             m = re.search(rf"^- Slowest arc, {c}: (\S+) ps, (\S+) -> (\S+) (rise|fall) when (\S+)$",
@@ -714,9 +738,10 @@ def check(md: str, name: str, libs: dict) -> list[str]:
                 errs.append(f"slowest arc line for {c} missing")
                 continue
             when = "" if m.group(5) == NONE else m.group(5)
-            val = lookup(group(c, "timing", m.group(3), m.group(2), when), f"cell_{m.group(4)}")
+            val = lookup(group(c, "timing", m.group(3), m.group(2), when), f"cell_{m.group(4)}",
+                         m.group(3), c)
             compare(f"slowest arc {c}", "delay", m.group(1), val)
-            allv = [lookup(group(c, "timing", *k[:3]), f"cell_{k[3]}") for k in seen_t]
+            allv = [lookup(group(c, "timing", *k[:3]), f"cell_{k[3]}", k[0], c) for k in seen_t]
             if val is not None and allv and any(v is not None and v > val for v in allv):
                 errs.append(f"slowest arc {c}: {m.group(2)} -> {m.group(3)} is not the slowest")
     # coverage against the Liberty, at every corner
