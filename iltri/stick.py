@@ -28,7 +28,7 @@ R = RULES
 _NAME = r"[A-Za-z_][A-Za-z0-9_]*"
 _NUM = r"-?\d+(?:\.\d+)?"
 _DIFF = re.compile(rf"^(?:({_NAME})|\(({_NAME})\))(?::({_NUM}))?(?:@(\S+))?$")
-_GATE = re.compile(rf"^\[({_NAME})(?::({_NUM}))?\]$")
+_GATE = re.compile(rf"^\[({_NAME})(?::({_NUM}))?(?::({_NUM}))?\]$")
 _REF = re.compile(rf"^({_NAME})\.(\d+)$")
 
 
@@ -60,6 +60,7 @@ class Item:
     contacted: bool = False
     length: float | None = None     # diffusion length along x (None: the rule minimum)
     w: float = 0.0                  # gate width (W of the device)
+    l: float | None = None          # gate length (None: the strip's L)
     cont_y: list = field(default_factory=list)
     x0: float = 0.0
     x1: float = 0.0
@@ -248,8 +249,13 @@ class _Compiler:
         for tok in body:
             g = _GATE.match(tok)
             if g:
+                gl = self.num(g.group(3), "gate length") if g.group(3) else None
+                if gl is not None and gl + 1e-9 < R["Gat.a_width"]:
+                    raise self.err(f"gate {tok}: length {gl} is below the rule minimum "
+                                   f"{R['Gat.a_width']}")
                 items.append(Item("gate", g.group(1),
-                                  w=self.num(g.group(2), "gate width") if g.group(2) else opts["w"]))
+                                  w=self.num(g.group(2), "gate width") if g.group(2) else opts["w"],
+                                  l=gl))
                 continue
             d = _DIFF.match(tok)
             if not d:
@@ -276,7 +282,7 @@ class _Compiler:
         n = len(s.items)
         for i, it in enumerate(s.items):
             if it.kind == "gate":
-                span = s.L
+                span = it.l if it.l is not None else s.L
             else:
                 end = i in (0, n - 1)
                 if not it.contacted:
@@ -378,16 +384,27 @@ class _Compiler:
         self.sh["GatPoly"].insert(_box(it.x0, y, it.x1, hi if y > hi else lo))
 
     def _kw_pbar(self, args):
-        # pbar GATE GATE Y [pad]: a poly bar joining two gates at height Y; a
-        # 'pad' bar is as tall as a poly contact pad, to carry a contact
+        # pbar GATE GATE|X Y [pad]: a poly bar at height Y joining two gates,
+        # or running from a gate to x = X; a 'pad' bar is as tall as a poly
+        # contact pad, to carry a contact
         if len(args) not in (3, 4) or (len(args) == 4 and args[3] != "pad"):
-            raise self.err("expected 'pbar GATE GATE Y [pad]'")
-        a, b = self._gate(args[0]), self._gate(args[1])
+            raise self.err("expected 'pbar GATE GATE|X Y [pad]'")
+        a = self._gate(args[0])
         y = self.ycoord(args[2])
         h = R["Gat.a_width"] / 2 if len(args) == 3 else R["Cnt.a_size"] / 2 + R["Cnt.d_poly_enc"]
-        for ref in args[:2]:
+        if _REF.match(args[1]):
+            b = self._gate(args[1])
+            x0, x1 = min(a.x0, b.x0), max(a.x1, b.x1)
+            refs = args[:2]
+        else:
+            x = self.num(args[1], "x")
+            if not 0 <= x <= self.width:
+                raise self.err(f"poly bar end x={x} is outside the cell (0 .. {self.width})")
+            x0, x1 = min(a.x0, x), max(a.x1, x)
+            refs = args[:1]
+        for ref in refs:
             self._reach(ref, y)
-        self.sh["GatPoly"].insert(_box(min(a.x0, b.x0), y - h, max(a.x1, b.x1), y + h))
+        self.sh["GatPoly"].insert(_box(x0, y - h, x1, y + h))
 
     def _kw_pcont(self, args):
         # pcont GATE Y [l|c|r] [h|v]: the gate's poly reaches a contact at Y

@@ -62,6 +62,35 @@ EDITS += [
 ]
 
 
+# iltri_slg_and2_x1: W and L 1 nm past the tolerance on both sides (MN1B of
+# the network, MPQF of the QF inverter), AT and BT exchanged in the .SUBCKT
+# line; on its stick file, the AT and AF pins exchanged (the gate computes
+# (not A) and B) and the NF wire cut on t3 between the network's two NF
+# contacts
+SLG = "iltri_slg_and2_x1"
+cdl_edits(SLG, "MN1B", "MPQF", ("AT", "BT"), 740, 130)
+EDITS += [
+    ("device_w_minus_1nm", "device_w_past_tolerance", SLG, "cdl",
+     [("\nMN1B ", None, ("w=", "w=740.00n", "w=739.00n"))],
+     "Narrows MN1B in the CDL by 1 nm (740 to 739 nm) while the layout keeps 740 nm;\n"
+     "# only LVS sees it (the other side of the tolerance)."),
+    ("device_l_minus_1nm", "device_l_past_tolerance", SLG, "cdl",
+     [("\nMPQF ", None, ("l=", "l=130.00n", "l=129.00n"))],
+     "Shortens MPQF in the CDL by 1 nm (130 to 129 nm) while the layout keeps 130 nm;\n"
+     "# only LVS sees it (the other side of the tolerance)."),
+    ("asymmetric_inputs_swapped", "asymmetric_inputs_swapped", SLG, "stick",
+     [("pin AT 3.12,t2\n", "pin AT 4.56,t2\n", None),
+      ("pin AF 4.56,t2\n", "pin AF 3.12,t2\n", None)],
+     "Exchanges the AT and AF pin labels of the stick diagram, so that the cell computes\n"
+     "# (not A) and B on the pins named A."),
+    ("inner_node_cut", "inner_node_cut", SLG, "stick",
+     [("m1 NF S1.4 S1.4,t5 2.21,t5 2.21,t3 S2.16,t3 S2.16\n",
+       "m1 NF S1.4 S1.4,t5 2.21,t5 2.21,t3 S2.8,t3\nm1 NF S2.16 S2.16,t3 4.80,t3\n", None)],
+     "Cuts the NF wire on t3 between the NF contact of the BT gates and that of the BF\n"
+     "# gates: paths 2 and 4 lose their foot."),
+]
+
+
 def edited(text: str, edits, where: str) -> str:
     for key, new, sub in edits:
         if text.count(key) != 1:
