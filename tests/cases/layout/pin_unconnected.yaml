@@ -4,5 +4,5 @@
 # (smaller than the Metal1 minimum area, M1.d).
 file: cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick
 find: "pin XT 1.20,t7\n"
-replace: "pin XT 1.20,t9\n"
+replace: "pin XT 1.68,t9\n"
 expect: smaller than 0.09 um2 (M1.area)
