@@ -232,6 +232,29 @@ def test_row_band_limits():
             compile_text(text.format(mos=mos, y=round(bad, 6), rail=rail))
 
 
+def test_gate_length_limit():
+    """A gate's own length `[NET:W:L]`: Gat.a (0.13) compiles and is drawn,
+    one grid step below is refused."""
+    la = RULES["Gat.a_width"]
+    c = compile_text(_base().replace("[G] X", f"[G:0.74:{la}] X"))
+    assert [d[2:] for d in c.devices][0] == ("G", 0.74, la)
+    c = compile_text(_base().replace("[G] X", "[G:0.74:0.6] X").replace("sites 4", "sites 6"))
+    assert [d[2:] for d in c.devices][0] == ("G", 0.74, 0.6)
+    with pytest.raises(StickError, match="below the rule minimum"):
+        compile_text(_base().replace("[G] X", f"[G:0.74:{round(la - GRID_UM, 6)}] X"))
+
+
+def test_poly_bar_to_x_limit():
+    """`pbar GATE X Y`: a bar ending on either cell edge compiles, one grid
+    step outside the cell is refused."""
+    width = 4 * TPL.site_w
+    for x in ("0", f"{width:g}"):
+        compile_text(_base() + f"pbar A.1 {x} t9\n")
+    for x in (f"{-GRID_UM:g}", f"{round(width + GRID_UM, 6):g}"):
+        with pytest.raises(StickError, match="outside the cell"):
+            compile_text(_base() + f"pbar A.1 {x} t9\n")
+
+
 def test_strip_inside_cell():
     with pytest.raises(StickError, match="leaves the cell"):
         compile_text(_base(":1.20"))

@@ -55,7 +55,9 @@ One statement a line; `#` starts a comment. The first statement is `cell`.
     middle of the narrower neighbouring gate). A contact sits at the outer end
     of an end diffusion and in the middle of a middle one.
   - `(NET)` an uncontacted internal node of a series stack.
-  - `[NET]` a gate on net NET at the strip's W; `[NET:W]` with its own W.
+  - `[NET]` a gate on net NET at the strip's W; `[NET:W]` with its own W;
+    `[NET:W:L]` with its own W and L (L at least Gat.a; the weak keepers of
+    the DR-SLG gates use it).
   An nmos strip must end NW.d below the NWell; a pmos strip must lie NW.c
   inside the NWell and pSD.c inside the pSD band.
 
@@ -63,10 +65,13 @@ One statement a line; `#` starts a comment. The first statement is `cell`.
 : one poly column through two gates at the same x (an inverter's gate through
   the NMOS and the PMOS row).
 
-`pbar G1 G2 Y [pad]`
+`pbar G1 G2|X Y [pad]`
 : a horizontal poly bar at height Y joining two gates (each gate's poly is
   extended to it); `pad` makes the bar as tall as a poly contact pad, so that
   a contact can sit anywhere along it.
+  With a number X in place of the second gate, the bar runs from the gate to
+  x = X (inside the cell), to be joined there by a poly contact or another
+  gate's poly.
 
 `pcont G Y [l|c|r] [h|v]`
 : the gate's poly is extended to a contact at height Y. The pad is centred on
