@@ -30,7 +30,7 @@ was made from.
 
 | cell | function | sites | transistors |
 |---|---|---|---|
-| `iltri_slg_and2_x1` | dual-rail DR-SLG AND2, separate PC (active low) and EV (active high), dynamic nodes XT/XF as pins (Iltri specification, section 1.1) | 14 | 17 |
+| `iltri_slg_and2_x1` | dual-rail DR-SLG AND2, separate PC (active low) and EV (active high), dynamic nodes XT/XF as pins, full keeper (Iltri specification, sections 1.1 and 4.3) | 17 | 23 |
 | `iltri_inv_x1`, `_x2`, `_x4` | inverter, 1, 2 and 4 fingers | 3, 4, 6 | 2, 4, 8 |
 | `iltri_buf_x2`, `_x4` | buffer | 5, 7 | 6, 10 |
 | `iltri_tap` | well tap: ntap under VDD, ptap under VSS | 1 | 0 |
@@ -81,6 +81,7 @@ A new cell is its two sources in `cells/<name>/` and one line in
 | LEF | `python3 -m iltri.lef` | `iltri/lef.py`, `iltri/antenna.py` | generated from the layout; pins on their shapes; antenna gate and diffusion areas per pin from the layout's own netlist |
 | Verilog | `python3 -m iltri.verilog` | `iltri/verilog.py` | model with specify delays from the Liberty file |
 | block | `python3 -m iltri.block` | `iltri/block.py`, `flow/block/` | OpenROAD place and route with the specification's SDC, derates, limits and RC; DRC and LVS of the merged GDS |
+| keeper | `python3 -m iltri.keeper` | `iltri/keeper.py` | the delay cost of each DR-SLG gate's full keeper: EV to the output on the extracted netlist as drawn and with the keeper's output-gated devices taken out, every valid code, the slowest (report in `build/reports/keeper.json`, printed on the datasheet) |
 | datasheets | `python3 -m iltri.datasheet` | `iltri/datasheet.py` | one-page datasheets (section 3.6) from the committed Liberty, LEF, CDL and GDS; figures checked against the Liberty |
 | kit ratios | `python3 -m iltri.kitcmp` | `iltri/kitcmp.py` | Iltri/kit ratios of area, delay and energy (section 8) |
 | not a kit cell | `python3 -m iltri.kitxor` | `iltri/kitxor.py` | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell |
