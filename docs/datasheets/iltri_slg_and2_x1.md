@@ -15,17 +15,21 @@ State table, from the cell's functional vectors (Iltri specification, section 4.
 | 0 | 1 | 0 | 1 | 1 | 1 | 0 | 1 | 1 | 0 |
 | 0 | 1 | 1 | 0 | 1 | 0 | hold | hold | hold | hold |
 | 0 | 0 | 0 | 0 | 1 | 0 | hold | hold | hold | hold |
+| 0 | 0 | 0 | 0 | 1 | 1 | hold | hold | hold | hold |
+| 0 | 1 | 0 | 0 | 1 | 1 | 0 | 0 | 1 | 1 |
 | 0 | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 |
 | 1 | 0 | 0 | 1 | 1 | 0 | hold | hold | hold | hold |
+| 0 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | 1 | 1 |
 | 1 | 0 | 0 | 1 | 1 | 1 | 0 | 1 | 1 | 0 |
 | 1 | 0 | 1 | 0 | 1 | 0 | hold | hold | hold | hold |
+| 1 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 1 | 1 |
 | 1 | 0 | 1 | 0 | 1 | 1 | 1 | 0 | 0 | 1 |
 
 ## Layout
 
-- Area (Liberty, typ and slow): 33.8688 um2
-- prBoundary: 6.72 um x 5.04 um; LEF SIZE 6.72 BY 5.04
-- Transistors (committed CDL): 17 (sg13_lv_nmos 11, sg13_lv_pmos 6)
+- Area (Liberty, typ and slow): 41.1264 um2
+- prBoundary: 8.16 um x 5.04 um; LEF SIZE 8.16 BY 5.04
+- Transistors (committed CDL): 23 (sg13_lv_nmos 15, sg13_lv_pmos 8)
 
 ![layout of iltri_slg_and2_x1](../../build/datasheets/iltri_slg_and2_x1.png)
 
@@ -35,12 +39,12 @@ Picture: `build/datasheets/iltri_slg_and2_x1.png` (a build product, not committe
 
 | pin | direction | LEF direction, use | capacitance typ (fF) | capacitance slow (fF) |
 | --- | --- | --- | --- | --- |
-| AT | input | input signal | 2.907 | 2.940 |
-| AF | input | input signal | 3.062 | 3.018 |
-| BT | input | input signal | 2.464 | 2.396 |
-| BF | input | input signal | 2.593 | 2.539 |
-| PC | input | input signal | 1.928 | 1.907 |
-| EV | input | input signal | 1.470 | 1.445 |
+| AT | input | input signal | 2.904 | 2.935 |
+| AF | input | input signal | 3.093 | 3.044 |
+| BT | input | input signal | 2.424 | 2.349 |
+| BF | input | input signal | 2.640 | 2.590 |
+| PC | input | input signal | 3.470 | 3.424 |
+| EV | input | input signal | 1.488 | 1.463 |
 | QT | output | output signal | - | - |
 | QF | output | output signal | - | - |
 | XT | output | output signal | - | - |
@@ -52,35 +56,45 @@ Picture: `build/datasheets/iltri_slg_and2_x1.png` (a build product, not committe
 
 Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
 
+The dynamic nodes XT and XF are read at their stated detector load instead, the load their tables end at (their max_capacitance) and the other tables assume on them: typ 0.00288593 pF; slow 0.00272248 pF (Iltri specification, section 3.5).
+
 | arc | when | output edge | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&BT&!BF&PC&EV | rise | 174.24 | 262.89 | 106.34 | 164.79 |
-| BT -> QT | AT&!AF&!BF&PC&EV | rise | 183.32 | 278.67 | 106.28 | 165.00 |
-| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 176.39 | 258.60 | 82.44 | 136.14 |
-| EV -> QT | AT&!AF&BT&!BF&PC | rise | 198.82 | 302.71 | 106.16 | 165.00 |
-| AT -> QF | !AF&!BT&BF&PC&EV | rise | 193.42 | 294.69 | 108.85 | 169.69 |
-| AF -> QF | !AT&!BT&BF&PC&EV | rise | 204.78 | 311.44 | 111.02 | 172.53 |
-| AF -> QF | !AT&BT&!BF&PC&EV | rise | 204.85 | 311.50 | 111.14 | 172.51 |
-| BT -> QF | !AT&AF&!BF&PC&EV | rise | 209.58 | 322.33 | 110.86 | 172.61 |
-| BF -> QF | !AT&AF&!BT&PC&EV | rise | 212.44 | 327.33 | 110.87 | 172.68 |
-| BF -> QF | AT&!AF&!BT&PC&EV | rise | 203.07 | 312.49 | 109.05 | 169.65 |
-| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 197.41 | 290.89 | 84.51 | 139.39 |
-| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 197.50 | 290.98 | 84.50 | 139.40 |
-| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 190.83 | 281.78 | 84.20 | 138.94 |
-| EV -> QF | !AT&AF&!BT&BF&PC | rise | 225.45 | 348.76 | 110.59 | 172.68 |
-| EV -> QF | !AT&AF&BT&!BF&PC | rise | 225.51 | 348.91 | 110.61 | 172.58 |
-| EV -> QF | AT&!AF&!BT&BF&PC | rise | 216.01 | 333.04 | 108.80 | 169.69 |
-| PC -> XT | AT&!AF&BT&!BF&!EV | rise | 196.18 | 277.82 | 198.99 | 302.15 |
-| EV -> XT | AT&!AF&BT&!BF&PC | fall | 242.06 | 377.12 | 234.42 | 384.07 |
-| PC -> XF | !AT&AF&!BT&BF&!EV | rise | 207.54 | 295.70 | 213.71 | 325.96 |
-| PC -> XF | !AT&AF&BT&!BF&!EV | rise | 207.58 | 295.78 | 213.76 | 326.28 |
-| PC -> XF | AT&!AF&!BT&BF&!EV | rise | 202.49 | 288.28 | 209.46 | 320.07 |
-| EV -> XF | !AT&AF&!BT&BF&PC | fall | 251.56 | 393.22 | 258.90 | 426.19 |
-| EV -> XF | !AT&AF&BT&!BF&PC | fall | 251.63 | 393.36 | 258.91 | 426.19 |
-| EV -> XF | AT&!AF&!BT&BF&PC | fall | 250.31 | 391.56 | 248.78 | 409.57 |
+| AT -> QT | !AF&BT&!BF&PC&EV | rise | 244.42 | 368.83 | 125.76 | 195.20 |
+| BT -> QT | AT&!AF&!BF&PC&EV | rise | 250.09 | 382.74 | 125.84 | 195.21 |
+| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 215.12 | 316.00 | 96.17 | 157.08 |
+| EV -> QT | AT&!AF&BT&!BF&PC | rise | 265.20 | 408.21 | 125.52 | 195.16 |
+| AT -> QF | !AF&!BT&BF&PC&EV | rise | 258.98 | 394.44 | 127.05 | 197.26 |
+| AF -> QF | !AT&!BT&BF&PC&EV | rise | 269.97 | 410.90 | 129.32 | 200.84 |
+| AF -> QF | !AT&BT&!BF&PC&EV | rise | 269.99 | 410.95 | 129.31 | 200.81 |
+| BT -> QF | !AT&AF&!BF&PC&EV | rise | 273.37 | 422.60 | 129.32 | 201.16 |
+| BF -> QF | !AT&AF&!BT&PC&EV | rise | 275.78 | 427.15 | 129.31 | 201.09 |
+| BF -> QF | AT&!AF&!BT&PC&EV | rise | 265.72 | 410.79 | 127.03 | 197.45 |
+| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 232.38 | 342.76 | 97.08 | 158.33 |
+| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 232.43 | 342.91 | 97.03 | 158.28 |
+| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 226.08 | 333.81 | 96.77 | 157.80 |
+| EV -> QF | !AT&AF&!BT&BF&PC | rise | 289.79 | 451.47 | 129.17 | 201.19 |
+| EV -> QF | !AT&AF&BT&!BF&PC | rise | 289.84 | 451.60 | 129.18 | 201.19 |
+| EV -> QF | AT&!AF&!BT&BF&PC | rise | 279.51 | 434.01 | 126.72 | 197.37 |
+| AT -> XT | !AF&BT&!BF&PC&EV | fall | 105.73 | 147.20 | 107.54 | 158.07 |
+| BT -> XT | AT&!AF&!BF&PC&EV | fall | 111.60 | 161.03 | 102.72 | 155.23 |
+| PC -> XT | AT&!AF&BT&!BF&!EV | rise | 106.04 | 139.60 | 91.80 | 121.25 |
+| EV -> XT | AT&!AF&BT&!BF&PC | fall | 127.57 | 186.81 | 97.24 | 151.58 |
+| AT -> XF | !AF&!BT&BF&PC&EV | fall | 115.18 | 162.73 | 118.76 | 180.12 |
+| AF -> XF | !AT&!BT&BF&PC&EV | fall | 119.46 | 169.15 | 125.70 | 190.50 |
+| AF -> XF | !AT&BT&!BF&PC&EV | fall | 119.50 | 169.28 | 125.70 | 190.46 |
+| BT -> XF | !AT&AF&!BF&PC&EV | fall | 120.87 | 175.72 | 124.81 | 195.01 |
+| BF -> XF | !AT&AF&!BT&PC&EV | fall | 123.11 | 180.00 | 124.73 | 195.09 |
+| BF -> XF | AT&!AF&!BT&PC&EV | fall | 122.13 | 178.94 | 114.38 | 177.71 |
+| PC -> XF | !AT&AF&!BT&BF&!EV | rise | 118.93 | 158.60 | 105.25 | 143.89 |
+| PC -> XF | !AT&AF&BT&!BF&!EV | rise | 118.95 | 158.66 | 105.30 | 143.99 |
+| PC -> XF | AT&!AF&!BT&BF&!EV | rise | 113.40 | 151.01 | 101.69 | 138.29 |
+| EV -> XF | !AT&AF&!BT&BF&PC | fall | 137.58 | 203.58 | 120.16 | 193.30 |
+| EV -> XF | !AT&AF&BT&!BF&PC | fall | 137.66 | 203.72 | 120.16 | 193.31 |
+| EV -> XF | AT&!AF&!BT&BF&PC | fall | 136.63 | 202.47 | 109.50 | 174.67 |
 
-- Slowest arc, typ: 251.63 ps, EV -> XF fall when !AT&AF&BT&!BF&PC
-- Slowest arc, slow: 393.36 ps, EV -> XF fall when !AT&AF&BT&!BF&PC
+- Slowest arc, typ: 289.84 ps, EV -> QF rise when !AT&AF&BT&!BF&PC
+- Slowest arc, slow: 451.60 ps, EV -> QF rise when !AT&AF&BT&!BF&PC
 
 ## Internal energy
 
@@ -88,36 +102,45 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&BT&!BF&PC&EV | rise | 7.296 | 6.088 |
-| BT -> QT | AT&!AF&!BF&PC&EV | rise | 9.181 | 7.446 |
-| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 7.228 | 6.012 |
-| EV -> QT | AT&!AF&BT&!BF&PC | rise | 12.780 | 10.250 |
-| AT -> QF | !AF&!BT&BF&PC&EV | rise | 8.741 | 7.298 |
-| AF -> QF | !AT&!BT&BF&PC&EV | rise | 9.352 | 7.648 |
-| AF -> QF | !AT&BT&!BF&PC&EV | rise | 9.363 | 7.657 |
-| BT -> QF | !AT&AF&!BF&PC&EV | rise | 11.777 | 9.512 |
-| BF -> QF | !AT&AF&!BT&PC&EV | rise | 11.838 | 9.566 |
-| BF -> QF | AT&!AF&!BT&PC&EV | rise | 10.615 | 8.641 |
-| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 8.631 | 7.295 |
-| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 8.633 | 7.295 |
-| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 8.464 | 7.147 |
-| EV -> QF | !AT&AF&!BT&BF&PC | rise | 15.473 | 12.428 |
-| EV -> QF | !AT&AF&BT&!BF&PC | rise | 15.487 | 12.441 |
-| EV -> QF | AT&!AF&!BT&BF&PC | rise | 14.232 | 11.459 |
+| AT -> QT | !AF&BT&!BF&PC&EV | rise | 12.859 | 10.507 |
+| BT -> QT | AT&!AF&!BF&PC&EV | rise | 14.546 | 11.746 |
+| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 10.604 | 8.692 |
+| EV -> QT | AT&!AF&BT&!BF&PC | rise | 18.259 | 14.682 |
+| AT -> QF | !AF&!BT&BF&PC&EV | rise | 13.759 | 11.233 |
+| AF -> QF | !AT&!BT&BF&PC&EV | rise | 14.356 | 11.572 |
+| AF -> QF | !AT&BT&!BF&PC&EV | rise | 14.365 | 11.580 |
+| BT -> QF | !AT&AF&!BF&PC&EV | rise | 16.774 | 13.476 |
+| BF -> QF | !AT&AF&!BT&PC&EV | rise | 16.768 | 13.483 |
+| BF -> QF | AT&!AF&!BT&PC&EV | rise | 15.411 | 12.444 |
+| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 11.680 | 9.678 |
+| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 11.684 | 9.680 |
+| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 11.501 | 9.520 |
+| EV -> QF | !AT&AF&!BT&BF&PC | rise | 20.566 | 16.533 |
+| EV -> QF | !AT&AF&BT&!BF&PC | rise | 20.581 | 16.545 |
+| EV -> QF | AT&!AF&!BT&BF&PC | rise | 19.183 | 15.437 |
+
+## Full keeper: delay cost
+
+EV to the rising output on the cell's extracted netlist, as drawn and with the keeper's output-gated devices taken out (X0, X15, X5, X9), ideal sources, EV transition 0.0966 ns, 0.0234 pF on each output, XT and XF each loaded by the stated detector load; the slowest valid code (A B ... as bits). Made by `python3 -m iltri.keeper` (build/reports/keeper.json).
+
+| corner | XT/XF load (fF) | with the keeper (ps) | without (ps) | delay cost (%) |
+| --- | --- | --- | --- | --- |
+| typ | 2.886 | 270.47 (code 00) | 239.44 (code 00) | +13.0 |
+| slow | 2.722 | 420.45 (code 00) | 372.76 (code 00) | +12.8 |
 
 ## Leakage
 
 | state (when) | leakage typ (pW) | leakage slow (pW) |
 | --- | --- | --- |
-| !AT&AF&!BT&BF&PC&EV | 297.87 | 1076.63 |
-| !AT&AF&!BT&BF&!PC&!EV | 199.40 | 1073.60 |
-| !AT&AF&BT&!BF&PC&EV | 312.53 | 1171.82 |
-| !AT&AF&BT&!BF&!PC&!EV | 199.40 | 1073.60 |
-| AT&!AF&!BT&BF&PC&EV | 286.59 | 1155.25 |
-| AT&!AF&!BT&BF&!PC&!EV | 199.40 | 1073.60 |
-| AT&!AF&BT&!BF&PC&EV | 310.29 | 1313.17 |
-| AT&!AF&BT&!BF&!PC&!EV | 199.40 | 1073.60 |
-| mean (cell_leakage_power) | 250.61 | 1126.41 |
+| !AT&AF&!BT&BF&PC&EV | 338.78 | 1182.39 |
+| !AT&AF&!BT&BF&!PC&!EV | 233.02 | 1103.23 |
+| !AT&AF&BT&!BF&PC&EV | 353.44 | 1277.58 |
+| !AT&AF&BT&!BF&!PC&!EV | 233.02 | 1103.23 |
+| AT&!AF&!BT&BF&PC&EV | 327.50 | 1261.00 |
+| AT&!AF&!BT&BF&!PC&!EV | 233.02 | 1103.23 |
+| AT&!AF&BT&!BF&PC&EV | 351.20 | 1418.95 |
+| AT&!AF&BT&!BF&!PC&!EV | 233.02 | 1103.23 |
+| mean (cell_leakage_power) | 287.87 | 1194.11 |
 
 ## Run
 
@@ -127,12 +150,12 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | file | sha256 |
 | --- | --- |
-| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.py` | 9c0798b52e50ee80 |
-| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick` | ef53c7ef41c39cb5 |
-| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.cdl` | fef6238bf756f9c8 |
-| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.lef` | dfb67ecab38eb34c |
-| `lib/iltri_typ_1p20V_25C.lib` | 1425c3c40e48ba25 |
-| `lib/iltri_slow_1p08V_125C.lib` | eeadd7e78dc14fd2 |
+| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.py` | 03bedc3823b36a7f |
+| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick` | 3af7ee44728998b8 |
+| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.cdl` | 9fa101791ce00be7 |
+| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.lef` | 33004316997df353 |
+| `lib/iltri_typ_1p20V_25C.lib` | 3254fec5987dc0d7 |
+| `lib/iltri_slow_1p08V_125C.lib` | 79138c9536af3feb |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit
