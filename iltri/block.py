@@ -14,8 +14,12 @@ the cell's outputs paired in PORTS order with its inputs not shared); inputs
 in `BLOCK["shared"]` are block inputs shared by every instance of every cell
 with an input of that name, split into nets of at most `max_fanout` loads;
 every other input is a block input of its own; every output of a chain's last
-instance is a block output; other outputs not chained are left open (for the
-SLG gates these are the XT/XF detector taps of a later pipeline). Taps by
+instance is a block output; other outputs not chained are left open. A
+dynamic node read by a completion detector (`liberty.detector_pins`: the SLG
+gates' XT and XF) is left open on every instance, the last too: its
+max_capacitance is the stated load of one detector input (Iltri
+specification, section 3.5), below the block's output load, and the library
+has no completion detector yet to connect it to. Taps by
 `tapcell`; the rest of each row by `filler_placement` with every fill cell,
 widest first. Kind `tie`: each output drives one input that would otherwise be
 a block input; kind `decap`: instances with the supplies only, placed by the
@@ -49,7 +53,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import drc, lvs
+from . import drc, liberty, lvs
 from .cells import CELLS, cell_dir, cell_module
 from . import fresh
 from .fresh import cell_sources, module_sources
@@ -246,7 +250,10 @@ def plan(names: dict | None = None) -> Plan:
                     conns[p] = f"{prev}_{into[p]}"
                 else:
                     free.append((len(insts), p))
+            dets = set(liberty.detector_pins(cell))
             for p in b["outs"]:
+                if p in dets and p not in b["chain"]:
+                    continue    # a dynamic node: left open (see the module doc)
                 if last or tie or p in b["chain"]:
                     conns[p] = f"{name}_{p}"
                 if last and not tie:
