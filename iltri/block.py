@@ -250,7 +250,7 @@ def plan(names: dict | None = None) -> Plan:
                     conns[p] = f"{prev}_{into[p]}"
                 else:
                     free.append((len(insts), p))
-            dets = set(liberty.detector_pins(cell))
+            dets = set(liberty.detector_pins(cell, cell_module(cell)))
             for p in b["outs"]:
                 if p in dets and p not in b["chain"]:
                     continue    # a dynamic node: left open (see the module doc)

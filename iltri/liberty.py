@@ -82,14 +82,15 @@ def load_index(cell: str) -> list[float]:
 
 # --- The dynamic nodes' stated load (Iltri specification, section 3.5) ----------
 
-def detector_pins(cell: str) -> tuple[str, ...]:
+def detector_pins(cell: str, mod=None) -> tuple[str, ...]:
     """The outputs of `cell` that are dynamic nodes read by a completion
     detector: the cell's DETECTOR_PINS when its file names them; for a DR-SLG
     gate (a cell with FUNCTION_OF and INPUTS whose PORTS are slg.ports of its
-    inputs) slg.DETECTOR_PINS; none for any other cell."""
+    inputs) slg.DETECTOR_PINS; none for any other cell. `mod`: the cell's
+    module when the caller has it already."""
     from . import slg
     from .cells import cell_module
-    m = cell_module(cell)
+    m = mod if mod is not None else cell_module(cell)
     pins = getattr(m, "DETECTOR_PINS", None)
     if pins is None and hasattr(m, "FUNCTION_OF") and hasattr(m, "INPUTS") \
             and list(m.PORTS) == slg.ports(m.INPUTS):
