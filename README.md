@@ -176,8 +176,10 @@ specification not yet built or met, each with its reason. CI prints it.
   functional threshold of a node is the level at which its own output
   inverter crosses VDD/2 (a DC sweep on the extracted netlist); the lowest 1
   is also printed against (1 - `level_frac`) x VDD, as information.
-- **Observed on the SLG AND2**: in isolate, when new inputs arrive after a
-  precharge, the precharged nodes share charge with the stack's internal
-  nodes (the cross-coupled keepers are off while both nodes are high). On the
-  extracted cell the lowest 1 of the functional run is 0.87 VDD (XF); on the
-  schematic netlist alone it drops to 0.76 VDD at typ. QT and QF stay correct.
+- **Charge sharing in the SLG gates**: in isolate, when new inputs arrive
+  after a precharge, a precharged node shares charge with the stack's
+  internal nodes left low by the previous evaluation. The hold step
+  enumerates every (previous code, next code, arrival order) on the extracted
+  cells at the slow corner and reports each node's lowest 1 against its
+  output inverter's switching threshold (`build/reports/hold.txt`); with the
+  full keeper the weak feedback PMOS pulls the node back up afterwards.
