@@ -22,8 +22,10 @@ from .tech import LAYERS, RULES, template, um2dbu
 GRID_UM = 0.005          # every coordinate in a stick file lies on this grid
 # Kit rules the compiler needs that iltri.tech.RULES does not hold yet (their
 # place is there): pSD.c1, pSD enclosure of P+Activ in PWell; NW.d, NWell
-# space to N+Activ.
+# space to N+Activ; M2.c and M2.c1, Metal2 enclosure of Via1 on its sides and
+# at a line end (the kit's values, used by `via`).
 R = RULES
+M2_C, M2_C1 = 0.005, 0.05
 
 _NAME = r"[A-Za-z_][A-Za-z0-9_]*"
 _NUM = r"-?\d+(?:\.\d+)?"
@@ -53,6 +55,16 @@ def _r(v: float) -> float:
     return round(v, 6)
 
 
+def _xy(vertical: bool, a: float, c: float) -> tuple:
+    """(x, y) of a point given along a strip (a) and across it (c)."""
+    return (c, a) if vertical else (a, c)
+
+
+def _sbox(vertical: bool, a0: float, c0: float, a1: float, c1: float) -> kdb.Box:
+    """A box given along a strip (a0 .. a1) and across it (c0 .. c1)."""
+    return _box(c0, a0, c1, a1) if vertical else _box(a0, c0, a1, c1)
+
+
 @dataclass
 class Item:
     kind: str                       # "diff" (source/drain) or "gate"
@@ -62,9 +74,10 @@ class Item:
     w: float = 0.0                  # gate width (W of the device)
     l: float | None = None          # gate length (None: the strip's L)
     cont_y: list = field(default_factory=list)
-    x0: float = 0.0
+    x0: float = 0.0                 # along the strip (x; y in a vstrip)
     x1: float = 0.0
-    cont_x: float = 0.0
+    cont_x: float = 0.0             # contact position along the strip
+    vertical: bool = False          # item of a vstrip
 
     @property
     def xc(self) -> float:
@@ -77,12 +90,14 @@ class Strip:
     mos: str                        # "nmos" | "pmos"
     items: list
     line: int
-    y0: float | None                # bottom-aligned strip
-    y1: float | None                # top-aligned strip
+    y0: float | None                # bottom-aligned strip (left-aligned vstrip: x0)
+    y1: float | None                # top-aligned strip (right-aligned vstrip: x1)
     L: float = 0.0
+    vertical: bool = False          # a vstrip: items run upwards, gates horizontal
+    join: str | None = None         # vstrip: the strip item its last diffusion joins
 
     def band(self, w: float) -> tuple:
-        """y range of a device of width w in this strip."""
+        """y range (x range in a vstrip) of a device of width w in this strip."""
         if self.y0 is not None:
             return self.y0, _r(self.y0 + w)
         return _r(self.y1 - w), self.y1
@@ -165,7 +180,7 @@ class _Compiler:
             return self.pads[id(it)]
         if not it.contacted:
             raise self.err(f"{s} is an uncontacted diffusion")
-        return it.cont_x, it.cont_y[0]
+        return _xy(it.vertical, it.cont_x, it.cont_y[0])
 
     def xcoord(self, s: str) -> float:
         if _REF.match(s):
@@ -227,7 +242,19 @@ class _Compiler:
         self.width = _r(self.sites * self.tpl.site_w)
 
     def _kw_strip(self, args):
-        usage = "expected 'strip NAME nmos|pmos x=X y0=Y|y1=Y w=W [l=L] : ITEMS'"
+        self._strip(args, False)
+
+    def _kw_vstrip(self, args):
+        # vstrip NAME nmos|pmos y=Y x0=X|x1=X w=W [l=L] [join=S.k] : ITEMS -- a
+        # strip whose items run upwards from y=Y, its gates horizontal, its
+        # devices left-aligned at x0 (or right-aligned at x1); with join=S.k
+        # its last diffusion is uncontacted and joins item k of strip S above
+        self._strip(args, True)
+
+    def _strip(self, args, vertical: bool):
+        usage = ("expected 'vstrip NAME nmos|pmos y=Y x0=X|x1=X w=W [l=L] [join=S.k] : ITEMS'"
+                 if vertical else "expected 'strip NAME nmos|pmos x=X y0=Y|y1=Y w=W [l=L] : ITEMS'")
+        start, lo, hi = ("y", "x0", "x1") if vertical else ("x", "y0", "y1")
         if ":" not in args:
             raise self.err(usage)
         i = args.index(":")
@@ -237,14 +264,17 @@ class _Compiler:
         name = head[0]
         if name in self.strips:
             raise self.err(f"strip {name!r} defined twice")
-        opts = {}
+        opts, join = {}, None
         for h in head[2:]:
             k, _, v = h.partition("=")
-            if k not in ("x", "y0", "y1", "w", "l") or not v or k in opts:
+            if vertical and k == "join" and join is None and _REF.match(v):
+                join = v
+                continue
+            if k not in (start, lo, hi, "w", "l") or not v or k in opts:
                 raise self.err(f"bad strip option {h!r}")
             opts[k] = self.num(v, k)
-        if "x" not in opts or "w" not in opts or (("y0" in opts) == ("y1" in opts)):
-            raise self.err("a strip needs x=, w= and one of y0= / y1=")
+        if start not in opts or "w" not in opts or ((lo in opts) == (hi in opts)):
+            raise self.err(f"a strip needs {start}=, w= and one of {lo}= / {hi}=")
         items = []
         for tok in body:
             g = _GATE.match(tok)
@@ -267,11 +297,15 @@ class _Compiler:
                               cont_y=d.group(4).split(",") if d.group(4) else []))
         if not items or items[0].kind != "diff" or items[-1].kind != "diff":
             raise self.err("a strip starts and ends with a diffusion")
+        for it in items:
+            it.vertical = vertical
+        if join is not None and (items[-1].contacted or items[-1].cont_y):
+            raise self.err("the last diffusion of a joined vstrip is uncontacted: (NET)")
         if any(a.kind == b.kind for a, b in zip(items, items[1:])):
             raise self.err("diffusions and gates must alternate in a strip")
-        s = Strip(name, head[1], items, self.lineno, opts.get("y0"), opts.get("y1"),
-                  opts.get("l", R["Gat.a_width"]))
-        self._place(s, opts["x"])
+        s = Strip(name, head[1], items, self.lineno, opts.get(lo), opts.get(hi),
+                  opts.get("l", R["Gat.a_width"]), vertical, join)
+        self._place(s, opts[start])
         self.strips[name] = s
         self._draw_strip(s)
 
@@ -286,9 +320,9 @@ class _Compiler:
             else:
                 end = i in (0, n - 1)
                 if not it.contacted:
-                    if end:
+                    if end and not (s.join and i == n - 1):
                         raise self.err(f"strip end {it.net} must be contacted")
-                    need = R["Gat.b_space"]
+                    need = R["Gat.b_space"] if not end else 0.0
                 else:
                     need = (R["Cnt.c_activ_enc"] if end else R["Cnt.f_to_gate"]) + \
                         R["Cnt.a_size"] + R["Cnt.f_to_gate"]
@@ -307,12 +341,15 @@ class _Compiler:
         n = len(s.items)
         act = kdb.Region()
         gd = R["Gat.d_to_activ"]
+        v = s.vertical
+        if s.join:
+            self._join_end(s)
         for i, it in enumerate(s.items):
             if it.kind == "gate":
                 lo, hi = s.band(it.w)
-                act.insert(_box(it.x0, lo, it.x1, hi))
+                act.insert(_sbox(v, it.x0, lo, it.x1, hi))
                 ext = R["Gat.c_endcap"]
-                self.sh["GatPoly"].insert(_box(it.x0, lo - ext, it.x1, hi + ext))
+                self.sh["GatPoly"].insert(_sbox(v, it.x0, lo - ext, it.x1, hi + ext))
                 self.devices.append((s.name, s.mos, it.net, it.w, _r(it.x1 - it.x0)))
                 continue
             left = s.items[i - 1] if i > 0 else None
@@ -320,7 +357,7 @@ class _Compiler:
             ws = [g.w for g in (left, right) if g is not None]
             wmin = min(ws)
             lo, hi = s.band(wmin)
-            act.insert(_box(it.x0, lo, it.x1, hi))
+            act.insert(_sbox(v, it.x0, lo, it.x1, hi))
             # a wider neighbour: the wider Activ keeps Gat.d from the narrower
             # gate's poly, so that no gate sees a step in its Activ
             for g in (left, right):
@@ -330,17 +367,22 @@ class _Compiler:
                     if x_to <= x_from:
                         raise self.err(f"diffusion {it.net} is too short for its Activ step")
                     glo, ghi = s.band(g.w)
-                    act.insert(_box(x_from, glo, x_to, ghi))
+                    act.insert(_sbox(v, x_from, glo, x_to, ghi))
             if it.contacted:
-                ys = [self.ycoord(v) for v in it.cont_y] or [_r((lo + hi) / 2)]
+                across = self.xcoord if v else self.ycoord
+                ys = [across(c) for c in it.cont_y] or [_r((lo + hi) / 2)]
                 it.cont_y = ys
                 for y in ys:
-                    self.contact(it.cont_x, y, "v")
+                    px, py = _xy(v, it.cont_x, y)
+                    # the pad's end caps point across the strip
+                    self.contact(px, py, "h" if v else "v")
                     c = R["Cnt.a_size"] / 2 + R["Cnt.c_activ_enc"]
-                    need = kdb.Region(_centred(it.cont_x, y, c, c))
+                    need = kdb.Region(_centred(px, py, c, c))
                     if not (need - act).is_empty():
-                        raise self.err(f"contact of {it.net} at ({it.cont_x}, {y}) is not "
+                        raise self.err(f"contact of {it.net} at ({px}, {py}) is not "
                                        f"enclosed by its Activ")
+        if s.join:
+            act.insert(self._neck(s))
         act.merge()
         bb = act.bbox()
         if bb.left < 0 or bb.right > um2dbu(self.width):
@@ -365,23 +407,70 @@ class _Compiler:
         strip = self.strips[_REF.match(ref).group(1)]
         return strip.band(self._gate(ref).w)
 
+    def _across(self, ref: str, s: str) -> float:
+        """A coordinate across the strip of gate `ref`: y (x in a vstrip)."""
+        return self.xcoord(s) if self._gate(ref).vertical else self.ycoord(s)
+
+    # --- a vstrip joined to a diffusion of a strip above it -----------------------
+    def _target(self, s: Strip) -> tuple:
+        """(strip, index, item) that vstrip s joins; same net, a diffusion of a
+        horizontal strip whose Activ lies above s."""
+        m = _REF.match(s.join)
+        if m.group(1) not in self.strips:
+            raise self.err(f"join: no such strip {m.group(1)!r}")
+        t = self.strips[m.group(1)]
+        k = int(m.group(2))
+        if t.vertical or k >= len(t.items) or t.items[k].kind != "diff":
+            raise self.err(f"join: {s.join} is not a diffusion of a strip")
+        if t.items[k].net != s.items[-1].net:
+            raise self.err(f"join: {s.join} is net {t.items[k].net}, the vstrip ends "
+                           f"in {s.items[-1].net}")
+        return t, k, t.items[k]
+
+    def _join_end(self, s: Strip):
+        """Stretch the last (uncontacted) diffusion of vstrip s up to where the
+        strip's gates leave room: Gat.c + Gat.d below the Activ of the joined
+        diffusion, so that the neighbouring gates' poly keeps Gat.d from it."""
+        t, k, it = self._target(s)
+        neigh = [t.items[j] for j in (k - 1, k + 1) if 0 <= j < len(t.items)]
+        bottom = min(t.band(g.w)[0] for g in neigh if g.kind == "gate")
+        top = _r(bottom - R["Gat.c_endcap"] - R["Gat.d_to_activ"])
+        last = s.items[-1]
+        if top <= last.x0:
+            raise self.err(f"join: the vstrip reaches {last.x0}, above {top} where it must end")
+        last.x1 = top
+
+    def _neck(self, s: Strip) -> kdb.Box:
+        """The Activ from the top of vstrip s to the joined diffusion: as wide
+        as that diffusion less Gat.d from each neighbouring gate."""
+        t, k, it = self._target(s)
+        lo = it.x0 + (R["Gat.d_to_activ"] if k > 0 else 0.0)
+        hi = it.x1 - (R["Gat.d_to_activ"] if k < len(t.items) - 1 else 0.0)
+        vlo, vhi = s.band(max(g.w for g in s.items if g.kind == "gate"))
+        lo, hi = max(lo, vlo), min(hi, vhi)
+        if hi - lo + 1e-9 < R["Act.a_width"]:
+            raise self.err(f"join: the neck to {s.join} is {_r(hi - lo)} wide, below Act.a")
+        bottom = min(t.band(t.items[j].w)[0] for j in (k - 1, k + 1)
+                     if 0 <= j < len(t.items) and t.items[j].kind == "gate")
+        return _box(lo, s.items[-1].x1, hi, bottom)
+
     def _kw_poly(self, args):
         # poly GATE GATE: one poly column through two strips
         if len(args) != 2:
             raise self.err("expected 'poly GATE GATE'")
         a, b = self._gate(args[0]), self._gate(args[1])
-        if (a.x0, a.x1) != (b.x0, b.x1):
-            raise self.err("poly joins two gates at the same x")
+        if (a.x0, a.x1, a.vertical) != (b.x0, b.x1, b.vertical):
+            raise self.err("poly joins two gates at the same x (y in vstrips)")
         (alo, ahi), (blo, bhi) = self._gate_band(args[0]), self._gate_band(args[1])
-        self.sh["GatPoly"].insert(_box(a.x0, min(ahi, bhi), a.x1, max(alo, blo)))
+        self.sh["GatPoly"].insert(_sbox(a.vertical, a.x0, min(ahi, bhi), a.x1, max(alo, blo)))
 
     def _reach(self, ref: str, y: float):
-        """Extend a gate's poly from its Activ to height y."""
+        """Extend a gate's poly from its Activ to height y (to x in a vstrip)."""
         it = self._gate(ref)
         lo, hi = self._gate_band(ref)
         if lo < y < hi:
-            raise self.err(f"{ref}: y={y} lies on the gate")
-        self.sh["GatPoly"].insert(_box(it.x0, y, it.x1, hi if y > hi else lo))
+            raise self.err(f"{ref}: {'x' if it.vertical else 'y'}={y} lies on the gate")
+        self.sh["GatPoly"].insert(_sbox(it.vertical, it.x0, y, it.x1, hi if y > hi else lo))
 
     def _kw_pbar(self, args):
         # pbar GATE GATE|X Y [pad]: a poly bar at height Y joining two gates,
@@ -390,10 +479,14 @@ class _Compiler:
         if len(args) not in (3, 4) or (len(args) == 4 and args[3] != "pad"):
             raise self.err("expected 'pbar GATE GATE|X Y [pad]'")
         a = self._gate(args[0])
+        if a.vertical:
+            raise self.err("pbar joins gates of strips, not of vstrips")
         y = self.ycoord(args[2])
         h = R["Gat.a_width"] / 2 if len(args) == 3 else R["Cnt.a_size"] / 2 + R["Cnt.d_poly_enc"]
         if _REF.match(args[1]):
             b = self._gate(args[1])
+            if b.vertical:
+                raise self.err("pbar joins gates of strips, not of vstrips")
             x0, x1 = min(a.x0, b.x0), max(a.x1, b.x1)
             refs = args[:2]
         else:
@@ -422,12 +515,13 @@ class _Compiler:
         it = self._gate(args[0])
         if id(it) in self.pads:
             raise self.err(f"{args[0]} has a poly contact already")
-        y = self.ycoord(args[1])
+        y = self._across(args[0], args[1])
         self._reach(args[0], y)
         shift = _r(R["Cnt.a_size"] / 2 + R["Cnt.d_poly_enc"] - (it.x1 - it.x0) / 2)
         x = _r(it.xc + {"l": -shift, "c": 0.0, "r": shift}[side])
-        self.poly_pad(x, y, pad)
-        self.pads[id(it)] = (x, y)
+        xy = _xy(it.vertical, x, y)
+        self.poly_pad(*xy, pad)
+        self.pads[id(it)] = xy
 
     def _kw_pcon(self, args):
         # pcon X,Y [h|v]: a poly contact on poly drawn by other statements
@@ -453,6 +547,35 @@ class _Compiler:
         for x, _ in pts:
             if x - w < -1e-9 or x + w > self.width + 1e-9:
                 raise self.err(f"wire of {args[0]} leaves the cell")
+
+    def _kw_m2(self, args):
+        # m2 NET P P ...: a Metal2 wire (a jumper inside the cell, Via1 at its ends)
+        if len(args) < 3:
+            raise self.err("expected 'm2 NET POINT POINT ...'")
+        pts = [self.point(p) for p in args[1:]]
+        w = R["M2.a_width"] / 2
+        for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
+            if x0 != x1 and y0 != y1:
+                raise self.err(f"segment ({x0}, {y0}) -> ({x1}, {y1}) is not horizontal or vertical")
+            self.sh["Metal2"].insert(_box(min(x0, x1) - w, min(y0, y1) - w,
+                                          max(x0, x1) + w, max(y0, y1) + w))
+        for x, _ in pts:
+            if x - w < -1e-9 or x + w > self.width + 1e-9:
+                raise self.err(f"Metal2 wire of {args[0]} leaves the cell")
+
+    def _kw_via(self, args):
+        # via X,Y [h|v]: a Via1 with its Metal1 and Metal2 landings (long side
+        # horizontal, h, or vertical, v), to join an m2 wire to Metal1
+        if len(args) not in (1, 2) or (len(args) == 2 and args[1] not in ("h", "v")):
+            raise self.err("expected 'via POINT [h|v]'")
+        x, y = self.point(args[0])
+        v = R["V1.a_size"] / 2
+        horiz = len(args) == 1 or args[1] == "h"
+        self.sh["Via1"].insert(_centred(x, y, v, v))
+        for layer, side, end in (("Metal1", R["V1.c_m1_enc"], R["V1.c1_m1_endenc"]),
+                                 ("Metal2", M2_C, M2_C1)):
+            self.sh[layer].insert(_centred(x, y, v + end, v + side) if horiz
+                                  else _centred(x, y, v + side, v + end))
 
     def _kw_tie(self, args):
         # tie n | tie p: a full-width well tie under the VDD (n) or VSS (p) rail
@@ -506,10 +629,11 @@ class _Compiler:
             self.labels.append(("Metal1.text", rail, _r(W / 2), y))
         self.sh["NWell"].insert(_box(0, tpl.nwell_y0, W, tpl.nwell_y1))
         self.sh["pSD"].insert(_box(0, tpl.psd_y0, W, tpl.psd_y1))
-        for k in ("Metal1", "GatPoly", "Activ", "NWell", "pSD"):
+        for k in ("Metal1", "Metal2", "GatPoly", "Activ", "NWell", "pSD"):
             self.sh[k].merge()
         self.lineno = 0
-        for layer, rule in (("Metal1", "M1.area"), ("GatPoly", "Gat.area"), ("Activ", "Act.area")):
+        for layer, rule in (("Metal1", "M1.area"), ("Metal2", "M2.area"),
+                            ("GatPoly", "Gat.area"), ("Activ", "Act.area")):
             for poly in self.sh[layer].each():
                 if poly.area() * 1e-6 + 1e-9 < R[rule]:
                     b = poly.bbox()
