@@ -91,6 +91,21 @@ EDITS += [
 ]
 
 
+# iltri_slg_facarry_x1: W 1 nm past the tolerance on MB11 (a device of a
+# vertical strip), L 1 nm past it on MB00 (the other vertical strip), AT and
+# CT (inputs of the first and the third level of the tree) exchanged in the
+# .SUBCKT line; on its stick file, the Metal2 jumper of the inner node M cut
+# between the two strips (asymmetric_inputs_swapped does not apply to it: see
+# tests/cases/faults.yaml)
+FAC = "iltri_slg_facarry_x1"
+cdl_edits(FAC, "MB11", "MB00", ("AT", "CT"), 740, 130)
+EDITS += [
+    ("inner_node_cut", "inner_node_cut", FAC, "stick",
+     [("m2 M L.12 R.6\n", "m2 M L.12 4.20,2.06\nm2 M 4.70,2.06 R.6\n", None)],
+     "Cuts the Metal2 jumper of M between the strips L and R: MB10 and MCMT lose\n"
+     "# MB01 and MCMF."),
+]
+
 def edited(text: str, edits, where: str) -> str:
     for key, new, sub in edits:
         if text.count(key) != 1:

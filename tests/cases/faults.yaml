@@ -10,6 +10,9 @@ faults:
   - {id: only_contact_removed, caught_by: lvs, cell: iltri_slg_and2_x1,
      patch: tests/cases/lvs/only_contact_removed-iltri_slg_and2_x1.yaml,
      test: "tests/test_lvs.py::test_damage_caught[only_contact_removed-iltri_slg_and2_x1]"}
+  - {id: only_contact_removed, caught_by: lvs, cell: iltri_slg_facarry_x1,
+     patch: tests/cases/lvs/only_contact_removed-iltri_slg_facarry_x1.yaml,
+     test: "tests/test_lvs.py::test_damage_caught[only_contact_removed-iltri_slg_facarry_x1]"}
   - {id: only_contact_removed, caught_by: lvs, cell: iltri_inv_x1,
      patch: tests/cases/lvs/only_contact_removed-iltri_inv_x1.yaml,
      test: "tests/test_lvs.py::test_damage_caught[only_contact_removed-iltri_inv_x1]"}
@@ -31,6 +34,9 @@ faults:
   - {id: inner_node_cut, caught_by: lvs, cell: iltri_slg_and2_x1,
      patch: tests/cases/lvs/inner_node_cut-iltri_slg_and2_x1.patch,
      test: "tests/test_lvs.py::test_damage_caught[inner_node_cut-iltri_slg_and2_x1]"}
+  - {id: inner_node_cut, caught_by: lvs, cell: iltri_slg_facarry_x1,
+     patch: tests/cases/lvs/inner_node_cut-iltri_slg_facarry_x1.patch,
+     test: "tests/test_lvs.py::test_damage_caught[inner_node_cut-iltri_slg_facarry_x1]"}
   - {id: inner_node_cut, caught_by: lvs, cell: iltri_buf_x2,
      patch: tests/cases/lvs/inner_node_cut-iltri_buf_x2.patch,
      test: "tests/test_lvs.py::test_damage_caught[inner_node_cut-iltri_buf_x2]"}
@@ -40,6 +46,9 @@ faults:
   - {id: device_w_past_tolerance, caught_by: lvs, alone: true, cell: iltri_slg_and2_x1,
      patch: tests/cases/lvs/device_w_plus_1nm-iltri_slg_and2_x1.patch,
      test: "tests/test_lvs.py::test_damage_caught[device_w_plus_1nm-iltri_slg_and2_x1]"}
+  - {id: device_w_past_tolerance, caught_by: lvs, alone: true, cell: iltri_slg_facarry_x1,
+     patch: tests/cases/lvs/device_w_plus_1nm-iltri_slg_facarry_x1.patch,
+     test: "tests/test_lvs.py::test_damage_caught[device_w_plus_1nm-iltri_slg_facarry_x1]"}
   - {id: device_w_past_tolerance, caught_by: lvs, alone: true, cell: iltri_inv_x1,
      patch: tests/cases/lvs/device_w_plus_1nm-iltri_inv_x1.patch,
      test: "tests/test_lvs.py::test_damage_caught[device_w_plus_1nm-iltri_inv_x1]"}
@@ -58,6 +67,9 @@ faults:
   - {id: device_l_past_tolerance, caught_by: lvs, alone: true, cell: iltri_slg_and2_x1,
      patch: tests/cases/lvs/device_l_plus_1nm-iltri_slg_and2_x1.patch,
      test: "tests/test_lvs.py::test_damage_caught[device_l_plus_1nm-iltri_slg_and2_x1]"}
+  - {id: device_l_past_tolerance, caught_by: lvs, alone: true, cell: iltri_slg_facarry_x1,
+     patch: tests/cases/lvs/device_l_plus_1nm-iltri_slg_facarry_x1.patch,
+     test: "tests/test_lvs.py::test_damage_caught[device_l_plus_1nm-iltri_slg_facarry_x1]"}
   - {id: device_l_past_tolerance, caught_by: lvs, alone: true, cell: iltri_inv_x1,
      patch: tests/cases/lvs/device_l_plus_1nm-iltri_inv_x1.patch,
      test: "tests/test_lvs.py::test_damage_caught[device_l_plus_1nm-iltri_inv_x1]"}
@@ -76,6 +88,9 @@ faults:
   - {id: subckt_ports_swapped, caught_by: lvs, alone: true, cell: iltri_slg_and2_x1,
      patch: tests/cases/lvs/subckt_ports_swapped-iltri_slg_and2_x1.patch,
      test: "tests/test_lvs.py::test_damage_caught[subckt_ports_swapped-iltri_slg_and2_x1]"}
+  - {id: subckt_ports_swapped, caught_by: lvs, alone: true, cell: iltri_slg_facarry_x1,
+     patch: tests/cases/lvs/subckt_ports_swapped-iltri_slg_facarry_x1.patch,
+     test: "tests/test_lvs.py::test_damage_caught[subckt_ports_swapped-iltri_slg_facarry_x1]"}
   - {id: subckt_ports_swapped, caught_by: lvs, alone: true, cell: iltri_inv_x1,
      patch: tests/cases/lvs/subckt_ports_swapped-iltri_inv_x1.patch,
      test: "tests/test_lvs.py::test_damage_caught[subckt_ports_swapped-iltri_inv_x1]"}
@@ -94,6 +109,9 @@ faults:
   - {id: lef_pin_off_shape, caught_by: lef, cell: iltri_slg_and2_x1,
      patch: tests/cases/lef/pin_off_shape-iltri_slg_and2_x1.yaml,
      test: "tests/test_lef.py::test_case[pin_off_shape-iltri_slg_and2_x1]"}
+  - {id: lef_pin_off_shape, caught_by: lef, cell: iltri_slg_facarry_x1,
+     patch: tests/cases/lef/pin_off_shape-iltri_slg_facarry_x1.yaml,
+     test: "tests/test_lef.py::test_case[pin_off_shape-iltri_slg_facarry_x1]"}
   - {id: lef_pin_off_shape, caught_by: lef, cell: iltri_inv_x1,
      patch: tests/cases/lef/pin_off_shape-iltri_inv_x1.yaml,
      test: "tests/test_lef.py::test_case[pin_off_shape-iltri_inv_x1]"}
@@ -112,6 +130,9 @@ faults:
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_slg_and2_x1,
      patch: tests/cases/drc/spacing_below_rule_iltri_slg_and2_x1.yaml,
      test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_slg_and2_x1]"}
+  - {id: spacing_below_rule, caught_by: drc, cell: iltri_slg_facarry_x1,
+     patch: tests/cases/drc/spacing_below_rule_iltri_slg_facarry_x1.yaml,
+     test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_slg_facarry_x1]"}
   - {id: spacing_below_rule, caught_by: drc, cell: iltri_tap,
      patch: tests/cases/drc/spacing_below_rule_iltri_tap.yaml,
      test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_tap]"}
@@ -142,6 +163,9 @@ faults:
   - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_slg_and2_x1,
      patch: tests/cases/liberty/liberty_delay_halved-iltri_slg_and2_x1.yaml,
      test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_slg_and2_x1]"}
+  - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_slg_facarry_x1,
+     patch: tests/cases/liberty/liberty_delay_halved-iltri_slg_facarry_x1.yaml,
+     test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_slg_facarry_x1]"}
   - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_inv_x1,
      patch: tests/cases/liberty/liberty_delay_halved-iltri_inv_x1.yaml,
      test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_inv_x1]"}
@@ -166,6 +190,7 @@ not_applicable:
   - {id: only_contact_removed, cell: iltri_fill1, reason: "every_cell_with_devices: no devices in its CDL"}
   - {id: only_contact_removed, cell: iltri_fill2, reason: "every_cell_with_devices: no devices in its CDL"}
   - {id: only_contact_removed, cell: iltri_fill4, reason: "every_cell_with_devices: no devices in its CDL"}
+  - {id: asymmetric_inputs_swapped, cell: iltri_slg_facarry_x1, reason: "cells_with_stacked_inputs: no two inputs at different heights of a series stack in its CDL"}
   - {id: asymmetric_inputs_swapped, cell: iltri_tap, reason: "cells_with_stacked_inputs: no two inputs at different heights of a series stack in its CDL"}
   - {id: asymmetric_inputs_swapped, cell: iltri_fill1, reason: "cells_with_stacked_inputs: no two inputs at different heights of a series stack in its CDL"}
   - {id: asymmetric_inputs_swapped, cell: iltri_fill2, reason: "cells_with_stacked_inputs: no two inputs at different heights of a series stack in its CDL"}
