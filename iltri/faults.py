@@ -80,19 +80,34 @@ def internal_nodes(cell: str) -> list[str]:
 
 
 def stacked_input_pairs(cell: str) -> list[tuple[str, str, str]]:
-    """(input, input, joining net) of each series pair of devices gated by two
-    different inputs: the net is no port, joins the channels of exactly these
-    two devices and gates none, so the two inputs sit at different heights of
-    one stack."""
+    """(input below, input above, joining net) of each pair of different
+    inputs at different heights of one stack. Heights: the number of
+    input-gated channels between a net and VSS (breadth first from VSS over
+    the devices gated by inputs). A joining net is no port, gates no device
+    and joins only channels of input-gated devices (two in a plain series
+    pair; more where a tree branches, as in a DR-SLG carry gate); a device on
+    it whose other channel end is nearer VSS is below it, the others above,
+    and each (below, above) pair of different inputs is listed."""
     inputs = {n for n, d in ports(cell).items() if d == "input"}
+    devs = [d for d in devices(cell) if d.g in inputs]
+    height, todo = {"VSS": 0}, ["VSS"]
+    while todo:
+        n = todo.pop(0)
+        for d in devs:
+            for a, b in ((d.d, d.s), (d.s, d.d)):
+                if a == n and b not in height:
+                    height[b] = height[n] + 1
+                    todo.append(b)
     out = []
     for net in internal_nodes(cell):
         chan = [d for d in devices(cell) if net in (d.d, d.s)]
         gated = [d for d in devices(cell) if d.g == net]
-        if len(chan) == 2 and not gated:
-            a, b = chan[0].g, chan[1].g
-            if a in inputs and b in inputs and a != b:
-                out.append((a, b, net))
+        if len(chan) < 2 or gated or not all(d.g in inputs for d in chan) or net not in height:
+            continue
+        other = lambda d: d.s if d.d == net else d.d  # noqa: E731
+        below = sorted({d.g for d in chan if height.get(other(d), 10 ** 6) < height[net]})
+        above = sorted({d.g for d in chan if height.get(other(d), 10 ** 6) > height[net]})
+        out += [(a, b, net) for a in below for b in above if a != b]
     return out
 
 

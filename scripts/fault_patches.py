@@ -94,12 +94,17 @@ EDITS += [
 # iltri_slg_facarry_x1: W 1 nm past the tolerance on MB11 (a device of a
 # vertical strip), L 1 nm past it on MB00 (the other vertical strip), AT and
 # CT (inputs of the first and the third level of the tree) exchanged in the
-# .SUBCKT line; on its stick file, the Metal2 jumper of the inner node M cut
-# between the two strips (asymmetric_inputs_swapped does not apply to it: see
-# tests/cases/faults.yaml)
+# .SUBCKT line; on its stick file, the AT and CT pins exchanged (inputs of the
+# first and the third level of the tree) and the Metal2 jumper of the inner
+# node M cut between the two strips
 FAC = "iltri_slg_facarry_x1"
 cdl_edits(FAC, "MB11", "MB00", ("AT", "CT"), 740, 130)
 EDITS += [
+    ("asymmetric_inputs_swapped", "asymmetric_inputs_swapped", FAC, "stick",
+     [("pin AT 4.08,t7\n", "pin AT 4.56,t8\n", None),
+      ("pin CT 4.56,t8\n", "pin CT 4.08,t7\n", None)],
+     "Exchanges the AT and CT pin labels of the stick diagram (the first and the third\n"
+     "# level of the tree), so that the pin named A drives the level of C and the reverse."),
     ("inner_node_cut", "inner_node_cut", FAC, "stick",
      [("m2 M L.12 R.6\n", "m2 M L.12 4.20,2.06\nm2 M 4.70,2.06 R.6\n", None)],
      "Cuts the Metal2 jumper of M between the strips L and R: MB10 and MCMT lose\n"

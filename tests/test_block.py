@@ -390,7 +390,7 @@ def test_shared_inputs_split_at_max_fanout(monkeypatch):
         mod = _cell("logic", [x for x in slg.PORTS if x[0] not in block.POWER],
                     BLOCK={**slg.BLOCK, "instances": n})
         with monkeypatch.context() as m:
-            _with_cells(m, {"iltri_slg_wide_x1": mod}, drop=["iltri_slg_and2_x1"])
+            _with_cells(m, {"iltri_slg_wide_x1": mod}, drop=["iltri_slg_and2_x1", "iltri_slg_facarry_x1"])
             p = block.plan()
             assert [x for x in p.ins if x.startswith("PC")] == nets
             loads = block.net_loads(p.insts, p.outs)

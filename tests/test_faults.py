@@ -206,12 +206,18 @@ def test_not_applicable_agrees():
 
 def test_classes_from_cell_data():
     """What the built cells' data gives for the classes that need the circuit:
-    stacked inputs only in the SLG AND2, inner nodes there and in the buffers'
+    stacked inputs only in the SLG gates, inner nodes there and in the buffers'
     stage node, no device in the tap and fillers."""
     by = {f["applies_to"]: f for f in spec()["faults"] if isinstance(f["applies_to"], str)}
     on = lambda cls: sorted(c for c in CELLS if faults.applies(by[cls], c)[0])  # noqa: E731
-    assert on("cells_with_stacked_inputs") == ["iltri_slg_and2_x1"]
-    assert on("cells_with_internal_nodes") == ["iltri_buf_x2", "iltri_buf_x4", "iltri_slg_and2_x1"]
+    assert on("cells_with_stacked_inputs") == ["iltri_slg_and2_x1", "iltri_slg_facarry_x1"]
+    assert on("cells_with_internal_nodes") == ["iltri_buf_x2", "iltri_buf_x4", "iltri_slg_and2_x1",
+                                               "iltri_slg_facarry_x1"]
+    # heights in the stack: (input below, input above, joining net)
+    assert ("BT", "AT", "N1") in faults.stacked_input_pairs("iltri_slg_and2_x1")
+    fac = faults.stacked_input_pairs("iltri_slg_facarry_x1")
+    assert ("AT", "BT", "P1") in fac and ("BF", "CT", "M") in fac and ("EV", "AF", "NF") in fac
+    assert not [p for p in fac if p[0][0] == p[1][0]], "two rails of one input at one height"
     assert faults.internal_nodes("iltri_buf_x2") == ["AN"]
     no_dev = {c for c in CELLS if not faults.devices(c)}
     assert no_dev == {"iltri_tap", "iltri_fill1", "iltri_fill2", "iltri_fill4"}

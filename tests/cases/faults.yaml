@@ -31,6 +31,9 @@ faults:
   - {id: asymmetric_inputs_swapped, caught_by: lvs, cell: iltri_slg_and2_x1,
      patch: tests/cases/lvs/asymmetric_inputs_swapped-iltri_slg_and2_x1.patch,
      test: "tests/test_lvs.py::test_damage_caught[asymmetric_inputs_swapped-iltri_slg_and2_x1]"}
+  - {id: asymmetric_inputs_swapped, caught_by: lvs, cell: iltri_slg_facarry_x1,
+     patch: tests/cases/lvs/asymmetric_inputs_swapped-iltri_slg_facarry_x1.patch,
+     test: "tests/test_lvs.py::test_damage_caught[asymmetric_inputs_swapped-iltri_slg_facarry_x1]"}
   - {id: inner_node_cut, caught_by: lvs, cell: iltri_slg_and2_x1,
      patch: tests/cases/lvs/inner_node_cut-iltri_slg_and2_x1.patch,
      test: "tests/test_lvs.py::test_damage_caught[inner_node_cut-iltri_slg_and2_x1]"}
@@ -190,7 +193,6 @@ not_applicable:
   - {id: only_contact_removed, cell: iltri_fill1, reason: "every_cell_with_devices: no devices in its CDL"}
   - {id: only_contact_removed, cell: iltri_fill2, reason: "every_cell_with_devices: no devices in its CDL"}
   - {id: only_contact_removed, cell: iltri_fill4, reason: "every_cell_with_devices: no devices in its CDL"}
-  - {id: asymmetric_inputs_swapped, cell: iltri_slg_facarry_x1, reason: "cells_with_stacked_inputs: no two inputs at different heights of a series stack in its CDL"}
   - {id: asymmetric_inputs_swapped, cell: iltri_tap, reason: "cells_with_stacked_inputs: no two inputs at different heights of a series stack in its CDL"}
   - {id: asymmetric_inputs_swapped, cell: iltri_fill1, reason: "cells_with_stacked_inputs: no two inputs at different heights of a series stack in its CDL"}
   - {id: asymmetric_inputs_swapped, cell: iltri_fill2, reason: "cells_with_stacked_inputs: no two inputs at different heights of a series stack in its CDL"}
