@@ -107,6 +107,8 @@ def schematic():
 # B block inputs of each stage; PC and EV shared block-wide. Two, not four as
 # the AND2's chain: the block's timing is checked with a 2 ns clock
 # (block.sdc), and at the slow corner four carry stages in a row (EV through
-# three carry ins, about 1.9 ns) do not fit it, nor do three; a self-timed
-# pipeline puts one stage a pipeline step.
+# three carry ins) do not fit it, nor do three (trial runs of
+# `python3 -m iltri.block` with BLOCK instances 4 and 3 on 2026-12-17: slow
+# setup slack -0.30 ns and -0.035 ns); a self-timed pipeline puts one stage
+# a pipeline step.
 BLOCK = {"instances": 2, "chain": {"QT": "CT", "QF": "CF"}, "shared": ["PC", "EV"]}
