@@ -1,0 +1,140 @@
+`timescale 1ns/1ps
+`celldefine
+// Dual-rail DR-SLG full-adder carry (Q = majority of A, B and carry in C), precharge PC active low, evaluate EV active high; XT/XF are the dynamic nodes for a PD-Hybrid completion detector
+module iltri_slg_facarry_x1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  AT, AF, BT, BF, CT, CF, PC, EV, QT, QF, XT, XF
+);
+  input AT;
+  input AF;
+  input BT;
+  input BF;
+  input CT;
+  input CF;
+  input PC;
+  input EV;
+  output QT;
+  output QF;
+  output XT;
+  output XF;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  reg xt, xf;
+  reg bad, path_t, path_f;
+  initial begin xt = 1'bx; xf = 1'bx; end
+  always @(AT or AF or BT or BF or CT or CF or PC or EV) begin
+    // decided here from the pins, not from continuously assigned wires
+    bad = (AT === 1'b1 && AF === 1'b1) || (BT === 1'b1 && BF === 1'b1) || (CT === 1'b1 && CF === 1'b1);
+    path_t = (AF & BT & CT) | (AT & BF & CT) | (AT & BT & CF) | (AT & BT & CT);
+    path_f = (AF & BF & CF) | (AF & BF & CT) | (AF & BT & CF) | (AT & BF & CF);
+    if (PC === 1'b0 && EV === 1'b0) begin          // precharge
+      xt = 1'b1; xf = 1'b1;
+    end else if (PC === 1'b1 && EV === 1'b0) begin // isolate: hold
+      xt = xt; xf = xf;
+    end else if (PC === 1'b1 && EV === 1'b1) begin // evaluate: nodes only fall
+      if (bad) begin
+        xt = 1'bx; xf = 1'bx;
+      end else begin
+        if (path_t === 1'b1) xt = 1'b0; else if (path_t !== 1'b0 && xt !== 1'b0) xt = 1'bx;
+        if (path_f === 1'b1) xf = 1'b0; else if (path_f !== 1'b0 && xf !== 1'b0) xf = 1'bx;
+      end
+    end else begin                                  // (0,1) or unknown controls
+      xt = 1'bx; xf = 1'bx;
+    end
+  end
+  assign XT = xt;
+  assign XF = xf;
+  assign QT = ~xt;
+  assign QF = ~xf;
+  specify
+    // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
+    // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
+    // Iltri specification, section 4.7); an arc with one output edge gives it for both.
+    // XT, XF: dynamic nodes, read at their max_capacitance (the completion detector's stated load, section 3.5).
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => QT) = (0.320, 0.320);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => QT) = (0.219, 0.219);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => QT) = (0.312, 0.312);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => QT) = (0.211, 0.211);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => QT) = (0.289, 0.289);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => QT) = (0.199, 0.199);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => QT) = (0.316, 0.316);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => QT) = (0.220, 0.220);
+    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.308, 0.308);
+    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.285, 0.285);
+    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.311, 0.311);
+    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => QT) = (0.316, 0.316);
+    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.303, 0.303);
+    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.272, 0.272);
+    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.297, 0.297);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QT) = (0.299, 0.299);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => QT) = (0.279, 0.279);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => QT) = (0.269, 0.269);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => QT) = (0.282, 0.282);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => QT) = (0.261, 0.261);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => QF) = (0.319, 0.319);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => QF) = (0.222, 0.222);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => QF) = (0.293, 0.293);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => QF) = (0.201, 0.201);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => QF) = (0.315, 0.315);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => QF) = (0.213, 0.213);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => QF) = (0.323, 0.323);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => QF) = (0.222, 0.222);
+    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => QF) = (0.319, 0.319);
+    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.315, 0.315);
+    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.289, 0.289);
+    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.312, 0.312);
+    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BT => QF) = (0.303, 0.303);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.300, 0.300);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.275, 0.275);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.305, 0.305);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => QF) = (0.262, 0.262);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => QF) = (0.286, 0.286);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => QF) = (0.273, 0.273);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => QF) = (0.283, 0.283);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => XT) = (0.186, 0.186);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => XT) = (0.139, 0.139);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => XT) = (0.186, 0.186);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => XT) = (0.132, 0.132);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => XT) = (0.178, 0.178);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => XT) = (0.121, 0.121);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => XT) = (0.180, 0.180);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => XT) = (0.140, 0.140);
+    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.183, 0.183);
+    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.174, 0.174);
+    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.175, 0.175);
+    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => XT) = (0.183, 0.183);
+    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.174, 0.174);
+    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.161, 0.161);
+    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.162, 0.162);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XT) = (0.173, 0.173);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => XT) = (0.154, 0.154);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => XT) = (0.151, 0.151);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => XT) = (0.155, 0.155);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => XT) = (0.150, 0.150);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => XF) = (0.183, 0.183);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => XF) = (0.142, 0.142);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => XF) = (0.181, 0.181);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => XF) = (0.123, 0.123);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => XF) = (0.189, 0.189);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => XF) = (0.134, 0.134);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => XF) = (0.189, 0.189);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => XF) = (0.141, 0.141);
+    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => XF) = (0.186, 0.186);
+    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.178, 0.178);
+    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.177, 0.177);
+    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.185, 0.185);
+    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BT => XF) = (0.176, 0.176);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.164, 0.164);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.163, 0.163);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.175, 0.175);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => XF) = (0.150, 0.150);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => XF) = (0.158, 0.158);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => XF) = (0.153, 0.153);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => XF) = (0.156, 0.156);
+  endspecify
+endmodule
+`endcelldefine
