@@ -95,6 +95,12 @@ def schematic():
     return iltri_slg_and2_x1
 
 
-# The routed block (Iltri specification, section 4.7): a chain of four stages,
-# each stage's QT/QF into the next stage's AT/AF; PC and EV shared block-wide.
-BLOCK = {"instances": 4, "chain": {"QT": "AT", "QF": "AF"}, "shared": ["PC", "EV"]}
+# The routed block (Iltri specification, section 4.7): a chain of three
+# stages, each stage's QT/QF into the next stage's AT/AF; PC and EV shared
+# block-wide. Three, not four as before the full keeper: the block's timing is
+# checked with a 2 ns clock (block.sdc), and at the slow corner EV through four
+# stages in a row no longer fits it (`python3 -m iltri.block` on 2026-12-17
+# with four stages and the carry gate's chain beside them: slow setup slack
+# -0.0999 ns, EV to the fourth QF 1.70 ns); a self-timed pipeline puts one
+# stage a pipeline step.
+BLOCK = {"instances": 3, "chain": {"QT": "AT", "QF": "AF"}, "shared": ["PC", "EV"]}
