@@ -5,8 +5,9 @@ Every cell's layout source is a text stick diagram, `cells/<name>/<name>.stick`
 klayout.db polygons on the kit's layers (`iltri.tech.LAYERS`);
 `python3 -m iltri.layout` writes the GDS files from it.
 
-The writer says what goes where: diffusion strips with their gates and
-source/drain nets, poly joins and poly contacts, Metal1 wires along the tracks,
+The writer says what goes where: diffusion strips (horizontal, or vertical
+with horizontal gates) with their gates and source/drain nets, poly joins and
+poly contacts, Metal1 wires along the tracks, Metal2 jumpers with their Via1,
 well ties and pins. The compiler derives every rule-driven size from
 `iltri.tech` (the kit's rules and the template), so that a stick file holds
 positions and nets only, never a rule value:
@@ -18,11 +19,14 @@ positions and nets only, never a rule value:
 | NWell 2.52 .. 5.43 and pSD 2.52 .. 4.86 over the full width | template |
 | diffusion lengths: contacted end Cnt.c + Cnt.a + Cnt.f, contacted middle 2 Cnt.f + Cnt.a, uncontacted middle Gat.b | rules |
 | Activ of each device at its W; where two neighbouring gates differ in W, the wider Activ starts Gat.d away from the narrower gate | rules |
-| gate poly: L (default Gat.a) by W plus Gat.c end caps | rules |
+| gate poly: L (default Gat.a) by W plus Gat.c end caps (above and below the Activ in a strip, left and right of it in a vstrip) | rules |
 | contacts Cnt.a square; on Activ enclosed Cnt.c; on poly a Cnt.a + 2 Cnt.d square pad | rules |
-| Metal1 pad over every contact: M1.a wide with M1.c1 end caps | rules |
+| Metal1 pad over every contact: M1.a wide with M1.c1 end caps (on a diffusion: across the strip, so above and below in a strip, left and right in a vstrip) | rules |
+| joined vstrip: its last diffusion up to Gat.c + Gat.d below the joined diffusion's gates' Activ; an Activ neck from there to that Activ, as wide as the joined diffusion less Gat.d at each neighbouring gate, within the vstrip's band, at least Act.a | rules |
 | Via1 landing at every pin: V1.a + V1.c on two sides, + V1.c1 on the other two | rules |
+| `via`: Via1 V1.a square; Metal1 landing V1.a + V1.c on two sides, + V1.c1 on the other two; Metal2 landing V1.a + M2.c (0.005) on two sides, + M2.c1 (0.05) on the other two | rules (M2.c, M2.c1: the kit's values, written in `iltri/stick.py` until `iltri.tech` holds them) |
 | Metal1 wires M1.a wide, ends extended by half the width | rules |
+| Metal2 wires M2.a wide, ends extended by half the width | rules |
 | well ties: full-width Activ the rail's height under the rail, contacts at Cnt.a + Cnt.b pitch; ptap with its pSD patch (template) | rules, template |
 
 ## Coordinates
@@ -59,11 +63,48 @@ One statement a line; `#` starts a comment. The first statement is `cell`.
     `[NET:W:L]` with its own W and L (L at least Gat.a; the weak keepers of
     the DR-SLG gates use it).
   An nmos strip must end NW.d below the NWell; a pmos strip must lie NW.c
-  inside the NWell and pSD.c inside the pSD band.
+  inside the NWell and pSD.c inside the pSD band. A strip's Activ must lie
+  inside the cell (0 .. W). An option other than those shown, or one given
+  twice, is an error (`bad strip option`); so is a strip without x=, w= and
+  exactly one of y0= / y1=.
+
+`vstrip S nmos|pmos y=Y x0=X|x1=X w=W [l=L] [join=T.k] : ITEMS`
+: a vertical strip: the same ITEMS, running upwards from y = Y, its gates
+  horizontal (a gate is W wide in x and L tall in y); its devices are
+  left-aligned at x0 (or right-aligned at x1). Every length along the strip
+  (the diffusion lengths, `NET:LEN`, L) is taken in y, every position across
+  it in x: `NET@X` or `NET@X1,X2` gives the contact centres' x, and the
+  contact pads' end caps point left and right. The compiler draws a vstrip
+  with the same rules and checks as a strip (the row band in y, the cell in
+  x: the Activ only, see the note under *Checks*). Its options are y=, w=,
+  l=, exactly one of x0= / x1=, and join=; any other option (a strip's x=,
+  y0=, y1=), one given twice, or a join= that is not an item reference, is a
+  `bad strip option`; a vstrip without y=, w= and exactly one of x0= / x1= is
+  an error.
+  `join=T.k` joins the vstrip's last diffusion to diffusion k of strip T
+  above it (T a strip, not a vstrip, written before the vstrip). That last
+  diffusion must then be uncontacted, `(NET)`, on the same net as T.k; its
+  length is set by the compiler (a length written on it is not used): it
+  reaches up to Gat.c + Gat.d below the lowest Activ of T.k's neighbouring
+  gates, so that their poly end caps keep Gat.d from it. From there an Activ
+  neck runs up to that Activ: as wide as T.k less Gat.d at each neighbouring
+  gate of T.k (none at an end of T), cut to the x band of the vstrip's widest
+  gate. Errors: `join: no such strip` (T not written yet), `join: T.k is not
+  a diffusion of a strip` (a gate, an item that does not exist, or an item
+  of a vstrip), `join: T.k is net ..., the vstrip ends in ...`, `the last
+  diffusion of a joined vstrip is uncontacted`, `join: the vstrip reaches
+  ..., above ... where it must end` (the vstrip's last gate reaches that
+  height or above it: at the limit the last diffusion is one grid step long),
+  and `join: the neck to T.k is ... wide, below Act.a`. Without join= the
+  last diffusion must be contacted, as in a strip; the first always must.
+  The spacing of the vstrip's own gates to T's gates is left to the kit's DRC.
 
 `poly G1 G2`
 : one poly column through two gates at the same x (an inverter's gate through
-  the NMOS and the PMOS row).
+  the NMOS and the PMOS row). Two gates of vstrips at the same y are joined
+  by a horizontal poly in the same way; a gate of a strip and a gate of a
+  vstrip cannot be joined by `poly` (`poly joins two gates at the same x (y
+  in vstrips)`).
 
 `pbar G1 G2|X Y [pad]`
 : a horizontal poly bar at height Y joining two gates (each gate's poly is
@@ -71,12 +112,21 @@ One statement a line; `#` starts a comment. The first statement is `cell`.
   a contact can sit anywhere along it.
   With a number X in place of the second gate, the bar runs from the gate to
   x = X (inside the cell), to be joined there by a poly contact or another
-  gate's poly.
+  gate's poly. Both gates are gates of strips; a gate of a vstrip is an
+  error (`pbar joins gates of strips, not of vstrips`). A bar to x = X can
+  end on the poly end cap of a vstrip's gate instead (in
+  `iltri_slg_facarry_x1`, BF runs from a gate of strip L to x = 6.72, where
+  the end cap of vstrip B00's gate begins, at that gate's centre height).
 
 `pcont G Y [l|c|r] [h|v]`
 : the gate's poly is extended to a contact at height Y. The pad is centred on
   the gate (`c`) or flush with its left (`l`) or right (`r`) edge; its Metal1
   has end caps left and right (`h`, default) or above and below (`v`).
+  For a gate of a vstrip the coordinate is an x (a number or an item
+  reference, not a track): the poly runs sideways to a contact at x = Y, and
+  `l` / `r` shift the pad down / up along the gate. A coordinate within the
+  gate's Activ band is an error (`G: y=... lies on the gate`, `x=...` for a
+  vstrip).
 
 `pcon X,Y [h|v]`
 : a poly contact on poly drawn by other statements (a bar).
@@ -84,6 +134,35 @@ One statement a line; `#` starts a comment. The first statement is `cell`.
 `m1 NET P1 P2 ...`
 : a Metal1 wire through the points, each segment horizontal or vertical. NET
   documents the net; LVS checks the connections.
+
+`m2 NET P1 P2 ...`
+: a Metal2 wire through the points, M2.a wide, each segment horizontal or
+  vertical, ends extended by half the width; a jumper inside the cell, with
+  a `via` where it meets Metal1. As for `m1`, NET documents the net; LVS
+  checks the connections. Errors: fewer than two points, a segment that is
+  neither horizontal nor vertical, and a point whose wire (x +- M2.a/2) leaves
+  the cell in x (`Metal2 wire of NET leaves the cell`); every merged Metal2
+  shape (wires and via landings together) must reach M2.area (checked after
+  the whole file is read).
+  Metal2 in a cell carries internal nets and supplies only; pins stay on
+  Metal1. The compiler does not check the net of an `m2` statement:
+  `iltri_slg_facarry_x1`, the one cell that uses Metal2, holds to it (its
+  jumpers carry the internal nets P1, P0 and M, and VSS and VDD). The reason
+  is the LEF: a pin is the Metal1 shape under its `pin` statement; the LEF
+  step writes every Metal2 shape as an obstruction (OBS); and the antenna
+  areas of each pin follow its net through Metal1, Cont, GatPoly and Activ
+  only (`iltri.antenna` connects neither Via1 nor Metal2), so the gates and
+  diffusions of a pin net beyond a Metal2 jumper would be left out of the
+  pin's ANTENNAGATEAREA and ANTENNADIFFAREA.
+
+`via P [h|v]`
+: a Via1 at P (any point: it need not be a track crossing) with a Metal1 and
+  a Metal2 landing, both with their long side horizontal (`h`, default) or
+  vertical (`v`): V1.a + V1.c / V1.c1 on Metal1, V1.a + M2.c / M2.c1 on
+  Metal2. It joins an `m2` wire to the Metal1 under it. Its landings alone are
+  below M1.area and M2.area.
+  Errors: a missing or extra argument, or a pad letter other than h or v
+  (`expected 'via POINT [h|v]'`), and an off-grid point.
 
 `tie n` / `tie p`
 : a well tie under the VDD rail (ntap, inside the NWell, outside pSD) or under
@@ -100,12 +179,23 @@ One statement a line; `#` starts a comment. The first statement is `cell`.
 
 ## Checks made by the compiler
 
-Unknown statements, wrong arguments, off-grid numbers, tracks out of range,
-references to missing strips, items or poly contacts, diffusions shorter than
-the rule minimum, contacts outside their Activ, strips outside the cell or
-their row band, wires leaving the cell, pins off the access grid or on a rail,
-and Metal1, GatPoly or Activ shapes below their minimum area (M1.d, Gat.e,
-Act.d) are errors with the file name and, where there is one, the line.
+Unknown statements, wrong arguments or strip options, off-grid numbers,
+tracks out of range, references to missing strips, items or poly contacts,
+diffusions shorter than the rule minimum, gates shorter than Gat.a, contacts
+outside their Activ, strips and vstrips whose Activ leaves the cell or their
+row band, a vstrip's join (its target, net, room for its last diffusion and
+the neck's width, see `vstrip`), a `poly` between a strip's and a vstrip's
+gate, a `pbar` on a vstrip's gate, Metal1 and Metal2 wires leaving the cell
+in x, pins off the access grid or on a rail, and Metal1, Metal2, GatPoly or
+Activ shapes below their minimum area (M1.d, M2.area, Gat.e, Act.d) are
+errors with the file name and, where there is one, the line (the area checks
+run after the whole file is read and name the lower left corner of the
+shape's bounding box).
+Not checked by the compiler: that a vstrip's poly end caps or a `via`'s
+landings stay inside the cell (the cell check of a strip or vstrip reads its
+Activ only; `via` checks no position), that a wire stays inside the cell in
+y, that an nmos strip or vstrip stays above y = 0 (the row band check of an
+nmos strip reads its top only), and the net of an `m2` wire.
 The layout step also refuses a stick file whose cell name or pins differ from
 the cell's `.py` (NAME, PORTS). Spacing, enclosure and connectivity are left to
 the kit's DRC and LVS (Iltri specification, section 4).
@@ -130,4 +220,5 @@ m1 VDD P.0 P.0,5.04
 and the kit's DRC and LVS have not been run on it. The library's cells are the
 worked examples: `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick` shows
 strips with mixed widths, poly bars, offset poly contacts and the routing
-between the rows.)
+between the rows; `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.stick`
+shows vstrips joined to the row above them, Metal2 jumpers and vias.)
