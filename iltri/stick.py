@@ -387,6 +387,12 @@ class _Compiler:
         bb = act.bbox()
         if bb.left < 0 or bb.right > um2dbu(self.width):
             raise self.err(f"strip {s.name} leaves the cell (0 .. {self.width})")
+        if s.vertical:      # a vstrip's gate poly runs Gat.c past its band at both sides
+            cap = R["Gat.c_endcap"]
+            bands = [s.band(g.w) for g in s.items if g.kind == "gate"]
+            if min(b[0] for b in bands) - cap < -1e-9 or \
+                    max(b[1] for b in bands) + cap > self.width + 1e-9:
+                raise self.err(f"strip {s.name}: its gate poly leaves the cell (0 .. {self.width})")
         # the rows of the template: N+ Activ keeps NW.d below the NWell; P+
         # Activ lies NW.c inside the NWell and pSD.c inside the pSD band
         tpl = self.tpl
@@ -446,7 +452,9 @@ class _Compiler:
         t, k, it = self._target(s)
         lo = it.x0 + (R["Gat.d_to_activ"] if k > 0 else 0.0)
         hi = it.x1 - (R["Gat.d_to_activ"] if k < len(t.items) - 1 else 0.0)
-        vlo, vhi = s.band(max(g.w for g in s.items if g.kind == "gate"))
+        # the neck keeps within the band of the gate next to it (the last
+        # one): wider, it would step the Activ beside that gate's end cap
+        vlo, vhi = s.band(s.items[-2].w)
         lo, hi = max(lo, vlo), min(hi, vhi)
         if hi - lo + 1e-9 < R["Act.a_width"]:
             raise self.err(f"join: the neck to {s.join} is {_r(hi - lo)} wide, below Act.a")
@@ -571,6 +579,9 @@ class _Compiler:
         x, y = self.point(args[0])
         v = R["V1.a_size"] / 2
         horiz = len(args) == 1 or args[1] == "h"
+        half = v + max((R["V1.c1_m1_endenc"], M2_C1) if horiz else (R["V1.c_m1_enc"], M2_C))
+        if x - half < -1e-9 or x + half > self.width + 1e-9:
+            raise self.err(f"via at ({x}, {y}): a landing leaves the cell (0 .. {self.width})")
         self.sh["Via1"].insert(_centred(x, y, v, v))
         for layer, side, end in (("Metal1", R["V1.c_m1_enc"], R["V1.c1_m1_endenc"]),
                                  ("Metal2", M2_C, M2_C1)):
