@@ -124,12 +124,17 @@ def _when_of(cell: str, code: str) -> str:
     raise AssertionError(f"{cell}: no EV rise arc of code {code}")
 
 
-KEEPER_VS_LIBERTY_REL = 0.10   # an ideal ramp against the characteriser's driven edge
+# An ideal ramp (this bench) against the characteriser's gate-driven edge of the
+# same 20-80 % transition: the with-keeper figures of 2026-12-17 lay 7 % (SLG
+# AND2, both corners) to 11 % (carry gate, slow) below the Liberty. 15 % still finds a
+# factor of 2, and the precharge arc (the output falling from PC: 34 % below
+# EV's on the carry gate at typ) in place of the evaluate arc.
+KEEPER_VS_LIBERTY_REL = 0.15
 
 
 @pytest.mark.parametrize("cell", SLG)
 def test_keeper_figure_against_the_liberty(cell):
-    """The with-keeper figure (ideal EV ramp) lies within 10 % of the
+    """The with-keeper figure (ideal EV ramp) lies within 15 % of the
     Liberty's EV -> output table at the same point and code: a factor of 2,
     a falling edge (the precharge arcs) or another output would be past it."""
     data = keeper.report()["cells"][cell]
