@@ -126,8 +126,11 @@ specification not yet built or met, each with its reason. CI prints it.
   energy, 2.5 % apart; 191 s of ngspice CPU against 268 s); every cell of
   both corners runs at once, bounded by one ngspice process a core. The step
   prints each cell's ngspice CPU time and writes `build/reports/char_cpu.tsv`.
-  In the clean-clone CI run of 2026-12-17 on 8 cores the SLG gate's two
-  corners took 410 s of ngspice CPU, the whole characterisation 74 s wall.
+  In the clean-clone CI run of 2026-12-17 at commit 348c870 on 8 cores the
+  SLG AND2's two corners took 562 s of ngspice CPU and the carry gate's
+  1697 s (its 40 arcs, each with tables to its dynamic node and to its
+  output), the whole characterisation 336 s wall; the re-simulation 925 s of
+  ngspice CPU, 119 s wall.
 - **LVS of the tap and the filler**: the kit's deck purges device-less
   circuits from the layout netlist, so a cell without devices leaves nothing
   to compare on its own. Each is compared in a row `iltri_tap | cell |

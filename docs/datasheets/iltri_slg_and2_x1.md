@@ -150,7 +150,7 @@ EV to the rising output on the cell's extracted netlist, as drawn and with the k
 
 | file | sha256 |
 | --- | --- |
-| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.py` | 03bedc3823b36a7f |
+| `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.py` | f7bbc92fd6834390 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick` | 3af7ee44728998b8 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.cdl` | 9fa101791ce00be7 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.lef` | 33004316997df353 |
