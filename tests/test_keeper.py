@@ -132,22 +132,58 @@ def _when_of(cell: str, code: str) -> str:
 KEEPER_VS_LIBERTY_REL = 0.15
 
 
+def _liberty_ns(cell: str, lib, code: str, data: dict) -> float:
+    """The Liberty's EV -> output delay of a code at the report's point."""
+    from iltri.cells import cell_module
+    m = cell_module(cell)
+    q = "QT" if m.FUNCTION_OF(dict(zip(m.INPUTS, (int(b) for b in code)))) else "QF"
+    when = _when_of(cell, code)
+    tg = liberty.timing_groups(liberty.cell(lib, cell), q, "EV", when)
+    assert len(tg) == 1, (q, when)
+    return liberty.table(tg[0].find("cell_rise")[0]).lookup(data["slew_ns"], data["load_pf"])
+
+
+def against_liberty(cell: str, data: dict, libs: dict) -> list[str]:
+    """The corners whose with-keeper figure lies past KEEPER_VS_LIBERTY_REL
+    of the Liberty's table at the same point and code."""
+    bad = []
+    for cn, (_, lib) in libs.items():
+        code, ns = data["corners"][cn]["with"]
+        lib_ns = _liberty_ns(cell, lib, code, data)
+        if not abs(ns - lib_ns) <= KEEPER_VS_LIBERTY_REL * lib_ns:
+            bad.append(f"{cn}: {ns:.4g} ns against the Liberty's {lib_ns:.4g} ns (code {code})")
+    return bad
+
+
+@pytest.fixture(scope="module")
+def committed_libs():
+    return ds.load_libraries()
+
+
 @pytest.mark.parametrize("cell", SLG)
-def test_keeper_figure_against_the_liberty(cell):
+def test_keeper_figure_against_the_liberty(cell, committed_libs):
     """The with-keeper figure (ideal EV ramp) lies within 15 % of the
     Liberty's EV -> output table at the same point and code: a factor of 2,
     a falling edge (the precharge arcs) or another output would be past it."""
+    assert against_liberty(cell, keeper.report()["cells"][cell], committed_libs) == []
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("corner_name", ["typ", "slow"])
+@pytest.mark.parametrize("cell", SLG)
+def test_one_corner_just_past_fails_alone(cell, corner_name, side, committed_libs):
+    """A copy of the report whose figure at one corner lies just past the
+    limit (above or below the Liberty's value) fails at that corner alone;
+    just inside it passes; twice the figure fails."""
+    import copy
     data = keeper.report()["cells"][cell]
-    libs = ds.load_libraries()
-    for cn, (_, lib) in libs.items():
-        f = data["corners"][cn]
-        code, ns = f["with"]
-        when = _when_of(cell, code)
-        from iltri.cells import cell_module
-        m = cell_module(cell)
-        q = "QT" if m.FUNCTION_OF(dict(zip(m.INPUTS, (int(b) for b in code)))) else "QF"
-        tg = liberty.timing_groups(liberty.cell(lib, cell), q, "EV", when)
-        assert len(tg) == 1, (cn, q, when)
-        tab = liberty.table(tg[0].find("cell_rise")[0])
-        lib_ns = tab.lookup(data["slew_ns"], data["load_pf"])
-        assert abs(ns - lib_ns) <= KEEPER_VS_LIBERTY_REL * lib_ns, (cn, code, ns, lib_ns)
+    code = data["corners"][corner_name]["with"][0]
+    lib_ns = _liberty_ns(cell, committed_libs[corner_name][1], code, data)
+    for frac, fails in ((KEEPER_VS_LIBERTY_REL * 1.01, True), (KEEPER_VS_LIBERTY_REL * 0.99, False)):
+        bad = copy.deepcopy(data)
+        bad["corners"][corner_name]["with"] = [code, lib_ns * (1 + side * frac)]
+        got = against_liberty(cell, bad, committed_libs)
+        assert [g.split(":")[0] for g in got] == ([corner_name] if fails else []), (frac, got)
+    bad = copy.deepcopy(data)
+    bad["corners"][corner_name]["with"] = [code, data["corners"][corner_name]["with"][1] * 2]
+    assert [g.split(":")[0] for g in against_liberty(cell, bad, committed_libs)] == [corner_name]
