@@ -29,7 +29,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import lef, liberty
+from . import fresh, lef, liberty
 from .cells import CELLS, cell_dir, cell_module
 from .schematic import committed_cdl, parse_cdl
 from .spec import BUILD, LIB_DIR, ROOT, build_dir, spec
@@ -517,7 +517,7 @@ def keeper_section(name: str, cs: list[str]) -> list[str]:
         return []
     try:
         data = keeper.report()["cells"][name]
-    except (keeper.SimError, OSError) as e:
+    except (keeper.SimError, fresh.StaleOutput, OSError) as e:
         raise DatasheetError(f"{name}: keeper figures: {e}") from None
     o = ["", "## Full keeper: delay cost", "",
          "EV to the rising output on the cell's extracted netlist, as drawn and with the "

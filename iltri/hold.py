@@ -132,9 +132,9 @@ def params() -> dict:
 
 
 def dynamic_cells(cells=None) -> list[str]:
-    """The cells the check takes: every cell whose module has FUNCTION_OF."""
-    return [c for c in (CELLS if cells is None else cells)
-            if hasattr(cell_module(c), "FUNCTION_OF")]
+    """The cells the check takes: the DR-SLG gates (`slg.gates`, every cell
+    whose module has FUNCTION_OF)."""
+    return slg.gates(cells)
 
 
 def code_key(code: dict) -> str:

@@ -38,7 +38,7 @@ _DEV = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\
 
 
 def is_slg(cell: str) -> bool:
-    return hasattr(cell_module(cell), "FUNCTION_OF")
+    return bool(slg.gates([cell]))
 
 
 def without_keeper(netlist: str) -> tuple[str, list[str]]:
@@ -155,8 +155,7 @@ def report_sources(cells: list[str]) -> list[Path]:
 
 
 def slg_cells() -> list[str]:
-    from .cells import CELLS
-    return [c for c in CELLS if is_slg(c)]
+    return slg.gates()
 
 
 def report() -> dict:

@@ -27,6 +27,14 @@ from typing import Callable
 Fn = Callable[[dict], int]
 
 
+def gates(cells: list[str] | None = None) -> list[str]:
+    """The DR-SLG gates among `cells` (default: every built cell): the cells
+    whose module gives FUNCTION_OF, the function these helpers are made from."""
+    from .cells import CELLS, cell_module
+    return [c for c in (CELLS if cells is None else cells)
+            if hasattr(cell_module(c), "FUNCTION_OF")]
+
+
 def rails(inputs: list[str]) -> list[str]:
     return [f"{i}{r}" for i in inputs for r in "TF"]
 

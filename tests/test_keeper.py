@@ -187,3 +187,12 @@ def test_one_corner_just_past_fails_alone(cell, corner_name, side, committed_lib
     bad = copy.deepcopy(data)
     bad["corners"][corner_name]["with"] = [code, data["corners"][corner_name]["with"][1] * 2]
     assert [g.split(":")[0] for g in against_liberty(cell, bad, committed_libs)] == [corner_name]
+
+
+def test_datasheet_without_a_fresh_report_stops(tmp_path, monkeypatch):
+    """The datasheet of a DR-SLG gate stops with a DatasheetError (no sheet
+    with a blank) when the keeper report is missing."""
+    monkeypatch.setattr(keeper, "report_path", lambda: tmp_path / "keeper.json")
+    with pytest.raises(ds.DatasheetError, match="keeper figures"):
+        ds.keeper_section(SLG[0], ds.corners())
+    assert ds.keeper_section("iltri_inv_x1", ds.corners()) == []
