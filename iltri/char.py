@@ -31,9 +31,11 @@ few steps and the edges many. Delays are 50 % to 50 %, transitions 20-80 %
 (the specification's thresholds), the measured output loaded by the index
 load and the cell's other outputs unloaded, except the dynamic nodes of a
 dynamic cell (liberty.detector_pins: a DR-SLG gate's XT and XF), which carry
-the stated load of a completion detector (liberty.detector_load) wherever they
-are not the measured output; a dynamic node's own tables run on the detector
-index (liberty.detector_index: the template's load points scaled to end at the
+the stated load of a completion detector wherever they are not the measured
+output (liberty.detector_load: the input capacitance of iltri_cd_x1's pin on
+that node, from iltri_cd_x1's own fragment of the same corner, which this step
+therefore makes first); a dynamic node's own tables run on its detector index
+(liberty.detector_index: the template's load points scaled to end at the
 stated load, which is its max_capacitance), Iltri specification, section 3.5.
 Energy (ENERGY_DEF): from the start
 of the input edge until the output has settled, the charge the cell returns to
@@ -68,7 +70,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import liberty
+from . import fresh, liberty, slg
 from .cells import CELLS, cell_dir, cell_module
 from .ngspice import SimError, cell_netlist, corner, cpu_under, header, run, set_slots
 from .spec import BUILD, LIB_DIR, build_dir, cores, pdk_root, spec
@@ -622,7 +624,10 @@ class Char:
             return data
         if not arcs:
             raise SimError(f"{cell}: a logic cell with no ARCS")
-        drive = data["drive"]
+        # the benches' settling windows scale with load / drive; a cell whose
+        # output stage is weaker than its drive's inverter states how many
+        # times longer its output takes to settle (SETTLE_FACTOR, default 1)
+        drive = data["drive"] / float(getattr(m, "SETTLE_FACTOR", 1))
         sub, note = cell_netlist(cell, self.corner)
         data["netlist"] = note
         shutil.rmtree(self.root / cell, ignore_errors=True)     # no run folder of an earlier build
@@ -633,7 +638,7 @@ class Char:
         # by it wherever they are not the measured output
         det = liberty.detector_pins(cell)
         pin_loads = {o: liberty.pin_loads(cell, o, self.corner) for o in outputs(cell)}
-        side = {p: liberty.detector_load(self.corner) for p in det}
+        side = {p: liberty.detector_load(self.corner, p) for p in det}
         runs = runs_of(cell, arcs)
         work = [(r, i) for r in range(len(runs)) for i in range(n1)]
         sweeps = self._pool(lambda w: self.sweep(cell, sub, arcs, runs[w[0]], cal, w[1],
@@ -645,7 +650,7 @@ class Char:
         data.update(assemble(cell, arcs, res, ideal, n1, {o: len(v) for o, v in pin_loads.items()}))
         data["loads"] = loads
         data["pin_loads"] = pin_loads
-        data["pin_notes"] = {p: detector_note(self.corner) for p in det}
+        data["pin_notes"] = {p: detector_note(self.corner, p) for p in det}
         return data
 
     def _ideal(self, cell, sub, arcs, k):
@@ -840,19 +845,22 @@ def dynamic_errors(lib: liberty.Group, cell: str, corner_name: str) -> list[str]
     """What a dynamic cell's Liberty misses of section 3.5: every input (each
     data input, PC and EV) has arcs; each arc of ARCS (its input under its
     `when`) has a timing group to a dynamic node and one to another output;
-    each dynamic node's max_capacitance is the stated load as written
-    (liberty.detector_load, from the kit's Liberty) and each of its tables
-    runs on the detector index, whose last point is that load; the other
-    outputs' tables on the cell's load index. A cell without dynamic nodes,
-    missing from the file, or a table that cannot be read is an error; the
-    kit's Liberty missing raises LibertyError."""
+    each dynamic node's max_capacitance is its stated load as written (the
+    capacitance of the completion detector's input on it, read from the
+    detector's cell in the same file `lib`: liberty.detector_load) and each
+    of its tables runs on its detector index, whose last point is that load;
+    the other outputs' tables on the cell's load index. A cell without
+    dynamic nodes, missing from the file, or a table that cannot be read is
+    an error; the detector missing from `lib`, or its input without a
+    capacitance, raises LibertyError."""
     det = liberty.detector_pins(cell)
     if not det:
         return [f"{cell}: no dynamic nodes"]
-    stated = float(liberty.num(liberty.detector_load(corner_name)))
-    dix = liberty.detector_index(corner_name)
-    if dix[-1] != liberty.detector_load(corner_name):
-        return [f"{cell}: detector index {dix} does not end at the stated load"]
+    stated = {p: float(liberty.num(liberty.detector_load(corner_name, p, lib))) for p in det}
+    dix = {p: liberty.detector_index(corner_name, p, lib) for p in det}
+    for p in det:
+        if dix[p][-1] != liberty.detector_load(corner_name, p, lib):
+            return [f"{cell}: detector index {dix[p]} of {p} does not end at its stated load"]
     try:
         cg = liberty.cell(lib, cell)
     except liberty.LibertyError as e:
@@ -874,15 +882,15 @@ def dynamic_errors(lib: liberty.Group, cell: str, corner_name: str) -> list[str]
         if len(pg) != 1:
             errs.append(f"{cell}: {len(pg)} pin groups {o}")
             continue
-        want = dix if o in det else load_index(cell)
+        want = dix[o] if o in det else load_index(cell)
         if o in det:
             mc = pg[0].attrs.get("max_capacitance")
             try:
                 got = liberty.number(mc) if mc is not None else None
             except liberty.LibertyError as e:
                 got, mc = None, f"{mc} ({e})"
-            if got != stated:
-                errs.append(f"{cell}/{o}: max_capacitance {mc}, the stated load {stated} pF")
+            if got != stated[o]:
+                errs.append(f"{cell}/{o}: max_capacitance {mc}, the stated load {stated[o]} pF")
         for g in pg[0].find("timing") + pg[0].find("internal_power"):
             for t in g.groups:
                 try:
@@ -910,10 +918,10 @@ def kit_subckt(name: str) -> str:
 
 # --- Files -------------------------------------------------------------------
 
-def detector_note(corner_name: str) -> str:
+def detector_note(corner_name: str, pin: str) -> str:
     """What a dynamic node's pin group says of its load (its comment)."""
     return (f"Dynamic node read by a completion detector. Stated load "
-            f"{liberty.detector_source(corner_name)}; index_2 of its tables ends at it and "
+            f"{liberty.detector_source(corner_name, pin)}; index_2 of its tables ends at it and "
             "max_capacitance is it; the outputs' tables have both dynamic nodes so loaded.")
 
 
@@ -922,9 +930,10 @@ def detector_comment(corner_name: str) -> str:
     specification, section 3.5)."""
     from . import slg
     i2 = spec()["liberty"]["index_2_output_load_pf"]
+    srcs = "; ".join(liberty.detector_source(corner_name, p) for p in slg.DETECTOR_PINS)
     return (f"Dynamic nodes (a DR-SLG gate's {', '.join(slg.DETECTOR_PINS)}): the stated load of "
-            f"each, until the library has its completion detector, is "
-            f"{liberty.detector_source(corner_name)}. Every table of QT/QF is made with each "
+            f"each is the input capacitance of the library's completion detector "
+            f"{slg.DETECTOR_CELL} on it ({srcs}). Every table of QT/QF is made with each "
             "dynamic node loaded by it (and QT/QF's own index load); each table of a dynamic "
             "node with that node at its own index load, the other dynamic node at the stated "
             "load, QT/QF unloaded. Their index_2 is the template's points times (stated load / "
@@ -965,13 +974,43 @@ def comment(corner_name: str, notes: list[str]) -> list[str]:
 
 
 def fragment_path(cell: str, corner_name: str, committed: bool = False) -> Path:
-    base = cell_dir(cell) if committed else BUILD / "views" / cell
-    return base / f"{cell}__{corner_name}.lib"
+    if not committed:
+        return fresh.liberty_fragment(cell, corner_name)
+    return cell_dir(cell) / f"{cell}__{corner_name}.lib"
+
+
+def fragment_sources(cell: str, corner_name: str) -> list[Path]:
+    """What the build's fragment of a cell at a corner is made from
+    (fresh.fragment_sources): a cell with dynamic nodes also reads the
+    completion detector's fragment of the corner (its stated load)."""
+    from .extract import pex_path
+    reads = [slg.DETECTOR_CELL] if liberty.detector_pins(cell) else []
+    return fresh.fragment_sources(cell, corner_name, pex_path(cell, corner(corner_name)["rc"]), reads)
+
+
+def stale_fragments(cells, corners) -> list[str]:
+    """Each fragment of `cells` at `corners` that is missing or older than one
+    of its sources (fragment_sources), as a message."""
+    out = []
+    for cn in corners:
+        for c in cells:
+            try:
+                fresh.require_fresh(fragment_path(c, cn), fragment_sources(c, cn),
+                                    remedy=f"python3 -m iltri.char --cells {c}")
+            except fresh.StaleOutput as e:
+                out.append(str(e))
+    return out
 
 
 def lib_path(corner_name: str, committed: bool = False) -> Path:
     base = LIB_DIR if committed else BUILD / "lib"
     return base / f"{liberty.library_name(corner_name)}.lib"
+
+
+def kept_note(cell: str, corner_name: str) -> str | None:
+    """The netlist note of a cell whose fragment an earlier run made (a
+    logic cell's: the extracted netlist), as the run that made it wrote it."""
+    return cell_netlist(cell, corner_name)[1] if cell_module(cell).KIND == "logic" else None
 
 
 def main(argv=None) -> int:
@@ -984,6 +1023,17 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     t0 = time.time()
     set_slots(args.jobs)          # ngspice processes at once, over every cell and corner
+    # the library is assembled from every cell's fragment: those not made in
+    # this run must be there and fresh; a DR-SLG gate reads the completion
+    # detector's fragment (its dynamic nodes' stated load), made first in this
+    # run when the detector is one of its cells, else fresh from an earlier one
+    kept = [c for c in CELLS if c not in args.cells]
+    need = kept + ([slg.DETECTOR_CELL] if slg.DETECTOR_CELL not in args.cells
+                   and any(liberty.detector_pins(c) for c in args.cells) else [])
+    stale = stale_fragments(dict.fromkeys(need), args.corners)
+    if stale:
+        print("\n".join(stale), file=sys.stderr)
+        return 1
     chars = {cn: Char(cn, args.jobs) for cn in args.corners}
     items = [(cn, cell) for cn in args.corners for cell in args.cells]
 
@@ -1000,13 +1050,20 @@ def main(argv=None) -> int:
         print(f"{cn} {cell}: wall {time.time() - t1:.0f} s, ngspice CPU {cpu:.0f} s", flush=True)
         return text, data.get("netlist"), cpu
 
-    # every cell of every corner at once: the slots above bound the processes
-    with ThreadPoolExecutor(len(items)) as ex:
-        done = dict(zip(items, ex.map(one, items)))
+    # the completion detector first, then every other cell of every corner at
+    # once: the slots above bound the processes
+    done = {}
+    for batch in ([it for it in items if it[1] == slg.DETECTOR_CELL],
+                  [it for it in items if it[1] != slg.DETECTOR_CELL]):
+        if batch:
+            with ThreadPoolExecutor(len(batch)) as ex:
+                done.update(zip(batch, ex.map(one, batch)))
     rows = ["corner\tcell\tngspice_cpu_s"]
     for cn in args.corners:
-        frags = [done[(cn, c)][0] for c in args.cells]
-        notes = [f"{c}: {done[(cn, c)][1]}" for c in args.cells if done[(cn, c)][1]]
+        frags = [done[(cn, c)][0] if c in args.cells else fragment_path(c, cn).read_text()
+                 for c in CELLS]
+        note_of = {c: done[(cn, c)][1] if c in args.cells else kept_note(c, cn) for c in CELLS}
+        notes = [f"{c}: {n}" for c, n in note_of.items() if n]
         out = lib_path(cn)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(liberty.library_text(cn, comment(cn, notes), frags))

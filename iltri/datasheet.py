@@ -72,13 +72,27 @@ def point(cell: str | None = None) -> tuple[float, float]:
     return float(s["index_1_input_transition_ns"][1]), float(loads[1])
 
 
+_LIBS: dict = {}
+
+
+def _committed(corner: str) -> liberty.Group:
+    """The committed library of a corner (parsed once per file version)."""
+    p = lib_path(corner)
+    key = (str(p), p.stat().st_mtime_ns if p.is_file() else None)
+    if key not in _LIBS:
+        _LIBS[key] = liberty.read(p)
+    return _LIBS[key]
+
+
 def pin_load(name: str, pin: str, corner: str) -> float:
     """Where an output pin's tables are read: a dynamic node read by a
     completion detector (`liberty.detector_pins`) at its stated detector load
-    of the corner (its max_capacitance, the load its tables end at and the
-    cell's other tables assume); any other output at `point(name)`'s load."""
+    of the corner (the input capacitance of the library's detector on it in
+    the committed library of the corner: its max_capacitance, the load its
+    tables end at and the cell's other tables assume); any other output at
+    `point(name)`'s load."""
     if pin in liberty.detector_pins(name):
-        return liberty.detector_load(corner)
+        return liberty.detector_load(corner, pin, _committed(corner))
     return point(name)[1]
 
 
@@ -470,7 +484,8 @@ def text(name: str, libs: dict, picture_ref: str) -> str:
             o[-1:] = ["", f"The dynamic nodes {' and '.join(dets)} are read at their stated "
                       "detector load instead, the load their tables end at (their "
                       "max_capacitance) and the other tables assume on them: "
-                      + "; ".join(f"{c} {pin_load(name, dets[0], c):g} pF" for c in cs)
+                      + "; ".join(f"{c} " + ", ".join(f"{p} {pin_load(name, p, c):g} pF"
+                                                      for p in dets) for c in cs)
                       + " (Iltri specification, section 3.5).", ""]
         o += md_table(["arc", "when", "output edge"] + [f"delay {c} (ps)" for c in cs]
                     + [f"transition {c} (ps)" for c in cs],
@@ -524,7 +539,8 @@ def keeper_section(name: str, cs: list[str]) -> list[str]:
          "keeper's output-gated devices taken out (" + ", ".join(
              sorted({ln.split()[0] for c in cs for ln in data["corners"][c]["removed"]}))
          + f"), ideal sources, EV transition {data['slew_ns']:g} ns, {data['load_pf']:g} pF "
-         "on each output, XT and XF each loaded by the stated detector load; the slowest "
+         "on each output, XT and XF each loaded by the greater of their two stated detector "
+         "loads (liberty.detector_load without a pin); the slowest "
          "valid code (A B ... as bits). Made by `python3 -m iltri.keeper` "
          "(build/reports/keeper.json).", ""]
     rows = []

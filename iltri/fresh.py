@@ -149,3 +149,20 @@ def layout_older_than_sources(gds, sources) -> list[str]:
         return []
     return [f"{Path(gds).name} is older than its source {s} (the layout step did not rewrite it)"
             for s in sources if (mtime(s) or 0) > t_gds]
+
+
+def liberty_fragment(cell: str, corner_name: str) -> Path:
+    """A cell's Liberty fragment of a corner as the build's Liberty step
+    writes it (build/views/<cell>/<cell>__<corner>.lib)."""
+    return ROOT / "build" / "views" / cell / f"{cell}__{corner_name}.lib"
+
+
+def fragment_sources(cell: str, corner_name: str, netlist, reads=()) -> list[Path]:
+    """What a cell's Liberty fragment of a corner is made from: the
+    characteriser's modules, the cell's sources, the specification's values,
+    its extracted `netlist`, and the fragments of the same corner of the
+    cells in `reads` (a DR-SLG gate reads its completion detector's: the
+    stated load of its dynamic nodes, Iltri specification, section 3.5), so
+    that a dynamic cell's fragment is stale when the detector's is newer."""
+    return (module_sources("iltri.char") + cell_sources([cell]) + spec_sources() + [Path(netlist)]
+            + [liberty_fragment(r, corner_name) for r in reads])

@@ -38,6 +38,8 @@ MAPPING = {
     "iltri_inv_x4": ("sg13g2_inv_4", {"A": "A", "Y": "Y"}),
     "iltri_buf_x2": ("sg13g2_buf_2", {"A": "A", "X": "X"}),
     "iltri_buf_x4": ("sg13g2_buf_4", {"A": "A", "X": "X"}),
+    # the completion detector is a NAND2: XT at the top of its stack, as A of the kit's
+    "iltri_cd_x1": ("sg13g2_nand2_1", {"XT": "A", "XF": "B", "S": "Y"}),
 }
 COMMAND = "python3 -m iltri.kitcmp --commit"
 DOC = ROOT / "docs" / "kit-ratios.md"

@@ -146,29 +146,76 @@ def kit_pin_capacitance(corner_name: str, cell: str, pin: str) -> float:
     return _KIT_CAPS[key]
 
 
-def detector_load(corner_name: str) -> float:
-    """The stated load of each dynamic node at a corner (pF): until the
-    library has its completion detector, the input capacitance of the kit
-    pin slg.DETECTOR_LOAD_PIN in the kit's Liberty of the same corner."""
+def detector_fragment(corner_name: str) -> Path:
+    """The completion detector's Liberty fragment of a corner, as the build's
+    Liberty step writes it (build/views/<cell>/<cell>__<corner>.lib): the
+    file that the dynamic nodes' stated load is read from."""
     from . import slg
-    return kit_pin_capacitance(corner_name, *slg.DETECTOR_LOAD_PIN)
+    from .spec import BUILD
+    c = slg.DETECTOR_CELL
+    return BUILD / "views" / c / f"{c}__{corner_name}.lib"
 
 
-def detector_source(corner_name: str) -> str:
-    """The stated load with what it is: the words that name it in the
-    Liberty file's comment and in each dynamic node's pin group."""
+_DET_CAPS: dict = {}
+
+
+def _detector_group(corner_name: str, lib: "Group | None") -> "Group":
+    """The detector's cell group: in `lib` when given, else in its fragment."""
     from . import slg
-    cell, pin = slg.DETECTOR_LOAD_PIN
-    return (f"{num(detector_load(corner_name))} pF, the capacitance of pin {pin} of {cell} in "
-            f"the kit's Liberty {kit_lib_path(corner_name).stem}")
+    if lib is not None:
+        return cell(lib, slg.DETECTOR_CELL)
+    path = detector_fragment(corner_name)
+    if not path.is_file():
+        raise LibertyError(f"{slg.DETECTOR_CELL} Liberty of corner {corner_name} not found: {path} "
+                           "(the Liberty step characterises it before the DR-SLG gates)")
+    key = (str(path), path.stat().st_mtime_ns)
+    if key not in _DET_CAPS:
+        _DET_CAPS.clear()
+        _DET_CAPS[key] = cell(parse(header(corner_name, []) + path.read_text() + "}\n"),
+                              slg.DETECTOR_CELL)
+    return _DET_CAPS[key]
 
 
-def detector_index(corner_name: str) -> list[float]:
-    """index_2 of a dynamic node's tables: the template's load points times
-    (stated load / the template's last point), the first point included,
-    the last point the stated load itself (its max_capacitance)."""
+def detector_load(corner_name: str, pin: str | None = None, lib: "Group | None" = None) -> float:
+    """The stated load of dynamic node `pin` (XT or XF) at a corner (pF): the
+    `capacitance` of the completion detector's input on it (slg.DETECTOR_CELL,
+    pin slg.DETECTOR_INPUT[pin]) in the detector's own Liberty of the same
+    corner: in `lib` (a library that holds the detector: the stated load of
+    that file's tables) when given, else in the fragment the build's Liberty
+    step writes (`detector_fragment`). `pin` None: the greater of the two
+    (one figure for both nodes). A missing file, cell or pin, or a
+    capacitance that is not a finite number above 0: LibertyError."""
+    from . import slg
+    if pin is None:
+        return max(detector_load(corner_name, p, lib) for p in slg.DETECTOR_PINS)
+    if pin not in slg.DETECTOR_INPUT:
+        raise LibertyError(f"{pin} is not a dynamic node read by {slg.DETECTOR_CELL}")
+    g = _detector_group(corner_name, lib)
+    dpin = slg.DETECTOR_INPUT[pin]
+    pg = g.find("pin", dpin)
+    if len(pg) != 1 or "capacitance" not in pg[0].attrs:
+        raise LibertyError(f"{slg.DETECTOR_CELL}/{dpin}: no capacitance")
+    v = number(pg[0].attrs["capacitance"])
+    if v <= 0:
+        raise LibertyError(f"{slg.DETECTOR_CELL}/{dpin}: capacitance {v}")
+    return v
+
+
+def detector_source(corner_name: str, pin: str, lib: "Group | None" = None) -> str:
+    """The stated load of dynamic node `pin` with what it is: the words that
+    name it in the Liberty file's comment and in the node's pin group."""
+    from . import slg
+    return (f"{pin}: {num(detector_load(corner_name, pin, lib))} pF, the capacitance of pin "
+            f"{slg.DETECTOR_INPUT[pin]} of {slg.DETECTOR_CELL} in its own Liberty of "
+            f"corner {corner_name}")
+
+
+def detector_index(corner_name: str, pin: str, lib: "Group | None" = None) -> list[float]:
+    """index_2 of the tables of dynamic node `pin`: the template's load points
+    times (stated load / the template's last point), the first point
+    included, the last point the stated load itself (its max_capacitance)."""
     i2 = [float(v) for v in spec()["liberty"]["index_2_output_load_pf"]]
-    c = detector_load(corner_name)
+    c = detector_load(corner_name, pin, lib)
     out = [float(num(v * c / i2[-1])) for v in i2[:-1]] + [c]
     if any(b <= a for a, b in zip(out, out[1:])):
         raise LibertyError(f"detector index not increasing: {out}")
@@ -179,7 +226,7 @@ def pin_loads(cell: str, pin: str, corner_name: str) -> list[float]:
     """index_2 of the tables of output `pin` of `cell` (its max_capacitance is
     the last point): the detector index for a dynamic node, else the cell's
     load index."""
-    return detector_index(corner_name) if pin in detector_pins(cell) else load_index(cell)
+    return detector_index(corner_name, pin) if pin in detector_pins(cell) else load_index(cell)
 
 
 def footprint(cell: str, kind: str) -> str:

@@ -8,9 +8,10 @@ capacitor on the pin found by secant steps so that the pin's 20-80 %
 transition lies near OFF_GRID[0]); the output carries OFF_GRID[1] (times the
 cell's drive). Both lie off the index grid. A dynamic cell's dynamic nodes
 (liberty.detector_pins: a DR-SLG gate's XT and XF) carry the stated load of a
-completion detector (liberty.detector_load, read from the kit's Liberty)
-wherever they are not the measured output; a dynamic node that is measured
-carries DETECTOR_OFF_GRID of its own index (liberty.detector_index), the
+completion detector (liberty.detector_load: the input capacitance of
+iltri_cd_x1's pin on that node, from the build's fragment of iltri_cd_x1 at
+the corner) wherever they are not the measured output; a dynamic node that is
+measured carries DETECTOR_OFF_GRID of its own index (liberty.detector_index), the
 tables' load axis of that pin (Iltri specification, section 3.5). Times come from separate `when` measurements; the table is
 read by bilinear interpolation at the transition measured at the pin and at
 the load, never at the nearest index point. The output's edge is read from the
@@ -220,10 +221,10 @@ def off_grid(cell: str) -> tuple[float, float]:
     return OFF_GRID[0], OFF_GRID[1] * liberty.drive(cell)
 
 
-def detector_off_grid(corner_name: str) -> float:
+def detector_off_grid(corner_name: str, pin: str) -> float:
     """A measured dynamic node's load (pF): DETECTOR_OFF_GRID of its index."""
     a, b, f = DETECTOR_OFF_GRID
-    ix = liberty.detector_index(corner_name)
+    ix = liberty.detector_index(corner_name, pin)
     return ix[a] + f * (ix[b] - ix[a])
 
 
@@ -232,8 +233,8 @@ def loads_of(cell: str, corner_name: str, out: str) -> tuple[float, dict]:
     a dynamic node at detector_off_grid, any other output at off_grid; every
     dynamic node that is not measured at the detector's stated load."""
     det = liberty.detector_pins(cell)
-    side = {p: liberty.detector_load(corner_name) for p in det if p != out}
-    return (detector_off_grid(corner_name) if out in det else off_grid(cell)[1]), side
+    side = {p: liberty.detector_load(corner_name, p) for p in det if p != out}
+    return (detector_off_grid(corner_name, out) if out in det else off_grid(cell)[1]), side
 
 
 def point(cell: str, corner_name: str, k: int, out: str, side: dict | None = None,

@@ -204,10 +204,11 @@ def arcs(inputs: list[str], fn: Fn) -> list[dict]:
 # The dynamic nodes that a PD-Hybrid completion detector reads, and the load
 # that each carries (Iltri specification, section 3.5): the characteriser
 # loads both with it in every table of the outputs QT/QF, tabulates XT/XF up
-# to it, and writes it as their max_capacitance. Until the library has its
-# completion detector (iltri_cd_x1) the load is stated as the input
-# capacitance of one kit-sized NAND2 input: pin A of sg13g2_nand2_1 in the
-# kit's Liberty of the same corner (iltri.liberty.detector_load). A cell
-# file may name its own DETECTOR_PINS; a DR-SLG gate without them has these.
+# to it, and writes it as their max_capacitance. The load is the library's
+# own completion detector: XT carries the input capacitance of pin XT of
+# iltri_cd_x1 and XF that of its pin XF, from iltri_cd_x1's own Liberty of the
+# same corner (iltri.liberty.detector_load). A cell file may name its own
+# DETECTOR_PINS; a DR-SLG gate without them has these.
 DETECTOR_PINS = ("XT", "XF")
-DETECTOR_LOAD_PIN = ("sg13g2_nand2_1", "A")
+DETECTOR_CELL = "iltri_cd_x1"
+DETECTOR_INPUT = {"XT": "XT", "XF": "XF"}   # dynamic node -> the detector's input pin on it

@@ -7,7 +7,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from . import liberty
+from . import liberty, slg
 from .cells import CELLS, cell_dir, cell_module
 from .spec import BUILD, LIB_DIR, spec
 
@@ -117,7 +117,7 @@ def specify_text(cell: str, lib: liberty.Group) -> str:
     det = [p for p in liberty.detector_pins(cell) if liberty.cell(lib, cell).find("pin", p)]
     if det:
         lines.append(f"// {', '.join(det)}: dynamic nodes, read at their max_capacitance (the "
-                     "completion detector's stated load, section 3.5).")
+                     f"stated load: {slg.DETECTOR_CELL}'s input on each, section 3.5).")
     lines += [(f"if ({c}) " if c else "") + f"({i} => {o}) = ({r:.3f}, {f:.3f});"
               for c, i, o, r, f in paths]
     return "\n".join(lines)

@@ -111,6 +111,28 @@ EDITS += [
      "# MB01 and MCMF."),
 ]
 
+# iltri_cd_x1: W 1 nm past the tolerance on MN1 (the upper NMOS of the stack),
+# L on MP1, XT and XF exchanged in the .SUBCKT line; on its stick file, the XT
+# and XF pins exchanged (XT drives the lower NMOS of the stack). Its one inner
+# node M is the uncontacted diffusion between the two NMOS gates, with no wire
+# to cut in the layout: the cut is made in the CDL, MN1's source on a net of
+# its own
+CD = "iltri_cd_x1"
+cdl_edits(CD, "MN1", "MP1", ("XT", "XF"), 420, 130)
+EDITS += [
+    ("asymmetric_inputs_swapped", "asymmetric_inputs_swapped", CD, "stick",
+     [("pin XF 0.24,t6 v\n", "pin XT 0.24,t6 v\n", None),
+      ("pin XT 1.68,t7 v\n", "pin XF 1.68,t7 v\n", None)],
+     "Exchanges the XT and XF pin labels of the stick diagram, so that the pin named XT\n"
+     "# drives the lower NMOS of the stack and the pin named XF the upper one."),
+    ("inner_node_cut", "inner_node_cut", CD, "cdl",
+     [("\nMN1 S XT M VSS ", "\nMN1 S XT MCUT VSS ", None)],
+     "Cuts the inner node M of the NMOS stack in the CDL: MN1's source on a net of its\n"
+     "# own (MCUT), while the layout keeps the diffusion that MN1 and MN2 share; only LVS\n"
+     "# sees it (the layout's M is a diffusion with no wire that a layout patch could cut)."),
+]
+
+
 def edited(text: str, edits, where: str) -> str:
     for key, new, sub in edits:
         if text.count(key) != 1:

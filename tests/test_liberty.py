@@ -106,7 +106,7 @@ def apply_case(lib: liberty.Group, case: dict, regen: liberty.Group | None = Non
     elif "remove_attr" in op:
         del g.attrs[op["remove_attr"]]
     elif "maxcap_step" in op:      # steps of the sixth significant digit from the stated load
-        c = liberty.detector_load(cn)
+        c = liberty.detector_load(cn, case["target"]["pin"], lib)
         unit = 10 ** (math.floor(math.log10(c)) - 5)
         g.attrs["max_capacitance"] = liberty.num(c + op["maxcap_step"] * unit)
     elif "index_2_template" in op:
@@ -856,8 +856,7 @@ def test_calibration_step_stays_in_its_bracket(order):
 # --- Dynamic cells: arcs to the dynamic nodes, the detector's stated load (section 3.5) ---------
 
 DYNAMIC = char.dynamic_cells()
-KIT_NAND2_A = re.compile(r"cell \(sg13g2_nand2_1\) \{.*?pin \(A\) \{.*?\n\s*capacitance : ([0-9.eE+-]+);",
-                         re.S)
+DETECTOR_CAP = r"cell \(iltri_cd_x1\) \{{.*?pin \({}\) \{{.*?\n\s*capacitance : ([0-9.eE+-]+);"
 
 
 def built_or_committed(which: str, cn: str) -> Path:
@@ -866,48 +865,123 @@ def built_or_committed(which: str, cn: str) -> Path:
 
 def test_dynamic_cells_are_the_dr_slg_gates():
     """Every DR-SLG gate of the library has XT and XF as dynamic nodes; a
-    static cell has none."""
+    static cell (the detector itself included) has none."""
     assert "iltri_slg_and2_x1" in DYNAMIC
     for c in DYNAMIC:
         assert liberty.detector_pins(c) == ("XT", "XF"), c
     assert liberty.detector_pins("iltri_inv_x1") == ()
+    assert "iltri_cd_x1" in CELLS and liberty.detector_pins("iltri_cd_x1") == ()
 
 
+@pytest.mark.parametrize("pin", ["XT", "XF"])
 @pytest.mark.parametrize("cn", CORNERS)
-def test_detector_load_is_the_kits_nand2_input(cn):
-    """The stated load is the capacitance of pin A of sg13g2_nand2_1 in the
-    kit's Liberty of the corner (read here by a pattern of its own); the
-    detector index ends at it and is the template's points scaled to it."""
-    m = KIT_NAND2_A.search(liberty.kit_lib_path(cn).read_text())
+def test_detector_load_is_the_detectors_input(cn, pin):
+    """The stated load of each dynamic node is the capacitance of the same
+    pin of iltri_cd_x1 in its own fragment of the corner, as the build makes
+    it (read here by a pattern of its own), and in each library file that
+    holds it; the node's index ends at it and is the template's points
+    scaled to it."""
+    m = re.search(DETECTOR_CAP.format(pin), liberty.detector_fragment(cn).read_text(), re.S)
     assert m
-    kit = float(m.group(1))
-    assert liberty.detector_load(cn) == kit
-    ix = liberty.detector_index(cn)
+    own = float(m.group(1))
+    assert liberty.detector_load(cn, pin) == own
+    for f in (regenerated(cn), committed(cn)):
+        m = re.search(DETECTOR_CAP.format(pin), f.read_text(), re.S)
+        assert m and liberty.detector_load(cn, pin, liberty.read(f)) == float(m.group(1)), f
+    ix = liberty.detector_index(cn, pin)
     i2 = spec()["liberty"]["index_2_output_load_pf"]
-    assert ix[-1] == kit and len(ix) == len(i2)
-    assert ix == pytest.approx([v * kit / i2[-1] for v in i2], rel=1e-5)
+    assert ix[-1] == own and len(ix) == len(i2)
+    assert ix == pytest.approx([v * own / i2[-1] for v in i2], rel=1e-5)
 
 
-def test_detector_load_needs_the_kits_file(monkeypatch, tmp_path):
-    """A missing kit Liberty, one without the NAND2, and one whose pin A has
-    no finite capacitance: the stated load cannot be read, and the dynamic
-    check raises instead of passing."""
-    src = liberty.kit_lib_path("typ").read_text()
+def _detector_lib(xt: float, xf: float) -> liberty.Group:
+    """A library holding only a detector cell whose XT and XF have the given
+    capacitances."""
+    cell = "".join(f"    pin ({p}) {{\n      direction : input;\n      capacitance : {v};\n    }}\n"
+                   for p, v in (("XT", xt), ("XF", xf)))
+    return liberty.parse(liberty.header("typ", []) + f"  cell (iltri_cd_x1) {{\n{cell}  }}\n}}\n")
+
+
+@pytest.mark.parametrize("order", ["xt_greater", "xf_greater"])
+def test_detector_load_without_pin_is_the_greater(order):
+    """One figure for both nodes (liberty.detector_load without a pin) is
+    the greater of the two inputs, whichever pin has it; the least would
+    fail here in either order."""
+    lo, hi = 0.0020, 0.0021
+    xt, xf = (hi, lo) if order == "xt_greater" else (lo, hi)
+    lib = _detector_lib(xt, xf)
+    assert liberty.detector_load("typ", "XT", lib) == xt
+    assert liberty.detector_load("typ", "XF", lib) == xf
+    assert liberty.detector_load("typ", None, lib) == hi
+
+
+def test_detector_load_needs_the_detectors_file(monkeypatch, tmp_path):
+    """A missing detector fragment, one without the detector, one whose pin
+    has no capacitance and one whose capacitance is not a finite number above
+    0: the stated load cannot be read, and the dynamic check raises instead
+    of passing; so does a library without the detector."""
+    src = liberty.detector_fragment("typ").read_text()
     lib = liberty.parse(liberty.header("typ", []) + "}\n")
-    monkeypatch.setattr(liberty, "_KIT_CAPS", {})
-    monkeypatch.setattr(liberty, "kit_lib_path", lambda cn: tmp_path / "none.lib")
+    monkeypatch.setattr(liberty, "_DET_CAPS", {})
+    monkeypatch.setattr(liberty, "detector_fragment", lambda cn: tmp_path / "none.lib")
     with pytest.raises(liberty.LibertyError):
-        liberty.detector_load("typ")
+        liberty.detector_load("typ", "XT")
     with pytest.raises(liberty.LibertyError):
         char.dynamic_errors(lib, "iltri_slg_and2_x1", "typ")
-    for bad in (src.replace("cell (sg13g2_nand2_1)", "cell (sg13g2_nand2_9)", 1),
-                KIT_NAND2_A.sub(lambda m: m.group(0).replace(m.group(1), "nan"), src, count=1)):
-        f = tmp_path / "kit.lib"
+    with pytest.raises(liberty.LibertyError):
+        liberty.detector_load("typ", "XT", lib)
+    pin_xt = re.compile(DETECTOR_CAP.format("XT"), re.S)
+    for bad in (src.replace("cell (iltri_cd_x1)", "cell (iltri_cd_x9)", 1),
+                pin_xt.sub(lambda m: m.group(0).replace(m.group(1), "nan"), src, count=1),
+                pin_xt.sub(lambda m: m.group(0).replace(m.group(1), "0"), src, count=1),
+                pin_xt.sub(lambda m: m.group(0).replace(f"capacitance : {m.group(1)};", ""),
+                           src, count=1)):
+        assert bad != src
+        f = tmp_path / "cd.lib"
         f.write_text(bad)
-        monkeypatch.setattr(liberty, "_KIT_CAPS", {})
-        monkeypatch.setattr(liberty, "kit_lib_path", lambda cn: f)
+        monkeypatch.setattr(liberty, "_DET_CAPS", {})
+        monkeypatch.setattr(liberty, "detector_fragment", lambda cn: f)
         with pytest.raises(liberty.LibertyError):
-            liberty.detector_load("typ")
+            liberty.detector_load("typ", "XT")
+    with pytest.raises(liberty.LibertyError):
+        liberty.detector_load("typ", "QT")
+
+
+def test_fragments_fresh_and_detector_first():
+    """Every fragment of the build is newer than what it is made from, the
+    DR-SLG gates' including the detector's fragment of the same corner (the
+    Liberty step makes the detector first)."""
+    assert char.stale_fragments(CELLS, CORNERS) == []
+    for c in DYNAMIC:
+        for cn in CORNERS:
+            assert liberty.detector_fragment(cn) in char.fragment_sources(c, cn)
+    assert all(liberty.detector_fragment(cn) not in char.fragment_sources("iltri_cd_x1", cn)
+               for cn in CORNERS)
+
+
+def test_slg_fragment_stale_when_the_detector_changes(tmp_path, monkeypatch):
+    """Copies of the detector's and an SLG gate's fragments: fresh as made;
+    the detector's made again after the gate's (a newer file) makes the
+    gate's stale, and only the gate's; a missing detector fragment too."""
+    import os
+
+    from iltri import fresh
+    cn, slg_cell = "typ", "iltri_slg_and2_x1"
+    real = fresh.liberty_fragment
+    copies = {}
+    for c in ("iltri_cd_x1", slg_cell):
+        copies[c] = tmp_path / c / real(c, cn).name
+        copies[c].parent.mkdir()
+        shutil.copy2(real(c, cn), copies[c])
+    monkeypatch.setattr(fresh, "liberty_fragment", lambda c, k: copies.get(c, real(c, k)))
+    assert char.stale_fragments(list(copies), [cn]) == []
+    t = copies[slg_cell].stat().st_mtime_ns
+    os.utime(copies["iltri_cd_x1"], ns=(t + 10**9, t + 10**9))
+    stale = char.stale_fragments(list(copies), [cn])
+    assert len(stale) == 1 and slg_cell in stale[0] and "iltri_cd_x1__typ.lib" in stale[0], stale
+    copies["iltri_cd_x1"].unlink()
+    stale = char.stale_fragments(list(copies), [cn])
+    assert any("iltri_cd_x1" in s and "missing" in s for s in stale), stale
 
 
 @pytest.mark.parametrize("which", ["committed", "built"])
@@ -924,17 +998,21 @@ def test_dynamic_cells_liberty(which, cn):
 @pytest.mark.parametrize("which", ["committed", "built"])
 @pytest.mark.parametrize("cn", CORNERS)
 def test_detector_load_named_in_the_file(which, cn):
-    """The stated load (cell, pin, kit Liberty, value) is named in the file's
-    comment and in the comment of each dynamic node's pin group."""
-    text = built_or_committed(which, cn).read_text()
-    words = liberty.detector_source(cn)
+    """The stated load of each node (the detector's pin, its Liberty, the
+    value in this file) is named in the file's comment and in the comment of
+    that dynamic node's pin group."""
+    path = built_or_committed(which, cn)
+    text = path.read_text()
+    lib = liberty.read(path)
     head = text[: text.index("library (")]
-    assert words in head and "0.3 pF" not in words
+    words = {p: liberty.detector_source(cn, p, lib) for p in ("XT", "XF")}
+    for p, w in words.items():
+        assert w in head and "0.3 pF" not in w and "iltri_cd_x1" in w and f"pin {p} " in w
     for c in DYNAMIC:
         cell_text = text[text.index(f"cell ({c})"):]
         for p in liberty.detector_pins(c):
             m = re.search(rf"pin \({p}\) \{{\s*/\*(.*?)\*/", cell_text, re.S)
-            assert m and words in m.group(1), (c, p)
+            assert m and words[p] in m.group(1), (c, p)
 
 
 def _dynamic_copy_errors(lib: liberty.Group, case: dict, cn: str) -> list[str]:
@@ -1004,7 +1082,7 @@ def test_output_tables_hold_the_detector_load(which, tmp_path):
     lib = liberty.read(built_or_committed(which, cn))
     k = _ev_arc(cell, "QT")
     loaded = resim.point(cell, cn, k, "QT", root=tmp_path / "loaded")
-    assert loaded["side"] == {p: liberty.detector_load(cn) for p in ("XT", "XF")}
+    assert loaded["side"] == {p: liberty.detector_load(cn, p) for p in ("XT", "XF")}
     bare = resim.point(cell, cn, k, "QT", side={}, root=tmp_path / "bare")
     sim = {"cell": cell, "timing": [loaded], "caps": {}, "leakage": {"x": 0.0}}
     what = f"EV->QT when {loaded['when']}: cell_{loaded['edge']}"
@@ -1026,7 +1104,6 @@ def test_resim_covers_data_to_dynamic_node(resim_run):
     index (inside it, off its grid), and each QT/QF row with XT and XF
     loaded by the stated load."""
     cn, sims = resim_run
-    ix = liberty.detector_index(cn)
     for c in DYNAMIC:
         (s,) = [s for s in sims if s["cell"] == c]
         det = liberty.detector_pins(c)
@@ -1034,8 +1111,9 @@ def test_resim_covers_data_to_dynamic_node(resim_run):
         rows = [t for t in s["timing"] if t["related"] in data and t["pin"] in det]
         assert rows, c
         for t in rows:
+            ix = liberty.detector_index(cn, t["pin"])
             assert ix[0] < t["load"] < ix[-1]
             assert min(abs(t["load"] - x) for x in ix) > 0.1 * min(b - a for a, b in zip(ix, ix[1:]))
         for t in s["timing"]:
             if t["pin"] not in det:
-                assert t["side"] == {p: liberty.detector_load(cn) for p in det}, t
+                assert t["side"] == {p: liberty.detector_load(cn, p) for p in det}, t

@@ -217,7 +217,7 @@ def test_dynamic_node_paths(which, tmp_path):
             pg = cg.one("pin", o)
             load = liberty.number(pg.attrs["max_capacitance"]) if o in det else x2
             if o in det:
-                assert load == float(liberty.num(liberty.detector_load(verilog.SPECIFY_CORNER)))
+                assert load == float(liberty.num(liberty.detector_load(verilog.SPECIFY_CORNER, o, lib)))
             (t,) = [t for t in pg.find("timing") if t.attrs["related_pin"] == i
                     and liberty.sdf_cond(t.attrs["when"]) == cond]
             got = {e: liberty.table(t.one(f"cell_{e}")).lookup(x1, load)

@@ -11,3 +11,8 @@ is taken from (`verilog <cell>` or `netlist <cell>`); `PATTERN:` is a Python
 regular expression (multi-line mode) and `REPLACE:` its replacement; the
 substitution is applied to the first match only, and a pattern that matches
 nothing fails the test.
+
+`cd_single_rail-iltri_cd_x1.yaml` is the case of the fault `cd_single_rail`
+(a deliberate test bug on `iltri_cd_x1`): it names two patches,
+`cd_single_rail-iltri_cd_x1.stick.patch` and `cd_single_rail-iltri_cd_x1.cdl.patch`,
+which `tests/test_cd.py` applies to copies of the cell's stick diagram and CDL.
