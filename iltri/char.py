@@ -37,6 +37,10 @@ that node, from iltri_cd_x1's own fragment of the same corner, which this step
 therefore makes first); a dynamic node's own tables run on its detector index
 (liberty.detector_index: the template's load points scaled to end at the
 stated load, which is its max_capacitance), Iltri specification, section 3.5.
+The settling windows of a bench scale with load / drive; a cell whose
+output stage is weaker than an inverter of its drive states how many times
+longer its output takes to settle (SETTLE_FACTOR in its file; iltri_cd_x1,
+whose S falls through two NMOS in series, states 3).
 Energy (ENERGY_DEF): from the start
 of the input edge until the output has settled, the charge the cell returns to
 VSS less half the charge that enters the moving input pin, times VDD, less

@@ -53,39 +53,39 @@ module iltri_slg_and2_x1 (
     // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
     // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
     // Iltri specification, section 4.7); an arc with one output edge gives it for both.
-    // XT, XF: dynamic nodes, read at their max_capacitance (the completion detector's stated load, section 3.5).
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => QT) = (0.219, 0.219);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => QT) = (0.179, 0.179);
-    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.198, 0.198);
-    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.204, 0.204);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => QF) = (0.239, 0.239);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => QF) = (0.195, 0.195);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => QF) = (0.239, 0.239);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => QF) = (0.195, 0.195);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => QF) = (0.231, 0.231);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => QF) = (0.189, 0.189);
-    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => QF) = (0.211, 0.211);
-    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.220, 0.220);
-    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.220, 0.220);
-    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QF) = (0.223, 0.223);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.225, 0.225);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.217, 0.217);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => XT) = (0.129, 0.129);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => XT) = (0.107, 0.107);
-    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.107, 0.107);
-    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.113, 0.113);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => XF) = (0.139, 0.139);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.120, 0.120);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => XF) = (0.139, 0.139);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => XF) = (0.120, 0.120);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => XF) = (0.138, 0.138);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.115, 0.115);
-    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => XF) = (0.116, 0.116);
-    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.121, 0.121);
-    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.121, 0.121);
-    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XF) = (0.122, 0.122);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.124, 0.124);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.123, 0.123);
+    // XT, XF: dynamic nodes, read at their max_capacitance (the stated load: iltri_cd_x1's input on each, section 3.5).
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => QT) = (0.211, 0.211);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => QT) = (0.174, 0.174);
+    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.190, 0.190);
+    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.196, 0.196);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => QF) = (0.231, 0.231);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => QF) = (0.189, 0.189);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => QF) = (0.231, 0.231);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => QF) = (0.189, 0.189);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => QF) = (0.223, 0.223);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => QF) = (0.183, 0.183);
+    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => QF) = (0.202, 0.202);
+    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.211, 0.211);
+    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.211, 0.211);
+    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QF) = (0.215, 0.215);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.217, 0.217);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.209, 0.209);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => XT) = (0.123, 0.123);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => XT) = (0.103, 0.103);
+    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.101, 0.101);
+    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.107, 0.107);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => XF) = (0.133, 0.133);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.116, 0.116);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => XF) = (0.133, 0.133);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => XF) = (0.116, 0.116);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => XF) = (0.132, 0.132);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.111, 0.111);
+    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => XF) = (0.110, 0.110);
+    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.115, 0.115);
+    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.115, 0.115);
+    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XF) = (0.116, 0.116);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.118, 0.118);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.117, 0.117);
   endspecify
 endmodule
 `endcelldefine
@@ -145,87 +145,113 @@ module iltri_slg_facarry_x1 (
     // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
     // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
     // Iltri specification, section 4.7); an arc with one output edge gives it for both.
-    // XT, XF: dynamic nodes, read at their max_capacitance (the completion detector's stated load, section 3.5).
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => QT) = (0.320, 0.320);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => QT) = (0.219, 0.219);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => QT) = (0.312, 0.312);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => QT) = (0.211, 0.211);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => QT) = (0.289, 0.289);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => QT) = (0.199, 0.199);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => QT) = (0.316, 0.316);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => QT) = (0.220, 0.220);
-    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.308, 0.308);
-    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.285, 0.285);
-    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.311, 0.311);
-    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => QT) = (0.316, 0.316);
-    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.303, 0.303);
-    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.272, 0.272);
-    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.297, 0.297);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QT) = (0.299, 0.299);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => QT) = (0.279, 0.279);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => QT) = (0.269, 0.269);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => QT) = (0.282, 0.282);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => QT) = (0.261, 0.261);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => QF) = (0.319, 0.319);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => QF) = (0.222, 0.222);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => QF) = (0.293, 0.293);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => QF) = (0.201, 0.201);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => QF) = (0.315, 0.315);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => QF) = (0.213, 0.213);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => QF) = (0.323, 0.323);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => QF) = (0.222, 0.222);
-    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => QF) = (0.319, 0.319);
-    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.315, 0.315);
-    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.289, 0.289);
-    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.312, 0.312);
-    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BT => QF) = (0.303, 0.303);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.300, 0.300);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.275, 0.275);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.305, 0.305);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => QF) = (0.262, 0.262);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => QF) = (0.286, 0.286);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => QF) = (0.273, 0.273);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => QF) = (0.283, 0.283);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => XT) = (0.186, 0.186);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => XT) = (0.139, 0.139);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => XT) = (0.186, 0.186);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => XT) = (0.132, 0.132);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => XT) = (0.178, 0.178);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => XT) = (0.121, 0.121);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => XT) = (0.180, 0.180);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => XT) = (0.140, 0.140);
-    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.183, 0.183);
-    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.174, 0.174);
-    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.175, 0.175);
-    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => XT) = (0.183, 0.183);
-    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.174, 0.174);
-    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.161, 0.161);
-    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.162, 0.162);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XT) = (0.173, 0.173);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => XT) = (0.154, 0.154);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => XT) = (0.151, 0.151);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => XT) = (0.155, 0.155);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => XT) = (0.150, 0.150);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => XF) = (0.183, 0.183);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => XF) = (0.142, 0.142);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => XF) = (0.181, 0.181);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => XF) = (0.123, 0.123);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => XF) = (0.189, 0.189);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => XF) = (0.134, 0.134);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => XF) = (0.189, 0.189);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => XF) = (0.141, 0.141);
-    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => XF) = (0.186, 0.186);
-    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.178, 0.178);
-    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.177, 0.177);
-    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.185, 0.185);
-    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BT => XF) = (0.176, 0.176);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.164, 0.164);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.163, 0.163);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.175, 0.175);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => XF) = (0.150, 0.150);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => XF) = (0.158, 0.158);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => XF) = (0.153, 0.153);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => XF) = (0.156, 0.156);
+    // XT, XF: dynamic nodes, read at their max_capacitance (the stated load: iltri_cd_x1's input on each, section 3.5).
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => QT) = (0.310, 0.310);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => QT) = (0.214, 0.214);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => QT) = (0.303, 0.303);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => QT) = (0.206, 0.206);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => QT) = (0.280, 0.280);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => QT) = (0.193, 0.193);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => QT) = (0.307, 0.307);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => QT) = (0.214, 0.214);
+    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.299, 0.299);
+    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.275, 0.275);
+    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.302, 0.302);
+    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => QT) = (0.307, 0.307);
+    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.294, 0.294);
+    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.262, 0.262);
+    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.288, 0.288);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QT) = (0.290, 0.290);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => QT) = (0.270, 0.270);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => QT) = (0.260, 0.260);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => QT) = (0.273, 0.273);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => QT) = (0.252, 0.252);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => QF) = (0.309, 0.309);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => QF) = (0.217, 0.217);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => QF) = (0.283, 0.283);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => QF) = (0.195, 0.195);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => QF) = (0.305, 0.305);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => QF) = (0.208, 0.208);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => QF) = (0.313, 0.313);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => QF) = (0.216, 0.216);
+    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => QF) = (0.309, 0.309);
+    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.305, 0.305);
+    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.278, 0.278);
+    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.302, 0.302);
+    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BT => QF) = (0.293, 0.293);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.290, 0.290);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.265, 0.265);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.295, 0.295);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => QF) = (0.252, 0.252);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => QF) = (0.276, 0.276);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => QF) = (0.262, 0.262);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => QF) = (0.273, 0.273);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => XT) = (0.179, 0.179);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => XT) = (0.136, 0.136);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => XT) = (0.179, 0.179);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => XT) = (0.128, 0.128);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => XT) = (0.171, 0.171);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => XT) = (0.118, 0.118);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => XT) = (0.173, 0.173);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => XT) = (0.136, 0.136);
+    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.176, 0.176);
+    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.167, 0.167);
+    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.168, 0.168);
+    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => XT) = (0.176, 0.176);
+    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.167, 0.167);
+    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.154, 0.154);
+    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.155, 0.155);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XT) = (0.166, 0.166);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => XT) = (0.146, 0.146);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => XT) = (0.143, 0.143);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => XT) = (0.148, 0.148);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => XT) = (0.143, 0.143);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => XF) = (0.175, 0.175);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => XF) = (0.137, 0.137);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1) (EV => XF) = (0.173, 0.173);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && EV == 1'b0) (PC => XF) = (0.119, 0.119);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => XF) = (0.181, 0.181);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => XF) = (0.130, 0.130);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1) (EV => XF) = (0.181, 0.181);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && EV == 1'b0) (PC => XF) = (0.137, 0.137);
+    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => XF) = (0.178, 0.178);
+    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.170, 0.170);
+    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.169, 0.169);
+    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.178, 0.178);
+    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BT => XF) = (0.168, 0.168);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.157, 0.157);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && CT == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.155, 0.155);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && CT == 1'b0 && CF == 1'b1 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.168, 0.168);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CF == 1'b0 && PC == 1'b1 && EV == 1'b1) (CT => XF) = (0.142, 0.142);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => XF) = (0.150, 0.150);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => XF) = (0.146, 0.146);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && CT == 1'b0 && PC == 1'b1 && EV == 1'b1) (CF => XF) = (0.148, 0.148);
+  endspecify
+endmodule
+`endcelldefine
+`timescale 1ns/1ps
+`celldefine
+// PD-Hybrid completion detector, S = !(XT & XF): a static NAND2 on a DR-SLG gate's dynamic nodes (NMOS 0.42 um in series, PMOS 0.74 um in parallel)
+module iltri_cd_x1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  XT, XF, S
+);
+  input XT;
+  input XF;
+  output S;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign S = ~(XT & XF);
+  specify
+    // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
+    // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
+    // Iltri specification, section 4.7); an arc with one output edge gives it for both.
+    if (XF == 1'b1) (XT => S) = (0.094, 0.138);
+    if (XT == 1'b1) (XF => S) = (0.098, 0.140);
   endspecify
 endmodule
 `endcelldefine

@@ -52,39 +52,39 @@ module iltri_slg_and2_x1 (
     // delays (ns): iltri_typ_1p20V_25C Liberty, cell_rise / cell_fall read by bilinear
     // interpolation at 0.1 ns input transition and 0.01 pF load (the block's SDC,
     // Iltri specification, section 4.7); an arc with one output edge gives it for both.
-    // XT, XF: dynamic nodes, read at their max_capacitance (the completion detector's stated load, section 3.5).
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => QT) = (0.219, 0.219);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => QT) = (0.179, 0.179);
-    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.198, 0.198);
-    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.204, 0.204);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => QF) = (0.239, 0.239);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => QF) = (0.195, 0.195);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => QF) = (0.239, 0.239);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => QF) = (0.195, 0.195);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => QF) = (0.231, 0.231);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => QF) = (0.189, 0.189);
-    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => QF) = (0.211, 0.211);
-    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.220, 0.220);
-    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.220, 0.220);
-    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QF) = (0.223, 0.223);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.225, 0.225);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.217, 0.217);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => XT) = (0.129, 0.129);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => XT) = (0.107, 0.107);
-    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.107, 0.107);
-    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.113, 0.113);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => XF) = (0.139, 0.139);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.120, 0.120);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => XF) = (0.139, 0.139);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => XF) = (0.120, 0.120);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => XF) = (0.138, 0.138);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.115, 0.115);
-    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => XF) = (0.116, 0.116);
-    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.121, 0.121);
-    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.121, 0.121);
-    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XF) = (0.122, 0.122);
-    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.124, 0.124);
-    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.123, 0.123);
+    // XT, XF: dynamic nodes, read at their max_capacitance (the stated load: iltri_cd_x1's input on each, section 3.5).
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => QT) = (0.211, 0.211);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => QT) = (0.174, 0.174);
+    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => QT) = (0.190, 0.190);
+    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QT) = (0.196, 0.196);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => QF) = (0.231, 0.231);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => QF) = (0.189, 0.189);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => QF) = (0.231, 0.231);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => QF) = (0.189, 0.189);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => QF) = (0.223, 0.223);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => QF) = (0.183, 0.183);
+    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => QF) = (0.202, 0.202);
+    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.211, 0.211);
+    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => QF) = (0.211, 0.211);
+    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => QF) = (0.215, 0.215);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.217, 0.217);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => QF) = (0.209, 0.209);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => XT) = (0.123, 0.123);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => XT) = (0.103, 0.103);
+    if (AF == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AT => XT) = (0.101, 0.101);
+    if (AT == 1'b1 && AF == 1'b0 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XT) = (0.107, 0.107);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => XF) = (0.133, 0.133);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.116, 0.116);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1) (EV => XF) = (0.133, 0.133);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b1 && BF == 1'b0 && EV == 1'b0) (PC => XF) = (0.116, 0.116);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1) (EV => XF) = (0.132, 0.132);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && EV == 1'b0) (PC => XF) = (0.111, 0.111);
+    if (AF == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AT => XF) = (0.110, 0.110);
+    if (AT == 1'b0 && BT == 1'b0 && BF == 1'b1 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.115, 0.115);
+    if (AT == 1'b0 && BT == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (AF => XF) = (0.115, 0.115);
+    if (AT == 1'b0 && AF == 1'b1 && BF == 1'b0 && PC == 1'b1 && EV == 1'b1) (BT => XF) = (0.116, 0.116);
+    if (AT == 1'b0 && AF == 1'b1 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.118, 0.118);
+    if (AT == 1'b1 && AF == 1'b0 && BT == 1'b0 && PC == 1'b1 && EV == 1'b1) (BF => XF) = (0.117, 0.117);
   endspecify
 endmodule
 `endcelldefine

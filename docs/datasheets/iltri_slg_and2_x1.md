@@ -56,45 +56,45 @@ Picture: `build/datasheets/iltri_slg_and2_x1.png` (a build product, not committe
 
 Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
 
-The dynamic nodes XT and XF are read at their stated detector load instead, the load their tables end at (their max_capacitance) and the other tables assume on them: typ 0.00288593 pF; slow 0.00272248 pF (Iltri specification, section 3.5).
+The dynamic nodes XT and XF are read at their stated detector load instead, the load their tables end at (their max_capacitance) and the other tables assume on them: typ XT 0.00213253 pF, XF 0.00204811 pF; slow XT 0.00210496 pF, XF 0.00200332 pF (Iltri specification, section 3.5).
 
 | arc | when | output edge | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&BT&!BF&PC&EV | rise | 244.42 | 368.83 | 125.76 | 195.20 |
-| BT -> QT | AT&!AF&!BF&PC&EV | rise | 250.09 | 382.74 | 125.84 | 195.21 |
-| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 215.12 | 316.00 | 96.17 | 157.08 |
-| EV -> QT | AT&!AF&BT&!BF&PC | rise | 265.20 | 408.21 | 125.52 | 195.16 |
-| AT -> QF | !AF&!BT&BF&PC&EV | rise | 258.98 | 394.44 | 127.05 | 197.26 |
-| AF -> QF | !AT&!BT&BF&PC&EV | rise | 269.97 | 410.90 | 129.32 | 200.84 |
-| AF -> QF | !AT&BT&!BF&PC&EV | rise | 269.99 | 410.95 | 129.31 | 200.81 |
-| BT -> QF | !AT&AF&!BF&PC&EV | rise | 273.37 | 422.60 | 129.32 | 201.16 |
-| BF -> QF | !AT&AF&!BT&PC&EV | rise | 275.78 | 427.15 | 129.31 | 201.09 |
-| BF -> QF | AT&!AF&!BT&PC&EV | rise | 265.72 | 410.79 | 127.03 | 197.45 |
-| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 232.38 | 342.76 | 97.08 | 158.33 |
-| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 232.43 | 342.91 | 97.03 | 158.28 |
-| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 226.08 | 333.81 | 96.77 | 157.80 |
-| EV -> QF | !AT&AF&!BT&BF&PC | rise | 289.79 | 451.47 | 129.17 | 201.19 |
-| EV -> QF | !AT&AF&BT&!BF&PC | rise | 289.84 | 451.60 | 129.18 | 201.19 |
-| EV -> QF | AT&!AF&!BT&BF&PC | rise | 279.51 | 434.01 | 126.72 | 197.37 |
-| AT -> XT | !AF&BT&!BF&PC&EV | fall | 105.73 | 147.20 | 107.54 | 158.07 |
-| BT -> XT | AT&!AF&!BF&PC&EV | fall | 111.60 | 161.03 | 102.72 | 155.23 |
-| PC -> XT | AT&!AF&BT&!BF&!EV | rise | 106.04 | 139.60 | 91.80 | 121.25 |
-| EV -> XT | AT&!AF&BT&!BF&PC | fall | 127.57 | 186.81 | 97.24 | 151.58 |
-| AT -> XF | !AF&!BT&BF&PC&EV | fall | 115.18 | 162.73 | 118.76 | 180.12 |
-| AF -> XF | !AT&!BT&BF&PC&EV | fall | 119.46 | 169.15 | 125.70 | 190.50 |
-| AF -> XF | !AT&BT&!BF&PC&EV | fall | 119.50 | 169.28 | 125.70 | 190.46 |
-| BT -> XF | !AT&AF&!BF&PC&EV | fall | 120.87 | 175.72 | 124.81 | 195.01 |
-| BF -> XF | !AT&AF&!BT&PC&EV | fall | 123.11 | 180.00 | 124.73 | 195.09 |
-| BF -> XF | AT&!AF&!BT&PC&EV | fall | 122.13 | 178.94 | 114.38 | 177.71 |
-| PC -> XF | !AT&AF&!BT&BF&!EV | rise | 118.93 | 158.60 | 105.25 | 143.89 |
-| PC -> XF | !AT&AF&BT&!BF&!EV | rise | 118.95 | 158.66 | 105.30 | 143.99 |
-| PC -> XF | AT&!AF&!BT&BF&!EV | rise | 113.40 | 151.01 | 101.69 | 138.29 |
-| EV -> XF | !AT&AF&!BT&BF&PC | fall | 137.58 | 203.58 | 120.16 | 193.30 |
-| EV -> XF | !AT&AF&BT&!BF&PC | fall | 137.66 | 203.72 | 120.16 | 193.31 |
-| EV -> XF | AT&!AF&!BT&BF&PC | fall | 136.63 | 202.47 | 109.50 | 174.67 |
+| AT -> QT | !AF&BT&!BF&PC&EV | rise | 235.68 | 357.18 | 124.92 | 193.95 |
+| BT -> QT | AT&!AF&!BF&PC&EV | rise | 241.53 | 371.13 | 124.88 | 193.91 |
+| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 208.94 | 308.16 | 95.60 | 156.54 |
+| EV -> QT | AT&!AF&BT&!BF&PC | rise | 256.84 | 396.68 | 124.59 | 193.90 |
+| AT -> QF | !AF&!BT&BF&PC&EV | rise | 249.56 | 381.14 | 125.74 | 195.76 |
+| AF -> QF | !AT&!BT&BF&PC&EV | rise | 260.66 | 397.70 | 128.07 | 199.01 |
+| AF -> QF | !AT&BT&!BF&PC&EV | rise | 260.66 | 397.76 | 128.07 | 199.07 |
+| BT -> QF | !AT&AF&!BF&PC&EV | rise | 264.19 | 409.37 | 128.05 | 199.10 |
+| BF -> QF | !AT&AF&!BT&PC&EV | rise | 266.59 | 413.94 | 128.08 | 199.15 |
+| BF -> QF | AT&!AF&!BT&PC&EV | rise | 256.40 | 397.44 | 125.87 | 195.75 |
+| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 225.64 | 333.90 | 96.28 | 157.42 |
+| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 225.76 | 334.00 | 96.30 | 157.44 |
+| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 219.34 | 324.88 | 95.96 | 156.89 |
+| EV -> QF | !AT&AF&!BT&BF&PC | rise | 280.73 | 438.33 | 127.89 | 199.22 |
+| EV -> QF | !AT&AF&BT&!BF&PC | rise | 280.80 | 438.45 | 127.90 | 199.20 |
+| EV -> QF | AT&!AF&!BT&BF&PC | rise | 270.36 | 420.76 | 125.64 | 195.75 |
+| AT -> XT | !AF&BT&!BF&PC&EV | fall | 100.03 | 140.02 | 101.41 | 149.09 |
+| BT -> XT | AT&!AF&!BF&PC&EV | fall | 106.05 | 153.80 | 96.29 | 145.96 |
+| PC -> XT | AT&!AF&BT&!BF&!EV | rise | 102.12 | 134.95 | 87.07 | 114.85 |
+| EV -> XT | AT&!AF&BT&!BF&PC | fall | 122.32 | 179.87 | 90.54 | 142.08 |
+| AT -> XF | !AF&!BT&BF&PC&EV | fall | 109.06 | 154.51 | 112.44 | 170.01 |
+| AF -> XF | !AT&!BT&BF&PC&EV | fall | 113.29 | 160.93 | 119.39 | 180.72 |
+| AF -> XF | !AT&BT&!BF&PC&EV | fall | 113.33 | 160.99 | 119.39 | 180.71 |
+| BT -> XF | !AT&AF&!BF&PC&EV | fall | 114.77 | 167.51 | 118.32 | 185.13 |
+| BF -> XF | !AT&AF&!BT&PC&EV | fall | 117.01 | 171.78 | 118.28 | 185.20 |
+| BF -> XF | AT&!AF&!BT&PC&EV | fall | 116.06 | 170.75 | 107.66 | 167.37 |
+| PC -> XF | !AT&AF&!BT&BF&!EV | rise | 114.80 | 153.39 | 100.06 | 136.41 |
+| PC -> XF | !AT&AF&BT&!BF&!EV | rise | 114.83 | 153.40 | 100.11 | 136.56 |
+| PC -> XF | AT&!AF&!BT&BF&!EV | rise | 109.22 | 145.72 | 96.57 | 130.90 |
+| EV -> XF | !AT&AF&!BT&BF&PC | fall | 131.73 | 195.56 | 113.38 | 183.21 |
+| EV -> XF | !AT&AF&BT&!BF&PC | fall | 131.80 | 195.70 | 113.39 | 183.22 |
+| EV -> XF | AT&!AF&!BT&BF&PC | fall | 130.85 | 194.43 | 102.43 | 164.09 |
 
-- Slowest arc, typ: 289.84 ps, EV -> QF rise when !AT&AF&BT&!BF&PC
-- Slowest arc, slow: 451.60 ps, EV -> QF rise when !AT&AF&BT&!BF&PC
+- Slowest arc, typ: 280.80 ps, EV -> QF rise when !AT&AF&BT&!BF&PC
+- Slowest arc, slow: 438.45 ps, EV -> QF rise when !AT&AF&BT&!BF&PC
 
 ## Internal energy
 
@@ -102,31 +102,31 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&BT&!BF&PC&EV | rise | 12.859 | 10.507 |
-| BT -> QT | AT&!AF&!BF&PC&EV | rise | 14.546 | 11.746 |
-| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 10.604 | 8.692 |
-| EV -> QT | AT&!AF&BT&!BF&PC | rise | 18.259 | 14.682 |
-| AT -> QF | !AF&!BT&BF&PC&EV | rise | 13.759 | 11.233 |
-| AF -> QF | !AT&!BT&BF&PC&EV | rise | 14.356 | 11.572 |
-| AF -> QF | !AT&BT&!BF&PC&EV | rise | 14.365 | 11.580 |
-| BT -> QF | !AT&AF&!BF&PC&EV | rise | 16.774 | 13.476 |
-| BF -> QF | !AT&AF&!BT&PC&EV | rise | 16.768 | 13.483 |
-| BF -> QF | AT&!AF&!BT&PC&EV | rise | 15.411 | 12.444 |
-| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 11.680 | 9.678 |
-| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 11.684 | 9.680 |
-| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 11.501 | 9.520 |
-| EV -> QF | !AT&AF&!BT&BF&PC | rise | 20.566 | 16.533 |
-| EV -> QF | !AT&AF&BT&!BF&PC | rise | 20.581 | 16.545 |
-| EV -> QF | AT&!AF&!BT&BF&PC | rise | 19.183 | 15.437 |
+| AT -> QT | !AF&BT&!BF&PC&EV | rise | 12.776 | 10.448 |
+| BT -> QT | AT&!AF&!BF&PC&EV | rise | 14.474 | 11.688 |
+| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 10.609 | 8.696 |
+| EV -> QT | AT&!AF&BT&!BF&PC | rise | 18.181 | 14.627 |
+| AT -> QF | !AF&!BT&BF&PC&EV | rise | 13.670 | 11.166 |
+| AF -> QF | !AT&!BT&BF&PC&EV | rise | 14.265 | 11.505 |
+| AF -> QF | !AT&BT&!BF&PC&EV | rise | 14.274 | 11.512 |
+| BT -> QF | !AT&AF&!BF&PC&EV | rise | 16.693 | 13.412 |
+| BF -> QF | !AT&AF&!BT&PC&EV | rise | 16.689 | 13.418 |
+| BF -> QF | AT&!AF&!BT&PC&EV | rise | 15.322 | 12.376 |
+| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 11.688 | 9.682 |
+| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 11.688 | 9.684 |
+| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 11.505 | 9.525 |
+| EV -> QF | !AT&AF&!BT&BF&PC | rise | 20.483 | 16.470 |
+| EV -> QF | !AT&AF&BT&!BF&PC | rise | 20.496 | 16.483 |
+| EV -> QF | AT&!AF&!BT&BF&PC | rise | 19.090 | 15.370 |
 
 ## Full keeper: delay cost
 
-EV to the rising output on the cell's extracted netlist, as drawn and with the keeper's output-gated devices taken out (X0, X15, X5, X9), ideal sources, EV transition 0.0966 ns, 0.0234 pF on each output, XT and XF each loaded by the stated detector load; the slowest valid code (A B ... as bits). Made by `python3 -m iltri.keeper` (build/reports/keeper.json).
+EV to the rising output on the cell's extracted netlist, as drawn and with the keeper's output-gated devices taken out (X0, X15, X5, X9), ideal sources, EV transition 0.0966 ns, 0.0234 pF on each output, XT and XF each loaded by the greater of their two stated detector loads (liberty.detector_load without a pin); the slowest valid code (A B ... as bits). Made by `python3 -m iltri.keeper` (build/reports/keeper.json).
 
 | corner | XT/XF load (fF) | with the keeper (ps) | without (ps) | delay cost (%) |
 | --- | --- | --- | --- | --- |
-| typ | 2.886 | 270.47 (code 00) | 239.44 (code 00) | +13.0 |
-| slow | 2.722 | 420.45 (code 00) | 372.76 (code 00) | +12.8 |
+| typ | 2.133 | 262.44 (code 00) | 231.92 (code 00) | +13.2 |
+| slow | 2.105 | 409.21 (code 00) | 362.42 (code 00) | +12.9 |
 
 ## Leakage
 
@@ -154,8 +154,8 @@ EV to the rising output on the cell's extracted netlist, as drawn and with the k
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick` | 3af7ee44728998b8 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.cdl` | 9fa101791ce00be7 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.lef` | 33004316997df353 |
-| `lib/iltri_typ_1p20V_25C.lib` | 0b88e414b05814cc |
-| `lib/iltri_slow_1p08V_125C.lib` | be56053921761939 |
+| `lib/iltri_typ_1p20V_25C.lib` | fd58d9b74bb99bbe |
+| `lib/iltri_slow_1p08V_125C.lib` | 13fe75daf54b3b20 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -77,93 +77,93 @@ Picture: `build/datasheets/iltri_slg_facarry_x1.png` (a build product, not commi
 
 Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
 
-The dynamic nodes XT and XF are read at their stated detector load instead, the load their tables end at (their max_capacitance) and the other tables assume on them: typ 0.00288593 pF; slow 0.00272248 pF (Iltri specification, section 3.5).
+The dynamic nodes XT and XF are read at their stated detector load instead, the load their tables end at (their max_capacitance) and the other tables assume on them: typ XT 0.00213253 pF, XF 0.00204811 pF; slow XT 0.00210496 pF, XF 0.00200332 pF (Iltri specification, section 3.5).
 
 | arc | when | output edge | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&!BT&BF&CT&!CF&PC&EV | rise | 370.63 | 597.27 | 148.20 | 233.83 |
-| AT -> QT | !AF&BT&!BF&!CT&CF&PC&EV | rise | 341.34 | 544.80 | 140.55 | 220.57 |
-| AT -> QT | !AF&BT&!BF&CT&!CF&PC&EV | rise | 386.00 | 622.01 | 166.10 | 266.31 |
-| AF -> QT | !AT&BT&!BF&CT&!CF&PC&EV | rise | 387.08 | 623.76 | 160.81 | 256.39 |
-| BT -> QT | !AT&AF&!BF&CT&!CF&PC&EV | rise | 370.39 | 587.47 | 156.31 | 246.82 |
-| BT -> QT | AT&!AF&!BF&!CT&CF&PC&EV | rise | 328.12 | 518.49 | 140.61 | 220.56 |
-| BT -> QT | AT&!AF&!BF&CT&!CF&PC&EV | rise | 369.44 | 585.70 | 161.61 | 255.96 |
-| BF -> QT | AT&!AF&!BT&CT&!CF&PC&EV | rise | 360.99 | 574.96 | 148.29 | 233.60 |
-| CT -> QT | !AT&AF&BT&!BF&!CF&PC&EV | rise | 345.92 | 504.98 | 155.59 | 241.54 |
-| CT -> QT | AT&!AF&!BT&BF&!CF&PC&EV | rise | 329.43 | 513.87 | 146.79 | 231.89 |
-| CT -> QT | AT&!AF&BT&!BF&!CF&PC&EV | rise | 349.82 | 504.19 | 157.52 | 244.31 |
-| CF -> QT | AT&!AF&BT&!BF&!CT&PC&EV | rise | 317.30 | 496.81 | 140.56 | 221.50 |
-| PC -> QT | !AT&AF&BT&!BF&CT&!CF&!EV | fall | 258.51 | 385.08 | 100.75 | 164.47 |
-| PC -> QT | AT&!AF&!BT&BF&CT&!CF&!EV | fall | 249.45 | 371.42 | 99.83 | 163.04 |
-| PC -> QT | AT&!AF&BT&!BF&!CT&CF&!EV | fall | 236.71 | 352.16 | 98.76 | 161.35 |
-| PC -> QT | AT&!AF&BT&!BF&CT&!CF&!EV | fall | 258.70 | 385.39 | 100.66 | 164.41 |
-| EV -> QT | !AT&AF&BT&!BF&CT&!CF&PC | rise | 391.55 | 634.75 | 161.46 | 259.48 |
-| EV -> QT | AT&!AF&!BT&BF&CT&!CF&PC | rise | 374.14 | 603.88 | 148.01 | 233.90 |
-| EV -> QT | AT&!AF&BT&!BF&!CT&CF&PC | rise | 345.87 | 553.33 | 140.58 | 220.56 |
-| EV -> QT | AT&!AF&BT&!BF&CT&!CF&PC | rise | 391.08 | 634.90 | 166.54 | 269.54 |
-| AT -> QF | !AF&!BT&BF&!CT&CF&PC&EV | rise | 391.14 | 631.32 | 161.63 | 257.91 |
-| AF -> QF | !AT&!BT&BF&!CT&CF&PC&EV | rise | 390.13 | 629.91 | 167.07 | 268.06 |
-| AF -> QF | !AT&!BT&BF&CT&!CF&PC&EV | rise | 345.60 | 552.93 | 141.32 | 222.04 |
-| AF -> QF | !AT&BT&!BF&!CT&CF&PC&EV | rise | 374.81 | 605.27 | 148.99 | 235.46 |
-| BT -> QF | !AT&AF&!BF&!CT&CF&PC&EV | rise | 366.05 | 584.34 | 149.07 | 235.12 |
-| BF -> QF | !AT&AF&!BT&!CT&CF&PC&EV | rise | 371.63 | 589.80 | 161.94 | 256.59 |
-| BF -> QF | !AT&AF&!BT&CT&!CF&PC&EV | rise | 331.79 | 525.42 | 141.37 | 222.07 |
-| BF -> QF | AT&!AF&!BT&!CT&CF&PC&EV | rise | 372.54 | 591.61 | 156.71 | 247.22 |
-| CT -> QF | !AT&AF&!BT&BF&!CF&PC&EV | rise | 318.56 | 499.07 | 141.27 | 223.13 |
-| CF -> QF | !AT&AF&!BT&BF&!CT&PC&EV | rise | 355.04 | 514.51 | 158.75 | 246.14 |
-| CF -> QF | !AT&AF&BT&!BF&!CT&PC&EV | rise | 333.66 | 522.06 | 147.57 | 233.14 |
-| CF -> QF | AT&!AF&!BT&BF&!CT&PC&EV | rise | 350.30 | 513.73 | 156.45 | 242.78 |
-| PC -> QF | !AT&AF&!BT&BF&!CT&CF&!EV | fall | 261.65 | 390.52 | 101.14 | 165.14 |
-| PC -> QF | !AT&AF&!BT&BF&CT&!CF&!EV | fall | 239.61 | 357.24 | 99.16 | 161.95 |
-| PC -> QF | !AT&AF&BT&!BF&!CT&CF&!EV | fall | 252.32 | 376.49 | 100.20 | 163.61 |
-| PC -> QF | AT&!AF&!BT&BF&!CT&CF&!EV | fall | 261.43 | 390.18 | 101.14 | 165.20 |
-| EV -> QF | !AT&AF&!BT&BF&!CT&CF&PC | rise | 395.15 | 642.59 | 167.49 | 271.25 |
-| EV -> QF | !AT&AF&!BT&BF&CT&!CF&PC | rise | 350.08 | 561.29 | 141.41 | 222.10 |
-| EV -> QF | !AT&AF&BT&!BF&!CT&CF&PC | rise | 378.27 | 611.67 | 149.00 | 235.44 |
-| EV -> QF | AT&!AF&!BT&BF&!CT&CF&PC | rise | 395.66 | 642.51 | 162.27 | 261.06 |
-| AT -> XT | !AF&!BT&BF&CT&!CF&PC&EV | fall | 181.36 | 281.72 | 177.06 | 294.56 |
-| AT -> XT | !AF&BT&!BF&!CT&CF&PC&EV | fall | 172.70 | 266.98 | 156.44 | 257.30 |
-| AT -> XT | !AF&BT&!BF&CT&!CF&PC&EV | fall | 174.21 | 268.66 | 197.14 | 325.15 |
-| AF -> XT | !AT&BT&!BF&CT&!CF&PC&EV | fall | 181.71 | 282.39 | 191.60 | 316.57 |
-| BT -> XT | !AT&AF&!BF&CT&!CF&PC&EV | fall | 172.49 | 262.99 | 186.35 | 301.84 |
-| BT -> XT | AT&!AF&!BF&!CT&CF&PC&EV | fall | 159.38 | 240.78 | 158.55 | 258.02 |
-| BT -> XT | AT&!AF&!BF&CT&!CF&PC&EV | fall | 161.05 | 242.58 | 196.04 | 317.97 |
-| BF -> XT | AT&!AF&!BT&CT&!CF&PC&EV | fall | 171.37 | 261.32 | 179.33 | 293.74 |
-| CT -> XT | !AT&AF&BT&!BF&!CF&PC&EV | fall | 152.12 | 196.60 | 183.67 | 272.74 |
-| CT -> XT | AT&!AF&!BT&BF&!CF&PC&EV | fall | 149.12 | 214.67 | 169.78 | 274.48 |
-| CT -> XT | AT&!AF&BT&!BF&!CF&PC&EV | fall | 154.05 | 193.53 | 185.53 | 271.59 |
-| CF -> XT | AT&!AF&BT&!BF&!CT&PC&EV | fall | 148.81 | 217.97 | 160.60 | 258.59 |
-| PC -> XT | !AT&AF&BT&!BF&CT&!CF&!EV | rise | 137.76 | 187.51 | 122.17 | 173.96 |
-| PC -> XT | AT&!AF&!BT&BF&CT&!CF&!EV | rise | 130.51 | 176.96 | 116.34 | 164.36 |
-| PC -> XT | AT&!AF&BT&!BF&!CT&CF&!EV | rise | 119.85 | 161.44 | 108.66 | 151.52 |
-| PC -> XT | AT&!AF&BT&!BF&CT&!CF&!EV | rise | 138.02 | 187.89 | 122.19 | 174.02 |
-| EV -> XT | !AT&AF&BT&!BF&CT&!CF&PC | fall | 185.26 | 288.87 | 191.69 | 320.10 |
-| EV -> XT | AT&!AF&!BT&BF&CT&!CF&PC | fall | 184.95 | 288.38 | 176.19 | 294.25 |
-| EV -> XT | AT&!AF&BT&!BF&!CT&CF&PC | fall | 177.34 | 275.56 | 155.39 | 256.88 |
-| EV -> XT | AT&!AF&BT&!BF&CT&!CF&PC | fall | 178.85 | 277.43 | 196.55 | 327.84 |
-| AT -> XF | !AF&!BT&BF&!CT&CF&PC&EV | fall | 184.48 | 287.23 | 194.77 | 322.63 |
-| AF -> XF | !AT&!BT&BF&!CT&CF&PC&EV | fall | 176.95 | 273.67 | 200.43 | 331.47 |
-| AF -> XF | !AT&!BT&BF&CT&!CF&PC&EV | fall | 175.37 | 271.94 | 159.75 | 263.63 |
-| AF -> XF | !AT&BT&!BF&!CT&CF&PC&EV | fall | 184.13 | 286.75 | 180.27 | 300.64 |
-| BT -> XF | !AT&AF&!BF&!CT&CF&PC&EV | fall | 174.91 | 267.64 | 182.53 | 299.84 |
-| BF -> XF | !AT&AF&!BT&!CT&CF&PC&EV | fall | 163.12 | 246.39 | 197.91 | 321.78 |
-| BF -> XF | !AT&AF&!BT&CT&!CF&PC&EV | fall | 161.47 | 244.53 | 161.74 | 264.27 |
-| BF -> XF | AT&!AF&!BT&!CT&CF&PC&EV | fall | 174.11 | 266.11 | 188.49 | 306.01 |
-| CT -> XF | !AT&AF&!BT&BF&!CF&PC&EV | fall | 148.59 | 216.99 | 163.69 | 264.61 |
-| CF -> XF | !AT&AF&!BT&BF&!CT&PC&EV | fall | 156.46 | 200.57 | 189.98 | 278.92 |
-| CF -> XF | !AT&AF&BT&!BF&!CT&PC&EV | fall | 151.94 | 219.93 | 172.86 | 280.59 |
-| CF -> XF | AT&!AF&!BT&BF&!CT&PC&EV | fall | 154.88 | 202.55 | 186.95 | 279.27 |
-| PC -> XF | !AT&AF&!BT&BF&!CT&CF&!EV | rise | 139.91 | 191.15 | 124.12 | 177.63 |
-| PC -> XF | !AT&AF&!BT&BF&CT&!CF&!EV | rise | 121.75 | 164.61 | 110.54 | 154.98 |
-| PC -> XF | !AT&AF&BT&!BF&!CT&CF&!EV | rise | 132.38 | 180.11 | 118.24 | 167.80 |
-| PC -> XF | AT&!AF&!BT&BF&!CT&CF&!EV | rise | 139.66 | 190.71 | 124.11 | 177.56 |
-| EV -> XF | !AT&AF&!BT&BF&!CT&CF&PC | fall | 181.46 | 282.23 | 199.88 | 334.22 |
-| EV -> XF | !AT&AF&!BT&BF&CT&!CF&PC | fall | 179.94 | 280.35 | 158.73 | 263.22 |
-| EV -> XF | !AT&AF&BT&!BF&!CT&CF&PC | fall | 187.72 | 293.15 | 179.41 | 300.37 |
-| EV -> XF | AT&!AF&!BT&BF&!CT&CF&PC | fall | 188.12 | 293.97 | 194.89 | 326.24 |
+| AT -> QT | !AF&!BT&BF&CT&!CF&PC&EV | rise | 360.25 | 582.86 | 146.26 | 231.34 |
+| AT -> QT | !AF&BT&!BF&!CT&CF&PC&EV | rise | 330.71 | 529.99 | 138.87 | 218.28 |
+| AT -> QT | !AF&BT&!BF&CT&!CF&PC&EV | rise | 375.95 | 608.08 | 164.09 | 263.70 |
+| AF -> QT | !AT&BT&!BF&CT&!CF&PC&EV | rise | 376.98 | 609.65 | 158.97 | 253.77 |
+| BT -> QT | !AT&AF&!BF&CT&!CF&PC&EV | rise | 360.19 | 573.29 | 154.55 | 244.31 |
+| BT -> QT | AT&!AF&!BF&!CT&CF&PC&EV | rise | 317.46 | 503.63 | 138.92 | 218.27 |
+| BT -> QT | AT&!AF&!BF&CT&!CF&PC&EV | rise | 359.35 | 571.63 | 159.61 | 253.42 |
+| BF -> QT | AT&!AF&!BT&CT&!CF&PC&EV | rise | 350.61 | 560.52 | 146.48 | 231.10 |
+| CT -> QT | !AT&AF&BT&!BF&!CF&PC&EV | rise | 335.56 | 490.72 | 153.78 | 239.17 |
+| CT -> QT | AT&!AF&!BT&BF&!CF&PC&EV | rise | 318.88 | 499.22 | 145.02 | 229.51 |
+| CT -> QT | AT&!AF&BT&!BF&!CF&PC&EV | rise | 339.51 | 489.97 | 155.53 | 241.37 |
+| CF -> QT | AT&!AF&BT&!BF&!CT&PC&EV | rise | 306.52 | 481.83 | 138.84 | 219.35 |
+| PC -> QT | !AT&AF&BT&!BF&CT&!CF&!EV | fall | 252.64 | 377.50 | 99.98 | 163.65 |
+| PC -> QT | AT&!AF&!BT&BF&CT&!CF&!EV | fall | 243.57 | 363.83 | 99.07 | 162.15 |
+| PC -> QT | AT&!AF&BT&!BF&!CT&CF&!EV | fall | 230.78 | 344.60 | 98.05 | 160.42 |
+| PC -> QT | AT&!AF&BT&!BF&CT&!CF&!EV | fall | 252.82 | 377.82 | 100.00 | 163.58 |
+| EV -> QT | !AT&AF&BT&!BF&CT&!CF&PC | rise | 381.46 | 620.70 | 159.53 | 256.90 |
+| EV -> QT | AT&!AF&!BT&BF&CT&!CF&PC | rise | 363.78 | 589.44 | 146.27 | 231.47 |
+| EV -> QT | AT&!AF&BT&!BF&!CT&CF&PC | rise | 335.25 | 538.53 | 138.85 | 218.28 |
+| EV -> QT | AT&!AF&BT&!BF&CT&!CF&PC | rise | 381.03 | 620.94 | 164.51 | 266.95 |
+| AT -> QF | !AF&!BT&BF&!CT&CF&PC&EV | rise | 379.93 | 614.95 | 159.56 | 254.82 |
+| AF -> QF | !AT&!BT&BF&!CT&CF&PC&EV | rise | 378.97 | 613.60 | 164.80 | 264.99 |
+| AF -> QF | !AT&!BT&BF&CT&!CF&PC&EV | rise | 333.82 | 535.71 | 139.52 | 219.32 |
+| AF -> QF | !AT&BT&!BF&!CT&CF&PC&EV | rise | 363.31 | 588.43 | 146.91 | 232.59 |
+| BT -> QF | !AT&AF&!BF&!CT&CF&PC&EV | rise | 354.50 | 567.52 | 147.12 | 232.23 |
+| BF -> QF | !AT&AF&!BT&!CT&CF&PC&EV | rise | 360.42 | 573.48 | 159.84 | 253.62 |
+| BF -> QF | !AT&AF&!BT&CT&!CF&PC&EV | rise | 319.96 | 508.21 | 139.56 | 219.33 |
+| BF -> QF | AT&!AF&!BT&!CT&CF&PC&EV | rise | 361.22 | 575.11 | 154.77 | 244.86 |
+| CT -> QF | !AT&AF&!BT&BF&!CF&PC&EV | rise | 306.68 | 481.75 | 139.43 | 220.51 |
+| CF -> QF | !AT&AF&!BT&BF&!CT&PC&EV | rise | 343.61 | 498.04 | 156.67 | 242.99 |
+| CF -> QF | !AT&AF&BT&!BF&!CT&PC&EV | rise | 321.96 | 505.09 | 145.57 | 230.43 |
+| CF -> QF | AT&!AF&!BT&BF&!CT&PC&EV | rise | 338.82 | 497.13 | 154.41 | 240.17 |
+| PC -> QF | !AT&AF&!BT&BF&!CT&CF&!EV | fall | 255.14 | 381.76 | 100.26 | 164.06 |
+| PC -> QF | !AT&AF&!BT&BF&CT&!CF&!EV | fall | 233.02 | 348.42 | 98.35 | 160.87 |
+| PC -> QF | !AT&AF&BT&!BF&!CT&CF&!EV | fall | 245.83 | 367.72 | 99.34 | 162.66 |
+| PC -> QF | AT&!AF&!BT&BF&!CT&CF&!EV | fall | 254.92 | 381.38 | 100.28 | 164.15 |
+| EV -> QF | !AT&AF&!BT&BF&!CT&CF&PC | rise | 384.00 | 626.40 | 165.23 | 268.27 |
+| EV -> QF | !AT&AF&!BT&BF&CT&!CF&PC | rise | 338.28 | 544.08 | 139.34 | 219.43 |
+| EV -> QF | !AT&AF&BT&!BF&!CT&CF&PC | rise | 366.77 | 594.89 | 146.88 | 232.59 |
+| EV -> QF | AT&!AF&!BT&BF&!CT&CF&PC | rise | 384.45 | 626.17 | 160.12 | 257.98 |
+| AT -> XT | !AF&!BT&BF&CT&!CF&PC&EV | fall | 174.33 | 272.00 | 169.52 | 284.04 |
+| AT -> XT | !AF&BT&!BF&!CT&CF&PC&EV | fall | 165.69 | 257.48 | 148.67 | 246.30 |
+| AT -> XT | !AF&BT&!BF&CT&!CF&PC&EV | fall | 167.11 | 259.25 | 189.69 | 314.69 |
+| AF -> XT | !AT&BT&!BF&CT&!CF&PC&EV | fall | 174.76 | 272.65 | 184.17 | 306.16 |
+| BT -> XT | !AT&AF&!BF&CT&!CF&PC&EV | fall | 165.25 | 253.30 | 179.04 | 291.49 |
+| BT -> XT | AT&!AF&!BF&!CT&CF&PC&EV | fall | 152.33 | 231.20 | 150.91 | 247.06 |
+| BT -> XT | AT&!AF&!BF&CT&!CF&PC&EV | fall | 154.04 | 233.13 | 188.78 | 307.72 |
+| BF -> XT | AT&!AF&!BT&CT&!CF&PC&EV | fall | 164.23 | 251.62 | 171.92 | 283.28 |
+| CT -> XT | !AT&AF&BT&!BF&!CF&PC&EV | fall | 144.91 | 187.58 | 176.45 | 261.79 |
+| CT -> XT | AT&!AF&!BT&BF&!CF&PC&EV | fall | 142.08 | 205.03 | 162.38 | 263.62 |
+| CT -> XT | AT&!AF&BT&!BF&!CF&PC&EV | fall | 146.87 | 184.74 | 178.41 | 260.60 |
+| CF -> XT | AT&!AF&BT&!BF&!CT&PC&EV | fall | 141.75 | 208.24 | 153.10 | 247.58 |
+| PC -> XT | !AT&AF&BT&!BF&CT&!CF&!EV | rise | 134.16 | 182.97 | 117.54 | 167.52 |
+| PC -> XT | AT&!AF&!BT&BF&CT&!CF&!EV | rise | 126.90 | 172.41 | 111.70 | 157.98 |
+| PC -> XT | AT&!AF&BT&!BF&!CT&CF&!EV | rise | 116.17 | 156.94 | 104.11 | 145.11 |
+| PC -> XT | AT&!AF&BT&!BF&CT&!CF&!EV | rise | 134.36 | 183.31 | 117.55 | 167.68 |
+| EV -> XT | !AT&AF&BT&!BF&CT&!CF&PC | fall | 178.28 | 279.34 | 184.21 | 309.57 |
+| EV -> XT | AT&!AF&!BT&BF&CT&!CF&PC | fall | 177.93 | 278.74 | 168.61 | 283.69 |
+| EV -> XT | AT&!AF&BT&!BF&!CT&CF&PC | fall | 170.31 | 266.00 | 147.55 | 245.85 |
+| EV -> XT | AT&!AF&BT&!BF&CT&!CF&PC | fall | 171.84 | 267.87 | 189.03 | 317.28 |
+| AT -> XF | !AF&!BT&BF&!CT&CF&PC&EV | fall | 176.64 | 276.13 | 186.52 | 310.52 |
+| AF -> XF | !AT&!BT&BF&!CT&CF&PC&EV | fall | 169.04 | 262.68 | 192.17 | 319.27 |
+| AF -> XF | !AT&!BT&BF&CT&!CF&PC&EV | fall | 167.57 | 260.88 | 151.12 | 250.80 |
+| AF -> XF | !AT&BT&!BF&!CT&CF&PC&EV | fall | 176.38 | 275.65 | 171.91 | 288.37 |
+| BT -> XF | !AT&AF&!BF&!CT&CF&PC&EV | fall | 167.04 | 256.58 | 174.30 | 287.62 |
+| BF -> XF | !AT&AF&!BT&!CT&CF&PC&EV | fall | 155.33 | 235.30 | 189.88 | 309.76 |
+| BF -> XF | !AT&AF&!BT&CT&!CF&PC&EV | fall | 153.66 | 233.50 | 153.26 | 251.52 |
+| BF -> XF | AT&!AF&!BT&!CT&CF&PC&EV | fall | 166.23 | 255.03 | 180.37 | 293.94 |
+| CT -> XF | !AT&AF&!BT&BF&!CF&PC&EV | fall | 140.71 | 205.79 | 155.40 | 251.84 |
+| CF -> XF | !AT&AF&!BT&BF&!CT&PC&EV | fall | 148.41 | 190.25 | 182.05 | 266.23 |
+| CF -> XF | !AT&AF&BT&!BF&!CT&PC&EV | fall | 144.14 | 208.83 | 164.62 | 268.00 |
+| CF -> XF | AT&!AF&!BT&BF&!CT&PC&EV | fall | 146.94 | 191.94 | 178.96 | 266.53 |
+| PC -> XF | !AT&AF&!BT&BF&!CT&CF&!EV | rise | 135.87 | 185.88 | 119.00 | 170.22 |
+| PC -> XF | !AT&AF&!BT&BF&CT&!CF&!EV | rise | 117.67 | 159.39 | 105.47 | 147.50 |
+| PC -> XF | !AT&AF&BT&!BF&!CT&CF&!EV | rise | 128.35 | 174.92 | 113.07 | 160.46 |
+| PC -> XF | AT&!AF&!BT&BF&!CT&CF&!EV | rise | 135.63 | 185.48 | 118.97 | 170.16 |
+| EV -> XF | !AT&AF&!BT&BF&!CT&CF&PC | fall | 173.57 | 271.24 | 191.54 | 321.93 |
+| EV -> XF | !AT&AF&!BT&BF&CT&!CF&PC | fall | 172.16 | 269.33 | 150.01 | 250.38 |
+| EV -> XF | !AT&AF&BT&!BF&!CT&CF&PC | fall | 179.89 | 282.17 | 170.99 | 288.04 |
+| EV -> XF | AT&!AF&!BT&BF&!CT&CF&PC | fall | 180.33 | 282.97 | 186.59 | 313.97 |
 
-- Slowest arc, typ: 395.66 ps, EV -> QF rise when AT&!AF&!BT&BF&!CT&CF&PC
-- Slowest arc, slow: 642.59 ps, EV -> QF rise when !AT&AF&!BT&BF&!CT&CF&PC
+- Slowest arc, typ: 384.45 ps, EV -> QF rise when AT&!AF&!BT&BF&!CT&CF&PC
+- Slowest arc, slow: 626.40 ps, EV -> QF rise when !AT&AF&!BT&BF&!CT&CF&PC
 
 ## Internal energy
 
@@ -171,55 +171,55 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&!BT&BF&CT&!CF&PC&EV | rise | 22.370 | 18.338 |
-| AT -> QT | !AF&BT&!BF&!CT&CF&PC&EV | rise | 19.620 | 16.078 |
-| AT -> QT | !AF&BT&!BF&CT&!CF&PC&EV | rise | 24.224 | 19.721 |
-| AF -> QT | !AT&BT&!BF&CT&!CF&PC&EV | rise | 24.135 | 19.648 |
-| BT -> QT | !AT&AF&!BF&CT&!CF&PC&EV | rise | 21.746 | 17.705 |
-| BT -> QT | AT&!AF&!BF&!CT&CF&PC&EV | rise | 18.190 | 14.986 |
-| BT -> QT | AT&!AF&!BF&CT&!CF&PC&EV | rise | 21.884 | 17.771 |
-| BF -> QT | AT&!AF&!BT&CT&!CF&PC&EV | rise | 21.112 | 17.349 |
-| CT -> QT | !AT&AF&BT&!BF&!CF&PC&EV | rise | 17.999 | 13.694 |
-| CT -> QT | AT&!AF&!BT&BF&!CF&PC&EV | rise | 16.218 | 14.124 |
-| CT -> QT | AT&!AF&BT&!BF&!CF&PC&EV | rise | 18.439 | 13.745 |
-| CF -> QT | AT&!AF&BT&!BF&!CT&PC&EV | rise | 15.761 | 14.021 |
-| PC -> QT | !AT&AF&BT&!BF&CT&!CF&!EV | fall | 13.402 | 11.169 |
-| PC -> QT | AT&!AF&!BT&BF&CT&!CF&!EV | fall | 12.715 | 10.577 |
-| PC -> QT | AT&!AF&BT&!BF&!CT&CF&!EV | fall | 11.961 | 9.907 |
-| PC -> QT | AT&!AF&BT&!BF&CT&!CF&!EV | fall | 13.405 | 11.171 |
-| EV -> QT | !AT&AF&BT&!BF&CT&!CF&PC | rise | 25.785 | 20.984 |
-| EV -> QT | AT&!AF&!BT&BF&CT&!CF&PC | rise | 23.899 | 19.464 |
-| EV -> QT | AT&!AF&BT&!BF&!CT&CF&PC | rise | 21.221 | 17.272 |
-| EV -> QT | AT&!AF&BT&!BF&CT&!CF&PC | rise | 25.871 | 21.099 |
-| AT -> QF | !AF&!BT&BF&!CT&CF&PC&EV | rise | 24.659 | 20.120 |
-| AF -> QF | !AT&!BT&BF&!CT&CF&PC&EV | rise | 24.678 | 20.131 |
-| AF -> QF | !AT&!BT&BF&CT&!CF&PC&EV | rise | 20.064 | 16.478 |
-| AF -> QF | !AT&BT&!BF&!CT&CF&PC&EV | rise | 22.808 | 18.736 |
-| BT -> QF | !AT&AF&!BF&!CT&CF&PC&EV | rise | 21.635 | 17.822 |
-| BF -> QF | !AT&AF&!BT&!CT&CF&PC&EV | rise | 22.274 | 18.106 |
-| BF -> QF | !AT&AF&!BT&CT&!CF&PC&EV | rise | 18.619 | 15.359 |
-| BF -> QF | AT&!AF&!BT&!CT&CF&PC&EV | rise | 22.133 | 18.044 |
-| CT -> QF | !AT&AF&!BT&BF&!CF&PC&EV | rise | 15.965 | 14.193 |
-| CF -> QF | !AT&AF&!BT&BF&!CT&PC&EV | rise | 19.210 | 14.439 |
-| CF -> QF | !AT&AF&BT&!BF&!CT&PC&EV | rise | 16.976 | 14.798 |
-| CF -> QF | AT&!AF&!BT&BF&!CT&PC&EV | rise | 18.771 | 14.388 |
-| PC -> QF | !AT&AF&!BT&BF&!CT&CF&!EV | fall | 13.471 | 11.237 |
-| PC -> QF | !AT&AF&!BT&BF&CT&!CF&!EV | fall | 12.027 | 9.973 |
-| PC -> QF | !AT&AF&BT&!BF&!CT&CF&!EV | fall | 12.784 | 10.643 |
-| PC -> QF | AT&!AF&!BT&BF&!CT&CF&!EV | fall | 13.472 | 11.235 |
-| EV -> QF | !AT&AF&!BT&BF&!CT&CF&PC | rise | 26.360 | 21.540 |
-| EV -> QF | !AT&AF&!BT&BF&CT&!CF&PC | rise | 21.699 | 17.706 |
-| EV -> QF | !AT&AF&BT&!BF&!CT&CF&PC | rise | 24.385 | 19.896 |
-| EV -> QF | AT&!AF&!BT&BF&!CT&CF&PC | rise | 26.276 | 21.422 |
+| AT -> QT | !AF&!BT&BF&CT&!CF&PC&EV | rise | 22.260 | 18.263 |
+| AT -> QT | !AF&BT&!BF&!CT&CF&PC&EV | rise | 19.512 | 16.001 |
+| AT -> QT | !AF&BT&!BF&CT&!CF&PC&EV | rise | 24.116 | 19.652 |
+| AF -> QT | !AT&BT&!BF&CT&!CF&PC&EV | rise | 24.024 | 19.576 |
+| BT -> QT | !AT&AF&!BF&CT&!CF&PC&EV | rise | 21.647 | 17.632 |
+| BT -> QT | AT&!AF&!BF&!CT&CF&PC&EV | rise | 18.079 | 14.909 |
+| BT -> QT | AT&!AF&!BF&CT&!CF&PC&EV | rise | 21.778 | 17.699 |
+| BF -> QT | AT&!AF&!BT&CT&!CF&PC&EV | rise | 21.009 | 17.275 |
+| CT -> QT | !AT&AF&BT&!BF&!CF&PC&EV | rise | 17.888 | 13.616 |
+| CT -> QT | AT&!AF&!BT&BF&!CF&PC&EV | rise | 16.107 | 14.044 |
+| CT -> QT | AT&!AF&BT&!BF&!CF&PC&EV | rise | 18.330 | 13.666 |
+| CF -> QT | AT&!AF&BT&!BF&!CT&PC&EV | rise | 15.647 | 13.941 |
+| PC -> QT | !AT&AF&BT&!BF&CT&!CF&!EV | fall | 13.408 | 11.172 |
+| PC -> QT | AT&!AF&!BT&BF&CT&!CF&!EV | fall | 12.722 | 10.580 |
+| PC -> QT | AT&!AF&BT&!BF&!CT&CF&!EV | fall | 11.960 | 9.910 |
+| PC -> QT | AT&!AF&BT&!BF&CT&!CF&!EV | fall | 13.402 | 11.172 |
+| EV -> QT | !AT&AF&BT&!BF&CT&!CF&PC | rise | 25.692 | 20.913 |
+| EV -> QT | AT&!AF&!BT&BF&CT&!CF&PC | rise | 23.796 | 19.390 |
+| EV -> QT | AT&!AF&BT&!BF&!CT&CF&PC | rise | 21.112 | 17.196 |
+| EV -> QT | AT&!AF&BT&!BF&CT&!CF&PC | rise | 25.773 | 21.026 |
+| AT -> QF | !AF&!BT&BF&!CT&CF&PC&EV | rise | 24.535 | 20.035 |
+| AF -> QF | !AT&!BT&BF&!CT&CF&PC&EV | rise | 24.561 | 20.047 |
+| AF -> QF | !AT&!BT&BF&CT&!CF&PC&EV | rise | 19.947 | 16.388 |
+| AF -> QF | !AT&BT&!BF&!CT&CF&PC&EV | rise | 22.687 | 18.652 |
+| BT -> QF | !AT&AF&!BF&!CT&CF&PC&EV | rise | 21.518 | 17.735 |
+| BF -> QF | !AT&AF&!BT&!CT&CF&PC&EV | rise | 22.162 | 18.024 |
+| BF -> QF | !AT&AF&!BT&CT&!CF&PC&EV | rise | 18.503 | 15.269 |
+| BF -> QF | AT&!AF&!BT&!CT&CF&PC&EV | rise | 22.027 | 17.958 |
+| CT -> QF | !AT&AF&!BT&BF&!CF&PC&EV | rise | 15.841 | 14.099 |
+| CF -> QF | !AT&AF&!BT&BF&!CT&PC&EV | rise | 19.088 | 14.348 |
+| CF -> QF | !AT&AF&BT&!BF&!CT&PC&EV | rise | 16.850 | 14.704 |
+| CF -> QF | AT&!AF&!BT&BF&!CT&PC&EV | rise | 18.649 | 14.296 |
+| PC -> QF | !AT&AF&!BT&BF&!CT&CF&!EV | fall | 13.480 | 11.243 |
+| PC -> QF | !AT&AF&!BT&BF&CT&!CF&!EV | fall | 12.028 | 9.977 |
+| PC -> QF | !AT&AF&BT&!BF&!CT&CF&!EV | fall | 12.786 | 10.647 |
+| PC -> QF | AT&!AF&!BT&BF&!CT&CF&!EV | fall | 13.479 | 11.241 |
+| EV -> QF | !AT&AF&!BT&BF&!CT&CF&PC | rise | 26.249 | 21.456 |
+| EV -> QF | !AT&AF&!BT&BF&CT&!CF&PC | rise | 21.577 | 17.615 |
+| EV -> QF | !AT&AF&BT&!BF&!CT&CF&PC | rise | 24.264 | 19.809 |
+| EV -> QF | AT&!AF&!BT&BF&!CT&CF&PC | rise | 26.166 | 21.339 |
 
 ## Full keeper: delay cost
 
-EV to the rising output on the cell's extracted netlist, as drawn and with the keeper's output-gated devices taken out (X1, X16, X3, X9), ideal sources, EV transition 0.0966 ns, 0.0234 pF on each output, XT and XF each loaded by the stated detector load; the slowest valid code (A B ... as bits). Made by `python3 -m iltri.keeper` (build/reports/keeper.json).
+EV to the rising output on the cell's extracted netlist, as drawn and with the keeper's output-gated devices taken out (X1, X16, X3, X9), ideal sources, EV transition 0.0966 ns, 0.0234 pF on each output, XT and XF each loaded by the greater of their two stated detector loads (liberty.detector_load without a pin); the slowest valid code (A B ... as bits). Made by `python3 -m iltri.keeper` (build/reports/keeper.json).
 
 | corner | XT/XF load (fF) | with the keeper (ps) | without (ps) | delay cost (%) |
 | --- | --- | --- | --- | --- |
-| typ | 2.886 | 359.04 (code 000) | 294.09 (code 000) | +22.1 |
-| slow | 2.722 | 573.84 (code 000) | 473.20 (code 000) | +21.3 |
+| typ | 2.133 | 349.13 (code 000) | 284.93 (code 000) | +22.5 |
+| slow | 2.105 | 560.08 (code 000) | 460.60 (code 000) | +21.6 |
 
 ## Leakage
 
@@ -255,8 +255,8 @@ EV to the rising output on the cell's extracted netlist, as drawn and with the k
 | `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.stick` | ad482739451ea3a5 |
 | `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.cdl` | fde42223d790d13f |
 | `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.lef` | 23cf93de278f5056 |
-| `lib/iltri_typ_1p20V_25C.lib` | 0b88e414b05814cc |
-| `lib/iltri_slow_1p08V_125C.lib` | be56053921761939 |
+| `lib/iltri_typ_1p20V_25C.lib` | fd58d9b74bb99bbe |
+| `lib/iltri_slow_1p08V_125C.lib` | 13fe75daf54b3b20 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit
