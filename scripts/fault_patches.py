@@ -1,5 +1,6 @@
 """Writes the LVS fault patches of tests/cases/lvs/ (Iltri specification,
-section 4.9) for the cells below, from each cell's committed source. Run once
+section 4.9) for the cells below, and the two-source cases of
+tests/cases/func/ (`SWAP_CASES`), from each cell's committed source. Run once
 when a cell's source changes (`python3 scripts/fault_patches.py`); the patches
 themselves are committed and are what the tests apply, to copies.
 
@@ -111,6 +112,22 @@ EDITS += [
      "# MB01 and MCMF."),
 ]
 
+
+# iltri_stagectl_x1: W 1 nm past the tolerance on MN1 (the S device of the PC
+# pull-down), L 1 nm past it on MP2 (the P device of the PC pull-up), S and T
+# exchanged in the .SUBCKT line; on its stick file, the E wire on t7 cut
+# between the two E drains of the G pull-up
+STC = "iltri_stagectl_x1"
+cdl_edits(STC, "MN1", "MP2", ("S", "T"), 640, 130)
+EDITS += [
+    ("inner_node_cut", "inner_node_cut", STC, "stick",
+     [("m1 E P3.2 P3.2,t7 P3.6,t7 P3.6\n",
+       "m1 E P3.2 P3.2,t7 4.55,t7\nm1 E 4.95,t7 P3.6,t7 P3.6\n", None)],
+     "Cuts the E wire on t7 between the E drain of MP5/MP7 and that of MP6: MP6 no\n"
+     "# longer reaches MP5."),
+]
+
+
 def edited(text: str, edits, where: str) -> str:
     for key, new, sub in edits:
         if text.count(key) != 1:
@@ -135,6 +152,62 @@ def edited(text: str, edits, where: str) -> str:
     return text
 
 
+
+# stagectl_pc_ev_swapped (caught by the functional check alone): PC and EV
+# exchanged in BOTH sources of iltri_stagectl_x1, its schematic() (every device
+# terminal on PC moves to EV and the reverse; the ports stay) and its stick file
+# (the two pin labels exchanged), so that LVS still matches and only the
+# function tells. One case file, tests/cases/func/<fault>-<cell>.yaml, holding
+# the two-file diff that tests/test_func.py applies to a copy of the project.
+FUNC_OUT = ROOT / "tests" / "cases" / "func"
+
+
+def _swap_pc_ev(text: str) -> str:
+    head, body = text.split("def schematic():", 1)
+    lines = []
+    for ln in body.splitlines(True):
+        if "= mos(" in ln:
+            ln = ln.replace("=PC,", "=@,").replace("=EV,", "=PC,").replace("=@,", "=EV,")
+        lines.append(ln)
+    return head + "def schematic():" + "".join(lines)
+
+
+SWAP_CASES = [
+    ("stagectl_pc_ev_swapped", STC,
+     [(f"cells/{STC}/{STC}.py", _swap_pc_ev),
+      (f"cells/{STC}/{STC}.stick",
+       lambda t: edited(t, [("pin EV 1.68,t6\n", "pin @ 1.68,t6\n", None),
+                            ("pin PC 2.64,t6\n", "pin EV 2.64,t6\n", None),
+                            ("pin @ 1.68,t6\n", "pin PC 1.68,t6\n", None)], "stick"))],
+     "Exchanges PC and EV in both sources: in schematic() the drains of MNE/MPE\n"
+     "# join PC and those of MN1/MP1/MP2 and the gates of MNI/MPI join EV; on the stick\n"
+     "# file the PC and EV pin labels trade places. Schematic and layout still agree\n"
+     "# (LVS matches); the cell's PC is then not S and its EV the held state's\n"
+     "# complement, which only the functional check can see."),
+]
+
+
+def write_swap_cases():
+    for fault, cell, files, what in SWAP_CASES:
+        diff = []
+        for rel, fn in files:
+            src = (ROOT / rel).read_text()
+            new = fn(src)
+            if new == src:
+                raise SystemExit(f"{rel}: {fault} changes nothing")
+            diff += difflib.unified_diff(src.splitlines(True), new.splitlines(True),
+                                         f"a/{rel}", f"b/{rel}", n=2)
+        text = (f"# Deliberate test bug (fault {fault}, {SECTION}) on {cell}.\n"
+                f"# {what}\n"
+                f"# Applied by tests/test_func.py to a copy of the project's sources "
+                f"(patch -p1); never to the cell.\n"
+                f"fault: {fault}\ncell: {cell}\ndiff: |\n"
+                + "".join("  " + ln for ln in diff))
+        out = FUNC_OUT / f"{fault}-{cell}.yaml"
+        out.write_text(text)
+        print(out.relative_to(ROOT))
+
+
 def main() -> int:
     for variant, fault, cell, suffix, edits, what in EDITS:
         rel = f"cells/{cell}/{cell}.{suffix}"
@@ -147,6 +220,7 @@ def main() -> int:
         out = OUT / f"{variant}-{cell}.patch"
         out.write_text(head + "".join(diff))
         print(out.relative_to(ROOT))
+    write_swap_cases()
     return 0
 
 

@@ -445,3 +445,132 @@ def test_margins_pick_lowest_one_and_highest_zero(order):
 def test_largest_current_either_sign_either_order(imax, imin, want):
     assert func.largest_current(imax, imin) == want
     assert func.largest_current(imin, imax) == want
+
+
+# ------------------------------------------- a fault that only the function shows
+# tests/cases/func/<fault>-<cell>.yaml: a deliberate test bug changing both of a
+# cell's sources (schematic() and the stick file) so that layout and schematic
+# still agree. The case's diff is applied to a copy of the project's sources;
+# the copy's CDL is written from the patched schematic() in the Hdl21
+# environment, its layout compiled from the patched stick file, LVS run on the
+# two (it must match: the fault is not one LVS can see), the layout extracted
+# at each corner's RC corner and the functional check run on it (it must fail
+# on the vectors). The same steps on the unpatched copy must pass.
+SOURCE_SWAPS = sorted(CASES.glob("*.yaml"))
+COPIED = ("iltri", "spec", "cells")
+
+
+def load_swap(path: Path) -> dict:
+    import yaml
+
+    text = path.read_text()
+    head = "\n".join(text.splitlines()[:3]).lower()
+    assert "deliberate test bug" in head, f"{path}: first lines must say so"
+    case = yaml.safe_load(text)
+    assert path.stem == f"{case['fault']}-{case['cell']}", path.name
+    return case
+
+
+def _project_copy(dest: Path, diff: str | None) -> Path:
+    """A copy of the project's sources (package, specification, cells) in
+    dest/src, with the case's diff applied when one is given."""
+    import subprocess
+
+    from iltri.spec import ROOT
+
+    root = dest / "src"
+    for d in COPIED:
+        shutil.copytree(ROOT / d, root / d, ignore=shutil.ignore_patterns("__pycache__"))
+    if diff is not None:
+        (dest / "case.diff").write_text(diff)
+        r = subprocess.run(["patch", "-p1", "--batch", "--no-backup-if-mismatch", "-d", str(root),
+                            "-i", str(dest / "case.diff")], capture_output=True, text=True)
+        assert r.returncode == 0, f"the case's diff does not apply: {r.stdout}{r.stderr}"
+    return root
+
+
+def _cdl_of_copy(root: Path, cell: str, dest: Path) -> Path:
+    """The CDL of `cell` written from the copy's schematic() (the schematic
+    step's own export and converter, run on the copy)."""
+    import json
+    import subprocess
+
+    from iltri import schematic
+
+    py = schematic.VENV / "bin" / "python"
+    assert py.is_file(), f"Hdl21 environment missing: {py}"
+    env = dict(os.environ, PYTHONPATH=str(root))
+    r = subprocess.run([str(py), "-m", "iltri.schematic", "--hdl21-json", cell], cwd=root,
+                       env=env, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr[-3000:]
+    data = json.loads(r.stdout)[cell]
+    ports = [p for p, _ in cell_module(cell).PORTS]
+    assert data["module"] == cell and data["ports"] == ports, data["ports"]
+    out = dest / f"{cell}.cdl"
+    out.write_text(schematic.cdl_text(cell, schematic.spice_to_cdl(cell, data["spice"], ports)))
+    return out
+
+
+def _build_copy(root: Path, cell: str, dest: Path):
+    """LVS result and functional verdicts (one a corner) of the copy."""
+    from iltri import layout, lvs
+
+    cdl = _cdl_of_copy(root, cell, dest)
+    compiled = {n: layout.compile_cell(n) for n in {*CELLS, layout.TAP}}
+    compiled[cell] = layout.compile_cell(cell, root / "cells" / cell / f"{cell}.stick")
+    gds_dir = dest / "gds"
+    gds_dir.mkdir()
+    wrap = layout.write_wrap(compiled, cell, gds_dir)
+    cells_gds = layout.write_all_cells(compiled, gds_dir)
+    gds = layout.write_cell(compiled, cell, gds_dir)
+    res = lvs.run_cell(cell, gds=wrap, cell_cdl=cdl, run_dir=dest / "lvs", cells_gds=cells_gds)
+    verdicts = {}
+    for k in func.CORNERS:
+        rc = corner(k)["rc"]
+        net = dest / f"{cell}.{rc}.pex.spice"
+        pex.extract(cell, rc, gds=gds, out=net)
+        verdicts[k] = func.check_vectors(cell, k, netlist=net, run_root=dest / "func")
+    return cdl, res, verdicts
+
+
+def _swapped_back(lines: list[str], a: str, b: str) -> list[str]:
+    out = []
+    for ln in lines:
+        t = ln.split()
+        if t and t[0][:1].upper() == "M":
+            t[1:5] = [{a: b, b: a}.get(n, n) for n in t[1:5]]
+        out.append(" ".join(t))
+    return out
+
+
+@pytest.mark.parametrize("case_file", SOURCE_SWAPS, ids=[p.stem for p in SOURCE_SWAPS])
+def test_source_swap_caught(case_file, tmp_path):
+    case = load_swap(case_file)
+    cell = case["cell"]
+    root = _project_copy(tmp_path, case["diff"])
+    cdl, res, verdicts = _build_copy(root, cell, tmp_path)
+    # the schematic changed by the swap alone: PC and EV exchanged on the
+    # device lines, the .SUBCKT line as it was
+    from iltri.schematic import committed_cdl
+
+    old = [ln for ln in committed_cdl(cell).read_text().splitlines() if not ln.startswith("*")]
+    new = [ln for ln in cdl.read_text().splitlines() if not ln.startswith("*")]
+    assert new != old
+    assert _swapped_back(new, "PC", "EV") == [" ".join(ln.split()) for ln in old]
+    # layout and schematic still agree: LVS cannot see it
+    assert res.ok, res.line()
+    # the functional check fails at every corner, on the vectors, not by an error
+    for k, v in verdicts.items():
+        assert not v.ok, f"{k}: {v.line()}"
+        assert _misses(v), f"{k}: failed without a vector miss: {v.notes}"
+
+
+def test_source_swap_unpatched_passes(tmp_path):
+    """The same steps on the unpatched copy: LVS matches, the functional
+    check passes at every corner (what fails above is the fault)."""
+    case = load_swap(SOURCE_SWAPS[0])
+    root = _project_copy(tmp_path, None)
+    _, res, verdicts = _build_copy(root, case["cell"], tmp_path)
+    assert res.ok, res.line()
+    for k, v in verdicts.items():
+        assert v.ok, f"{k}: {v.line()}"

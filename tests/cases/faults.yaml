@@ -184,6 +184,30 @@ faults:
   - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_buf_x4,
      patch: tests/cases/liberty/liberty_delay_halved-iltri_buf_x4.yaml,
      test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_buf_x4]"}
+  - {id: only_contact_removed, caught_by: lvs, cell: iltri_stagectl_x1,
+     patch: tests/cases/lvs/only_contact_removed-iltri_stagectl_x1.yaml,
+     test: "tests/test_lvs.py::test_damage_caught[only_contact_removed-iltri_stagectl_x1]"}
+  - {id: inner_node_cut, caught_by: lvs, cell: iltri_stagectl_x1,
+     patch: tests/cases/lvs/inner_node_cut-iltri_stagectl_x1.patch,
+     test: "tests/test_lvs.py::test_damage_caught[inner_node_cut-iltri_stagectl_x1]"}
+  - {id: device_w_past_tolerance, caught_by: lvs, alone: true, cell: iltri_stagectl_x1,
+     patch: tests/cases/lvs/device_w_plus_1nm-iltri_stagectl_x1.patch,
+     test: "tests/test_lvs.py::test_damage_caught[device_w_plus_1nm-iltri_stagectl_x1]"}
+  - {id: device_l_past_tolerance, caught_by: lvs, alone: true, cell: iltri_stagectl_x1,
+     patch: tests/cases/lvs/device_l_plus_1nm-iltri_stagectl_x1.patch,
+     test: "tests/test_lvs.py::test_damage_caught[device_l_plus_1nm-iltri_stagectl_x1]"}
+  - {id: subckt_ports_swapped, caught_by: lvs, alone: true, cell: iltri_stagectl_x1,
+     patch: tests/cases/lvs/subckt_ports_swapped-iltri_stagectl_x1.patch,
+     test: "tests/test_lvs.py::test_damage_caught[subckt_ports_swapped-iltri_stagectl_x1]"}
+  - {id: lef_pin_off_shape, caught_by: lef, cell: iltri_stagectl_x1,
+     patch: tests/cases/lef/pin_off_shape-iltri_stagectl_x1.yaml,
+     test: "tests/test_lef.py::test_case[pin_off_shape-iltri_stagectl_x1]"}
+  - {id: spacing_below_rule, caught_by: drc, cell: iltri_stagectl_x1,
+     patch: tests/cases/drc/spacing_below_rule_iltri_stagectl_x1.yaml,
+     test: "tests/test_drc.py::test_spacing_fault_caught[spacing_below_rule_iltri_stagectl_x1]"}
+  - {id: stagectl_pc_ev_swapped, caught_by: function, cell: iltri_stagectl_x1,
+     patch: tests/cases/func/stagectl_pc_ev_swapped-iltri_stagectl_x1.yaml,
+     test: "tests/test_func.py::test_source_swap_caught[stagectl_pc_ev_swapped-iltri_stagectl_x1]"}
 
 # (fault, built cell) pairs to which a fault of a class (not an explicit list)
 # does not apply, with the reason iltri/faults.py finds in the cell's data;
@@ -229,3 +253,4 @@ not_applicable:
   - {id: subckt_ports_swapped, cell: iltri_fill1, reason: "cells_with_two_signal_ports: 0 signal ports"}
   - {id: subckt_ports_swapped, cell: iltri_fill2, reason: "cells_with_two_signal_ports: 0 signal ports"}
   - {id: subckt_ports_swapped, cell: iltri_fill4, reason: "cells_with_two_signal_ports: 0 signal ports"}
+  - {id: asymmetric_inputs_swapped, cell: iltri_stagectl_x1, reason: "cells_with_stacked_inputs: no two inputs at different heights of a series stack in its CDL"}

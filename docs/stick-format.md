@@ -145,9 +145,10 @@ One statement a line; `#` starts a comment. The first statement is `cell`.
   shape (wires and via landings together) must reach M2.area (checked after
   the whole file is read).
   Metal2 in a cell carries internal nets and supplies only; pins stay on
-  Metal1. The compiler does not check the net of an `m2` statement:
-  `iltri_slg_facarry_x1`, the one cell that uses Metal2, holds to it (its
-  jumpers carry the internal nets P1, P0 and M, and VSS and VDD). The reason
+  Metal1. The compiler does not check the net of an `m2` statement: the
+  cells that use Metal2 hold to it (`iltri_slg_facarry_x1`: the internal
+  nets P1, P0 and M, and VSS and VDD; `iltri_stagectl_x1`: the internal nets
+  A, C and GB, and VSS and VDD). The reason
   is the LEF: a pin is the Metal1 shape under its `pin` statement; the LEF
   step writes every Metal2 shape as an obstruction (OBS); and the antenna
   areas of each pin follow its net through Metal1, Cont, GatPoly and Activ

@@ -11,3 +11,13 @@ is taken from (`verilog <cell>` or `netlist <cell>`); `PATTERN:` is a Python
 regular expression (multi-line mode) and `REPLACE:` its replacement; the
 substitution is applied to the first match only, and a pattern that matches
 nothing fails the test.
+
+`<fault>-<cell>.yaml` files are deliberate test bugs of another kind: each
+holds a unified diff (`diff:`) over the cell's two sources, its `.py` (the
+`schematic()` part) and its stick file, written by
+`scripts/fault_patches.py`. `tests/test_func.py` applies the diff to a copy of
+the project's sources, writes the copy's CDL from the patched `schematic()`,
+builds and extracts the patched layout, and requires LVS to match and the
+functional check to fail at every corner; the same steps on the unpatched
+copy must pass. `stagectl_pc_ev_swapped-iltri_stagectl_x1.yaml` exchanges PC
+and EV of `iltri_stagectl_x1` in both sources.
