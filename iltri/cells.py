@@ -15,6 +15,7 @@ CELLS = [
     "iltri_slg_and2_x1",
     "iltri_slg_facarry_x1",
     "iltri_cd_x1",
+    "iltri_stagectl_x1",
     "iltri_tap",
     "iltri_fill1",
     "iltri_fill2",

@@ -16,3 +16,13 @@ nothing fails the test.
 (a deliberate test bug on `iltri_cd_x1`): it names two patches,
 `cd_single_rail-iltri_cd_x1.stick.patch` and `cd_single_rail-iltri_cd_x1.cdl.patch`,
 which `tests/test_cd.py` applies to copies of the cell's stick diagram and CDL.
+
+`<fault>-<cell>.yaml` files are deliberate test bugs of another kind: each
+holds a unified diff (`diff:`) over the cell's two sources, its `.py` (the
+`schematic()` part) and its stick file, written by
+`scripts/fault_patches.py`. `tests/test_func.py` applies the diff to a copy of
+the project's sources, writes the copy's CDL from the patched `schematic()`,
+builds and extracts the patched layout, and requires LVS to match and the
+functional check to fail at every corner; the same steps on the unpatched
+copy must pass. `stagectl_pc_ev_swapped-iltri_stagectl_x1.yaml` exchanges PC
+and EV of `iltri_stagectl_x1` in both sources.
