@@ -3,6 +3,8 @@
 #   make all     - every cell and view: GDS, CDL, LEF, extraction and the functional
 #                  check, the hold check of the dynamic cells (build/reports/hold.json),
 #                  Liberty (typ, slow) and its independent re-simulation,
+#                  the pipeline check of the control cells (build/reports/pipeline.json)
+#                  and the loading check (build/reports/loading.json),
 #                  Verilog, the routed block, the kit's
 #                  DRC of every target in one run (verdicts in build/reports/drc.json)
 #                  and the kit's LVS of every cell and row, at most JOBS runs at once
@@ -35,7 +37,7 @@ TEST_JOBS ?= auto
 TEST_DIST ?= loadgroup
 TIMED := scripts/timed
 
-.PHONY: setup all gds cdl lef extract func hold liberty resim verilog block keeper datasheet kitcmp drc lvs test unmet \
+.PHONY: setup all gds cdl lef extract func hold liberty resim verilog block keeper pipeline loading datasheet kitcmp drc lvs test unmet \
         commit-views clean
 
 setup: $(VENV)/.done build/venv-hdl21/.done
@@ -48,7 +50,7 @@ build/venv-hdl21/.done: scripts/setup_hdl21.sh
 	$(TIMED) venv-hdl21 -- bash scripts/setup_hdl21.sh build/venv-hdl21
 	touch $@
 
-all: gds cdl lef extract func hold liberty resim verilog block keeper datasheet kitcmp drc lvs
+all: gds cdl lef extract func hold liberty resim verilog block keeper pipeline loading datasheet kitcmp drc lvs
 
 gds: setup
 	$(TIMED) gds -- $(PY) -m iltri.layout --out build/gds --png
@@ -85,6 +87,16 @@ block: gds cdl lef
 # the delay cost of each DR-SLG gate's full keeper, printed on its datasheet
 keeper: extract
 	$(TIMED) keeper -- $(PY) -m iltri.keeper --jobs $(JOBS)
+
+# the control cells in a 4-stage PD-Hybrid pipeline of extracted cells, fast
+# and slow sink, typ and slow (section 4.3, pipeline_check): build/reports/pipeline.json
+pipeline: extract liberty
+	$(TIMED) pipeline -- $(PY) -m iltri.pipeline --jobs $(JOBS)
+
+# the delay of the SLG gates' dynamic nodes with and without the detector
+# attached (section 7, the thesis's loading check): build/reports/loading.json
+loading: extract liberty
+	$(TIMED) loading -- $(PY) -m iltri.loading --jobs $(JOBS)
 
 datasheet: gds lef liberty cdl keeper
 	$(TIMED) datasheet -- $(PY) -m iltri.datasheet
