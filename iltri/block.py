@@ -14,12 +14,18 @@ the cell's outputs paired in PORTS order with its inputs not shared); inputs
 in `BLOCK["shared"]` are block inputs shared by every instance of every cell
 with an input of that name, split into nets of at most `max_fanout` loads;
 every other input is a block input of its own; every output of a chain's last
-instance is a block output; other outputs not chained are left open. A
-dynamic node read by a completion detector (`liberty.detector_pins`: the SLG
-gates' XT and XF) is left open on every instance, the last too: its
-max_capacitance is the stated load of one detector input (Iltri
-specification, section 3.5), below the block's output load, and the library
-has no completion detector yet to connect it to. Taps by
+instance is a block output; other outputs not chained are left open. A cell
+whose BLOCK has `reads` ({"cells": [...], "pins": {input: output}, "next":
+{input: output}}) has one instance per entry of cells ("name" for a cell's
+first instance, "name:j" for its instance j), instance k reading the outputs
+of the instance cells[k] names (`pins`) and of cells[k+1] (`next`; on the
+last instance that input is a block input): the completion
+detector reads each DR-SLG gate's first instance's XT and XF, and the stage
+controller reads its own stage's detector (S) and the next one's (T), as in
+a PD-Hybrid pipeline. A dynamic node that no detector reads
+(`liberty.detector_pins`: the SLG gates' XT and XF of the other instances)
+is left open: its max_capacitance is the stated load of one detector input
+(Iltri specification, section 3.5), below the block's output load. Taps by
 `tapcell`; the rest of each row by `filler_placement` with every fill cell,
 widest first. Kind `tie`: each output drives one input that would otherwise be
 a block input; kind `decap`: instances with the supplies only, placed by the
@@ -76,7 +82,7 @@ TRACK_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 # tapcell (tap) or by filler_placement (fill). Any other kind has no place.
 KINDS = ("logic", "tie", "decap", "tap", "fill")
 NETLIST_KINDS = ("logic", "tie", "decap")
-BLOCK_KEYS = {"instances", "chain", "shared"}
+BLOCK_KEYS = {"instances", "chain", "shared", "reads"}
 
 
 class BlockError(RuntimeError):
@@ -160,7 +166,19 @@ def block_data(name: str) -> dict:
                          f"inputs {free}")
     if mod.KIND != "logic" and (chain or shared or (mod.KIND == "tie" and ins)):
         raise BlockError(f"{name}: a {mod.KIND} cell takes no chain, shared or inputs")
-    return {"instances": n, "chain": chain, "shared": shared, "ins": ins, "outs": outs}
+    reads = b.get("reads")
+    if reads is not None:
+        if (not isinstance(reads, dict) or set(reads) - {"cells", "pins", "next"}
+                or not reads.get("cells") or not reads.get("pins")):
+            raise BlockError(f"{name}: BLOCK reads {reads!r} is not {{cells, pins[, next]}}")
+        fed = list(reads["pins"]) + list(reads.get("next", {}))
+        if not set(fed) <= set(ins) or len(set(fed)) != len(fed) or set(fed) & set(shared):
+            raise BlockError(f"{name}: BLOCK reads feeds {fed}, not distinct unshared inputs of {ins}")
+        if "chain" in b or "instances" in b:
+            raise BlockError(f"{name}: a cell that reads others takes no chain or instances")
+        chain, n = {}, len(reads["cells"])
+    return {"instances": n, "chain": chain, "shared": shared, "ins": ins, "outs": outs,
+            "reads": reads}
 
 
 def lef_macros(path: Path) -> set:
@@ -237,9 +255,29 @@ def plan(names: dict | None = None) -> Plan:
     insts, outs = [], []
     free: list = []             # (instance index, pin): inputs that become block inputs
     shared: dict = {}           # shared input name -> [(instance index, pin)]
-    for cell in [n for k in NETLIST_KINDS for n in kinds[k]]:
-        b, tie = block_data(cell), cell in kinds["tie"]
+    order = [n for k in NETLIST_KINDS for n in kinds[k]]
+    data = {cell: block_data(cell) for cell in order}
+    read: dict = {}             # (cell, instance, pin) -> True: an output another cell reads
+
+    def source(entry: str) -> tuple[str, int]:
+        src, _, idx = entry.partition(":")
+        return src, int(idx or 0)
+
+    for cell, b in data.items():
+        for entry in (b["reads"] or {}).get("cells", []):
+            src, idx = source(entry)
+            if src not in data or order.index(src) > order.index(cell):
+                raise BlockError(f"{cell}: BLOCK reads {src}, not a logic cell listed before it")
+            if not 0 <= idx < data[src]["instances"]:
+                raise BlockError(f"{cell}: BLOCK reads {entry}: no such instance")
+            for o in list(b["reads"]["pins"].values()) + list(b["reads"].get("next", {}).values()):
+                if o not in data[src]["outs"]:
+                    raise BlockError(f"{cell}: BLOCK reads {src}.{o}, not an output")
+                read[(src, idx, o)] = True
+    for cell in order:
+        b, tie = data[cell], cell in kinds["tie"]
         into = {i: o for o, i in b["chain"].items()}
+        rd = b["reads"] or {}
         for k in range(b["instances"]):
             name, conns = f"{short(cell)}_{k}", {}
             prev, last = f"{short(cell)}_{k - 1}", k == b["instances"] - 1
@@ -248,12 +286,22 @@ def plan(names: dict | None = None) -> Plan:
                     shared.setdefault(p, []).append((len(insts), p))
                 elif k and p in into:
                     conns[p] = f"{prev}_{into[p]}"
+                elif p in rd.get("pins", {}):
+                    src, idx = source(rd["cells"][k])
+                    conns[p] = f"{short(src)}_{idx}_{rd['pins'][p]}"
+                elif p in rd.get("next", {}) and not last:
+                    src, idx = source(rd["cells"][k + 1])
+                    conns[p] = f"{short(src)}_{idx}_{rd['next'][p]}"
                 else:
                     free.append((len(insts), p))
             dets = set(liberty.detector_pins(cell, cell_module(cell)))
             for p in b["outs"]:
-                if p in dets and p not in b["chain"]:
-                    continue    # a dynamic node: left open (see the module doc)
+                if read.get((cell, k, p)):
+                    conns[p] = f"{name}_{p}"     # read by another cell's instance
+                    if not last:
+                        continue
+                elif p in dets and p not in b["chain"]:
+                    continue    # a dynamic node no detector reads: left open (see the module doc)
                 if last or tie or p in b["chain"]:
                     conns[p] = f"{name}_{p}"
                 if last and not tie:

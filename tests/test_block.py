@@ -444,3 +444,43 @@ def test_signoff_sources_hold_what_the_cells_gds_is_made_from():
     want = set(fresh.cell_sources(CELLS)) | set(fresh.module_sources("iltri.layout"))
     assert want <= srcs, sorted(map(str, want - srcs))
     assert any(p.suffix == ".stick" for p in srcs)
+
+
+def test_reads_wire_a_reader_to_the_cells_it_names(monkeypatch):
+    """A cell whose BLOCK `reads` others gets one instance per entry, each
+    reading the named instance's outputs (`pins`) and the next entry's
+    (`next`; the last instance's such input is a block input); the outputs
+    read are nets, not open and not block outputs unless on a last instance."""
+    src = _cell("logic", [("A", "input"), ("Y", "output"), ("Z", "output")],
+                BLOCK={"instances": 2, "chain": {"Y": "A"}})
+    det = _cell("logic", [("I", "input"), ("D", "output")],
+                BLOCK={"reads": {"cells": ["iltri_src_x1", "iltri_src_x1:1"], "pins": {"I": "Z"}}})
+    ctl = _cell("logic", [("S", "input"), ("T", "input"), ("O", "output")],
+                BLOCK={"reads": {"cells": ["iltri_det_x1:0", "iltri_det_x1:1"], "pins": {"S": "D"},
+                                 "next": {"T": "D"}}})
+    _with_cells(monkeypatch, {"iltri_src_x1": src, "iltri_det_x1": det, "iltri_ctl_x1": ctl})
+    p = block.plan()
+    conns = {name: c for _, name, c in p.insts}
+    assert conns["det_x1_0"]["I"] == "src_x1_0_Z" == conns["src_x1_0"]["Z"]
+    assert conns["det_x1_1"]["I"] == "src_x1_1_Z"
+    assert conns["ctl_x1_0"]["S"] == "det_x1_0_D" and conns["ctl_x1_0"]["T"] == "det_x1_1_D"
+    assert conns["ctl_x1_1"]["S"] == "det_x1_1_D" and conns["ctl_x1_1"]["T"] in p.ins
+    assert "src_x1_0_Z" not in p.outs and "det_x1_0_D" not in p.outs
+    ports, insts = block.parse_routed_verilog(block.verilog(p))
+    assert block.netlist_problems(ports, insts, routed=False) == []
+
+
+@pytest.mark.parametrize("reads", [
+    {"cells": ["iltri_src_x1"], "pins": {"I": "A"}},            # an input, not an output
+    {"cells": ["iltri_src_x1:5"], "pins": {"I": "Z"}},          # no such instance
+    {"cells": ["iltri_nokit_x1"], "pins": {"I": "Z"}},          # no such cell
+    {"cells": ["iltri_src_x1"], "pins": {"Q": "Z"}},            # not an input of the reader
+    {"cells": ["iltri_src_x1"]},                                # no pins
+    {"cells": ["iltri_src_x1"], "pins": {"I": "Z"}, "colour": 1},
+])
+def test_bad_reads_fail(monkeypatch, reads):
+    src = _cell("logic", [("A", "input"), ("Z", "output")])
+    det = _cell("logic", [("I", "input"), ("D", "output")], BLOCK={"reads": reads})
+    _with_cells(monkeypatch, {"iltri_src_x1": src, "iltri_det_x1": det})
+    with pytest.raises(block.BlockError):
+        block.plan()

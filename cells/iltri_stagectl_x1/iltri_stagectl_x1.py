@@ -205,3 +205,10 @@ def schematic():
         MPG = mos("p", 640)(d=GB, g=G, s=VDD, b=VDD)
 
     return iltri_stagectl_x1
+
+
+# The routed block (Iltri specification, section 4.7): two controllers as in
+# a PD-Hybrid pipeline, each reading its own stage's detector (S) and the
+# next stage's (T; the last one's T is a block input).
+BLOCK = {"reads": {"cells": ["iltri_cd_x1:0", "iltri_cd_x1:1"], "pins": {"S": "S"},
+                   "next": {"T": "S"}}}
