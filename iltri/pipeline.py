@@ -490,6 +490,38 @@ def report() -> dict:
     return data
 
 
+def problems(data: dict) -> list[str]:
+    """What the report shows failed or missing: per run, its verdict, every
+    stage's tokens against the pattern and its figures; per corner, the
+    equations. Empty when the check passed."""
+    out = []
+    want_pat = "".join(map(str, pattern(int(params()["tokens"]))))
+    for c in params()["corners"]:
+        for sk in sinks():
+            key = f"{c}_{sk}"
+            r = data.get("runs", {}).get(key)
+            if r is None:
+                out.append(f"{key}: no run")
+                continue
+            if not r.get("ok"):
+                out.append(f"{key}: failed")
+            if r.get("pattern") != want_pat:
+                out.append(f"{key}: pattern {r.get('pattern')} is not the specification's {want_pat}")
+            stages = r.get("per_stage", {})
+            if sorted(int(k) for k in stages) != list(range(int(params()["stages"]) + 1)):
+                out.append(f"{key}: stages {sorted(stages)}")
+            for st, v in stages.items():
+                if v.get("tokens") != want_pat or v.get("why"):
+                    out.append(f"{key} stage {st}: {v.get('tokens')} {v.get('why', '')}".rstrip())
+            if not all(isinstance(r.get(f), (int, float)) and r[f] > 0
+                       for f in ("cycle_ns", "latency_ns", "cycle_min_ns", "cycle_max_ns")):
+                out.append(f"{key}: no cycle time or latency")
+        e = data.get("equations", {}).get(c)
+        if not e or not all(isinstance(e.get(f), (int, float)) and e[f] > 0 for f in ("eq3_2_ns", "eq3_8_ns")):
+            out.append(f"{c}: no cycle time from the equations")
+    return out
+
+
 def text_report(data: dict) -> str:
     o = ["Pipeline check (Iltri specification, section 4.3, pipeline_check)",
          f"run: {data['command']} at commit {data.get('commit', '?')}, {data['date']}", ""]

@@ -224,6 +224,7 @@ def test_read_waves_missing_fails(tmp_path):
 
 def test_report_passes_every_run():
     data = P.report()
+    assert P.problems(data) == []
     for key, r in data["runs"].items():
         assert r["ok"], (key, r["per_stage"])
         assert r["pattern"] == "".join(map(str, P.pattern(16)))
@@ -236,6 +237,32 @@ def test_report_passes_every_run():
         slow, fast = data["runs"][f"{c}_slow"], data["runs"][f"{c}_fast"]
         assert slow["cycle_ns"] > 2 * P.sinks()["slow"] * 0.5
         assert fast["cycle_ns"] < slow["cycle_ns"]
+
+
+@pytest.mark.parametrize("key", ["typ_fast", "typ_slow", "slow_fast", "slow_slow"])
+@pytest.mark.parametrize("damage", ["stage_token", "verdict", "figure"])
+def test_one_run_failing_is_found_alone(key, damage):
+    """A copy of the report with one run damaged (one stage's tokens, its
+    verdict or its cycle time) shows that run alone."""
+    import copy
+    data = copy.deepcopy(P.report())
+    r = data["runs"][key]
+    if damage == "stage_token":
+        r["per_stage"]["2"]["tokens"] = r["pattern"][:-1]
+    elif damage == "verdict":
+        r["ok"] = False
+    else:
+        r.pop("cycle_ns")
+    got = P.problems(data)
+    assert got and all(g.startswith(key) for g in got), got
+
+
+@pytest.mark.parametrize("cn", ["typ", "slow"])
+def test_equations_missing_at_one_corner_is_found(cn):
+    import copy
+    data = copy.deepcopy(P.report())
+    data["equations"].pop(cn)
+    assert P.problems(data) == [f"{cn}: no cycle time from the equations"]
 
 
 def test_report_missing_fails(tmp_path, monkeypatch):
