@@ -597,9 +597,9 @@ def main(argv=None) -> int:
     txt = text_report(data)
     report_path().with_suffix(".txt").write_text(txt)
     print(txt, end="")
-    bad = [k for k, r in data["runs"].items() if not r["ok"]]
+    bad = problems(data)
     if bad:
-        print(f"pipeline: failed {bad}", file=sys.stderr)
+        print("pipeline: " + "; ".join(bad), file=sys.stderr)
         return 1
     return 0
 
