@@ -83,6 +83,8 @@ A new cell is its two sources in `cells/<name>/` and one line in
 | Verilog | `python3 -m iltri.verilog` | `iltri/verilog.py` | model with specify delays from the Liberty file |
 | block | `python3 -m iltri.block` | `iltri/block.py`, `flow/block/` | OpenROAD place and route with the specification's SDC, derates, limits and RC; DRC and LVS of the merged GDS |
 | keeper | `python3 -m iltri.keeper` | `iltri/keeper.py` | the delay cost of each DR-SLG gate's full keeper: EV to the output on the extracted netlist as drawn and with the keeper's output-gated devices taken out, every valid code, the slowest (report in `build/reports/keeper.json`, printed on the datasheet) |
+| pipeline | `python3 -m iltri.pipeline --jobs N` | `iltri/pipeline.py` | the control cells in a 1-bit, `pipeline_check.stages`-stage PD-Hybrid pipeline of extracted cells (gate `iltri_slg_and2_x1` as a buffer, `iltri_cd_x1`, `iltri_stagectl_x1`, `iltri_buf_x2` on PC and EV), a source that presents the next token when acknowledged, a fast and a slow sink, typ and slow: every stage passes the token pattern in order, no glitch, no invalid code; cycle time and latency, and the thesis's equations 3.2 and 3.8 from the cells' Liberty (report in `build/reports/pipeline.json`, `pipeline.txt`) |
+| loading | `python3 -m iltri.loading --jobs N` | `iltri/loading.py` | the delay of each DR-SLG gate's XT and XF from PC and EV on the extracted netlists, without the detector, with `iltri_cd_x1` attached and with five times its input capacitance, typ and slow (report in `build/reports/loading.json`, `loading.txt`) |
 | datasheets | `python3 -m iltri.datasheet` | `iltri/datasheet.py` | one-page datasheets (section 3.6) from the committed Liberty, LEF, CDL and GDS; figures checked against the Liberty |
 | kit ratios | `python3 -m iltri.kitcmp` | `iltri/kitcmp.py` | Iltri/kit ratios of area, delay and energy (section 8) |
 | not a kit cell | `python3 -m iltri.kitxor` | `iltri/kitxor.py` | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell |
@@ -187,3 +189,23 @@ specification not yet built or met, each with its reason. CI prints it.
   cells at the slow corner and reports each node's lowest 1 against its
   output inverter's switching threshold (`build/reports/hold.txt`); with the
   full keeper the weak feedback PMOS pulls the node back up afterwards.
+- **Pipeline check** (`iltri/pipeline.py`): the source and the sink are
+  ngspice's XSPICE event-driven models, not cells: the source is a state
+  machine (`d_state`) clocked by stage 1's acknowledge, whose rails are ideal
+  ramps of 30 ps; the sink's acknowledge is the OR of the last stage's rails,
+  at once (fast) or through an ideal delay line of `slow_ack_ns` (slow: each
+  edge of the acknowledge follows the data by that time). The missing
+  neighbours' loads (a controller's T on stage 1's detector, a gate's data
+  input on the last stage's QT/QF) are capacitors of the cells' Liberty pin
+  capacitance. A rail counts high above 0.8 VDD and low below 0.2 VDD, as in
+  the functional check; every dynamic node starts precharged. The run
+  length is set by the token count: (tokens + stages) x (2 x the sink's
+  acknowledge time + 3 ns).
+- **Stage controller** (`iltri_stagectl_x1`): the stale-acknowledge guard
+  T' of the thesis's Table 3.2 as a symmetric C-element of S and not-T
+  deadlocked in the project's schematic-level pipeline run against the fast
+  sink (it acknowledges before the stage's own detector fires); the cell
+  holds the precharge state and the guard in two asymmetric C-elements (its
+  docstring), and the pipeline check passes it with both sinks.
+- **Loading check** (`iltri/loading.py`): PC and EV are ideal ramps of the
+  datasheet's transition; the figures are each gate's slowest valid code.
