@@ -31,6 +31,14 @@ The environment, in ngspice's XSPICE event-driven models:
 All dynamic nodes start precharged (.ic at VDD), so every controller starts
 in evaluate with its guard armed (S and T low).
 
+A PD-Hybrid stage relies on its predecessor taking its data back to spacer
+before the stage has precharged and gone back to evaluate (section 3.2.4 of
+the thesis: the predecessor precharges on the same acknowledge); the source
+does so at once. A source that held its data past that point would have the
+stage evaluate the same token twice (a run of the project's with the source
+answering the acknowledge 5 ns late in both directions doubled every
+token); the environment of a pipeline built from these cells must meet it.
+
 The judgement (`judge`): a rail is high above HIGH_FRAC x VDD and low below
 LOW_FRAC x VDD; a token at a stage is a rail rising from low to high while
 the other rail is low; a rail that leaves low and comes back without reaching
@@ -141,10 +149,13 @@ def signals(stages: int) -> list[str]:
 
 
 def deck(corner_name: str, ack_ns: float, nets: dict[str, str], caps: dict[str, float],
-         stages: int, tokens: int) -> str:
+         stages: int, tokens: int, source_ns: float = 0.0) -> str:
     """The whole deck: the cells' subcircuits (`nets`, cell -> text), the
     pipeline, source, sink, initial state and the transient writing
-    `wave.txt`."""
+    `wave.txt`. With `source_ns` the source still goes to spacer at once when
+    stage 1 acknowledges, but presents its next token only `source_ns` after
+    the acknowledge falls (an ideal delay line), so that stage 1 waits in
+    evaluate for its data."""
     vdd = float(corner(corner_name)["vdd_v"])
     L = [f"* pipeline_check: {stages} stages, {tokens} tokens, {corner_name}, sink {ack_ns} ns",
          header(corner_name)]
@@ -166,6 +177,7 @@ def deck(corner_name: str, ack_ns: float, nets: dict[str, str], caps: dict[str, 
           f"Cq_t_stage5 q{stages}t 0 {caps['gate_AT']:.6g}p",
           f"Cq_f_stage5 q{stages}f 0 {caps['gate_AF']:.6g}p"]
     thr = vdd / 2
+    gate = "go" if not source_ns else "go late_n"
     L += [f".model adcb adc_bridge(in_low={thr:.6g} in_high={thr:.6g} rise_delay=1e-12 fall_delay=1e-12)",
           f".model dacb dac_bridge(out_low=0 out_high={vdd:.6g} t_rise={SOURCE_EDGE_PS}p "
           f"t_fall={SOURCE_EDGE_PS}p)",
@@ -178,10 +190,14 @@ def deck(corner_name: str, ack_ns: float, nets: dict[str, str], caps: dict[str, 
           "Aack [s1] [ackd] adcb", "Aone one pu1", "Arst rst pd1",
           "Asrc [one] ackd rst [bit vld] src", "Aackn ackd ackn inv1", "Abitn bit bitn inv1",
           f"Vgo go_a 0 PWL(0 0 {START_NS}n 0 {START_NS + 0.01:.6g}n {vdd:.6g})", "Ago [go_a] [go] adcb",
-          "Adt [bit vld ackn go] dt and1", "Adf [bitn vld ackn go] df and1",
+          f"Adt [bit vld ackn {gate}] dt and1", f"Adf [bitn vld ackn {gate}] df and1",
           "Adac [dt df] [q0t q0f] dacb",
           # sink: acknowledge = valid data at the last stage, after ack_ns
           f"Asnk [q{stages}t q{stages}f] [vt vf] adcb", "Asnkv [vt vf] snkv or1"]
+    if source_ns:
+        L += ["Esrc_in src_in 0 s1 0 0.5", "Rsrc_s src_in src_a 50",
+              f"Tsrc src_a 0 src_b 0 Z0=50 TD={source_ns:.6g}n", "Rsrc_t src_b 0 50",
+              "Esrc_out ack_late 0 src_b 0 4", "Alate [ack_late] [lated] adcb", "Alaten lated late_n inv1"]
     last = f"s{stages + 1}"
     if ack_ns == 0:
         L.append(f"Adac2 [snkv] [{last}] dacb")
@@ -189,7 +205,7 @@ def deck(corner_name: str, ack_ns: float, nets: dict[str, str], caps: dict[str, 
         L += ["Adac2 [snkv] [vlda] dacb", "Rsnk_s vlda sin 50", f"Tsnk sin 0 sout 0 Z0=50 TD={ack_ns:.6g}n",
               "Rsnk_t sout 0 50", f"Esnk {last} 0 sout 0 2"]
     L.append(".ic " + " ".join(f"v(x{s}t)={vdd:.6g} v(x{s}f)={vdd:.6g}" for s in range(1, stages + 1)))
-    stop = run_length_ns(tokens, stages, ack_ns)
+    stop = run_length_ns(tokens, stages, ack_ns + source_ns)
     L += [".option method=gear", ".control", "set wr_singlescale", "set wr_vecnames",
           f"tran {TSTEP_NS}n {stop:.6g}n 0 {TMAX_NS}n",
           "wrdata wave.txt " + " ".join(f"v({n})" for n in signals(stages)),
@@ -332,7 +348,7 @@ def neighbour_caps(corner_name: str) -> dict:
 
 
 def run_case(corner_name: str, sink: str, root: Path, nets: dict | None = None,
-             tokens: int | None = None) -> dict:
+             tokens: int | None = None, source_ns: float = 0.0) -> dict:
     """One run: build the deck (with `nets` replacing some cells' extracted
     subcircuits, e.g. a damaged copy; `tokens` other than the
     specification's for a second, independent run), simulate, judge, time."""
@@ -342,12 +358,12 @@ def run_case(corner_name: str, sink: str, root: Path, nets: dict | None = None,
     ack = sinks()[sink]
     subs = {c: cell_netlist(c, corner_name)[0] for c in CELLS_USED}
     subs.update(nets or {})
-    folder = Path(root) / f"{corner_name}_{sink}" if tokens == int(p["tokens"]) else \
-        Path(root) / f"{corner_name}_{sink}_{tokens}"
+    folder = Path(root) / (f"{corner_name}_{sink}" if tokens == int(p["tokens"]) and not source_ns
+                           else f"{corner_name}_{sink}_{tokens}_src{source_ns:g}")
     folder.mkdir(parents=True, exist_ok=True)
     want = pattern(tokens)
     (folder / "source.tab").write_text(source_table(want))
-    text = deck(corner_name, ack, subs, neighbour_caps(corner_name), stages, tokens)
+    text = deck(corner_name, ack, subs, neighbour_caps(corner_name), stages, tokens, source_ns)
     t0 = time.monotonic()
     run(text, folder, [], name="pipeline")
     wall = time.monotonic() - t0
@@ -356,8 +372,9 @@ def run_case(corner_name: str, sink: str, root: Path, nets: dict | None = None,
     vdd = float(corner(corner_name)["vdd_v"])
     streams = {s: decode(t, v[f"q{s}t"], v[f"q{s}f"], vdd) for s in range(0, stages + 1)}
     verdict = judge(streams, want)
-    out = {"corner": corner_name, "sink": sink, "ack_ns": ack, "stages": stages, "tokens": tokens,
-           "pattern": "".join(map(str, want)), "run_ns": run_length_ns(tokens, stages, ack),
+    out = {"corner": corner_name, "sink": sink, "ack_ns": ack, "source_ns": source_ns,
+           "stages": stages, "tokens": tokens,
+           "pattern": "".join(map(str, want)), "run_ns": run_length_ns(tokens, stages, ack + source_ns),
            "deck": str(folder / "pipeline.cir"), "wall_s": round(wall, 1),
            "ok": verdict["ok"], "per_stage": verdict["stages"]}
     if verdict["ok"]:

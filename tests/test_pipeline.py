@@ -301,6 +301,16 @@ def test_second_run_with_other_token_count_agrees(tmp_path):
     assert r["latency_ns"] == pytest.approx(ref["latency_ns"], rel=0.05)
 
 
+def test_stages_wait_for_a_slow_source(tmp_path):
+    """Beyond the specification's cases: a source that answers stage 1's
+    acknowledge only after the slow sink's time, so that stage 1 waits in
+    evaluate for each token (8 tokens, fast sink, slow corner): every token
+    passes."""
+    r = P.run_case("slow", "fast", tmp_path, tokens=8, source_ns=P.sinks()["slow"])
+    assert r["ok"], r["per_stage"]
+    assert r["cycle_ns"] > P.sinks()["slow"]
+
+
 # --- The planted faults (tests/cases/pipeline) ------------------------------------------
 
 def apply_case(netlist: str, case: dict) -> str:
