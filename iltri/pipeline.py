@@ -568,11 +568,29 @@ GAP_NOTE = (
     "Why the equations and the run differ: equation 3.2 (the thesis's section 3.2.3) is derived "
     "for the EA-Hybrid style, whose detector reads a stage's inputs; it leaves out three steps "
     "of the PD-Hybrid loop (the next stage's evaluation to its dynamic node, the stage's "
-    "precharge and the PC buffer's falling edge), so it falls short of the run. Equation 3.8 "
-    "adds them; it still sums single arcs from tables made with ideal neighbours, where the run "
-    "has every cell's real load and the edges' real shapes, and in the run the EV path and the "
-    "PC path overlap (EV rises through one inverter and a buffer while PC rises through the "
-    "controller's complex gate), which no sum of delays along one path shows.")
+    "precharge to its dynamic node and the PC buffer's falling edge), so it falls short of the "
+    "run. Equation 3.8 sums all nine arcs of the loop, each from a table made with one input "
+    "moving and ideal sources and loads, at the load it drives here and the transition of the "
+    "edge before it; it differs from the run by the shapes of the real edges and by the "
+    "conditions chosen (the controller's PC rising with T still high).")
+
+
+# The measured cycle time (fast sink) against equation 3.8 from the Liberty:
+# 3.7 % (typ) and 3.3 % (slow) apart in the project's run of 2026-12-17 with
+# the extracted cells; 15 % still finds a factor of 2 and a missing term.
+CYCLE_VS_EQ38_REL = 0.15
+
+
+def cycle_vs_equation(data: dict) -> list[str]:
+    """Each corner whose fast-sink cycle time lies past CYCLE_VS_EQ38_REL of
+    equation 3.8 (either side)."""
+    bad = []
+    for cn in params()["corners"]:
+        run_ = data["runs"][f"{cn}_fast"]
+        eq = data["equations"][cn]["eq3_8_ns"]
+        if not abs(run_["cycle_ns"] - eq) <= CYCLE_VS_EQ38_REL * eq:
+            bad.append(f"{cn}: cycle {run_['cycle_ns']:.4g} ns against equation 3.8's {eq:.4g} ns")
+    return bad
 
 
 def main(argv=None) -> int:

@@ -352,6 +352,25 @@ def test_fault_cases_are_in_the_specifications_catalogue():
         assert yaml.safe_load(p.read_text())["fault"] in ids
 
 
+def test_cycle_time_against_equation_3_8():
+    """The measured cycle time (fast sink) against the thesis's equation 3.8
+    summed from the cells' own Liberty, an independent estimate."""
+    assert P.cycle_vs_equation(P.report()) == []
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("cn", ["typ", "slow"])
+def test_cycle_just_past_the_equation_fails_alone(cn, side):
+    import copy
+    data = P.report()
+    eq = data["equations"][cn]["eq3_8_ns"]
+    for frac, fails in ((P.CYCLE_VS_EQ38_REL * 1.01, True), (P.CYCLE_VS_EQ38_REL * 0.99, False)):
+        d = copy.deepcopy(data)
+        d["runs"][f"{cn}_fast"]["cycle_ns"] = eq * (1 + side * frac)
+        got = [g.split(":")[0] for g in P.cycle_vs_equation(d)]
+        assert got == ([cn] if fails else []), (frac, got)
+
+
 # --- The thesis's equations from the Liberty -----------------------------------------------
 
 @pytest.mark.parametrize("when,levels,ok", [
