@@ -74,3 +74,10 @@ def schematic():
     mod.add(mos("p", 740)(d=mod.S, g=mod.XT, s=mod.VDD, b=mod.VDD), name="MP1")
     mod.add(mos("p", 740)(d=mod.S, g=mod.XF, s=mod.VDD, b=mod.VDD), name="MP2")
     return mod
+
+
+# The routed block (Iltri specification, section 4.7): one detector on the
+# dynamic nodes of each DR-SLG gate's first instance, as in a PD-Hybrid stage
+# (the other instances' XT/XF stay open).
+BLOCK = {"reads": {"cells": ["iltri_slg_and2_x1", "iltri_slg_facarry_x1"],
+                   "pins": {"XT": "XT", "XF": "XF"}}}
