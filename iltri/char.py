@@ -59,6 +59,7 @@ from __future__ import annotations
 
 import argparse
 import hashlib
+import itertools
 import json
 import math
 import re
@@ -139,30 +140,187 @@ def outputs(cell: str) -> list[str]:
 
 
 def leakage_deck(cell: str, sub: str, corner_name: str, state: dict,
-                 levels: dict) -> tuple[str, list[str]]:
+                 levels: dict, internal: dict | None = None) -> tuple[str, list[str]]:
     """The DC operating point of a state: inputs held, each output started
-    (.nodeset) at the level the transient left it, every source's current."""
+    (.nodeset) at the level the transient left it, and each internal node of
+    `internal` ({node: (net in the subcircuit, level)}, a state-holding
+    cell's held state) likewise; every source's current."""
     c = corner(corner_name)
     vdd = float(c["vdd_v"])
+    internal = internal or {}
     ports = [("0" if d == "ground" else "vdd" if d == "power" else f"n_{p.lower()}")
              for p, d in cell_module(cell).PORTS]
     lines = [f"* {cell} {corner_name}: leakage of {state_when(state)}", header(corner_name), sub,
              "Vvdd vdd 0 {vdd}", f"Xdut {' '.join(ports)} {cell}"]
     lines += [f"V_{p} n_{p.lower()} 0 {v * vdd:.6g}" for p, v in state.items()]
-    lines.append(".nodeset " + " ".join(f"v(n_{p.lower()})={v:.6g}" for p, v in levels.items()))
-    names = ["i_vdd"] + [f"i_{p.lower()}" for p in state] + [f"o_{p.lower()}" for p in levels]
+    lines.append(".nodeset " + " ".join([f"v(n_{p.lower()})={v:.6g}" for p, v in levels.items()]
+                                        + [f"v(xdut.{net})={v:.6g}" for net, v in internal.values()]))
+    names = (["i_vdd"] + [f"i_{p.lower()}" for p in state] + [f"o_{p.lower()}" for p in levels]
+             + [f"h_{n.lower()}" for n in internal])
     lines += [".control", "op", "let i_vdd = i(vvdd)"]
     lines += [f"let i_{p.lower()} = i(v_{p.lower()})" for p in state]
     lines += [f"let o_{p.lower()} = v(n_{p.lower()})" for p in levels]
+    lines += [f"let h_{n.lower()} = v(xdut.{net})" for n, (net, _) in internal.items()]
     lines += [f"print {n}" for n in names] + [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
 def arc_when(cell: str, arc: dict) -> str:
-    """The other inputs' values while the arc's input moves (empty for a
-    one-input cell: its groups carry no `when`)."""
+    """The arc's Liberty condition: its own `when` where the arc gives one
+    (a state-holding cell's condition on pins and internal nodes; "" for an
+    arc that holds in every state), else the other inputs' values while the
+    arc's input moves (empty for a one-input cell: its groups carry no
+    `when`)."""
+    if arc.get("when") is not None:
+        w = arc["when"].strip()
+        names = set(inputs(cell)) | set(internal_nodes(cell))
+        for t in (w.split("&") if w else []):
+            n = t.strip().lstrip("!")
+            if n not in names or n == arc["pin"]:
+                raise SimError(f"{cell}: arc {arc['pin']} {arc['edge']}: when term {t!r} is not "
+                               "another input or an internal node")
+        return w
     st = arc["setup"][-1]
     return "&".join(p if st[p] else f"!{p}" for p in inputs(cell) if p != arc["pin"])
+
+
+# --- A state-holding cell's internal nodes ----------------------------------------
+
+def internal_nodes(cell: str) -> list[str]:
+    """The cell's internal nodes named in its state table (INTERNAL_NODES);
+    none for a cell without one."""
+    return list(getattr(cell_module(cell), "INTERNAL_NODES", []) or [])
+
+
+def held_nodes(cell: str, states: list[dict]) -> dict:
+    """The internal nodes' values after the input states in turn, by the
+    cell's `next_state` (its state table iterated), from every start state:
+    they must agree (the sequence sets the held state), else SimError. {}
+    for a cell without internal nodes."""
+    nodes = internal_nodes(cell)
+    if not nodes:
+        return {}
+    m = cell_module(cell)
+    order = list(m.STATETABLE["inputs"])
+    ends = set()
+    for start in itertools.product((0, 1), repeat=len(nodes)):
+        cur = tuple(start)
+        for st in states:
+            cur = tuple(int(v) for v in m.next_state(*[st[p] for p in order], *cur))
+        ends.add(cur)
+    if len(ends) != 1:
+        raise SimError(f"{cell}: the input states {states} leave the internal nodes "
+                       f"{nodes} in {sorted(ends)} depending on the start: no held state")
+    return dict(zip(nodes, ends.pop()))
+
+
+def arc_held(cell: str, arc: dict) -> dict:
+    """The internal nodes after an arc's sequence (its setup states, then
+    its edge): the held state whose leakage the arc's state is."""
+    ins = inputs(cell)
+    return held_nodes(cell, [{p: s[p] for p in ins} for s in arc["setup"]] + [final_state(cell, arc)])
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def _si(text: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.strip())
+    if not m:
+        raise SimError(f"not a number: {text!r}")
+    return float(m.group(1)) * _SI[m.group(2)]
+
+
+def _mos_devices(lines: list[str]) -> list[tuple]:
+    """(model, (d, g, s, b), W nm, L nm) of each MOS line (M or X) of a subcircuit body."""
+    out = []
+    for line in lines:
+        tok = line.split()
+        if not tok or tok[0][0] in "*." or tok[0][0].upper() not in "MX":
+            continue
+        if len(tok) < 6 or not tok[5].startswith("sg13_lv_"):
+            raise SimError(f"device line not understood: {line!r}")
+        par = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+        out.append((tok[5], tuple(tok[1:5]), round(_si(par["w"]) * 1e9), round(_si(par["l"]) * 1e9)))
+    return out
+
+
+def _subckt_lines(text: str, name: str) -> tuple[list[str], list[str]]:
+    """Ports and body lines of .subckt `name` (continuation lines joined)."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    ports, body, inside = None, [], False
+    for line in joined:
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == name:
+            ports, inside = tok[2:], True
+        elif tok and tok[0].lower() == ".ends" and inside:
+            inside = False
+        elif inside:
+            body.append(line)
+    if ports is None:
+        raise SimError(f"no .subckt {name}")
+    return ports, body
+
+
+def _net_classes(ports: list[str], devices: list[tuple], rounds: int) -> dict:
+    """Colour refinement of a netlist's nets: ports by name, every other net
+    by its devices (model, W, L, terminal) and the classes of their other
+    terminals, `rounds` times."""
+    nets = {n for _, t, _, _ in devices for n in t} | set(ports)
+    col = {n: (f"port:{n}" if n in ports else "net") for n in nets}
+    for _ in range(rounds):
+        sig = {n: [] for n in nets}
+        for model, (d, g, s, b), w, l in devices:
+            sd = tuple(sorted((col[d], col[s])))
+            key = (model, w, l, col[g], sd, col[b])
+            sig[g].append(("g",) + key)
+            sig[d].append(("sd",) + key)
+            sig[s].append(("sd",) + key)
+            sig[b].append(("b",) + key)
+        col = {n: hashlib.sha1(repr((col[n], sorted(sig[n]))).encode()).hexdigest()[:16]
+               if not col[n].startswith("port:") else col[n] for n in nets}
+    return col
+
+
+def internal_nets(cell: str, sub: str, cdl: Path | None = None) -> dict:
+    """{internal node: its net in the extracted subcircuit `sub`} for each of
+    the cell's INTERNAL_NODES. The extraction names only the port nets; an
+    internal node is the net of the extracted netlist whose devices and
+    neighbours match those of the node of that name in the cell's CDL (the
+    schematic's, committed beside the cell): colour refinement from the
+    ports, the node's class unique in both netlists. The nets named here are
+    the ones that LVS pairs with the schematic's; a node that cannot be
+    told apart raises SimError."""
+    nodes = internal_nodes(cell)
+    if not nodes:
+        return {}
+    from .schematic import committed_cdl
+    path = Path(cdl) if cdl else committed_cdl(cell)
+    if not path.is_file():
+        raise SimError(f"{cell}: CDL not found: {path} (the schematic step writes it)")
+    sp, sb = _subckt_lines(path.read_text(), cell)
+    xp, xb = _subckt_lines(sub, cell)
+    sdev, xdev = _mos_devices(sb), _mos_devices(xb)
+    if sorted((m, w, l) for m, _, w, l in sdev) != sorted((m, w, l) for m, _, w, l in xdev):
+        raise SimError(f"{cell}: the extracted devices differ from the CDL's: no node mapping")
+    rounds = len(sdev) + 2
+    sc, xc = _net_classes(sp, sdev, rounds), _net_classes(xp, xdev, rounds)
+    out = {}
+    for n in nodes:
+        if n not in sc:
+            raise SimError(f"{cell}: internal node {n} not in {path}")
+        same_s = [k for k, v in sc.items() if v == sc[n]]
+        same_x = [k for k, v in xc.items() if v == sc[n]]
+        if len(same_s) != 1 or len(same_x) != 1:
+            raise SimError(f"{cell}: internal node {n} not told apart (schematic {same_s}, "
+                           f"extracted {same_x})")
+        out[n] = same_x[0]
+    return out
 
 
 def final_state(cell: str, arc: dict) -> dict:
@@ -424,10 +582,13 @@ class Bench:
         return out
 
 
-def ideal_deck(cell: str, sub: str, corner_name: str, arc: dict) -> tuple[str, list[str], dict]:
+def ideal_deck(cell: str, sub: str, corner_name: str, arc: dict,
+               nets: dict | None = None) -> tuple[str, list[str], dict]:
     """Every input from an ideal source: the pin ramps over the smallest index
     transition, returns, and ramps again; the charge through its source on
-    the edge and on its return, and the output levels left behind."""
+    the edge and on its return, and the output levels left behind (and the
+    levels of the internal nodes `nets`, {node: net}, of a state-holding
+    cell)."""
     c = corner(corner_name)
     vdd = float(c["vdd_v"])
     ports = cell_module(cell).PORTS
@@ -454,12 +615,20 @@ def ideal_deck(cell: str, sub: str, corner_name: str, arc: dict) -> tuple[str, l
     meas = ["q_edge", "q_back"]
     lines += [f".meas tran q_edge integ i(v_{pin.lower()}) from={t_e:.6g}n to={t_r:.6g}n",
               f".meas tran q_back integ i(v_{pin.lower()}) from={t_r:.6g}n to={t_f:.6g}n"]
+    # the levels left behind: at the end; a state-holding cell's (outputs and
+    # internal nodes) after the arc's own edge, before its return (the held
+    # state after the arc's sequence, which the return may change)
+    t_lv = t_r if nets else stop
     for p in [n for n, d in ports if d == "output"]:
-        lines.append(f".meas tran o_{p.lower()} find v(n_{p.lower()}) at={stop:.6g}n")
+        lines.append(f".meas tran o_{p.lower()} find v(n_{p.lower()}) at={t_lv:.6g}n")
         meas.append(f"o_{p.lower()}")
+    for n, net in (nets or {}).items():
+        lines.append(f".meas tran h_{n.lower()} find v(xdut.{net}) at={t_lv:.6g}n")
+        meas.append(f"h_{n.lower()}")
     lines += [f".option method={METHOD} trtol={TRTOL}",
               f".tran {TSTEP_NS:.4g}n {stop + 0.1:.6g}n 0 {IDEAL_TMAX_NS:.4g}n", ".end"]
-    return "\n".join(lines) + "\n", meas, {"vdd": vdd, "stop": stop, "final": final_state(cell, arc)}
+    return "\n".join(lines) + "\n", meas, {"vdd": vdd, "stop": stop, "final": final_state(cell, arc),
+                                          "held": arc_held(cell, arc) if nets else {}}
 
 
 # --- Jobs --------------------------------------------------------------------
@@ -617,6 +786,9 @@ class Char:
         m = cell_module(cell)
         data = {"name": cell, "kind": m.KIND, "ports": m.PORTS, "area": cell_area(cell),
                 "function": getattr(m, "FUNCTION", {}), "drive": liberty.drive(cell)}
+        if internal_nodes(cell):      # a state-holding cell: its state table (liberty.cell_text)
+            data.update(statetable=m.STATETABLE, internal_nodes=internal_nodes(cell),
+                        state_function=dict(m.STATE_FUNCTION))
         arcs = getattr(m, "ARCS", [])
         if m.KIND != "logic":
             return data
@@ -649,20 +821,32 @@ class Char:
         return data
 
     def _ideal(self, cell, sub, arcs, k):
-        d, meas, info = ideal_deck(cell, sub, self.corner, arcs[k])
+        nets = internal_nets(cell, sub)
+        d, meas, info = ideal_deck(cell, sub, self.corner, arcs[k], nets)
         r = run(d, self.root / cell / f"ideal{k:02d}", meas)
         vdd = info["vdd"]
         levels = {p: r[f"o_{p.lower()}"] for p in outputs(cell)}
-        d, names = leakage_deck(cell, sub, self.corner, info["final"], levels)
+        # a state-holding cell: the transient left each internal node at the
+        # held state's level (the cell's next_state after the arc's sequence)
+        internal = {}
+        for n, want in info["held"].items():
+            got = r[f"h_{n.lower()}"]
+            if abs(got - want * vdd) > LEVEL_TOL * vdd:
+                raise SimError(f"{cell} ideal{k:02d}: internal node {n} ({nets[n]}) at {got:.4g} V "
+                               f"after the arc's sequence, the held state has {n}={want}")
+            internal[n] = (nets[n], got)
+        d, names = leakage_deck(cell, sub, self.corner, info["final"], levels, internal)
         op = run(d, self.root / cell / f"leak{k:02d}", names)
-        for p, v in levels.items():   # the operating point kept the state
-            if abs(op[f"o_{p.lower()}"] - v) > LEVEL_TOL * vdd:
-                raise SimError(f"{cell} leak{k:02d}: {p} at {op[f'o_{p.lower()}']:.4g} V in DC, "
+        kept = [(p, f"o_{p.lower()}", v) for p, v in levels.items()]
+        kept += [(n, f"h_{n.lower()}", v) for n, (_, v) in internal.items()]
+        for p, key, v in kept:   # the operating point kept the state
+            if abs(op[key] - v) > LEVEL_TOL * vdd:
+                raise SimError(f"{cell} leak{k:02d}: {p} at {op[key]:.4g} V in DC, "
                                f"{v:.4g} V after the transient: the state did not hold")
         power = -vdd * op["i_vdd"] - sum(vdd * op[f"i_{p.lower()}"]
                                          for p, v in info["final"].items() if v)
         return {"q_edge": r["q_edge"], "q_back": r["q_back"], "vdd": vdd,
-                "leak_pw": power * 1e12, "final": info["final"]}
+                "leak_pw": power * 1e12, "final": info["final"], "held": info["held"]}
 
 
 def _next_guess(seen: list[tuple[float, float | None]], target: float, guess: float) -> float:
@@ -725,7 +909,7 @@ def ideal_arcs(cell: str, arcs: list[dict]) -> list[int]:
     capacitance) and the first that leaves each state (its leakage)."""
     need, pins, states = [], set(), set()
     for k, a in enumerate(arcs):
-        st = state_when(final_state(cell, a))
+        st = state_when({**final_state(cell, a), **arc_held(cell, a)})
         if a["pin"] not in pins or st not in states:
             need.append(k)
         pins.add(a["pin"])
@@ -787,7 +971,7 @@ def assemble(cell: str, arcs: list[dict], res: dict, ideal: dict, n1: int, n2: i
             c_edge = abs(r["q_edge"]) / r["vdd"] * 1e12
             c_back = abs(r["q_back"]) / r["vdd"] * 1e12
             caps[a["pin"]] = (c_edge, c_back) if a["edge"] == "rise" else (c_back, c_edge)
-        leak.setdefault(state_when(r["final"]), r["leak_pw"])
+        leak.setdefault(state_when({**r["final"], **r.get("held", {})}), r["leak_pw"])
     missing = [p for p in inputs(cell) if p not in caps]
     if missing:
         raise SimError(f"{cell}: no arc drives input(s) {missing}: no capacitance")

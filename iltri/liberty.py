@@ -358,6 +358,8 @@ def cell_text(c: dict) -> str:
         if d in ("power", "ground"):
             o += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};",
                   f"      pg_type : primary_{d};", "    }"]
+    if c.get("statetable"):
+        o += statetable_text(c["statetable"], c.get("internal_nodes", []), "    ")
     for name, d in c["ports"]:
         if d not in ("input", "output"):
             continue
@@ -377,6 +379,8 @@ def cell_text(c: dict) -> str:
         else:
             if name in c.get("function", {}):
                 o.append(f'      function : "{c["function"][name]}";')
+            if name in c.get("state_function", {}):
+                o.append(f'      state_function : "{c["state_function"][name]}";')
             o += [f"      max_capacitance : {num(here[-1])};"]
         for t in c.get("timing", []):
             if t["pin"] != name:
@@ -402,6 +406,102 @@ def cell_text(c: dict) -> str:
         o.append("    }")
     o.append("  }")
     return "\n".join(o) + "\n"
+
+
+# --- A state-holding cell: its state table and internal pins ---------------------
+
+STATE_IN = ("L", "H", "-")          # input and current-state columns
+STATE_NEXT = ("L", "H", "N", "-")   # next-state columns (N: no change; -: not stated)
+
+
+def _statetable_rows(table: dict) -> list[tuple[list[str], list[str], list[str]]]:
+    """(input values, current node values, next node values) of each row of
+    a state table {inputs, nodes, table: ["S T : P G : P' G'", ...]}; a row
+    of another shape or value raises LibertyError."""
+    ni, nn = len(table["inputs"]), len(table["nodes"])
+    rows = []
+    for r in table["table"]:
+        parts = [x.split() for x in str(r).split(":")]
+        if len(parts) != 3 or [len(x) for x in parts] != [ni, nn, nn]:
+            raise LibertyError(f"state table row {r!r}: not {ni} inputs : {nn} nodes : {nn} nodes")
+        if any(v not in STATE_IN for v in parts[0] + parts[1]) or any(v not in STATE_NEXT
+                                                                     for v in parts[2]):
+            raise LibertyError(f"state table row {r!r}: a value outside {STATE_IN} / {STATE_NEXT}")
+        rows.append(tuple(parts))
+    return rows
+
+
+def statetable_text(table: dict, nodes: list[str], ind: str) -> list[str]:
+    """The `statetable` group and one internal pin per node (`direction :
+    internal`, `internal_node`), Liberty's form of a state-holding cell."""
+    if list(table["nodes"]) != list(nodes):
+        raise LibertyError(f"state table nodes {table['nodes']} are not the internal nodes {nodes}")
+    rows = _statetable_rows(table)
+    text = [" ".join(a) + " : " + " ".join(b) + " : " + " ".join(c) for a, b, c in rows]
+    o = [f'{ind}statetable ("{" ".join(table["inputs"])}", "{" ".join(table["nodes"])}") {{',
+         f'{ind}  table : "' + (", \\\n" + ind + "           ").join(text) + '";', f"{ind}}}"]
+    for n in nodes:
+        o += [f"{ind}pin ({n}) {{", f"{ind}  direction : internal;",
+              f'{ind}  internal_node : "{n}";', f"{ind}}}"]
+    return o
+
+
+@dataclass
+class StateTable:
+    """A parsed Liberty state table: `step` gives the next node values of one
+    row, `settle` applies rows until the nodes stop changing."""
+    inputs: list
+    nodes: list
+    rows: list          # (input values, current values, next values)
+
+    def row_of(self, ins: dict, cur: dict) -> int:
+        """The index of the row that holds for the input and node levels
+        (0/1); none, or several rows with different next values, raise."""
+        def fits(vals, levels, names):
+            return all(v == "-" or (v == "H") == bool(levels[n]) for v, n in zip(vals, names))
+        hits = [k for k, (a, b, _) in enumerate(self.rows)
+                if fits(a, ins, self.inputs) and fits(b, cur, self.nodes)]
+        if not hits:
+            raise LibertyError(f"state table: no row for inputs {ins} and nodes {cur}")
+        if len({tuple(self.rows[k][2]) for k in hits}) != 1:
+            raise LibertyError(f"state table: rows {hits} disagree for inputs {ins} and nodes {cur}")
+        return hits[0]
+
+    def step(self, ins: dict, cur: dict) -> dict:
+        nxt = {}
+        for v, n in zip(self.rows[self.row_of(ins, cur)][2], self.nodes):
+            if v == "-":
+                raise LibertyError(f"state table: next value of {n} not stated for inputs {ins}, "
+                                   f"nodes {cur}")
+            nxt[n] = cur[n] if v == "N" else int(v == "H")
+        return nxt
+
+    def settle(self, ins: dict, cur: dict, limit: int = 8) -> dict:
+        """Rows applied until the nodes stop changing, at most `limit`
+        times; a table that does not settle raises LibertyError."""
+        for _ in range(limit):
+            nxt = self.step(ins, cur)
+            if nxt == cur:
+                return cur
+            cur = nxt
+        raise LibertyError(f"state table: no settled state for inputs {ins} within {limit} rows")
+
+
+def statetable(cell_g: "Group") -> StateTable:
+    """The `statetable` group of a cell group, parsed; a missing or garbled one raises."""
+    g = cell_g.one("statetable")
+    if len(g.args) != 2 or "table" not in g.attrs:
+        raise LibertyError(f"cell {cell_g.args[0]}: statetable without its two name lists or table")
+    ins, nodes = str(g.args[0]).split(), str(g.args[1]).split()
+    text = re.sub(r"\\\s*\n", " ", g.attrs["table"])
+    rows = _statetable_rows({"inputs": ins, "nodes": nodes,
+                             "table": [r for r in text.split(",")]})
+    return StateTable(ins, nodes, rows)
+
+
+def internal_pins(cell_g: "Group") -> list[str]:
+    """The cell's internal pins (`direction : internal`)."""
+    return [p.args[0] for p in cell_g.find("pin") if p.attrs.get("direction") == "internal"]
 
 
 def library_text(corner_name: str, comment_lines: list[str], fragments: list[str]) -> str:

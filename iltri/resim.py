@@ -52,6 +52,8 @@ REL = {"capacitance": 0.05, "leakage": 0.02, "energy": 0.15}
 JOBS = cores()              # ngspice processes at once (one thread each)
 
 
+LEVEL_FRAC = 0.1              # a settled level within 10 % of VDD of a rail (else undecided)
+SEQ_NS = 3.0                  # state checks: each input state held this long
 DETECTOR_OFF_GRID = (2, 3, 0.5)   # a measured dynamic node's load: halfway between these two
                                  # points of its index (off the grid, inside the table)
 
@@ -75,6 +77,8 @@ class Bench:
         self.vdd = float(corner(corner_name)["vdd_v"])
         self.sub, self.note = cell_netlist(cell, corner_name)
         self.dir = (Path(root) / corner_name / cell) if root else build_dir("resim", corner_name, cell)
+        from .char import internal_nets     # the internal nodes' nets of the extracted netlist
+        self.nets = internal_nets(cell, self.sub)
 
     def _common(self, sensed: str | None = None) -> list[str]:
         """Supply, ground (through Vgnd) and the cell; the pin `sensed` through Vsns."""
@@ -201,6 +205,7 @@ class Bench:
             t_read = (t_last + HOLD_NS) * 1e-9
             ms = [f"i_cc find i(vcc) at={t_read:.9g}"]
             ms += [f"i_{p.lower()} find i(v{p.lower()}) at={t_read:.9g}" for p in ins]
+            ms += [f"h_{n.lower()} find v(xc.{net}) at={t_read:.9g}" for n, net in self.nets.items()]
             tran = f".tran {t_read / 50:.9g} {t_read * 1.02:.9g}"
         lines += [f".meas tran {m}" for m in ms] + [".option method=gear", tran, ".end"]
         r = run("\n".join(lines) + "\n", self.dir / tag, [m.split()[0] for m in ms])
@@ -208,11 +213,278 @@ class Bench:
             return {"q_a": r["q_a"], "q_b": r["q_b"]}
         fin = states[-1]
         pw = -self.vdd * (r["i_cc"] + sum(r[f"i_{p.lower()}"] for p in ins if fin[p]))
-        return {"leak_pw": pw * 1e12, "state": fin}
+        held = {n: self.bit(r[f"h_{n.lower()}"], f"{tag}: internal node {n}") for n in self.nets}
+        return {"leak_pw": pw * 1e12, "state": fin, "held": held}
+
+    def bit(self, v: float, where: str) -> int:
+        """A settled level as 0 or 1; a level more than LEVEL_FRAC x VDD from
+        both rails is undecided and raises SimError."""
+        if abs(v) <= LEVEL_FRAC * self.vdd:
+            return 0
+        if abs(v - self.vdd) <= LEVEL_FRAC * self.vdd:
+            return 1
+        raise SimError(f"{self.cell} {self.cn} {where}: {v:.4g} V, neither rail")
+
+    def sequence(self, states: list[dict], tag: str) -> list[dict]:
+        """Ideal steps through the input states, each held SEQ_NS: the level
+        (0/1, `bit`) of every output and internal node at the end of each
+        state, and the volts."""
+        ins = _ins(self.cell)
+        outs = [p for p, d in cell_module(self.cell).PORTS if d == "output"]
+        lines = self._common()
+        for p in ins:
+            lines.append(f"V{p} {_node(p)} 0 {self._wave([s[p] for s in states], SEQ_NS, SEQ_NS)}")
+        probes = {p: f"v({_node(p)})" for p in outs}
+        probes.update({n: f"v(xc.{net})" for n, net in self.nets.items()})
+        ms = []
+        for k in range(len(states)):
+            t = SEQ_NS * (k + 1) - 0.01
+            ms += [f"k{k}_{p.lower()} find {v} at={t:.6g}n" for p, v in probes.items()]
+        lines += [f".meas tran {m}" for m in ms]
+        lines += [".option method=gear",
+                  f".tran {STEP_PS}p {SEQ_NS * len(states):.6g}n 0 {10 * STEP_PS}p", ".end"]
+        r = run("\n".join(lines) + "\n", self.dir / tag, [m.split()[0] for m in ms])
+        out = []
+        for k, st in enumerate(states):
+            volts = {p: r[f"k{k}_{p.lower()}"] for p in probes}
+            out.append({"inputs": dict(st), "volts": volts,
+                        "bits": {p: self.bit(v, f"{tag} state {k} {p}") for p, v in volts.items()}})
+        return out
 
 
 def _when(cell, st: dict, skip: str | None) -> str:
     return "&".join(p if st[p] else f"!{p}" for p in _ins(cell) if p != skip)
+
+
+def _arc_when(cell, a: dict) -> str:
+    """The condition of an arc's timing group: the arc's own `when` where it
+    gives one (a state-holding cell's, on pins and internal nodes), else the
+    other inputs' states before its edge."""
+    return a["when"].strip() if a.get("when") is not None else _when(cell, a["setup"][-1], a["pin"])
+
+
+def _state_when(cell, st: dict, held: dict) -> str:
+    """A state as a Liberty `when`: the inputs, then the internal nodes."""
+    both = [(p, st[p]) for p in _ins(cell)] + list(held.items())
+    return "&".join(p if v else f"!{p}" for p, v in both)
+
+
+# --- A state-holding cell: its statetable and the `when` of its arcs, simulated ------
+
+def _model_settle(cell: str, ins: dict, nodes: tuple) -> tuple:
+    m = cell_module(cell)
+    return tuple(int(v) for v in m.next_state(*[ins[p] for p in m.STATETABLE["inputs"]], *nodes))
+
+
+def reachable(cell: str) -> dict:
+    """{(input levels, node levels): the input states that reach it} for every
+    stable state the cell's model (its next_state) reaches from the first
+    state of its first arc, one input changing at a time (shortest
+    sequences, breadth first). Where the sequence leads is measured on the
+    extracted cell by every check that uses it; the model only finds it."""
+    m = cell_module(cell)
+    ins = _ins(cell)
+    nodes = list(m.INTERNAL_NODES)
+    first = {p: m.ARCS[0]["setup"][0][p] for p in ins}
+    ends = {_model_settle(cell, first, st) for st in
+            __import__("itertools").product((0, 1), repeat=len(nodes))}
+    if len(ends) != 1:
+        raise SimError(f"{cell}: the first state {first} does not set the internal nodes")
+    start = (tuple(first[p] for p in ins), ends.pop())
+    seen = {start: [first]}
+    todo = [start]
+    while todo:
+        key = todo.pop(0)
+        for p in ins:
+            nxt = dict(zip(ins, key[0]))
+            nxt[p] = 1 - nxt[p]
+            k2 = (tuple(nxt[q] for q in ins), _model_settle(cell, nxt, key[1]))
+            if k2 not in seen:
+                seen[k2] = seen[key] + [nxt]
+                todo.append(k2)
+    return seen
+
+
+def _holds(expr: str, levels: dict) -> bool:
+    from .static import function_value
+    return bool(function_value(expr, levels)) if expr else True
+
+
+def _negations(cell: str, when: str) -> list[str]:
+    """The `when` with one internal-node term negated, for each such term."""
+    nodes = set(cell_module(cell).INTERNAL_NODES)
+    terms = [t.strip() for t in when.split("&")] if when else []
+    out = []
+    for k, t in enumerate(terms):
+        if t.lstrip("!") in nodes:
+            flip = t[1:] if t.startswith("!") else "!" + t
+            out.append("&".join(terms[:k] + [flip] + terms[k + 1:]))
+    return out
+
+
+def state_checks(b: "Bench", ex) -> tuple[list[dict], list[dict]]:
+    """The two simulations of a state-holding cell's behaviour on its
+    extracted netlist. States: from every stable state the model reaches,
+    each single input change; the levels of the internal nodes and outputs
+    before it and after the cell has settled (compared with the Liberty's
+    statetable by `compare_states`). Conditions: for each arc whose `when`
+    names an internal node, its edge from a state where that `when` holds,
+    and from one where it holds with one internal-node term negated (each in
+    turn): whether each of the arc's outputs switched (compared with the
+    timing groups by `compare_conditions`)."""
+    cell = b.cell
+    ins = _ins(cell)
+    reach = reachable(cell)
+    cases = []
+    for (iv, nv), seq in reach.items():
+        for p in ins:
+            nxt = dict(seq[-1])
+            nxt[p] = 1 - nxt[p]
+            cases.append(("state", seq + [nxt], None))
+    for k, a in enumerate(cell_module(cell).ARCS):
+        when = _arc_when(cell, a)
+        if not _negations(cell, when):
+            continue
+        for variant in [when] + _negations(cell, when):
+            found = None
+            for (iv, nv), seq in sorted(reach.items(), key=lambda kv: len(kv[1])):
+                levels = dict(zip(ins, iv), **dict(zip(cell_module(cell).INTERNAL_NODES, nv)))
+                pre_edge = levels[a["pin"]] == (0 if a["edge"] == "rise" else 1)
+                if pre_edge and _holds(variant, levels):
+                    found = seq
+                    break
+            if found is None:
+                cases.append(("cond", None, (k, variant)))
+                continue
+            nxt = dict(found[-1])
+            nxt[a["pin"]] = 1 - nxt[a["pin"]]
+            cases.append(("cond", found + [nxt], (k, variant)))
+
+    def one(n):
+        kind, seq, info = cases[n]
+        return b.sequence(seq, f"{kind}{n:02d}") if seq else None
+
+    res = list(ex.map(one, range(len(cases))))
+    states, conds = [], []
+    arcs = cell_module(cell).ARCS
+    for (kind, seq, info), r in zip(cases, res):
+        if kind == "state":
+            before, after = r[-2], r[-1]
+            states.append({"inputs": after["inputs"], "sequence": seq,
+                           "start": {n: before["bits"][n] for n in b.nets},
+                           "end": {n: after["bits"][n] for n in b.nets},
+                           "outputs": {p: after["bits"][p] for p in after["bits"] if p not in b.nets},
+                           "volts": after["volts"]})
+            continue
+        k, variant = info
+        a = arcs[k]
+        rec = {"related": a["pin"], "in_edge": a["edge"], "when": variant, "arc": k,
+               "sequence": seq}
+        if r is None:
+            rec.update(reached=False)
+        else:
+            before, after = r[-2], r[-1]
+            rec.update(reached=True,
+                       pre={**before["inputs"], **{n: before["bits"][n] for n in b.nets}},
+                       outputs={o: [before["bits"][o], after["bits"][o]] for o, _ in a["outputs"]})
+        conds.append(rec)
+    return states, conds
+
+
+def compare_states(lib: liberty.Group, sim: dict) -> list[dict]:
+    """Each simulated state change of a state-holding cell beside the
+    Liberty: the nodes it settled to against the statetable applied to the
+    measured start state and the new inputs (rows until settled); each
+    output against its function or state_function of the measured levels;
+    and every row of the table exercised by at least one change (rows of
+    {what, lib, sim, limit, ok}). A cell without a statetable or a table
+    that cannot be applied gives failed rows."""
+    rows = []
+    if not sim.get("states"):
+        return rows
+    try:
+        cg = liberty.cell(lib, sim["cell"])
+        st = liberty.statetable(cg)
+    except liberty.LibertyError as e:
+        return [{"what": "statetable", "lib": None, "sim": "simulated", "limit": 0, "ok": False,
+                 "error": str(e)}]
+    used = set()
+    for c in sim["states"]:
+        ins, start, end = c["inputs"], c["start"], c["end"]
+        name = (f"statetable from {_state_when(sim['cell'], c['sequence'][-2], start)} "
+                f"to inputs {_when(sim['cell'], ins, None)}")
+        try:
+            used.add(st.row_of(ins, start))
+            want = st.settle(ins, start)
+        except liberty.LibertyError as e:
+            rows.append({"what": name, "lib": str(e), "sim": end, "limit": 0, "ok": False})
+            continue
+        rows.append({"what": name, "lib": want, "sim": end, "limit": 0, "ok": want == end})
+        for p, got in c["outputs"].items():
+            pg = cg.find("pin", p)
+            expr = None
+            if len(pg) == 1:
+                expr = pg[0].attrs.get("state_function", pg[0].attrs.get("function"))
+            try:
+                lv = _holds(expr, {**ins, **end}) if expr else None
+            except ValueError:
+                lv = None
+            rows.append({"what": f"{name}: {p} ({expr})", "lib": None if lv is None else int(lv),
+                         "sim": got, "limit": 0, "ok": lv is not None and int(lv) == got})
+    for k, r in enumerate(st.rows):
+        rows.append({"what": f"statetable row {k + 1} ({' '.join(r[0])} : {' '.join(r[1])} : "
+                             f"{' '.join(r[2])}) exercised", "lib": k + 1,
+                     "sim": k in used, "limit": 0, "ok": k in used})
+    return rows
+
+
+def compare_conditions(lib: liberty.Group, sim: dict) -> list[dict]:
+    """Each timing group of the cell whose `when` names an internal pin:
+    its output switched, in the edge of its table, from a state where the
+    `when` held, and did not switch from states where it held with one
+    internal-node term negated (each in turn); a condition without such a
+    simulation fails."""
+    rows = []
+    try:
+        cg = liberty.cell(lib, sim["cell"])
+    except liberty.LibertyError as e:
+        return [{"what": "conditions", "lib": None, "sim": None, "limit": 0, "ok": False,
+                 "error": str(e)}]
+    internal = set(liberty.internal_pins(cg))
+    recs = sim.get("conditions") or []
+    for pg in cg.find("pin"):
+        out = pg.args[0]
+        for g in pg.find("timing"):
+            when = g.attrs.get("when", "")
+            names = {t.strip().lstrip("!") for t in when.split("&")} if when else set()
+            if not names & internal:
+                continue
+            rel = g.attrs.get("related_pin")
+            edges = [e for e in ("rise", "fall") if g.find(f"cell_{e}")]
+            terms = [t.strip() for t in when.split("&")]
+            variants = [(when, True)]
+            for k, t in enumerate(terms):
+                if t.lstrip("!") in internal:
+                    flip = t[1:] if t.startswith("!") else "!" + t
+                    variants.append(("&".join(terms[:k] + [flip] + terms[k + 1:]), False))
+            for w, must in variants:
+                name = f"{rel}->{out} when {w}: {'switches' if must else 'holds'}"
+                hit = [r for r in recs if r["related"] == rel and r["when"] == w and r.get("reached")
+                       and out in r["outputs"]]
+                if len(hit) != 1:
+                    rows.append({"what": name, "lib": w, "sim": f"{len(hit)} simulations",
+                                 "limit": 0, "ok": False})
+                    continue
+                r = hit[0]
+                b0, b1 = r["outputs"][out]
+                pre_ok = _holds(w, r["pre"])
+                if must:
+                    ok = pre_ok and b0 != b1 and edges == ["rise" if b1 else "fall"]
+                else:
+                    ok = pre_ok and b0 == b1
+                rows.append({"what": name, "lib": f"{w} {edges}", "sim": f"{b0}->{b1} from {r['pre']}",
+                             "limit": 0, "ok": ok})
+    return rows
 
 
 def off_grid(cell: str) -> tuple[float, float]:
@@ -247,7 +519,7 @@ def point(cell: str, corner_name: str, k: int, out: str, side: dict | None = Non
     side = side0 if side is None else side
     cx = b.find_cx(a, f"pt{k:02d}_cx")
     r = b.timing(a, out, cx, load, f"pt{k:02d}_{out}", side=side)
-    r.update(pin=out, related=a["pin"], when=_when(cell, a["setup"][-1], a["pin"]),
+    r.update(pin=out, related=a["pin"], when=_arc_when(cell, a),
              load=load, side=side, energy_here=False)
     return r
 
@@ -276,7 +548,7 @@ def simulate(cell: str, corner_name: str, jobs: int = JOBS, root: Path | None = 
             k = (a["pin"], a["edge"])
             load, side = loads_of(cell, corner_name, out)
             r = b.timing(a, out, cx[k], load, f"arc{i:02d}_{out}", side=side)
-            r.update(pin=out, related=a["pin"], when=_when(cell, a["setup"][-1], a["pin"]),
+            r.update(pin=out, related=a["pin"], when=_arc_when(cell, a),
                      energy_here=(out == a["outputs"][-1][0]), load=load, side=side)
             return r
 
@@ -297,11 +569,19 @@ def simulate(cell: str, corner_name: str, jobs: int = JOBS, root: Path | None = 
         caps = dict(zip(first, ex.map(lambda p: b.ideal(states_of(first[p], True), p, f"cap_{p}"),
                                       first)))
         leak_arcs = {}
-        for a in arcs:
-            leak_arcs.setdefault(_when(cell, states_of(a, False)[-1], None), a)
-        leaks = dict(zip(leak_arcs, ex.map(lambda w: b.ideal(states_of(leak_arcs[w], False), None,
-                                                             f"leak_{list(leak_arcs).index(w)}"),
-                                           leak_arcs)))
+        if b.nets:      # a state-holding cell: every arc's end state, named by its held nodes
+            for k, a in enumerate(arcs):
+                leak_arcs[f"arc{k}"] = a
+        else:
+            for a in arcs:
+                leak_arcs.setdefault(_when(cell, states_of(a, False)[-1], None), a)
+        got = dict(zip(leak_arcs, ex.map(lambda w: b.ideal(states_of(leak_arcs[w], False), None,
+                                                           f"leak_{list(leak_arcs).index(w)}"),
+                                         leak_arcs)))
+        leaks = {}
+        for w, r in got.items():
+            leaks.setdefault(_state_when(cell, r["state"], r["held"]) if b.nets else w, r)
+        states, conds = (state_checks(b, ex) if b.nets else ([], []))
     cap_out = {}
     for p, r in caps.items():
         a = first[p]
@@ -312,7 +592,8 @@ def simulate(cell: str, corner_name: str, jobs: int = JOBS, root: Path | None = 
                       "fall": back_q if a["edge"] == "rise" else edge_q}
     return {"cell": cell, "corner": corner_name, "netlist": b.note, "off_grid": list(og),
             "timing": timing, "caps": cap_out,
-            "leakage": {w: r["leak_pw"] for w, r in leaks.items()}}
+            "leakage": {w: r["leak_pw"] for w, r in leaks.items()},
+            "states": states, "conditions": conds}
 
 
 def _attr(g: liberty.Group, name: str) -> float | None:
@@ -374,6 +655,12 @@ def compare(lib: liberty.Group, sim: dict) -> list[dict]:
     mean = sum(sim["leakage"].values()) / len(sim["leakage"])
     row("cell_leakage_power (mean of the states)", _attr(cg, "cell_leakage_power"),
         mean, REL["leakage"] * abs(mean))
+    # a state-holding cell: its statetable and the `when` of its arcs
+    if sim.get("states") or sim.get("conditions") or cg.find("statetable"):
+        if not sim.get("states"):
+            rows.append({"what": "statetable: no simulated state change", "lib": None, "sim": None,
+                         "limit": 0, "ok": False})
+        rows += compare_states(lib, sim) + compare_conditions(lib, sim)
     return rows
 
 

@@ -70,6 +70,30 @@ def pin_load(cell: str, pin: liberty.Group, x2: float) -> float:
     return liberty.number(pin.attrs["max_capacitance"])
 
 
+def model_regs(cell: str) -> list[str]:
+    """The regs that the cell's behavioural model (its VERILOG) declares."""
+    out = []
+    for decl in re.findall(r"^\s*reg\s+([^;]+);", cell_module(cell).VERILOG, re.M):
+        out += [n.strip() for n in decl.split(",") if n.strip()]
+    return out
+
+
+def condition_names(cell: str, when: str) -> list[str]:
+    """The names a group's `when` uses, each an input of the cell or an
+    internal node of its state table that the model holds in a reg of that
+    name (a state-holding cell's condition on its held state); any other
+    name raises LibertyError (the specify condition would name nothing)."""
+    m = cell_module(cell)
+    ins = [p for p, d in m.PORTS if d == "input"]
+    regs = set(model_regs(cell)) & set(getattr(m, "INTERNAL_NODES", []) or [])
+    names = re.findall(r"[A-Za-z_][A-Za-z0-9_]*", when)
+    bad = [n for n in names if n not in ins and n not in regs]
+    if bad:
+        raise liberty.LibertyError(f"{cell}: when {when!r} names {bad}, neither an input nor a "
+                                   "reg of the model holding an internal node")
+    return names
+
+
 def specify_delays(cell: str, lib: liberty.Group) -> list[tuple[str, str, str, float, float]]:
     """(condition, input, output, rise, fall) in ns for every timing group of
     the cell, read at specify_point (a dynamic node at its stated load,
@@ -97,6 +121,8 @@ def specify_delays(cell: str, lib: liberty.Group) -> list[tuple[str, str, str, f
             when = t.attrs.get("when")
             if when is not None and not when.strip():
                 raise liberty.LibertyError(f"{cell}/{pin.args[0]}: an empty when")
+            if when:
+                condition_names(cell, when)
             out.append((liberty.sdf_cond(when) if when else "", t.attrs["related_pin"],
                         pin.args[0], r, f))
     for c, i, o, _, _ in out:
@@ -118,6 +144,11 @@ def specify_text(cell: str, lib: liberty.Group) -> str:
     if det:
         lines.append(f"// {', '.join(det)}: dynamic nodes, read at their max_capacitance (the "
                      "completion detector's stated load, section 3.5).")
+    held = [n for n in getattr(cell_module(cell), "INTERNAL_NODES", []) or []
+            if n in model_regs(cell)]
+    if held:
+        lines.append(f"// conditions on {', '.join(held)}: the held state, the model's regs of the "
+                     "Liberty's internal nodes (its statetable).")
     lines += [(f"if ({c}) " if c else "") + f"({i} => {o}) = ({r:.3f}, {f:.3f});"
               for c, i, o, r, f in paths]
     return "\n".join(lines)
