@@ -54,6 +54,17 @@ of every source: VDD and each input held high, so the gate leakage drawn
 through the inputs counts; cell_leakage_power is their mean.
 
 CLI: python3 -m iltri.char [--corners typ slow] [--jobs N] [--cells ...] [--commit]
+(with --cells naming some cells, the library files take every other cell's
+fragment from its own last run: build/views for build/lib, the committed
+fragment for lib/).
+
+A state-holding cell (INTERNAL_NODES, STATETABLE, STATE_FUNCTION and
+next_state in its file): each arc carries its own `when` on pins and
+internal nodes (`arc_when`); its Liberty has the statetable, an internal pin
+per node and the outputs' state_function; each leakage state names the held
+state after the arc's sequence (`arc_held`, by the cell's next_state),
+checked on the extracted netlist, whose nets of the internal nodes are found
+by matching it to the schematic's CDL (`internal_nets`).
 """
 from __future__ import annotations
 
@@ -1188,21 +1199,46 @@ def main(argv=None) -> int:
     with ThreadPoolExecutor(len(items)) as ex:
         done = dict(zip(items, ex.map(one, items)))
     rows = ["corner\tcell\tngspice_cpu_s"]
+    # the library holds every cell of the list: a cell not characterised in
+    # this run (--cells names fewer) enters with the fragment its own last run
+    # wrote (build/views for build/lib; the committed one for lib/ with --commit)
+    others = [c for c in CELLS if c not in args.cells]
+
+    def library(cn, committed):
+        frags, notes = [], []
+        for c in (CELLS if set(args.cells) <= set(CELLS) else args.cells):
+            if c in args.cells:
+                frags.append(done[(cn, c)][0])
+                note = done[(cn, c)][1]
+            else:
+                fp = fragment_path(c, cn, committed=committed)
+                if not fp.is_file():
+                    raise SimError(f"{fp}: missing; characterise {c} (python3 -m iltri.char --cells {c})")
+                frags.append(fp.read_text())
+                note = cell_netlist(c, cn)[1] if cell_module(c).KIND == "logic" else None
+            if note:
+                notes.append(f"{c}: {note}")
+        return liberty.library_text(cn, comment(cn, notes), frags)
+
     for cn in args.corners:
-        frags = [done[(cn, c)][0] for c in args.cells]
-        notes = [f"{c}: {done[(cn, c)][1]}" for c in args.cells if done[(cn, c)][1]]
         out = lib_path(cn)
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(liberty.library_text(cn, comment(cn, notes), frags))
+        out.write_text(library(cn, committed=False))
         liberty.read(out)
-        print(f"wrote {out}", flush=True)
+        print(f"wrote {out}" + (f" ({', '.join(others)} from their earlier fragments)" if others else ""),
+              flush=True)
         rows += [f"{cn}\t{c}\t{done[(cn, c)][2]:.1f}" for c in args.cells]
         if args.commit:
             LIB_DIR.mkdir(exist_ok=True)
-            shutil.copyfile(out, lib_path(cn, committed=True))
             for cell in args.cells:
                 shutil.copyfile(fragment_path(cell, cn), fragment_path(cell, cn, committed=True))
-    (build_dir("reports") / "char_cpu.tsv").write_text("\n".join(rows) + "\n")
+            if others:
+                lib_path(cn, committed=True).write_text(library(cn, committed=True))
+                liberty.read(lib_path(cn, committed=True))
+            else:
+                shutil.copyfile(out, lib_path(cn, committed=True))
+    if not others:     # the CPU table of a whole run only
+        (build_dir("reports") / "char_cpu.tsv").write_text("\n".join(rows) + "\n")
     for cell in args.cells:
         print(f"{cell}: ngspice CPU over the corners "
               f"{sum(done[(cn, cell)][2] for cn in args.corners):.0f} s", flush=True)

@@ -3,7 +3,8 @@
     python3 -m iltri.datasheet [--commit] [--cells NAME ...]
 
 For every cell of `iltri.cells.CELLS`: function (the cell's description and a
-state table drawn from its functional vectors), pins (direction from the
+state table drawn from its functional vectors; for a state-holding cell the
+Liberty's statetable and each output's function or state_function), pins (direction from the
 cell's port list and the LEF, capacitance from the Liberty), area (Liberty,
 prBoundary, LEF SIZE, which must agree), transistor count (committed CDL), the
 layout picture, delay, output transition, internal energy and leakage at each
@@ -226,7 +227,11 @@ def figures(name: str, libs: dict) -> Figures:
         where = f"{c} {name}"
         area[c] = _attr(cg, "area", where)
         mean[c] = _attr(cg, "cell_leakage_power", where)
-        lib_pins = {p.args[0]: p for p in cg.find("pin")}
+        lib_pins = {p.args[0]: p for p in cg.find("pin") if p.attrs.get("direction") != "internal"}
+        held = liberty.internal_pins(cg)
+        if held != list(getattr(mod, "INTERNAL_NODES", []) or []):
+            raise DatasheetError(f"{where}: internal pins {held}, the cell's internal nodes "
+                                 f"{getattr(mod, 'INTERNAL_NODES', [])}")
         signal = [p for p, d in mod.PORTS if d in ("input", "output")]
         if sorted(lib_pins) != sorted(signal):
             raise DatasheetError(f"{where}: Liberty pins {sorted(lib_pins)}, cell ports {sorted(signal)}")
@@ -385,6 +390,37 @@ def state_table(mod) -> tuple[list[str], list[str], list[list[str]]]:
     return ins, outs, rows
 
 
+def held_function(name: str, libs: dict) -> tuple | None:
+    """A state-holding cell's function as its Liberty files give it: (state
+    table, [(output, attribute, expression)]), the same at every corner;
+    None for a cell without a statetable."""
+    got = []
+    for c, lib in libs.items():
+        try:
+            cg = liberty.cell(lib, name)
+            if not cg.find("statetable"):
+                got.append(None)
+                continue
+            st = liberty.statetable(cg)
+        except liberty.LibertyError as e:
+            raise DatasheetError(f"{c} {name}: {e}") from None
+        outs = []
+        for p in cg.find("pin"):
+            for attr in ("state_function", "function"):
+                if attr in p.attrs:
+                    outs.append((p.args[0], attr, p.attrs[attr]))
+        got.append((st, outs))
+    if any(g != got[0] for g in got):
+        raise DatasheetError(f"{name}: the statetable or the functions differ between corners")
+    return got[0] if got else None
+
+
+def held_table(st) -> tuple[list[str], list[list[str]]]:
+    """The head and rows of a state table as the sheet shows it."""
+    head = list(st.inputs) + list(st.nodes) + [f"{n} next" for n in st.nodes]
+    return head, [list(a) + list(b) + list(c) for a, b, c in st.rows]
+
+
 # --- The Markdown ------------------------------------------------------------------
 
 def _row(cells) -> str:
@@ -434,8 +470,19 @@ def text(name: str, libs: dict, picture_ref: str) -> str:
          "do not edit. Every figure is read from the committed Liberty files named under "
          "\"Run\".", "",
          "## Function", "", mod.DESCRIPTION + "."]
-    ins, outs, rows = state_table(mod)
-    if rows:
+    held = held_function(name, {c: g for c, (_, g) in libs.items()})
+    ins, outs, rows = ([], [], []) if held else state_table(mod)
+    if held:
+        st, funcs = held
+        head, trows = held_table(st)
+        o += ["", f"State table (the Liberty's statetable; inputs {', '.join(st.inputs)}, held "
+              f"internal nodes {', '.join(st.nodes)}): L low, H high, `-` any, N no change; a "
+              "next state is applied until the nodes settle. Checked on the extracted cell "
+              "from every state it reaches by the independent re-simulation (Iltri "
+              "specification, section 4.4).", ""]
+        o += md_table(head, trows)
+        o += [""] + [f"- Output {p} = {e} ({a})" for p, a, e in funcs]
+    elif rows:
         o += ["", "State table, from the cell's functional vectors (Iltri specification, "
               "section 4.3); `hold`: the output keeps its previous value.", ""]
         o += md_table(ins + outs, rows)
@@ -464,7 +511,8 @@ def text(name: str, libs: dict, picture_ref: str) -> str:
     if figs.arcs:
         o += [f"Bilinear interpolation in the Liberty tables at ({x1:g} ns, {x2:g} pF), "
               "index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, "
-              "transition 20 % to 80 %; `when`: the state of the other pins.", ""]
+              "transition 20 % to 80 %; `when`: the state of the other pins"
+              + (" and of the held internal nodes before the edge" if held else "") + ".", ""]
         dets = liberty.detector_pins(name)
         if dets:
             o[-1:] = ["", f"The dynamic nodes {' and '.join(dets)} are read at their stated "
@@ -659,6 +707,19 @@ def check(md: str, name: str, libs: dict) -> list[str]:
         elif not _close(kind, shown, value):
             errs.append(f"{where}: {shown} shown, Liberty gives {fmt(kind, value)}")
 
+    # a state-holding cell's function: the statetable and each output's expression
+    try:
+        held = held_function(name, {c: g for c, (_, g) in libs.items()})
+    except DatasheetError as e:
+        return [str(e)]
+    if held:
+        st, funcs = held
+        head, trows = held_table(st)
+        if "Function" not in tb or tb["Function"] != (head, trows):
+            errs.append(f"Function: the state table differs from the Liberty's statetable {trows}")
+        shown = re.findall(r"^- Output (\S+) = (.+) \((state_function|function)\)$", md, re.M)
+        if sorted(shown) != sorted((p, e, a) for p, a, e in funcs):
+            errs.append(f"Function: outputs shown {shown}, the Liberty's {funcs}")
     # area
     m = re.search(r"^- Area \(Liberty, ([^)]*)\): (\S+) um2$", md, re.M)
     if not m:

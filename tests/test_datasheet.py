@@ -271,3 +271,40 @@ def test_slowest_arc_both_orders():
 def test_slowest_arc_of_none_fails():
     with pytest.raises(ds.DatasheetError):
         ds.slowest_arc([], "typ")
+
+
+# --- A state-holding cell: its function as the Liberty's statetable ------------------------
+
+HELD = [c for c in CELLS if getattr(__import__("iltri.cells", fromlist=["x"]).cell_module(c),
+                                    "INTERNAL_NODES", None)]
+
+
+@pytest.mark.parametrize("name", HELD)
+def test_held_function_shown_and_checked(name, libs):
+    """The sheet of a state-holding cell shows the Liberty's statetable (every
+    row) and each output's function or state_function; deliberate test bugs
+    on copies of the sheet (one next state changed, one output's expression
+    negated) fail the check, and so does a Liberty copy whose statetable
+    differs between the corners."""
+    md = sheet(name)
+    st, funcs = ds.held_function(name, {c: g for c, (_, g) in libs.items()})
+    head, rows = ds.held_table(st)
+    assert ds.tables(md)["Function"] == (head, rows)
+    for p, a, e in funcs:
+        assert f"- Output {p} = {e} ({a})" in md
+    assert {a for _, a, _ in funcs} == {"function", "state_function"}
+    row = "| " + " | ".join(rows[3]) + " |"
+    assert row in md
+    changed = rows[3][:-1] + ["H" if rows[3][-1] != "H" else "L"]
+    bad = md.replace(row, "| " + " | ".join(changed) + " |", 1)
+    assert ds.check(bad, name, libs) != []
+    p, a, e = funcs[0]
+    assert ds.check(md.replace(f"- Output {p} = {e} ({a})", f"- Output {p} = !({e}) ({a})"),
+                    name, libs) != []
+    other = dict(libs)
+    c0 = next(iter(other))
+    lib = copy.deepcopy(other[c0][1])
+    g = liberty.cell(lib, name).one("statetable")
+    g.attrs["table"] = g.attrs["table"].replace(": L H", ": L L", 1)
+    other[c0] = (other[c0][0], lib)
+    assert ds.check(md, name, other) != []

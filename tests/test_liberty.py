@@ -48,6 +48,8 @@ def cases(check: str) -> list[Path]:
 def _target(lib: liberty.Group, t: dict):
     """The group a case's target names, and the table or attribute in it."""
     cg = liberty.cell(lib, t["cell"])
+    if t.get("statetable"):
+        return cg.one("statetable"), "table"
     if "leakage_when" in t:
         gs = [g for g in cg.find("leakage_power") if g.attrs.get("when") == t["leakage_when"]]
         assert len(gs) == 1, t
@@ -123,6 +125,12 @@ def apply_case(lib: liberty.Group, case: dict, regen: liberty.Group | None = Non
         rows = [liberty.floats([r]) for r in g.complex["values"][0]]
         rows[s["row"]][s["col"]] = ref + s["times_limit"] * lim
         g.complex["values"][0] = [", ".join(repr(v) for v in r) for r in rows]
+    elif "statetable_row" in op:   # one row of the table's text replaced
+        r = op["statetable_row"]
+        rows = [x.strip() for x in re.sub(r"\\\s*\n", " ", g.attrs[attr]).split(",")]
+        assert rows[r["row"] - 1] == r["was"], (rows, r)
+        rows[r["row"] - 1] = r["to"]
+        g.attrs[attr] = ", ".join(rows)
     elif "scale_rel_limit" in op:
         rg, _ = _target(regen, case["target"])
         ref = float(rg.attrs[attr])
@@ -149,16 +157,44 @@ def sta_read(path: Path, tmp: Path) -> list[str]:
     except liberty.LibertyError as e:
         return [f"unreadable: {e}"]
     names = " ".join(CELLS)
+    held = [c for c in CELLS if char.internal_nodes(c)]
     script = tmp / "read.tcl"
+    # a state-holding cell: OpenSTA's own listing of it (its internal pins and
+    # each arc's condition), between markers
+    report = "".join(f"puts \"CELL-BEGIN {c}\"\nreport_lib_cell [get_full_name [get_lib_cells */{c}]]\n"
+                     f"puts \"CELL-END {c}\"\n" for c in held)
     script.write_text(f"read_liberty {path}\n"
                       f"foreach c {{{names}}} {{ if {{[get_lib_cells -quiet */$c] == \"\"}} "
-                      "{ puts \"MISSING $c\" } }\nputs READ-DONE\nexit\n")
+                      "{ puts \"MISSING $c\" } }\n" + report + "puts READ-DONE\nexit\n")
     p = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
                        timeout=120)
     out = p.stdout + p.stderr
     bad = [line for line in out.splitlines() if re.search(r"warning|error|missing", line, re.I)]
     if "READ-DONE" not in out or p.returncode != 0:
         bad.append(f"sta exit {p.returncode}, output ends {out[-300:]!r}")
+    for c in held:
+        bad += sta_held_misses(out, c)
+    return bad
+
+
+def sta_held_misses(out: str, cell: str) -> list[str]:
+    """What OpenSTA's listing of a state-holding cell lacks: each internal
+    node as an internal pin, and each arc of the cell's ARCS from its input
+    to each output under its `when` (as OpenSTA writes it, & as *)."""
+    m = re.search(rf"CELL-BEGIN {cell}\n(.*?)CELL-END {cell}", out, re.S)
+    if not m:
+        return [f"{cell}: no OpenSTA listing"]
+    text = m.group(1)
+    bad = [f"{cell}: internal pin {n} not listed" for n in char.internal_nodes(cell)
+           if not re.search(rf"^\s*{n} internal\s*$", text, re.M)]
+    blocks = re.split(r"\n(?= \S+ -> \S+\n)", text)
+    for a in cell_module(cell).ARCS:
+        w = char.arc_when(cell, a).replace("&", "*")
+        for o, _ in a["outputs"]:
+            hit = [b for b in blocks if b.startswith(f" {a['pin']} -> {o}\n")
+                   and ((f"when {w}\n" in b + "\n") if w else "when " not in b)]
+            if not hit:
+                bad.append(f"{cell}: arc {a['pin']} -> {o} when {w or '(none)'} not listed")
     return bad
 
 
@@ -171,6 +207,21 @@ def test_opensta_check_fails_on_garbled(tmp_path):
     bad = tmp_path / "garbled.lib"
     bad.write_text(apply_case(liberty.read(committed("typ")), _load(CASES / "regen_garbled.yaml")))
     assert sta_read(bad, tmp_path) != []
+
+
+def test_opensta_check_lists_the_held_state(tmp_path):
+    """OpenSTA's listing of each state-holding cell names its internal pins and
+    every arc under its `when`; a copy with one arc's when on the guard
+    negated (a deliberate test bug) and one without the internal pins fail."""
+    assert HELD
+    lib = liberty.read(committed("typ"))
+    case = _load(CASES / "when_internal_negated.yaml")
+    bad = tmp_path / "when.lib"
+    bad.write_text(apply_case(lib, case))
+    assert any("not listed" in x for x in sta_read(bad, tmp_path))
+    out = "CELL-BEGIN c\n P input\nCELL-END c"
+    assert sta_held_misses(out, HELD[0]) != []
+    assert sta_held_misses("", HELD[0]) != []
 
 
 def test_opensta_check_fails_on_missing_file(tmp_path):
@@ -230,10 +281,25 @@ def test_every_cell_and_arc(cn):
                 else:
                     assert "when" not in gs[0].attrs and "sdf_cond" not in gs[0].attrs
         # a static cell's output pins carry its function (OpenROAD needs it
-        # to use a buffer or an inverter); a dynamic cell's carry none
+        # to use a buffer or an inverter); a dynamic cell's carry none; a
+        # state-holding cell's outputs their function or state_function
         for out, d in m.PORTS:
             if d == "output":
                 assert cg.one("pin", out).attrs.get("function") == getattr(m, "FUNCTION", {}).get(out)
+                assert (cg.one("pin", out).attrs.get("state_function")
+                        == (getattr(m, "STATE_FUNCTION", None) or {}).get(out))
+        # a state-holding cell: its statetable and one internal pin per node
+        nodes = char.internal_nodes(c)
+        assert liberty.internal_pins(cg) == nodes, c
+        if nodes:
+            st = liberty.statetable(cg)
+            assert (st.inputs, st.nodes) == (m.STATETABLE["inputs"], m.STATETABLE["nodes"])
+            assert [" ".join(a) + " : " + " ".join(b) + " : " + " ".join(x)
+                    for a, b, x in st.rows] == m.STATETABLE["table"]
+            for n in nodes:
+                assert cg.one("pin", n).attrs.get("internal_node") == n
+        else:
+            assert not cg.find("statetable"), c
 
 
 def test_function_agrees_with_behaviour():
@@ -484,6 +550,172 @@ def test_resim_covers_every_entry_type(resim_run):
                  "cell_leakage_power", "timing_sense"):
         assert any(kind in w for w in slg), kind
     assert {s["cell"] for s in sims} == set(resim.logic_cells())
+
+
+HELD = [c for c in CELLS if char.internal_nodes(c)]
+
+
+def test_resim_covers_the_held_state(resim_run):
+    """Each state-holding cell's re-simulation holds the statetable entries
+    (every row exercised, each state change's settled nodes and outputs) and
+    the `when` of each arc naming an internal node (switches under it, holds
+    with each internal-node term negated), all within their limits."""
+    cn, sims = resim_run
+    lib = liberty.read(committed(cn))
+    assert HELD
+    for c in HELD:
+        (s,) = [s for s in sims if s["cell"] == c]
+        whats = [r["what"] for r in resim.compare(lib, s)]
+        st = liberty.statetable(liberty.cell(lib, c))
+        for k in range(len(st.rows)):
+            assert any(w.startswith(f"statetable row {k + 1} ") for w in whats), k
+        assert sum(w.startswith("statetable from ") and ": " not in w for w in whats) >= len(st.rows)
+        held_arcs = [a for a in cell_module(c).ARCS
+                     if set(char.arc_when(c, a).replace("!", "").split("&")) & set(char.internal_nodes(c))]
+        assert held_arcs
+        for a in held_arcs:
+            w = char.arc_when(c, a)
+            for o, _ in a["outputs"]:
+                assert f"{a['pin']}->{o} when {w}: switches" in whats
+                assert sum(x.startswith(f"{a['pin']}->{o} when ") and x.endswith(": holds")
+                           for x in whats) >= 1
+        assert [r for r in resim.compare_states(lib, s) + resim.compare_conditions(lib, s)
+                if not r["ok"]] == []
+
+
+def _held_failing(lib: liberty.Group, s: dict, which: str) -> list[str]:
+    f = resim.compare_states if which == "states" else resim.compare_conditions
+    return [r["what"] for r in f(lib, s) if not r["ok"]]
+
+
+@pytest.mark.parametrize("cell", HELD)
+def test_statetable_check_each_row(resim_run, cell):
+    """One row of the committed statetable changed at a time, every other
+    row right: each change that alters a settled state the simulations
+    reach fails the state check (each row has such a change); a change that
+    alters none passes (the table's meaning is the settled state). The
+    state check on a sim without state changes, or on a library without a
+    statetable, fails."""
+    cn, sims = resim_run
+    lib = liberty.read(committed(cn))
+    (s,) = [x for x in sims if x["cell"] == cell]
+    assert _held_failing(lib, s, "states") == []
+    st = liberty.statetable(liberty.cell(lib, cell))
+    text = [" ".join(a) + " : " + " ".join(b) + " : " + " ".join(x) for a, b, x in st.rows]
+
+    def predictions(tab):
+        out = []
+        for c in s["states"]:
+            try:
+                out.append(tab.settle(c["inputs"], c["start"]))
+            except liberty.LibertyError:
+                out.append(None)
+        return out
+
+    base = predictions(st)
+    for k, (a, b, x) in enumerate(st.rows):
+        caught = 0
+        for j in range(len(x)):
+            for v in liberty.STATE_NEXT:
+                if v == x[j] or v == "-":
+                    continue
+                x2 = list(x)
+                x2[j] = v
+                c = {"target": {"cell": cell, "statetable": True},
+                     "op": {"statetable_row": {"row": k + 1, "was": text[k],
+                                               "to": " ".join(a) + " : " + " ".join(b) + " : "
+                                               + " ".join(x2)}}}
+                bad = liberty.parse(apply_case(lib, c))
+                changed = predictions(liberty.statetable(liberty.cell(bad, cell))) != base
+                fails = _held_failing(bad, s, "states") != []
+                assert fails == changed, (k, x2)
+                caught += fails
+        assert caught, f"row {k + 1}: no change of it is seen by the simulations"
+    assert _held_failing(lib, dict(s, states=[]), "states") == [] and \
+        [r for r in resim.compare(lib, dict(s, states=[])) if not r["ok"]] != []
+    bare = copy.deepcopy(lib)
+    cg = liberty.cell(bare, cell)
+    cg.groups = [g for g in cg.groups if g.kind != "statetable"]
+    assert _held_failing(bare, s, "states") != []
+
+
+@pytest.mark.parametrize("cell", HELD)
+def test_when_check_each_arc(resim_run, cell):
+    """Each timing group whose `when` names an internal node, on a copy with
+    that when's internal-node term negated (every other group right), fails
+    the condition check; the committed file passes; a sim without the
+    condition runs fails."""
+    cn, sims = resim_run
+    lib = liberty.read(committed(cn))
+    (s,) = [x for x in sims if x["cell"] == cell]
+    assert _held_failing(lib, s, "conditions") == []
+    nodes = set(char.internal_nodes(cell))
+    n = 0
+    for a in cell_module(cell).ARCS:
+        w = char.arc_when(cell, a)
+        terms = w.split("&") if w else []
+        for i, t in enumerate(terms):
+            if t.lstrip("!") not in nodes:
+                continue
+            flip = "&".join(terms[:i] + [t[1:] if t.startswith("!") else "!" + t] + terms[i + 1:])
+            for o, _ in a["outputs"]:
+                c = {"target": {"cell": cell, "pin": o, "group": "timing", "related": a["pin"],
+                                "when": w},
+                     "op": {"set": {"when": flip, "sdf_cond": liberty.sdf_cond(flip)}}}
+                bad = liberty.parse(apply_case(lib, c))
+                assert _held_failing(bad, s, "conditions") != [], (a["pin"], o, flip)
+                n += 1
+    assert n >= 4
+    assert _held_failing(lib, dict(s, conditions=[]), "conditions") != []
+
+
+def test_internal_nets_found_by_matching_the_cdl(tmp_path):
+    """The internal nodes' nets of an extracted netlist: a copy of the
+    stage controller's CDL as an X-line netlist with every internal net
+    renamed and the lines reversed gives P and G their renamed nets; a copy
+    with one device's width changed, and one with P's and G's devices made
+    alike, raise instead of guessing."""
+    from iltri.ngspice import cdl_to_spice
+    from iltri.schematic import committed_cdl
+    cell = "iltri_stagectl_x1"
+    cdl = committed_cdl(cell)
+    assert cdl.is_file(), cdl
+    sub = cdl_to_spice(cdl.read_text())
+    ren = {"A": "a_1_", "B": "a_2_", "C": "a_3_", "D": "a_4_", "E": "a_5_", "P": "a_6_",
+           "G": "a_7_", "GB": "a_8_"}
+    lines = sub.splitlines()
+    body = [ln for ln in lines if ln.startswith("X")]
+    other = [ln for ln in lines if not ln.startswith("X")]
+    out = []
+    for ln in reversed(body):
+        t = ln.split()
+        t[1:5] = [ren.get(x, x) for x in t[1:5]]
+        out.append(" ".join(t))
+    k = next(i for i, ln in enumerate(other) if ln.upper().startswith(".ENDS"))
+    text = "\n".join(other[:k] + out + other[k:]) + "\n"
+    assert char.internal_nets(cell, text) == {"P": "a_6_", "G": "a_7_"}
+    wider = text.replace("w=420.00n", "w=430.00n", 1)
+    with pytest.raises(char.SimError):
+        char.internal_nets(cell, wider)
+    assert char.internal_nets("iltri_inv_x1", text) == {}
+
+
+def test_arc_when_and_held_state():
+    """An arc's own `when` is its group's condition (an empty one: no
+    condition); a when naming neither another input nor an internal node is
+    refused; the held state after each arc's sequence is the model's, the
+    same from every start."""
+    cell = "iltri_stagectl_x1"
+    arcs = cell_module(cell).ARCS
+    assert [char.arc_when(cell, a) for a in arcs] == [a["when"] for a in arcs]
+    assert char.arc_held(cell, arcs[2]) == {"P": 1, "G": 0}
+    assert char.arc_held(cell, arcs[1]) == {"P": 0, "G": 0}
+    for bad in ("S&X", "T&S", "S&&G"):
+        with pytest.raises(char.SimError):
+            char.arc_when(cell, dict(arcs[2], when=bad))
+    assert char.arc_when("iltri_inv_x1", cell_module("iltri_inv_x1").ARCS[0]) == ""
+    with pytest.raises(char.SimError):      # T high alone does not set the guard
+        char.held_nodes(cell, [{"S": 0, "T": 1}])
 
 
 @pytest.mark.parametrize("case", cases("resim"), ids=lambda p: p.stem)

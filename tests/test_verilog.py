@@ -247,3 +247,34 @@ def test_dynamic_node_without_max_capacitance_fails():
     del liberty.cell(lib, c).one("pin", "XT").attrs["max_capacitance"]
     with pytest.raises(liberty.LibertyError):
         verilog.specify_delays(c, lib)
+
+
+# --- A state-holding cell: conditions on its held state -------------------------------------
+
+HELD = [c for c in LOGIC if getattr(cell_module(c), "INTERNAL_NODES", None)]
+
+
+@pytest.mark.parametrize("cell", HELD)
+def test_held_state_conditions_name_the_models_regs(cell):
+    """Each specify condition of a state-holding cell names only its inputs
+    and the model's regs of its internal nodes (the Liberty's internal pins),
+    at least one path names an internal node, and a Liberty copy whose when
+    names a node the model has no reg for (a deliberate test bug) raises."""
+    import copy
+    lib = committed_lib()
+    regs = set(verilog.model_regs(cell))
+    nodes = set(cell_module(cell).INTERNAL_NODES)
+    assert nodes <= regs
+    paths = verilog.specify_delays(cell, lib)
+    used = set()
+    for cond, i, o, _, _ in paths:
+        names = set(re.findall(r"\b([A-Za-z_]\w*) == 1'b[01]", cond))
+        assert names <= set(char.inputs(cell)) | nodes, cond
+        used |= names & nodes
+    assert used == nodes
+    bad = copy.deepcopy(lib)
+    t = next(t for p in liberty.cell(bad, cell).find("pin") for t in p.find("timing")
+             if "G" in t.attrs.get("when", ""))
+    t.attrs["when"] = t.attrs["when"].replace("G", "GB")
+    with pytest.raises(liberty.LibertyError):
+        verilog.specify_delays(cell, bad)

@@ -184,6 +184,9 @@ faults:
   - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_buf_x4,
      patch: tests/cases/liberty/liberty_delay_halved-iltri_buf_x4.yaml,
      test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_buf_x4]"}
+  - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_stagectl_x1,
+     patch: tests/cases/liberty/liberty_delay_halved-iltri_stagectl_x1.yaml,
+     test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_stagectl_x1]"}
 
 # (fault, built cell) pairs to which a fault of a class (not an explicit list)
 # does not apply, with the reason iltri/faults.py finds in the cell's data;
