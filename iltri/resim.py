@@ -1,6 +1,8 @@
 """The independent re-simulation of the Liberty files (Iltri specification,
 section 4.4): a bench of its own, sharing with the characteriser only the
-ngspice runner and the netlist (iltri/ngspice.py) and the cell's ARCS data.
+ngspice runner and the netlist (iltri/ngspice.py), the nets of a
+state-holding cell's internal nodes in it (char.internal_nets, a match of the
+extracted netlist to the schematic's CDL) and the cell's ARCS data.
 
 Stimulus: the moving input comes from a chain of two sg13_lv inverters (an
 ideal 50 ps ramp into a small inverter, a larger one driving the pin, a
@@ -25,6 +27,24 @@ an ideal step of its own), leakage (each state, currents read at one instant
 after a hold of HOLD_NS) and cell_leakage_power. Their limits, REL below, are set to
 find a factor of two, a swapped rise/fall or a least value in place of a
 greatest, not to repeat the characteriser's accuracy.
+
+A state-holding cell (the stage controller: INTERNAL_NODES, a statetable)
+has two more entry types, each simulated on its extracted netlist with ideal
+input steps (`state_checks`), the levels of the outputs and of the internal
+nodes' nets read at the end of each input state (within LEVEL_FRAC of a
+rail, else the run fails as undecided). The statetable: from every stable
+state that the cell's model reaches from its first state (`reachable`,
+breadth first; the state each sequence leads to is measured, not assumed),
+each single input change; the settled internal nodes must be the Liberty's
+statetable applied to the measured start state (rows applied until the nodes
+settle), each output its function or state_function of the measured levels,
+and every row of the table must be the first row of some change
+(`compare_states`). The `when` of each arc that names an internal node: the
+arc's edge from a reached state where the `when` holds (measured before the
+edge) must switch its output in the edge of the group's tables, and from a
+state where it holds with one internal-node term negated (each in turn) must
+leave it (`compare_conditions`). Leakage of such a cell is read after every
+arc's sequence and named by the measured internal nodes too.
 """
 from __future__ import annotations
 

@@ -77,8 +77,8 @@ A new cell is its two sources in `cells/<name>/` and one line in
 | extraction | `python3 -m iltri.extract` | `iltri/extract.py` | Magic, C only, `pre_layout=0` (reason in the module) |
 | function | `python3 -m iltri.func` | `iltri/func.py` | extracted cell in ngspice (typ, slow) against the Verilog model in iverilog |
 | hold | `python3 -m iltri.hold --jobs N` | `iltri/hold.py` | each dynamic cell (a cell with `FUNCTION_OF`) on its extracted netlist at `dynamic.corner`: for every valid code the evaluated state in isolate with spacer inputs and the precharged state in isolate and in evaluate, each held `dynamic.isolate_hold_us`, the dynamic nodes within `dynamic.level_frac` x VDD of their rails over the whole window; the charge-sharing case (every previous code, next code and arrival order in isolate), each node's lowest 1 against its output inverter's switching threshold (report in `build/reports/hold.json`, `hold.txt`) |
-| Liberty | `python3 -m iltri.char` | `iltri/char.py`, `iltri/liberty.py` | typ and slow from the project's ngspice runs, on the kit's 7x7 grid (loads scaled by drive); regen check in the tests |
-| re-simulation | `python3 -m iltri.resim` | `iltri/resim.py` | an independent bench of every arc and entry type at an off-grid point, run once in the build (`build/resim/<corner>/results.json`); the tests judge the committed Liberty against it |
+| Liberty | `python3 -m iltri.char [--cells ...]` | `iltri/char.py`, `iltri/liberty.py` | typ and slow from the project's ngspice runs, on the kit's 7x7 grid (loads scaled by drive); a state-holding cell (the stage controller) with its `statetable`, internal pins, `state_function` and arcs under a `when` on its held state; regen check in the tests; with `--cells` the other cells enter the library files from their last fragments |
+| re-simulation | `python3 -m iltri.resim` | `iltri/resim.py` | an independent bench of every arc and entry type at an off-grid point, run once in the build (`build/resim/<corner>/results.json`); for a state-holding cell also every single input change from every state it reaches (settled internal nodes and outputs against the `statetable`) and each arc's edge under its `when` and with each internal-node term negated; the tests judge the committed Liberty against it |
 | LEF | `python3 -m iltri.lef` | `iltri/lef.py`, `iltri/antenna.py` | generated from the layout; pins on their shapes; antenna gate and diffusion areas per pin from the layout's own netlist |
 | Verilog | `python3 -m iltri.verilog` | `iltri/verilog.py` | model with specify delays from the Liberty file |
 | block | `python3 -m iltri.block` | `iltri/block.py`, `flow/block/` | OpenROAD place and route with the specification's SDC, derates, limits and RC; DRC and LVS of the merged GDS |
