@@ -673,8 +673,8 @@ def test_internal_nets_found_by_matching_the_cdl(tmp_path):
     """The internal nodes' nets of an extracted netlist: a copy of the
     stage controller's CDL as an X-line netlist with every internal net
     renamed and the lines reversed gives P and G their renamed nets; a copy
-    with one device's width changed, and one with P's and G's devices made
-    alike, raise instead of guessing."""
+    with one device's width changed raises instead of guessing; a cell
+    without internal nodes has none."""
     from iltri.ngspice import cdl_to_spice
     from iltri.schematic import committed_cdl
     cell = "iltri_stagectl_x1"
