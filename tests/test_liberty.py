@@ -637,6 +637,33 @@ def test_statetable_check_each_row(resim_run, cell):
     cg = liberty.cell(bare, cell)
     cg.groups = [g for g in cg.groups if g.kind != "statetable"]
     assert _held_failing(bare, s, "states") != []
+    garbled = copy.deepcopy(lib)
+    g = liberty.cell(garbled, cell).one("statetable")
+    g.attrs["table"] = g.attrs["table"].replace("L", "Q", 1)
+    assert _held_failing(garbled, s, "states") != []
+
+
+@pytest.mark.parametrize("cell", HELD)
+@pytest.mark.parametrize("side", ["switches", "holds"])
+def test_when_check_one_side_one_arc(resim_run, cell, side):
+    """A copy of the simulations in which one condition run of one arc went
+    the other way (its output did not switch under the arc's `when`, or did
+    switch with an internal-node term negated), every other run as
+    simulated: exactly that row fails."""
+    cn, sims = resim_run
+    lib = liberty.read(committed(cn))
+    (s,) = [x for x in sims if x["cell"] == cell]
+    for k, rec in enumerate(s["conditions"]):
+        a = cell_module(cell).ARCS[rec["arc"]]
+        if (rec["when"] == char.arc_when(cell, a)) != (side == "switches"):
+            continue
+        bad = copy.deepcopy(s)
+        r = bad["conditions"][k]
+        for o, (b0, b1) in r["outputs"].items():
+            r["outputs"][o] = [b0, b0] if side == "switches" else [b0, 1 - b0]
+        fails = _held_failing(lib, bad, "conditions")
+        assert fails and all(f.startswith(f"{rec['related']}->") and f" when {rec['when']}: {side}" in f
+                             for f in fails), fails
 
 
 @pytest.mark.parametrize("cell", HELD)
