@@ -27,8 +27,12 @@ more than CAL_TOL away (through the gate-drain capacitance of the cell's input
 devices), that capacitor is corrected by secant steps, at most POINT_TRIES
 runs; then it fails. Time steps follow ngspice's truncation-error control
 with TRTOL (much tighter than its default), so that quiet setup states take
-few steps and the edges many. Delays are 50 % to 50 %, transitions 20-80 %
-(the specification's thresholds), the measured output loaded by the index
+few steps and the edges many. A setup state lasts PHASE_NS plus
+PHASE_NS_PER_PF per pF of load (over the drive); a point whose output had not
+settled before its edge or at the end of its span (a weak output, such as the
+stage controller's PC through its stacked pull-down at the slow corner) runs
+again with that load part doubled, SETTLE_DOUBLINGS times at most. Delays
+are 50 % to 50 %, transitions 20-80 % (the specification's thresholds), the measured output loaded by the index
 load and the cell's other outputs unloaded, except the dynamic nodes of a
 dynamic cell (liberty.detector_pins: a DR-SLG gate's XT and XF), which carry
 the stated load of a completion detector (liberty.detector_load) wherever they
@@ -90,6 +94,9 @@ KIT_SPICE = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spic
 MAX_JOBS = cores()              # ngspice processes at once (one thread each); --jobs sets fewer
 CAL_TOL = 0.01               # input transition within 1 % of the index value
 POINT_TRIES = 6              # runs of one table point at most (driver capacitor steps)
+SETTLE_DOUBLINGS = 2         # a point whose output has not settled (before its edge, or at the
+                             # end of its span) runs again with the load's settling time doubled,
+                             # at most this many times (then it fails)
 CAL_ROUNDS = 10              # driver capacitor search: rounds at most (one process each)
 CAL_GUESS_F_PER_NS = 0.9e-12 # its first guess: this times the index transition
 CDRV_LOG10 = (-16.5,)        # the least driver capacitor: 10^-16.5 F
@@ -486,20 +493,21 @@ class Bench:
         self.netlist = lines
         self.points: list[tuple[str, list[str], list[str], dict]] = []
 
-    def _span(self, slew: float, load: float) -> float:
-        """How long an edge is measured: until its output has settled."""
+    def _span(self, slew: float, load: float, settle_x: float = 1.0) -> float:
+        """How long an edge is measured: until its output has settled (the
+        load's part `settle_x` times longer for a point that did not settle)."""
         if self.mode == "cal":
             return slew / 0.6 + 12.0 * slew + 0.5
-        return 1.0 + 4.0 * slew + 40.0 * load / self.drive
+        return 1.0 + 4.0 * slew + settle_x * 40.0 * load / self.drive
 
-    def waves(self, slew: float, load: float) -> tuple[dict, list[float]]:
+    def waves(self, slew: float, load: float, settle_x: float = 1.0) -> tuple[dict, list[float]]:
         """Every source's PWL points for one (transition, load), and the
         start of each state. A state lasts PHASE_NS plus the settling time of
         the load, 4 x slew more where a driven pin moved at its start, and at
         least an edge's measuring span where it starts with a measured edge."""
-        settle = PHASE_NS_PER_PF * load / self.drive
+        settle = settle_x * PHASE_NS_PER_PF * load / self.drive
         measured = {t for t, _, _ in self.edges}
-        span = self._span(slew, load)
+        span = self._span(slew, load, settle_x)
         starts = [0.0]
         for k in range(1, len(self.states)):
             prev = k - 1
@@ -519,10 +527,10 @@ class Bench:
         return out, starts
 
     def add(self, tag: str, slew: float, cdrv: dict, out: str | None = None,
-            load: float = 0.0) -> None:
+            load: float = 0.0, settle_x: float = 1.0) -> None:
         """One point (`cdrv`: each driven pin's capacitor): its control lines
         and measurement names (`tag`_e<edge>_...)."""
-        waves, starts = self.waves(slew, load)
+        waves, starts = self.waves(slew, load, settle_x)
         vdd = self.vdd
         ctl = [f"alter @{name}[pwl] = {_pwl_vector(pts)}" for name, pts in waves.items()]
         ctl += [f"alter cdrv_{p.lower()} = {cdrv[p]:.6e}" for p in self.driven]
@@ -530,7 +538,7 @@ class Bench:
         for o in self.outs:
             ctl.append(f"alter cl_{o.lower()} = {cl[o] * 1e-12:.6e}")
         lo, hi = 0.2 * vdd, 0.8 * vdd
-        span = self._span(slew, load)
+        span = self._span(slew, load, settle_x)
         meas, info = [], {"vdd": vdd, "edges": []}
         for q, (t, a, k) in enumerate(self.edges):
             t_e = starts[t]
@@ -752,8 +760,10 @@ class Char:
         pts = [(o, j) for o in outs for j in range(len(lo[o]))]
         hist = {(p, pin): [] for p in pts for pin in keys}   # (C, transition error ns) per run
         final = {}
+        runs = {p: 0 for p in pts}          # runs of each point for its driver capacitors
+        settle_x = {p: 1.0 for p in pts}    # its load's settling time, times this
         rd = self.root / cell / tag / f"i{i}"
-        for n in range(POINT_TRIES):
+        for n in range(POINT_TRIES + SETTLE_DOUBLINGS):
             todo = [p for p in pts if p not in final]
             if not todo:
                 break
@@ -775,7 +785,7 @@ class Char:
                         c = c1 - f1 * (c1 - c0) / (f1 - f0) if f1 != f0 else c1
                     cs[pin] = max(c, 10 ** CDRV_LOG10[0])
                     h.append((cs[pin], None))
-                b.add(f"p{m}", slew, cs, p[0], lo[p[0]][p[1]])
+                b.add(f"p{m}", slew, cs, p[0], lo[p[0]][p[1]], settle_x[p])
             res = b.run(rd / f"try{n}")
             for m, p in enumerate(todo):
                 errs = {}
@@ -784,13 +794,24 @@ class Char:
                 for pin in keys:
                     h = hist[(p, pin)]
                     h[-1] = (h[-1][0], errs[pin])
-                if all(abs(e) <= CAL_TOL * slew for e in errs.values()) or n == POINT_TRIES - 1:
-                    final[p] = {}
-                    for r, ed in res[f"p{m}"]:
-                        if "out_edge" in ed:
-                            final[p][ed["arc"]] = check_point(
-                                r, ed, slew, lo[p[0]][p[1]],
-                                f"{rd}: arc {ed['arc']} {p[0]} load {lo[p[0]][p[1]]} pF")
+                runs[p] += 1
+                if all(abs(e) <= CAL_TOL * slew for e in errs.values()) or runs[p] >= POINT_TRIES:
+                    per = {}
+                    try:
+                        for r, ed in res[f"p{m}"]:
+                            if "out_edge" in ed:
+                                per[ed["arc"]] = check_point(
+                                    r, ed, slew, lo[p[0]][p[1]],
+                                    f"{rd}: arc {ed['arc']} {p[0]} load {lo[p[0]][p[1]]} pF")
+                    except NotSettled:
+                        if settle_x[p] >= 2 ** SETTLE_DOUBLINGS:
+                            raise
+                        settle_x[p] *= 2        # run again with the load's settling time doubled
+                        continue
+                    final[p] = per
+        left = [p for p in pts if p not in final]
+        if left:
+            raise SimError(f"{rd}: points {left} not settled after {POINT_TRIES + SETTLE_DOUBLINGS} runs")
         return {(k, o, j): v for (o, j), per in final.items() for k, v in per.items()}
 
     def cell(self, cell: str) -> dict:
@@ -928,6 +949,11 @@ def ideal_arcs(cell: str, arcs: list[dict]) -> list[int]:
     return need
 
 
+class NotSettled(SimError):
+    """A table point whose output had not settled before its edge or at the
+    end of its measuring span."""
+
+
 def check_point(r: dict, info: dict, slew: float, load: float, where) -> dict:
     """Figures of one run, after the checks that make it usable."""
     vdd = info["vdd"]
@@ -940,7 +966,7 @@ def check_point(r: dict, info: dict, slew: float, load: float, where) -> dict:
     # a floating precharged node may start beyond its rail (coupling): one-sided
     started = r["v_start"] <= START * vdd if rise else r["v_start"] >= (1 - START) * vdd
     if not started or abs(r["v_end"] - v1) > SETTLED * vdd:
-        raise SimError(f"{where}: output from {r['v_start']:.4g} V to {r['v_end']:.4g} V, "
+        raise NotSettled(f"{where}: output from {r['v_start']:.4g} V to {r['v_end']:.4g} V, "
                        f"not a settled {info['out_edge']}")
     # ENERGY_DEF; i(vvss) > 0: into VSS; i(vpin) > 0: into the pin; c_fall:
     # the loads of the outputs that fall (without it: the measured output's)
