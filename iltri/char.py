@@ -1178,6 +1178,10 @@ def comment(corner_name: str, notes: list[str]) -> list[str]:
         "power of VDD and of the inputs held high at the DC operating point of each state "
         "that an arc leaves; cell_leakage_power is the mean of the states listed.",
         "Area: width x height of the cell's prBoundary.",
+        "State-holding cells (a statetable; the stage controller): each next state of the table "
+        "is applied until the internal nodes settle; every arc's when names the pins and the "
+        "held internal nodes before its edge, and each leakage state the held nodes after its "
+        "arc's sequence.",
         detector_comment(corner_name),
         f"The Verilog view's specify delays come from the typical corner's tables, read at "
         f"{blk['input_transition_ns']} ns and {blk['output_load_pf']} pF (a dynamic node's at "

@@ -73,8 +73,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_buf_x2/iltri_buf_x2.stick` | c340f552be03d1b3 |
 | `cells/iltri_buf_x2/iltri_buf_x2.cdl` | 3fae0b3e37292517 |
 | `cells/iltri_buf_x2/iltri_buf_x2.lef` | f438e2e3565fd91d |
-| `lib/iltri_typ_1p20V_25C.lib` | 0b88e414b05814cc |
-| `lib/iltri_slow_1p08V_125C.lib` | be56053921761939 |
+| `lib/iltri_typ_1p20V_25C.lib` | ac747feceb1b560d |
+| `lib/iltri_slow_1p08V_125C.lib` | c74df9fc2a25ac91 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

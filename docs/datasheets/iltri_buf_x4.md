@@ -73,8 +73,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_buf_x4/iltri_buf_x4.stick` | 6971aa55b6fc3669 |
 | `cells/iltri_buf_x4/iltri_buf_x4.cdl` | f0efed6456daae85 |
 | `cells/iltri_buf_x4/iltri_buf_x4.lef` | 2779666497c0b0b7 |
-| `lib/iltri_typ_1p20V_25C.lib` | 0b88e414b05814cc |
-| `lib/iltri_slow_1p08V_125C.lib` | be56053921761939 |
+| `lib/iltri_typ_1p20V_25C.lib` | ac747feceb1b560d |
+| `lib/iltri_slow_1p08V_125C.lib` | c74df9fc2a25ac91 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -47,8 +47,8 @@ No timing arcs in the Liberty files (no signal pins).
 | `cells/iltri_fill1/iltri_fill1.stick` | 21dd7da271901490 |
 | `cells/iltri_fill1/iltri_fill1.cdl` | bd3989bfb249cb5f |
 | `cells/iltri_fill1/iltri_fill1.lef` | 4b21afdb85ba41b7 |
-| `lib/iltri_typ_1p20V_25C.lib` | 0b88e414b05814cc |
-| `lib/iltri_slow_1p08V_125C.lib` | be56053921761939 |
+| `lib/iltri_typ_1p20V_25C.lib` | ac747feceb1b560d |
+| `lib/iltri_slow_1p08V_125C.lib` | c74df9fc2a25ac91 |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit
