@@ -27,8 +27,12 @@ more than CAL_TOL away (through the gate-drain capacitance of the cell's input
 devices), that capacitor is corrected by secant steps, at most POINT_TRIES
 runs; then it fails. Time steps follow ngspice's truncation-error control
 with TRTOL (much tighter than its default), so that quiet setup states take
-few steps and the edges many. Delays are 50 % to 50 %, transitions 20-80 %
-(the specification's thresholds), the measured output loaded by the index
+few steps and the edges many. A setup state lasts PHASE_NS plus
+PHASE_NS_PER_PF per pF of load (over the drive); a point whose output had not
+settled before its edge or at the end of its span (a weak output, such as the
+stage controller's PC through its stacked pull-down at the slow corner) runs
+again with that load part doubled, SETTLE_DOUBLINGS times at most. Delays
+are 50 % to 50 %, transitions 20-80 % (the specification's thresholds), the measured output loaded by the index
 load and the cell's other outputs unloaded, except the dynamic nodes of a
 dynamic cell (liberty.detector_pins: a DR-SLG gate's XT and XF), which carry
 the stated load of a completion detector wherever they are not the measured
@@ -60,11 +64,23 @@ of every source: VDD and each input held high, so the gate leakage drawn
 through the inputs counts; cell_leakage_power is their mean.
 
 CLI: python3 -m iltri.char [--corners typ slow] [--jobs N] [--cells ...] [--commit]
+(with --cells naming some cells, the library files take every other cell's
+fragment from its own last run: build/views for build/lib, the committed
+fragment for lib/).
+
+A state-holding cell (INTERNAL_NODES, STATETABLE, STATE_FUNCTION and
+next_state in its file): each arc carries its own `when` on pins and
+internal nodes (`arc_when`); its Liberty has the statetable, an internal pin
+per node and the outputs' state_function; each leakage state names the held
+state after the arc's sequence (`arc_held`, by the cell's next_state),
+checked on the extracted netlist, whose nets of the internal nodes are found
+by matching it to the schematic's CDL (`internal_nets`).
 """
 from __future__ import annotations
 
 import argparse
 import hashlib
+import itertools
 import json
 import math
 import re
@@ -84,6 +100,9 @@ KIT_SPICE = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spic
 MAX_JOBS = cores()              # ngspice processes at once (one thread each); --jobs sets fewer
 CAL_TOL = 0.01               # input transition within 1 % of the index value
 POINT_TRIES = 6              # runs of one table point at most (driver capacitor steps)
+SETTLE_DOUBLINGS = 2         # a point whose output has not settled (before its edge, or at the
+                             # end of its span) runs again with the load's settling time doubled,
+                             # at most this many times (then it fails)
 CAL_ROUNDS = 10              # driver capacitor search: rounds at most (one process each)
 CAL_GUESS_F_PER_NS = 0.9e-12 # its first guess: this times the index transition
 CDRV_LOG10 = (-16.5,)        # the least driver capacitor: 10^-16.5 F
@@ -145,30 +164,187 @@ def outputs(cell: str) -> list[str]:
 
 
 def leakage_deck(cell: str, sub: str, corner_name: str, state: dict,
-                 levels: dict) -> tuple[str, list[str]]:
+                 levels: dict, internal: dict | None = None) -> tuple[str, list[str]]:
     """The DC operating point of a state: inputs held, each output started
-    (.nodeset) at the level the transient left it, every source's current."""
+    (.nodeset) at the level the transient left it, and each internal node of
+    `internal` ({node: (net in the subcircuit, level)}, a state-holding
+    cell's held state) likewise; every source's current."""
     c = corner(corner_name)
     vdd = float(c["vdd_v"])
+    internal = internal or {}
     ports = [("0" if d == "ground" else "vdd" if d == "power" else f"n_{p.lower()}")
              for p, d in cell_module(cell).PORTS]
     lines = [f"* {cell} {corner_name}: leakage of {state_when(state)}", header(corner_name), sub,
              "Vvdd vdd 0 {vdd}", f"Xdut {' '.join(ports)} {cell}"]
     lines += [f"V_{p} n_{p.lower()} 0 {v * vdd:.6g}" for p, v in state.items()]
-    lines.append(".nodeset " + " ".join(f"v(n_{p.lower()})={v:.6g}" for p, v in levels.items()))
-    names = ["i_vdd"] + [f"i_{p.lower()}" for p in state] + [f"o_{p.lower()}" for p in levels]
+    lines.append(".nodeset " + " ".join([f"v(n_{p.lower()})={v:.6g}" for p, v in levels.items()]
+                                        + [f"v(xdut.{net})={v:.6g}" for net, v in internal.values()]))
+    names = (["i_vdd"] + [f"i_{p.lower()}" for p in state] + [f"o_{p.lower()}" for p in levels]
+             + [f"h_{n.lower()}" for n in internal])
     lines += [".control", "op", "let i_vdd = i(vvdd)"]
     lines += [f"let i_{p.lower()} = i(v_{p.lower()})" for p in state]
     lines += [f"let o_{p.lower()} = v(n_{p.lower()})" for p in levels]
+    lines += [f"let h_{n.lower()} = v(xdut.{net})" for n, (net, _) in internal.items()]
     lines += [f"print {n}" for n in names] + [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
 def arc_when(cell: str, arc: dict) -> str:
-    """The other inputs' values while the arc's input moves (empty for a
-    one-input cell: its groups carry no `when`)."""
+    """The arc's Liberty condition: its own `when` where the arc gives one
+    (a state-holding cell's condition on pins and internal nodes; "" for an
+    arc that holds in every state), else the other inputs' values while the
+    arc's input moves (empty for a one-input cell: its groups carry no
+    `when`)."""
+    if arc.get("when") is not None:
+        w = arc["when"].strip()
+        names = set(inputs(cell)) | set(internal_nodes(cell))
+        for t in (w.split("&") if w else []):
+            n = t.strip().lstrip("!")
+            if n not in names or n == arc["pin"]:
+                raise SimError(f"{cell}: arc {arc['pin']} {arc['edge']}: when term {t!r} is not "
+                               "another input or an internal node")
+        return w
     st = arc["setup"][-1]
     return "&".join(p if st[p] else f"!{p}" for p in inputs(cell) if p != arc["pin"])
+
+
+# --- A state-holding cell's internal nodes ----------------------------------------
+
+def internal_nodes(cell: str) -> list[str]:
+    """The cell's internal nodes named in its state table (INTERNAL_NODES);
+    none for a cell without one."""
+    return list(getattr(cell_module(cell), "INTERNAL_NODES", []) or [])
+
+
+def held_nodes(cell: str, states: list[dict]) -> dict:
+    """The internal nodes' values after the input states in turn, by the
+    cell's `next_state` (its state table iterated), from every start state:
+    they must agree (the sequence sets the held state), else SimError. {}
+    for a cell without internal nodes."""
+    nodes = internal_nodes(cell)
+    if not nodes:
+        return {}
+    m = cell_module(cell)
+    order = list(m.STATETABLE["inputs"])
+    ends = set()
+    for start in itertools.product((0, 1), repeat=len(nodes)):
+        cur = tuple(start)
+        for st in states:
+            cur = tuple(int(v) for v in m.next_state(*[st[p] for p in order], *cur))
+        ends.add(cur)
+    if len(ends) != 1:
+        raise SimError(f"{cell}: the input states {states} leave the internal nodes "
+                       f"{nodes} in {sorted(ends)} depending on the start: no held state")
+    return dict(zip(nodes, ends.pop()))
+
+
+def arc_held(cell: str, arc: dict) -> dict:
+    """The internal nodes after an arc's sequence (its setup states, then
+    its edge): the held state whose leakage the arc's state is."""
+    ins = inputs(cell)
+    return held_nodes(cell, [{p: s[p] for p in ins} for s in arc["setup"]] + [final_state(cell, arc)])
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def _si(text: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.strip())
+    if not m:
+        raise SimError(f"not a number: {text!r}")
+    return float(m.group(1)) * _SI[m.group(2)]
+
+
+def _mos_devices(lines: list[str]) -> list[tuple]:
+    """(model, (d, g, s, b), W nm, L nm) of each MOS line (M or X) of a subcircuit body."""
+    out = []
+    for line in lines:
+        tok = line.split()
+        if not tok or tok[0][0] in "*." or tok[0][0].upper() not in "MX":
+            continue
+        if len(tok) < 6 or not tok[5].startswith("sg13_lv_"):
+            raise SimError(f"device line not understood: {line!r}")
+        par = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+        out.append((tok[5], tuple(tok[1:5]), round(_si(par["w"]) * 1e9), round(_si(par["l"]) * 1e9)))
+    return out
+
+
+def _subckt_lines(text: str, name: str) -> tuple[list[str], list[str]]:
+    """Ports and body lines of .subckt `name` (continuation lines joined)."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    ports, body, inside = None, [], False
+    for line in joined:
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == name:
+            ports, inside = tok[2:], True
+        elif tok and tok[0].lower() == ".ends" and inside:
+            inside = False
+        elif inside:
+            body.append(line)
+    if ports is None:
+        raise SimError(f"no .subckt {name}")
+    return ports, body
+
+
+def _net_classes(ports: list[str], devices: list[tuple], rounds: int) -> dict:
+    """Colour refinement of a netlist's nets: ports by name, every other net
+    by its devices (model, W, L, terminal) and the classes of their other
+    terminals, `rounds` times."""
+    nets = {n for _, t, _, _ in devices for n in t} | set(ports)
+    col = {n: (f"port:{n}" if n in ports else "net") for n in nets}
+    for _ in range(rounds):
+        sig = {n: [] for n in nets}
+        for model, (d, g, s, b), w, l in devices:
+            sd = tuple(sorted((col[d], col[s])))
+            key = (model, w, l, col[g], sd, col[b])
+            sig[g].append(("g",) + key)
+            sig[d].append(("sd",) + key)
+            sig[s].append(("sd",) + key)
+            sig[b].append(("b",) + key)
+        col = {n: hashlib.sha1(repr((col[n], sorted(sig[n]))).encode()).hexdigest()[:16]
+               if not col[n].startswith("port:") else col[n] for n in nets}
+    return col
+
+
+def internal_nets(cell: str, sub: str, cdl: Path | None = None) -> dict:
+    """{internal node: its net in the extracted subcircuit `sub`} for each of
+    the cell's INTERNAL_NODES. The extraction names only the port nets; an
+    internal node is the net of the extracted netlist whose devices and
+    neighbours match those of the node of that name in the cell's CDL (the
+    schematic's, committed beside the cell): colour refinement from the
+    ports, the node's class unique in both netlists. The nets named here are
+    the ones that LVS pairs with the schematic's; a node that cannot be
+    told apart raises SimError."""
+    nodes = internal_nodes(cell)
+    if not nodes:
+        return {}
+    from .schematic import committed_cdl
+    path = Path(cdl) if cdl else committed_cdl(cell)
+    if not path.is_file():
+        raise SimError(f"{cell}: CDL not found: {path} (the schematic step writes it)")
+    sp, sb = _subckt_lines(path.read_text(), cell)
+    xp, xb = _subckt_lines(sub, cell)
+    sdev, xdev = _mos_devices(sb), _mos_devices(xb)
+    if sorted((m, w, l) for m, _, w, l in sdev) != sorted((m, w, l) for m, _, w, l in xdev):
+        raise SimError(f"{cell}: the extracted devices differ from the CDL's: no node mapping")
+    rounds = len(sdev) + 2
+    sc, xc = _net_classes(sp, sdev, rounds), _net_classes(xp, xdev, rounds)
+    out = {}
+    for n in nodes:
+        if n not in sc:
+            raise SimError(f"{cell}: internal node {n} not in {path}")
+        same_s = [k for k, v in sc.items() if v == sc[n]]
+        same_x = [k for k, v in xc.items() if v == sc[n]]
+        if len(same_s) != 1 or len(same_x) != 1:
+            raise SimError(f"{cell}: internal node {n} not told apart (schematic {same_s}, "
+                           f"extracted {same_x})")
+        out[n] = same_x[0]
+    return out
 
 
 def final_state(cell: str, arc: dict) -> dict:
@@ -323,20 +499,21 @@ class Bench:
         self.netlist = lines
         self.points: list[tuple[str, list[str], list[str], dict]] = []
 
-    def _span(self, slew: float, load: float) -> float:
-        """How long an edge is measured: until its output has settled."""
+    def _span(self, slew: float, load: float, settle_x: float = 1.0) -> float:
+        """How long an edge is measured: until its output has settled (the
+        load's part `settle_x` times longer for a point that did not settle)."""
         if self.mode == "cal":
             return slew / 0.6 + 12.0 * slew + 0.5
-        return 1.0 + 4.0 * slew + 40.0 * load / self.drive
+        return 1.0 + 4.0 * slew + settle_x * 40.0 * load / self.drive
 
-    def waves(self, slew: float, load: float) -> tuple[dict, list[float]]:
+    def waves(self, slew: float, load: float, settle_x: float = 1.0) -> tuple[dict, list[float]]:
         """Every source's PWL points for one (transition, load), and the
         start of each state. A state lasts PHASE_NS plus the settling time of
         the load, 4 x slew more where a driven pin moved at its start, and at
         least an edge's measuring span where it starts with a measured edge."""
-        settle = PHASE_NS_PER_PF * load / self.drive
+        settle = settle_x * PHASE_NS_PER_PF * load / self.drive
         measured = {t for t, _, _ in self.edges}
-        span = self._span(slew, load)
+        span = self._span(slew, load, settle_x)
         starts = [0.0]
         for k in range(1, len(self.states)):
             prev = k - 1
@@ -356,10 +533,10 @@ class Bench:
         return out, starts
 
     def add(self, tag: str, slew: float, cdrv: dict, out: str | None = None,
-            load: float = 0.0) -> None:
+            load: float = 0.0, settle_x: float = 1.0) -> None:
         """One point (`cdrv`: each driven pin's capacitor): its control lines
         and measurement names (`tag`_e<edge>_...)."""
-        waves, starts = self.waves(slew, load)
+        waves, starts = self.waves(slew, load, settle_x)
         vdd = self.vdd
         ctl = [f"alter @{name}[pwl] = {_pwl_vector(pts)}" for name, pts in waves.items()]
         ctl += [f"alter cdrv_{p.lower()} = {cdrv[p]:.6e}" for p in self.driven]
@@ -367,7 +544,7 @@ class Bench:
         for o in self.outs:
             ctl.append(f"alter cl_{o.lower()} = {cl[o] * 1e-12:.6e}")
         lo, hi = 0.2 * vdd, 0.8 * vdd
-        span = self._span(slew, load)
+        span = self._span(slew, load, settle_x)
         meas, info = [], {"vdd": vdd, "edges": []}
         for q, (t, a, k) in enumerate(self.edges):
             t_e = starts[t]
@@ -430,10 +607,13 @@ class Bench:
         return out
 
 
-def ideal_deck(cell: str, sub: str, corner_name: str, arc: dict) -> tuple[str, list[str], dict]:
+def ideal_deck(cell: str, sub: str, corner_name: str, arc: dict,
+               nets: dict | None = None) -> tuple[str, list[str], dict]:
     """Every input from an ideal source: the pin ramps over the smallest index
     transition, returns, and ramps again; the charge through its source on
-    the edge and on its return, and the output levels left behind."""
+    the edge and on its return, and the output levels left behind (and the
+    levels of the internal nodes `nets`, {node: net}, of a state-holding
+    cell)."""
     c = corner(corner_name)
     vdd = float(c["vdd_v"])
     ports = cell_module(cell).PORTS
@@ -460,12 +640,20 @@ def ideal_deck(cell: str, sub: str, corner_name: str, arc: dict) -> tuple[str, l
     meas = ["q_edge", "q_back"]
     lines += [f".meas tran q_edge integ i(v_{pin.lower()}) from={t_e:.6g}n to={t_r:.6g}n",
               f".meas tran q_back integ i(v_{pin.lower()}) from={t_r:.6g}n to={t_f:.6g}n"]
+    # the levels left behind: at the end; a state-holding cell's (outputs and
+    # internal nodes) after the arc's own edge, before its return (the held
+    # state after the arc's sequence, which the return may change)
+    t_lv = t_r if nets else stop
     for p in [n for n, d in ports if d == "output"]:
-        lines.append(f".meas tran o_{p.lower()} find v(n_{p.lower()}) at={stop:.6g}n")
+        lines.append(f".meas tran o_{p.lower()} find v(n_{p.lower()}) at={t_lv:.6g}n")
         meas.append(f"o_{p.lower()}")
+    for n, net in (nets or {}).items():
+        lines.append(f".meas tran h_{n.lower()} find v(xdut.{net}) at={t_lv:.6g}n")
+        meas.append(f"h_{n.lower()}")
     lines += [f".option method={METHOD} trtol={TRTOL}",
               f".tran {TSTEP_NS:.4g}n {stop + 0.1:.6g}n 0 {IDEAL_TMAX_NS:.4g}n", ".end"]
-    return "\n".join(lines) + "\n", meas, {"vdd": vdd, "stop": stop, "final": final_state(cell, arc)}
+    return "\n".join(lines) + "\n", meas, {"vdd": vdd, "stop": stop, "final": final_state(cell, arc),
+                                          "held": arc_held(cell, arc) if nets else {}}
 
 
 # --- Jobs --------------------------------------------------------------------
@@ -578,8 +766,10 @@ class Char:
         pts = [(o, j) for o in outs for j in range(len(lo[o]))]
         hist = {(p, pin): [] for p in pts for pin in keys}   # (C, transition error ns) per run
         final = {}
+        runs = {p: 0 for p in pts}          # runs of each point for its driver capacitors
+        settle_x = {p: 1.0 for p in pts}    # its load's settling time, times this
         rd = self.root / cell / tag / f"i{i}"
-        for n in range(POINT_TRIES):
+        for n in range(POINT_TRIES + SETTLE_DOUBLINGS):
             todo = [p for p in pts if p not in final]
             if not todo:
                 break
@@ -601,7 +791,7 @@ class Char:
                         c = c1 - f1 * (c1 - c0) / (f1 - f0) if f1 != f0 else c1
                     cs[pin] = max(c, 10 ** CDRV_LOG10[0])
                     h.append((cs[pin], None))
-                b.add(f"p{m}", slew, cs, p[0], lo[p[0]][p[1]])
+                b.add(f"p{m}", slew, cs, p[0], lo[p[0]][p[1]], settle_x[p])
             res = b.run(rd / f"try{n}")
             for m, p in enumerate(todo):
                 errs = {}
@@ -610,19 +800,33 @@ class Char:
                 for pin in keys:
                     h = hist[(p, pin)]
                     h[-1] = (h[-1][0], errs[pin])
-                if all(abs(e) <= CAL_TOL * slew for e in errs.values()) or n == POINT_TRIES - 1:
-                    final[p] = {}
-                    for r, ed in res[f"p{m}"]:
-                        if "out_edge" in ed:
-                            final[p][ed["arc"]] = check_point(
-                                r, ed, slew, lo[p[0]][p[1]],
-                                f"{rd}: arc {ed['arc']} {p[0]} load {lo[p[0]][p[1]]} pF")
+                runs[p] += 1
+                if all(abs(e) <= CAL_TOL * slew for e in errs.values()) or runs[p] >= POINT_TRIES:
+                    per = {}
+                    try:
+                        for r, ed in res[f"p{m}"]:
+                            if "out_edge" in ed:
+                                per[ed["arc"]] = check_point(
+                                    r, ed, slew, lo[p[0]][p[1]],
+                                    f"{rd}: arc {ed['arc']} {p[0]} load {lo[p[0]][p[1]]} pF")
+                    except NotSettled:
+                        if settle_x[p] >= 2 ** SETTLE_DOUBLINGS:
+                            raise
+                        settle_x[p] *= 2        # run again with the load's settling time doubled
+                        continue
+                    final[p] = per
+        left = [p for p in pts if p not in final]
+        if left:
+            raise SimError(f"{rd}: points {left} not settled after {POINT_TRIES + SETTLE_DOUBLINGS} runs")
         return {(k, o, j): v for (o, j), per in final.items() for k, v in per.items()}
 
     def cell(self, cell: str) -> dict:
         m = cell_module(cell)
         data = {"name": cell, "kind": m.KIND, "ports": m.PORTS, "area": cell_area(cell),
                 "function": getattr(m, "FUNCTION", {}), "drive": liberty.drive(cell)}
+        if internal_nodes(cell):      # a state-holding cell: its state table (liberty.cell_text)
+            data.update(statetable=m.STATETABLE, internal_nodes=internal_nodes(cell),
+                        state_function=dict(m.STATE_FUNCTION))
         arcs = getattr(m, "ARCS", [])
         if m.KIND != "logic":
             return data
@@ -658,20 +862,32 @@ class Char:
         return data
 
     def _ideal(self, cell, sub, arcs, k):
-        d, meas, info = ideal_deck(cell, sub, self.corner, arcs[k])
+        nets = internal_nets(cell, sub)
+        d, meas, info = ideal_deck(cell, sub, self.corner, arcs[k], nets)
         r = run(d, self.root / cell / f"ideal{k:02d}", meas)
         vdd = info["vdd"]
         levels = {p: r[f"o_{p.lower()}"] for p in outputs(cell)}
-        d, names = leakage_deck(cell, sub, self.corner, info["final"], levels)
+        # a state-holding cell: the transient left each internal node at the
+        # held state's level (the cell's next_state after the arc's sequence)
+        internal = {}
+        for n, want in info["held"].items():
+            got = r[f"h_{n.lower()}"]
+            if abs(got - want * vdd) > LEVEL_TOL * vdd:
+                raise SimError(f"{cell} ideal{k:02d}: internal node {n} ({nets[n]}) at {got:.4g} V "
+                               f"after the arc's sequence, the held state has {n}={want}")
+            internal[n] = (nets[n], got)
+        d, names = leakage_deck(cell, sub, self.corner, info["final"], levels, internal)
         op = run(d, self.root / cell / f"leak{k:02d}", names)
-        for p, v in levels.items():   # the operating point kept the state
-            if abs(op[f"o_{p.lower()}"] - v) > LEVEL_TOL * vdd:
-                raise SimError(f"{cell} leak{k:02d}: {p} at {op[f'o_{p.lower()}']:.4g} V in DC, "
+        kept = [(p, f"o_{p.lower()}", v) for p, v in levels.items()]
+        kept += [(n, f"h_{n.lower()}", v) for n, (_, v) in internal.items()]
+        for p, key, v in kept:   # the operating point kept the state
+            if abs(op[key] - v) > LEVEL_TOL * vdd:
+                raise SimError(f"{cell} leak{k:02d}: {p} at {op[key]:.4g} V in DC, "
                                f"{v:.4g} V after the transient: the state did not hold")
         power = -vdd * op["i_vdd"] - sum(vdd * op[f"i_{p.lower()}"]
                                          for p, v in info["final"].items() if v)
         return {"q_edge": r["q_edge"], "q_back": r["q_back"], "vdd": vdd,
-                "leak_pw": power * 1e12, "final": info["final"]}
+                "leak_pw": power * 1e12, "final": info["final"], "held": info["held"]}
 
 
 def _next_guess(seen: list[tuple[float, float | None]], target: float, guess: float) -> float:
@@ -734,12 +950,17 @@ def ideal_arcs(cell: str, arcs: list[dict]) -> list[int]:
     capacitance) and the first that leaves each state (its leakage)."""
     need, pins, states = [], set(), set()
     for k, a in enumerate(arcs):
-        st = state_when(final_state(cell, a))
+        st = state_when({**final_state(cell, a), **arc_held(cell, a)})
         if a["pin"] not in pins or st not in states:
             need.append(k)
         pins.add(a["pin"])
         states.add(st)
     return need
+
+
+class NotSettled(SimError):
+    """A table point whose output had not settled before its edge or at the
+    end of its measuring span."""
 
 
 def check_point(r: dict, info: dict, slew: float, load: float, where) -> dict:
@@ -754,7 +975,7 @@ def check_point(r: dict, info: dict, slew: float, load: float, where) -> dict:
     # a floating precharged node may start beyond its rail (coupling): one-sided
     started = r["v_start"] <= START * vdd if rise else r["v_start"] >= (1 - START) * vdd
     if not started or abs(r["v_end"] - v1) > SETTLED * vdd:
-        raise SimError(f"{where}: output from {r['v_start']:.4g} V to {r['v_end']:.4g} V, "
+        raise NotSettled(f"{where}: output from {r['v_start']:.4g} V to {r['v_end']:.4g} V, "
                        f"not a settled {info['out_edge']}")
     # ENERGY_DEF; i(vvss) > 0: into VSS; i(vpin) > 0: into the pin; c_fall:
     # the loads of the outputs that fall (without it: the measured output's)
@@ -796,7 +1017,7 @@ def assemble(cell: str, arcs: list[dict], res: dict, ideal: dict, n1: int, n2: i
             c_edge = abs(r["q_edge"]) / r["vdd"] * 1e12
             c_back = abs(r["q_back"]) / r["vdd"] * 1e12
             caps[a["pin"]] = (c_edge, c_back) if a["edge"] == "rise" else (c_back, c_edge)
-        leak.setdefault(state_when(r["final"]), r["leak_pw"])
+        leak.setdefault(state_when({**r["final"], **r.get("held", {})}), r["leak_pw"])
     missing = [p for p in inputs(cell) if p not in caps]
     if missing:
         raise SimError(f"{cell}: no arc drives input(s) {missing}: no capacitance")
@@ -970,6 +1191,10 @@ def comment(corner_name: str, notes: list[str]) -> list[str]:
         "power of VDD and of the inputs held high at the DC operating point of each state "
         "that an arc leaves; cell_leakage_power is the mean of the states listed.",
         "Area: width x height of the cell's prBoundary.",
+        "State-holding cells (a statetable; the stage controller): each next state of the table "
+        "is applied until the internal nodes settle; every arc's when names the pins and the "
+        "held internal nodes before its edge, and each leakage state the held nodes after its "
+        "arc's sequence.",
         detector_comment(corner_name),
         f"The Verilog view's specify delays come from the typical corner's tables, read at "
         f"{blk['input_transition_ns']} ns and {blk['output_load_pf']} pF (a dynamic node's at "
@@ -1063,23 +1288,46 @@ def main(argv=None) -> int:
             with ThreadPoolExecutor(len(batch)) as ex:
                 done.update(zip(batch, ex.map(one, batch)))
     rows = ["corner\tcell\tngspice_cpu_s"]
+    # the library holds every cell of the list: a cell not characterised in
+    # this run (--cells names fewer) enters with the fragment its own last run
+    # wrote (build/views for build/lib; the committed one for lib/ with --commit)
+    others = [c for c in CELLS if c not in args.cells]
+
+    def library(cn, committed):
+        frags, notes = [], []
+        for c in (CELLS if set(args.cells) <= set(CELLS) else args.cells):
+            if c in args.cells:
+                frags.append(done[(cn, c)][0])
+                note = done[(cn, c)][1]
+            else:
+                fp = fragment_path(c, cn, committed=committed)
+                if not fp.is_file():
+                    raise SimError(f"{fp}: missing; characterise {c} (python3 -m iltri.char --cells {c})")
+                frags.append(fp.read_text())
+                note = kept_note(c, cn)
+            if note:
+                notes.append(f"{c}: {note}")
+        return liberty.library_text(cn, comment(cn, notes), frags)
+
     for cn in args.corners:
-        frags = [done[(cn, c)][0] if c in args.cells else fragment_path(c, cn).read_text()
-                 for c in CELLS]
-        note_of = {c: done[(cn, c)][1] if c in args.cells else kept_note(c, cn) for c in CELLS}
-        notes = [f"{c}: {n}" for c, n in note_of.items() if n]
         out = lib_path(cn)
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(liberty.library_text(cn, comment(cn, notes), frags))
+        out.write_text(library(cn, committed=False))
         liberty.read(out)
-        print(f"wrote {out}", flush=True)
+        print(f"wrote {out}" + (f" ({', '.join(others)} from their earlier fragments)" if others else ""),
+              flush=True)
         rows += [f"{cn}\t{c}\t{done[(cn, c)][2]:.1f}" for c in args.cells]
         if args.commit:
             LIB_DIR.mkdir(exist_ok=True)
-            shutil.copyfile(out, lib_path(cn, committed=True))
             for cell in args.cells:
                 shutil.copyfile(fragment_path(cell, cn), fragment_path(cell, cn, committed=True))
-    (build_dir("reports") / "char_cpu.tsv").write_text("\n".join(rows) + "\n")
+            if others:
+                lib_path(cn, committed=True).write_text(library(cn, committed=True))
+                liberty.read(lib_path(cn, committed=True))
+            else:
+                shutil.copyfile(out, lib_path(cn, committed=True))
+    if not others:     # the CPU table of a whole run only
+        (build_dir("reports") / "char_cpu.tsv").write_text("\n".join(rows) + "\n")
     for cell in args.cells:
         print(f"{cell}: ngspice CPU over the corners "
               f"{sum(done[(cn, cell)][2] for cn in args.corners):.0f} s", flush=True)

@@ -19,7 +19,7 @@ each (one function, `applies`, used by the unmet list and the tests):
   [list of names]              the cell is named in the list
 
 A cell may state the answer itself where its circuit cannot tell, by a
-module constant STACKED_INPUTS or INTERNAL_NODES (True/False); a stated value
+module constant STACKED_INPUTS or HAS_INTERNAL_NODES (True/False); a stated value
 that contradicts the circuit is an error. An unknown class is an error."""
 from __future__ import annotations
 
@@ -146,10 +146,10 @@ def applies(fault: dict, cell: str) -> tuple[bool, str]:
                 "no two inputs at different heights of a series stack in its CDL")
     if cls == "cells_with_internal_nodes":
         nodes = internal_nodes(cell)
-        yes = _stated(cell, "INTERNAL_NODES", bool(nodes))
+        yes = _stated(cell, "HAS_INTERNAL_NODES", bool(nodes))
         if nodes:
             return True, "internal nodes in its CDL: " + " ".join(nodes)
-        return (yes, "stated by INTERNAL_NODES" if yes else
+        return (yes, "stated by HAS_INTERNAL_NODES" if yes else
                 "every net of its CDL is a port" if devices(cell) else "no devices, no nets")
     if cls == "cells_with_signal_pins":
         s = signal_ports(cell)

@@ -285,7 +285,7 @@ def test_unknown_class_fails():
 
 def test_stated_attribute_contradicting_circuit_fails(monkeypatch):
     mod = faults.cell_module("iltri_buf_x2")
-    monkeypatch.setattr(mod, "INTERNAL_NODES", False, raising=False)
+    monkeypatch.setattr(mod, "HAS_INTERNAL_NODES", False, raising=False)
     f = next(f for f in spec()["faults"] if f["applies_to"] == "cells_with_internal_nodes")
     with pytest.raises(faults.FaultDataError):
         faults.applies(f, "iltri_buf_x2")

@@ -240,6 +240,9 @@ faults:
   - {id: cd_single_rail, caught_by: function, cell: iltri_cd_x1,
      patch: tests/cases/func/cd_single_rail-iltri_cd_x1.yaml,
      test: "tests/test_cd.py::test_single_rail_caught_by_function_only[cd_single_rail-iltri_cd_x1]"}
+  - {id: liberty_delay_halved, caught_by: liberty_resim, cell: iltri_stagectl_x1,
+     patch: tests/cases/liberty/liberty_delay_halved-iltri_stagectl_x1.yaml,
+     test: "tests/test_liberty.py::test_resim_catches[typ-liberty_delay_halved-iltri_stagectl_x1]"}
 
 # (fault, built cell) pairs to which a fault of a class (not an explicit list)
 # does not apply, with the reason iltri/faults.py finds in the cell's data;
