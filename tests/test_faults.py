@@ -207,13 +207,15 @@ def test_not_applicable_agrees():
 def test_classes_from_cell_data():
     """What the built cells' data gives for the classes that need the circuit:
     stacked inputs only in the SLG gates and the detector's NAND2 stack, inner
-    nodes there and in the buffers' stage node, no device in the tap and fillers."""
+    nodes there, in the buffers' stage node and in the stage controller, no
+    device in the tap and fillers."""
     by = {f["applies_to"]: f for f in spec()["faults"] if isinstance(f["applies_to"], str)}
     on = lambda cls: sorted(c for c in CELLS if faults.applies(by[cls], c)[0])  # noqa: E731
     assert on("cells_with_stacked_inputs") == ["iltri_cd_x1", "iltri_slg_and2_x1",
                                                "iltri_slg_facarry_x1"]
     assert on("cells_with_internal_nodes") == ["iltri_buf_x2", "iltri_buf_x4", "iltri_cd_x1",
-                                               "iltri_slg_and2_x1", "iltri_slg_facarry_x1"]
+                                               "iltri_slg_and2_x1", "iltri_slg_facarry_x1",
+                                               "iltri_stagectl_x1"]
     # the detector's NMOS stack: XF below XT, joined by M
     assert faults.stacked_input_pairs("iltri_cd_x1") == [("XF", "XT", "M")]
     # heights in the stack: (input below, input above, joining net)
