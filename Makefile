@@ -82,8 +82,9 @@ verilog: liberty
 block: gds cdl lef
 	$(TIMED) block -- $(PY) -m iltri.block
 
-# the delay cost of each DR-SLG gate's full keeper, printed on its datasheet
-keeper: extract
+# the delay cost of each DR-SLG gate's full keeper, printed on its datasheet; its
+# XT/XF load is read from the completion detector's Liberty, made by the liberty step
+keeper: extract liberty
 	$(TIMED) keeper -- $(PY) -m iltri.keeper --jobs $(JOBS)
 
 datasheet: gds lef liberty cdl keeper

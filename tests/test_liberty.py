@@ -959,6 +959,20 @@ def test_fragments_fresh_and_detector_first():
                for cn in CORNERS)
 
 
+def test_step_refuses_slg_without_a_fresh_detector(tmp_path, monkeypatch, capsys):
+    """The Liberty step run for a DR-SLG gate alone, with the detector's
+    fragment of the corner missing, stops before any run (exit 1, naming
+    the fragment) instead of characterising the gate on no stated load."""
+    from iltri import fresh
+    real = fresh.liberty_fragment
+    gone = tmp_path / "iltri_cd_x1__typ.lib"
+    monkeypatch.setattr(fresh, "liberty_fragment",
+                        lambda c, k: gone if c == "iltri_cd_x1" else real(c, k))
+    monkeypatch.setattr(char, "Char", lambda *a, **k: pytest.fail("a run was started"))
+    assert char.main(["--cells", "iltri_slg_and2_x1", "--corners", "typ"]) == 1
+    assert "iltri_cd_x1__typ.lib: missing" in capsys.readouterr().err
+
+
 def test_slg_fragment_stale_when_the_detector_changes(tmp_path, monkeypatch):
     """Copies of the detector's and an SLG gate's fragments: fresh as made;
     the detector's made again after the gate's (a newer file) makes the
