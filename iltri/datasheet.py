@@ -587,18 +587,18 @@ def keeper_section(name: str, cs: list[str]) -> list[str]:
          "keeper's output-gated devices taken out (" + ", ".join(
              sorted({ln.split()[0] for c in cs for ln in data["corners"][c]["removed"]}))
          + f"), ideal sources, EV transition {data['slew_ns']:g} ns, {data['load_pf']:g} pF "
-         "on each output, XT and XF each loaded by the greater of their two stated detector "
-         "loads (liberty.detector_load without a pin); the slowest "
+         "on each output, XT and XF each loaded by the stated load of the completion "
+         "detector's input on it (liberty.detector_load); the slowest "
          "valid code (A B ... as bits). Made by `python3 -m iltri.keeper` "
          "(build/reports/keeper.json).", ""]
     rows = []
     for c in cs:
         f = data["corners"][c]
-        rows.append([c, f"{f['detector_load_pf'] * 1e3:.3f}",
+        rows.append([c, " / ".join(f"{f['detector_load_pf'][p] * 1e3:.3f}" for p in ("XT", "XF")),
                      f"{f['with'][1] * 1e3:.2f} (code {f['with'][0]})",
                      f"{f['without'][1] * 1e3:.2f} (code {f['without'][0]})",
                      f"{f['cost'] * 100:+.1f}"])
-    o += md_table(["corner", "XT/XF load (fF)", "with the keeper (ps)", "without (ps)",
+    o += md_table(["corner", "XT / XF load (fF)", "with the keeper (ps)", "without (ps)",
                    "delay cost (%)"], rows)
     return o
 

@@ -12,7 +12,8 @@ code in turn, precharge, the code arrives in isolate, then EV rises with the
 transition of the datasheet's point (`datasheet.point`, 20-80 %; an ideal
 ramp, not the characteriser's driven edge); the discharging rail's output
 carries the point's load and the other output the same, XT and XF each the
-stated detector load (`liberty.detector_load`). The delay is EV at 50 % to
+stated load of the completion detector's input on it (`liberty.detector_load`
+of that pin). The delay is EV at 50 % to
 the rising output at 50 %. Per variant and corner the figure is the slowest
 code's delay (the largest); the cost is (with / without) - 1.
 
@@ -58,7 +59,7 @@ def without_keeper(netlist: str) -> tuple[str, list[str]]:
 
 
 def deck(cell: str, corner_name: str, sub: str, slew_ns: float, load_pf: float,
-         det_pf: float) -> tuple[str, list[str]]:
+         det_pf: dict) -> tuple[str, list[str]]:
     """One transient over every valid code of the cell; the measurement
     names d<k> (ns) for code k of `slg.codes`."""
     m = cell_module(cell)
@@ -90,7 +91,7 @@ def deck(cell: str, corner_name: str, sub: str, slew_ns: float, load_pf: float,
         lines.append(f"V_{p.lower()} n_{p.lower()} 0 PWL("
                      + " ".join(f"{t:.6g}n {v:.6g}" for t, v in pts) + ")")
     lines += [f"C_qt n_qt 0 {load_pf}p", f"C_qf n_qf 0 {load_pf}p",
-              f"C_xt n_xt 0 {det_pf}p", f"C_xf n_xf 0 {det_pf}p"]
+              f"C_xt n_xt 0 {det_pf['XT']}p", f"C_xf n_xf 0 {det_pf['XF']}p"]
     names = []
     for k, c in enumerate(cs):
         q = "qt" if m.FUNCTION_OF(c) else "qf"
@@ -114,7 +115,7 @@ def slowest(delays: dict) -> tuple[str, float]:
 def cost(cell: str, corners: list[str], slew_ns: float, load_pf: float,
          root: Path | None = None) -> dict:
     """{corner: {"with": (code, ns), "without": (code, ns), "cost": ratio - 1,
-    "removed": [device lines], "detector_load_pf": pF}}."""
+    "removed": [device lines], "detector_load_pf": {"XT": pF, "XF": pF}}}."""
     from .liberty import detector_load
     m = cell_module(cell)
     root = Path(root) if root else build_dir("keeper", cell)
@@ -122,7 +123,7 @@ def cost(cell: str, corners: list[str], slew_ns: float, load_pf: float,
     for cn in corners:
         sub, _ = cell_netlist(cell, cn)
         bare, gone = without_keeper(sub)
-        det = detector_load(cn)
+        det = {p: detector_load(cn, p) for p in slg.DETECTOR_PINS}
         res = {}
         for tag, net in (("with", sub), ("without", bare)):
             d, names = deck(cell, cn, net, slew_ns, load_pf, det)
@@ -149,9 +150,10 @@ def report_sources(cells: list[str]) -> list[Path]:
     from . import extract as pex
     from . import fresh
     from .datasheet import corners
+    from .liberty import detector_fragment
     nets = [pex.pex_path(c, corner(k)["rc"]) for c in cells for k in corners()]
     return (fresh.module_sources("iltri.keeper") + fresh.cell_sources(cells)
-            + fresh.spec_sources() + nets)
+            + fresh.spec_sources() + nets + [detector_fragment(k) for k in corners()])
 
 
 def slg_cells() -> list[str]:

@@ -67,7 +67,8 @@ def test_report_is_fresh_and_whole():
             # the keeper fights the pull-down at the start of evaluate: a cost, never a gain
             assert f["with"][1] > f["without"][1], (c, cn, f)
             assert f["cost"] == pytest.approx(f["with"][1] / f["without"][1] - 1)
-            assert f["detector_load_pf"] == pytest.approx(liberty.detector_load(cn))
+            for p in ("XT", "XF"):
+                assert f["detector_load_pf"][p] == pytest.approx(liberty.detector_load(cn, p))
 
 
 def test_report_missing_fails(tmp_path, monkeypatch):
