@@ -32,6 +32,8 @@ was made from.
 |---|---|---|---|
 | `iltri_slg_and2_x1` | dual-rail DR-SLG AND2, separate PC (active low) and EV (active high), dynamic nodes XT/XF as pins, full keeper (Iltri specification, sections 1.1 and 4.3) | 17 | 23 |
 | `iltri_slg_facarry_x1` | dual-rail DR-SLG full-adder carry (majority of A, B and carry in C), a three-level pull-down tree, every path three devices above the EV foot, the same pins and full keeper as the AND2 | 20 | 27 |
+| `iltri_cd_x1` | PD-Hybrid completion detector, S = !(XT & XF): a static NAND2 on a DR-SLG gate's dynamic nodes, sized so that it reports "precharge done" only above the gate's output inverter's threshold; its input capacitance is the stated load of the SLG gates' XT/XF (section 3.5) | 4 | 4 |
+| `iltri_stagectl_x1` | PD-Hybrid stage controller: EV = !S; PC = !P, with the precharge state P and the stale-acknowledge guard G held in two asymmetric C-elements (Table 3.2 of the thesis, precharge held until S falls); Liberty with a statetable | 16 | 20 |
 | `iltri_inv_x1`, `_x2`, `_x4` | inverter, 1, 2 and 4 fingers | 3, 4, 6 | 2, 4, 8 |
 | `iltri_buf_x2`, `_x4` | buffer | 5, 7 | 6, 10 |
 | `iltri_tap` | well tap: ntap under VDD, ptap under VSS | 1 | 0 |

@@ -121,12 +121,12 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 ## Full keeper: delay cost
 
-EV to the rising output on the cell's extracted netlist, as drawn and with the keeper's output-gated devices taken out (X0, X15, X5, X9), ideal sources, EV transition 0.0966 ns, 0.0234 pF on each output, XT and XF each loaded by the greater of their two stated detector loads (liberty.detector_load without a pin); the slowest valid code (A B ... as bits). Made by `python3 -m iltri.keeper` (build/reports/keeper.json).
+EV to the rising output on the cell's extracted netlist, as drawn and with the keeper's output-gated devices taken out (X0, X15, X5, X9), ideal sources, EV transition 0.0966 ns, 0.0234 pF on each output, XT and XF each loaded by the stated load of the completion detector's input on it (liberty.detector_load); the slowest valid code (A B ... as bits). Made by `python3 -m iltri.keeper` (build/reports/keeper.json).
 
-| corner | XT/XF load (fF) | with the keeper (ps) | without (ps) | delay cost (%) |
+| corner | XT / XF load (fF) | with the keeper (ps) | without (ps) | delay cost (%) |
 | --- | --- | --- | --- | --- |
-| typ | 2.133 | 262.44 (code 00) | 231.92 (code 00) | +13.2 |
-| slow | 2.105 | 409.21 (code 00) | 362.42 (code 00) | +12.9 |
+| typ | 2.133 / 2.048 | 261.54 (code 00) | 231.08 (code 00) | +13.2 |
+| slow | 2.105 / 2.003 | 407.36 (code 00) | 360.71 (code 00) | +12.9 |
 
 ## Leakage
 
@@ -154,8 +154,8 @@ EV to the rising output on the cell's extracted netlist, as drawn and with the k
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick` | 3af7ee44728998b8 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.cdl` | 9fa101791ce00be7 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.lef` | 33004316997df353 |
-| `lib/iltri_typ_1p20V_25C.lib` | fd58d9b74bb99bbe |
-| `lib/iltri_slow_1p08V_125C.lib` | 13fe75daf54b3b20 |
+| `lib/iltri_typ_1p20V_25C.lib` | 0885ba5326a418dc |
+| `lib/iltri_slow_1p08V_125C.lib` | bd0a4ea11c64e72e |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -214,12 +214,12 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 ## Full keeper: delay cost
 
-EV to the rising output on the cell's extracted netlist, as drawn and with the keeper's output-gated devices taken out (X1, X16, X3, X9), ideal sources, EV transition 0.0966 ns, 0.0234 pF on each output, XT and XF each loaded by the greater of their two stated detector loads (liberty.detector_load without a pin); the slowest valid code (A B ... as bits). Made by `python3 -m iltri.keeper` (build/reports/keeper.json).
+EV to the rising output on the cell's extracted netlist, as drawn and with the keeper's output-gated devices taken out (X1, X16, X3, X9), ideal sources, EV transition 0.0966 ns, 0.0234 pF on each output, XT and XF each loaded by the stated load of the completion detector's input on it (liberty.detector_load); the slowest valid code (A B ... as bits). Made by `python3 -m iltri.keeper` (build/reports/keeper.json).
 
-| corner | XT/XF load (fF) | with the keeper (ps) | without (ps) | delay cost (%) |
+| corner | XT / XF load (fF) | with the keeper (ps) | without (ps) | delay cost (%) |
 | --- | --- | --- | --- | --- |
-| typ | 2.133 | 349.13 (code 000) | 284.93 (code 000) | +22.5 |
-| slow | 2.105 | 560.08 (code 000) | 460.60 (code 000) | +21.6 |
+| typ | 2.133 / 2.048 | 348.02 (code 000) | 283.90 (code 000) | +22.6 |
+| slow | 2.105 / 2.003 | 558.26 (code 011) | 458.53 (code 000) | +21.7 |
 
 ## Leakage
 
@@ -255,8 +255,8 @@ EV to the rising output on the cell's extracted netlist, as drawn and with the k
 | `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.stick` | ad482739451ea3a5 |
 | `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.cdl` | fde42223d790d13f |
 | `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.lef` | 23cf93de278f5056 |
-| `lib/iltri_typ_1p20V_25C.lib` | fd58d9b74bb99bbe |
-| `lib/iltri_slow_1p08V_125C.lib` | 13fe75daf54b3b20 |
+| `lib/iltri_typ_1p20V_25C.lib` | 0885ba5326a418dc |
+| `lib/iltri_slow_1p08V_125C.lib` | bd0a4ea11c64e72e |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -91,12 +91,12 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | file | sha256 |
 | --- | --- |
-| `cells/iltri_stagectl_x1/iltri_stagectl_x1.py` | 164e627d5a3251fb |
-| `cells/iltri_stagectl_x1/iltri_stagectl_x1.stick` | 4944abeecb174641 |
+| `cells/iltri_stagectl_x1/iltri_stagectl_x1.py` | c9adc42d305db792 |
+| `cells/iltri_stagectl_x1/iltri_stagectl_x1.stick` | 1de7c04276ee585a |
 | `cells/iltri_stagectl_x1/iltri_stagectl_x1.cdl` | 8fcbddb729b09491 |
 | `cells/iltri_stagectl_x1/iltri_stagectl_x1.lef` | d750beab4e9403d8 |
-| `lib/iltri_typ_1p20V_25C.lib` | ac747feceb1b560d |
-| `lib/iltri_slow_1p08V_125C.lib` | c74df9fc2a25ac91 |
+| `lib/iltri_typ_1p20V_25C.lib` | 0885ba5326a418dc |
+| `lib/iltri_slow_1p08V_125C.lib` | bd0a4ea11c64e72e |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit
