@@ -297,9 +297,8 @@ def plan(names: dict | None = None) -> Plan:
             dets = set(liberty.detector_pins(cell, cell_module(cell)))
             for p in b["outs"]:
                 if read.get((cell, k, p)):
-                    conns[p] = f"{name}_{p}"     # read by another cell's instance
-                    if not last:
-                        continue
+                    conns[p] = f"{name}_{p}"     # read by another cell's instance: not a block output
+                    continue
                 elif p in dets and p not in b["chain"]:
                     continue    # a dynamic node no detector reads: left open (see the module doc)
                 if last or tie or p in b["chain"]:

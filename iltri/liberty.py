@@ -177,17 +177,27 @@ def _detector_group(corner_name: str, lib: "Group | None") -> "Group":
 
 
 def detector_load(corner_name: str, pin: str | None = None, lib: "Group | None" = None) -> float:
-    """The stated load of dynamic node `pin` (XT or XF) at a corner (pF): the
-    `capacitance` of the completion detector's input on it (slg.DETECTOR_CELL,
-    pin slg.DETECTOR_INPUT[pin]) in the detector's own Liberty of the same
-    corner: in `lib` (a library that holds the detector: the stated load of
-    that file's tables) when given, else in the fragment the build's Liberty
-    step writes (`detector_fragment`). `pin` None: the greater of the two
-    (one figure for both nodes). A missing file, cell or pin, or a
-    capacitance that is not a finite number above 0: LibertyError."""
+    """The stated load of dynamic node `pin` (XT or XF) at a corner (pF):
+    slg.DETECTOR_LOAD_FACTOR times the detector's input capacitance on it
+    (`detector_input`: the detector's input and its wire)."""
     from . import slg
     if pin is None:
         return max(detector_load(corner_name, p, lib) for p in slg.DETECTOR_PINS)
+    return float(num(slg.DETECTOR_LOAD_FACTOR * detector_input(corner_name, pin, lib)))
+
+
+def detector_input(corner_name: str, pin: str | None = None, lib: "Group | None" = None) -> float:
+    """The input capacitance of the completion detector on dynamic node `pin`
+    (XT or XF) at a corner (pF): the `capacitance` of the detector's pin
+    slg.DETECTOR_INPUT[pin] (slg.DETECTOR_CELL) in its own Liberty of the same
+    corner: in `lib` (a library that holds the detector) when given, else in
+    the fragment the build's Liberty step writes (`detector_fragment`). `pin`
+    None: the greater of the two (one figure for both nodes). A missing file,
+    cell or pin, or a capacitance that is not a finite number above 0:
+    LibertyError."""
+    from . import slg
+    if pin is None:
+        return max(detector_input(corner_name, p, lib) for p in slg.DETECTOR_PINS)
     if pin not in slg.DETECTOR_INPUT:
         raise LibertyError(f"{pin} is not a dynamic node read by {slg.DETECTOR_CELL}")
     g = _detector_group(corner_name, lib)
@@ -205,9 +215,10 @@ def detector_source(corner_name: str, pin: str, lib: "Group | None" = None) -> s
     """The stated load of dynamic node `pin` with what it is: the words that
     name it in the Liberty file's comment and in the node's pin group."""
     from . import slg
-    return (f"{pin}: {num(detector_load(corner_name, pin, lib))} pF, the capacitance of pin "
+    return (f"{pin}: {num(detector_load(corner_name, pin, lib))} pF, {slg.DETECTOR_LOAD_FACTOR} x "
+            f"{num(detector_input(corner_name, pin, lib))} pF, the capacitance of pin "
             f"{slg.DETECTOR_INPUT[pin]} of {slg.DETECTOR_CELL} in its own Liberty of "
-            f"corner {corner_name}")
+            f"corner {corner_name} (its input and its wire)")
 
 
 def detector_index(corner_name: str, pin: str, lib: "Group | None" = None) -> list[float]:

@@ -212,3 +212,11 @@ def arcs(inputs: list[str], fn: Fn) -> list[dict]:
 DETECTOR_PINS = ("XT", "XF")
 DETECTOR_CELL = "iltri_cd_x1"
 DETECTOR_INPUT = {"XT": "XT", "XF": "XF"}   # dynamic node -> the detector's input pin on it
+# The stated load is the detector's input and its wire: five times the
+# detector's input capacitance, the margin of the loading check of "Design of
+# High Throughput Digital Circuits Using Novel Asynchronous Pipeline Methods",
+# section 4.2 (a capacitive load five times the detector's). With the
+# detector's input alone (factor 1) every routed dynamic node of the block
+# exceeded its max_capacitance (`python3 -m iltri.block` on 2026-12-18:
+# slg_and2_x1_0/XF 8.6 fF at slow against the detector's 2.0 fF).
+DETECTOR_LOAD_FACTOR = 5

@@ -466,6 +466,8 @@ def test_reads_wire_a_reader_to_the_cells_it_names(monkeypatch):
     assert conns["ctl_x1_0"]["S"] == "det_x1_0_D" and conns["ctl_x1_0"]["T"] == "det_x1_1_D"
     assert conns["ctl_x1_1"]["S"] == "det_x1_1_D" and conns["ctl_x1_1"]["T"] in p.ins
     assert "src_x1_0_Z" not in p.outs and "det_x1_0_D" not in p.outs
+    # read outputs are never block outputs, the last instance's neither
+    assert "src_x1_1_Z" not in p.outs and "det_x1_1_D" not in p.outs and "ctl_x1_1_O" in p.outs
     ports, insts = block.parse_routed_verilog(block.verilog(p))
     assert block.netlist_problems(ports, insts, routed=False) == []
 

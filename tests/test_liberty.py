@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from iltri import char, liberty, resim, static
+from iltri import char, liberty, resim, slg, static
 from iltri.cells import CELLS, cell_module
 from iltri.ngspice import cell_netlist
 from iltri.spec import ROOT, spec
@@ -1135,22 +1135,27 @@ def test_dynamic_cells_are_the_dr_slg_gates():
 @pytest.mark.parametrize("pin", ["XT", "XF"])
 @pytest.mark.parametrize("cn", CORNERS)
 def test_detector_load_is_the_detectors_input(cn, pin):
-    """The stated load of each dynamic node is the capacitance of the same
-    pin of iltri_cd_x1 in its own fragment of the corner, as the build makes
-    it (read here by a pattern of its own), and in each library file that
-    holds it; the node's index ends at it and is the template's points
-    scaled to it."""
+    """The stated load of each dynamic node is five times the capacitance of
+    the same pin of iltri_cd_x1 (its input and its wire) in its own fragment
+    of the corner, as the build makes it (read here by a pattern of its own),
+    and in each library file that holds it; the node's index ends at it and
+    is the template's points scaled to it."""
     m = re.search(DETECTOR_CAP.format(pin), liberty.detector_fragment(cn).read_text(), re.S)
     assert m
     own = float(m.group(1))
-    assert liberty.detector_load(cn, pin) == own
+    k = slg.DETECTOR_LOAD_FACTOR
+    assert k == 5           # the thesis's margin (section 4.2): five detectors' capacitance
+    assert liberty.detector_input(cn, pin) == own
+    assert liberty.detector_load(cn, pin) == pytest.approx(k * own, rel=1e-5)
     for f in (regenerated(cn), committed(cn)):
         m = re.search(DETECTOR_CAP.format(pin), f.read_text(), re.S)
-        assert m and liberty.detector_load(cn, pin, liberty.read(f)) == float(m.group(1)), f
+        lib = liberty.read(f)
+        assert m and liberty.detector_input(cn, pin, lib) == float(m.group(1)), f
+        assert liberty.detector_load(cn, pin, lib) == pytest.approx(k * float(m.group(1)), rel=1e-5), f
     ix = liberty.detector_index(cn, pin)
     i2 = spec()["liberty"]["index_2_output_load_pf"]
-    assert ix[-1] == own and len(ix) == len(i2)
-    assert ix == pytest.approx([v * own / i2[-1] for v in i2], rel=1e-5)
+    assert ix[-1] == liberty.detector_load(cn, pin) and len(ix) == len(i2)
+    assert ix == pytest.approx([v * k * own / i2[-1] for v in i2], rel=1e-5)
 
 
 def _detector_lib(xt: float, xf: float) -> liberty.Group:
@@ -1169,9 +1174,12 @@ def test_detector_load_without_pin_is_the_greater(order):
     lo, hi = 0.0020, 0.0021
     xt, xf = (hi, lo) if order == "xt_greater" else (lo, hi)
     lib = _detector_lib(xt, xf)
-    assert liberty.detector_load("typ", "XT", lib) == xt
-    assert liberty.detector_load("typ", "XF", lib) == xf
-    assert liberty.detector_load("typ", None, lib) == hi
+    assert liberty.detector_input("typ", "XT", lib) == xt
+    assert liberty.detector_input("typ", "XF", lib) == xf
+    assert liberty.detector_input("typ", None, lib) == hi
+    k = slg.DETECTOR_LOAD_FACTOR
+    assert liberty.detector_load("typ", None, lib) == pytest.approx(k * hi)
+    assert liberty.detector_load("typ", "XT", lib) == pytest.approx(k * xt)
 
 
 def test_detector_load_needs_the_detectors_file(monkeypatch, tmp_path):
