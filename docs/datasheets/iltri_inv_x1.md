@@ -73,8 +73,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_inv_x1/iltri_inv_x1.stick` | 7ffaeaede5fd51d2 |
 | `cells/iltri_inv_x1/iltri_inv_x1.cdl` | 3a72891fb7cd79ff |
 | `cells/iltri_inv_x1/iltri_inv_x1.lef` | 882f7f08353f110f |
-| `lib/iltri_typ_1p20V_25C.lib` | 0885ba5326a418dc |
-| `lib/iltri_slow_1p08V_125C.lib` | bd0a4ea11c64e72e |
+| `lib/iltri_typ_1p20V_25C.lib` | dd7bf75f41ded9c9 |
+| `lib/iltri_slow_1p08V_125C.lib` | 7670877677232a7f |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -56,45 +56,45 @@ Picture: `build/datasheets/iltri_slg_and2_x1.png` (a build product, not committe
 
 Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
 
-The dynamic nodes XT and XF are read at their stated detector load instead, the load their tables end at (their max_capacitance) and the other tables assume on them: typ XT 0.00213253 pF, XF 0.00204811 pF; slow XT 0.00210496 pF, XF 0.00200332 pF (Iltri specification, section 3.5).
+The dynamic nodes XT and XF are read at their stated detector load instead, the load their tables end at (their max_capacitance) and the other tables assume on them: typ XT 0.0106627 pF, XF 0.0102406 pF; slow XT 0.0105248 pF, XF 0.0100166 pF (Iltri specification, section 3.5).
 
 | arc | when | output edge | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&BT&!BF&PC&EV | rise | 235.68 | 357.18 | 124.92 | 193.95 |
-| BT -> QT | AT&!AF&!BF&PC&EV | rise | 241.53 | 371.13 | 124.88 | 193.91 |
-| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 208.94 | 308.16 | 95.60 | 156.54 |
-| EV -> QT | AT&!AF&BT&!BF&PC | rise | 256.84 | 396.68 | 124.59 | 193.90 |
-| AT -> QF | !AF&!BT&BF&PC&EV | rise | 249.56 | 381.14 | 125.74 | 195.76 |
-| AF -> QF | !AT&!BT&BF&PC&EV | rise | 260.66 | 397.70 | 128.07 | 199.01 |
-| AF -> QF | !AT&BT&!BF&PC&EV | rise | 260.66 | 397.76 | 128.07 | 199.07 |
-| BT -> QF | !AT&AF&!BF&PC&EV | rise | 264.19 | 409.37 | 128.05 | 199.10 |
-| BF -> QF | !AT&AF&!BT&PC&EV | rise | 266.59 | 413.94 | 128.08 | 199.15 |
-| BF -> QF | AT&!AF&!BT&PC&EV | rise | 256.40 | 397.44 | 125.87 | 195.75 |
-| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 225.64 | 333.90 | 96.28 | 157.42 |
-| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 225.76 | 334.00 | 96.30 | 157.44 |
-| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 219.34 | 324.88 | 95.96 | 156.89 |
-| EV -> QF | !AT&AF&!BT&BF&PC | rise | 280.73 | 438.33 | 127.89 | 199.22 |
-| EV -> QF | !AT&AF&BT&!BF&PC | rise | 280.80 | 438.45 | 127.90 | 199.20 |
-| EV -> QF | AT&!AF&!BT&BF&PC | rise | 270.36 | 420.76 | 125.64 | 195.75 |
-| AT -> XT | !AF&BT&!BF&PC&EV | fall | 100.03 | 140.02 | 101.41 | 149.09 |
-| BT -> XT | AT&!AF&!BF&PC&EV | fall | 106.05 | 153.80 | 96.29 | 145.96 |
-| PC -> XT | AT&!AF&BT&!BF&!EV | rise | 102.12 | 134.95 | 87.07 | 114.85 |
-| EV -> XT | AT&!AF&BT&!BF&PC | fall | 122.32 | 179.87 | 90.54 | 142.08 |
-| AT -> XF | !AF&!BT&BF&PC&EV | fall | 109.06 | 154.51 | 112.44 | 170.01 |
-| AF -> XF | !AT&!BT&BF&PC&EV | fall | 113.29 | 160.93 | 119.39 | 180.72 |
-| AF -> XF | !AT&BT&!BF&PC&EV | fall | 113.33 | 160.99 | 119.39 | 180.71 |
-| BT -> XF | !AT&AF&!BF&PC&EV | fall | 114.77 | 167.51 | 118.32 | 185.13 |
-| BF -> XF | !AT&AF&!BT&PC&EV | fall | 117.01 | 171.78 | 118.28 | 185.20 |
-| BF -> XF | AT&!AF&!BT&PC&EV | fall | 116.06 | 170.75 | 107.66 | 167.37 |
-| PC -> XF | !AT&AF&!BT&BF&!EV | rise | 114.80 | 153.39 | 100.06 | 136.41 |
-| PC -> XF | !AT&AF&BT&!BF&!EV | rise | 114.83 | 153.40 | 100.11 | 136.56 |
-| PC -> XF | AT&!AF&!BT&BF&!EV | rise | 109.22 | 145.72 | 96.57 | 130.90 |
-| EV -> XF | !AT&AF&!BT&BF&PC | fall | 131.73 | 195.56 | 113.38 | 183.21 |
-| EV -> XF | !AT&AF&BT&!BF&PC | fall | 131.80 | 195.70 | 113.39 | 183.22 |
-| EV -> XF | AT&!AF&!BT&BF&PC | fall | 130.85 | 194.43 | 102.43 | 164.09 |
+| AT -> QT | !AF&BT&!BF&PC&EV | rise | 328.53 | 509.91 | 138.48 | 216.03 |
+| BT -> QT | AT&!AF&!BF&PC&EV | rise | 333.82 | 524.15 | 138.26 | 216.06 |
+| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 275.17 | 410.23 | 104.92 | 169.72 |
+| EV -> QT | AT&!AF&BT&!BF&PC | rise | 348.14 | 549.34 | 138.33 | 215.96 |
+| AT -> QF | !AF&!BT&BF&PC&EV | rise | 337.26 | 524.68 | 139.37 | 217.81 |
+| AF -> QF | !AT&!BT&BF&PC&EV | rise | 347.57 | 540.15 | 142.04 | 221.70 |
+| AF -> QF | !AT&BT&!BF&PC&EV | rise | 347.59 | 540.19 | 142.04 | 221.81 |
+| BT -> QF | !AT&AF&!BF&PC&EV | rise | 350.51 | 551.81 | 142.19 | 222.30 |
+| BF -> QF | !AT&AF&!BT&PC&EV | rise | 353.03 | 556.65 | 142.24 | 222.32 |
+| BF -> QF | AT&!AF&!BT&PC&EV | rise | 343.85 | 541.54 | 139.40 | 217.82 |
+| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 287.98 | 429.73 | 105.88 | 171.06 |
+| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 288.03 | 429.83 | 105.84 | 171.08 |
+| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 281.91 | 420.87 | 105.49 | 170.43 |
+| EV -> QF | !AT&AF&!BT&BF&PC | rise | 366.46 | 580.70 | 142.12 | 222.27 |
+| EV -> QF | !AT&AF&BT&!BF&PC | rise | 366.53 | 580.82 | 142.12 | 222.24 |
+| EV -> QF | AT&!AF&!BT&BF&PC | rise | 357.01 | 564.48 | 139.27 | 217.59 |
+| AT -> XT | !AF&BT&!BF&PC&EV | fall | 160.42 | 234.49 | 166.95 | 265.28 |
+| BT -> XT | AT&!AF&!BF&PC&EV | fall | 165.83 | 248.74 | 164.17 | 264.19 |
+| PC -> XT | AT&!AF&BT&!BF&!EV | rise | 143.19 | 195.19 | 138.70 | 200.09 |
+| EV -> XT | AT&!AF&BT&!BF&PC | fall | 180.38 | 274.05 | 160.97 | 262.60 |
+| AT -> XF | !AF&!BT&BF&PC&EV | fall | 166.30 | 244.04 | 173.60 | 277.29 |
+| AF -> XF | !AT&!BT&BF&PC&EV | fall | 170.87 | 250.62 | 179.51 | 286.04 |
+| AF -> XF | !AT&BT&!BF&PC&EV | fall | 170.90 | 250.71 | 179.52 | 286.03 |
+| BT -> XF | !AT&AF&!BF&PC&EV | fall | 171.75 | 257.54 | 179.94 | 290.98 |
+| BF -> XF | !AT&AF&!BT&PC&EV | fall | 174.19 | 262.18 | 179.94 | 291.08 |
+| BF -> XF | AT&!AF&!BT&PC&EV | fall | 172.97 | 260.79 | 170.90 | 276.31 |
+| PC -> XF | !AT&AF&!BT&BF&!EV | rise | 153.11 | 209.94 | 148.25 | 216.78 |
+| PC -> XF | !AT&AF&BT&!BF&!EV | rise | 153.15 | 209.99 | 148.30 | 216.86 |
+| PC -> XF | AT&!AF&!BT&BF&!EV | rise | 147.94 | 202.47 | 144.54 | 210.95 |
+| EV -> XF | !AT&AF&!BT&BF&PC | fall | 187.57 | 285.54 | 177.24 | 290.73 |
+| EV -> XF | !AT&AF&BT&!BF&PC | fall | 187.64 | 285.70 | 177.25 | 290.76 |
+| EV -> XF | AT&!AF&!BT&BF&PC | fall | 186.41 | 283.97 | 167.93 | 274.87 |
 
-- Slowest arc, typ: 280.80 ps, EV -> QF rise when !AT&AF&BT&!BF&PC
-- Slowest arc, slow: 438.45 ps, EV -> QF rise when !AT&AF&BT&!BF&PC
+- Slowest arc, typ: 366.53 ps, EV -> QF rise when !AT&AF&BT&!BF&PC
+- Slowest arc, slow: 580.82 ps, EV -> QF rise when !AT&AF&BT&!BF&PC
 
 ## Internal energy
 
@@ -102,22 +102,22 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&BT&!BF&PC&EV | rise | 12.776 | 10.448 |
-| BT -> QT | AT&!AF&!BF&PC&EV | rise | 14.474 | 11.688 |
-| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 10.609 | 8.696 |
-| EV -> QT | AT&!AF&BT&!BF&PC | rise | 18.181 | 14.627 |
-| AT -> QF | !AF&!BT&BF&PC&EV | rise | 13.670 | 11.166 |
-| AF -> QF | !AT&!BT&BF&PC&EV | rise | 14.265 | 11.505 |
-| AF -> QF | !AT&BT&!BF&PC&EV | rise | 14.274 | 11.512 |
-| BT -> QF | !AT&AF&!BF&PC&EV | rise | 16.693 | 13.412 |
-| BF -> QF | !AT&AF&!BT&PC&EV | rise | 16.689 | 13.418 |
-| BF -> QF | AT&!AF&!BT&PC&EV | rise | 15.322 | 12.376 |
-| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 11.688 | 9.682 |
-| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 11.688 | 9.684 |
-| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 11.505 | 9.525 |
-| EV -> QF | !AT&AF&!BT&BF&PC | rise | 20.483 | 16.470 |
-| EV -> QF | !AT&AF&BT&!BF&PC | rise | 20.496 | 16.483 |
-| EV -> QF | AT&!AF&!BT&BF&PC | rise | 19.090 | 15.370 |
+| AT -> QT | !AF&BT&!BF&PC&EV | rise | 13.696 | 11.241 |
+| BT -> QT | AT&!AF&!BF&PC&EV | rise | 15.382 | 12.474 |
+| PC -> QT | AT&!AF&BT&!BF&!EV | fall | 10.576 | 8.652 |
+| EV -> QT | AT&!AF&BT&!BF&PC | rise | 19.071 | 15.406 |
+| AT -> QF | !AF&!BT&BF&PC&EV | rise | 14.535 | 11.905 |
+| AF -> QF | !AT&!BT&BF&PC&EV | rise | 15.142 | 12.248 |
+| AF -> QF | !AT&BT&!BF&PC&EV | rise | 15.150 | 12.256 |
+| BT -> QF | !AT&AF&!BF&PC&EV | rise | 17.529 | 14.134 |
+| BF -> QF | !AT&AF&!BT&PC&EV | rise | 17.543 | 14.152 |
+| BF -> QF | AT&!AF&!BT&PC&EV | rise | 16.199 | 13.123 |
+| PC -> QF | !AT&AF&!BT&BF&!EV | fall | 11.656 | 9.642 |
+| PC -> QF | !AT&AF&BT&!BF&!EV | fall | 11.658 | 9.644 |
+| PC -> QF | AT&!AF&!BT&BF&!EV | fall | 11.478 | 9.488 |
+| EV -> QF | !AT&AF&!BT&BF&PC | rise | 21.333 | 17.195 |
+| EV -> QF | !AT&AF&BT&!BF&PC | rise | 21.346 | 17.208 |
+| EV -> QF | AT&!AF&!BT&BF&PC | rise | 19.954 | 16.109 |
 
 ## Full keeper: delay cost
 
@@ -125,8 +125,8 @@ EV to the rising output on the cell's extracted netlist, as drawn and with the k
 
 | corner | XT / XF load (fF) | with the keeper (ps) | without (ps) | delay cost (%) |
 | --- | --- | --- | --- | --- |
-| typ | 2.133 / 2.048 | 261.54 (code 00) | 231.08 (code 00) | +13.2 |
-| slow | 2.105 / 2.003 | 407.36 (code 00) | 360.71 (code 00) | +12.9 |
+| typ | 10.663 / 10.241 | 346.57 (code 00) | 309.85 (code 00) | +11.8 |
+| slow | 10.525 / 10.017 | 550.01 (code 00) | 490.65 (code 00) | +12.1 |
 
 ## Leakage
 
@@ -154,8 +154,8 @@ EV to the rising output on the cell's extracted netlist, as drawn and with the k
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.stick` | 3af7ee44728998b8 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.cdl` | 9fa101791ce00be7 |
 | `cells/iltri_slg_and2_x1/iltri_slg_and2_x1.lef` | 33004316997df353 |
-| `lib/iltri_typ_1p20V_25C.lib` | 0885ba5326a418dc |
-| `lib/iltri_slow_1p08V_125C.lib` | bd0a4ea11c64e72e |
+| `lib/iltri_typ_1p20V_25C.lib` | dd7bf75f41ded9c9 |
+| `lib/iltri_slow_1p08V_125C.lib` | 7670877677232a7f |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -77,93 +77,93 @@ Picture: `build/datasheets/iltri_slg_facarry_x1.png` (a build product, not commi
 
 Bilinear interpolation in the Liberty tables at (0.0966 ns, 0.0234 pF), index points of the cell's own 7x7 tables (section 5). Delay 50 % to 50 %, transition 20 % to 80 %; `when`: the state of the other pins.
 
-The dynamic nodes XT and XF are read at their stated detector load instead, the load their tables end at (their max_capacitance) and the other tables assume on them: typ XT 0.00213253 pF, XF 0.00204811 pF; slow XT 0.00210496 pF, XF 0.00200332 pF (Iltri specification, section 3.5).
+The dynamic nodes XT and XF are read at their stated detector load instead, the load their tables end at (their max_capacitance) and the other tables assume on them: typ XT 0.0106627 pF, XF 0.0102406 pF; slow XT 0.0105248 pF, XF 0.0100166 pF (Iltri specification, section 3.5).
 
 | arc | when | output edge | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&!BT&BF&CT&!CF&PC&EV | rise | 360.25 | 582.86 | 146.26 | 231.34 |
-| AT -> QT | !AF&BT&!BF&!CT&CF&PC&EV | rise | 330.71 | 529.99 | 138.87 | 218.28 |
-| AT -> QT | !AF&BT&!BF&CT&!CF&PC&EV | rise | 375.95 | 608.08 | 164.09 | 263.70 |
-| AF -> QT | !AT&BT&!BF&CT&!CF&PC&EV | rise | 376.98 | 609.65 | 158.97 | 253.77 |
-| BT -> QT | !AT&AF&!BF&CT&!CF&PC&EV | rise | 360.19 | 573.29 | 154.55 | 244.31 |
-| BT -> QT | AT&!AF&!BF&!CT&CF&PC&EV | rise | 317.46 | 503.63 | 138.92 | 218.27 |
-| BT -> QT | AT&!AF&!BF&CT&!CF&PC&EV | rise | 359.35 | 571.63 | 159.61 | 253.42 |
-| BF -> QT | AT&!AF&!BT&CT&!CF&PC&EV | rise | 350.61 | 560.52 | 146.48 | 231.10 |
-| CT -> QT | !AT&AF&BT&!BF&!CF&PC&EV | rise | 335.56 | 490.72 | 153.78 | 239.17 |
-| CT -> QT | AT&!AF&!BT&BF&!CF&PC&EV | rise | 318.88 | 499.22 | 145.02 | 229.51 |
-| CT -> QT | AT&!AF&BT&!BF&!CF&PC&EV | rise | 339.51 | 489.97 | 155.53 | 241.37 |
-| CF -> QT | AT&!AF&BT&!BF&!CT&PC&EV | rise | 306.52 | 481.83 | 138.84 | 219.35 |
-| PC -> QT | !AT&AF&BT&!BF&CT&!CF&!EV | fall | 252.64 | 377.50 | 99.98 | 163.65 |
-| PC -> QT | AT&!AF&!BT&BF&CT&!CF&!EV | fall | 243.57 | 363.83 | 99.07 | 162.15 |
-| PC -> QT | AT&!AF&BT&!BF&!CT&CF&!EV | fall | 230.78 | 344.60 | 98.05 | 160.42 |
-| PC -> QT | AT&!AF&BT&!BF&CT&!CF&!EV | fall | 252.82 | 377.82 | 100.00 | 163.58 |
-| EV -> QT | !AT&AF&BT&!BF&CT&!CF&PC | rise | 381.46 | 620.70 | 159.53 | 256.90 |
-| EV -> QT | AT&!AF&!BT&BF&CT&!CF&PC | rise | 363.78 | 589.44 | 146.27 | 231.47 |
-| EV -> QT | AT&!AF&BT&!BF&!CT&CF&PC | rise | 335.25 | 538.53 | 138.85 | 218.28 |
-| EV -> QT | AT&!AF&BT&!BF&CT&!CF&PC | rise | 381.03 | 620.94 | 164.51 | 266.95 |
-| AT -> QF | !AF&!BT&BF&!CT&CF&PC&EV | rise | 379.93 | 614.95 | 159.56 | 254.82 |
-| AF -> QF | !AT&!BT&BF&!CT&CF&PC&EV | rise | 378.97 | 613.60 | 164.80 | 264.99 |
-| AF -> QF | !AT&!BT&BF&CT&!CF&PC&EV | rise | 333.82 | 535.71 | 139.52 | 219.32 |
-| AF -> QF | !AT&BT&!BF&!CT&CF&PC&EV | rise | 363.31 | 588.43 | 146.91 | 232.59 |
-| BT -> QF | !AT&AF&!BF&!CT&CF&PC&EV | rise | 354.50 | 567.52 | 147.12 | 232.23 |
-| BF -> QF | !AT&AF&!BT&!CT&CF&PC&EV | rise | 360.42 | 573.48 | 159.84 | 253.62 |
-| BF -> QF | !AT&AF&!BT&CT&!CF&PC&EV | rise | 319.96 | 508.21 | 139.56 | 219.33 |
-| BF -> QF | AT&!AF&!BT&!CT&CF&PC&EV | rise | 361.22 | 575.11 | 154.77 | 244.86 |
-| CT -> QF | !AT&AF&!BT&BF&!CF&PC&EV | rise | 306.68 | 481.75 | 139.43 | 220.51 |
-| CF -> QF | !AT&AF&!BT&BF&!CT&PC&EV | rise | 343.61 | 498.04 | 156.67 | 242.99 |
-| CF -> QF | !AT&AF&BT&!BF&!CT&PC&EV | rise | 321.96 | 505.09 | 145.57 | 230.43 |
-| CF -> QF | AT&!AF&!BT&BF&!CT&PC&EV | rise | 338.82 | 497.13 | 154.41 | 240.17 |
-| PC -> QF | !AT&AF&!BT&BF&!CT&CF&!EV | fall | 255.14 | 381.76 | 100.26 | 164.06 |
-| PC -> QF | !AT&AF&!BT&BF&CT&!CF&!EV | fall | 233.02 | 348.42 | 98.35 | 160.87 |
-| PC -> QF | !AT&AF&BT&!BF&!CT&CF&!EV | fall | 245.83 | 367.72 | 99.34 | 162.66 |
-| PC -> QF | AT&!AF&!BT&BF&!CT&CF&!EV | fall | 254.92 | 381.38 | 100.28 | 164.15 |
-| EV -> QF | !AT&AF&!BT&BF&!CT&CF&PC | rise | 384.00 | 626.40 | 165.23 | 268.27 |
-| EV -> QF | !AT&AF&!BT&BF&CT&!CF&PC | rise | 338.28 | 544.08 | 139.34 | 219.43 |
-| EV -> QF | !AT&AF&BT&!BF&!CT&CF&PC | rise | 366.77 | 594.89 | 146.88 | 232.59 |
-| EV -> QF | AT&!AF&!BT&BF&!CT&CF&PC | rise | 384.45 | 626.17 | 160.12 | 257.98 |
-| AT -> XT | !AF&!BT&BF&CT&!CF&PC&EV | fall | 174.33 | 272.00 | 169.52 | 284.04 |
-| AT -> XT | !AF&BT&!BF&!CT&CF&PC&EV | fall | 165.69 | 257.48 | 148.67 | 246.30 |
-| AT -> XT | !AF&BT&!BF&CT&!CF&PC&EV | fall | 167.11 | 259.25 | 189.69 | 314.69 |
-| AF -> XT | !AT&BT&!BF&CT&!CF&PC&EV | fall | 174.76 | 272.65 | 184.17 | 306.16 |
-| BT -> XT | !AT&AF&!BF&CT&!CF&PC&EV | fall | 165.25 | 253.30 | 179.04 | 291.49 |
-| BT -> XT | AT&!AF&!BF&!CT&CF&PC&EV | fall | 152.33 | 231.20 | 150.91 | 247.06 |
-| BT -> XT | AT&!AF&!BF&CT&!CF&PC&EV | fall | 154.04 | 233.13 | 188.78 | 307.72 |
-| BF -> XT | AT&!AF&!BT&CT&!CF&PC&EV | fall | 164.23 | 251.62 | 171.92 | 283.28 |
-| CT -> XT | !AT&AF&BT&!BF&!CF&PC&EV | fall | 144.91 | 187.58 | 176.45 | 261.79 |
-| CT -> XT | AT&!AF&!BT&BF&!CF&PC&EV | fall | 142.08 | 205.03 | 162.38 | 263.62 |
-| CT -> XT | AT&!AF&BT&!BF&!CF&PC&EV | fall | 146.87 | 184.74 | 178.41 | 260.60 |
-| CF -> XT | AT&!AF&BT&!BF&!CT&PC&EV | fall | 141.75 | 208.24 | 153.10 | 247.58 |
-| PC -> XT | !AT&AF&BT&!BF&CT&!CF&!EV | rise | 134.16 | 182.97 | 117.54 | 167.52 |
-| PC -> XT | AT&!AF&!BT&BF&CT&!CF&!EV | rise | 126.90 | 172.41 | 111.70 | 157.98 |
-| PC -> XT | AT&!AF&BT&!BF&!CT&CF&!EV | rise | 116.17 | 156.94 | 104.11 | 145.11 |
-| PC -> XT | AT&!AF&BT&!BF&CT&!CF&!EV | rise | 134.36 | 183.31 | 117.55 | 167.68 |
-| EV -> XT | !AT&AF&BT&!BF&CT&!CF&PC | fall | 178.28 | 279.34 | 184.21 | 309.57 |
-| EV -> XT | AT&!AF&!BT&BF&CT&!CF&PC | fall | 177.93 | 278.74 | 168.61 | 283.69 |
-| EV -> XT | AT&!AF&BT&!BF&!CT&CF&PC | fall | 170.31 | 266.00 | 147.55 | 245.85 |
-| EV -> XT | AT&!AF&BT&!BF&CT&!CF&PC | fall | 171.84 | 267.87 | 189.03 | 317.28 |
-| AT -> XF | !AF&!BT&BF&!CT&CF&PC&EV | fall | 176.64 | 276.13 | 186.52 | 310.52 |
-| AF -> XF | !AT&!BT&BF&!CT&CF&PC&EV | fall | 169.04 | 262.68 | 192.17 | 319.27 |
-| AF -> XF | !AT&!BT&BF&CT&!CF&PC&EV | fall | 167.57 | 260.88 | 151.12 | 250.80 |
-| AF -> XF | !AT&BT&!BF&!CT&CF&PC&EV | fall | 176.38 | 275.65 | 171.91 | 288.37 |
-| BT -> XF | !AT&AF&!BF&!CT&CF&PC&EV | fall | 167.04 | 256.58 | 174.30 | 287.62 |
-| BF -> XF | !AT&AF&!BT&!CT&CF&PC&EV | fall | 155.33 | 235.30 | 189.88 | 309.76 |
-| BF -> XF | !AT&AF&!BT&CT&!CF&PC&EV | fall | 153.66 | 233.50 | 153.26 | 251.52 |
-| BF -> XF | AT&!AF&!BT&!CT&CF&PC&EV | fall | 166.23 | 255.03 | 180.37 | 293.94 |
-| CT -> XF | !AT&AF&!BT&BF&!CF&PC&EV | fall | 140.71 | 205.79 | 155.40 | 251.84 |
-| CF -> XF | !AT&AF&!BT&BF&!CT&PC&EV | fall | 148.41 | 190.25 | 182.05 | 266.23 |
-| CF -> XF | !AT&AF&BT&!BF&!CT&PC&EV | fall | 144.14 | 208.83 | 164.62 | 268.00 |
-| CF -> XF | AT&!AF&!BT&BF&!CT&PC&EV | fall | 146.94 | 191.94 | 178.96 | 266.53 |
-| PC -> XF | !AT&AF&!BT&BF&!CT&CF&!EV | rise | 135.87 | 185.88 | 119.00 | 170.22 |
-| PC -> XF | !AT&AF&!BT&BF&CT&!CF&!EV | rise | 117.67 | 159.39 | 105.47 | 147.50 |
-| PC -> XF | !AT&AF&BT&!BF&!CT&CF&!EV | rise | 128.35 | 174.92 | 113.07 | 160.46 |
-| PC -> XF | AT&!AF&!BT&BF&!CT&CF&!EV | rise | 135.63 | 185.48 | 118.97 | 170.16 |
-| EV -> XF | !AT&AF&!BT&BF&!CT&CF&PC | fall | 173.57 | 271.24 | 191.54 | 321.93 |
-| EV -> XF | !AT&AF&!BT&BF&CT&!CF&PC | fall | 172.16 | 269.33 | 150.01 | 250.38 |
-| EV -> XF | !AT&AF&BT&!BF&!CT&CF&PC | fall | 179.89 | 282.17 | 170.99 | 288.04 |
-| EV -> XF | AT&!AF&!BT&BF&!CT&CF&PC | fall | 180.33 | 282.97 | 186.59 | 313.97 |
+| AT -> QT | !AF&!BT&BF&CT&!CF&PC&EV | rise | 474.02 | 774.10 | 167.78 | 266.62 |
+| AT -> QT | !AF&BT&!BF&!CT&CF&PC&EV | rise | 446.91 | 725.33 | 159.71 | 252.43 |
+| AT -> QT | !AF&BT&!BF&CT&!CF&PC&EV | rise | 486.70 | 794.13 | 185.80 | 299.20 |
+| AF -> QT | !AT&BT&!BF&CT&!CF&PC&EV | rise | 488.44 | 797.07 | 180.51 | 289.20 |
+| BT -> QT | !AT&AF&!BF&CT&!CF&PC&EV | rise | 472.14 | 761.48 | 175.63 | 278.82 |
+| BT -> QT | AT&!AF&!BF&!CT&CF&PC&EV | rise | 433.79 | 698.93 | 159.69 | 252.31 |
+| BT -> QT | AT&!AF&!BF&CT&!CF&PC&EV | rise | 470.59 | 758.60 | 181.22 | 288.94 |
+| BF -> QT | AT&!AF&!BT&CT&!CF&PC&EV | rise | 464.47 | 751.85 | 167.85 | 266.30 |
+| CT -> QT | !AT&AF&BT&!BF&!CF&PC&EV | rise | 448.37 | 679.80 | 174.40 | 274.74 |
+| CT -> QT | AT&!AF&!BT&BF&!CF&PC&EV | rise | 433.53 | 692.12 | 166.02 | 264.10 |
+| CT -> QT | AT&!AF&BT&!BF&!CF&PC&EV | rise | 451.84 | 678.07 | 176.16 | 277.76 |
+| CF -> QT | AT&!AF&BT&!BF&!CT&PC&EV | rise | 423.16 | 678.26 | 159.73 | 253.03 |
+| PC -> QT | !AT&AF&BT&!BF&CT&!CF&!EV | fall | 316.40 | 477.17 | 110.24 | 178.62 |
+| PC -> QT | AT&!AF&!BT&BF&CT&!CF&!EV | fall | 307.37 | 463.36 | 109.37 | 177.22 |
+| PC -> QT | AT&!AF&BT&!BF&!CT&CF&!EV | fall | 294.89 | 444.19 | 108.28 | 175.51 |
+| PC -> QT | AT&!AF&BT&!BF&CT&!CF&!EV | fall | 316.58 | 477.46 | 110.22 | 178.64 |
+| EV -> QT | !AT&AF&BT&!BF&CT&!CF&PC | rise | 492.90 | 808.00 | 181.27 | 292.38 |
+| EV -> QT | AT&!AF&!BT&BF&CT&!CF&PC | rise | 477.54 | 780.93 | 167.77 | 266.86 |
+| EV -> QT | AT&!AF&BT&!BF&!CT&CF&PC | rise | 451.43 | 734.10 | 159.67 | 252.39 |
+| EV -> QT | AT&!AF&BT&!BF&CT&!CF&PC | rise | 491.72 | 806.85 | 186.28 | 302.60 |
+| AT -> QF | !AF&!BT&BF&!CT&CF&PC&EV | rise | 486.96 | 793.34 | 180.26 | 288.53 |
+| AF -> QF | !AT&!BT&BF&!CT&CF&PC&EV | rise | 485.31 | 790.68 | 185.71 | 298.66 |
+| AF -> QF | !AT&!BT&BF&CT&!CF&PC&EV | rise | 445.37 | 721.62 | 159.50 | 251.88 |
+| AF -> QF | !AT&BT&!BF&!CT&CF&PC&EV | rise | 472.55 | 770.46 | 167.56 | 266.08 |
+| BT -> QF | !AT&AF&!BF&!CT&CF&PC&EV | rise | 463.81 | 749.62 | 167.66 | 265.64 |
+| BF -> QF | !AT&AF&!BT&!CT&CF&PC&EV | rise | 467.26 | 751.50 | 180.52 | 287.38 |
+| BF -> QF | !AT&AF&!BT&CT&!CF&PC&EV | rise | 431.63 | 694.03 | 159.50 | 251.81 |
+| BF -> QF | AT&!AF&!BT&!CT&CF&PC&EV | rise | 468.72 | 754.28 | 174.97 | 277.53 |
+| CT -> QF | !AT&AF&!BT&BF&!CF&PC&EV | rise | 418.51 | 668.47 | 159.50 | 252.48 |
+| CF -> QF | !AT&AF&!BT&BF&!CT&PC&EV | rise | 451.50 | 677.05 | 176.54 | 277.23 |
+| CF -> QF | !AT&AF&BT&!BF&!CT&PC&EV | rise | 431.98 | 688.64 | 165.78 | 263.27 |
+| CF -> QF | AT&!AF&!BT&BF&!CT&PC&EV | rise | 447.16 | 677.16 | 174.27 | 274.12 |
+| PC -> QF | !AT&AF&!BT&BF&!CT&CF&!EV | fall | 316.33 | 476.53 | 110.16 | 178.36 |
+| PC -> QF | !AT&AF&!BT&BF&CT&!CF&!EV | fall | 294.58 | 443.18 | 108.21 | 175.28 |
+| PC -> QF | !AT&AF&BT&!BF&!CT&CF&!EV | fall | 307.07 | 462.38 | 109.27 | 176.99 |
+| PC -> QF | AT&!AF&!BT&BF&!CT&CF&!EV | fall | 316.12 | 476.24 | 110.15 | 178.42 |
+| EV -> QF | !AT&AF&!BT&BF&!CT&CF&PC | rise | 490.30 | 803.33 | 186.16 | 302.16 |
+| EV -> QF | !AT&AF&!BT&BF&CT&!CF&PC | rise | 449.86 | 730.26 | 159.47 | 251.84 |
+| EV -> QF | !AT&AF&BT&!BF&!CT&CF&PC | rise | 476.02 | 777.17 | 167.55 | 266.10 |
+| EV -> QF | AT&!AF&!BT&BF&!CT&CF&PC | rise | 491.46 | 804.46 | 180.98 | 291.66 |
+| AT -> XT | !AF&!BT&BF&CT&!CF&PC&EV | fall | 253.18 | 401.61 | 253.24 | 424.94 |
+| AT -> XT | !AF&BT&!BF&!CT&CF&PC&EV | fall | 243.89 | 385.95 | 234.01 | 390.91 |
+| AT -> XT | !AF&BT&!BF&CT&!CF&PC&EV | fall | 245.86 | 388.38 | 273.14 | 456.12 |
+| AF -> XT | !AT&BT&!BF&CT&!CF&PC&EV | fall | 253.55 | 402.20 | 267.37 | 446.62 |
+| BT -> XT | !AT&AF&!BF&CT&!CF&PC&EV | fall | 244.20 | 382.50 | 261.10 | 430.78 |
+| BT -> XT | AT&!AF&!BF&!CT&CF&PC&EV | fall | 230.79 | 359.63 | 235.00 | 390.94 |
+| BT -> XT | AT&!AF&!BF&CT&!CF&PC&EV | fall | 232.92 | 362.17 | 270.46 | 446.76 |
+| BF -> XT | AT&!AF&!BT&CT&!CF&PC&EV | fall | 243.42 | 381.17 | 254.58 | 423.62 |
+| CT -> XT | !AT&AF&BT&!BF&!CF&PC&EV | fall | 224.25 | 311.93 | 257.67 | 408.01 |
+| CT -> XT | AT&!AF&!BT&BF&!CF&PC&EV | fall | 220.30 | 334.14 | 245.25 | 407.34 |
+| CT -> XT | AT&!AF&BT&!BF&!CF&PC&EV | fall | 225.75 | 306.86 | 259.16 | 407.38 |
+| CF -> XT | AT&!AF&BT&!BF&!CT&PC&EV | fall | 220.27 | 338.16 | 236.11 | 391.75 |
+| PC -> XT | !AT&AF&BT&!BF&CT&!CF&!EV | rise | 173.65 | 242.99 | 167.81 | 251.28 |
+| PC -> XT | AT&!AF&!BT&BF&CT&!CF&!EV | rise | 166.30 | 231.92 | 161.92 | 241.73 |
+| PC -> XT | AT&!AF&BT&!BF&!CT&CF&!EV | rise | 155.93 | 216.24 | 153.99 | 228.62 |
+| PC -> XT | AT&!AF&BT&!BF&CT&!CF&!EV | rise | 173.86 | 243.32 | 167.84 | 251.33 |
+| EV -> XT | !AT&AF&BT&!BF&CT&!CF&PC | fall | 257.11 | 409.14 | 267.92 | 450.75 |
+| EV -> XT | AT&!AF&!BT&BF&CT&!CF&PC | fall | 256.76 | 408.51 | 252.78 | 424.83 |
+| EV -> XT | AT&!AF&BT&!BF&!CT&CF&PC | fall | 248.49 | 394.85 | 233.45 | 390.71 |
+| EV -> XT | AT&!AF&BT&!BF&CT&!CF&PC | fall | 250.47 | 397.42 | 273.13 | 459.72 |
+| AT -> XF | !AF&!BT&BF&!CT&CF&PC&EV | fall | 252.36 | 399.39 | 266.42 | 444.14 |
+| AF -> XF | !AT&!BT&BF&!CT&CF&PC&EV | fall | 244.69 | 385.71 | 272.30 | 453.88 |
+| AF -> XF | !AT&!BT&BF&CT&!CF&PC&EV | fall | 242.72 | 383.29 | 233.07 | 388.46 |
+| AF -> XF | !AT&BT&!BF&!CT&CF&PC&EV | fall | 252.05 | 398.90 | 252.28 | 422.50 |
+| BT -> XF | !AT&AF&!BF&!CT&CF&PC&EV | fall | 243.04 | 379.92 | 253.67 | 421.23 |
+| BF -> XF | !AT&AF&!BT&!CT&CF&PC&EV | fall | 231.15 | 358.16 | 268.35 | 442.14 |
+| BF -> XF | !AT&AF&!BT&CT&!CF&PC&EV | fall | 229.02 | 355.79 | 234.04 | 388.48 |
+| BF -> XF | AT&!AF&!BT&!CT&CF&PC&EV | fall | 241.98 | 377.94 | 259.21 | 426.59 |
+| CT -> XF | !AT&AF&!BT&BF&!CF&PC&EV | fall | 216.02 | 329.36 | 235.14 | 389.19 |
+| CF -> XF | !AT&AF&!BT&BF&!CT&PC&EV | fall | 224.52 | 306.81 | 259.77 | 405.59 |
+| CF -> XF | !AT&AF&BT&!BF&!CT&PC&EV | fall | 219.20 | 331.83 | 244.26 | 404.76 |
+| CF -> XF | AT&!AF&!BT&BF&!CT&PC&EV | fall | 223.10 | 310.35 | 257.01 | 405.69 |
+| PC -> XF | !AT&AF&!BT&BF&!CT&CF&!EV | rise | 173.78 | 242.95 | 167.28 | 249.90 |
+| PC -> XF | !AT&AF&!BT&BF&CT&!CF&!EV | rise | 155.82 | 215.82 | 153.38 | 227.08 |
+| PC -> XF | !AT&AF&BT&!BF&!CT&CF&!EV | rise | 166.21 | 231.49 | 161.33 | 240.22 |
+| PC -> XF | AT&!AF&!BT&BF&!CT&CF&!EV | rise | 173.57 | 242.60 | 167.23 | 249.84 |
+| EV -> XF | !AT&AF&!BT&BF&!CT&CF&PC | fall | 249.23 | 394.64 | 272.28 | 457.47 |
+| EV -> XF | !AT&AF&!BT&BF&CT&!CF&PC | fall | 247.24 | 392.08 | 232.51 | 388.24 |
+| EV -> XF | !AT&AF&BT&!BF&!CT&CF&PC | fall | 255.57 | 405.81 | 251.82 | 422.38 |
+| EV -> XF | AT&!AF&!BT&BF&!CT&CF&PC | fall | 256.00 | 406.59 | 266.96 | 448.27 |
 
-- Slowest arc, typ: 384.45 ps, EV -> QF rise when AT&!AF&!BT&BF&!CT&CF&PC
-- Slowest arc, slow: 626.40 ps, EV -> QF rise when !AT&AF&!BT&BF&!CT&CF&PC
+- Slowest arc, typ: 492.90 ps, EV -> QT rise when !AT&AF&BT&!BF&CT&!CF&PC
+- Slowest arc, slow: 808.00 ps, EV -> QT rise when !AT&AF&BT&!BF&CT&!CF&PC
 
 ## Internal energy
 
@@ -171,46 +171,46 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | arc | when | output edge | energy typ (fJ) | energy slow (fJ) |
 | --- | --- | --- | --- | --- |
-| AT -> QT | !AF&!BT&BF&CT&!CF&PC&EV | rise | 22.260 | 18.263 |
-| AT -> QT | !AF&BT&!BF&!CT&CF&PC&EV | rise | 19.512 | 16.001 |
-| AT -> QT | !AF&BT&!BF&CT&!CF&PC&EV | rise | 24.116 | 19.652 |
-| AF -> QT | !AT&BT&!BF&CT&!CF&PC&EV | rise | 24.024 | 19.576 |
-| BT -> QT | !AT&AF&!BF&CT&!CF&PC&EV | rise | 21.647 | 17.632 |
-| BT -> QT | AT&!AF&!BF&!CT&CF&PC&EV | rise | 18.079 | 14.909 |
-| BT -> QT | AT&!AF&!BF&CT&!CF&PC&EV | rise | 21.778 | 17.699 |
-| BF -> QT | AT&!AF&!BT&CT&!CF&PC&EV | rise | 21.009 | 17.275 |
-| CT -> QT | !AT&AF&BT&!BF&!CF&PC&EV | rise | 17.888 | 13.616 |
-| CT -> QT | AT&!AF&!BT&BF&!CF&PC&EV | rise | 16.107 | 14.044 |
-| CT -> QT | AT&!AF&BT&!BF&!CF&PC&EV | rise | 18.330 | 13.666 |
-| CF -> QT | AT&!AF&BT&!BF&!CT&PC&EV | rise | 15.647 | 13.941 |
-| PC -> QT | !AT&AF&BT&!BF&CT&!CF&!EV | fall | 13.408 | 11.172 |
-| PC -> QT | AT&!AF&!BT&BF&CT&!CF&!EV | fall | 12.722 | 10.580 |
-| PC -> QT | AT&!AF&BT&!BF&!CT&CF&!EV | fall | 11.960 | 9.910 |
-| PC -> QT | AT&!AF&BT&!BF&CT&!CF&!EV | fall | 13.402 | 11.172 |
-| EV -> QT | !AT&AF&BT&!BF&CT&!CF&PC | rise | 25.692 | 20.913 |
-| EV -> QT | AT&!AF&!BT&BF&CT&!CF&PC | rise | 23.796 | 19.390 |
-| EV -> QT | AT&!AF&BT&!BF&!CT&CF&PC | rise | 21.112 | 17.196 |
-| EV -> QT | AT&!AF&BT&!BF&CT&!CF&PC | rise | 25.773 | 21.026 |
-| AT -> QF | !AF&!BT&BF&!CT&CF&PC&EV | rise | 24.535 | 20.035 |
-| AF -> QF | !AT&!BT&BF&!CT&CF&PC&EV | rise | 24.561 | 20.047 |
-| AF -> QF | !AT&!BT&BF&CT&!CF&PC&EV | rise | 19.947 | 16.388 |
-| AF -> QF | !AT&BT&!BF&!CT&CF&PC&EV | rise | 22.687 | 18.652 |
-| BT -> QF | !AT&AF&!BF&!CT&CF&PC&EV | rise | 21.518 | 17.735 |
-| BF -> QF | !AT&AF&!BT&!CT&CF&PC&EV | rise | 22.162 | 18.024 |
-| BF -> QF | !AT&AF&!BT&CT&!CF&PC&EV | rise | 18.503 | 15.269 |
-| BF -> QF | AT&!AF&!BT&!CT&CF&PC&EV | rise | 22.027 | 17.958 |
-| CT -> QF | !AT&AF&!BT&BF&!CF&PC&EV | rise | 15.841 | 14.099 |
-| CF -> QF | !AT&AF&!BT&BF&!CT&PC&EV | rise | 19.088 | 14.348 |
-| CF -> QF | !AT&AF&BT&!BF&!CT&PC&EV | rise | 16.850 | 14.704 |
-| CF -> QF | AT&!AF&!BT&BF&!CT&PC&EV | rise | 18.649 | 14.296 |
-| PC -> QF | !AT&AF&!BT&BF&!CT&CF&!EV | fall | 13.480 | 11.243 |
-| PC -> QF | !AT&AF&!BT&BF&CT&!CF&!EV | fall | 12.028 | 9.977 |
-| PC -> QF | !AT&AF&BT&!BF&!CT&CF&!EV | fall | 12.786 | 10.647 |
-| PC -> QF | AT&!AF&!BT&BF&!CT&CF&!EV | fall | 13.479 | 11.241 |
-| EV -> QF | !AT&AF&!BT&BF&!CT&CF&PC | rise | 26.249 | 21.456 |
-| EV -> QF | !AT&AF&!BT&BF&CT&!CF&PC | rise | 21.577 | 17.615 |
-| EV -> QF | !AT&AF&BT&!BF&!CT&CF&PC | rise | 24.264 | 19.809 |
-| EV -> QF | AT&!AF&!BT&BF&!CT&CF&PC | rise | 26.166 | 21.339 |
+| AT -> QT | !AF&!BT&BF&CT&!CF&PC&EV | rise | 23.487 | 19.298 |
+| AT -> QT | !AF&BT&!BF&!CT&CF&PC&EV | rise | 20.752 | 17.065 |
+| AT -> QT | !AF&BT&!BF&CT&!CF&PC&EV | rise | 25.301 | 20.656 |
+| AF -> QT | !AT&BT&!BF&CT&!CF&PC&EV | rise | 25.225 | 20.589 |
+| BT -> QT | !AT&AF&!BF&CT&!CF&PC&EV | rise | 22.843 | 18.650 |
+| BT -> QT | AT&!AF&!BF&!CT&CF&PC&EV | rise | 19.322 | 15.972 |
+| BT -> QT | AT&!AF&!BF&CT&!CF&PC&EV | rise | 22.972 | 18.710 |
+| BF -> QT | AT&!AF&!BT&CT&!CF&PC&EV | rise | 22.226 | 18.307 |
+| CT -> QT | !AT&AF&BT&!BF&!CF&PC&EV | rise | 19.142 | 14.683 |
+| CT -> QT | AT&!AF&!BT&BF&!CF&PC&EV | rise | 17.381 | 15.125 |
+| CT -> QT | AT&!AF&BT&!BF&!CF&PC&EV | rise | 19.576 | 14.729 |
+| CF -> QT | AT&!AF&BT&!BF&!CT&PC&EV | rise | 16.927 | 15.034 |
+| PC -> QT | !AT&AF&BT&!BF&CT&!CF&!EV | fall | 13.376 | 11.133 |
+| PC -> QT | AT&!AF&!BT&BF&CT&!CF&!EV | fall | 12.695 | 10.543 |
+| PC -> QT | AT&!AF&BT&!BF&!CT&CF&!EV | fall | 11.934 | 9.874 |
+| PC -> QT | AT&!AF&BT&!BF&CT&!CF&!EV | fall | 13.378 | 11.134 |
+| EV -> QT | !AT&AF&BT&!BF&CT&!CF&PC | rise | 26.884 | 21.927 |
+| EV -> QT | AT&!AF&!BT&BF&CT&!CF&PC | rise | 25.018 | 20.429 |
+| EV -> QT | AT&!AF&BT&!BF&!CT&CF&PC | rise | 22.357 | 18.265 |
+| EV -> QT | AT&!AF&BT&!BF&CT&!CF&PC | rise | 26.957 | 22.032 |
+| AT -> QF | !AF&!BT&BF&!CT&CF&PC&EV | rise | 25.686 | 20.999 |
+| AF -> QF | !AT&!BT&BF&!CT&CF&PC&EV | rise | 25.699 | 21.004 |
+| AF -> QF | !AT&!BT&BF&CT&!CF&PC&EV | rise | 21.132 | 17.402 |
+| AF -> QF | !AT&BT&!BF&!CT&CF&PC&EV | rise | 23.859 | 19.635 |
+| BT -> QF | !AT&AF&!BF&!CT&CF&PC&EV | rise | 22.687 | 18.717 |
+| BF -> QF | !AT&AF&!BT&!CT&CF&PC&EV | rise | 23.295 | 18.983 |
+| BF -> QF | !AT&AF&!BT&CT&!CF&PC&EV | rise | 19.686 | 16.280 |
+| BF -> QF | AT&!AF&!BT&!CT&CF&PC&EV | rise | 23.171 | 18.926 |
+| CT -> QF | !AT&AF&!BT&BF&!CF&PC&EV | rise | 17.053 | 15.130 |
+| CF -> QF | !AT&AF&!BT&BF&!CT&PC&EV | rise | 20.286 | 15.360 |
+| CF -> QF | !AT&AF&BT&!BF&!CT&PC&EV | rise | 18.078 | 15.736 |
+| CF -> QF | AT&!AF&!BT&BF&!CT&PC&EV | rise | 19.857 | 15.316 |
+| PC -> QF | !AT&AF&!BT&BF&!CT&CF&!EV | fall | 13.448 | 11.203 |
+| PC -> QF | !AT&AF&!BT&BF&CT&!CF&!EV | fall | 12.002 | 9.940 |
+| PC -> QF | !AT&AF&BT&!BF&!CT&CF&!EV | fall | 12.763 | 10.609 |
+| PC -> QF | AT&!AF&!BT&BF&!CT&CF&!EV | fall | 13.448 | 11.202 |
+| EV -> QF | !AT&AF&!BT&BF&!CT&CF&PC | rise | 27.387 | 22.416 |
+| EV -> QF | !AT&AF&!BT&BF&CT&!CF&PC | rise | 22.773 | 18.634 |
+| EV -> QF | !AT&AF&BT&!BF&!CT&CF&PC | rise | 25.436 | 20.799 |
+| EV -> QF | AT&!AF&!BT&BF&!CT&CF&PC | rise | 27.312 | 22.306 |
 
 ## Full keeper: delay cost
 
@@ -218,8 +218,8 @@ EV to the rising output on the cell's extracted netlist, as drawn and with the k
 
 | corner | XT / XF load (fF) | with the keeper (ps) | without (ps) | delay cost (%) |
 | --- | --- | --- | --- | --- |
-| typ | 2.133 / 2.048 | 348.02 (code 000) | 283.90 (code 000) | +22.6 |
-| slow | 2.105 / 2.003 | 558.26 (code 011) | 458.53 (code 000) | +21.7 |
+| typ | 10.663 / 10.241 | 456.99 (code 011) | 379.99 (code 000) | +20.3 |
+| slow | 10.525 / 10.017 | 738.19 (code 011) | 617.00 (code 000) | +19.6 |
 
 ## Leakage
 
@@ -255,8 +255,8 @@ EV to the rising output on the cell's extracted netlist, as drawn and with the k
 | `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.stick` | ad482739451ea3a5 |
 | `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.cdl` | fde42223d790d13f |
 | `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.lef` | 23cf93de278f5056 |
-| `lib/iltri_typ_1p20V_25C.lib` | 0885ba5326a418dc |
-| `lib/iltri_slow_1p08V_125C.lib` | bd0a4ea11c64e72e |
+| `lib/iltri_typ_1p20V_25C.lib` | dd7bf75f41ded9c9 |
+| `lib/iltri_slow_1p08V_125C.lib` | 7670877677232a7f |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit
