@@ -141,6 +141,31 @@ def source_table(pat: list[int]) -> str:
     return "\n".join(lines) + "\n"
 
 
+def source_table_waiting(pat: list[int]) -> str:
+    """The d_state table of a source that waits: inputs (ack, late), where
+    late is the acknowledge delayed by the wait; clocked by a free-running
+    clock. Token k (state 4k) until ack rises; spacer while ack is high
+    (4k+1), then until late rises (4k+2) and falls again (4k+3): the next
+    token comes the wait after the acknowledge fell."""
+    n = len(pat)
+    lines = ["* token source that waits: token, spacer until ack falls and late rises and falls"]
+    combos = [(a, b) for a in (0, 1) for b in (0, 1)]
+    for k, b in enumerate(pat):
+        bit = "1s" if b else "0s"
+        for st, vld, nxt in ((4 * k, "1s", lambda a, l: 4 * k + 1 if a else 4 * k),
+                             (4 * k + 1, "0s", lambda a, l: 4 * k + 1 if a else 4 * k + 2),
+                             (4 * k + 2, "0s", lambda a, l: 4 * k + 3 if l else 4 * k + 2),
+                             (4 * k + 3, "0s", lambda a, l: 4 * k + 4 if not l else 4 * k + 3)):
+            for a, l in combos:
+                lines.append(f"{st} {bit} {vld} {a} {l} -> {nxt(a, l)}")
+    for a, l in combos:
+        lines.append(f"{4 * n} 0s 0s {a} {l} -> {4 * n}")
+    return "\n".join(lines) + "\n"
+
+
+SOURCE_CLOCK_PS = 20.0      # the waiting source's sampling clock
+
+
 def signals(stages: int) -> list[str]:
     sig = ["q0t", "q0f"]
     for s in range(1, stages + 1):
@@ -152,10 +177,11 @@ def deck(corner_name: str, ack_ns: float, nets: dict[str, str], caps: dict[str, 
          stages: int, tokens: int, source_ns: float = 0.0) -> str:
     """The whole deck: the cells' subcircuits (`nets`, cell -> text), the
     pipeline, source, sink, initial state and the transient writing
-    `wave.txt`. With `source_ns` the source still goes to spacer at once when
-    stage 1 acknowledges, but presents its next token only `source_ns` after
-    the acknowledge falls (an ideal delay line), so that stage 1 waits in
-    evaluate for its data."""
+    `wave.txt`. With `source_ns` the source (`source_table_waiting`, sampled
+    by a SOURCE_CLOCK_PS clock) still goes to spacer at once when stage 1
+    acknowledges, but presents its next token only `source_ns` after the
+    acknowledge falls (the acknowledge through an ideal delay line), so that
+    stage 1 waits in evaluate for its data."""
     vdd = float(corner(corner_name)["vdd_v"])
     L = [f"* pipeline_check: {stages} stages, {tokens} tokens, {corner_name}, sink {ack_ns} ns",
          header(corner_name)]
@@ -177,7 +203,6 @@ def deck(corner_name: str, ack_ns: float, nets: dict[str, str], caps: dict[str, 
           f"Cq_t_stage5 q{stages}t 0 {caps['gate_AT']:.6g}p",
           f"Cq_f_stage5 q{stages}f 0 {caps['gate_AF']:.6g}p"]
     thr = vdd / 2
-    gate = "go" if not source_ns else "go late_n"
     L += [f".model adcb adc_bridge(in_low={thr:.6g} in_high={thr:.6g} rise_delay=1e-12 fall_delay=1e-12)",
           f".model dacb dac_bridge(out_low=0 out_high={vdd:.6g} t_rise={SOURCE_EDGE_PS}p "
           f"t_fall={SOURCE_EDGE_PS}p)",
@@ -188,16 +213,22 @@ def deck(corner_name: str, ack_ns: float, nets: dict[str, str], caps: dict[str, 
           '.model src d_state(clk_delay=1e-11 reset_delay=1e-11 state_file="source.tab" reset_state=0)',
           # source: acknowledge = stage 1's detector output
           "Aack [s1] [ackd] adcb", "Aone one pu1", "Arst rst pd1",
-          "Asrc [one] ackd rst [bit vld] src", "Aackn ackd ackn inv1", "Abitn bit bitn inv1",
+          ("Asrc [one] ackd rst [bit vld] src" if not source_ns else "Vsclk sclk_c 0 0"),
+          *([] if not source_ns else [
+              "Asclk sclk_c sclk osc1",
+              f".model osc1 d_osc(cntl_array=[-1 1] freq_array=[{1e12 / SOURCE_CLOCK_PS:g} "
+              f"{1e12 / SOURCE_CLOCK_PS:g}] duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)",
+              "Asrc [ackd lated] sclk rst [bit vld] src"]),
+          "Aackn ackd ackn inv1", "Abitn bit bitn inv1",
           f"Vgo go_a 0 PWL(0 0 {START_NS}n 0 {START_NS + 0.01:.6g}n {vdd:.6g})", "Ago [go_a] [go] adcb",
-          f"Adt [bit vld ackn {gate}] dt and1", f"Adf [bitn vld ackn {gate}] df and1",
+          "Adt [bit vld ackn go] dt and1", "Adf [bitn vld ackn go] df and1",
           "Adac [dt df] [q0t q0f] dacb",
           # sink: acknowledge = valid data at the last stage, after ack_ns
           f"Asnk [q{stages}t q{stages}f] [vt vf] adcb", "Asnkv [vt vf] snkv or1"]
     if source_ns:
         L += ["Esrc_in src_in 0 s1 0 0.5", "Rsrc_s src_in src_a 50",
               f"Tsrc src_a 0 src_b 0 Z0=50 TD={source_ns:.6g}n", "Rsrc_t src_b 0 50",
-              "Esrc_out ack_late 0 src_b 0 4", "Alate [ack_late] [lated] adcb", "Alaten lated late_n inv1"]
+              "Esrc_out ack_late 0 src_b 0 4", "Alate [ack_late] [lated] adcb"]
     last = f"s{stages + 1}"
     if ack_ns == 0:
         L.append(f"Adac2 [snkv] [{last}] dacb")
@@ -362,7 +393,7 @@ def run_case(corner_name: str, sink: str, root: Path, nets: dict | None = None,
                            else f"{corner_name}_{sink}_{tokens}_src{source_ns:g}")
     folder.mkdir(parents=True, exist_ok=True)
     want = pattern(tokens)
-    (folder / "source.tab").write_text(source_table(want))
+    (folder / "source.tab").write_text(source_table(want) if not source_ns else source_table_waiting(want))
     text = deck(corner_name, ack, subs, neighbour_caps(corner_name), stages, tokens, source_ns)
     t0 = time.monotonic()
     run(text, folder, [], name="pipeline")

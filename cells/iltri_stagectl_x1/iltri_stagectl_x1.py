@@ -60,15 +60,16 @@ INTERNAL_NODES = ["P", "G"]
 STATETABLE = {
     "inputs": ["S", "T"],
     "nodes": ["P", "G"],
-    # S T : P G : P' G'   (P' = !S ? L : (T&G ? H : P);  G' = P ? L : (!T ? H : G))
+    # S T : P G : P' G', each row's next state the settled one (`next_state`:
+    # P' = !S ? L : (T&G ? H : P) and G' = P ? L : (!T ? H : G), repeated)
     "table": [
         "L L : L - : L H",
-        "L L : H - : L L",
+        "L L : H - : L H",
         "L H : L - : L N",
         "L H : H - : L L",
         "H L : L - : N H",
         "H L : H - : N L",
-        "H H : L H : H N",
+        "H H : L H : H L",
         "H H : L L : N N",
         "H H : H - : N L",
     ],
@@ -77,9 +78,9 @@ STATETABLE = {
 
 def next_state(s: int, t: int, p: int, g: int) -> tuple[int, int]:
     """The held state after the inputs settle (the state table, iterated)."""
-    for _ in range(4):
+    for _ in range(4):           # both nodes from the present state at once
         p2 = 0 if not s else (1 if (t and g) else p)
-        g2 = 0 if p2 else (1 if not t else g)
+        g2 = 0 if p else (1 if not t else g)
         if (p2, g2) == (p, g):
             break
         p, g = p2, g2
