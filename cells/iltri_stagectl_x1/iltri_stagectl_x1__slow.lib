@@ -28,12 +28,12 @@
     }
     statetable ("S T", "P G") {
       table : "L L : L - : L H, \
-               L L : H - : L L, \
+               L L : H - : L H, \
                L H : L - : L N, \
                L H : H - : L L, \
                H L : L - : N H, \
                H L : H - : N L, \
-               H H : L H : H N, \
+               H H : L H : H L, \
                H H : L L : N N, \
                H H : H - : N L";
     }

@@ -73,8 +73,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_buf_x4/iltri_buf_x4.stick` | 6971aa55b6fc3669 |
 | `cells/iltri_buf_x4/iltri_buf_x4.cdl` | f0efed6456daae85 |
 | `cells/iltri_buf_x4/iltri_buf_x4.lef` | 2779666497c0b0b7 |
-| `lib/iltri_typ_1p20V_25C.lib` | dd7bf75f41ded9c9 |
-| `lib/iltri_slow_1p08V_125C.lib` | 7670877677232a7f |
+| `lib/iltri_typ_1p20V_25C.lib` | 798a4c9cbfa0de9c |
+| `lib/iltri_slow_1p08V_125C.lib` | ab75b02af59ba11e |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

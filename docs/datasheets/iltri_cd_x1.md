@@ -81,8 +81,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_cd_x1/iltri_cd_x1.stick` | aed1bd3fda5ea032 |
 | `cells/iltri_cd_x1/iltri_cd_x1.cdl` | 23f224dfdbd41e10 |
 | `cells/iltri_cd_x1/iltri_cd_x1.lef` | 9781c5f9d3809821 |
-| `lib/iltri_typ_1p20V_25C.lib` | dd7bf75f41ded9c9 |
-| `lib/iltri_slow_1p08V_125C.lib` | 7670877677232a7f |
+| `lib/iltri_typ_1p20V_25C.lib` | 798a4c9cbfa0de9c |
+| `lib/iltri_slow_1p08V_125C.lib` | ab75b02af59ba11e |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

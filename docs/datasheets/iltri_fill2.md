@@ -47,8 +47,8 @@ No timing arcs in the Liberty files (no signal pins).
 | `cells/iltri_fill2/iltri_fill2.stick` | 093d5a6579b19c78 |
 | `cells/iltri_fill2/iltri_fill2.cdl` | 7b99f4aa96148541 |
 | `cells/iltri_fill2/iltri_fill2.lef` | 9f057c72f0c117b8 |
-| `lib/iltri_typ_1p20V_25C.lib` | dd7bf75f41ded9c9 |
-| `lib/iltri_slow_1p08V_125C.lib` | 7670877677232a7f |
+| `lib/iltri_typ_1p20V_25C.lib` | 798a4c9cbfa0de9c |
+| `lib/iltri_slow_1p08V_125C.lib` | ab75b02af59ba11e |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -47,8 +47,8 @@ No timing arcs in the Liberty files (no signal pins).
 | `cells/iltri_fill4/iltri_fill4.stick` | 73f2dade68f0998c |
 | `cells/iltri_fill4/iltri_fill4.cdl` | 5b14dc3d1b707762 |
 | `cells/iltri_fill4/iltri_fill4.lef` | 6115c5ca355ab634 |
-| `lib/iltri_typ_1p20V_25C.lib` | dd7bf75f41ded9c9 |
-| `lib/iltri_slow_1p08V_125C.lib` | 7670877677232a7f |
+| `lib/iltri_typ_1p20V_25C.lib` | 798a4c9cbfa0de9c |
+| `lib/iltri_slow_1p08V_125C.lib` | ab75b02af59ba11e |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -73,8 +73,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_inv_x1/iltri_inv_x1.stick` | 7ffaeaede5fd51d2 |
 | `cells/iltri_inv_x1/iltri_inv_x1.cdl` | 3a72891fb7cd79ff |
 | `cells/iltri_inv_x1/iltri_inv_x1.lef` | 882f7f08353f110f |
-| `lib/iltri_typ_1p20V_25C.lib` | dd7bf75f41ded9c9 |
-| `lib/iltri_slow_1p08V_125C.lib` | 7670877677232a7f |
+| `lib/iltri_typ_1p20V_25C.lib` | 798a4c9cbfa0de9c |
+| `lib/iltri_slow_1p08V_125C.lib` | ab75b02af59ba11e |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -73,8 +73,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_inv_x2/iltri_inv_x2.stick` | 6053ce6ad33ec8d5 |
 | `cells/iltri_inv_x2/iltri_inv_x2.cdl` | 04a8fd775c15c50b |
 | `cells/iltri_inv_x2/iltri_inv_x2.lef` | 38343e2e0c8e12aa |
-| `lib/iltri_typ_1p20V_25C.lib` | dd7bf75f41ded9c9 |
-| `lib/iltri_slow_1p08V_125C.lib` | 7670877677232a7f |
+| `lib/iltri_typ_1p20V_25C.lib` | 798a4c9cbfa0de9c |
+| `lib/iltri_slow_1p08V_125C.lib` | ab75b02af59ba11e |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

@@ -73,8 +73,8 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 | `cells/iltri_inv_x4/iltri_inv_x4.stick` | d58e91ba4b3275df |
 | `cells/iltri_inv_x4/iltri_inv_x4.cdl` | f7b45caa96b5155b |
 | `cells/iltri_inv_x4/iltri_inv_x4.lef` | 09b912c807f5ec5b |
-| `lib/iltri_typ_1p20V_25C.lib` | dd7bf75f41ded9c9 |
-| `lib/iltri_slow_1p08V_125C.lib` | 7670877677232a7f |
+| `lib/iltri_typ_1p20V_25C.lib` | 798a4c9cbfa0de9c |
+| `lib/iltri_slow_1p08V_125C.lib` | ab75b02af59ba11e |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

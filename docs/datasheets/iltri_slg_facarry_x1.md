@@ -255,8 +255,8 @@ EV to the rising output on the cell's extracted netlist, as drawn and with the k
 | `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.stick` | ad482739451ea3a5 |
 | `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.cdl` | fde42223d790d13f |
 | `cells/iltri_slg_facarry_x1/iltri_slg_facarry_x1.lef` | 23cf93de278f5056 |
-| `lib/iltri_typ_1p20V_25C.lib` | dd7bf75f41ded9c9 |
-| `lib/iltri_slow_1p08V_125C.lib` | 7670877677232a7f |
+| `lib/iltri_typ_1p20V_25C.lib` | 798a4c9cbfa0de9c |
+| `lib/iltri_slow_1p08V_125C.lib` | ab75b02af59ba11e |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit

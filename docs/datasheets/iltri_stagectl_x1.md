@@ -11,12 +11,12 @@ State table (the Liberty's statetable; inputs S, T, held internal nodes P, G): L
 | S | T | P | G | P next | G next |
 | --- | --- | --- | --- | --- | --- |
 | L | L | L | - | L | H |
-| L | L | H | - | L | L |
+| L | L | H | - | L | H |
 | L | H | L | - | L | N |
 | L | H | H | - | L | L |
 | H | L | L | - | N | H |
 | H | L | H | - | N | L |
-| H | H | L | H | H | N |
+| H | H | L | H | H | L |
 | H | H | L | L | N | N |
 | H | H | H | - | N | L |
 
@@ -91,12 +91,12 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | file | sha256 |
 | --- | --- |
-| `cells/iltri_stagectl_x1/iltri_stagectl_x1.py` | c9adc42d305db792 |
+| `cells/iltri_stagectl_x1/iltri_stagectl_x1.py` | e59d59c31a174fc6 |
 | `cells/iltri_stagectl_x1/iltri_stagectl_x1.stick` | 1de7c04276ee585a |
 | `cells/iltri_stagectl_x1/iltri_stagectl_x1.cdl` | 8fcbddb729b09491 |
 | `cells/iltri_stagectl_x1/iltri_stagectl_x1.lef` | d750beab4e9403d8 |
-| `lib/iltri_typ_1p20V_25C.lib` | dd7bf75f41ded9c9 |
-| `lib/iltri_slow_1p08V_125C.lib` | 7670877677232a7f |
+| `lib/iltri_typ_1p20V_25C.lib` | 798a4c9cbfa0de9c |
+| `lib/iltri_slow_1p08V_125C.lib` | ab75b02af59ba11e |
 
 - What the Liberty files record of the run that made them:
   - typ: regenerate with: python3 -m iltri.char --commit
