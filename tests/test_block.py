@@ -336,7 +336,9 @@ def test_netlist_instantiates_every_logic_cell():
 
 
 def test_netlist_with_a_cell_left_out_fails(monkeypatch):
-    gone = _netlist_kinds()[0]
+    read = {e.partition(":")[0] for n in CELLS
+            for e in (getattr(cell_module(n), "BLOCK", None) or {}).get("reads", {}).get("cells", [])}
+    gone = next(n for n in _netlist_kinds() if n not in read)     # a cell no other cell reads
     with monkeypatch.context() as m:      # a made-up cell keeps the block's kinds complete
         _with_cells(m, {"iltri_widget_x1": _cell("logic", [("A", "input"), ("Y", "output")])},
                     drop=[gone])
@@ -390,7 +392,8 @@ def test_shared_inputs_split_at_max_fanout(monkeypatch):
         mod = _cell("logic", [x for x in slg.PORTS if x[0] not in block.POWER],
                     BLOCK={**slg.BLOCK, "instances": n})
         with monkeypatch.context() as m:
-            _with_cells(m, {"iltri_slg_wide_x1": mod}, drop=["iltri_slg_and2_x1", "iltri_slg_facarry_x1"])
+            _with_cells(m, {"iltri_slg_wide_x1": mod}, drop=["iltri_slg_and2_x1", "iltri_slg_facarry_x1",
+                                                             "iltri_cd_x1", "iltri_stagectl_x1"])
             p = block.plan()
             assert [x for x in p.ins if x.startswith("PC")] == nets
             loads = block.net_loads(p.insts, p.outs)

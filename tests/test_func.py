@@ -11,6 +11,7 @@ import shutil
 from pathlib import Path
 
 import pytest
+import yaml
 
 from iltri import extract as pex
 from iltri import fresh, func
@@ -456,7 +457,17 @@ def test_largest_current_either_sign_either_order(imax, imin, want):
 # two (it must match: the fault is not one LVS can see), the layout extracted
 # at each corner's RC corner and the functional check run on it (it must fail
 # on the vectors). The same steps on the unpatched copy must pass.
-SOURCE_SWAPS = sorted(CASES.glob("*.yaml"))
+# the cases that hold a diff over a cell's two sources (the other YAML cases of
+# the folder name patches of their own and have their own test: each YAML
+# case is of one kind or the other, see test_yaml_cases_are_of_a_known_kind)
+SOURCE_SWAPS = sorted(p for p in CASES.glob("*.yaml") if "diff" in yaml.safe_load(p.read_text()))
+
+
+def test_yaml_cases_are_of_a_known_kind():
+    kinds = {p.name: sorted(set(yaml.safe_load(p.read_text())) & {"diff", "patches"})
+             for p in CASES.glob("*.yaml")}
+    assert kinds and all(len(k) == 1 for k in kinds.values()), kinds
+    assert any(k == ["diff"] for k in kinds.values())
 COPIED = ("iltri", "spec", "cells")
 
 
