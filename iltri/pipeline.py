@@ -599,16 +599,19 @@ GAP_NOTE = (
     "Why the equations and the run differ: equation 3.2 (the thesis's section 3.2.3) is derived "
     "for the EA-Hybrid style, whose detector reads a stage's inputs; it leaves out three steps "
     "of the PD-Hybrid loop (the next stage's evaluation to its dynamic node, the stage's "
-    "precharge to its dynamic node and the PC buffer's falling edge), so it falls short of the "
-    "run. Equation 3.8 sums all nine arcs of the loop, each from a table made with one input "
-    "moving and ideal sources and loads, at the load it drives here and the transition of the "
-    "edge before it; it differs from the run by the shapes of the real edges and by the "
-    "conditions chosen (the controller's PC rising with T still high).")
+    "precharge to its dynamic node and the PC buffer's falling edge). Equation 3.8 sums all "
+    "nine arcs of the loop, each from a table made with one input moving and ideal sources and "
+    "loads, at the load it drives here and the transition of the edge before it. Its first "
+    "term, EV to QT, comes from a table made with XT and XF at their stated load, five "
+    "detector inputs (the detector and its wire), where the pipeline has one detector and no "
+    "wire: that term is the slower, and equation 3.8 lies above the run.")
 
 
 # The measured cycle time (fast sink) against equation 3.8 from the Liberty:
-# 3.7 % (typ) and 3.3 % (slow) apart in the project's run of 2026-12-17 with
-# the extracted cells; 15 % still finds a factor of 2 and a missing term.
+# in the project's runs of 2026-12-18 (clean clone of 2f9091e, `.ci/run`) the
+# equation lay 13.5 % (typ) and 13.4 % (slow) above the run, mostly through
+# its EV -> QT term (QT's tables assume five detector inputs on XT/XF, the
+# pipeline has one); 15 % still finds a factor of 2 and a missing term.
 CYCLE_VS_EQ38_REL = 0.15
 
 
