@@ -36,9 +36,10 @@ are 50 % to 50 %, transitions 20-80 % (the specification's thresholds), the meas
 load and the cell's other outputs unloaded, except the dynamic nodes of a
 dynamic cell (liberty.detector_pins: a DR-SLG gate's XT and XF), which carry
 the stated load of a completion detector wherever they are not the measured
-output (liberty.detector_load: the input capacitance of iltri_cd_x1's pin on
-that node, from iltri_cd_x1's own fragment of the same corner, which this step
-therefore makes first); a dynamic node's own tables run on its detector index
+output (liberty.detector_load: slg.DETECTOR_LOAD_FACTOR (5) times the input
+capacitance of iltri_cd_x1's pin on that node, the detector and its wire, from
+iltri_cd_x1's own fragment of the same corner, which this step therefore makes
+first); a dynamic node's own tables run on its detector index
 (liberty.detector_index: the template's load points scaled to end at the
 stated load, which is its max_capacitance), Iltri specification, section 3.5.
 The settling windows of a bench scale with load / drive; a cell whose

@@ -205,9 +205,10 @@ def arcs(inputs: list[str], fn: Fn) -> list[dict]:
 # that each carries (Iltri specification, section 3.5): the characteriser
 # loads both with it in every table of the outputs QT/QF, tabulates XT/XF up
 # to it, and writes it as their max_capacitance. The load is the library's
-# own completion detector: XT carries the input capacitance of pin XT of
-# iltri_cd_x1 and XF that of its pin XF, from iltri_cd_x1's own Liberty of the
-# same corner (iltri.liberty.detector_load). A cell file may name its own
+# own completion detector and its wire: XT carries DETECTOR_LOAD_FACTOR times
+# the input capacitance of pin XT of iltri_cd_x1 and XF that of its pin XF,
+# from iltri_cd_x1's own Liberty of the same corner
+# (iltri.liberty.detector_load). A cell file may name its own
 # DETECTOR_PINS; a DR-SLG gate without them has these.
 DETECTOR_PINS = ("XT", "XF")
 DETECTOR_CELL = "iltri_cd_x1"

@@ -21,9 +21,10 @@ extracted cell (Magic, C only), `build/venv/bin/python tests/test_cd.py`
        0.6193 V; the SLG AND2's output inverter 0.6059 V;
   slow (mos_ss, 1.08 V, 125 C): both 0.6200 V, XT alone 0.5619 V, XF alone
        0.5604 V; the SLG AND2's output inverter 0.5453 V.
-The input capacitance of each pin is the load the detector puts on XT and XF,
-and the stated load of the DR-SLG gates' dynamic nodes (Iltri specification,
-section 3.5): in the cell's own Liberty at typ, XT 2.13 fF and XF 2.05 fF,
+The input capacitance of each pin is the load the detector puts on XT and XF;
+five times it (the detector and its wire, iltri/slg.py DETECTOR_LOAD_FACTOR)
+is the stated load of the DR-SLG gates' dynamic nodes (Iltri specification,
+section 3.5). In the cell's own Liberty at typ, XT 2.13 fF and XF 2.05 fF,
 against 2.89 fF and 2.98 fF for pins A and B of the kit's sg13g2_nand2_1 in
 the kit's Liberty (74 % and 69 %; the project's figure is a full-swing charge,
 the kit's is not, so the two are not measured alike).

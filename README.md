@@ -211,3 +211,11 @@ specification not yet built or met, each with its reason. CI prints it.
   docstring), and the pipeline check passes it with both sinks.
 - **Loading check** (`iltri/loading.py`): PC and EV are ideal ramps of the
   datasheet's transition; the figures are each gate's slowest valid code.
+- **Stated load of the dynamic nodes** (section 3.5): XT and XF of the
+  DR-SLG gates carry five times the input capacitance of the detector's pin
+  on them in every QT/QF table, and that is their max_capacitance
+  (`iltri/slg.py`, `DETECTOR_LOAD_FACTOR`): the detector and its wire, the
+  margin of the thesis's loading check (its section 4.2). With the detector's
+  input alone every routed dynamic node of the block was past its
+  max_capacitance, since any wire adds to it. The tables are the slower for it
+  (the loading check, `build/reports/loading.txt`, gives the cost).
