@@ -77,7 +77,7 @@ Internal energy per transition (the Liberty's internal_power tables, pJ shown as
 
 | file | sha256 |
 | --- | --- |
-| `cells/iltri_cd_x1/iltri_cd_x1.py` | 99a2f849829a6d15 |
+| `cells/iltri_cd_x1/iltri_cd_x1.py` | 74bb829fbc5ff528 |
 | `cells/iltri_cd_x1/iltri_cd_x1.stick` | aed1bd3fda5ea032 |
 | `cells/iltri_cd_x1/iltri_cd_x1.cdl` | 23f224dfdbd41e10 |
 | `cells/iltri_cd_x1/iltri_cd_x1.lef` | 9781c5f9d3809821 |
